@@ -1,0 +1,38 @@
+# dawnring-sizer
+
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds sky130A)
+endif
+
+POINT = design/sensor.point
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT = layout/leaf.tcl layout/tile.tcl layout/build.tcl lib/point.tcl $(POINT)
+
+.PHONY: all build netlists unit test clean
+
+# Main job: layouts and netlists of the design point, then the ring bench at tt
+all: build
+	bin/dawnring ring
+
+build: build/gds/ring.gds build/cells/ring.spice
+
+build/gds/ring.gds: $(LAYOUT)
+	@mkdir -p build
+	$(MAGIC) layout/build.tcl < /dev/null > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+
+build/cells/ring.spice: layout/netlist.tcl lib/point.tcl $(POINT)
+	tclsh layout/netlist.tcl $(POINT) build/cells
+
+# Rewrites the committed schematics after a change of the point or the netlister
+netlists:
+	tclsh layout/netlist.tcl $(POINT) cells
+
+unit:
+	tclsh tests/all.tcl
+
+test: build unit
+	signoff run signoff/sensor.toml; status=$$?; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,79 @@
+Ring oscillator bench: frequency over temperature and supply power
+* The ring's ring_out drives ring_inv_f1, a stand-in for the first counter bit.
+* Each temperature runs until the ring has given settle + periods rising edges.
+
+.param vdd=1.8
+Vdd vdd 0 {vdd}
+Vload vdd_load 0 {vdd}
+Ven en 0 pwl(0 0 0.2n 0 0.25n {vdd})
+Xring en ring_out vdd 0 ring
+Xload ring_out load_out vdd_load 0 ring_inv_f1
+
+.control
+* Loop state and results live in the const plot, since each tran opens a new plot
+let settle = 6
+let periods = 40
+let needed = settle + periods + 1
+let stop = 4n
+let step = 10p
+let tries = 0
+let rises = 0
+let f_t0 = 0
+let f_t25 = 0
+let f_t50 = 0
+let f_t75 = 0
+let f_t100 = 0
+let power_t0 = 0
+let power_t25 = 0
+let power_t50 = 0
+let power_t75 = 0
+let power_t100 = 0
+let f_ratio = 0
+let power_uw = 0
+foreach t 0 25 50 75 100
+  option temp=$t
+  let tries = 0
+  let rises = 0
+  while rises lt needed
+    tran $&step $&stop
+    let high = v(ring_out) gt 0.5 * v(vdd)[0]
+    let last = length(high) - 1
+    let before = length(high) - 2
+    let edges = high[1,$&last] - high[0,$&before]
+    let rises = mean(edges gt 0) * length(edges)
+    let tries = tries + 1
+    if tries ge 8
+      break
+    end
+    if rises lt needed
+      let stop = stop * 2
+      if rises gt 2
+        let stop = stop * needed / rises
+      end
+    end
+  end
+  * A ring that stopped or never started leaves the deck without figures
+  if rises lt needed
+    echo "Error: ring_out gave $&rises of $&needed rising edges at $t C"
+    quit
+  end
+  meas tran t_first when v(ring_out)=0.9 rise=$&settle
+  meas tran t_last when v(ring_out)=0.9 rise=$&needed
+  meas tran supply avg i(Vdd) from=t_first to=t_last
+  let f_t$t = (needed - settle) / (t_last - t_first)
+  let power_t$t = -supply * v(vdd)[0] * 1e6
+  * The next temperature starts from this period, with room to spare
+  let stop = 1.3 * (0.25n + needed / f_t$t)
+  let step = 1 / (f_t$t * 200)
+end
+let f_ratio = f_t0 / f_t100
+let power_uw = power_t25
+print f_t0
+print f_t25
+print f_t50
+print f_t75
+print f_t100
+print f_ratio
+print power_uw
+.endc
+.end

@@ -1,0 +1,42 @@
+Ring drain: the last ring_out edge after EN falls, over eight phases of the ring
+* EN falls at t_off; the worst phase sets the ring's share of the minimum LOAD gap.
+
+.param vdd=1.8
+.param t_off=30n
+Vdd vdd 0 {vdd}
+Vload vdd_load 0 {vdd}
+Ven en 0 pwl(0 0 0.2n 0 0.25n {vdd} {t_off} {vdd} {t_off + 0.05n} 0)
+Xring en ring_out vdd 0 ring
+Xload ring_out load_out vdd_load 0 ring_inv_f1
+
+.control
+option temp=100
+* One ring period at this corner, from a first run with EN held high
+* Loop state lives in the const plot, since each tran opens a new plot
+let drain_ns = 0
+let period = 0
+let phase = 0
+let stop_at = 0
+let drain = 0
+let period_ns = 0
+tran 5p 30n
+meas tran t_one when v(ring_out)=0.9 rise=4
+meas tran t_two when v(ring_out)=0.9 rise=5
+let period = t_two - t_one
+while phase lt 8
+  let stop_at = 30n + phase * period / 8
+  alterparam t_off = $&stop_at
+  reset
+  tran 5p 45n
+  meas tran last_edge when v(ring_out)=0.9 cross=last
+  let drain = (last_edge - stop_at) * 1e9
+  if drain gt drain_ns
+    let drain_ns = drain
+  end
+  let phase = phase + 1
+end
+let period_ns = period * 1e9
+print period_ns
+print drain_ns
+.endc
+.end

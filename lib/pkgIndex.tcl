@@ -1,0 +1,2 @@
+package ifneeded dawnring::point 1.0 [list source [file join $dir point.tcl]]
+package ifneeded dawnring::spice 1.0 [list source [file join $dir spice.tcl]]

@@ -1,0 +1,79 @@
+# Runs every tests/*.test file in its own tclsh and judges the results.
+# tcltest exits 0 even when a test fails, so failures are read from the output.
+
+# An optional argument names another folder of test files, for the runner's own tests.
+set here [file dirname [file normalize [info script]]]
+if {[llength $argv] == 1} {
+    set here [file normalize [lindex $argv 0]]
+}
+
+proc known_misses {path} {
+    set misses [dict create]
+    if {![file exists $path]} {
+        return $misses
+    }
+    set channel [open $path]
+    foreach line [split [read $channel] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string match "#*" $line]} continue
+        set reason [string trim [string range $line [string length [lindex $line 0]] end]]
+        dict set misses [lindex $line 0] $reason
+    }
+    close $channel
+    return $misses
+}
+
+set misses [known_misses [file join $here known_misses]]
+set passed 0
+set failed 0
+set unexpected {}
+set listed {}
+set files [lsort [glob -nocomplain -directory $here *.test]]
+if {[llength $files] == 0} {
+    puts "no test files in $here"
+    exit 1
+}
+
+foreach file $files {
+    set name [file tail $file]
+    set status [catch {exec [info nameofexecutable] $file 2>@1} output]
+    set total [regexp -line -inline {^\S+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output]
+    if {$total eq ""} {
+        puts "---- $name did not finish:"
+        puts $output
+        incr failed
+        lappend unexpected $name
+        continue
+    }
+    lassign $total -> count pass skip fail
+    if {$skip > 0} {
+        puts "---- $name skipped $skip tests, which counts as failing"
+        incr failed $skip
+        lappend unexpected "$name (skipped)"
+    }
+    incr passed $pass
+    foreach {-> test} [regexp -all -line -inline {^==== (\S+) FAILED} $output] {
+        incr failed
+        if {[dict exists $misses $test]} {
+            lappend listed $test
+        } else {
+            lappend unexpected $test
+            puts "---- $name: $test failed"
+        }
+    }
+    if {$status} {
+        puts "---- $name exited with an error:\n$output"
+        incr failed
+        lappend unexpected $name
+    }
+}
+
+if {[dict size $misses]} {
+    puts "Known misses (tests/known_misses):"
+    dict for {test reason} $misses {
+        set seen [expr {$test in $listed ? "failed" : "passed now, remove from the list"}]
+        puts "  $test: $reason ($seen)"
+    }
+}
+puts "$passed passed, $failed failed"
+exit [expr {[llength $unexpected] > 0}]

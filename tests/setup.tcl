@@ -1,0 +1,9 @@
+# Common set-up of the test files: the project's packages and a scratch folder in build/
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+set scratch [file join $root build tests [file rootname [file tail [info script]]]]
+file delete -force $scratch
+file mkdir $scratch
+configure -tmpdir $scratch

@@ -1,0 +1,60 @@
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
+package require dawnring::spice
+
+proc log_case {name} {
+    global root
+    return [spice::slurp [file join $root tests cases logs $name.log]]
+}
+
+test spice-figures-good {names are lower case, values kept in order} -body {
+    set figures [spice::figures [log_case good]]
+    list [spice::figure $figures f_t0] [spice::figure $figures power_uw] [spice::figure $figures supply]
+} -result {4.622243e+08 1.354729e+02 -7.747987e-05}
+
+test spice-failed-measure {a failed measure voids the log} -body {
+    spice::figures [log_case failed_measure]
+} -returnCodes error -match glob -result "*measure*t_last*"
+
+test spice-garbled {a figure that is no number is missing} -body {
+    spice::figure [spice::figures [log_case garbled]] f_t0
+} -returnCodes error -match glob -result "*no figure f_t0*"
+
+test spice-truncated {a log cut off before the prints} -body {
+    spice::figure [spice::figures [log_case truncated]] f_ratio
+} -returnCodes error -match glob -result "*no figure f_ratio*"
+
+test spice-empty {an empty log} -body {
+    spice::figures [log_case empty]
+} -returnCodes error -match glob -result "*no figures*"
+
+test spice-twice {a figure printed twice is not one figure} -body {
+    spice::figure [spice::figures [log_case twice]] f_ratio
+} -returnCodes error -match glob -result "*printed 2 times*"
+
+test spice-missing-log {a log that is not there} -body {
+    spice::slurp [file join $root tests cases logs no-such.log]
+} -returnCodes error -match glob -result "*can't read*"
+
+test spice-corner {a corner that the kit's library does not have} -body {
+    spice::model_line nokit
+} -returnCodes error -match glob -result "*unknown corner 'nokit'*"
+
+test spice-mismatch-section {a seed selects the mismatch section} -body {
+    list [lindex [spice::model_line ss] end] [lindex [spice::model_line tt 1] end]
+} -result {ss tt_mm}
+
+test spice-no-kit {a PDK_ROOT without sky130A} -setup {
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) [makeDirectory nokit]
+} -body {
+    spice::model_line tt
+} -cleanup {
+    set env(PDK_ROOT) $saved
+} -returnCodes error -match glob -result "*does not hold sky130A*"
+
+test spice-body {the title line and .end are dropped} -body {
+    set path [makeFile "Title line\nV1 a 0 1\n.end\n" deck.sp]
+    spice::body $path
+} -result "V1 a 0 1\n"
+
+cleanupTests

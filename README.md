@@ -1,0 +1,35 @@
+# dawnring-sizer
+
+dawnring-sizer sizes, draws and signs off a ring-oscillator temperature sensor on sky130A. An odd ring of CMOS stages runs while EN is high, a counter counts its edges over a fixed window, and the count falls as the die warms up. The project draws its own leaf cells in Magic, types out their schematics from one design point (`design/sensor.point`), and characterises them in ngspice. The method follows "Nano-CMOS Thermal Sensor Design Optimization for Efficient Temperature Measurement" (Okobiah, Mohanty and Kougianos), moved to sky130A.
+
+## What you need
+
+- Tcl 8.6 with tcllib, GNU make
+- Magic 8.3 and ngspice 45 on PATH
+- `PDK_ROOT` set to the folder that holds `sky130A`
+- `signoff`, the sign-off command of this machine. It runs DRC, LVS, extraction and the specification table. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that the items in `signoff/pending` are still open.
+
+## Commands
+
+    make          # draw the cells and the ring at design/sensor.point, write the netlists, run the ring bench at tt
+    make test     # unit tests, then signoff run signoff/sensor.toml, then the open items
+
+`make test` is what CI runs (`.ci/run` installs the Debian packages first).
+
+Other targets: `make build` draws the layouts into `build/gds` and writes the netlists into `build/cells`; `make netlists` rewrites the committed schematics in `cells/` after the point changes. `bin/dawnring ring --corner ss` runs the ring bench at another corner, and `--schematic` runs it on the schematics instead of the extracted cells.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| design/sensor.point | The design point, a Tcl dict |
+| layout/ | Magic Tcl: leaf drawings, the ring tiler, the netlister |
+| cells/ | Schematics typed out by layout/netlist.tcl, committed |
+| benches/ | ngspice decks |
+| lib/ | Tcl packages: point, spice |
+| signoff/ | sensor.toml, the locked limits, the open items |
+| tests/ | tcltest files, known misses, cases |
+| doc/ | Design notes and the review table |
+| runs/ | Small result files with the command that made them |
+
+`build/` holds everything generated (GDS, extraction, logs) and is not committed.
