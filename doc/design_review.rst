@@ -1,0 +1,100 @@
+Design review findings
+======================
+
+The plan was read by three reviewers before any design work, and a second review of the plan followed. This table keeps each finding with the fix taken and the test or run that covers it. Where that test does not exist yet, the row names the part that will add it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - The first step rule moved every variable by the same large step, so the search clamped to grid corners, and a flipped gradient sign passed the proof test about as often as the right one.
+     - Each iteration evaluates one random variable one grid step either side and moves it max(1, round(s/n)) steps against the sign. The proof uses a test function of at least 2500 points with 10 % budget, and random search must do worse.
+     - Not yet. The optimiser part adds the test-function and ring-grid proofs and the gradient_sign fault.
+   * - R2
+     - high
+     - With the ring stopped, a floating TSPC node leaks at ff and 100 C (47 nA into 3 fF, 0.9 V in about 0.06 us), corrupts bit 0 and clocks bit 1. A bench with one short gap never shows it.
+     - The stopped ring leaves the TSPC in its driven phase and the other node gets a weak keeper. The sensor bench loads at the minimum and the maximum (1 us) gap, and measures standby after a clear.
+     - Not yet. The ring's part is shown: with EN low the ring bench's operating point has the NAND output at 1.8 V and ``ring_out`` at 0 V (``bin/dawnring ring``, schematic and extracted). The TSPC and counter part adds the 1 us hold at ff and 100 C, and the sensor part the two loads.
+   * - R3
+     - high
+     - The plan's CI reached 59 minutes before the ring grid, and over 90 with it.
+     - The ring grid is swept once outside CI and one point is simulated again in CI. starved_tspc aims at the single row edges_counted_fast.
+     - This part's CI took 3 min 10 s on two cores from a clean clone (``.ci/run`` under ``taskset -c 0,1``). The grid and the row come with the optimiser and sensor parts.
+   * - R4
+     - medium
+     - tcltest exits 0 when a test fails, so a failing unit test or a caught optimiser fault would pass.
+     - ``tests/all.tcl`` reads each file's results, prints the known misses, ends with "N passed, M failed" and exits 1 on a failure that is not listed.
+     - ``tests/runner.test``: a clean folder, an unlisted failure, a listed miss, a file that stops early, a skipped test and an empty folder.
+   * - R5
+     - medium
+     - A TSPC sized for the fastest grid ring counts the chosen ring with a margin of five, so a starved device still counts every edge.
+     - Size the TSPC for 1.5 GHz at ff and 0 C, and set the starving of the fault by simulation at the chosen point.
+     - Not yet. The TSPC part and the starved_tspc fault.
+   * - R6
+     - medium
+     - A 50 ns window never toggles bits 6 to 12, so a broken upper bit or a short LOAD gap passes.
+     - The counter and sensor benches preset the counter just below a carry through every bit and load at the minimum gap as well as the maximum.
+     - Not yet. The counter bench and the sensor bench.
+   * - R7
+     - medium
+     - An objective of ring power alone scores S 5 and S 9 nearly alike, while the counter takes about as much again.
+     - F is ring power plus E_tail x f, with E_tail measured once on the transistor-level counter.
+     - Not yet. The optimiser and the counter parts.
+   * - R8
+     - medium
+     - The constrained optimum sits on the binding limit, so about half of the mismatch samples fail.
+     - Each constraint carries a guard band of three mismatch sigmas, and candidates run at all five corners and after extraction.
+     - Not yet. The optimiser part.
+   * - R9
+     - medium
+     - The TSPC target and the counter width were set for rings that the power limit excludes, and 12 bits could overflow.
+     - The grid starts at Ln 0.5 um, the optimiser rejects f(ff, 0 C) over 1.5 GHz, and W = 13.
+     - The row ``count_fits`` (count at 0 C below 6553, which is 2^13 with 25 % to spare) is written in ``signoff/sensor.toml`` and stands open until the ring bench prints ``count_t0``. At the present point f(ff, 0 C) is 413 MHz after extraction, 1652 counts in 4 us. The 1.5 GHz constraint comes with the optimiser.
+   * - R10
+     - medium
+     - Each mismatch sample's own slope is a full fit, not a one-point trim, and under-reports the spread.
+     - The characterisation run writes the typical slope into ``design/sensor.point``, and the ring bench prints the slope it used.
+     - Not yet. The calibration part and the ring bench's post script.
+   * - R11
+     - low
+     - A lone maximum on count_error lets a counter that drops 30 edges pass.
+     - edges_counted and edges_counted_fast hold count_error between -1 and 1.
+     - Both bounds are in the locked rows. The sensor bench that feeds them comes with the sensor part.
+   * - R12
+     - low
+     - A transient sized for typical points ends before its window at the slow corners, and a failed point stored with its power alone looks cheapest.
+     - Transients run for a count of periods, and a failed evaluation is stored as infeasible.
+     - ``benches/ring.sp`` sizes every transient from the measured period and stops with an error when ``ring_out`` gives too few edges. ``tests/ring_bench.test`` (ring-bench-dead) and ``tests/drain_bench.test`` (drain-dead) show that a ring that never starts gives no figures. Storing failed points comes with the optimiser.
+   * - R13
+     - medium
+     - A TSPC device narrowed in the layout alone fails LVS before any simulation, so it never shows that the bench catches missed edges.
+     - starved_tspc changes the TSPC size in ``design/sensor.point``, which the schematic and the layout both read.
+     - Not yet. The sensor part's starved_tspc fault.
+   * - R14
+     - high
+     - Frequency ratio and fit residual pull against each other. No point of 378 reached ratio 1.15 with a residual under 1.90 C.
+     - The finger counts are separate variables and the residual is a constraint from the start. The study finds a point that meets both rows after extraction, or records three attempts that show none exists.
+     - The drawn point misses both after extraction (doc/design.rst). See case 2 of the second review below.
+
+Second review
+-------------
+
+The second review read the plan and the specification and simulated nothing. Each case below was checked with the shortest run that would show it.
+
+**Case 1. The minimum LOAD gap leaves out the ring drain and the register set-up.** The case holds. After EN falls, an edge already in the loop still runs through the remaining stages and the buffer, and only then does the ripple through the 13 bits start. ``bin/dawnring drain --corner ss`` (``benches/ring_drain.sp`` on the extracted ring, 100 C, worst of eight phases) gives a last ``ring_out`` edge 1.72 ns after EN falls, against a period of 3.88 ns. The counter and register are not built yet, so the rule stands in ``signoff/pending`` under ``dawnring:bench:sensor``: the minimum gap is counted from EN low as ring drain plus the full ripple at ss and 100 C plus the register's set-up, and the bench chooses its preset so that the last counted edge makes the full carry, then loads at that minimum.
+
+**Case 2. The plain ring cannot meet the ratio and the residual together.** See the topology study below.
+
+**Case 3. Nothing shows that CLR clears the counter.** The case holds for the plan. A tied-off reset in the netlist generator would go into the layout too, so LVS passes, and no row reads the count after a clear. Nothing of the counter is built yet, so the rule stands under ``dawnring:bench:sensor``: after the clear and the wait, a second short window from a count with every bit high is loaded and read, with a preset of zero, and its error goes into count_error.
+
+**Case 4. A flip of bit 0 during the 1 us hold can hide inside the one-count limit.** The case holds for the plan. A leakage flip adds one count whichever way it goes, so an error of -0.6 can become +0.4, and each run holds only one bit-0 state. The TSPC is not drawn yet, so the rules stand under ``dawnring:bench:sensor`` (the two loads must read the same count, and at 100 C the hold is repeated with the preset changed by one) and under ``dawnring:cell:tspc_toggle`` (the keeper must hold bit 0 in both states for 1 us at ff and 100 C).
