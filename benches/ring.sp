@@ -1,6 +1,7 @@
-Ring oscillator bench: frequency over temperature and supply power
+Ring oscillator bench: frequency over temperature, supply power and supply sensitivity
 * The ring's ring_out drives ring_inv_f1, a stand-in for the first counter bit.
-* Each temperature runs until the ring has given settle + periods rising edges.
+* Each pass runs until the ring has given settle + periods rising edges. The
+* sixth pass repeats 25 C with every supply 10 mV high.
 
 .param vdd=1.8
 Vdd vdd 0 {vdd}
@@ -28,9 +29,20 @@ let power_t25 = 0
 let power_t50 = 0
 let power_t75 = 0
 let power_t100 = 0
+let f_t25_vplus = 0
+let power_t25_vplus = 0
 let f_ratio = 0
 let power_uw = 0
-foreach t 0 25 50 75 100
+let pass = 0
+let vplus = 0
+foreach t 0 25 50 75 100 25
+  let pass = pass + 1
+  set key = t$t
+  if pass = 6
+    set key = t25_vplus
+    alterparam vdd = $&vplus
+    reset
+  end
   option temp=$t
   let tries = 0
   let rises = 0
@@ -57,14 +69,15 @@ foreach t 0 25 50 75 100
     echo "Error: ring_out gave $&rises of $&needed rising edges at $t C"
     quit
   end
+  let vplus = v(vdd)[0] + 0.01
   meas tran t_first when v(ring_out)=0.9 rise=$&settle
   meas tran t_last when v(ring_out)=0.9 rise=$&needed
   meas tran supply avg i(Vdd) from=t_first to=t_last
-  let f_t$t = (needed - settle) / (t_last - t_first)
-  let power_t$t = -supply * v(vdd)[0] * 1e6
-  * The next temperature starts from this period, with room to spare
-  let stop = 1.3 * (0.25n + needed / f_t$t)
-  let step = 1 / (f_t$t * 200)
+  let f_$key = (needed - settle) / (t_last - t_first)
+  let power_$key = -supply * v(vdd)[0] * 1e6
+  * The next pass starts from this period, with room to spare
+  let stop = 1.3 * (0.25n + needed / f_$key)
+  let step = 1 / (f_$key * 200)
 end
 let f_ratio = f_t0 / f_t100
 let power_uw = power_t25
@@ -73,6 +86,7 @@ print f_t25
 print f_t50
 print f_t75
 print f_t100
+print f_t25_vplus
 print f_ratio
 print power_uw
 .endc

@@ -94,10 +94,39 @@ Ring bench
 
 ``tests/ring_bench.test`` runs the same deck on stand-in cells whose answers are known by hand: a source at 500 MHz x (1 - 0.001 T) for the ring, and an 18 kohm resistor with tc1 = 0.001 from vdd to vss. The bench must give 500, 487.5, 475, 462.5 and 450 MHz, a ratio of 1.1111 (not its inverse) and 1.8^2 / 17964 ohm = 180.36 uW at 25 C, each within 0.1 %. A stand-in ring that never starts must fail.
 
+Calibration
+-----------
+
+A reading is made from the count of ring periods in a 4 us window, and calibration turns it into temperature with a straight line, Temperature = a x Count + b, as in the source paper. ``lib/calibrate.tcl`` (package ``dawnring::calibrate``) holds the routines that the bench's post script uses, and the optimiser will use them too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Routine
+     - Result
+   * - ``calibrate::counts``
+     - Counts in the window, each frequency times 4 us rounded down as the counter does
+   * - ``calibrate::fit``
+     - Least-squares slope a and offset b of temperature against count, R^2, and the largest residual in C
+   * - ``calibrate::resolution``
+     - Temperature range over count range, in C per count
+   * - ``calibrate::step_min``, ``calibrate::falling``
+     - Smallest fall in count between neighbouring temperatures, and whether every step falls by at least one count
+   * - ``calibrate::trim``
+     - One-point trim at 25 C with a given slope, and the largest error it leaves
+   * - ``calibrate::spec_limits``, ``calibrate::violations``
+     - The binding rows of ``signoff/sensor.limits.toml`` and the rows that a set of figures breaks
+
+Fewer than three points, unequal lists, all counts equal, an empty list or a value that is not a finite decimal number (NaN and hex included) is an error, never a zero. The limits are judged on exact values, so the source's 100 C over 1024 counts is 0.09765625 C per count, which the paper prints as 0.097.
+
+The ring bench's post script, ``benches/ring_post.tcl``, reads the deck's log and prints the counts ``count_t0`` to ``count_t100``, ``count_step_min``, the fit (``fit_slope``, ``fit_offset``, ``fit_r2``), ``residual_c``, ``resolution_c``, ``trim_error_c`` beside the ``trim_slope`` it used, and ``supply_error_c``. The trim keeps the typical slope and moves the offset so that the reading is exact at 25 C. A mismatch sample has no typical slope of its own, so the slope is kept in ``design/sensor.point`` as ``trim_slope``. For now it is the tt fit after extraction (-0.574 C per count), until the long-form characterisation gives it. The deck repeats 25 C with every supply 10 mV high, and the supply error is the fit slope times the change in the unrounded count, so that the counter's rounding does not hide a change of one or two counts. A log that is missing, empty or cut short, a figure printed twice or not as a number, an error line or a failed measure, and a point without a negative ``trim_slope`` each stop the post script with exit 1 and a message.
+
+``tests/calibrate.test`` checks the routines against hand calculations (the source's resolution, its line -0.5167 x Count + 395.3 fitted back with R^2 = 1, and one reading moved by 1 C, which leaves 0.8 C at the middle point and 0.4 C at an end), cases just inside and just past each limit, the worst and least picked in both orders, and bad inputs. ``tests/ring_post.test`` runs the post script on committed logs in ``tests/cases/ring_post/`` and runs the deck and the post script together on the stand-in cells, whose 0.1 % rise for 10 mV is 1.95 counts, so -0.975 C on their -0.5 C per count line.
+
 Figures after extraction
 ------------------------
 
-The table is from ``signoff run signoff/sensor.toml`` on the extracted ring (Magic's devices and wiring capacitance), collected with ``bin/dawnring collect runs/ring-corners.csv``. The file's first line names the commit.
+The table is from ``signoff run signoff/sensor.toml`` on the extracted ring (Magic's devices and wiring capacitance), collected with ``bin/dawnring collect runs/ring-corners.csv``. The file's first line names the commit. Counts are in a 4 us window. The trim error uses the typical slope of -0.574 C per count at every corner, which is why it grows at the corners whose own slope is furthest from it (ss and sf).
 
 .. list-table::
    :header-rows: 1
@@ -105,37 +134,88 @@ The table is from ``signoff run signoff/sensor.toml`` on the extracted ring (Mag
    * - Corner
      - f(0 C) (MHz)
      - f(100 C) (MHz)
-     - f(0 C) / f(100 C)
+     - Ratio
+     - Count at 0 / 100 C
+     - Smallest step
+     - Residual (C)
+     - Resolution (C/count)
+     - Trim error (C)
+     - Supply error (C)
      - Ring power at 25 C (uW)
    * - tt
      - 354.3
      - 311.0
      - 1.139
+     - 1417 / 1243
+     - 36
+     - 3.28
+     - 0.575
+     - 5.55
+     - -6.93
      - 137.4
    * - ss
      - 295.4
      - 258.0
      - 1.145
+     - 1181 / 1031
+     - 30
+     - 3.82
+     - 0.667
+     - 15.30
+     - -6.94
      - 113.2
    * - ff
      - 413.1
      - 364.4
      - 1.134
+     - 1652 / 1457
+     - 41
+     - 2.86
+     - 0.513
+     - 7.72
+     - -6.75
      - 162.5
    * - sf
      - 335.0
      - 301.0
      - 1.113
+     - 1339 / 1204
+     - 28
+     - 3.01
+     - 0.741
+     - 19.90
+     - -8.86
      - 131.3
    * - fs
      - 366.7
      - 316.9
      - 1.157
+     - 1466 / 1267
+     - 40
+     - 3.64
+     - 0.503
+     - 10.01
+     - -6.11
      - 140.9
 
-Over the 30 mismatch samples at tt the ratio lies between 1.1365 and 1.1416. Only fs meets the 1.15 of the specification, so ``frequency_ratio`` and ``frequency_ratio_mc`` stand open in ``signoff/pending`` with these figures. On the schematics the same point runs at 462 MHz at 0 C and 400 MHz at 100 C (ratio 1.155) at tt (``bin/dawnring ring --schematic``). Extraction slows the ring by about 23 % and takes 0.016 off the ratio. It adds the drain junction areas and perimeters and 39 fF of wiring (``ring.wiring_fF``), none of which the schematics carry.
+Over the 30 mismatch samples at tt the ratio lies between 1.1365 and 1.1416, the residual between 3.15 and 3.65 C, the resolution between 0.565 and 0.595 C per count, the smallest step between 34 and 36 counts, and the trim error between 4.97 and 7.27 C. The count falls at every corner and sample, and the largest count (1652, at ff and 0 C) fits the 13-bit counter with room to spare, so ``count_falls``, ``count_falls_mc`` and ``count_fits`` are met. The ratio is met only at fs, and the residual and the resolution nowhere, so those rows stand open in ``signoff/pending`` with these figures.
 
-The calibration figures (counts, residual, resolution, trim) come with the calibration package and the bench's post script. The point has not been through the sizing study, and the second review of the plan (doc/design_review.rst) explains why this topology cannot meet the ratio and the residual together.
+On the schematics the same point runs at 462 MHz at 0 C and 400 MHz at 100 C (ratio 1.155) at tt (``bin/dawnring ring --schematic``). Extraction slows the ring by about 23 % and takes 0.016 off the ratio. It adds the drain junction areas and perimeters and 39 fF of wiring (``ring.wiring_fF``), none of which the schematics carry. A 10 mV rise of the supply speeds the ring by about 0.9 %, which reads as 6 to 9 C. This is a stretch row without a limit, and it is the reason for the supply-compensated variant in the plan.
+
+The point has not been through the sizing study. The ring topology study shows why a plain ring cannot meet the ratio and the residual together.
+
+Check by hand at tt
+~~~~~~~~~~~~~~~~~~~
+
+The printed frequencies at tt are 354.262, 341.248, 329.823, 319.786 and 310.962 MHz. Times 4 us they are 1417.05, 1364.99, 1319.29, 1279.14 and 1243.85, so the counts are 1417, 1364, 1319, 1279 and 1243 (note that 1364.99 rounds down to 1364). The mean count is 6622 / 5 = 1324.4, so the deviations are 92.6, 39.6, -5.4, -45.4 and -81.4 against temperature deviations of -50, -25, 0, 25 and 50 C.
+
+* Sxx = 92.6^2 + 39.6^2 + 5.4^2 + 45.4^2 + 81.4^2 = 18859.2
+* Sxy = -50 x 92.6 - 25 x 39.6 + 25 x (-45.4) + 50 x (-81.4) = -10825
+* a = Sxy / Sxx = -0.57399 C per count, and b = 50 + 0.57399 x 1324.4 = 810.193 C
+* The line reads -3.15, 27.27, 53.10, 76.06 and 96.72 C, so the residuals are -3.15, +2.27, +3.10, +1.06 and -3.28 C, and the largest is 3.28 C at 100 C
+* Resolution is 100 C / (1417 - 1243) = 100 / 174 = 0.5747 C per count
+
+The post script printed ``fit_slope = -0.57399``, ``residual_c = 3.2772`` and ``resolution_c = 0.57471`` for the same run. The slope is negative and the largest residual falls at an end of the range with the middle readings high, as a frequency that falls in a convex curve gives.
 
 Ring drain
 ----------

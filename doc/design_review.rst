@@ -59,12 +59,12 @@ First review
      - medium
      - The TSPC target and the counter width were set for rings that the power limit excludes, and 12 bits could overflow.
      - The grid starts at Ln 0.5 um, the optimiser rejects f(ff, 0 C) over 1.5 GHz, and W = 13.
-     - The row ``count_fits`` (count at 0 C below 6553, which is 2^13 with 25 % to spare) is written in ``signoff/sensor.toml`` and stands open until the ring bench prints ``count_t0``. At the present point f(ff, 0 C) is 413 MHz after extraction, 1652 counts in 4 us. The 1.5 GHz constraint comes with the optimiser.
+     - The row ``count_fits`` (count at 0 C below 6553, which is 2^13 with 25 % to spare) in ``signoff/sensor.toml`` is met: the ring bench's post script gives 1652 counts at ff and 0 C after extraction, and at most 1428 over the 30 samples. The 1.5 GHz constraint comes with the optimiser.
    * - R10
      - medium
      - Each mismatch sample's own slope is a full fit, not a one-point trim, and under-reports the spread.
      - The characterisation run writes the typical slope into ``design/sensor.point``, and the ring bench prints the slope it used.
-     - Not yet. The calibration part and the ring bench's post script.
+     - ``benches/ring_post.tcl`` reads ``trim_slope`` from ``design/sensor.point`` and prints it beside ``trim_error_c``, and signoff's 30 samples give trim errors of 4.97 to 7.27 C (stretch row trim_spread). ``tests/ring_post.test`` (ring-post-trim-typical, ring-post-trim-steep, ring-post-no-slope, ring-post-rising-slope) and ``tests/calibrate.test`` (calibrate-trim-*) check the trim by hand. The slope is the tt fit after extraction until the long-form characterisation writes it (``dawnring:long_form`` in ``signoff/pending``).
    * - R11
      - low
      - A lone maximum on count_error lets a counter that drops 30 edges pass.
@@ -74,7 +74,7 @@ First review
      - low
      - A transient sized for typical points ends before its window at the slow corners, and a failed point stored with its power alone looks cheapest.
      - Transients run for a count of periods, and a failed evaluation is stored as infeasible.
-     - ``benches/ring.sp`` sizes every transient from the measured period and stops with an error when ``ring_out`` gives too few edges. ``tests/ring_bench.test`` (ring-bench-dead) and ``tests/drain_bench.test`` (drain-dead) show that a ring that never starts gives no figures. Storing failed points comes with the optimiser.
+     - ``benches/ring.sp`` sizes every transient from the measured period and stops with an error when ``ring_out`` gives too few edges. ``tests/ring_bench.test`` (ring-bench-dead) and ``tests/drain_bench.test`` (drain-dead) show that a ring that never starts gives no figures. The post script turns a cut-short, empty, garbled or missing log, a failed measure and a flat count into exit 1 (``tests/ring_post.test``, ring-post-truncated, ring-post-empty, ring-post-garbled, ring-post-nan, ring-post-missing, ring-post-failed-measure, ring-post-twice, ring-post-flat), and the calibration routines refuse short, flat and non-numeric input (``tests/calibrate.test``). Storing failed points as infeasible comes with the optimiser.
    * - R13
      - medium
      - A TSPC device narrowed in the layout alone fails LVS before any simulation, so it never shows that the bench catches missed edges.
@@ -84,7 +84,7 @@ First review
      - high
      - Frequency ratio and fit residual pull against each other. No point of 378 reached ratio 1.15 with a residual under 1.90 C.
      - The finger counts are separate variables and the residual is a constraint from the start. The study finds a point that meets both rows after extraction, or records three attempts that show none exists.
-     - The drawn point misses both after extraction (doc/design.rst). See case 2 of the second review below.
+     - The drawn point misses both after extraction, with residuals of 2.86 to 3.82 C and ratios of 1.113 to 1.157 (Sensor ring design notes, Figures after extraction). See case 2 of the second review below.
 
 Second review
 -------------

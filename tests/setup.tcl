@@ -3,7 +3,7 @@ package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
-set scratch [file join $root build tests [file rootname [file tail [info script]]]]
+set scratch [file join $root build tests [file rootname [file tail $::argv0]]]
 file delete -force $scratch
 file mkdir $scratch
 configure -tmpdir $scratch

@@ -1,0 +1,88 @@
+#!/usr/bin/env tclsh
+# Ring bench post script: counts and calibration figures from the deck's log
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require dawnring::spice
+package require dawnring::calibrate
+package require dawnring::point
+
+set temperatures {0 25 50 75 100}
+
+proc fail {message} {
+    puts stderr "ring_post: $message"
+    exit 1
+}
+
+# One figure of the deck, printed exactly once as a finite number
+proc printed {log name} {
+    set values [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S*)" $log]
+    set values [lmap {line value} $values {set value}]
+    if {[llength $values] == 0} {
+        error "the log has no $name (cut short?)"
+    }
+    if {[llength $values] > 1} {
+        error "the log has $name [llength $values] times"
+    }
+    set value [lindex $values 0]
+    if {![calibrate::real $value]} {
+        error "$name = '$value' is not a number"
+    }
+    return $value
+}
+
+proc main {arguments} {
+    global root env temperatures
+    if {[llength $arguments] > 2} {
+        fail "usage: ring_post.tcl ?LOG? ?POINT?"
+    }
+    lassign $arguments log point_file
+    if {$log eq ""} {
+        if {![info exists env(SIGNOFF_DIR)]} {
+            fail "SIGNOFF_DIR is not set and no log was given"
+        }
+        set log [file join $env(SIGNOFF_DIR) run.log]
+    }
+    if {$point_file eq ""} {
+        set point_file [file join $root design sensor.point]
+    }
+
+    set point [point::read $point_file]
+    if {![dict exists $point trim_slope]} {
+        error "$point_file: no trim_slope for the one-point trim"
+    }
+    set slope [dict get $point trim_slope]
+
+    # Error lines and failed measures void the log
+    set text [spice::slurp $log]
+    spice::figures $text
+    set frequencies [lmap t $temperatures {printed $text f_t$t}]
+    set raised [printed $text f_t25_vplus]
+
+    # Counts in the 4 us window
+    set counts [calibrate::counts $frequencies]
+    set fit [calibrate::fit $temperatures $counts]
+    set trim [calibrate::trim $temperatures $counts $slope]
+
+    # Reading change at 25 C for 10 mV more supply, taken on the unrounded
+    # count so that the counter's rounding does not hide it
+    set counts_raised [expr {($raised - [lindex $frequencies 1]) * $::calibrate::window}]
+    set supply_error [expr {[dict get $fit slope] * $counts_raised}]
+
+    foreach t $temperatures count $counts {
+        puts "count_t$t = $count"
+    }
+    puts "count_step_min = [calibrate::step_min $temperatures $counts]"
+    puts [format "fit_slope = %.6g" [dict get $fit slope]]
+    puts [format "fit_offset = %.6g" [dict get $fit offset]]
+    puts [format "fit_r2 = %.8f" [dict get $fit r2]]
+    puts [format "residual_c = %.4f" [dict get $fit residual]]
+    puts [format "resolution_c = %.5f" [calibrate::resolution $temperatures $counts]]
+    puts [format "trim_slope = %.6g" $slope]
+    puts [format "trim_error_c = %.4f" [dict get $trim error]]
+    puts [format "supply_error_c = %.4f" $supply_error]
+}
+
+if {[catch {main $argv} message]} {
+    fail $message
+}

@@ -29,7 +29,7 @@ Other targets: `make build` draws the layouts into `build/gds` and writes the ne
 | lib/ | Tcl packages: point, spice |
 | signoff/ | sensor.toml, the locked limits, the open items |
 | tests/ | tcltest files, known misses, cases |
-| doc/ | Design notes and the review table |
+| doc/ | Design notes, the topology study and the review table |
 | runs/ | Small result files with the command that made them |
 
 `build/` holds everything generated (GDS, extraction, logs) and is not committed.
