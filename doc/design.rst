@@ -126,7 +126,7 @@ The ring bench's post script, ``benches/ring_post.tcl``, reads the deck's log an
 Figures after extraction
 ------------------------
 
-The table is from ``signoff run signoff/sensor.toml`` on the extracted ring (Magic's devices and wiring capacitance), collected with ``bin/dawnring collect runs/ring-corners.csv``. The file's first line names the commit. Counts are in a 4 us window. The trim error uses the typical slope of -0.574 C per count at every corner, which is why it grows at the corners whose own slope is furthest from it (ss and sf).
+The table is from ``signoff run signoff/sensor.toml`` at commit 9a38edd on the extracted ring (Magic's devices and wiring capacitance), collected with ``bin/dawnring collect runs/ring-corners.csv``, whose first line names the same commit. Counts are in a 4 us window. The trim error uses the typical slope of -0.574 C per count at every corner, which is why it grows at the corners whose own slope is furthest from it (ss and sf).
 
 .. list-table::
    :header-rows: 1
