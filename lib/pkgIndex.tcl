@@ -1,3 +1,6 @@
 package ifneeded dawnring::point 1.0 [list source [file join $dir point.tcl]]
 package ifneeded dawnring::spice 1.0 [list source [file join $dir spice.tcl]]
 package ifneeded dawnring::calibrate 1.0 [list source [file join $dir calibrate.tcl]]
+package ifneeded dawnring::optimise 1.0 [list source [file join $dir optimise.tcl]]
+package ifneeded dawnring::pool 1.0 [list source [file join $dir pool.tcl]]
+package ifneeded dawnring::evaluate 1.0 [list source [file join $dir evaluate.tcl]]
