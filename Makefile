@@ -8,7 +8,7 @@ POINT = design/sensor.point
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT = layout/leaf.tcl layout/tile.tcl layout/build.tcl lib/point.tcl $(POINT)
 
-.PHONY: all build netlists unit test clean
+.PHONY: all build netlists unit test test-optimiser bench-optimiser optimise clean
 
 # Main job: layouts and netlists of the design point, then the ring bench at tt
 all: build
@@ -29,6 +29,18 @@ netlists:
 
 unit:
 	tclsh tests/all.tcl
+
+# The optimiser's proof tests alone, as the planted optimiser faults run them
+test-optimiser:
+	tclsh tests/all.tcl tests 'optimise*.test'
+
+# Evaluations and distance from the optimum on the recorded ring grid
+bench-optimiser:
+	tclsh benches/optimiser.tcl
+
+# Sizing run on schematics; writes design/sensor.point only with WRITE=--write
+optimise:
+	bin/dawnring optimise $(WRITE)
 
 test: build unit
 	signoff run signoff/sensor.toml; status=$$?; \

@@ -81,7 +81,7 @@ proc ::optimise::compare_numbers {a b} {
 
 # |F(a) - F(b)| below epsilon; two failed points count as no progress
 proc ::optimise::settled {a b epsilon} {
-    if {$a == $b} {
+    if {$a == Inf && $b == Inf} {
         return 1
     }
     if {$a == Inf || $b == Inf} {
@@ -121,8 +121,7 @@ proc ::optimise::search {space evaluate args} {
     while {$restart < ${-restarts} && $run(evaluations) < ${-budget} && [llength $run(open)]} {
         incr restart
 
-        # Restart from a point not visited yet
-        set x [lindex $run(open) [draw state [llength $run(open)]]]
+        set x [unvisited run state]
         lassign [evaluated run [list $x]] current
         if {$current eq ""} break
 
@@ -175,7 +174,7 @@ proc ::optimise::random_search {space evaluate args} {
     set state [generator [dict get $options -seed]]
     start run $space $evaluate [dict get $options -budget] {}
     while {[llength $run(open)] && $run(evaluations) < $run(budget)} {
-        evaluated run [list [lindex $run(open) [draw state [llength $run(open)]]]]
+        evaluated run [list [unvisited run state]]
     }
     return [finish run {}]
 }
@@ -241,6 +240,15 @@ proc ::optimise::evaluated {runName indices} {
         }
     }
     return [lmap index $indices {dict get $run(table) $index}]
+}
+
+# A point drawn from those not visited yet
+proc ::optimise::unvisited {runName stateName} {
+    upvar 1 $runName run $stateName state
+    if {[llength $run(open)] == 0} {
+        error "optimise: every point has been visited"
+    }
+    return [lindex $run(open) [draw state [llength $run(open)]]]
 }
 
 # Moves the last open point into the visited point's place

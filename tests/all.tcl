@@ -1,10 +1,19 @@
 # Runs every tests/*.test file in its own tclsh and judges the results.
 # tcltest exits 0 even when a test fails, so failures are read from the output.
 
-# An optional argument names another folder of test files, for the runner's own tests.
+# An optional argument names another folder of test files (the runner's own
+# tests), and a second one a pattern of file names (make test-optimiser).
 set here [file dirname [file normalize [info script]]]
-if {[llength $argv] == 1} {
+set pattern *.test
+if {[llength $argv] > 2} {
+    puts "usage: tclsh tests/all.tcl ?FOLDER? ?PATTERN?"
+    exit 1
+}
+if {[llength $argv] >= 1} {
     set here [file normalize [lindex $argv 0]]
+}
+if {[llength $argv] == 2} {
+    set pattern [lindex $argv 1]
 }
 
 proc known_misses {path} {
@@ -28,7 +37,7 @@ set passed 0
 set failed 0
 set unexpected {}
 set listed {}
-set files [lsort [glob -nocomplain -directory $here *.test]]
+set files [lsort [glob -nocomplain -directory $here $pattern]]
 if {[llength $files] == 0} {
     puts "no test files in $here"
     exit 1

@@ -1,0 +1,63 @@
+#!/usr/bin/env tclsh
+# Optimiser benchmark on the recorded ring grid: evaluations and distance
+# from the sweep's optimum, against random search with the same budget
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require dawnring::point
+source [file join $root tests proof.tcl]
+
+proc main {} {
+    global root
+    set base [point::read [file join $root design sensor.point]]
+    set table [proof::ring_table]
+    set space [evaluate::space ring_grid]
+    set size [dict size $table]
+    set budget [expr {$size / 2}]
+    set optimum [dict get [proof::ring_optimum $table $base] F]
+    set evaluate [list proof::ring_batch $table $base]
+
+    puts [format "ring grid: %d points swept, optimum F %.2f uW, budget %d evaluations" $size $optimum $budget]
+    puts [format "%-8s %5s %6s %11s %10s %9s" method seed used "within 5 %" "best F" distance]
+    foreach method {search random_search} {
+        set hits 0
+        set distances {}
+        foreach seed $proof::seeds {
+            set ::trace {}
+            set run [optimise::$method $space [list traced $evaluate] -seed $seed -budget $budget]
+            set found [dict get [dict get $run best] result F]
+            set distance [expr {100.0 * ($found - $optimum) / abs($optimum)}]
+            set reached [first_within $::trace $optimum]
+            if {$distance <= 5.0} {
+                incr hits
+            }
+            lappend distances $distance
+            puts [format "%-8s %5d %6d %11s %10.2f %8.2f%%" [expr {$method eq "search" ? "sgd" : "random"}] \
+                $seed [dict get $run evaluations] $reached $found $distance]
+        }
+        puts [format "%s: %d of %d seeds within 5 %%, mean distance %.2f %%" \
+            [expr {$method eq "search" ? "sgd" : "random"}] $hits [llength $proof::seeds] \
+            [expr {[tcl::mathop::+ {*}$distances] / [llength $distances]}]]
+    }
+}
+
+# Keeps every result in evaluation order
+proc traced {evaluate points} {
+    set results [{*}$evaluate $points]
+    lappend ::trace {*}$results
+    return $results
+}
+
+# Evaluations until the best so far first lies within 5 % of the optimum
+proc first_within {trace optimum} {
+    set count 0
+    foreach result $trace {
+        incr count
+        if {[dict get $result F] <= $optimum + 0.05 * abs($optimum)} {
+            return $count
+        }
+    }
+    return never
+}
+
+main

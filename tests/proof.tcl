@@ -1,0 +1,136 @@
+# Proof cases of the optimiser: a test function with a known minimum, and
+# the recorded ring grid. Sourced by tests/optimise.test and the benchmark.
+package require dawnring::optimise
+package require dawnring::evaluate
+
+namespace eval ::proof {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable seeds {1 2 3 4 5 6 7 8 9 10}
+}
+
+# Test function
+
+# Four variables of eight values, 4096 points. A deep bowl and a shallower
+# one at another corner of the grid, with a ripple that makes every second
+# grid step along each variable a local minimum.
+proc ::proof::function_space {} {
+    set values {0 1 2 3 4 5 6 7}
+    return [dict create a $values b $values c $values d $values]
+}
+
+proc ::proof::function {point} {
+    set global 0.0
+    set local 0.0
+    set ripple 0.0
+    foreach name {a b c d} deep {5 2 6 3} shallow {1 6 1 6} {
+        set x [dict get $point $name]
+        set global [expr {$global + ($x - $deep) ** 2}]
+        set local [expr {$local + 0.6 * ($x - $shallow) ** 2}]
+        set ripple [expr {$ripple + 1.5 * (1 - cos(acos(-1) * $x))}]
+    }
+    return [expr {min(20.0 + $global, 23.0 + $local) + $ripple}]
+}
+
+proc ::proof::function_batch {points} {
+    return [lmap point $points {dict create F [function $point] feasible 1}]
+}
+
+# Lowest value over the whole grid
+proc ::proof::function_minimum {} {
+    set space [function_space]
+    set lowest Inf
+    for {set number 0} {$number < [optimise::space_size $space]} {incr number} {
+        set value [function [optimise::values $space [optimise::nth $space $number]]]
+        set lowest [expr {min($lowest, $value)}]
+    }
+    return $lowest
+}
+
+# Ring grid
+
+# The recorded sweep as a dict of point (variable dict) to figures
+proc ::proof::ring_table {{path ""}} {
+    variable root
+    if {$path eq ""} {
+        set path [file join $root tests cases ring_grid.csv]
+    }
+    if {![file readable $path]} {
+        error "proof: can't read $path"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set lines [lsearch -all -inline -not -glob $lines "#*"]
+    set header [split [lindex $lines 0] ,]
+    set space [evaluate::space ring_grid]
+    set variables [dict keys $space]
+    if {[lrange $header 0 [llength $variables]-1] ne $variables} {
+        error "proof: $path starts with [lrange $header 0 [llength $variables]-1], not $variables"
+    }
+    set table [dict create]
+    foreach line [lrange $lines 1 end] {
+        set cells [split $line ,]
+        if {[llength $cells] != [llength $header]} {
+            error "proof: $path has a row of [llength $cells] fields, not [llength $header]: $line"
+        }
+        set point [dict create]
+        set figures [dict create]
+        foreach name $header value $cells {
+            if {$name in $variables} {
+                dict set point $name $value
+            } elseif {$value ne "failed"} {
+                if {![calibrate::real $value]} {
+                    error "proof: $path: $name = '$value' is not a number"
+                }
+                dict set figures $name $value
+            }
+        }
+        dict set table $point $figures
+    }
+    if {[dict size $table] != [optimise::space_size $space]} {
+        error "proof: $path holds [dict size $table] points, the grid has [optimise::space_size $space]"
+    }
+    return $table
+}
+
+# Evaluator on the recorded table, scored as the optimiser scores a run
+proc ::proof::ring_batch {table base points} {
+    set results {}
+    foreach point $points {
+        set key [dict create]
+        dict for {name value} $point {
+            dict set key $name $value
+        }
+        set figures [dict get $table $key]
+        if {[dict size $figures] < [llength $evaluate::figures]} {
+            set figures {}
+        }
+        lappend results [evaluate::score $figures [evaluate::point $base $point]]
+    }
+    return $results
+}
+
+# Best F of the whole table, feasible points first
+proc ::proof::ring_optimum {table base} {
+    set best ""
+    foreach result [ring_batch $table $base [dict keys $table]] {
+        if {$best eq "" || [optimise::compare $result $best] < 0} {
+            set best $result
+        }
+    }
+    return $best
+}
+
+# Share of seeds whose best point lies within 5 % of the optimum
+proc ::proof::hits {kind space evaluate optimum budget} {
+    variable seeds
+    set hits 0
+    foreach seed $seeds {
+        set search [optimise::$kind $space $evaluate -seed $seed -budget $budget]
+        set found [dict get [dict get $search best] result F]
+        if {$found <= $optimum + 0.05 * abs($optimum)} {
+            incr hits
+        }
+    }
+    return $hits
+}
