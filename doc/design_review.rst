@@ -19,7 +19,7 @@ First review
      - high
      - The first step rule moved every variable by the same large step, so the search clamped to grid corners, and a flipped gradient sign passed the proof test about as often as the right one.
      - Each iteration evaluates one random variable one grid step either side and moves it max(1, round(s/n)) steps against the sign. The proof uses a test function of at least 2500 points with 10 % budget, and random search must do worse.
-     - Not yet. The optimiser part adds the test-function and ring-grid proofs and the gradient_sign fault.
+     - ``tests/optimise.test``: optimise-proof-function (10 of 10 seeds on a 4096-point test function with 10 % budget), optimise-proof-random (random search 3 of 10), optimise-proof-ring (10 of 10 on the recorded 60-point ring grid with half of it as budget, random search 6 of 10 in ``make bench-optimiser``). The planted gradient_sign fault brings the test function to 2 of 10 and is caught by signoff's faults check.
    * - R2
      - high
      - With the ring stopped, a floating TSPC node leaks at ff and 100 C (47 nA into 3 fF, 0.9 V in about 0.06 us), corrupts bit 0 and clocks bit 1. A bench with one short gap never shows it.
@@ -29,12 +29,12 @@ First review
      - high
      - The plan's CI reached 59 minutes before the ring grid, and over 90 with it.
      - The ring grid is swept once outside CI and one point is simulated again in CI. starved_tspc aims at the single row edges_counted_fast.
-     - This part's CI took 3 min 10 s on two cores from a clean clone (``.ci/run`` under ``taskset -c 0,1``). The grid and the row come with the optimiser and sensor parts.
+     - The ring grid is recorded in ``tests/cases/ring_grid.csv`` and the proof reads it in about a second. CI simulates one of its points again (``tests/evaluate.test``, evaluate-grid-current, about 25 s), and the two optimiser faults rerun only ``make test-optimiser``. CI time from a clean clone on two cores is given in the closing note of each part. The edges_counted_fast row comes with the sensor part.
    * - R4
      - medium
      - tcltest exits 0 when a test fails, so a failing unit test or a caught optimiser fault would pass.
      - ``tests/all.tcl`` reads each file's results, prints the known misses, ends with "N passed, M failed" and exits 1 on a failure that is not listed.
-     - ``tests/runner.test``: a clean folder, an unlisted failure, a listed miss, a file that stops early, a skipped test and an empty folder.
+     - ``tests/runner.test``: a clean folder, an unlisted failure, a listed miss, a file that stops early, a skipped test and an empty folder. The optimiser faults rely on it, since ``make test-optimiser`` must exit non-zero and print the failing test's name (``optimise-proof-function failed``).
    * - R5
      - medium
      - A TSPC sized for the fastest grid ring counts the chosen ring with a margin of five, so a starved device still counts every edge.
@@ -49,12 +49,12 @@ First review
      - medium
      - An objective of ring power alone scores S 5 and S 9 nearly alike, while the counter takes about as much again.
      - F is ring power plus E_tail x f, with E_tail measured once on the transistor-level counter.
-     - Not yet. The optimiser and the counter parts.
+     - ``lib/evaluate.tcl`` scores F as the ring power plus ``etail_fj`` x f(25 C), checked by hand in ``tests/evaluate.test`` (evaluate-score-power: 100 uW plus 64 fJ x 480 MHz is 130.72 uW). The value of ``etail_fj`` and the run that measured it are given in Sensor ring design notes, Optimiser. The comparison with the sensor bench's power comes with the sensor part.
    * - R8
      - medium
      - The constrained optimum sits on the binding limit, so about half of the mismatch samples fail.
      - Each constraint carries a guard band of three mismatch sigmas, and candidates run at all five corners and after extraction.
-     - Not yet. The optimiser part.
+     - The guard bands are the point's ``guard_*`` keys, three sigmas of the 30 samples of the signoff run at 9a38edd, and ``tests/evaluate.test`` (evaluate-guard-*, evaluate-guard-edges) shows that a figure inside the specification but inside the band is infeasible. Running the candidates at all five corners and after extraction comes with the sizing study.
    * - R9
      - medium
      - The TSPC target and the counter width were set for rings that the power limit excludes, and 12 bits could overflow.
@@ -74,7 +74,7 @@ First review
      - low
      - A transient sized for typical points ends before its window at the slow corners, and a failed point stored with its power alone looks cheapest.
      - Transients run for a count of periods, and a failed evaluation is stored as infeasible.
-     - ``benches/ring.sp`` sizes every transient from the measured period and stops with an error when ``ring_out`` gives too few edges. ``tests/ring_bench.test`` (ring-bench-dead) and ``tests/drain_bench.test`` (drain-dead) show that a ring that never starts gives no figures. The post script turns a cut-short, empty, garbled or missing log, a failed measure and a flat count into exit 1 (``tests/ring_post.test``, ring-post-truncated, ring-post-empty, ring-post-garbled, ring-post-nan, ring-post-missing, ring-post-failed-measure, ring-post-twice, ring-post-flat), and the calibration routines refuse short, flat and non-numeric input (``tests/calibrate.test``). Storing failed points as infeasible comes with the optimiser.
+     - ``benches/ring.sp`` sizes every transient from the measured period and stops with an error when ``ring_out`` gives too few edges. ``tests/ring_bench.test`` (ring-bench-dead) and ``tests/drain_bench.test`` (drain-dead) show that a ring that never starts gives no figures. The post script turns a cut-short, empty, garbled or missing log, a failed measure and a flat count into exit 1 (``tests/ring_post.test``, ring-post-truncated, ring-post-empty, ring-post-garbled, ring-post-nan, ring-post-missing, ring-post-failed-measure, ring-post-twice, ring-post-flat), and the calibration routines refuse short, flat and non-numeric input (``tests/calibrate.test``). A failed evaluation is stored as infeasible with F = Inf (``tests/optimise.test``, optimise-failed-stored and optimise-compare-failed, and ``tests/evaluate.test``, evaluate-batch-failed and evaluate-score-failed).
    * - R13
      - medium
      - A TSPC device narrowed in the layout alone fails LVS before any simulation, so it never shows that the bench catches missed edges.
