@@ -199,8 +199,11 @@ proc ::evaluate::score {figures point} {
     }
     set conversion [expr {[dict get $figures power_uw]
         + [dict get $point etail_fj] * 1e-15 * [dict get $figures f_t25] * 1e6}]
-    set scored [dict merge $figures [dict create power_uw $conversion ring_uw [dict get $figures power_uw]]]
-    return [optimise::score $scored [constraints $point]]
+    set scored [optimise::score [dict replace $figures power_uw $conversion] [constraints $point]]
+
+    # The figures stay as measured, with the estimate beside them
+    dict set scored figures [dict replace $figures conversion_uw $conversion]
+    return $scored
 }
 
 # Evaluator for optimise::search: runs the points through the pool, one

@@ -34,8 +34,8 @@ test evaluate-score-power {conversion power, hand calculation} -body {
     # 100 uW of ring and 64 fJ x 480 MHz = 30.72 uW of counter
     set score [evaluate::score [good_figures] [dict merge $base {etail_fj 64}]]
     list [format %.2f [dict get $score F]] [dict get $score feasible] \
-        [dict get $score figures ring_uw]
-} -result {130.72 1 100.0}
+        [dict get $score figures power_uw] [format %.2f [dict get $score figures conversion_uw]]
+} -result {130.72 1 100.0 130.72}
 
 foreach {name figure value guarded} {
     ratio f_ratio 1.1500 frequency_ratio
