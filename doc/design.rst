@@ -222,7 +222,7 @@ Optimiser
 
 ``lib/optimise.tcl`` searches the design grid by stochastic gradient descent with random restarts, after Algorithm 1 of the source paper. It works in grid indices, so every move is a whole number of grid steps. A restart draws its start from the points not visited yet. Each iteration picks one variable at random and evaluates the points one grid step either side of the present point along it (at the edge of the grid, the point itself and its one neighbour). The variable then moves against the sign of their difference by max(1, round(s / n)) steps, where s is a quarter of the variable's range and n counts the iterations of the descent, and it is clamped to the grid. A tie is broken by the generator. A descent ends after a set count of iterations (20 by default), or when |F(n+1) - F(n)| stays strictly below epsilon for two iterations. The search ends after its restarts, its evaluation budget, or when every point has been visited. Every evaluation is kept in a table, so no point is simulated twice and cached neighbours cost nothing, and the result is the lowest point of the table, where any feasible point beats every infeasible one. The generator is the package's own (Park and Miller's minimal standard with multiplier 48271), so a seed repeats a search exactly on any machine. All budgets are counts.
 
-The objective is the conversion power at tt, estimated as the ring bench's supply power at 25 C plus E_tail x f(25 C). The bench runs its power figure at 25 C, not the 27 C of the specification, which changes the power by well under 1 %. E_tail, the energy per ring cycle of counter bits 1 to 12 and the register, is kept in ``design/sensor.point`` as ``etail_fj``. The constraints are the specification's rows for ratio, residual, resolution and falling count, read from the locked limits and narrowed by guard bands of three mismatch sigmas (the point's ``guard_*`` keys, from the 30 samples of the signoff run at 9a38edd), and f(ff, 0 C) at most ``f_ff_max`` (1.5 GHz less the same run's three sigmas of f(0 C), 1.477 GHz). An infeasible point scores its power plus 1000 uW per unit of summed normalised violation, so the descent is led back toward the feasible region. A point whose evaluation failed is stored as infeasible with F = Inf.
+The objective is the conversion power at tt, estimated as the ring bench's supply power at 25 C plus E_tail x f(25 C). The bench runs its power figure at 25 C, not the 27 C of the specification, which changes the power by well under 1 %. E_tail, the energy per ring cycle of counter bits 1 to 12 and the register, is kept in ``design/sensor.point`` as ``etail_fj``. ``benches/etail.sp`` measures it on the kit's transistor-level schematics of sky130_fd_sc_hd__dfrbp_1 (bits 1 to 12) and sky130_fd_sc_hd__dfxtp_1 (the register, LOAD idle low) at tt, 27 C and 1.8 V, over 2048 ring cycles after 33. Bit 0 is stood in for by a pulse source through two kit inverters on a supply that is not counted. The run (``SPICE_USERINIT_DIR=FOLDER ngspice -b benches/etail.sp``, with a one-thread ``.spiceinit`` in FOLDER) gave 69.7 fJ at 400 MHz and 69.9 fJ at 800 MHz, with 1.7 nW of leakage with the clock stopped, against the plan's 64 fJ. A count from the kit's liberty (tt_025C_1v80) of two clock transitions, one bit toggle and two register D transitions per ring cycle gives about 56 fJ. The rest is the register's master latches, which follow their bits while LOAD is low and which the liberty's D-pin energy does not hold. A run with LOAD held high gave 53.5 fJ, within 5 % of the liberty count. The constraints are the specification's rows for ratio, residual, resolution and falling count, read from the locked limits and narrowed by guard bands of three mismatch sigmas (the point's ``guard_*`` keys, from the 30 samples of the signoff run at 9a38edd), and f(ff, 0 C) at most ``f_ff_max`` (1.5 GHz less the same run's three sigmas of f(0 C), 1.477 GHz). An infeasible point scores its power plus 1000 uW per unit of summed normalised violation, so the descent is led back toward the feasible region. A point whose evaluation failed is stored as infeasible with F = Inf.
 
 An evaluation (``lib/evaluate.tcl``) is a child process, ``bin/dawnring evaluate POINT FOLDER``, which writes its point's netlists (schematic mode) or draws and extracts the leaf cells and the ring with Magic (``layout/build.tcl`` and ``layout/extract.tcl``, extracted mode), runs ``benches/ring.sp`` at tt with its post script, and runs the 0 C pass of the same bench at ff. ``lib/pool.tcl`` runs up to ``-j N`` of them at once, each in its own run folder with one ngspice thread. A schematic evaluation takes about 25 s of one core and an extracted one about 30 s. At the present point the extracted mode gives 354.8 MHz at 0 C and 137.3 uW at tt against signoff's 354.3 MHz and 137.4 uW on its own extraction, within 0.15 %.
 
@@ -243,7 +243,7 @@ Proof
 
 ``tests/optimise.test`` holds the proof. The test function has four variables of eight values (4096 points), a bowl with its minimum of 22.0, a shallower bowl elsewhere, and a ripple that makes every second step a local minimum. With a budget of 409 evaluations (10 % of the grid) the optimiser's best point lies within 5 % of the minimum for 10 of the 10 seeds, random search for 3, and the optimiser with the gradient sign flipped for 2.
 
-The ring grid is 60 points at fp 1 and S 5 (fn 1 to 4, Ln 0.5 to 1.5 um, Lp 0.15, 0.25 and 0.5 um), swept once on schematics at tt and ff with ``bin/dawnring sweep -j 3 --space ring_grid --out tests/cases/ring_grid.csv`` at commit 826b2ae. The tree had uncommitted changes to the search code and the tests at the time, which the evaluations do not use. No point of the grid meets the residual row, so every point scores a penalty, and the optimum of the table is fn 4, Ln 0.5 um, Lp 0.15 um with F = 444.2 uW (residual 0.58 C, but ratio 1.078). With a budget of 30 evaluations the benchmark (``make bench-optimiser`` at commit aa43408) gives:
+The ring grid is 60 points at fp 1 and S 5 (fn 1 to 4, Ln 0.5 to 1.5 um, Lp 0.15, 0.25 and 0.5 um), swept once on schematics at tt and ff with ``bin/dawnring sweep -j 3 --space ring_grid --out tests/cases/ring_grid.csv`` at commit 4dce3ee. No point of the grid meets the residual and the ratio together, so every point scores a penalty. The optimum of the table is fn 4, Ln 0.5 um, Lp 0.15 um with F = 374.9 uW: its residual is 0.58 C, but its ratio of 1.078 is short of the guarded 1.154, and its conversion power of 308.6 uW is over the 250 uW of the power row. With a budget of 30 evaluations the benchmark (``make bench-optimiser`` at commit a2f2f13) gives:
 
 .. list-table::
    :header-rows: 1
@@ -254,12 +254,12 @@ The ring grid is 60 points at fp 1 and S 5 (fn 1 to 4, Ln 0.5 to 1.5 um, Lp 0.15
      - Mean distance of the best point
    * - Optimiser
      - 10 of 10
-     - 11
+     - 10.5
      - 0.0 %
    * - Random search
      - 6 of 10
      - 17.5 (6 seeds)
-     - 61.8 %
+     - 72.6 %
 
 CI simulates the point fn 3, Ln 1.25 um, Lp 0.15 um of the table again (``tests/evaluate.test``, evaluate-grid-current) and fails if a frequency or the power has moved by more than 0.1 % or a count by more than one. A first version of the descent also counted a step clamped at the grid edge (no change of F) as settled, so descents ended after two such steps with epsilon zero. The ring proof then failed with 6 of 10 seeds, and the rule now follows the plan strictly.
 
