@@ -8,6 +8,7 @@ proc main {} {
     package require dawnring::point
     source [file join $root layout leaf.tcl]
     source [file join $root layout tile.tcl]
+    source [file join $root layout tspc.tcl]
 
     set point_file [expr {[info exists env(POINT)] ? $env(POINT) : "design/sensor.point"}]
     set out [expr {[info exists env(BUILD)] ? $env(BUILD) : "build"}]
@@ -29,9 +30,11 @@ proc main {} {
     save ring_nand
     tile::ring $point $nand [dict create width $drawn($fn)]
     save ring
+    tspc::toggle $point
+    save tspc_toggle
 
     cd $root
-    foreach cell {ring_inv_f1 ring_inv_f2 ring_inv_f3 ring_inv_f4 ring_nand ring} {
+    foreach cell {ring_inv_f1 ring_inv_f2 ring_inv_f3 ring_inv_f4 ring_nand ring tspc_toggle} {
         load $cell
         select top cell
         gds write [file join $out gds $cell.gds]

@@ -65,6 +65,57 @@ proc ::netlist::ring {fn stages} {
     return $text
 }
 
+# TSPC toggle with clear, first counter bit. Stages 1 and 2 are static while
+# clk is low, which is where the stopped ring leaves it, so only qb is
+# dynamic there and the weak inverter xfn/xfp keeps it.
+proc ::netlist::tspc_toggle {point} {
+    variable nfet
+    variable pfet
+    foreach key {tspc_wn tspc_wp tspc_lk tspc_l3} {
+        if {![dict exists $point $key] || ![string is double -strict [dict get $point $key]]
+                || [dict get $point $key] <= 0} {
+            error "the point has no positive $key for tspc_toggle"
+        }
+    }
+    dict with point {}
+    set text ".subckt tspc_toggle clk clr q qn vdd vss\n"
+    foreach {name model drain gate source body w l} [list \
+        xcn $nfet clr_n clr vss vss 0.42 0.15 \
+        xcp $pfet clr_n clr vdd vdd 0.84 0.15 \
+        xp1 $pfet s1 qb vdd vdd $tspc_wp 0.15 \
+        xp2 $pfet x clk s1 vdd $tspc_wp 0.15 \
+        xn1 $nfet x qb vss vss $tspc_wn 0.15 \
+        xp3 $pfet y clk vdd vdd $tspc_wp 0.15 \
+        xn2 $nfet y x s2 vss $tspc_wn 0.15 \
+        xn3 $nfet s2 clk vss vss $tspc_wn 0.15 \
+        xp4 $pfet qb y vdd vdd $tspc_wp 0.15 \
+        xn4 $nfet qb clk s3 vss $tspc_wn $tspc_l3 \
+        xn5 $nfet s3 y vss vss $tspc_wn 0.15 \
+        xpc $pfet qb clr_n vdd vdd 0.84 0.15 \
+        xkn $nfet q qb vss vss 0.42 0.15 \
+        xkp $pfet q qb vdd vdd 0.84 0.15 \
+        xfn $nfet qb q vss vss 0.42 $tspc_lk \
+        xfp $pfet qb q vdd vdd 0.42 $tspc_lk \
+        xon $nfet qn q vss vss 0.42 0.15 \
+        xop $pfet qn q vdd vdd 0.84 0.15] {
+        append text [device $name $model $drain $gate $source $body $w $l]
+    }
+    append text ".ends tspc_toggle\n"
+    return $text
+}
+
+# The first bit, bits 1 to 12 in the ripple block, and the kit inverter
+# that turns CLR into the flip-flops' active-low reset
+proc ::netlist::counter {} {
+    set bits [lmap bit {1 2 3 4 5 6 7 8 9 10 11 12} {string cat q $bit}]
+    set text ".subckt counter clk clr q0 [join $bits] vdd vss\n"
+    append text "xbit0 clk clr q0 bit1_clk vdd vss tspc_toggle\n"
+    append text "xclear clr vss vss vdd vdd clr_n sky130_fd_sc_hd__inv_2\n"
+    append text "xbits bit1_clk clr_n [join $bits] vdd vss ripple\n"
+    append text ".ends counter\n"
+    return $text
+}
+
 proc ::netlist::write {folder cell point_file body} {
     set channel [open [file join $folder $cell.spice] w]
     puts -nonewline $channel "[header $cell $point_file]$body"
@@ -80,6 +131,8 @@ proc ::netlist::main {point_file folder} {
     }
     write $folder ring_nand $point_file [nand $fn $fp $Ln $Lp $wn $wp]
     write $folder ring $point_file [ring $fn $S]
+    write $folder tspc_toggle $point_file [tspc_toggle $point]
+    write $folder counter $point_file [counter]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
