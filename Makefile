@@ -6,7 +6,7 @@ endif
 
 POINT = design/sensor.point
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT = layout/leaf.tcl layout/tile.tcl layout/tspc.tcl layout/build.tcl lib/point.tcl $(POINT)
+LAYOUT = layout/leaf.tcl layout/tile.tcl layout/tspc.tcl layout/rows.tcl layout/build.tcl lib/point.tcl $(POINT)
 
 .PHONY: all build netlists unit test test-optimiser bench-optimiser optimise clean
 

@@ -9,6 +9,7 @@ proc main {} {
     source [file join $root layout leaf.tcl]
     source [file join $root layout tile.tcl]
     source [file join $root layout tspc.tcl]
+    source [file join $root layout rows.tcl]
 
     set point_file [expr {[info exists env(POINT)] ? $env(POINT) : "design/sensor.point"}]
     set out [expr {[info exists env(BUILD)] ? $env(BUILD) : "build"}]
@@ -33,8 +34,14 @@ proc main {} {
     tspc::toggle $point
     save tspc_toggle
 
+    # Counter bits 1 to 12 and the holding register, on kit cells
+    rows::ripple
+    save ripple
+    rows::hold_register
+    save hold_register
+
     cd $root
-    foreach cell {ring_inv_f1 ring_inv_f2 ring_inv_f3 ring_inv_f4 ring_nand ring tspc_toggle} {
+    foreach cell {ring_inv_f1 ring_inv_f2 ring_inv_f3 ring_inv_f4 ring_nand ring tspc_toggle ripple hold_register} {
         load $cell
         select top cell
         gds write [file join $out gds $cell.gds]

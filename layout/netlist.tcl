@@ -116,6 +116,43 @@ proc ::netlist::counter {} {
     return $text
 }
 
+# Bits 1 to 12 of the ripple counter. Bit k toggles on the rise of bit k-1's Q_N,
+# and bit 1 on the rise of clk.
+proc ::netlist::ripple {} {
+    set cell sky130_fd_sc_hd__dfrbp_1
+    set bits 12
+    set ports [list clk clr_n]
+    for {set bit 1} {$bit <= $bits} {incr bit} {
+        lappend ports q$bit
+    }
+    set text ".subckt ripple $ports vdd vss\n"
+    set clock clk
+    for {set bit 1} {$bit <= $bits} {incr bit} {
+        append text "xbit$bit $clock q${bit}_n clr_n vss vss vdd vdd q$bit q${bit}_n $cell\n"
+        set clock q${bit}_n
+    }
+    append text ".ends ripple\n"
+    return $text
+}
+
+# Holding register, 13 bits loaded together on the rise of load
+proc ::netlist::hold_register {} {
+    set cell sky130_fd_sc_hd__dfxtp_1
+    set bits 13
+    set inputs {}
+    set outputs {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend inputs d$bit
+        lappend outputs count$bit
+    }
+    set text ".subckt hold_register load $inputs $outputs vdd vss\n"
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        append text "xbit$bit load d$bit vss vss vdd vdd count$bit $cell\n"
+    }
+    append text ".ends hold_register\n"
+    return $text
+}
+
 proc ::netlist::write {folder cell point_file body} {
     set channel [open [file join $folder $cell.spice] w]
     puts -nonewline $channel "[header $cell $point_file]$body"
@@ -133,6 +170,8 @@ proc ::netlist::main {point_file folder} {
     write $folder ring $point_file [ring $fn $S]
     write $folder tspc_toggle $point_file [tspc_toggle $point]
     write $folder counter $point_file [counter]
+    write $folder ripple $point_file [ripple]
+    write $folder hold_register $point_file [hold_register]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
