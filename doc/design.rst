@@ -202,7 +202,7 @@ Over the 30 mismatch samples at tt the ratio lies between 1.1365 and 1.1416, the
 
 On the schematics the same point runs at 462 MHz at 0 C and 400 MHz at 100 C (ratio 1.155) at tt (``bin/dawnring ring --schematic``). Extraction slows the ring by about 23 % and takes 0.016 off the ratio. It adds the drain junction areas and perimeters and 39 fF of wiring (``ring.wiring_fF``), none of which the schematics carry. A 10 mV rise of the supply speeds the ring by about 0.9 %, which reads as 6 to 9 C. This is a stretch row without a limit, and it is the reason for the supply-compensated variant in the plan.
 
-The point has not been through the sizing study. The ring topology study shows why a plain ring cannot meet the ratio and the residual together.
+The point has not been through the sizing study. Sensor ring: topology study shows why a plain ring cannot meet the ratio and the residual together, and gives a split-bias current-starved ring that meets both on schematics.
 
 Check by hand at tt
 ~~~~~~~~~~~~~~~~~~~

@@ -93,7 +93,7 @@ The second review read the plan and the specification and simulated nothing. Eac
 
 **Case 1. The minimum LOAD gap leaves out the ring drain and the register set-up.** The case holds. After EN falls, an edge already in the loop still runs through the remaining stages and the buffer, and only then does the ripple through the 13 bits start. ``bin/dawnring drain --corner ss`` (``benches/ring_drain.sp`` on the extracted ring, 100 C, worst of eight phases) gives a last ``ring_out`` edge 1.72 ns after EN falls, against a period of 3.88 ns. The counter and register are not built yet, so the rule stands in ``signoff/pending`` under ``dawnring:bench:sensor``: the minimum gap is counted from EN low as ring drain plus the full ripple at ss and 100 C plus the register's set-up, and the bench chooses its preset so that the last counted edge makes the full carry, then loads at that minimum.
 
-**Case 2. The plain ring cannot meet the ratio and the residual together.** See the topology study below.
+**Case 2. The plain ring cannot meet the ratio and the residual together.** The case holds, with one correction. A counter reads frequency, so it is the frequency that must fall linearly with temperature, and the period must then rise faster than linearly, not slower. A ring whose period rises exactly linearly at a ratio of 1.15 leaves 1.85 C in a five-point fit of the 4 us counts (1.79 C without the counter's rounding), as the case says. Schematic runs bear out the rest. Of 288 plain five-stage rings on the plan's grid, none with a ratio of 1.15 or more has a residual under 3.06 C, and three, five and nine stages do no better. Wider NMOS, series resistors and a split-bias current-starved ring were then tried (Sensor ring: topology study). A seven-stage ring whose pull-up current copies an NMOS (falling with temperature) and whose pull-down current copies a PMOS (rising with temperature) meets the ratio, the residual and the resolution at all five corners and in all 30 mismatch samples on schematics, with a worst residual of 1.48 C at fs and so without margin. The drawn ring is still the plain one, and its rows stay open after extraction. The case stays open under ``dawnring:study:sizing`` in ``signoff/pending``: the sizing study must draw the split ring and close the rows after extraction with margin.
 
 **Case 3. Nothing shows that CLR clears the counter.** The case holds for the plan. A tied-off reset in the netlist generator would go into the layout too, so LVS passes, and no row reads the count after a clear. Nothing of the counter is built yet, so the rule stands under ``dawnring:bench:sensor``: after the clear and the wait, a second short window from a count with every bit high is loaded and read, with a preset of zero, and its error goes into count_error.
 

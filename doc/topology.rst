@@ -1,0 +1,376 @@
+Sensor ring: topology study
+===========================
+
+The ring we carry forward from this study is a current-starved ring with split bias. Every inverting stage after the enable NAND has a PMOS header above its PMOS switch and an NMOS footer below its NMOS switch. The header gates share vbp, which is the gate of a PMOS diode loaded by a long NMOS whose gate sits at VDD. The pull-up current therefore copies an NMOS current, and that falls with temperature. The footer gates share vbn, which is the gate of an NMOS diode fed by a long PMOS whose gate sits at ground. The pull-down current copies that PMOS current, which rises with temperature because the pfet_01v8 is below its zero-temperature-coefficient point at 1.8 V. The two edges of each stage thus carry opposite temperature coefficients, and their balance sets the curvature of frequency against temperature.
+
+All figures below are from schematic simulation in ngspice 45 with the sky130A models at 1.8 V. No layout was drawn for the split ring and nothing was extracted, so none of these numbers include wiring or junction parasitics beyond the device models.
+
+Figures
+-------
+
+Each deck runs the ring at 0, 25, 50, 75 and 100 C. A coarse transient first finds the period, then a fine one measures ten periods after four are skipped, at 500 points a period. The count is floor(f x 4 us). The fit, residual and resolution come from the project's calibration package, which the ring bench also uses (see *Sensor ring: design notes*, section Calibration).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Meaning
+   * - Ratio
+     - 1.15 or more
+     - f(0 C) over f(100 C)
+   * - Residual
+     - 1.5 C or less
+     - Largest error of a least-squares line of temperature against count
+   * - Resolution
+     - 0.5 C/count or less
+     - 100 C over the count range
+   * - Falling
+     - 1
+     - The count falls strictly from each temperature to the next
+
+The limits hold at tt, ss, ff, sf and fs, and over 30 mismatch samples at tt. We also kept the ring power at 25 C well under 200 uW and f(ff, 0 C) at or below 1.5 GHz.
+
+Every attempt is a row of ``runs/topology-attempts.csv``, which is rebuilt from the part file of each step. The plain-ring grid has its own table, ``runs/topology-grid.csv``. The command that made each group of rows is given with it below and is also kept in the table's header.
+
+Plain ring
+----------
+
+The grid swept 288 five-stage plain rings over fn 1 to 4, fp 1 to 4, Ln 0.5 to 2.0 um and Lp 0.15 to 0.5 um (``tclsh benches/topology/sweep.tcl grid -j 3``). Residuals range from 0.92 C to 7.75 C, but the low ones all have small ratios. The best point, fn 4, fp 1, Ln 0.5 um, Lp 0.15 um, reaches 0.92 C at a ratio of only 1.0788. Of the 197 points with a ratio of 1.15 or more, the lowest residual is 3.06 C, at fn 1, fp 3, Ln 0.5 um, Lp 0.5 um (ratio 1.1618). Changing the stage count does not help either. The two points rerun at 3, 5 and 9 stages (``tclsh benches/topology/sweep.tcl stages -j 3``) stay between 2.80 C and 3.95 C.
+
+Why the frequency must be linear
+--------------------------------
+
+``tclsh benches/topology/sweep.tcl ideal`` scores two formula curves with f(0 C) = 500 MHz and a ratio of 1.15. The counter reads frequency, so a ring whose period rises linearly with temperature still bends in count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Curve
+     - Residual with count rounding (C)
+     - Residual without rounding (C)
+     - Resolution (C/count)
+   * - Period linear in temperature
+     - 1.853
+     - 1.793
+     - 0.3846
+   * - Frequency linear in temperature
+     - 0.154
+     - 0.000
+     - 0.3831
+
+Even a perfect ring of the first kind uses more than the whole 1.5 C budget at the ratio limit. The plain rings bow the same way. A ring has to bend its period upwards as it warms, and the footer of the split ring is there to do that.
+
+When reading corner runs we found it useful to work with the bow of the curve, k = (f0 + f100 - 2 f50) / (f0 - f100). A pure parabola leaves a residual of about 25 k in C, so the 1.5 C limit is reached near a bow of 0.055 either way once count rounding is allowed for. A positive k is a convex frequency curve. The wide-NMOS plain rings at tt have k between +0.080 and +0.118.
+
+Attempts at tt
+--------------
+
+The first screening ran every topology once at tt (``tclsh benches/topology/sweep.tcl attempts tt -j 3``). The best row of each kind is below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Label
+     - Ratio
+     - Residual (C)
+     - Resolution (C/count)
+     - Ring power at 25 C (uW)
+   * - Plain ring with wide NMOS
+     - wide_n6_ln2.0
+     - 1.1647
+     - 3.380
+     - 0.9709
+     - 142.4
+   * - Plain ring with wide NMOS
+     - wide_n8_ln1.5
+     - 1.1224
+     - 2.186
+     - 0.9434
+     - 191.1
+   * - High-resistance poly in each stage
+     - poly_ln1.0_l30
+     - 1.0752
+     - 1.077
+     - 1.0753
+     - 44.8
+   * - Isolated p-well resistor in each stage
+     - pwell_l10
+     - failed
+     - failed
+     - failed
+     - failed
+   * - Split bias, five stages
+     - split_s5_la8
+     - 1.2827
+     - 0.354
+     - 0.2227
+     - 41.7
+   * - Split bias, seven stages
+     - split_s7_la7
+     - 1.2709
+     - 0.311
+     - 0.3096
+     - 44.2
+   * - Footer bias gate one NMOS gate-source voltage below VDD
+     - tracked_s7
+     - 1.2499
+     - 1.392
+     - 0.3584
+     - 58.4
+
+The p-well ring gave no result at any temperature. The resistor rings flatten the curve only by losing ratio and resolution. Only the split ring meets both ratio and residual at tt, so the corner work went into it.
+
+Split ring at the corners
+-------------------------
+
+The first corner run (``tclsh benches/topology/sweep.tcl attempts corners split_s5_la8 split_s5_la8_f16 split_s7_la7 split_s5_la4 -j 3``) left split_s7_la7 at 1.553 C in sf and 1.664 C in fs, with k of -0.062 in sf and +0.065 in fs. The header current is set by an NMOS and the footer current by a PMOS, so a skewed corner moves the two edges' currents apart, and the share of the period carried by each edge moves with them. In sf the curve bends one way and in fs the other, by nearly the same amount. Centring the curve at tt cannot fix that, and what we needed was a change that brings sf and fs together.
+
+We then ran five rounds, each first at tt and then at all five corners, changing a few parameters of the split ring at a time. Every row is in the attempts table under step ``tt`` or ``corners``. The effects we saw are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change (from split_s7_la7 unless said)
+     - Effect on k
+     - Effect on the sf to fs spread
+   * - NMOS switch length Ln 0.15 to 0.3 or 0.5 um
+     - Up at every corner, most in sf
+     - Narrower, 0.127 down to 0.078
+   * - Two NMOS switch fingers
+     - Up, almost only in sf
+     - Narrower, down to 0.083, but resolution 0.61 C/count in ss
+   * - Two or three header fingers
+     - Down
+     - Wider at Ln 0.15 um. At Ln 0.5 um about unchanged with two and wider with three
+   * - Header and vbp diode length Lh 1 or 2 um
+     - Down, most in sf
+     - Much wider
+   * - Header and vbp diode length Lh 0.35 um (at Ln 0.5 um, fh 3, La 8 um)
+     - Up a little
+     - Slightly narrower
+   * - Footer and vbn diode length Lf 1 um (at Ln 0.5 um, fh 3, La 8 um)
+     - Up, most in sf
+     - Narrower, 0.093 down to 0.055, but fs stays at 1.743 C
+   * - Longer NMOS in the header bias (la)
+     - Up, ratio up
+     - Slightly narrower
+   * - Fewer footer fingers (ff)
+     - Small at Ln 0.15 um, strongly down at Ln 0.5 um
+     - Wider
+   * - Footer bias PMOS length with matching footer fingers
+     - Little
+     - Little
+   * - Two PMOS switch fingers
+     - Up
+     - Wider, and resolution 0.59 C/count in ss
+   * - PMOS switch length Lp 0.25 or 0.5 um, run at tt only
+     - Up by 0.071 at 0.5 um
+     - Not run, as the ratio fell to 1.1542 and 1.1381 and resolution passed 0.5 C/count
+   * - Five or nine stages
+     - Little
+     - Little
+
+The longer NMOS switch, which also lengthens the NAND's NMOS, brings sf and fs together but lifts the whole curve, and more header fingers bring it back down. Every change that lowers k does so more in sf than in fs, so it widens the spread again. The best rings sit with k near -0.05 in sf and +0.06 in fs, just inside the limit, and fs is the worst corner in most of them.
+
+Best configuration
+------------------
+
+Two configurations meet every limit at all five corners, and one of them also holds over mismatch. That one, split_s7_la7_ln0.5_fh2_ff6, is the ring we carry. The two differ only in the header and footer fingers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - split_s7_la7_ln0.5_fh3
+     - split_s7_la7_ln0.5_fh2_ff6
+     - Meaning
+   * - S
+     - 7
+     - 7
+     - Stages, the NAND and six starved inverters
+   * - fn, Ln
+     - 1, 0.5 um
+     - 1, 0.5 um
+     - NMOS switch fingers, 0.42 um wide, and length, in the NAND as well
+   * - fp, Lp
+     - 1, 0.15 um
+     - 1, 0.15 um
+     - PMOS switch fingers, 0.84 um wide, and length
+   * - fh, Lh
+     - 3, 0.5 um
+     - 2, 0.5 um
+     - Header fingers per stage, 0.84 um wide, and length of the header and of the vbp diode
+   * - ff, Lf
+     - 8, 0.5 um
+     - 6, 0.5 um
+     - Footer fingers per stage, 0.42 um wide, and length of the footer and of the vbn diode
+   * - fa, La
+     - 1, 7.0 um
+     - 1, 7.0 um
+     - NMOS held on under the vbp diode
+   * - fb, Lb
+     - 1, 4.0 um
+     - 1, 4.0 um
+     - PMOS held on above the vbn diode
+
+The diodes are one finger each. The buffer and its load are minimum inverters with two PMOS fingers on their own supply, so they do not enter the ring power.
+
+split_s7_la7_ln0.5_fh3 has the lowest worst-corner residual of all runs. Its corner rows come from ``tclsh benches/topology/sweep.tcl attempts corners split_s7_la5_ln0.5_fh2 split_s7_la7_ln0.5_fh3 split_s7_la7_ln0.75_fh3 split_s7_la7_fn2_ln0.3_fh2 split_s5_la6_ln0.5_fh2 split_s9_la6_ln0.5_fh2 -j 3``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f(0 C) (MHz)
+     - f(100 C) (MHz)
+     - Ratio
+     - Residual (C)
+     - Resolution (C/count)
+     - Falling
+     - Ring power at 25 C (uW)
+   * - tt
+     - 528.703
+     - 436.017
+     - 1.2126
+     - 0.587
+     - 0.2703
+     - 1
+     - 63.9
+   * - ss
+     - 449.661
+     - 376.114
+     - 1.1955
+     - 0.953
+     - 0.3401
+     - 1
+     - 54.2
+   * - ff
+     - 612.352
+     - 496.585
+     - 1.2331
+     - 0.525
+     - 0.2160
+     - 1
+     - 74.9
+   * - sf
+     - 516.176
+     - 448.659
+     - 1.1505
+     - 1.381
+     - 0.3704
+     - 1
+     - 61.9
+   * - fs
+     - 522.211
+     - 414.615
+     - 1.2595
+     - 1.403
+     - 0.2326
+     - 1
+     - 64.4
+
+Its ratio in sf is 1.1505, which leaves no margin at all. split_s7_la7_ln0.5_fh2_ff6 trades some residual for ratio. Its rows come from ``tclsh benches/topology/sweep.tcl attempts corners split_s7_la7_ln0.5_fh2_ff5 split_s7_la7_ln0.5_fh2_ff6 split_s7_la6_ln0.5_fh2 split_s7_la8_ln0.5_fh3 split_s7_la7_ln0.4_fh2 -j 3``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f(0 C) (MHz)
+     - f(100 C) (MHz)
+     - Ratio
+     - Residual (C)
+     - Resolution (C/count)
+     - Falling
+     - Ring power at 25 C (uW)
+   * - tt
+     - 384.859
+     - 311.39
+     - 1.2359
+     - 0.343
+     - 0.3401
+     - 1
+     - 52.0
+   * - ss
+     - 328.881
+     - 271.253
+     - 1.2125
+     - 0.440
+     - 0.4348
+     - 1
+     - 44.3
+   * - ff
+     - 443.005
+     - 351.151
+     - 1.2616
+     - 0.869
+     - 0.2717
+     - 1
+     - 60.7
+   * - sf
+     - 377.525
+     - 322.825
+     - 1.1694
+     - 1.415
+     - 0.4566
+     - 1
+     - 50.2
+   * - fs
+     - 378.251
+     - 294.203
+     - 1.2857
+     - 1.482
+     - 0.2967
+     - 1
+     - 52.6
+
+Both rings draw well under the 200 uW budget, at most 74.9 uW (ff) and 60.7 uW (ff) at 25 C, and f(ff, 0 C) is 612 MHz and 443 MHz.
+
+Mismatch
+--------
+
+Both configurations were run over 30 mismatch samples at tt_mm, seeds 1 to 30 (``tclsh benches/topology/sweep.tcl attempts mismatch split_s7_la7_ln0.5_fh3 split_s7_la7_ln0.5_fh2_ff6 -j 3``). The spread over the samples is below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - split_s7_la7_ln0.5_fh3 min
+     - split_s7_la7_ln0.5_fh3 max
+     - split_s7_la7_ln0.5_fh2_ff6 min
+     - split_s7_la7_ln0.5_fh2_ff6 max
+   * - Ratio
+     - 1.1631
+     - 1.2364
+     - 1.2049
+     - 1.2636
+   * - Residual (C)
+     - 0.112
+     - 1.897
+     - 0.142
+     - 1.11
+   * - Resolution (C/count)
+     - 0.2445
+     - 0.3484
+     - 0.3086
+     - 0.3922
+   * - f(25 C) (MHz)
+     - 468.508
+     - 536.991
+     - 340.051
+     - 387.263
+   * - Ring power at 25 C (uW)
+     - 61.2
+     - 66.8
+     - 49.7
+     - 53.6
+
+split_s7_la7_ln0.5_fh2_ff6 meets every limit in all 30 samples, with its largest residual at 1.11 C and its smallest ratio at 1.2049. split_s7_la7_ln0.5_fh3 does not. Seeds 14, 22 and 30 leave residuals of 1.846 C, 1.897 C and 1.726 C, so its low corner residuals do not survive mismatch.
+
+What is still open
+------------------
+
+The carried ring meets the limits, but only just. Its fs residual is 1.482 C and its sf residual 1.415 C, against a limit of 1.5 C, and we had aimed at 1.2 C. Its sf resolution is 0.4566 C/count against 0.5. We found no single change that brings the sf and fs bows together without lifting the whole curve, and none of the 37 split configurations run at the corners reached 1.2 C in both skewed corners. A ring with more margin may need a different bias, for example one in which both edges take their current from branches with the same mix of NMOS and PMOS.
+
+The study was schematic only. No layout of the split ring exists, so nothing was extracted, and the starved stages, bias branches and their wiring have not been drawn in the row plan of the plain cells. Supply sensitivity, the one-point trim and the ring drain were not run on the split ring, and mismatch was run only at tt, not combined with the skewed corners. Corners were run at 1.8 V only. The bias nodes vbp and vbn carry no decoupling capacitance.
