@@ -31,17 +31,19 @@ proc main {} {
     save ring_nand
     tile::ring $point $nand [dict create width $drawn($fn)]
     save ring
-    tspc::toggle $point
+    set tspc [tspc::toggle $point]
     save tspc_toggle
 
     # Counter bits 1 to 12 and the holding register, on kit cells
-    rows::ripple
+    set ripple [rows::ripple]
     save ripple
     rows::hold_register
     save hold_register
+    tile::counter $tspc $ripple
+    save counter
 
     cd $root
-    foreach cell {ring_inv_f1 ring_inv_f2 ring_inv_f3 ring_inv_f4 ring_nand ring tspc_toggle ripple hold_register} {
+    foreach cell {ring_inv_f1 ring_inv_f2 ring_inv_f3 ring_inv_f4 ring_nand ring tspc_toggle ripple hold_register counter} {
         load $cell
         select top cell
         gds write [file join $out gds $cell.gds]

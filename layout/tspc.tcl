@@ -135,6 +135,7 @@ proc ::tspc::cut_at {box y} {
 }
 
 # Draws and saves tspc_toggle at the point's tspc_ sizes; returns its width
+# and the metal1 boxes of its signal ports
 proc ::tspc::toggle {point} {
     variable cut
     variable end_column
@@ -351,5 +352,5 @@ proc ::tspc::toggle {point} {
     }
 
     save tspc_toggle
-    return $width
+    return [dict create width $width clk [list $cx1 $cy1 $cx2 $cy2] clr $clr_pad q $q_pad qn $qn_pad]
 }
