@@ -202,7 +202,7 @@ Over the 30 mismatch samples at tt the ratio lies between 1.1365 and 1.1416, the
 
 On the schematics the same point runs at 462 MHz at 0 C and 400 MHz at 100 C (ratio 1.155) at tt (``bin/dawnring ring --schematic``). Extraction slows the ring by about 23 % and takes 0.016 off the ratio. It adds the drain junction areas and perimeters and 39 fF of wiring (``ring.wiring_fF``), none of which the schematics carry. A 10 mV rise of the supply speeds the ring by about 0.9 %, which reads as 6 to 9 C. This is a stretch row without a limit, and it is the reason for the supply-compensated variant in the plan.
 
-The point has not been through the sizing study. Sensor ring: topology study shows why a plain ring cannot meet the ratio and the residual together, and gives a split-bias current-starved ring that meets both on schematics.
+The point has not been through the sizing study. The topology study (Sensor ring: topology study) shows why a plain ring cannot meet the ratio and the residual together, and gives a split-bias current-starved ring that meets both on schematics.
 
 Check by hand at tt
 ~~~~~~~~~~~~~~~~~~~
@@ -222,7 +222,7 @@ Optimiser
 
 ``lib/optimise.tcl`` searches the design grid by stochastic gradient descent with random restarts, after Algorithm 1 of the source paper. It works in grid indices, so every move is a whole number of grid steps. A restart draws its start from the points not visited yet. Each iteration picks one variable at random and evaluates the points one grid step either side of the present point along it (at the edge of the grid, the point itself and its one neighbour). The variable then moves against the sign of their difference by max(1, round(s / n)) steps, where s is a quarter of the variable's range and n counts the iterations of the descent, and it is clamped to the grid. A tie is broken by the generator. A descent ends after a set count of iterations (20 by default), or when |F(n+1) - F(n)| stays strictly below epsilon for two iterations. The search ends after its restarts, its evaluation budget, or when every point has been visited. Every evaluation is kept in a table, so no point is simulated twice and cached neighbours cost nothing, and the result is the lowest point of the table, where any feasible point beats every infeasible one. The generator is the package's own (Park and Miller's minimal standard with multiplier 48271), so a seed repeats a search exactly on any machine. All budgets are counts.
 
-The objective is the conversion power at tt, estimated as the ring bench's supply power at 25 C plus E_tail x f(25 C). The bench runs its power figure at 25 C, not the 27 C of the specification, which changes the power by well under 1 %. E_tail, the energy per ring cycle of counter bits 1 to 12 and the register, is kept in ``design/sensor.point`` as ``etail_fj``. ``benches/etail.sp`` measures it on the kit's transistor-level schematics of sky130_fd_sc_hd__dfrbp_1 (bits 1 to 12) and sky130_fd_sc_hd__dfxtp_1 (the register, LOAD idle low) at tt, 27 C and 1.8 V, over 2048 ring cycles after 33. Bit 0 is stood in for by a pulse source through two kit inverters on a supply that is not counted. The run (``SPICE_USERINIT_DIR=FOLDER ngspice -b benches/etail.sp``, with a one-thread ``.spiceinit`` in FOLDER) gave 69.7 fJ at 400 MHz and 69.9 fJ at 800 MHz, with 1.7 nW of leakage with the clock stopped, against the plan's 64 fJ. A count from the kit's liberty (tt_025C_1v80) of two clock transitions, one bit toggle and two register D transitions per ring cycle gives about 56 fJ. The rest is the register's master latches, which follow their bits while LOAD is low and which the liberty's D-pin energy does not hold. A run with LOAD held high gave 53.5 fJ, within 5 % of the liberty count. The constraints are the specification's rows for ratio, residual, resolution and falling count, read from the locked limits and narrowed by guard bands of three mismatch sigmas (the point's ``guard_*`` keys, from the 30 samples of the signoff run at 9a38edd), and f(ff, 0 C) at most ``f_ff_max`` (1.5 GHz less the same run's three sigmas of f(0 C), 1.477 GHz). An infeasible point scores its power plus 1000 uW per unit of summed normalised violation, so the descent is led back toward the feasible region. A point whose evaluation failed is stored as infeasible with F = Inf.
+The objective is the conversion power at tt, estimated as the ring bench's supply power at 25 C plus E_tail x f(25 C). The bench runs its power figure at 25 C, not the 27 C of the specification, which changes the power by well under 1 %. E_tail, the energy per ring cycle of counter bits 1 to 12 and the register, is kept in ``design/sensor.point`` as ``etail_fj``. It is 139.4 fJ, measured on the extracted cells (see Counter energy below). The constraints are the specification's rows for ratio, residual, resolution and falling count, read from the locked limits and narrowed by guard bands of three mismatch sigmas (the point's ``guard_*`` keys, from the 30 samples of the signoff run at 9a38edd), and f(ff, 0 C) at most ``f_ff_max`` (1.5 GHz less the same run's three sigmas of f(0 C), 1.477 GHz). An infeasible point scores its power plus 1000 uW per unit of summed normalised violation, so the descent is led back toward the feasible region. A point whose evaluation failed is stored as infeasible with F = Inf.
 
 An evaluation (``lib/evaluate.tcl``) is a child process, ``bin/dawnring evaluate POINT FOLDER``, which writes its point's netlists (schematic mode) or draws and extracts the leaf cells and the ring with Magic (``layout/build.tcl`` and ``layout/extract.tcl``, extracted mode), runs ``benches/ring.sp`` at tt with its post script, and runs the 0 C pass of the same bench at ff. ``lib/pool.tcl`` runs up to ``-j N`` of them at once, each in its own run folder with one ngspice thread. A schematic evaluation takes about 25 s of one core and an extracted one about 30 s. At the present point the extracted mode gives 354.8 MHz at 0 C and 137.3 uW at tt against signoff's 354.3 MHz and 137.4 uW on its own extraction, within 0.15 %.
 
@@ -269,3 +269,108 @@ Ring drain
 ----------
 
 ``benches/ring_drain.sp`` drops EN at eight phases of one ring period and measures the last ``ring_out`` edge after it, at 100 C. On the extracted ring the worst phase gives 1.72 ns at ss (period 3.88 ns) and 1.43 ns at tt (period 3.22 ns), from ``bin/dawnring drain --corner ss`` and ``--corner tt``. This is the ring's share of the minimum LOAD gap, which the sensor bench will need.
+
+First counter bit
+-----------------
+
+Bit 0 runs at the ring frequency, so it is a true single-phase-clock (TSPC) toggle stage of our own, ``tspc_toggle``, clocked by ``ring_out``. Stage 1 (xp1, xp2, xn1) is transparent while the clock is low and gives x = not qb. Stage 2 (xp3, xn2, xn3) precharges y high while the clock is low and evaluates y = not x when it rises. Stage 3 (xp4, xn4, xn5) drives qb = not y while the clock is high. With its input taken from qb, the stage toggles on every rising edge of ``ring_out``. The inverter xkn/xkp gives the output q (bit 0, to the register) and xon/xop gives qn, which rises when bit 0 falls and clocks bit 1.
+
+The stopped ring holds ``ring_out`` low. With the clock low, stages 1 and 2 are static (x is driven by xp1/xp2 or xn1, and y by xp3), so qb is the only node that floats. A weak inverter (xfn/xfp, 0.42 um wide and 1.0 um long) feeds q back onto qb and holds it in both states. Without it a stored low on qb leaks up through xp4 and flips bit 0 within the 1 us gap at ff and 100 C (a schematic run of the cell with xfn/xfp removed read q = 0 after 1 us, where it had been 1.8 V). The clear is a PMOS (xpc) that pulls qb high, so q = 0, while CLR is high. CLR is only high while the ring is stopped, so it never fights stage 3, and it overcomes the weak keeper.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Function
+   * - clk
+     - ``ring_out``; bit 0 toggles on its rising edge
+   * - clr
+     - Clears bit 0 (q low) while high; low during the window
+   * - q
+     - Bit 0
+   * - qn
+     - Inverse of bit 0, clock of bit 1
+   * - vdd, vss
+     - 1.8 V supply
+
+The sizes live in ``design/sensor.point`` (``tspc_wn`` 0.42 um and ``tspc_wp`` 0.84 um for the clocked stages, ``tspc_lk`` 1.0 um for the keeper, ``tspc_l3`` 0.15 um for xn4, the device that the planted starved_tspc fault will lengthen). Every length is 0.15 um elsewhere. ``layout/tspc.tcl`` draws the cell from the same keys in one 5.0 um row of ten gate columns on the ring's row plan, 8.69 um wide (46.2 um2 by ``tspc_toggle.area_um2``), with 10.3 fF of wiring.
+
+On its extracted netlist the cell toggled on all 30 of 30 clock edges at 1.5 GHz at ff and 0 C after a clear, with 180 ps from clock to q. It held q at 0.1 mV and at 1.800 V for 1 us with the clock low at ff and 100 C. These were throw-away decks on signoff's extraction of the cell, not committed. The committed check of both is the counter bench below. On schematics the same sizes toggle cleanly at 2.5 GHz at ff and 0 C, 1.7 times the 1.5 GHz ceiling.
+
+Counter and register
+--------------------
+
+``counter`` holds ``tspc_toggle`` as bit 0, a kit ``sky130_fd_sc_hd__inv_2`` that turns CLR into the active-low reset, and ``ripple``, a row of 12 ``sky130_fd_sc_hd__dfrbp_1`` for bits 1 to 12. Each flip-flop has D tied to its own Q_N and is clocked by the Q_N of the bit below, so it toggles when that bit falls. ``hold_register`` is a row of 13 ``sky130_fd_sc_hd__dfxtp_1`` clocked together by LOAD. The kit cells are placed from $PDK_ROOT by ``layout/rows.tcl`` with a ``sky130_fd_sc_hd__tapvpwrvgnd_1`` between every two counter bits and every two register bits, and wired on li, metal1 and metal2. ``layout/tile.tcl`` places the TSPC 0.24 um low so that its vss rail lies on the row's, and joins its vdd rail to the row's with a metal1 riser in the 1.66 um gap that also keeps the two n-wells apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Bounding box (um2)
+     - Wiring (fF)
+   * - counter
+     - about 145 by 5.1
+     - 740.4
+     - 230.7
+   * - ripple
+     - 133.3 by 3.2
+     - 426.6
+     - 216.9
+   * - hold_register
+     - 99.7 by 3.2
+     - 319.2
+     - 149.1
+
+Bit 1 runs at half the ring frequency, 750 MHz at the 1.5 GHz ceiling, so its clock is high and low for 0.67 ns each. The kit's liberty asks for a CLK pulse of at least 0.17 ns high and 0.21 ns low at tt_025C_1v80 (0.08 and 0.10 ns at ff_n40C_1v95) for a 10 ps input slew, or about 0.29 and 0.33 ns at 100 ps by interpolation, so bit 1 has at least twice the pulse width it needs.
+
+Counter bench
+~~~~~~~~~~~~~
+
+``benches/counter.sp`` runs the extracted ``counter`` and ``hold_register`` with ``ring_out`` driven by a source through two ring inverters. The counter is preset with ``.ic`` on both latches of every bit, written by ``benches/counter_preset.tcl`` from the parameter ``preset``. Four clock edges follow at ``f_clk``, as the ring gives them before it stops with ``ring_out`` low. LOAD rises 12 ns after the last edge and again 1 us after it, and COUNT is read 1 ns after each LOAD. One pass starts at 4092, so the last edge carries through every bit into bit 12 (4095 to 4096) just before the first load and bit 0 is held low for 1 us. A second pass starts at 4093 and ends on 4097 with bit 0 held high. The bench prints each load's error (register count less preset less four), ``count_error`` (the larger in size, with its sign), ``loads_differ`` (passes whose two loads differ) and ``settle_ns`` (last clock edge to the full carry into bit 12).
+
+The names of the flip-flops' latch nets in the preset are Magic's, which drop the trailing # of the kit's schematic names, so the preset fits the extracted counter only.
+
+The project's own rows in ``signoff/sensor.toml`` hold ``count_error`` between -1 and 1 and ``loads_differ`` at 0 at ff and 0 C (1.5 GHz), at ff and 100 C (1.5 GHz, the leakiest hold) and at ss and 100 C (250 MHz, the slowest ring), and ``settle_ns`` at most 11.5 ns at ss and 100 C. ``signoff sim signoff/sensor.toml counter`` on the extracted cells gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and temperature
+     - Clock
+     - Load errors (4092 short, long, 4093 short, long)
+     - Full carry settles in
+   * - ff, 0 C
+     - 1.5 GHz
+     - 0, 0, 0, 0
+     - 5.63 ns
+   * - ff, 100 C
+     - 1.5 GHz
+     - 0, 0, 0, 0
+     - 5.60 ns
+   * - ss, 100 C
+     - 250 MHz
+     - 0, 0, 0, 0
+     - 9.75 ns
+
+A first version loaded 6 ns after the last edge, from a schematic run that settled in 4.2 ns at ss and 100 C. After extraction the full carry took 9.6 ns there, and the load at 6 ns read 3968 for 4096 (bits 7 to 12 not yet moved) in the first pass and 1 for 4097 in the second. This is case 1 of the second review. The gap is now 12 ns after the last edge, 2.25 ns over the slowest ripple. Counted from EN falling it is 13.7 ns with the ring's drain of 1.72 ns at ss and 100 C, and the datasheet will state a minimum gap of 14 ns and a maximum of 1 us.
+
+Counter energy
+~~~~~~~~~~~~~~
+
+``benches/etail.sp`` runs ``ripple`` and ``hold_register`` on one measured supply, with bit 0 stood in for by a source through two ring inverters on a supply that is not counted and LOAD held low. It integrates the supply charge over 512 ring cycles at 400 MHz after 33, and prints ``etail_fj``, the energy per ring cycle. The stretch row ``counter_energy`` runs it at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - E_tail (fJ per ring cycle)
+     - Run
+   * - Kit schematic cells
+     - 69.1
+     - ``signoff sim signoff/sensor.toml etail --corner tt --schematic``
+   * - Extracted ripple and hold_register
+     - 139.4
+     - ``signoff sim signoff/sensor.toml etail --corner tt``
+
+The kit's schematic netlists of the flip-flops carry no source and drain areas, and the extraction adds those junctions and 366 fF of wiring, so the extracted figure is about twice the schematic one. The optimiser uses the extracted 139.4 fJ. A count from the kit's liberty (tt_025C_1v80) of two clock transitions, one bit toggle and two register D transitions per ring cycle gives about 56 fJ, within 25 % of the schematic run. The rest is the register's master latches, which follow their bits while LOAD is low and which the liberty's D-pin energy does not hold. An earlier version of the deck that placed the kit flip-flops directly and ran 2048 cycles gave 69.7 fJ at 400 MHz and 69.9 fJ at 800 MHz on schematics, with 1.7 nW of leakage.

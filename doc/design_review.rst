@@ -24,7 +24,7 @@ First review
      - high
      - With the ring stopped, a floating TSPC node leaks at ff and 100 C (47 nA into 3 fF, 0.9 V in about 0.06 us), corrupts bit 0 and clocks bit 1. A bench with one short gap never shows it.
      - The stopped ring leaves the TSPC in its driven phase and the other node gets a weak keeper. The sensor bench loads at the minimum and the maximum (1 us) gap, and measures standby after a clear.
-     - Not yet. The ring's part is shown: with EN low the ring bench's operating point has the NAND output at 1.8 V and ``ring_out`` at 0 V (``bin/dawnring ring``, schematic and extracted). The TSPC and counter part adds the 1 us hold at ff and 100 C, and the sensor part the two loads.
+     - The stopped ring holds ``ring_out`` low, where the TSPC's first two stages are static, and its one dynamic node qb has a weak keeper (Sensor ring design notes, First counter bit). The counter bench loads the register 12 ns and 1 us after the last edge with the clock held low, once with bit 0 low and once high, and the rows ``counter_hot`` and ``counter_hot_loads`` (ff, 100 C) hold both loads equal and within one count: all four loads read exactly in ``signoff run signoff/sensor.toml``. The sensor part adds the two loads on the whole sensor and the standby current.
    * - R3
      - high
      - The plan's CI reached 59 minutes before the ring grid, and over 90 with it.
@@ -44,12 +44,12 @@ First review
      - medium
      - A 50 ns window never toggles bits 6 to 12, so a broken upper bit or a short LOAD gap passes.
      - The counter and sensor benches preset the counter just below a carry through every bit and load at the minimum gap as well as the maximum.
-     - Not yet. The counter bench and the sensor bench.
+     - ``benches/counter.sp`` presets 4092 so that the last of four edges carries through every bit into bit 12, and loads at the minimum gap and after 1 us (rows ``counter_fast``, ``counter_hot``, ``counter_slow``, ``counter_settling``). Its first 6 ns gap read 3968 for 4096 at ss and 100 C after extraction, and the gap is now 12 ns against a 9.75 ns full carry. The sensor bench comes with the sensor part.
    * - R7
      - medium
      - An objective of ring power alone scores S 5 and S 9 nearly alike, while the counter takes about as much again.
      - F is ring power plus E_tail x f, with E_tail measured once on the transistor-level counter.
-     - ``lib/evaluate.tcl`` scores F as the ring power plus ``etail_fj`` x f(25 C), checked by hand in ``tests/evaluate.test`` (evaluate-score-power: 100 uW plus 64 fJ x 480 MHz is 130.72 uW). The value of ``etail_fj`` and the run that measured it are given in Sensor ring design notes, Optimiser. The comparison with the sensor bench's power comes with the sensor part.
+     - ``lib/evaluate.tcl`` scores F as the ring power plus ``etail_fj`` x f(25 C), checked by hand in ``tests/evaluate.test`` (evaluate-score-power: 100 uW plus 64 fJ x 480 MHz is 130.72 uW). The value of ``etail_fj`` (139.4 fJ after extraction, 69.1 fJ on the kit's schematics) and the runs that measured it are given in Sensor ring design notes, Counter energy. The comparison with the sensor bench's power comes with the sensor part.
    * - R8
      - medium
      - The constrained optimum sits on the binding limit, so about half of the mismatch samples fail.
@@ -59,7 +59,7 @@ First review
      - medium
      - The TSPC target and the counter width were set for rings that the power limit excludes, and 12 bits could overflow.
      - The grid starts at Ln 0.5 um, the optimiser rejects f(ff, 0 C) over 1.5 GHz, and W = 13.
-     - The row ``count_fits`` (count at 0 C below 6553, which is 2^13 with 25 % to spare) in ``signoff/sensor.toml`` is met: the ring bench's post script gives 1652 counts at ff and 0 C after extraction, and at most 1428 over the 30 samples. The 1.5 GHz constraint comes with the optimiser.
+     - The row ``count_fits`` (count at 0 C below 6553, which is 2^13 with 25 % to spare) in ``signoff/sensor.toml`` is met: the ring bench's post script gives 1652 counts at ff and 0 C after extraction, and at most 1428 over the 30 samples. The optimiser rejects f(ff, 0 C) over 1.477 GHz (``tests/evaluate.test``, evaluate-guard-speed). The extracted counter counts a 1.5 GHz clock at ff and 0 C without error (row ``counter_fast``), and bit 1's flip-flop has at least twice the liberty's minimum pulse width at 750 MHz.
    * - R10
      - medium
      - Each mismatch sample's own slope is a full fit, not a one-point trim, and under-reports the spread.
@@ -91,10 +91,10 @@ Second review
 
 The second review read the plan and the specification and simulated nothing. Each case below was checked with the shortest run that would show it.
 
-**Case 1. The minimum LOAD gap leaves out the ring drain and the register set-up.** The case holds. After EN falls, an edge already in the loop still runs through the remaining stages and the buffer, and only then does the ripple through the 13 bits start. ``bin/dawnring drain --corner ss`` (``benches/ring_drain.sp`` on the extracted ring, 100 C, worst of eight phases) gives a last ``ring_out`` edge 1.72 ns after EN falls, against a period of 3.88 ns. The counter and register are not built yet, so the rule stands in ``signoff/pending`` under ``dawnring:bench:sensor``: the minimum gap is counted from EN low as ring drain plus the full ripple at ss and 100 C plus the register's set-up, and the bench chooses its preset so that the last counted edge makes the full carry, then loads at that minimum.
+**Case 1. The minimum LOAD gap leaves out the ring drain and the register set-up.** The case holds, and the counter bench showed it. After EN falls, an edge already in the loop still runs through the remaining stages and the buffer, and only then does the ripple through the 13 bits start. ``bin/dawnring drain --corner ss`` (``benches/ring_drain.sp`` on the extracted ring, 100 C, worst of eight phases) gives a last ``ring_out`` edge 1.72 ns after EN falls, against a period of 3.88 ns. The counter bench (``benches/counter.sp``) chooses its preset so that the last edge makes the full carry. With a load 6 ns after that edge, chosen from a schematic ripple of 4.2 ns, the extracted counter and register at ss and 100 C read 3968 for 4096, since the full carry took 9.6 ns. The gap after the last edge is now 12 ns, held by the row ``counter_settling`` (full carry at most 11.5 ns, 9.75 ns measured), so the minimum gap from EN low is 1.72 + 12 = 13.7 ns. The sensor bench is not built yet, so the rule stands in ``signoff/pending`` under ``dawnring:bench:sensor``.
 
 **Case 2. The plain ring cannot meet the ratio and the residual together.** The case holds, with one correction. A counter reads frequency, so it is the frequency that must fall linearly with temperature, and the period must then rise faster than linearly, not slower. A ring whose period rises exactly linearly at a ratio of 1.15 leaves 1.85 C in a five-point fit of the 4 us counts (1.79 C without the counter's rounding), as the case says. Schematic runs bear out the rest. Of 288 plain five-stage rings on the plan's grid, none with a ratio of 1.15 or more has a residual under 3.06 C, and three, five and nine stages do no better. Wider NMOS, series resistors and a split-bias current-starved ring were then tried (Sensor ring: topology study). A seven-stage ring whose pull-up current copies an NMOS (falling with temperature) and whose pull-down current copies a PMOS (rising with temperature) meets the ratio, the residual and the resolution at all five corners and in all 30 mismatch samples on schematics, with a worst residual of 1.48 C at fs and so without margin. The drawn ring is still the plain one, and its rows stay open after extraction. The case stays open under ``dawnring:study:sizing`` in ``signoff/pending``: the sizing study must draw the split ring and close the rows after extraction with margin.
 
 **Case 3. Nothing shows that CLR clears the counter.** The case holds for the plan. A tied-off reset in the netlist generator would go into the layout too, so LVS passes, and no row reads the count after a clear. Nothing of the counter is built yet, so the rule stands under ``dawnring:bench:sensor``: after the clear and the wait, a second short window from a count with every bit high is loaded and read, with a preset of zero, and its error goes into count_error.
 
-**Case 4. A flip of bit 0 during the 1 us hold can hide inside the one-count limit.** The case holds for the plan. A leakage flip adds one count whichever way it goes, so an error of -0.6 can become +0.4, and each run holds only one bit-0 state. The TSPC is not drawn yet, so the rules stand under ``dawnring:bench:sensor`` (the two loads must read the same count, and at 100 C the hold is repeated with the preset changed by one) and under ``dawnring:cell:tspc_toggle`` (the keeper must hold bit 0 in both states for 1 us at ff and 100 C).
+**Case 4. A flip of bit 0 during the 1 us hold can hide inside the one-count limit.** The case holds for the plan. A leakage flip adds one count whichever way it goes, so an error of -0.6 can become +0.4, and each run holds only one bit-0 state. The counter bench now fails unless both loads of a pass read the same count (``loads_differ``), and it runs two passes whose presets differ by one, so bit 0 is held for 1 us at ff and 100 C in both states. Both pass on the extracted counter. The sensor bench must do the same on the whole sensor, and the rule stands under ``dawnring:bench:sensor``.
