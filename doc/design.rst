@@ -243,7 +243,7 @@ Proof
 
 ``tests/optimise.test`` holds the proof. The test function has four variables of eight values (4096 points), a bowl with its minimum of 22.0, a shallower bowl elsewhere, and a ripple that makes every second step a local minimum. With a budget of 409 evaluations (10 % of the grid) the optimiser's best point lies within 5 % of the minimum for 10 of the 10 seeds, random search for 3, and the optimiser with the gradient sign flipped for 2.
 
-The ring grid is 60 points at fp 1 and S 5 (fn 1 to 4, Ln 0.5 to 1.5 um, Lp 0.15, 0.25 and 0.5 um), swept once on schematics at tt and ff with ``bin/dawnring sweep -j 3 --space ring_grid --out tests/cases/ring_grid.csv`` at commit 4dce3ee. No point of the grid meets the residual and the ratio together, so every point scores a penalty. The optimum of the table is fn 4, Ln 0.5 um, Lp 0.15 um with F = 374.9 uW: its residual is 0.58 C, but its ratio of 1.078 is short of the guarded 1.154, and its conversion power of 308.6 uW is over the 250 uW of the power row. With a budget of 30 evaluations the benchmark (``make bench-optimiser`` at commit a2f2f13) gives:
+The ring grid is 60 points at fp 1 and S 5 (fn 1 to 4, Ln 0.5 to 1.5 um, Lp 0.15, 0.25 and 0.5 um), swept once on schematics at tt and ff with ``bin/dawnring sweep -j 3 --space ring_grid --out tests/cases/ring_grid.csv`` at commit 4dce3ee. No point of the grid meets the residual and the ratio together, so every point scores a penalty. The optimum of the table is fn 4, Ln 0.5 um, Lp 0.15 um with F = 457.8 uW: its residual is 0.58 C, but its ratio of 1.078 is short of the guarded 1.154, and its conversion power of 391.5 uW (E_tail of 139.4 fJ) is over the 250 uW of the power row. With a budget of 30 evaluations the benchmark (``make bench-optimiser`` at commit cd1545a) gives:
 
 .. list-table::
    :header-rows: 1
@@ -254,12 +254,12 @@ The ring grid is 60 points at fp 1 and S 5 (fn 1 to 4, Ln 0.5 to 1.5 um, Lp 0.15
      - Mean distance of the best point
    * - Optimiser
      - 10 of 10
-     - 10.5
+     - 11
      - 0.0 %
    * - Random search
      - 6 of 10
      - 17.5 (6 seeds)
-     - 72.6 %
+     - 60.1 %
 
 CI simulates the point fn 3, Ln 1.25 um, Lp 0.15 um of the table again (``tests/evaluate.test``, evaluate-grid-current) and fails if a frequency or the power has moved by more than 0.1 % or a count by more than one. A first version of the descent also counted a step clamped at the grid edge (no change of F) as settled, so descents ended after two such steps with epsilon zero. The ring proof then failed with 6 of 10 seeds, and the rule now follows the plan strictly.
 
