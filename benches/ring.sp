@@ -1,5 +1,5 @@
 Ring oscillator bench: frequency over temperature, supply power and supply sensitivity
-* The ring's ring_out drives ring_inv_f1, a stand-in for the first counter bit.
+* ring_out clocks tspc_toggle, the first counter bit, on a supply of its own.
 * Each pass runs until the ring has given settle + periods rising edges. The
 * sixth pass repeats 25 C with every supply 10 mV high.
 
@@ -8,7 +8,8 @@ Vdd vdd 0 {vdd}
 Vload vdd_load 0 {vdd}
 Ven en 0 pwl(0 0 0.2n 0 0.25n {vdd})
 Xring en ring_out vdd 0 ring
-Xload ring_out load_out vdd_load 0 ring_inv_f1
+Vclear clear 0 0
+Xload ring_out clear bit0 bit0_n vdd_load 0 tspc_toggle
 
 .control
 * Loop state and results live in the const plot, since each tran opens a new plot

@@ -7,7 +7,8 @@ Vdd vdd 0 {vdd}
 Vload vdd_load 0 {vdd}
 Ven en 0 pwl(0 0 0.2n 0 0.25n {vdd} {t_off} {vdd} {t_off + 0.05n} 0)
 Xring en ring_out vdd 0 ring
-Xload ring_out load_out vdd_load 0 ring_inv_f1
+Vclear clear 0 0
+Xload ring_out clear bit0 bit0_n vdd_load 0 tspc_toggle
 
 .control
 option temp=100

@@ -1,4 +1,4 @@
-# Extracts the ring and its load inverter from the cells that build.tcl drew.
+# Extracts the ring and its TSPC load from the cells that build.tcl drew.
 # Run inside Magic from the project root; BUILD names the build folder.
 
 proc main {} {
@@ -10,7 +10,7 @@ proc main {} {
 
     drc off
     cd $mag
-    foreach cell {ring ring_inv_f1} {
+    foreach cell {ring tspc_toggle} {
         if {![file exists $cell.mag]} {
             error "no $cell.mag in $mag"
         }

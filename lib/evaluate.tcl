@@ -69,13 +69,13 @@ proc ::evaluate::space {name} {
 proc ::evaluate::schematic_cells {point_file folder} {
     variable root
     exec tclsh [file join $root layout netlist.tcl] $point_file [file join $folder cells] 2>@1
-    return [lmap cell {ring ring_nand ring_inv_f1 ring_inv_f2 ring_inv_f3 ring_inv_f4} {
+    return [lmap cell {ring ring_nand ring_inv_f1 ring_inv_f2 ring_inv_f3 ring_inv_f4 tspc_toggle} {
         file join $folder cells $cell.spice
     }]
 }
 
-# Draws the leaf cells and the ring at the point and extracts them with
-# Magic, so every evaluation sees its own wiring and junctions
+# Draws the leaf cells, the ring and the TSPC load at the point and
+# extracts them with Magic, so every evaluation sees its own wiring and junctions
 proc ::evaluate::extracted_cells {point_file folder} {
     variable root
     variable magic_rc
@@ -100,7 +100,7 @@ proc ::evaluate::extracted_cells {point_file folder} {
     if {$failed} {
         error "evaluate: layout at $point_file failed: $message"
     }
-    set files [lmap cell {ring ring_inv_f1} {file join $build extracted $cell.spice}]
+    set files [lmap cell {ring tspc_toggle} {file join $build extracted $cell.spice}]
     foreach path $files {
         if {![file exists $path]} {
             error "evaluate: Magic wrote no $path"

@@ -6,6 +6,6 @@
 Bring ring_out vss V = (time < {t_off + 1n}) ? 0.9 + 0.9 * sin(2 * 3.14159265358979 * 5e8 * time) : 0
 Rsupply vdd vss 18k
 .ends ring
-.subckt ring_inv_f1 a y vdd vss
-Cload a vss 2f
-.ends ring_inv_f1
+.subckt tspc_toggle clk clr q qn vdd vss
+Cload clk vss 2f
+.ends tspc_toggle

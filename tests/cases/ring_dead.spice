@@ -3,6 +3,6 @@
 Rout ring_out vss 1k
 Rsupply vdd vss 18k
 .ends ring
-.subckt ring_inv_f1 a y vdd vss
-Cload a vss 2f
-.ends ring_inv_f1
+.subckt tspc_toggle clk clr q qn vdd vss
+Cload clk vss 2f
+.ends tspc_toggle

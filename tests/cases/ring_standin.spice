@@ -7,6 +7,6 @@
 Bring ring_out vss V = 0.9 + 0.9 * sin(2 * 3.14159265358979 * 5e8 * (1 - 0.001 * temper) * (1 + 0.1 * (v(vdd) - 1.8)) * time)
 Rsupply vdd vss 18k tc1=0.001
 .ends ring
-.subckt ring_inv_f1 a y vdd vss
-Cload a vss 2f
-.ends ring_inv_f1
+.subckt tspc_toggle clk clr q qn vdd vss
+Cload clk vss 2f
+.ends tspc_toggle
