@@ -90,9 +90,9 @@ At the present point the ring is about 40.6 um by 5.1 um, with the n-well standi
 Ring bench
 ----------
 
-``benches/ring.sp`` runs the ring with ``ring_out`` loaded by ``ring_inv_f1``, which stands in for the first counter bit until the TSPC stage is drawn. A ``.control`` loop sets ``option temp`` to 0, 25, 50, 75 and 100 C in one run. At each temperature the transient is sized by a count of periods rather than a fixed time: the first temperature starts from 4 ns and doubles (or grows by the ratio of edges wanted to edges seen) until ``ring_out`` has given 6 rising edges of start-up and 41 more, at most eight tries. Each later temperature starts from the period just measured, with 30 % to spare. The frequency is 41 periods over the time between the 6th and the 47th rising edge at mid-supply, and the supply power is the ring supply's average current over the same edges times VDD. The load sits on a supply of its own, so ``power_uw`` (taken at 25 C) is the ring's with its buffer. A ring that stops or never starts ends the deck with an error line and no figures.
+``benches/ring.sp`` runs the ring with ``ring_out`` clocking ``tspc_toggle``, the first counter bit, held out of clear. A ``.control`` loop sets ``option temp`` to 0, 25, 50, 75 and 100 C in one run. At each temperature the transient is sized by a count of periods rather than a fixed time: the first temperature starts from 4 ns and doubles (or grows by the ratio of edges wanted to edges seen) until ``ring_out`` has given 6 rising edges of start-up and 41 more, at most eight tries. Each later temperature starts from the period just measured, with 30 % to spare. The frequency is 41 periods over the time between the 6th and the 47th rising edge at mid-supply, and the supply power is the ring supply's average current over the same edges times VDD. The load sits on a supply of its own, so ``power_uw`` (taken at 25 C) is the ring's with its buffer. A ring that stops or never starts ends the deck with an error line and no figures.
 
-``tests/ring_bench.test`` runs the same deck on stand-in cells whose answers are known by hand: a source at 500 MHz x (1 - 0.001 T) for the ring, and an 18 kohm resistor with tc1 = 0.001 from vdd to vss. The bench must give 500, 487.5, 475, 462.5 and 450 MHz, a ratio of 1.1111 (not its inverse) and 1.8^2 / 17964 ohm = 180.36 uW at 25 C, each within 0.1 %. A stand-in ring that never starts must fail.
+``tests/ring_bench.test`` runs the same deck on stand-in cells whose answers are known by hand: a source at 500 MHz x (1 - 0.001 T) for the ring, and an 18 kohm resistor with tc1 = 0.001 from vdd to vss, with a 2 fF capacitor in place of the TSPC. The bench must give 500, 487.5, 475, 462.5 and 450 MHz, a ratio of 1.1111 (not its inverse) and 1.8^2 / 17964 ohm = 180.36 uW at 25 C, each within 0.1 %. A stand-in ring that never starts must fail.
 
 Calibration
 -----------
@@ -126,7 +126,7 @@ The ring bench's post script, ``benches/ring_post.tcl``, reads the deck's log an
 Figures after extraction
 ------------------------
 
-The table is from ``signoff run signoff/sensor.toml`` at commit 9a38edd on the extracted ring (Magic's devices and wiring capacitance), collected with ``bin/dawnring collect runs/ring-corners.csv``, whose first line names the same commit. Counts are in a 4 us window. The trim error uses the typical slope of -0.574 C per count at every corner, which is why it grows at the corners whose own slope is furthest from it (ss and sf).
+The table is from ``signoff run signoff/sensor.toml`` at commit 4b81f45 on the extracted ring and TSPC load (Magic's devices and wiring capacitance), collected with ``bin/dawnring collect runs/ring-corners.csv``, whose first line names the same commit. Counts are in a 4 us window. The trim error uses the typical slope of -0.574 C per count at every corner, which is why it grows at the corners whose own slope is furthest from it (ss and sf).
 
 .. list-table::
    :header-rows: 1
@@ -143,71 +143,71 @@ The table is from ``signoff run signoff/sensor.toml`` at commit 9a38edd on the e
      - Supply error (C)
      - Ring power at 25 C (uW)
    * - tt
-     - 354.3
-     - 311.0
+     - 354.0
+     - 310.8
      - 1.139
-     - 1417 / 1243
-     - 36
-     - 3.28
-     - 0.575
-     - 5.55
-     - -6.93
-     - 137.4
+     - 1415 / 1243
+     - 35
+     - 3.42
+     - 0.581
+     - 6.12
+     - -6.99
+     - 135.4
    * - ss
-     - 295.4
-     - 258.0
+     - 295.2
+     - 257.8
      - 1.145
-     - 1181 / 1031
-     - 30
-     - 3.82
-     - 0.667
-     - 15.30
-     - -6.94
-     - 113.2
+     - 1180 / 1031
+     - 29
+     - 4.14
+     - 0.671
+     - 15.88
+     - -6.96
+     - 111.6
    * - ff
-     - 413.1
-     - 364.4
+     - 412.9
+     - 364.1
      - 1.134
-     - 1652 / 1457
+     - 1651 / 1456
      - 41
-     - 2.86
+     - 3.07
      - 0.513
      - 7.72
-     - -6.75
-     - 162.5
+     - -6.74
+     - 160.2
    * - sf
-     - 335.0
-     - 301.0
+     - 334.7
+     - 300.8
      - 1.113
-     - 1339 / 1204
+     - 1338 / 1203
      - 28
      - 3.01
      - 0.741
      - 19.90
-     - -8.86
-     - 131.3
+     - -8.85
+     - 129.4
    * - fs
-     - 366.7
-     - 316.9
+     - 366.5
+     - 316.7
      - 1.157
-     - 1466 / 1267
+     - 1465 / 1266
      - 40
-     - 3.64
+     - 3.62
      - 0.503
-     - 10.01
-     - -6.11
-     - 140.9
+     - 9.44
+     - -6.09
+     - 138.9
 
-Over the 30 mismatch samples at tt the ratio lies between 1.1365 and 1.1416, the residual between 3.15 and 3.65 C, the resolution between 0.565 and 0.595 C per count, the smallest step between 34 and 36 counts, and the trim error between 4.97 and 7.27 C. The count falls at every corner and sample, and the largest count (1652, at ff and 0 C) fits the 13-bit counter with room to spare, so ``count_falls``, ``count_falls_mc`` and ``count_fits`` are met. The ratio is met only at fs, and the residual and the resolution nowhere, so those rows stand open in ``signoff/pending`` with these figures.
+Over the 30 mismatch samples at tt the ratio lies between 1.1364 and 1.1417, the residual between 3.10 and 3.65 C, the resolution between 0.565 and 0.595 C per count, the smallest step between 34 and 36 counts, and the trim error between 4.85 and 7.27 C. The count falls at every corner and sample, and the largest count (1651, at ff and 0 C) fits the 13-bit counter with room to spare, so ``count_falls``, ``count_falls_mc`` and ``count_fits`` are met. The ratio is met only at fs, and the residual and the resolution nowhere, so those rows stand open in ``signoff/pending`` with these figures.
 
-On the schematics the same point runs at 462 MHz at 0 C and 400 MHz at 100 C (ratio 1.155) at tt (``bin/dawnring ring --schematic``). Extraction slows the ring by about 23 % and takes 0.016 off the ratio. It adds the drain junction areas and perimeters and 39 fF of wiring (``ring.wiring_fF``), none of which the schematics carry. A 10 mV rise of the supply speeds the ring by about 0.9 %, which reads as 6 to 9 C. This is a stretch row without a limit, and it is the reason for the supply-compensated variant in the plan.
+On the schematics the same point runs at 461.7 MHz at 0 C and 399.7 MHz at 100 C (ratio 1.155) with 132.4 uW at tt (``bin/dawnring evaluate design/sensor.point FOLDER`` at 4b81f45). Extraction slows the ring by about 23 % and takes 0.016 off the ratio. It adds the drain junction areas and perimeters and 39 fF of wiring (``ring.wiring_fF``), none of which the schematics carry. A 10 mV rise of the supply speeds the ring by about 0.9 %, which reads as 6 to 9 C. This is a stretch row without a limit, and it is the reason for the supply-compensated variant in the plan.
 
 The point has not been through the sizing study. The topology study (Sensor ring: topology study) shows why a plain ring cannot meet the ratio and the residual together, and gives a split-bias current-starved ring that meets both on schematics.
 
 Check by hand at tt
 ~~~~~~~~~~~~~~~~~~~
 
-The printed frequencies at tt are 354.262, 341.248, 329.823, 319.786 and 310.962 MHz. Times 4 us they are 1417.05, 1364.99, 1319.29, 1279.14 and 1243.85, so the counts are 1417, 1364, 1319, 1279 and 1243 (note that 1364.99 rounds down to 1364). The mean count is 6622 / 5 = 1324.4, so the deviations are 92.6, 39.6, -5.4, -45.4 and -81.4 against temperature deviations of -50, -25, 0, 25 and 50 C.
+This check was made on the signoff run at commit 9a38edd, when ``ring_out`` still drove a ring inverter as its load. The printed frequencies at tt were 354.262, 341.248, 329.823, 319.786 and 310.962 MHz. Times 4 us they are 1417.05, 1364.99, 1319.29, 1279.14 and 1243.85, so the counts are 1417, 1364, 1319, 1279 and 1243 (note that 1364.99 rounds down to 1364). The mean count is 6622 / 5 = 1324.4, so the deviations are 92.6, 39.6, -5.4, -45.4 and -81.4 against temperature deviations of -50, -25, 0, 25 and 50 C.
 
 * Sxx = 92.6^2 + 39.6^2 + 5.4^2 + 45.4^2 + 81.4^2 = 18859.2
 * Sxy = -50 x 92.6 - 25 x 39.6 + 25 x (-45.4) + 50 x (-81.4) = -10825
@@ -224,7 +224,7 @@ Optimiser
 
 The objective is the conversion power at tt, estimated as the ring bench's supply power at 25 C plus E_tail x f(25 C). The bench runs its power figure at 25 C, not the 27 C of the specification, which changes the power by well under 1 %. E_tail, the energy per ring cycle of counter bits 1 to 12 and the register, is kept in ``design/sensor.point`` as ``etail_fj``. It is 139.4 fJ, measured on the extracted cells (see Counter energy below). The constraints are the specification's rows for ratio, residual, resolution and falling count, read from the locked limits and narrowed by guard bands of three mismatch sigmas (the point's ``guard_*`` keys, from the 30 samples of the signoff run at 9a38edd), and f(ff, 0 C) at most ``f_ff_max`` (1.5 GHz less the same run's three sigmas of f(0 C), 1.477 GHz). An infeasible point scores its power plus 1000 uW per unit of summed normalised violation, so the descent is led back toward the feasible region. A point whose evaluation failed is stored as infeasible with F = Inf.
 
-An evaluation (``lib/evaluate.tcl``) is a child process, ``bin/dawnring evaluate POINT FOLDER``, which writes its point's netlists (schematic mode) or draws and extracts the leaf cells and the ring with Magic (``layout/build.tcl`` and ``layout/extract.tcl``, extracted mode), runs ``benches/ring.sp`` at tt with its post script, and runs the 0 C pass of the same bench at ff. ``lib/pool.tcl`` runs up to ``-j N`` of them at once, each in its own run folder with one ngspice thread. A schematic evaluation takes about 25 s of one core and an extracted one about 30 s. At the present point the extracted mode gives 354.8 MHz at 0 C and 137.3 uW at tt against signoff's 354.3 MHz and 137.4 uW on its own extraction, within 0.15 %.
+An evaluation (``lib/evaluate.tcl``) is a child process, ``bin/dawnring evaluate POINT FOLDER``, which writes its point's netlists (schematic mode) or draws and extracts the leaf cells and the ring with Magic (``layout/build.tcl`` and ``layout/extract.tcl``, extracted mode), runs ``benches/ring.sp`` at tt with its post script, and runs the 0 C pass of the same bench at ff. ``lib/pool.tcl`` runs up to ``-j N`` of them at once, each in its own run folder with one ngspice thread. A schematic evaluation takes about 25 s of one core and an extracted one about 30 s. At the present point the extracted mode gives 354.5 MHz at 0 C and 135.4 uW at tt against signoff's 354.0 MHz and 135.4 uW on its own extraction (4b81f45), within 0.15 %.
 
 .. list-table::
    :header-rows: 1
@@ -243,7 +243,7 @@ Proof
 
 ``tests/optimise.test`` holds the proof. The test function has four variables of eight values (4096 points), a bowl with its minimum of 22.0, a shallower bowl elsewhere, and a ripple that makes every second step a local minimum. With a budget of 409 evaluations (10 % of the grid) the optimiser's best point lies within 5 % of the minimum for 10 of the 10 seeds, random search for 3, and the optimiser with the gradient sign flipped for 2.
 
-The ring grid is 60 points at fp 1 and S 5 (fn 1 to 4, Ln 0.5 to 1.5 um, Lp 0.15, 0.25 and 0.5 um), swept once on schematics at tt and ff with ``bin/dawnring sweep -j 3 --space ring_grid --out tests/cases/ring_grid.csv`` at commit 4dce3ee. No point of the grid meets the residual and the ratio together, so every point scores a penalty. The optimum of the table is fn 4, Ln 0.5 um, Lp 0.15 um with F = 457.8 uW: its residual is 0.58 C, but its ratio of 1.078 is short of the guarded 1.154, and its conversion power of 391.5 uW (E_tail of 139.4 fJ) is over the 250 uW of the power row. With a budget of 30 evaluations the benchmark (``make bench-optimiser`` at commit cd1545a) gives:
+The ring grid is 60 points at fp 1 and S 5 (fn 1 to 4, Ln 0.5 to 1.5 um, Lp 0.15, 0.25 and 0.5 um), swept once on schematics at tt and ff with ``bin/dawnring sweep -j 3 --space ring_grid --out tests/cases/ring_grid.csv`` at commit 4b81f45. No point of the grid meets the residual and the ratio together, so every point scores a penalty. The optimum of the table is fn 4, Ln 0.5 um, Lp 0.15 um with F = 458.5 uW: its residual is 0.58 C, but its ratio of 1.078 is short of the guarded 1.154, and its conversion power of 392.2 uW (E_tail of 139.4 fJ) is over the 250 uW of the power row. With a budget of 30 evaluations the benchmark (``make bench-optimiser`` at commit 086d9e6) gives:
 
 .. list-table::
    :header-rows: 1
@@ -254,12 +254,12 @@ The ring grid is 60 points at fp 1 and S 5 (fn 1 to 4, Ln 0.5 to 1.5 um, Lp 0.15
      - Mean distance of the best point
    * - Optimiser
      - 10 of 10
-     - 11
+     - 12.5
      - 0.0 %
    * - Random search
      - 6 of 10
      - 17.5 (6 seeds)
-     - 60.1 %
+     - 71.5 %
 
 CI simulates the point fn 3, Ln 1.25 um, Lp 0.15 um of the table again (``tests/evaluate.test``, evaluate-grid-current) and fails if a frequency or the power has moved by more than 0.1 % or a count by more than one. A first version of the descent also counted a step clamped at the grid edge (no change of F) as settled, so descents ended after two such steps with epsilon zero. The ring proof then failed with 6 of 10 seeds, and the rule now follows the plan strictly.
 
@@ -268,7 +268,7 @@ The planted faults ``gradient_sign`` (the move follows the sign of the differenc
 Ring drain
 ----------
 
-``benches/ring_drain.sp`` drops EN at eight phases of one ring period and measures the last ``ring_out`` edge after it, at 100 C. On the extracted ring the worst phase gives 1.72 ns at ss (period 3.88 ns) and 1.43 ns at tt (period 3.22 ns), from ``bin/dawnring drain --corner ss`` and ``--corner tt``. This is the ring's share of the minimum LOAD gap, which the sensor bench will need.
+``benches/ring_drain.sp`` drops EN at eight phases of one ring period and measures the last ``ring_out`` edge after it, at 100 C. On the extracted ring with its TSPC load the worst phase gives 1.69 ns at ss (period 3.89 ns) and 1.41 ns at tt (period 3.21 ns), from ``bin/dawnring drain --corner ss`` and ``--corner tt`` at commit 086d9e6. This is the ring's share of the minimum LOAD gap.
 
 First counter bit
 -----------------
@@ -353,7 +353,7 @@ The project's own rows in ``signoff/sensor.toml`` hold ``count_error`` between -
      - 0, 0, 0, 0
      - 9.75 ns
 
-A first version loaded 6 ns after the last edge, from a schematic run that settled in 4.2 ns at ss and 100 C. After extraction the full carry took 9.6 ns there, and the load at 6 ns read 3968 for 4096 (bits 7 to 12 not yet moved) in the first pass and 1 for 4097 in the second. This is case 1 of the second review. The gap is now 12 ns after the last edge, 2.25 ns over the slowest ripple. Counted from EN falling it is 13.7 ns with the ring's drain of 1.72 ns at ss and 100 C, and the datasheet will state a minimum gap of 14 ns and a maximum of 1 us.
+A first version loaded 6 ns after the last edge, from a schematic run that settled in 4.2 ns at ss and 100 C. After extraction the full carry took 9.6 ns there, and the load at 6 ns read 3968 for 4096 (bits 7 to 12 not yet moved) in the first pass and 1 for 4097 in the second. This is case 1 of the second review. The gap is now 12 ns after the last edge, 2.25 ns over the slowest ripple. Counted from EN falling it is 13.7 ns with the ring's drain of 1.69 ns at ss and 100 C, and the datasheet will state a minimum gap of 14 ns and a maximum of 1 us.
 
 Counter energy
 ~~~~~~~~~~~~~~

@@ -59,12 +59,12 @@ First review
      - medium
      - The TSPC target and the counter width were set for rings that the power limit excludes, and 12 bits could overflow.
      - The grid starts at Ln 0.5 um, the optimiser rejects f(ff, 0 C) over 1.5 GHz, and W = 13.
-     - The row ``count_fits`` (count at 0 C below 6553, which is 2^13 with 25 % to spare) in ``signoff/sensor.toml`` is met: the ring bench's post script gives 1652 counts at ff and 0 C after extraction, and at most 1428 over the 30 samples. The optimiser rejects f(ff, 0 C) over 1.477 GHz (``tests/evaluate.test``, evaluate-guard-speed). The extracted counter counts a 1.5 GHz clock at ff and 0 C without error (row ``counter_fast``), and bit 1's flip-flop has at least twice the liberty's minimum pulse width at 750 MHz.
+     - The row ``count_fits`` (count at 0 C below 6553, which is 2^13 with 25 % to spare) in ``signoff/sensor.toml`` is met: the ring bench's post script gives 1651 counts at ff and 0 C after extraction, and at most 1427 over the 30 samples. The optimiser rejects f(ff, 0 C) over 1.477 GHz (``tests/evaluate.test``, evaluate-guard-speed). The extracted counter counts a 1.5 GHz clock at ff and 0 C without error (row ``counter_fast``), and bit 1's flip-flop has at least twice the liberty's minimum pulse width at 750 MHz.
    * - R10
      - medium
      - Each mismatch sample's own slope is a full fit, not a one-point trim, and under-reports the spread.
      - The characterisation run writes the typical slope into ``design/sensor.point``, and the ring bench prints the slope it used.
-     - ``benches/ring_post.tcl`` reads ``trim_slope`` from ``design/sensor.point`` and prints it beside ``trim_error_c``, and signoff's 30 samples give trim errors of 4.97 to 7.27 C (stretch row trim_spread). ``tests/ring_post.test`` (ring-post-trim-typical, ring-post-trim-steep, ring-post-no-slope, ring-post-rising-slope) and ``tests/calibrate.test`` (calibrate-trim-*) check the trim by hand. The slope is the tt fit after extraction until the long-form characterisation writes it (``dawnring:long_form`` in ``signoff/pending``).
+     - ``benches/ring_post.tcl`` reads ``trim_slope`` from ``design/sensor.point`` and prints it beside ``trim_error_c``, and signoff's 30 samples give trim errors of 4.85 to 7.27 C (stretch row trim_spread). ``tests/ring_post.test`` (ring-post-trim-typical, ring-post-trim-steep, ring-post-no-slope, ring-post-rising-slope) and ``tests/calibrate.test`` (calibrate-trim-*) check the trim by hand. The slope is the tt fit after extraction until the long-form characterisation writes it (``dawnring:long_form`` in ``signoff/pending``).
    * - R11
      - low
      - A lone maximum on count_error lets a counter that drops 30 edges pass.
@@ -84,14 +84,14 @@ First review
      - high
      - Frequency ratio and fit residual pull against each other. No point of 378 reached ratio 1.15 with a residual under 1.90 C.
      - The finger counts are separate variables and the residual is a constraint from the start. The study finds a point that meets both rows after extraction, or records three attempts that show none exists.
-     - The drawn point misses both after extraction, with residuals of 2.86 to 3.82 C and ratios of 1.113 to 1.157 (Sensor ring design notes, Figures after extraction). See case 2 of the second review below.
+     - The drawn point misses both after extraction, with residuals of 3.01 to 4.14 C and ratios of 1.113 to 1.157 (Sensor ring design notes, Figures after extraction). See case 2 of the second review below.
 
 Second review
 -------------
 
 The second review read the plan and the specification and simulated nothing. Each case below was checked with the shortest run that would show it.
 
-**Case 1. The minimum LOAD gap leaves out the ring drain and the register set-up.** The case holds, and the counter bench showed it. After EN falls, an edge already in the loop still runs through the remaining stages and the buffer, and only then does the ripple through the 13 bits start. ``bin/dawnring drain --corner ss`` (``benches/ring_drain.sp`` on the extracted ring, 100 C, worst of eight phases) gives a last ``ring_out`` edge 1.72 ns after EN falls, against a period of 3.88 ns. The counter bench (``benches/counter.sp``) chooses its preset so that the last edge makes the full carry. With a load 6 ns after that edge, chosen from a schematic ripple of 4.2 ns, the extracted counter and register at ss and 100 C read 3968 for 4096, since the full carry took 9.6 ns. The gap after the last edge is now 12 ns, held by the row ``counter_settling`` (full carry at most 11.5 ns, 9.75 ns measured), so the minimum gap from EN low is 1.72 + 12 = 13.7 ns. The sensor bench is not built yet, so the rule stands in ``signoff/pending`` under ``dawnring:bench:sensor``.
+**Case 1. The minimum LOAD gap leaves out the ring drain and the register set-up.** The case holds, and the counter bench showed it. After EN falls, an edge already in the loop still runs through the remaining stages and the buffer, and only then does the ripple through the 13 bits start. ``bin/dawnring drain --corner ss`` (``benches/ring_drain.sp`` on the extracted ring, 100 C, worst of eight phases) gives a last ``ring_out`` edge 1.69 ns after EN falls, against a period of 3.89 ns (with the TSPC as load, at 086d9e6). The counter bench (``benches/counter.sp``) chooses its preset so that the last edge makes the full carry. With a load 6 ns after that edge, chosen from a schematic ripple of 4.2 ns, the extracted counter and register at ss and 100 C read 3968 for 4096, since the full carry took 9.6 ns. The gap after the last edge is now 12 ns, held by the row ``counter_settling`` (full carry at most 11.5 ns, 9.75 ns measured), so the minimum gap from EN low is 1.69 + 12 = 13.7 ns. The sensor bench is not built yet, so the rule stands in ``signoff/pending`` under ``dawnring:bench:sensor``.
 
 **Case 2. The plain ring cannot meet the ratio and the residual together.** The case holds, with one correction. A counter reads frequency, so it is the frequency that must fall linearly with temperature, and the period must then rise faster than linearly, not slower. A ring whose period rises exactly linearly at a ratio of 1.15 leaves 1.85 C in a five-point fit of the 4 us counts (1.79 C without the counter's rounding), as the case says. Schematic runs bear out the rest. Of 288 plain five-stage rings on the plan's grid, none with a ratio of 1.15 or more has a residual under 3.06 C, and three, five and nine stages do no better. Wider NMOS, series resistors and a split-bias current-starved ring were then tried (Sensor ring: topology study). A seven-stage ring whose pull-up current copies an NMOS (falling with temperature) and whose pull-down current copies a PMOS (rising with temperature) meets the ratio, the residual and the resolution at all five corners and in all 30 mismatch samples on schematics, with a worst residual of 1.48 C at fs and so without margin. The drawn ring is still the plain one, and its rows stay open after extraction. The case stays open under ``dawnring:study:sizing`` in ``signoff/pending``: the sizing study must draw the split ring and close the rows after extraction with margin.
 
