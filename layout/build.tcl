@@ -1,4 +1,4 @@
-# Draws every leaf cell at the design point, tiles the ring, and writes .mag and GDS.
+# Draws every leaf cell at the design point, tiles the ring, the counter, the register and the sensor, and writes .mag and GDS.
 # Run inside Magic from the project root: the point and the output folder come from the environment.
 
 proc main {} {
@@ -41,9 +41,11 @@ proc main {} {
     save hold_register
     tile::counter $tspc $ripple
     save counter
+    tile::sensor $point $nand [dict create width $drawn($fn)] $tspc
+    save sensor
 
     cd $root
-    foreach cell {ring_inv_f1 ring_inv_f2 ring_inv_f3 ring_inv_f4 ring_nand ring tspc_toggle ripple hold_register counter} {
+    foreach cell {ring_inv_f1 ring_inv_f2 ring_inv_f3 ring_inv_f4 ring_nand ring tspc_toggle ripple hold_register counter sensor} {
         load $cell
         select top cell
         gds write [file join $out gds $cell.gds]

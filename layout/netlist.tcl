@@ -153,6 +153,22 @@ proc ::netlist::hold_register {} {
     return $text
 }
 
+# Ring, counter and holding register of the whole sensor
+proc ::netlist::sensor {} {
+    set bits {}
+    set counts {}
+    for {set bit 0} {$bit < 13} {incr bit} {
+        lappend bits q$bit
+        lappend counts COUNT\[$bit\]
+    }
+    set text ".subckt sensor EN CLR LOAD [join $counts] VDD VSS\n"
+    append text "xring EN ring_out VDD VSS ring\n"
+    append text "xcounter ring_out CLR [join $bits] VDD VSS counter\n"
+    append text "xregister LOAD [join $bits] [join $counts] VDD VSS hold_register\n"
+    append text ".ends sensor\n"
+    return $text
+}
+
 proc ::netlist::write {folder cell point_file body} {
     set channel [open [file join $folder $cell.spice] w]
     puts -nonewline $channel "[header $cell $point_file]$body"
@@ -172,6 +188,7 @@ proc ::netlist::main {point_file folder} {
     write $folder counter $point_file [counter]
     write $folder ripple $point_file [ripple]
     write $folder hold_register $point_file [hold_register]
+    write $folder sensor $point_file [sensor]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

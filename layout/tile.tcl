@@ -1,4 +1,4 @@
-# Tiling of the ring inside Magic: the NAND, S - 1 inverters and the buffer in one row.
+# Tiling inside Magic: the ring in one row, the counter, and the whole sensor.
 
 namespace eval ::tile {}
 
@@ -135,4 +135,178 @@ proc ::tile::counter {tspc ripple} {
 proc ::tile::shifted {box dy} {
     lassign $box x1 y1 x2 y2
     return [list $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}]]
+}
+
+# Origin of an unturned instance in its parent, from the two bounding boxes
+proc ::tile::origin {parent instance cell} {
+    load $cell -silent
+    select top cell
+    lassign [box values] cell_x cell_y
+    load $parent -silent
+    select cell $instance
+    lassign [box values] at_x at_y
+    select clear
+    return [list [expr {($at_x - $cell_x) / 200.0}] [expr {($at_y - $cell_y) / 200.0}]]
+}
+
+# Metal1 to metal3 over one centre. Both cuts take their 0.085 side of
+# enclosure across (via.5a, via2.4a), so the metal2 pad is 0.37 by 0.28.
+proc ::tile::metal3_stack {x y} {
+    leaf::rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    leaf::rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    leaf::rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    leaf::rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    leaf::rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+}
+
+proc ::tile::metal3_line {x1 y1 x2 y2} {
+    leaf::rect metal3 [expr {min($x1, $x2) - 0.15}] [expr {min($y1, $y2) - 0.15}] \
+        [expr {max($x1, $x2) + 0.15}] [expr {max($y1, $y2) + 0.15}]
+}
+
+# Sensor: the ring and the counter abut in one row on the ring cells' row
+# plan, both 0.24 um low so that their vss rails lie on the kit rows'. The
+# register is turned upside down over the ripple row and shares its vdd
+# rail. Bit k runs on metal3 from the counter's q pad up to one of five
+# levels, across, and up to the register's d pad.
+proc ::tile::sensor {point nand inverter tspc} {
+    variable ::rows::counter_bit
+    variable ::rows::register_bit
+    set drop -0.24
+    set bits 13
+    set top [expr {$bits - 1}]
+    set ring_width [expr {[dict get $nand width] + [dict get $point S] * [dict get $inverter width]}]
+    set counter_x $ring_width
+
+    # Counter outputs, from the placed cells
+    lassign [origin counter xbit0 tspc_toggle] tspc_x tspc_y
+    lassign [origin counter xbits ripple] ripple_x
+    lassign [dict get $tspc q] x1 y1 x2 y2
+    set q_x(0) [expr {$counter_x + $tspc_x + ($x1 + $x2) / 2.0}]
+    set q_y(0) [expr {$tspc_y + ($y1 + $y2) / 2.0}]
+    lassign [dict get $counter_bit q] bit_q_x bit_q_y
+    for {set bit 1} {$bit < $bits} {incr bit} {
+        lassign [origin ripple bit$bit [dict get $counter_bit cell]] bit_x
+        set q_x($bit) [expr {$counter_x + $ripple_x + $bit_x + $bit_q_x}]
+        set q_y($bit) $bit_q_y
+    }
+    set counter_end [expr {$q_x($top) - $bit_q_x + [dict get $counter_bit width] + $::rows::tap_width}]
+
+    # Register inputs, in its own frame
+    lassign [dict get $register_bit data] data_x data_y
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lassign [origin hold_register bit$bit [dict get $register_bit cell]] origin_x($bit)
+    }
+    lassign $::rows::vdd_rail rail1 rail2
+    set register_y [expr {$rail1 + $rail2}]
+
+    # Register centred on the spread of the counter outputs, on the ripple
+    # row's sites so that the rail contacts of the two rows coincide
+    set site $::rows::tap_width
+    set first [expr {$q_x(0) - $origin_x(0) - $data_x}]
+    set last [expr {$q_x($top) - $origin_x($top) - $data_x}]
+    set row_x [expr {$counter_x + $ripple_x}]
+    set sites [expr {round((($first + $last) / 2.0 - $row_x) / $site)}]
+    set register_x [expr {round(($row_x + $sites * $site) * 200.0) / 200.0}]
+    set register_end [expr {$register_x + $origin_x($top) + [dict get $register_bit width] + $::rows::tap_width}]
+
+    load sensor -silent
+    units internal
+    snap internal
+    place ring xring 0 $drop
+    place counter xcounter $counter_x
+    box values 0 0 0 0
+    getcell hold_register child 0 0 parent [leaf::grid $register_x] [leaf::grid $register_y] v
+    identify xregister
+
+    # Rails
+    leaf::rect metal1 0 -0.24 $counter_end 0.24
+    leaf::label_on VSS metal1 0 -0.24 $counter_end 0.24 18
+    lassign [leaf::get vdd_rail] y1 y2
+    leaf::rect metal1 0 [expr {$y1 + $drop}] $ring_width [expr {$y2 + $drop}]
+    leaf::label_on VDD metal1 0 [expr {$y1 + $drop}] $ring_width [expr {$y2 + $drop}] 17
+
+    # Register vss rail to the row's, on metal3 past the last counter bit
+    set tie_x [expr {$counter_end - 0.5}]
+    set tie_y $register_y
+    leaf::rect metal1 $register_end [expr {$tie_y - 0.24}] [expr {$tie_x + 0.3}] [expr {$tie_y + 0.24}]
+    metal3_stack $tie_x $tie_y
+    metal3_stack $tie_x 0
+    metal3_line $tie_x 0 $tie_x $tie_y
+
+    # Ring output to the counter clock, on metal2 over the TSPC
+    lassign [leaf::get mid_bus] bus1 bus2
+    set out_x [expr {$ring_width - 0.215}]
+    set out_y [expr {($bus1 + $bus2) / 2.0 + $drop}]
+    lassign [dict get $tspc clk] x1 y1 x2 y2
+    set clock_x [expr {$counter_x + $tspc_x + ($x1 + $x2) / 2.0}]
+    set clock_y [expr {$tspc_y + ($y1 + $y2) / 2.0}]
+    rows::via $out_x $out_y
+    rows::via $clock_x $clock_y
+    leaf::rect metal2 [expr {$out_x - 0.16}] [expr {$out_y - 0.13}] [expr {$out_x + 0.16}] [expr {$clock_y + 0.13}]
+    rows::track $clock_y $out_x $clock_x
+    leaf::label_on ring_out metal2 [expr {$out_x - 0.16}] [expr {$clock_y - 0.13}] [expr {$out_x + 0.16}] [expr {$clock_y + 0.13}]
+
+    # Counter outputs to the register inputs. A net that passes over the
+    # next one's vertical takes the level above it. A via on the centre of
+    # a register d pad would come 0.125 from the load track on metal2, so
+    # it sits 0.045 off the centre, away from the track.
+    set clearance 0.62
+    set d_y [expr {$register_y - $data_y + 0.045}]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set d_x($bit) [expr {$register_x + $origin_x($bit) + $data_x}]
+    }
+    for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
+        set next [expr {$bit + 1}]
+        set level($bit) 0
+        if {$d_x($bit) > $q_x($bit) && $next < $bits && $d_x($next) > $q_x($next)
+                && $d_x($bit) + $clearance > $q_x($next)} {
+            set level($bit) [expr {$level($next) + 1}]
+        }
+    }
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set before [expr {$bit - 1}]
+        if {$d_x($bit) < $q_x($bit) && $before >= 0 && $d_x($before) < $q_x($before)
+                && $d_x($bit) - $clearance < $q_x($before)} {
+            set level($bit) [expr {$level($before) + 1}]
+        }
+    }
+    set levels 4
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        if {$level($bit) > $levels} {
+            error "bit $bit needs level $level($bit) of $levels"
+        }
+        set y [expr {$bit_q_y + ($d_y - $bit_q_y) * $level($bit) / double($levels)}]
+        set y [expr {round($y * 200.0) / 200.0}]
+        metal3_stack $q_x($bit) $q_y($bit)
+        metal3_stack $d_x($bit) $d_y
+        metal3_line $q_x($bit) $q_y($bit) $q_x($bit) $y
+        metal3_line $q_x($bit) $y $d_x($bit) $y
+        metal3_line $d_x($bit) $y $d_x($bit) $d_y
+        leaf::label_on q$bit metal3 [expr {$q_x($bit) - 0.15}] [expr {$q_y($bit) - 0.15}] \
+            [expr {$q_x($bit) + 0.15}] [expr {$q_y($bit) + 0.15}]
+    }
+
+    # Ports on metal
+    lassign [dict get $nand strap] x1 y1 x2 y2
+    leaf::rect metal1 $x1 [expr {$y1 + $drop}] $x2 [expr {$y2 + $drop}]
+    leaf::label_on EN metal1 $x1 [expr {$y1 + $drop}] $x2 [expr {$y2 + $drop}] 1
+    lassign [dict get $tspc clr] x1 y1 x2 y2
+    set x1 [expr {$x1 + $counter_x + $tspc_x}]
+    set x2 [expr {$x2 + $counter_x + $tspc_x}]
+    leaf::rect metal1 $x1 [expr {$y1 + $tspc_y}] $x2 [expr {$y2 + $tspc_y}]
+    leaf::label_on CLR metal1 $x1 [expr {$y1 + $tspc_y}] $x2 [expr {$y2 + $tspc_y}] 2
+    lassign [dict get $register_bit clock] - clock_y
+    set load_y [expr {$register_y - $clock_y}]
+    leaf::rect metal2 $register_x [expr {$load_y - 0.13}] [expr {$register_x + 0.30}] [expr {$load_y + 0.13}]
+    leaf::label_on LOAD metal2 $register_x [expr {$load_y - 0.13}] [expr {$register_x + 0.30}] [expr {$load_y + 0.13}] 3
+    lassign [dict get $register_bit q] count_x count_y
+    set count_y [expr {$register_y - $count_y}]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set x [expr {$register_x + $origin_x($bit) + $count_x}]
+        set pad [list [expr {$x - 0.145}] [expr {$count_y - 0.145}] [expr {$x + 0.145}] [expr {$count_y + 0.145}]]
+        leaf::rect metal1 {*}$pad
+        leaf::label_on COUNT\[$bit\] metal1 {*}$pad [expr {$bit + 4}]
+    }
+    return [dict create width $counter_end]
 }
