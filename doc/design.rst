@@ -374,3 +374,133 @@ Counter energy
      - ``signoff sim signoff/sensor.toml etail --corner tt``
 
 The kit's schematic netlists of the flip-flops carry no source and drain areas, and the extraction adds those junctions and 366 fF of wiring, so the extracted figure is about twice the schematic one. The optimiser uses the extracted 139.4 fJ. A count from the kit's liberty (tt_025C_1v80) of two clock transitions, one bit toggle and two register D transitions per ring cycle gives about 56 fJ, within 25 % of the schematic run. The rest is the register's master latches, which follow their bits while LOAD is low and which the liberty's D-pin energy does not hold. An earlier version of the deck that placed the kit flip-flops directly and ran 2048 cycles gave 69.7 fJ at 400 MHz and 69.9 fJ at 800 MHz on schematics, with 1.7 nW of leakage.
+
+Whole sensor
+------------
+
+``sensor`` is tiled by ``tile::sensor`` from the ring, the counter and the register. The ring abuts the TSPC on the ring's row plan, so their rails, taps and n-wells merge, and both sit 0.24 um low so that every vss rail lies at -0.24 to 0.24 um. The register is turned upside down over the ripple row and shares its vdd rail, so the two kit rows have one n-well.
+
+::
+
+    y 5.68 +--------------------------------------------------------------------------+
+           |                          hold_register (flipped), x 66.95 to 166.31      |
+    y 2.48 | ring            | counter: TSPC 40.04 to 48.73, clear inverter,          |
+           | x 0 to 40.04    | ripple row 51.77 to 184.71                             |
+    y-0.24 +--------------------------------------------------------------------------+
+           x -0.40                                                          x 184.90
+
+``ring_out`` runs on metal2 from the ring's output pad to the TSPC's clock. The counter bits q0 to q12 reach the register's D inputs on metal3, over the metal2 tracks of clr_n and LOAD, on five levels chosen so that no two verticals cross. The ports EN, CLR, LOAD, COUNT[0] to COUNT[12], VDD and VSS are labelled on metal in the top cell, and so are ``ring_out`` and q0 to q12 for probing after extraction. The bounding box is about 185.3 by 5.9 um, 1101.6 um2 by signoff's figure ``sensor.area_um2``, against the 4000 um2 of the row ``area``, with 421 fF of wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - EN
+     - input
+     - The ring runs while EN is high
+   * - CLR
+     - input
+     - Clears the counter while high; low during the window
+   * - LOAD
+     - input
+     - Rising edge copies the counter into the register
+   * - COUNT[0] to COUNT[12]
+     - output
+     - Register contents
+   * - VDD, VSS
+     - supply
+     - 1.8 V
+
+Sensor bench
+~~~~~~~~~~~~
+
+``benches/sensor.sp`` runs the extracted sensor. A first run opens a 20 ns window and counts the rising edges n of ``ring_out``, as the counter counts them. Pass 1 presets 4096 - n with ``.ic`` on the counter's latches, so that the last counted edge makes the full carry through every bit, opens the same window, and loads 14 ns and 1 us after EN falls, with bit 0 held low. Pass 2 presets every bit high, clears, measures the standby current with EN low, then counts from zero a window made one period longer when n is even, so that bit 0 is held high, and loads at the same two gaps. The ring's frequency is measured on ``ring_out`` in pass 1's window. Each load's error is the register count less the preset, less that frequency times the window, and ``count_error`` is the larger in size, with its sign. ``power_uw`` is the average supply power while the window is open. The project's rows ``sensor_loads`` (each pass's two loads agree, at 0 and 100 C) and ``sensor_hold_states`` (bit 0 held in both states at 100 C) share the runs of ``edges_counted``.
+
+The counter's rounding and the ring's start-up and drain put the count error between about -0.2 and 0.7 of a count rather than at 0. The window starts one gate delay and a half period before the first rising edge, and edges go on for the drain after EN falls.
+
+``signoff run signoff/sensor.toml`` at commit fc53216 gave, on the extracted sensor (every load of both passes agreed, and bit 0 was held in both states at every corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and temperature
+     - Edges in 20 ns
+     - Ring (MHz)
+     - count_error
+     - Power (uW)
+     - Standby (nA)
+   * - ff, 0 C
+     - 8
+     - 395.1
+     - +0.11
+     - 232.2
+     - 5.4
+   * - ff, 100 C
+     - 7
+     - 349.7
+     - +0.01
+     - 224.3
+     - 243.6
+   * - fs, 0 C
+     - 7
+     - 352.5
+     - -0.05
+     - 205.7
+     - 4.7
+   * - fs, 100 C
+     - 6
+     - 307.1
+     - -0.17
+     - 186.9
+     - 175.4
+   * - sf, 0 C
+     - 7
+     - 325.3
+     - +0.49
+     - 182.2
+     - 1.5
+   * - sf, 100 C
+     - 6
+     - 292.8
+     - +0.17
+     - 174.4
+     - 33.8
+   * - ss, 0 C
+     - 6
+     - 288.5
+     - +0.27
+     - 161.2
+     - 12.7
+   * - ss, 100 C
+     - 5
+     - 252.7
+     - -0.05
+     - 151.6
+     - 17.0
+   * - tt, 0 C
+     - 7
+     - 341.0
+     - +0.18
+     - 195.9
+     - 9.0
+   * - tt, 100 C
+     - 6
+     - 302.0
+     - -0.05
+     - 183.3
+     - 43.3
+   * - tt, 27 C
+     - 7
+     - 329.2
+     - +0.42
+     - 186.4
+     - 2.1
+
+The rows ``edges_counted``, ``edges_counted_fast``, ``power`` (186.4 uW at tt and 27 C, against 250) and ``area`` are met. Standby is a stretch row without a limit; it is leakage, 1.5 to 244 nA, largest at ff and 100 C.
+
+Power against the optimiser's estimate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the present point the optimiser's F, in its extracted mode, is the ring's 135.4 uW at 25 C plus 139.4 fJ x 341.0 MHz = 47.5 uW, so 182.9 uW. The sensor bench gives 186.4 uW at tt and 27 C, 1.9 % more. The gap is under the 5 % that the plan asks to be explained. It is what F leaves out: bit 0 itself, the charge that bit 0 puts into bit 1's clock and the register's first D input, and the ring's start-up inside the 20 ns window.
