@@ -71,7 +71,7 @@ proc ::netlist::ring {fn stages} {
 proc ::netlist::tspc_toggle {point} {
     variable nfet
     variable pfet
-    foreach key {tspc_wn tspc_wp tspc_lk tspc_l3} {
+    foreach key {tspc_wn tspc_wp tspc_lk tspc_l3 tspc_lp3} {
         if {![dict exists $point $key] || ![string is double -strict [dict get $point $key]]
                 || [dict get $point $key] <= 0} {
             error "the point has no positive $key for tspc_toggle"
@@ -85,7 +85,7 @@ proc ::netlist::tspc_toggle {point} {
         xp1 $pfet s1 qb vdd vdd $tspc_wp 0.15 \
         xp2 $pfet x clk s1 vdd $tspc_wp 0.15 \
         xn1 $nfet x qb vss vss $tspc_wn 0.15 \
-        xp3 $pfet y clk vdd vdd $tspc_wp 0.15 \
+        xp3 $pfet y clk vdd vdd $tspc_wp $tspc_lp3 \
         xn2 $nfet y x s2 vss $tspc_wn 0.15 \
         xn3 $nfet s2 clk vss vss $tspc_wn 0.15 \
         xp4 $pfet qb y vdd vdd $tspc_wp 0.15 \

@@ -72,7 +72,8 @@ proc ::tile::ring {point nand inverter} {
 proc ::tile::counter {tspc ripple} {
     set drop -0.24
     set tspc_width [dict get $tspc width]
-    set inverter_x 10.35
+    set inverter_x [expr {$tspc_width + 1.66}]
+    set riser_x [expr {$tspc_width + 0.21}]
     set inverter_width 1.38
     set ripple_x [expr {$inverter_x + $inverter_width}]
     set bit_pitch 11.04
@@ -87,9 +88,9 @@ proc ::tile::counter {tspc ripple} {
 
     # Rails
     leaf::rect metal1 0 -0.24 $width 0.24
-    leaf::rect metal1 [expr {$tspc_width - 0.1}] [expr {4.28}] 9.40 4.76
-    leaf::rect metal1 8.90 2.48 9.40 4.76
-    leaf::rect metal1 8.90 2.48 $width 2.96
+    leaf::rect metal1 [expr {$tspc_width - 0.1}] 4.28 [expr {$riser_x + 0.5}] 4.76
+    leaf::rect metal1 $riser_x 2.48 [expr {$riser_x + 0.5}] 4.76
+    leaf::rect metal1 $riser_x 2.48 $width 2.96
 
     # Clear: TSPC clr pad to the inverter's A on metal2
     lassign [shifted [dict get $tspc clr] $drop] cx1 cy1 cx2 cy2
@@ -127,7 +128,7 @@ proc ::tile::counter {tspc ripple} {
         set qx [expr {$ripple_x + 0.46 + ($bit - 1) * $bit_pitch + 8.805}]
         leaf::label_on q$bit metal1 [expr {$qx - 0.145}] 1.69 [expr {$qx + 0.145}] 1.98 [expr {$bit + 3}]
     }
-    leaf::label_on vdd metal1 8.90 2.48 $width 2.96 16
+    leaf::label_on vdd metal1 $riser_x 2.48 $width 2.96 16
     leaf::label_on vss metal1 0 -0.24 $width 0.24 17
     return [dict create width $width]
 }

@@ -150,6 +150,7 @@ proc ::tspc::toggle {point} {
     set wp [dict get $point tspc_wp]
     set lk [dict get $point tspc_lk]
     set l3 [dict get $point tspc_l3]
+    set lp3 [dict get $point tspc_lp3]
     set gate_min 0.15
 
     load tspc_toggle -silent
@@ -169,7 +170,7 @@ proc ::tspc::toggle {point} {
         C [expr {$gate_min + $inner_column}] \
         D [expr {$gate_min + $shared_column}] \
         E [expr {$gate_min + $break_column}] \
-        F [expr {max($l3 + $shared_column, $gate_min + $inner_column)}] \
+        F [expr {max($l3 + $shared_column, $lp3 + $inner_column)}] \
         G [expr {$gate_min + $break_column}] \
         H [expr {$gate_min + $break_column}] \
         I [expr {$lk + $break_column}] \
@@ -197,7 +198,7 @@ proc ::tspc::toggle {point} {
         B [list $left(B) $gate_min 0.84] \
         C [list $left(C) $gate_min $wp] \
         D [list $left(D) $gate_min $wp] \
-        F [list $left(F) $gate_min $wp] \
+        F [list $left(F) $lp3 $wp] \
         G [list $left(G) $gate_min $wp] \
         H [list $left(H) $gate_min 0.84] \
         I [list $left(I) $lk 0.42] \
