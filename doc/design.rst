@@ -293,7 +293,7 @@ The stopped ring holds ``ring_out`` low. With the clock low, stages 1 and 2 are 
    * - vdd, vss
      - 1.8 V supply
 
-The sizes live in ``design/sensor.point`` (``tspc_wn`` 0.42 um and ``tspc_wp`` 0.84 um for the clocked stages, ``tspc_lk`` 1.0 um for the keeper, ``tspc_l3`` 0.15 um for xn4, the device that the planted starved_tspc fault will lengthen). Every length is 0.15 um elsewhere. ``layout/tspc.tcl`` draws the cell from the same keys in one 5.0 um row of ten gate columns on the ring's row plan, 8.69 um wide (46.2 um2 by ``tspc_toggle.area_um2``), with 10.3 fF of wiring.
+The sizes live in ``design/sensor.point`` (``tspc_wn`` 0.42 um and ``tspc_wp`` 0.84 um for the clocked stages, ``tspc_lk`` 1.0 um for the keeper, ``tspc_l3`` 0.15 um for xn4 and ``tspc_lp3`` 0.15 um for xp3, the precharge device that the planted starved_tspc fault lengthens). Every length is 0.15 um elsewhere. ``layout/tspc.tcl`` draws the cell from the same keys in one 5.0 um row of ten gate columns on the ring's row plan, 8.69 um wide (46.2 um2 by ``tspc_toggle.area_um2``), with 10.3 fF of wiring.
 
 On its extracted netlist the cell toggled on all 30 of 30 clock edges at 1.5 GHz at ff and 0 C after a clear, with 180 ps from clock to q. It held q at 0.1 mV and at 1.800 V for 1 us with the clock low at ff and 100 C. These were throw-away decks on signoff's extraction of the cell, not committed. The committed check of both is the counter bench below. On schematics the same sizes toggle cleanly at 2.5 GHz at ff and 0 C, 1.7 times the 1.5 GHz ceiling.
 
@@ -418,7 +418,7 @@ Sensor bench
 
 ``benches/sensor.sp`` runs the extracted sensor. A first run opens a 20 ns window and counts the rising edges n of ``ring_out``, as the counter counts them. Pass 1 presets 4096 - n with ``.ic`` on the counter's latches, so that the last counted edge makes the full carry through every bit, opens the same window, and loads 14 ns and 1 us after EN falls, with bit 0 held low. Pass 2 presets every bit high, clears, measures the standby current with EN low, then counts from zero a window made one period longer when n is even, so that bit 0 is held high, and loads at the same two gaps. The ring's frequency is measured on ``ring_out`` in pass 1's window. Each load's error is the register count less the preset, less that frequency times the window, and ``count_error`` is the larger in size, with its sign. ``power_uw`` is the average supply power while the window is open. The project's rows ``sensor_loads`` (each pass's two loads agree, at 0 and 100 C) and ``sensor_hold_states`` (bit 0 held in both states at 100 C) share the runs of ``edges_counted``.
 
-The counter's rounding and the ring's start-up and drain put the count error between about -0.2 and 0.7 of a count rather than at 0. The window starts one gate delay and a half period before the first rising edge, and edges go on for the drain after EN falls.
+The ring's start-up and drain keep the count error off 0 (-0.17 to +0.49 of a count in the run below). The window opens some way ahead of the first rising edge, and edges go on for the drain after EN falls.
 
 ``signoff run signoff/sensor.toml`` at commit fc53216 gave, on the extracted sensor (every load of both passes agreed, and bit 0 was held in both states at every corner):
 

@@ -69,7 +69,7 @@ First review
      - low
      - A lone maximum on count_error lets a counter that drops 30 edges pass.
      - edges_counted and edges_counted_fast hold count_error between -1 and 1.
-     - Both bounds are in the locked rows. The sensor bench that feeds them comes with the sensor part.
+     - Both bounds are in the locked rows, and ``benches/sensor.sp`` prints ``count_error`` with its sign, the larger in size of its four loads. In ``signoff run signoff/sensor.toml`` at fc53216 it lay between -0.17 and +0.49 at every corner at 0 and 100 C.
    * - R12
      - low
      - A transient sized for typical points ends before its window at the slow corners, and a failed point stored with its power alone looks cheapest.
@@ -91,10 +91,10 @@ Second review
 
 The second review read the plan and the specification and simulated nothing. Each case below was checked with the shortest run that would show it.
 
-**Case 1. The minimum LOAD gap leaves out the ring drain and the register set-up.** The case holds, and the counter bench showed it. After EN falls, an edge already in the loop still runs through the remaining stages and the buffer, and only then does the ripple through the 13 bits start. ``bin/dawnring drain --corner ss`` (``benches/ring_drain.sp`` on the extracted ring, 100 C, worst of eight phases) gives a last ``ring_out`` edge 1.69 ns after EN falls, against a period of 3.89 ns (with the TSPC as load, at 086d9e6). The counter bench (``benches/counter.sp``) chooses its preset so that the last edge makes the full carry. With a load 6 ns after that edge, chosen from a schematic ripple of 4.2 ns, the extracted counter and register at ss and 100 C read 3968 for 4096, since the full carry took 9.6 ns. The gap after the last edge is now 12 ns, held by the row ``counter_settling`` (full carry at most 11.5 ns, 9.75 ns measured), so the minimum gap from EN low is 1.69 + 12 = 13.7 ns. The sensor bench is not built yet, so the rule stands in ``signoff/pending`` under ``dawnring:bench:sensor``.
+**Case 1. The minimum LOAD gap leaves out the ring drain and the register set-up.** The case holds, and the counter bench showed it. After EN falls, an edge already in the loop still runs through the remaining stages and the buffer, and only then does the ripple through the 13 bits start. ``bin/dawnring drain --corner ss`` (``benches/ring_drain.sp`` on the extracted ring, 100 C, worst of eight phases) gives a last ``ring_out`` edge 1.69 ns after EN falls, against a period of 3.89 ns (with the TSPC as load, at 086d9e6). The counter bench (``benches/counter.sp``) chooses its preset so that the last edge makes the full carry. With a load 6 ns after that edge, chosen from a schematic ripple of 4.2 ns, the extracted counter and register at ss and 100 C read 3968 for 4096, since the full carry took 9.6 ns. The gap after the last edge is now 12 ns, held by the row ``counter_settling`` (full carry at most 11.5 ns, 9.75 ns measured), so the minimum gap from EN low is 1.69 + 12 = 13.7 ns. The sensor bench now loads 14 ns after EN falls, after a preset that makes the last counted edge carry through every bit, and its rows ``edges_counted`` and ``sensor_loads`` are met at every corner.
 
 **Case 2. The plain ring cannot meet the ratio and the residual together.** The case holds, with one correction. A counter reads frequency, so it is the frequency that must fall linearly with temperature, and the period must then rise faster than linearly, not slower. A ring whose period rises exactly linearly at a ratio of 1.15 leaves 1.85 C in a five-point fit of the 4 us counts (1.79 C without the counter's rounding), as the case says. Schematic runs bear out the rest. Of 288 plain five-stage rings on the plan's grid, none with a ratio of 1.15 or more has a residual under 3.06 C, and three, five and nine stages do no better. Wider NMOS, series resistors and a split-bias current-starved ring were then tried (Sensor ring: topology study). A seven-stage ring whose pull-up current copies an NMOS (falling with temperature) and whose pull-down current copies a PMOS (rising with temperature) meets the ratio, the residual and the resolution at all five corners and in all 30 mismatch samples on schematics, with a worst residual of 1.48 C at fs and so without margin. The drawn ring is still the plain one, and its rows stay open after extraction. The case stays open under ``dawnring:study:sizing`` in ``signoff/pending``: the sizing study must draw the split ring and close the rows after extraction with margin.
 
-**Case 3. Nothing shows that CLR clears the counter.** The case holds for the plan. A tied-off reset in the netlist generator would go into the layout too, so LVS passes, and no row reads the count after a clear. Nothing of the counter is built yet, so the rule stands under ``dawnring:bench:sensor``: after the clear and the wait, a second short window from a count with every bit high is loaded and read, with a preset of zero, and its error goes into count_error.
+**Case 3. Nothing shows that CLR clears the counter.** The case held for the plan and is fixed. A tied-off reset in the netlist generator would go into the layout too, so LVS passes, and no row read the count after a clear. The sensor bench's second pass now presets every bit high, clears, waits, measures the standby current, and counts a window from zero; both of its loads go into ``count_error`` with a preset of zero. In the signoff run at fc53216 every such load was within 0.5 of a count at all corners at 0 and 100 C.
 
-**Case 4. A flip of bit 0 during the 1 us hold can hide inside the one-count limit.** The case holds for the plan. A leakage flip adds one count whichever way it goes, so an error of -0.6 can become +0.4, and each run holds only one bit-0 state. The counter bench now fails unless both loads of a pass read the same count (``loads_differ``), and it runs two passes whose presets differ by one, so bit 0 is held for 1 us at ff and 100 C in both states. Both pass on the extracted counter. The sensor bench must do the same on the whole sensor, and the rule stands under ``dawnring:bench:sensor``.
+**Case 4. A flip of bit 0 during the 1 us hold can hide inside the one-count limit.** The case holds for the plan. A leakage flip adds one count whichever way it goes, so an error of -0.6 can become +0.4, and each run holds only one bit-0 state. The counter bench now fails unless both loads of a pass read the same count (``loads_differ``), and it runs two passes whose presets differ by one, so bit 0 is held for 1 us at ff and 100 C in both states. Both pass on the extracted counter. The sensor bench does the same on the whole sensor (rows ``sensor_loads`` at 0 and 100 C and ``sensor_hold_states`` at 100 C), and both are met at every corner.
