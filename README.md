@@ -11,22 +11,22 @@ dawnring-sizer sizes, draws and signs off a ring-oscillator temperature sensor o
 
 ## Commands
 
-    make          # draw the cells and the ring at design/sensor.point, write the netlists, run the ring bench at tt
+    make          # draw every cell and the sensor at design/sensor.point, write the netlists, run the ring bench at tt
     make test     # unit tests, then signoff run signoff/sensor.toml, then the open items
 
 `make test` is what CI runs (`.ci/run` installs the Debian packages first).
 
-Other targets: `make build` draws the layouts into `build/gds` and writes the netlists into `build/cells`; `make netlists` rewrites the committed schematics in `cells/` after the point changes. `bin/dawnring ring --corner ss` runs the ring bench at another corner, and `--schematic` runs it on the schematics instead of the extracted cells.
+Other targets: `make build` draws the layouts into `build/gds` and writes the netlists into `build/cells`; `make netlists` rewrites the committed schematics in `cells/` after the point changes. `bin/dawnring ring --corner ss` runs the ring bench at another corner, and `--schematic` runs it on the schematics instead of the extracted cells. `bin/dawnring optimise` and `bin/dawnring sweep` search and sweep the design grid (`make optimise` writes the point only with `WRITE=--write`), `make test-optimiser` runs the optimiser's proof tests alone, and `make bench-optimiser` compares it with random search on the recorded ring grid. `signoff sim signoff/sensor.toml BENCH --corner CORNER` runs one bench (ring, counter, sensor, etail) while designing.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | design/sensor.point | The design point, a Tcl dict |
-| layout/ | Magic Tcl: leaf drawings, the ring tiler, the netlister |
+| layout/ | Magic Tcl: leaf drawings, the TSPC, the kit-cell rows, the tilers, the netlister, the extraction for the optimiser |
 | cells/ | Schematics typed out by layout/netlist.tcl, committed |
-| benches/ | ngspice decks |
-| lib/ | Tcl packages: point, spice |
+| benches/ | ngspice decks, the ring bench's post script, the topology study |
+| lib/ | Tcl packages: point, spice, calibrate, optimise, evaluate, pool |
 | signoff/ | sensor.toml, the locked limits, the open items |
 | tests/ | tcltest files, known misses, cases |
 | doc/ | Design notes, the topology study and the review table |
