@@ -504,3 +504,33 @@ Power against the optimiser's estimate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At the present point the optimiser's F, in its extracted mode, is the ring's 135.4 uW at 25 C plus 139.4 fJ x 341.0 MHz = 47.5 uW, so 182.9 uW. The sensor bench gives 186.4 uW at tt and 27 C, 1.9 % more. The gap is under the 5 % that the plan asks to be explained. It is what F leaves out: bit 0 itself, the charge that bit 0 puts into bit 1's clock and the register's first D input, and the ring's start-up inside the 20 ns window.
+
+Planted faults
+--------------
+
+Each planted fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, with a ``[[fault]]`` entry in ``signoff/sensor.toml``. Every one is caught.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch changes
+     - Caught by
+   * - open_feedback
+     - The ring's metal2 feedback stops 1 um short of the via to the buffer input
+     - lvs of ``ring``
+   * - cut_spacing
+     - A metal spacing in ``ring_nand`` below the rule
+     - drc of ``ring_nand``
+   * - gradient_sign
+     - The optimiser moves along the sign of the paired difference
+     - ``make test-optimiser`` (optimise-proof-function)
+   * - highest_point
+     - The optimiser returns the highest point of its table
+     - ``make test-optimiser`` (optimise-proof-function)
+   * - starved_tspc
+     - ``tspc_lp3`` 5.75 um in ``design/sensor.point``, so the TSPC's precharge device xp3 is long in the schematic and the layout alike
+     - ``spec:edges_counted_fast``
+
+The starving was chosen with the sensor bench on the extracted sensor. The runs were not looked into node by node, so why the starved precharge adds counts rather than dropping them is not known. At 5.75 um the count is 5 too high at ff and 0 C, while tt and 27 C still counts within 0.35 of a count. Shorter lengths (3.5 to 5 um) failed only at ff and 100 C, and 6 um failed at tt as well.
+

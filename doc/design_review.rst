@@ -39,7 +39,7 @@ First review
      - medium
      - A TSPC sized for the fastest grid ring counts the chosen ring with a margin of five, so a starved device still counts every edge.
      - Size the TSPC for 1.5 GHz at ff and 0 C, and set the starving of the fault by simulation at the chosen point.
-     - Not yet. The TSPC part and the starved_tspc fault.
+     - The TSPC toggles at 1.5 GHz at ff and 0 C after extraction (row ``counter_fast``). The drawn ring runs at 413 MHz there, so the margin is still wide: lengthening the output stage's clock device xn4 to the 20 um model limit left the cell counting on schematics. The planted fault lengthens the stage 2 precharge device xp3 instead, to 5.75 um, found by sensor bench runs on the extracted sensor at 3.5, 4.5, 5, 5.5, 5.75, 6 and 12 um. At 5.75 um the count is 5 too high at ff and 0 C and within 0.35 of a count at tt and 27 C; at 5.5 um ff and 0 C reads 1.01 too high; at 6 um tt and 27 C fails too. The fault must be chosen again at the sizing study's point.
    * - R6
      - medium
      - A 50 ns window never toggles bits 6 to 12, so a broken upper bit or a short LOAD gap passes.
@@ -79,7 +79,7 @@ First review
      - medium
      - A TSPC device narrowed in the layout alone fails LVS before any simulation, so it never shows that the bench catches missed edges.
      - starved_tspc changes the TSPC size in ``design/sensor.point``, which the schematic and the layout both read.
-     - Not yet. The sensor part's starved_tspc fault.
+     - ``tests/faults/starved_tspc.patch`` sets ``tspc_lp3`` 5.75 in ``design/sensor.point``, and its build (``make build netlists``) redraws the TSPC and rewrites its schematic, so DRC and LVS pass and only ``spec:edges_counted_fast`` can catch it. Signoff's faults check reports it caught.
    * - R14
      - high
      - Frequency ratio and fit residual pull against each other. No point of 378 reached ratio 1.15 with a residual under 1.90 C.
