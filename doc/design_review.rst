@@ -24,12 +24,12 @@ First review
      - high
      - With the ring stopped, a floating TSPC node leaks at ff and 100 C (47 nA into 3 fF, 0.9 V in about 0.06 us), corrupts bit 0 and clocks bit 1. A bench with one short gap never shows it.
      - The stopped ring leaves the TSPC in its driven phase and the other node gets a weak keeper. The sensor bench loads at the minimum and the maximum (1 us) gap, and measures standby after a clear.
-     - The stopped ring holds ``ring_out`` low, where the TSPC's first two stages are static, and its one dynamic node qb has a weak keeper (Sensor ring design notes, First counter bit). The counter bench loads the register 12 ns and 1 us after the last edge with the clock held low, once with bit 0 low and once high, and the rows ``counter_hot`` and ``counter_hot_loads`` (ff, 100 C) hold both loads equal and within one count: all four loads read exactly in ``signoff run signoff/sensor.toml``. The sensor part adds the two loads on the whole sensor and the standby current.
+     - The stopped ring holds ``ring_out`` low, where the TSPC's first two stages are static, and its one dynamic node qb has a weak keeper (Sensor ring design notes, First counter bit). The counter bench loads the register 12 ns and 1 us after the last edge with the clock held low, once with bit 0 low and once high, and the rows ``counter_hot`` and ``counter_hot_loads`` (ff, 100 C) hold both loads equal and within one count: all four loads read exactly in ``signoff run signoff/sensor.toml``. The sensor bench does the same on the whole sensor at every corner at 0 and 100 C (rows ``sensor_loads`` and ``sensor_hold_states``, met in the signoff run at fc53216), and measures the standby current after a clear (1.5 to 244 nA).
    * - R3
      - high
      - The plan's CI reached 59 minutes before the ring grid, and over 90 with it.
      - The ring grid is swept once outside CI and one point is simulated again in CI. starved_tspc aims at the single row edges_counted_fast.
-     - The ring grid is recorded in ``tests/cases/ring_grid.csv`` and the proof reads it in about a second. CI simulates one of its points again (``tests/evaluate.test``, evaluate-grid-current, about 25 s), and the two optimiser faults rerun only ``make test-optimiser``. CI time from a clean clone on two cores is given in the closing note of each part. The edges_counted_fast row comes with the sensor part.
+     - The ring grid is recorded in ``tests/cases/ring_grid.csv`` and the proof reads it in about a second. CI simulates one of its points again (``tests/evaluate.test``, evaluate-grid-current, about 25 s), and the two optimiser faults rerun only ``make test-optimiser``. CI time from a clean clone on two cores is given in the closing note of each part. The row edges_counted_fast shares its run with edges_counted, and starved_tspc reruns only that row.
    * - R4
      - medium
      - tcltest exits 0 when a test fails, so a failing unit test or a caught optimiser fault would pass.
@@ -44,12 +44,12 @@ First review
      - medium
      - A 50 ns window never toggles bits 6 to 12, so a broken upper bit or a short LOAD gap passes.
      - The counter and sensor benches preset the counter just below a carry through every bit and load at the minimum gap as well as the maximum.
-     - ``benches/counter.sp`` presets 4092 so that the last of four edges carries through every bit into bit 12, and loads at the minimum gap and after 1 us (rows ``counter_fast``, ``counter_hot``, ``counter_slow``, ``counter_settling``). Its first 6 ns gap read 3968 for 4096 at ss and 100 C after extraction, and the gap is now 12 ns against a 9.75 ns full carry. The sensor bench comes with the sensor part.
+     - ``benches/counter.sp`` presets 4092 so that the last of four edges carries through every bit into bit 12, and loads at the minimum gap and after 1 us (rows ``counter_fast``, ``counter_hot``, ``counter_slow``, ``counter_settling``). Its first 6 ns gap read 3968 for 4096 at ss and 100 C after extraction, and the gap is now 12 ns against a 9.75 ns full carry. ``benches/sensor.sp`` does the same on the whole sensor, with the preset set from the counted edges so that the last one makes the full carry, and loads 14 ns and 1 us after EN falls (rows ``edges_counted`` and ``sensor_loads``, met at every corner).
    * - R7
      - medium
      - An objective of ring power alone scores S 5 and S 9 nearly alike, while the counter takes about as much again.
      - F is ring power plus E_tail x f, with E_tail measured once on the transistor-level counter.
-     - ``lib/evaluate.tcl`` scores F as the ring power plus ``etail_fj`` x f(25 C), checked by hand in ``tests/evaluate.test`` (evaluate-score-power: 100 uW plus 64 fJ x 480 MHz is 130.72 uW). The value of ``etail_fj`` (139.4 fJ after extraction, 69.1 fJ on the kit's schematics) and the runs that measured it are given in Sensor ring design notes, Counter energy. The comparison with the sensor bench's power comes with the sensor part.
+     - ``lib/evaluate.tcl`` scores F as the ring power plus ``etail_fj`` x f(25 C), checked by hand in ``tests/evaluate.test`` (evaluate-score-power: 100 uW plus 64 fJ x 480 MHz is 130.72 uW). The value of ``etail_fj`` (139.4 fJ after extraction, 69.1 fJ on the kit's schematics) and the runs that measured it are given in Sensor ring design notes, Counter energy. At the drawn point F is 182.9 uW against the sensor bench's 186.4 uW at tt and 27 C, 1.9 % apart (Sensor ring design notes, Power against the optimiser's estimate).
    * - R8
      - medium
      - The constrained optimum sits on the binding limit, so about half of the mismatch samples fail.
