@@ -14,23 +14,6 @@ proc fail {message} {
     exit 1
 }
 
-# One figure of the deck, printed exactly once as a finite number
-proc printed {log name} {
-    set values [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S*)" $log]
-    set values [lmap {line value} $values {set value}]
-    if {[llength $values] == 0} {
-        error "the log has no $name (cut short?)"
-    }
-    if {[llength $values] > 1} {
-        error "the log has $name [llength $values] times"
-    }
-    set value [lindex $values 0]
-    if {![calibrate::real $value]} {
-        error "$name = '$value' is not a number"
-    }
-    return $value
-}
-
 proc main {arguments} {
     global root env temperatures
     if {[llength $arguments] > 2} {
@@ -53,11 +36,9 @@ proc main {arguments} {
     }
     set slope [dict get $point trim_slope]
 
-    # Error lines and failed measures void the log
-    set text [spice::slurp $log]
-    spice::figures $text
-    set frequencies [lmap t $temperatures {printed $text f_t$t}]
-    set raised [printed $text f_t25_vplus]
+    set figures [spice::figures [spice::slurp $log]]
+    set frequencies [lmap t $temperatures {spice::figure $figures f_t$t}]
+    set raised [spice::figure $figures f_t25_vplus]
 
     # Counts in the 4 us window
     set counts [calibrate::counts $frequencies]

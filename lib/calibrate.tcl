@@ -1,5 +1,6 @@
 # Calibration of count against temperature
 package require Tcl 8.6
+package require dawnring::spice
 package provide dawnring::calibrate 1.0
 
 namespace eval ::calibrate {
@@ -9,9 +10,8 @@ namespace eval ::calibrate {
 
 # Input checks
 
-# A finite decimal number. Tcl's own test also takes NaN, Inf and hex.
 proc ::calibrate::real {value} {
-    return [regexp {^\s*[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?\s*$} $value]
+    return [spice::number $value]
 }
 
 proc ::calibrate::numbers {what values} {

@@ -88,8 +88,14 @@ proc ::spice::run {folder deck {name run}} {
     return $log
 }
 
-# Every "name = number" line, as a dict of lists. A failed measure, an
-# error line or an unreadable value makes the whole log worthless.
+# A finite decimal number. Tcl's own test also takes NaN, Inf and hex.
+proc ::spice::number {value} {
+    return [regexp {^\s*[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?\s*$} $value]
+}
+
+# Every "name = value" line, as a dict of lists. A failed measure or an
+# error line makes the whole log worthless; a value is judged when it is
+# asked for.
 proc ::spice::figures {log} {
     set figures [dict create]
     set problems {}
@@ -100,9 +106,7 @@ proc ::spice::figures {log} {
             continue
         }
         if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)} $line -> name value]} {
-            if {[string is double -strict $value]} {
-                dict lappend figures [string tolower $name] $value
-            }
+            dict lappend figures [string tolower $name] $value
         }
     }
     if {[llength $problems]} {
@@ -114,7 +118,7 @@ proc ::spice::figures {log} {
     return $figures
 }
 
-# The single value of a figure; missing or repeated is an error
+# The single value of a figure; missing, repeated or not a number is an error
 proc ::spice::figure {figures name} {
     if {![dict exists $figures $name]} {
         error "spice: no figure $name"
@@ -123,5 +127,9 @@ proc ::spice::figure {figures name} {
     if {[llength $values] != 1} {
         error "spice: $name was printed [llength $values] times"
     }
-    return [lindex $values 0]
+    set value [lindex $values 0]
+    if {![number $value]} {
+        error "spice: $name = '$value' is not a number"
+    }
+    return $value
 }

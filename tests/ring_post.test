@@ -93,15 +93,15 @@ test ring-post-empty {an empty log} -body {
 
 test ring-post-truncated {a log cut short before f_t75} -body {
     post truncated.log
-} -returnCodes error -result "ring_post: the log has no f_t75 (cut short?)"
+} -returnCodes error -result "ring_post: spice: no figure f_t75"
 
 test ring-post-garbled {a frequency with a letter in it} -body {
     post garbled.log
-} -returnCodes error -result "ring_post: f_t75 = '4.62500O0000e+08' is not a number"
+} -returnCodes error -result "ring_post: spice: f_t75 = '4.62500O0000e+08' is not a number"
 
 test ring-post-nan {a frequency of nan} -body {
     post nan.log
-} -returnCodes error -result "ring_post: f_t100 = 'nan' is not a number"
+} -returnCodes error -result "ring_post: spice: f_t100 = 'nan' is not a number"
 
 test ring-post-failed-measure {a failed measure voids the log} -body {
     post failed_measure.log
@@ -109,7 +109,7 @@ test ring-post-failed-measure {a failed measure voids the log} -body {
 
 test ring-post-twice {a figure printed twice} -body {
     post twice.log
-} -returnCodes error -result "ring_post: the log has f_t25_vplus 2 times"
+} -returnCodes error -result "ring_post: spice: f_t25_vplus was printed 2 times"
 
 test ring-post-flat {a ring whose count does not change with temperature} -body {
     post flat.log

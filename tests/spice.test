@@ -15,9 +15,13 @@ test spice-failed-measure {a failed measure voids the log} -body {
     spice::figures [log_case failed_measure]
 } -returnCodes error -match glob -result "*measure*t_last*"
 
-test spice-garbled {a figure that is no number is missing} -body {
+test spice-garbled {a figure that is no number fails when asked for} -body {
     spice::figure [spice::figures [log_case garbled]] f_t0
-} -returnCodes error -match glob -result "*no figure f_t0*"
+} -returnCodes error -result "spice: f_t0 = '4.62x243e+08' is not a number"
+
+test spice-nan {NaN is not a number here} -body {
+    spice::figure [dict create f_t0 NaN] f_t0
+} -returnCodes error -result "spice: f_t0 = 'NaN' is not a number"
 
 test spice-truncated {a log cut off before the prints} -body {
     spice::figure [spice::figures [log_case truncated]] f_ratio
