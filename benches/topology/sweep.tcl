@@ -12,6 +12,8 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 lappend auto_path [file join $root lib]
 package require dawnring::calibrate
+package require dawnring::spice
+package require dawnring::pool
 set temperatures {0 25 50 75 100}
 set window 4e-6
 set vdd 1.8
@@ -21,11 +23,12 @@ set skip_periods 4
 set measure_periods 10
 set points_per_period 500
 
-proc pdk_lib {} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
+# Model line of a corner such as ss, or tt_mm for its mismatch section
+proc model_line {corner} {
+    if {[regsub {_mm$} $corner {} base]} {
+        return [spice::model_line $base 1]
     }
-    return [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    return [spice::model_line $corner]
 }
 
 # Devices
@@ -218,7 +221,7 @@ proc tracked_topology {stages fn fp ln lp fh lh ff lf fa la fb lb lm ls} {
 proc ring_deck {topology corner seed guess} {
     global skip_periods measure_periods points_per_period temperatures vdd
     set lines [list "* ring topology bench, $corner corner"]
-    lappend lines ".lib [pdk_lib] $corner"
+    lappend lines [model_line $corner]
     if {$seed ne ""} {
         lappend lines ".option seed=$seed"
     }
@@ -293,61 +296,25 @@ proc ring_deck {topology corner seed guess} {
     return [join $lines \n]
 }
 
-# Worker pool
+# Runs
 #
-# Every job runs in its own folder with its own .spiceinit, so that each
-# ngspice keeps to one thread.
+# Every deck runs in its own folder with its own .spiceinit, so that each
+# ngspice keeps to one thread, and leaves its output in ngspice.log.
 
-proc pool_run {jobs workers} {
-    global pool
-    set pool(queue) $jobs
-    set pool(running) 0
-    set pool(done) 0
-    set pool(total) [llength $jobs]
-    for {set i 0} {$i < $workers} {incr i} {
-        pool_next
+proc run_jobs {jobs workers} {
+    set commands {}
+    foreach folder $jobs {
+        set init [open [file join $folder .spiceinit] w]
+        puts $init "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+        close $init
+        lappend commands [list sh -c {cd "$1" && exec ngspice -b deck.spice} sh $folder]
     }
-    while {$pool(running) > 0} {
-        vwait pool(running)
+    foreach folder $jobs outcome [pool::run $commands $workers] {
+        set channel [open [file join $folder ngspice.log] w]
+        puts -nonewline $channel [lindex $outcome 1]
+        close $channel
     }
-}
-
-proc pool_next {} {
-    global pool
-    if {[llength $pool(queue)] == 0} {
-        return
-    }
-    set folder [lindex $pool(queue) 0]
-    set pool(queue) [lrange $pool(queue) 1 end]
-    set init [open [file join $folder .spiceinit] w]
-    puts $init "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $init
-    set previous [pwd]
-    cd $folder
-    set channel [open "|ngspice -b deck.spice 2>@1" r]
-    cd $previous
-    set pool(log,$channel) [open [file join $folder ngspice.log] w]
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list pool_read $channel]
-    incr pool(running)
-}
-
-proc pool_read {channel} {
-    global pool
-    puts -nonewline $pool(log,$channel) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    close $pool(log,$channel)
-    unset pool(log,$channel)
-    fconfigure $channel -blocking 1
-    catch {close $channel}
-    incr pool(done)
-    if {$pool(done) % 10 == 0 || $pool(done) == $pool(total)} {
-        puts stderr "  $pool(done) of $pool(total) runs"
-    }
-    pool_next
-    incr pool(running) -1
+    puts stderr "  [llength $jobs] runs"
 }
 
 # Figures
@@ -470,7 +437,7 @@ proc study_grid {workers command} {
             }
         }
     }
-    pool_run $jobs $workers
+    run_jobs $jobs $workers
     set channel [csv_header [file join $root runs topology-grid.csv] $command]
     puts $channel [join [list stages fn fp ln_um lp_um {*}$figure_columns] ,]
     foreach point $points {
@@ -501,7 +468,7 @@ proc run_configs {study configs corners seeds workers} {
             }
         }
     }
-    pool_run $jobs $workers
+    run_jobs $jobs $workers
     set result {}
     foreach row $rows {
         lassign $row config corner seed folder
