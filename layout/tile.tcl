@@ -94,14 +94,12 @@ proc ::tile::counter {tspc ripple} {
 
     # Clear: TSPC clr pad to the inverter's A on metal2
     lassign [shifted [dict get $tspc clr] $drop] cx1 cy1 cx2 cy2
-    set clr_x [expr {($cx1 + $cx2) / 2.0}]
-    set clr_y [expr {($cy1 + $cy2) / 2.0}]
+    lassign [centre [list $cx1 $cy1 $cx2 $cy2]] clr_x clr_y
     rows::via $clr_x $clr_y
     set a_x [expr {$inverter_x + 0.27}]
     set a_y 1.20
     rows::stack $a_x $a_y
-    rows::track $clr_y $clr_x $a_x
-    leaf::rect metal2 [expr {$a_x - 0.16}] [expr {$clr_y - 0.13}] [expr {$a_x + 0.16}] [expr {$a_y + 0.13}]
+    jog $clr_x $clr_y $a_x $a_y
 
     # Inverter output onto the ripple row's clr_n track
     set y_x [expr {$inverter_x + 0.77}]
@@ -109,16 +107,13 @@ proc ::tile::counter {tspc ripple} {
     rows::track 1.135 $y_x [expr {$ripple_x + 0.30}]
 
     # TSPC qn to bit 1's clock, over the gap on metal2
-    lassign [shifted [dict get $tspc qn] $drop] nx1 ny1 nx2 ny2
-    set qn_x [expr {($nx1 + $nx2) / 2.0}]
-    set qn_y [expr {($ny1 + $ny2) / 2.0}]
+    lassign [centre [shifted [dict get $tspc qn] $drop]] qn_x qn_y
     rows::via $qn_x $qn_y
     set clock_x [expr {$ripple_x + 0.725}]
     set clock_y 1.55
     leaf::rect metal1 [expr {$clock_x - 0.145}] 1.30 [expr {$clock_x + 0.145}] [expr {$clock_y + 0.16}]
     leaf::rect via1 [expr {$clock_x - 0.13}] [expr {$clock_y - 0.13}] [expr {$clock_x + 0.13}] [expr {$clock_y + 0.13}]
-    rows::track $qn_y $qn_x $clock_x
-    leaf::rect metal2 [expr {$clock_x - 0.16}] [expr {$clock_y - 0.13}] [expr {$clock_x + 0.16}] [expr {$qn_y + 0.13}]
+    jog $qn_x $qn_y $clock_x $clock_y
 
     # Ports on metal
     leaf::label_on clk metal1 {*}[shifted [dict get $tspc clk] $drop] 1
@@ -131,6 +126,17 @@ proc ::tile::counter {tspc ripple} {
     leaf::label_on vdd metal1 $riser_x 2.48 $width 2.96 16
     leaf::label_on vss metal1 0 -0.24 $width 0.24 17
     return [dict create width $width]
+}
+
+proc ::tile::centre {box} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# Metal2 from one via along y1 to x2, then along x2 to y2
+proc ::tile::jog {x1 y1 x2 y2} {
+    rows::track $y1 $x1 $x2
+    leaf::rect metal2 [expr {$x2 - 0.16}] [expr {min($y1, $y2) - 0.13}] [expr {$x2 + 0.16}] [expr {max($y1, $y2) + 0.13}]
 }
 
 proc ::tile::shifted {box dy} {

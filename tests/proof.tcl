@@ -97,11 +97,7 @@ proc ::proof::ring_table {{path ""}} {
 proc ::proof::ring_batch {table base points} {
     set results {}
     foreach point $points {
-        set key [dict create]
-        dict for {name value} $point {
-            dict set key $name $value
-        }
-        set figures [dict get $table $key]
+        set figures [dict get $table $point]
         if {[dict size $figures] < [llength $evaluate::figures]} {
             set figures {}
         }
