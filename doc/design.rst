@@ -275,7 +275,7 @@ First counter bit
 
 Bit 0 runs at the ring frequency, so it is a true single-phase-clock (TSPC) toggle stage of our own, ``tspc_toggle``, clocked by ``ring_out``. Stage 1 (xp1, xp2, xn1) is transparent while the clock is low and gives x = not qb. Stage 2 (xp3, xn2, xn3) precharges y high while the clock is low and evaluates y = not x when it rises. Stage 3 (xp4, xn4, xn5) drives qb = not y while the clock is high. With its input taken from qb, the stage toggles on every rising edge of ``ring_out``. The inverter xkn/xkp gives the output q (bit 0, to the register) and xon/xop gives qn, which rises when bit 0 falls and clocks bit 1.
 
-The stopped ring holds ``ring_out`` low. With the clock low, stages 1 and 2 are static (x is driven by xp1/xp2 or xn1, and y by xp3), so qb is the only node that floats. A weak inverter (xfn/xfp, 0.42 um wide and 1.0 um long) feeds q back onto qb and holds it in both states. Without it a stored low on qb leaks up through xp4 and flips bit 0 within the 1 us gap at ff and 100 C (a schematic run of the cell with xfn/xfp removed read q = 0 after 1 us, where it had been 1.8 V). The clear is a PMOS (xpc) that pulls qb high, so q = 0, while CLR is high. CLR is only high while the ring is stopped, so it never fights stage 3, and it overcomes the weak keeper.
+The stopped ring holds ``ring_out`` low. With the clock low, stages 1 and 2 are static (x is driven by xp1/xp2 or xn1, and y by xp3), so qb is the only node that floats. A weak inverter (xfn/xfp, 0.42 um wide and 1.0 um long) feeds q back onto qb and holds it in both states. Without it a stored low on qb leaks up through xp4 and flips bit 0 within the 1 us gap at ff and 100 C (a throw-away schematic deck of the cell with xfn/xfp removed, not committed, read q = 0 after 1 us, where it had been 1.8 V). The clear is a PMOS (xpc) that pulls qb high, so q = 0, while CLR is high. CLR is only high while the ring is stopped, so it never fights stage 3, and it overcomes the weak keeper.
 
 .. list-table::
    :header-rows: 1
@@ -295,7 +295,7 @@ The stopped ring holds ``ring_out`` low. With the clock low, stages 1 and 2 are 
 
 The sizes live in ``design/sensor.point`` (``tspc_wn`` 0.42 um and ``tspc_wp`` 0.84 um for the clocked stages, ``tspc_lk`` 1.0 um for the keeper, ``tspc_l3`` 0.15 um for xn4 and ``tspc_lp3`` 0.15 um for xp3, the precharge device that the planted starved_tspc fault lengthens). Every length is 0.15 um elsewhere. ``layout/tspc.tcl`` draws the cell from the same keys in one 5.0 um row of ten gate columns on the ring's row plan, 8.69 um wide (46.2 um2 by ``tspc_toggle.area_um2``), with 10.3 fF of wiring.
 
-On its extracted netlist the cell toggled on all 30 of 30 clock edges at 1.5 GHz at ff and 0 C after a clear, with 180 ps from clock to q. It held q at 0.1 mV and at 1.800 V for 1 us with the clock low at ff and 100 C. These were throw-away decks on signoff's extraction of the cell, not committed. The committed check of both is the counter bench below. On schematics the same sizes toggle cleanly at 2.5 GHz at ff and 0 C, 1.7 times the 1.5 GHz ceiling.
+On its extracted netlist the cell toggled on all 30 of 30 clock edges at 1.5 GHz at ff and 0 C after a clear, with 180 ps from clock to q. It held q at 0.1 mV and at 1.800 V for 1 us with the clock low at ff and 100 C. These were throw-away decks on signoff's extraction of the cell, not committed. The committed check of both is the counter bench below. In another throw-away schematic deck, driven through two ring inverters, the same sizes toggled cleanly at 2.5 GHz at ff and 0 C, 1.7 times the 1.5 GHz ceiling, and failed at 3 GHz, where the driver itself may have been the limit.
 
 Counter and register
 --------------------
@@ -331,7 +331,7 @@ Counter bench
 
 The names of the flip-flops' latch nets in the preset are Magic's, which drop the trailing # of the kit's schematic names, so the preset fits the extracted counter only.
 
-The project's own rows in ``signoff/sensor.toml`` hold ``count_error`` between -1 and 1 and ``loads_differ`` at 0 at ff and 0 C (1.5 GHz), at ff and 100 C (1.5 GHz, the leakiest hold) and at ss and 100 C (250 MHz, the slowest ring), and ``settle_ns`` at most 11.5 ns at ss and 100 C. ``signoff sim signoff/sensor.toml counter`` on the extracted cells gave:
+The project's own rows in ``signoff/sensor.toml`` hold ``count_error`` between -1 and 1 and ``loads_differ`` at 0 at ff and 0 C (1.5 GHz), at ff and 100 C (1.5 GHz, the leakiest hold) and at ss and 100 C (250 MHz, the slowest ring), and ``settle_ns`` at most 11.5 ns at ss and 100 C. ``signoff run signoff/sensor.toml`` at commit 14322d3 gave, on the extracted cells:
 
 .. list-table::
    :header-rows: 1
@@ -353,7 +353,7 @@ The project's own rows in ``signoff/sensor.toml`` hold ``count_error`` between -
      - 0, 0, 0, 0
      - 9.75 ns
 
-A first version loaded 6 ns after the last edge, from a schematic run that settled in 4.2 ns at ss and 100 C. After extraction the full carry took 9.6 ns there, and the load at 6 ns read 3968 for 4096 (bits 7 to 12 not yet moved) in the first pass and 1 for 4097 in the second. This is case 1 of the second review. The gap is now 12 ns after the last edge, 2.25 ns over the slowest ripple. Counted from EN falling it is 13.7 ns with the ring's drain of 1.69 ns at ss and 100 C, and the datasheet will state a minimum gap of 14 ns and a maximum of 1 us.
+A first version loaded 6 ns after the last edge, from a schematic run that settled in 4.2 ns at ss and 100 C. Run on the extracted cells with ``signoff sim signoff/sensor.toml counter --corner ss`` before it was committed, the full carry took 9.6 ns there, and the load at 6 ns read 3968 for 4096 (bits 7 to 12 not yet moved) in the first pass and 1 for 4097 in the second. This is case 1 of the second review. The gap is now 12 ns after the last edge, 2.25 ns over the slowest ripple. Counted from EN falling it is 13.7 ns with the ring's drain of 1.69 ns at ss and 100 C, and the datasheet will state a minimum gap of 14 ns and a maximum of 1 us.
 
 Counter energy
 ~~~~~~~~~~~~~~
@@ -368,10 +368,10 @@ Counter energy
      - Run
    * - Kit schematic cells
      - 69.1
-     - ``signoff sim signoff/sensor.toml etail --corner tt --schematic``
+     - ``signoff sim signoff/sensor.toml etail --corner tt --schematic`` at commit 14322d3
    * - Extracted ripple and hold_register
      - 139.4
-     - ``signoff sim signoff/sensor.toml etail --corner tt``
+     - Stretch row ``counter_energy`` of ``signoff run signoff/sensor.toml`` at commit 14322d3
 
 The kit's schematic netlists of the flip-flops carry no source and drain areas, and the extraction adds those junctions and 366 fF of wiring, so the extracted figure is about twice the schematic one. The optimiser uses the extracted 139.4 fJ. A count from the kit's liberty (tt_025C_1v80) of two clock transitions, one bit toggle and two register D transitions per ring cycle gives about 56 fJ, within 25 % of the schematic run. The rest is the register's master latches, which follow their bits while LOAD is low and which the liberty's D-pin energy does not hold. An earlier version of the deck that placed the kit flip-flops directly and ran 2048 cycles gave 69.7 fJ at 400 MHz and 69.9 fJ at 800 MHz on schematics, with 1.7 nW of leakage.
 
@@ -420,7 +420,7 @@ Sensor bench
 
 The ring's start-up and drain keep the count error off 0 (-0.17 to +0.49 of a count in the run below). The window opens some way ahead of the first rising edge, and edges go on for the drain after EN falls.
 
-``signoff run signoff/sensor.toml`` at commit fc53216 gave, on the extracted sensor (every load of both passes agreed, and bit 0 was held in both states at every corner):
+``signoff run signoff/sensor.toml`` at commit fc53216 gave, and the run at 14322d3 gave again, on the extracted sensor (every load of both passes agreed, and bit 0 was held in both states at every corner):
 
 .. list-table::
    :header-rows: 1
