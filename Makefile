@@ -6,7 +6,8 @@ endif
 
 POINT = design/sensor.point
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT = layout/leaf.tcl layout/tile.tcl layout/tspc.tcl layout/rows.tcl layout/build.tcl lib/point.tcl $(POINT)
+TSPC = design/tspc.point
+LAYOUT = layout/leaf.tcl layout/tile.tcl layout/tspc.tcl layout/rows.tcl layout/build.tcl lib/point.tcl $(POINT) $(TSPC)
 
 .PHONY: all build netlists unit test test-optimiser bench-optimiser optimise clean
 
@@ -20,7 +21,7 @@ build/gds/ring.gds: $(LAYOUT)
 	@mkdir -p build
 	$(MAGIC) layout/build.tcl < /dev/null > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
 
-build/cells/ring.spice: layout/netlist.tcl lib/point.tcl $(POINT)
+build/cells/ring.spice: layout/netlist.tcl lib/point.tcl $(POINT) $(TSPC)
 	tclsh layout/netlist.tcl $(POINT) build/cells
 
 # Rewrites the committed schematics after a change of the point or the netlister

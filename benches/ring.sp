@@ -30,6 +30,11 @@ let power_t25 = 0
 let power_t50 = 0
 let power_t75 = 0
 let power_t100 = 0
+let r_t0 = 0
+let r_t25 = 0
+let r_t50 = 0
+let r_t75 = 0
+let r_t100 = 0
 let f_t25_vplus = 0
 let power_t25_vplus = 0
 let f_ratio = 0
@@ -76,6 +81,19 @@ foreach t 0 25 50 75 100 25
   meas tran supply avg i(Vdd) from=t_first to=t_last
   let f_$key = (needed - settle) / (t_last - t_first)
   let power_$key = -supply * v(vdd)[0] * 1e6
+
+  * Bit-0 rises per second over the same span, as a check on f. The span
+  * holds needed - settle ring periods, an odd number, so bit 0's rises alone
+  * would read one high or one low by its phase. Its crossings both ways are
+  * halved instead, each counted if the sample after it lies in [t_first, t_last).
+  if pass lt 6
+    let bit_high = v(bit0) gt 0.5 * v(vdd_load)[0]
+    let bit_changes = bit_high[1,$&last] ne bit_high[0,$&before]
+    let sample_time = time[1,$&last]
+    let inside = (sample_time ge t_first) and (sample_time lt t_last)
+    let crossings = nint(mean(bit_changes and inside) * length(inside))
+    let r_$key = crossings / 2 / (t_last - t_first)
+  end
   * The next pass starts from this period, with room to spare
   let stop = 1.3 * (0.25n + needed / f_$key)
   let step = 1 / (f_$key * 200)
@@ -88,6 +106,11 @@ print f_t50
 print f_t75
 print f_t100
 print f_t25_vplus
+print r_t0
+print r_t25
+print r_t50
+print r_t75
+print r_t100
 print f_ratio
 print power_uw
 .endc

@@ -39,6 +39,7 @@ proc main {arguments} {
     set figures [spice::figures [spice::slurp $log]]
     set frequencies [lmap t $temperatures {spice::figure $figures f_t$t}]
     set raised [spice::figure $figures f_t25_vplus]
+    set rates [lmap t $temperatures {spice::figure $figures r_t$t}]
 
     # Counts in the 4 us window
     set counts [calibrate::counts $frequencies]
@@ -49,6 +50,19 @@ proc main {arguments} {
     # count so that the counter's rounding does not hide it
     set counts_raised [expr {($raised - [lindex $frequencies 1]) * $::calibrate::window}]
     set supply_error [expr {[dict get $fit slope] * $counts_raised}]
+
+    # Ring frequency against twice the bit-0 rate, the worst temperature
+    set gap 0.0
+    foreach frequency $frequencies rate $rates {
+        set gap [expr {max($gap, 100.0 * abs($frequency - 2.0 * $rate) / $frequency)}]
+    }
+
+    # Bow of frequency against temperature, from the ends and the middle
+    lassign $frequencies cold - middle - hot
+    if {$cold == $hot} {
+        error "f_t0 and f_t100 are both $cold, so the bow is not defined"
+    }
+    set bow [expr {($cold + $hot - 2.0 * $middle) / ($cold - $hot)}]
 
     foreach t $temperatures count $counts {
         puts "count_t$t = $count"
@@ -62,6 +76,8 @@ proc main {arguments} {
     puts [format "trim_slope = %.6g" $slope]
     puts [format "trim_error_c = %.4f" [dict get $trim error]]
     puts [format "supply_error_c = %.4f" $supply_error]
+    puts [format "edge_gap_pct = %.4f" $gap]
+    puts [format "bow_k = %.5f" $bow]
 }
 
 if {[catch {main $argv} message]} {

@@ -1,5 +1,5 @@
-# Draws every leaf cell at the design point, tiles the ring, the counter, the register and the sensor, and writes .mag and GDS.
-# Run inside Magic from the project root: the point and the output folder come from the environment.
+# Draws every leaf cell at the design point and the TSPC sizes, tiles the ring, the counter, the register and the sensor, and writes .mag and GDS.
+# Run inside Magic from the project root: the points and the output folder come from the environment.
 
 proc main {} {
     global env
@@ -12,8 +12,13 @@ proc main {} {
     source [file join $root layout rows.tcl]
 
     set point_file [expr {[info exists env(POINT)] ? $env(POINT) : "design/sensor.point"}]
+    set tspc_file [expr {[info exists env(TSPC_POINT)] ? $env(TSPC_POINT) : "design/tspc.point"}]
     set out [expr {[info exists env(BUILD)] ? $env(BUILD) : "build"}]
     set point [point::read $point_file]
+    set tspc_point [point::read_tspc $tspc_file]
+    if {[dict get $point topology] ne "split"} {
+        error "$point_file: only the split ring is drawn; the plain ring is netlisted for the recorded grid"
+    }
     # Magic's load would read a cell left by an earlier build and paint over it
     file delete -force [file join $out mag]
     file mkdir [file join $out mag] [file join $out gds]
@@ -24,14 +29,21 @@ proc main {} {
 
     dict with point {}
     for {set fingers 1} {$fingers <= 4} {incr fingers} {
-        set drawn($fingers) [leaf::inverter ring_inv_f$fingers $fingers $fp $Ln $Lp $wn $wp]
+        set drawn($fingers) [leaf::starved ring_inv_f$fingers $fingers $point]
         save ring_inv_f$fingers
     }
     set nand [leaf::nand ring_nand $fn $fp $Ln $Lp $wn $wp]
     save ring_nand
-    tile::ring $point $nand [dict create width $drawn($fn)]
+    set buffer_l [point::fixed buffer_l]
+    set buffer [leaf::inverter ring_buffer [point::fixed buffer_fn] [point::fixed buffer_fp] \
+        $buffer_l $buffer_l $wn $wp 1]
+    save ring_buffer
+    set bias [leaf::bias ring_bias $point]
+    save ring_bias
+    set widths [dict create nand [dict get $nand width] stage $drawn($fn) buffer $buffer bias $bias]
+    set ring [tile::ring $point $widths [dict get $nand strap]]
     save ring
-    set tspc [tspc::toggle $point]
+    set tspc [tspc::toggle $tspc_point]
     save tspc_toggle
 
     # Counter bits 1 to 12 and the holding register, on kit cells
@@ -41,11 +53,11 @@ proc main {} {
     save hold_register
     tile::counter $tspc $ripple
     save counter
-    tile::sensor $point $nand [dict create width $drawn($fn)] $tspc
+    tile::sensor $point $ring $nand $tspc
     save sensor
 
     cd $root
-    foreach cell {ring_inv_f1 ring_inv_f2 ring_inv_f3 ring_inv_f4 ring_nand ring tspc_toggle ripple hold_register counter sensor} {
+    foreach cell {ring_inv_f1 ring_inv_f2 ring_inv_f3 ring_inv_f4 ring_nand ring_buffer ring_bias ring tspc_toggle ripple hold_register counter sensor} {
         load $cell
         select top cell
         gds write [file join $out gds $cell.gds]

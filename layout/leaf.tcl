@@ -153,7 +153,8 @@ proc ::leaf::strap {box y} {
 
 # Inverter with fn NMOS fingers at Ln and fp PMOS fingers at Lp.
 # Input a on the left edge, output y on the right edge, both at the middle bus.
-proc ::leaf::inverter {name fn fp Ln Lp wn wp} {
+# With through set, the starved row's bias buses pass over it on metal1.
+proc ::leaf::inverter {name fn fp Ln Lp wn wp {through 0}} {
     variable first_x
     variable edge_margin
     variable endcap
@@ -180,6 +181,9 @@ proc ::leaf::inverter {name fn fp Ln Lp wn wp} {
 
     set width [expr {max($nend, $pend) + $edge_margin}]
     frame $width
+    if {$through} {
+        bias_buses $width 0
+    }
 
     # Gate bus and input contact
     set gate_end [expr {max([lindex $ngates end 1], [lindex $pgates end 1])}]
@@ -336,4 +340,242 @@ proc ::leaf::nand {name fn fp Ln Lp wn wp} {
     label_on b metal1 [expr {$via_x - 0.145}] $strap_y1 [expr {$via_x + 0.145}] $strap_y2 2
     label_on y locali [expr {$width - 0.2}] $out1 $width $out2 3
     return [dict create width $width strap [list [expr {$via_x - 0.145}] $strap_y1 [expr {$via_x + 0.145}] $strap_y2]]
+}
+
+# Contact, li pad and metal1 over the middle of a diffusion contact box, for
+# nodes joined along a row on metal1
+proc ::leaf::metal_tap {box} {
+    lassign $box x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2.0}]
+    set y [expr {($y1 + $y2) / 2.0}]
+    rect locali $x1 [expr {$y1 - 0.08}] $x2 [expr {$y2 + 0.08}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    return [list [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]]
+}
+
+# Poly bus tied to the metal1 bus over it by a poly contact, li and mcon
+proc ::leaf::bus_tie {x y} {
+    poly_contact $x $y
+    rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# Bias buses of the starved row: vbn on the low bus and vbp on the high bus,
+# each in metal1 across the whole cell, over poly where the cell's gates take them
+proc ::leaf::bias_buses {width poly} {
+    set buses {}
+    foreach {name bus} {vbn low_bus vbp high_bus} {
+        lassign [get $bus] y1 y2
+        if {$poly} {
+            rect poly 0 $y1 $width $y2
+            bus_tie 0.275 [expr {($y1 + $y2) / 2.0}]
+        }
+        rect metal1 0 $y1 $width $y2
+        dict set buses $name [list 0 $y1 $width $y2]
+    }
+    return $buses
+}
+
+# Roles of the contact columns of a switch with `switches` fingers followed
+# by `devices` fingers of its starving device: the output y and the shared
+# node alternate so that the node lies between the switch and the first
+# starving finger, then the node and the rail alternate
+proc ::leaf::starved_roles {switches devices node rail} {
+    set roles {}
+    for {set index 0} {$index <= $switches} {incr index} {
+        lappend roles [expr {($switches - $index) % 2 == 0 ? $node : "y"}]
+    }
+    for {set index 1} {$index <= $devices} {incr index} {
+        lappend roles [expr {$index % 2 == 0 ? $node : $rail}]
+    }
+    return $roles
+}
+
+# Starved inverter. The NMOS row holds fn switches at Ln and then ff footers
+# at Lf, the PMOS row fp switches at Lp and then fh headers at Lh, each
+# switch sharing its diffusion with the first finger of its starving device.
+# The footer gates hang from the vbn bus under the NMOS row and the header
+# gates from the vbp bus over the PMOS row. The nodes between switch and
+# footer (foot) and between switch and header (head) join on metal1 along
+# their row.
+proc ::leaf::starved {name switches point} {
+    variable first_x
+    variable edge_margin
+    variable endcap
+    dict with point {}
+    set fn $switches
+    load $name -silent
+    units internal
+    snap internal
+
+    set ndiff_y [get ndiff_y]
+    set pdiff_y [get pdiff_y]
+    lassign [get mid_bus] bus1 bus2
+    lassign [get out_bus] out1 out2
+    lassign [get low_bus] low1 low2
+    lassign [get high_bus] high1 high2
+    set vss_top [lindex [get vss_li] 1]
+    set vdd_bottom [lindex [get vdd_li] 0]
+
+    set nlengths [concat [lrepeat $fn $Ln] [lrepeat $ff $Lf]]
+    set nroles [starved_roles $fn $ff foot vss]
+    set nstripes [concat \
+        [lrepeat $fn [list [expr {$ndiff_y - $endcap}] $bus1]] \
+        [lrepeat $ff [list $low1 [expr {$ndiff_y + $wn + $endcap}]]]]
+    lassign [device_row n $first_x $ndiff_y $wn $nlengths [lrepeat [llength $nroles] 1] $nstripes] \
+        nboxes ngates nend
+
+    set plengths [concat [lrepeat $fp $Lp] [lrepeat $fh $Lh]]
+    set proles [starved_roles $fp $fh head vdd]
+    set pstripes [concat \
+        [lrepeat $fp [list $bus2 [expr {$pdiff_y + $wp + $endcap}]]] \
+        [lrepeat $fh [list [expr {$pdiff_y - $endcap}] $high2]]]
+    lassign [device_row p $first_x $pdiff_y $wp $plengths [lrepeat [llength $proles] 1] $pstripes] \
+        pboxes pgates pend
+
+    set width [expr {max($nend, $pend) + $edge_margin}]
+    frame $width
+    set buses [bias_buses $width 1]
+
+    # Input bus over the switch gates only
+    set gate_end [expr {max([lindex $ngates $fn-1 1], [lindex $pgates $fp-1 1])}]
+    rect poly 0.11 $bus1 $gate_end $bus2
+    poly_contact 0.275 [expr {($bus1 + $bus2) / 2.0}]
+    rect locali 0 $bus1 0.44 $bus2
+
+    # Rails, output bus, and the foot and head nodes on metal1
+    set first_drain $width
+    foreach boxes [list $nboxes $pboxes] roles [list $nroles $proles] \
+            rail [list $vss_top $vdd_bottom] out [list $out2 $out1] node {foot head} {
+        set pads {}
+        foreach box $boxes role $roles {
+            if {$role eq "y"} {
+                strap $box $out
+                set first_drain [expr {min($first_drain, [lindex $box 0])}]
+            } elseif {$role eq $node} {
+                lappend pads [metal_tap $box]
+            } else {
+                strap $box $rail
+            }
+        }
+        lassign [lindex $pads 0] x1 y1
+        lassign [lindex $pads end] - - x2 y2
+        rect metal1 $x1 $y1 $x2 $y2
+    }
+    rect locali $first_drain $out1 $width $out2
+
+    label_on a locali 0 $bus1 0.44 $bus2 1
+    label_on y locali [expr {$width - 0.2}] $out1 $width $out2 2
+    label_on vbp metal1 {*}[dict get $buses vbp] 3
+    label_on vbn metal1 {*}[dict get $buses vbn] 4
+    label_on vdd metal1 0 [lindex [get vdd_rail] 0] $width [lindex [get vdd_rail] 1] 5
+    label_on vss metal1 0 [lindex [get vss_rail] 0] $width [lindex [get vss_rail] 1] 6
+    return $width
+}
+
+# Device with a gate tied to a rail: a poly riser from the gate's right end
+# runs across the other row's height to a poly contact on the bus level
+# there, and li joins it to the rail
+proc ::leaf::rail_gate {gate y_from bus rail_li} {
+    lassign $gate x1 x2
+    lassign [get $bus] y1 y2
+    set x [expr {$x2 - 0.165}]
+    set y [expr {($y1 + $y2) / 2.0}]
+    rect poly [expr {$x2 - 0.33}] [expr {min($y_from, $y1)}] $x2 [expr {max($y_from, $y2)}]
+    poly_contact $x $y
+    lassign $rail_li r1 r2
+    rect locali [expr {$x - 0.085}] [expr {min($y1, $r2)}] [expr {$x + 0.085}] [expr {max($y2, $r1)}]
+}
+
+# Bias of the starved stages. From the left: the two diodes with the
+# decoupling of their own node (vbp diode and PMOS decoupling on the PMOS row,
+# vbn diode and NMOS decoupling on the NMOS row), then the NMOS held on by
+# VDD, then the PMOS held on by VSS. Each held-on device stands alone in its
+# row, so its gate runs straight across the other row to its rail. The
+# buses enter on metal1 at the left edge.
+proc ::leaf::bias {name point} {
+    variable first_x
+    variable edge_margin
+    variable endcap
+    dict with point {}
+    if {$fa != 1 || $fb != 1} {
+        error "ring_bias is drawn for one finger a branch, not fa $fa and fb $fb"
+    }
+    set decaps [::point::fixed decap_fingers]
+    set decap_l [::point::fixed decap_l]
+    load $name -silent
+    units internal
+    snap internal
+
+    set ndiff_y [get ndiff_y]
+    set pdiff_y [get pdiff_y]
+    lassign [get low_bus] low1 low2
+    lassign [get high_bus] high1 high2
+    set vss_li [get vss_li]
+    set vdd_li [get vdd_li]
+    set vss_top [lindex $vss_li 1]
+    set vdd_bottom [lindex $vdd_li 0]
+    set gap 0.30
+
+    # Diodes and decoupling
+    set lengths [concat $Lh [lrepeat $decaps $decap_l]]
+    set stripes [lrepeat [llength $lengths] [list [expr {$pdiff_y - $endcap}] $high2]]
+    lassign [device_row p $first_x $pdiff_y $wp $lengths [lrepeat [expr {[llength $lengths] + 1}] 1] $stripes] \
+        pboxes pgates pend
+    set lengths [concat $Lf [lrepeat $decaps $decap_l]]
+    set stripes [lrepeat [llength $lengths] [list $low1 [expr {$ndiff_y + $wn + $endcap}]]]
+    lassign [device_row n $first_x $ndiff_y $wn $lengths [lrepeat [expr {[llength $lengths] + 1}] 1] $stripes] \
+        nboxes ngates nend
+    set bus_end [expr {max([lindex $pgates end 1], [lindex $ngates end 1])}]
+    rect poly 0 $high1 $bus_end $high2
+    rect poly 0 $low1 $bus_end $low2
+    bus_tie 0.275 [expr {($high1 + $high2) / 2.0}]
+    bus_tie 0.275 [expr {($low1 + $low2) / 2.0}]
+    foreach box [lrange $pboxes 1 end] {
+        strap $box $vdd_bottom
+    }
+    foreach box [lrange $nboxes 1 end] {
+        strap $box $vss_top
+    }
+    set vbp_x [bus_contact [lindex $pboxes 0] high_bus]
+    set vbn_x [bus_contact [lindex $nboxes 0] low_bus]
+
+    # NMOS held on by VDD, drain on vbp
+    set held_x [expr {max($pend, $nend) + $gap}]
+    set stripes [list [list [expr {$ndiff_y - $endcap}] [expr {$ndiff_y + $wn + $endcap}]]]
+    lassign [device_row n $held_x $ndiff_y $wn [list $La] {1 1} $stripes] boxes gates held_end
+    rail_gate [lindex $gates 0] [expr {$ndiff_y + $wn}] high_bus $vdd_li
+    set vbp_x [bus_contact [lindex $boxes 0] high_bus]
+    strap [lindex $boxes 1] $vss_top
+
+    # PMOS held on by VSS, drain on vbn
+    set held_x [expr {$held_end + $gap}]
+    set stripes [list [list [expr {$pdiff_y - $endcap}] [expr {$pdiff_y + $wp + $endcap}]]]
+    lassign [device_row p $held_x $pdiff_y $wp [list $Lb] {1 1} $stripes] boxes gates width
+    rail_gate [lindex $gates 0] $pdiff_y low_bus $vss_li
+    set vbn_x [bus_contact [lindex $boxes 0] low_bus]
+    strap [lindex $boxes 1] $vdd_bottom
+
+    set width [expr {$width + $edge_margin}]
+    frame $width
+    foreach {name bus x port} [list vbp high_bus $vbp_x 1 vbn low_bus $vbn_x 2] {
+        lassign [get $bus] y1 y2
+        rect metal1 0 $y1 $x $y2
+        label_on $name metal1 0 $y1 0.44 $y2 $port
+    }
+    label_on vdd metal1 0 [lindex [get vdd_rail] 0] $width [lindex [get vdd_rail] 1] 3
+    label_on vss metal1 0 [lindex [get vss_rail] 0] $width [lindex [get vss_rail] 1] 4
+    return $width
+}
+
+# Drain contact joined by li across to the bus level and by mcon to the
+# metal1 bus there. Returns the right edge of the metal1 it needs.
+proc ::leaf::bus_contact {box bus} {
+    lassign $box x1 y1 x2 y2
+    lassign [get $bus] b1 b2
+    set x [expr {($x1 + $x2) / 2.0}]
+    set y [expr {($b1 + $b2) / 2.0}]
+    rect locali $x1 [expr {min($y1 - 0.08, $b1)}] $x2 [expr {max($y2 + 0.08, $b2)}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    return [expr {$x + 0.115}]
 }

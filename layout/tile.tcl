@@ -15,27 +15,31 @@ proc ::tile::via_stack {x y} {
     leaf::rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-# nand and inverter are the dicts that the leaf procedures returned
-proc ::tile::ring {point nand inverter} {
+# The NAND, S - 1 starved stages, the plain buffer and the bias cell in one
+# row. widths holds the drawn widths of ring_nand, the stage, ring_buffer and
+# ring_bias, and strap the NAND's enable strap. The bias buses pass over the
+# buffer into the bias cell.
+proc ::tile::ring {point widths strap} {
     set stages [dict get $point S]
     set cell ring_inv_f[dict get $point fn]
-    set nand_width [dict get $nand width]
-    set inverter_width [dict get $inverter width]
+    set stage_width [dict get $widths stage]
     load ring -silent
     units internal
     snap internal
 
     place ring_nand xnand 0
-    set x $nand_width
+    set x [dict get $widths nand]
     for {set stage 1} {$stage < $stages} {incr stage} {
         place $cell xinv$stage $x
-        set x [expr {$x + $inverter_width}]
+        set x [expr {$x + $stage_width}]
     }
     set buffer_x $x
-    place $cell xbuf $buffer_x
-    set width [expr {$buffer_x + $inverter_width}]
+    place ring_buffer xbuf $buffer_x
+    set bias_x [expr {$buffer_x + [dict get $widths buffer]}]
+    place ring_bias xbias $bias_x
+    set width [expr {$bias_x + [dict get $widths bias]}]
 
-    # Feedback from the last inverter's output to the NAND's a input, on metal2
+    # Feedback from the last stage's output to the NAND's a input, on metal2
     lassign [leaf::get mid_bus] bus1 bus2
     set middle [expr {($bus1 + $bus2) / 2.0}]
     leaf::rect locali -0.40 $bus1 0 $bus2
@@ -46,12 +50,12 @@ proc ::tile::ring {point nand inverter} {
     leaf::rect metal2 [expr {$start_x - 0.155}] $bus1 [expr {$end_x + 0.155}] $bus2
 
     # Ports on metal
-    set out_x [expr {$width - 0.215}]
+    set out_x [expr {$bias_x - 0.215}]
     leaf::rect mcon [expr {$out_x - 0.085}] [expr {$middle - 0.085}] [expr {$out_x + 0.085}] [expr {$middle + 0.085}]
     leaf::rect metal1 [expr {$out_x - 0.145}] [expr {$middle - 0.145}] [expr {$out_x + 0.145}] [expr {$middle + 0.145}]
     leaf::label_on ring_out metal1 [expr {$out_x - 0.145}] [expr {$middle - 0.145}] [expr {$out_x + 0.145}] [expr {$middle + 0.145}] 2
 
-    lassign [dict get $nand strap] sx1 sy1 sx2 sy2
+    lassign $strap sx1 sy1 sx2 sy2
     set en_y [expr {($sy1 + $sy2) / 2.0}]
     leaf::rect metal1 $sx1 [expr {$en_y - 0.2}] $sx2 [expr {$en_y + 0.2}]
     leaf::label_on en metal1 $sx1 [expr {$en_y - 0.2}] $sx2 [expr {$en_y + 0.2}] 1
@@ -61,7 +65,7 @@ proc ::tile::ring {point nand inverter} {
         leaf::rect metal1 0 $y1 $width $y2
         leaf::label_on $name metal1 0 $y1 $width $y2 $index
     }
-    return [dict create width $width]
+    return [dict create width $width out_x $out_x]
 }
 
 # Counter: the TSPC first bit, the kit inverter that makes the active-low
@@ -176,13 +180,13 @@ proc ::tile::metal3_line {x1 y1 x2 y2} {
 # register is turned upside down over the ripple row and shares its vdd
 # rail. Bit k runs on metal3 from the counter's q pad up to one of five
 # levels, across, and up to the register's d pad.
-proc ::tile::sensor {point nand inverter tspc} {
+proc ::tile::sensor {point ring nand tspc} {
     variable ::rows::counter_bit
     variable ::rows::register_bit
     set drop -0.24
     set bits 13
     set top [expr {$bits - 1}]
-    set ring_width [expr {[dict get $nand width] + [dict get $point S] * [dict get $inverter width]}]
+    set ring_width [dict get $ring width]
     set counter_x $ring_width
 
     # Counter outputs, from the placed cells
@@ -243,7 +247,7 @@ proc ::tile::sensor {point nand inverter tspc} {
 
     # Ring output to the counter clock, on metal2 over the TSPC
     lassign [leaf::get mid_bus] bus1 bus2
-    set out_x [expr {$ring_width - 0.215}]
+    set out_x [dict get $ring out_x]
     set out_y [expr {($bus1 + $bus2) / 2.0 + $drop}]
     lassign [dict get $tspc clk] x1 y1 x2 y2
     set clock_x [expr {$counter_x + $tspc_x + ($x1 + $x2) / 2.0}]

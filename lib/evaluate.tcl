@@ -37,7 +37,7 @@ proc ::evaluate::write_point {path point} {
     return $path
 }
 
-# Folder name of a point, such as fn3_fp1_Ln1.25_Lp0.15_S5
+# Folder name of a point, such as fn3_Ln1.25_Lp0.15
 proc ::evaluate::label {variables} {
     set parts {}
     dict for {name value} $variables {
@@ -51,12 +51,34 @@ proc ::evaluate::label {variables} {
 proc ::evaluate::space {name} {
     switch -- $name {
         full {
-            return [dict create fn [point::values fn] fp [point::values fp] \
-                Ln [point::values Ln] Lp [point::values Lp] S [point::values S]]
+            # Every variable of the split grid that takes more than one value
+            return [dict filter [point::grid split] script {name values} {
+                expr {[llength $values] > 1}
+            }]
         }
         ring_grid {
-            # Sixty points at fp 1 and S 5, swept once for the proof test
+            # Sixty plain rings at fp 1 and S 5, swept once for the proof test
             return [dict create fn {1 2 3 4} Ln {0.5 0.75 1.0 1.25 1.5} Lp {0.15 0.25 0.5}]
+        }
+        default {
+            error "evaluate: unknown space '$name' (full or ring_grid)"
+        }
+    }
+}
+
+# The point that a space's variables are set on. The ring grid was recorded
+# on plain rings, so its points keep only the design point's keys that no
+# grid holds (guard bands, tail energy, speed limit, trim slope).
+proc ::evaluate::space_base {name base} {
+    switch -- $name {
+        full {
+            return $base
+        }
+        ring_grid {
+            set sizes [concat topology {*}[lmap topology [point::topologies] {point::keys $topology}]]
+            set point [dict filter $base script {key value} {expr {$key ni $sizes}}]
+            return [dict merge $point [dict create topology plain S 5 fp 1 \
+                wn [point::values wn plain] wp [point::values wp plain]]]
         }
         default {
             error "evaluate: unknown space '$name' (full or ring_grid)"
@@ -68,10 +90,12 @@ proc ::evaluate::space {name} {
 
 proc ::evaluate::schematic_cells {point_file folder} {
     variable root
+    set cells {ring ring_nand ring_inv_f1 ring_inv_f2 ring_inv_f3 ring_inv_f4 tspc_toggle}
+    if {[dict get [point::read $point_file] topology] eq "split"} {
+        lappend cells ring_buffer ring_bias
+    }
     exec tclsh [file join $root layout netlist.tcl] $point_file [file join $folder cells] 2>@1
-    return [lmap cell {ring ring_nand ring_inv_f1 ring_inv_f2 ring_inv_f3 ring_inv_f4 tspc_toggle} {
-        file join $folder cells $cell.spice
-    }]
+    return [lmap cell $cells {file join $folder cells $cell.spice}]
 }
 
 # Draws the leaf cells, the ring and the TSPC load at the point and

@@ -78,27 +78,85 @@ test evaluate-label {run folder name of a point} -body {
     evaluate::label {fn 3 Ln 1.25 Lp 0.15}
 } -result fn3_Ln1.25_Lp0.15
 
-test evaluate-space-sizes {the plan's grid and the recorded ring grid} -body {
+test evaluate-space-sizes {the split grid and the recorded ring grid} -body {
     list [optimise::space_size [evaluate::space full]] [optimise::space_size [evaluate::space ring_grid]]
-} -result {1152 60}
+} -result {1536000 60}
+
+test evaluate-space-full {the full space is every split variable that varies} -body {
+    dict keys [evaluate::space full]
+} -result {S fn fp Ln Lp fh Lh ff Lf La Lb}
 
 test evaluate-space-unknown {an unknown space} -body {
     evaluate::space nokit
 } -returnCodes error -result "evaluate: unknown space 'nokit' (full or ring_grid)"
 
+test evaluate-base-full {the full space's points build on the design point} -body {
+    expr {[evaluate::space_base full $base] eq $base}
+} -result 1
+
+test evaluate-base-ring-grid {a ring grid point is a plain ring of five stages at fp 1} -body {
+    set ring [evaluate::space_base ring_grid $base]
+    set point [point::read [evaluate::write_point [makeFile {} ring_grid.point] \
+        [evaluate::point $ring {fn 3 Ln 1.25 Lp 0.15}]]]
+    set kept [lmap key {trim_slope guard_ratio guard_residual_c guard_resolution_c guard_step f_ff_max etail_fj} {
+        expr {[dict get $point $key] eq [dict get $base $key]}
+    }]
+    list [dict get $point topology] [dict get $point S] [dict get $point fp] [dict get $point fn] \
+        [dict get $point Ln] [dict get $point Lp] [dict get $point wn] [dict get $point wp] \
+        [lmap key {fh Lh ff Lf La Lb fa fb} {dict exists $point $key}] $kept
+} -result {plain 5 1 3 1.25 0.15 0.42 0.84 {0 0 0 0 0 0 0 0} {1 1 1 1 1 1 1}}
+
+test evaluate-base-ring-grid-again {the ring grid's base applied twice is the same point} -body {
+    set ring [evaluate::space_base ring_grid $base]
+    expr {[evaluate::space_base ring_grid $ring] eq $ring}
+} -result 1
+
+test evaluate-base-unknown {the base of an unknown space} -body {
+    evaluate::space_base nokit $base
+} -returnCodes error -result "evaluate: unknown space 'nokit' (full or ring_grid)"
+
 test evaluate-write-point {a written point reads back} -body {
     set path [evaluate::write_point [makeFile {} written.point] \
-        [evaluate::point $base {fn 2 Ln 0.75}]]
+        [evaluate::point $base {fh 3 La 10}]]
     set point [point::read $path]
-    list [dict get $point fn] [dict get $point Ln] [dict get $point fp] [dict get $point etail_fj]
-} -result [list 2 0.75 1 [dict get $base etail_fj]]
+    list [dict get $point fh] [dict get $point La] [dict get $point topology] [dict get $point Lh] \
+        [dict get $point etail_fj]
+} -result [list 3 10 split [dict get $base Lh] [dict get $base etail_fj]]
+
+# Cells at a point
+
+test evaluate-cells-split {the split ring's schematic cells, buffer and bias included} -body {
+    set folder [makeDirectory cells-split]
+    set cells [evaluate::schematic_cells [file join $root design sensor.point] $folder]
+    list [lsort [lmap path $cells {file rootname [file tail $path]}]] \
+        [llength [lsearch -all [lmap path $cells {file exists $path}] 1]]
+} -result {{ring ring_bias ring_buffer ring_inv_f1 ring_inv_f2 ring_inv_f3 ring_inv_f4 ring_nand tspc_toggle} 9}
+
+test evaluate-cells-plain {the plain ring's schematic cells, no buffer or bias cell} -body {
+    set folder [makeDirectory cells-plain]
+    set path [evaluate::write_point [file join $folder sensor.point] \
+        [evaluate::point [evaluate::space_base ring_grid $base] {fn 3 Ln 1.25 Lp 0.15}]]
+    set cells [evaluate::schematic_cells $path $folder]
+    list [lsort [lmap path $cells {file rootname [file tail $path]}]] \
+        [llength [lsearch -all [lmap path $cells {file exists $path}] 1]] \
+        [glob -nocomplain -directory [file join $folder cells] ring_b*.spice]
+} -result {{ring ring_inv_f1 ring_inv_f2 ring_inv_f3 ring_inv_f4 ring_nand tspc_toggle} 7 {}}
+
+test evaluate-extracted-plain {a plain point has no layout} -body {
+    set folder [makeDirectory extracted-plain]
+    set path [evaluate::write_point [file join $folder sensor.point] \
+        [evaluate::point [evaluate::space_base ring_grid $base] {fn 3 Ln 1.25 Lp 0.15}]]
+    evaluate::extracted_cells $path $folder
+} -returnCodes error -match glob -result "evaluate: layout at * failed: *only the split ring is drawn*"
+
+# Batches
 
 test evaluate-batch-failed {a point whose evaluation fails is stored with F = Inf} -body {
     # S 4 is off the grid, so the child process stops before any simulation
-    set results [evaluate::batch $base [makeDirectory batch] schematic 1 {{fn 3 S 4}}]
+    set results [evaluate::batch $base [makeDirectory batch] schematic 1 {{fh 3 S 4}}]
     set result [lindex $results 0]
     list [llength $results] [dict get $result F] [dict get $result feasible] [dict get $result point]
-} -result {1 Inf 0 {fn 3 S 4}}
+} -result {1 Inf 0 {fh 3 S 4}}
 
 # The recorded ring grid is current: one point simulated again
 
@@ -106,7 +164,8 @@ test evaluate-grid-current {one point of tests/cases/ring_grid.csv simulated aga
     set table [proof::ring_table]
     set variables {fn 3 Ln 1.25 Lp 0.15}
     set recorded [dict get $table $variables]
-    set results [evaluate::batch $base [makeDirectory current] schematic 1 [list $variables]]
+    set ring [evaluate::space_base ring_grid $base]
+    set results [evaluate::batch $ring [makeDirectory current] schematic 1 [list $variables]]
     set figures [dict get [lindex $results 0] figures]
     set moved {}
     foreach name {f_t0 f_t25 f_t100 power_uw f_ff_t0} {

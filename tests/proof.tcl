@@ -93,8 +93,10 @@ proc ::proof::ring_table {{path ""}} {
     return $table
 }
 
-# Evaluator on the recorded table, scored as the optimiser scores a run
+# Evaluator on the recorded table, scored as the optimiser scores a run on
+# the plain rings that the table holds
 proc ::proof::ring_batch {table base points} {
+    set base [evaluate::space_base ring_grid $base]
     set results {}
     foreach point $points {
         set figures [dict get $table $point]

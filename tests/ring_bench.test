@@ -9,6 +9,14 @@ proc bench_on {cells} {
     return [spice::figures [spice::run [makeDirectory bench-$cells] $deck]]
 }
 
+# The post script on a bench's log, with a plain point for its trim slope
+proc post_on {cells} {
+    global root
+    set point [makeFile "topology plain\nfn 3\nfp 1\nLn 1.25\nLp 0.15\nS 5\nwn 0.42\nwp 0.84\ntrim_slope -0.5\n" plain.point]
+    set log [file join [temporaryDirectory] bench-$cells run.log]
+    return [spice::figures [exec tclsh [file join $root benches ring_post.tcl] $log $point 2>@1]]
+}
+
 proc near {value expected tolerance} {
     return [expr {abs($value / $expected - 1.0) < $tolerance}]
 }
@@ -33,5 +41,67 @@ test ring-bench-power {supply power at 25 C in uW, positive} -body {
 test ring-bench-dead {a ring that never starts gives no frequency} -body {
     bench_on ring_dead
 } -returnCodes error -match glob -result "*ring_out gave 0 of 47 rising edges*"
+
+# Bit 0 of the stand-in changes state at every rise of ring_out, on the same
+# phase, so its crossings in the span of 41 ring periods number 41 exactly
+# and twice its rate is f. The span's ends fall on bit-0 edges here, the
+# hardest case for counting them.
+
+test ring-bench-bit0-rates {bit 0 rises at half of each frequency} -body {
+    lmap {name expected} {r_t0 2.5e8 r_t25 2.4375e8 r_t50 2.375e8 r_t75 2.3125e8 r_t100 2.25e8} {
+        near [spice::figure $figures $name] $expected 1e-3
+    }
+} -result {1 1 1 1 1}
+
+test ring-bench-edges-divided {an exact divide-by-two reads no gap} -body {
+    spice::figure [post_on ring_standin] edge_gap_pct
+} -result 0.0000
+
+test ring-bench-edges-undivided {a bit 0 that does not divide reads 100 %} -body {
+    # 82 crossings in 41 periods, so r = f and |f - 2 r| / f = 1
+    set undivided [bench_on ring_undivided]
+    list [near [spice::figure $undivided r_t0] 5e8 1e-3] \
+        [spice::figure [post_on ring_undivided] edge_gap_pct]
+} -result {1 100.0000}
+
+# The 0 C pass on the schematic cells of the design point, with the
+# waveforms written out. Bit 0's rises are counted again from them in Tcl,
+# only its rising crossings of mid-supply this time. The span holds 41 ring
+# periods, so the deck's rate gives 20.5 rises and the waveform 20 or 21 by
+# bit 0's phase. A rate off by two would give 41 or 10.25.
+
+test ring-bench-edges-schematic {bit-0 rises from the deck and from its waveform} -body {
+    set folder [makeDirectory bench-schematic]
+    set waves [file join $folder waves.txt]
+    set cold {
+        "foreach t 0 25 50 75 100 25" "foreach t 0"
+        "let f_ratio = f_t0 / f_t100" "let f_ratio = 0"
+    }
+    lappend cold "print power_uw" "print power_uw\nset wr_singlescale\nwrdata $waves v(bit0) v(ring_out)"
+    set body [string map $cold [spice::body [file join $root benches ring.sp]]]
+    set cells [lmap cell {ring ring_nand ring_inv_f1 ring_buffer ring_bias tspc_toggle} {
+        file join $root cells $cell.spice
+    }]
+    set deck [spice::compose "ring bench at tt and 0 C, schematic cells" tt 1.8 $cells $body]
+    set figures [spice::figures [spice::run $folder $deck]]
+    set first [spice::figure $figures t_first]
+    set last [spice::figure $figures t_last]
+    set deck_rises [expr {[spice::figure $figures r_t0] * ($last - $first)}]
+
+    # Rising crossings of 0.9 V, each timed at the sample after it
+    set bit_rises 0
+    set ring_rises 0
+    set previous ""
+    foreach line [split [string trim [spice::slurp $waves]] \n] {
+        lassign $line time bit ring
+        if {$previous ne "" && $time >= $first && $time < $last} {
+            lassign $previous bit_before ring_before
+            incr bit_rises [expr {$bit_before <= 0.9 && $bit > 0.9}]
+            incr ring_rises [expr {$ring_before <= 0.9 && $ring > 0.9}]
+        }
+        set previous [list $bit $ring]
+    }
+    list $ring_rises [format %.2f $deck_rises] $bit_rises
+} -match regexp -result {^41 20\.50 2[01]$}
 
 cleanupTests

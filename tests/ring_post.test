@@ -1,12 +1,13 @@
 source [file join [file dirname [file normalize [info script]]] setup.tcl]
 package require dawnring::spice
+package require dawnring::calibrate
 
 set cases [file join $root tests cases ring_post]
 set script [file join $root benches ring_post.tcl]
 
 # A design point with the given trim slope, or none
 proc point_with {slope} {
-    set text "fn 3\nfp 1\nLn 1.25\nLp 0.15\nS 5\nwn 0.42\nwp 0.84\n"
+    set text "topology plain\nfn 3\nfp 1\nLn 1.25\nLp 0.15\nS 5\nwn 0.42\nwp 0.84\n"
     if {$slope ne ""} {
         append text "trim_slope $slope\n"
     }
@@ -32,8 +33,8 @@ proc near {value expected tolerance} {
 }
 
 # Hand-written log: 500, 487.5, 475, 462.5 and 450 MHz, so 2000 to 1800
-# counts in 4 us on a line of -0.5 C per count, and 488 MHz at 25 C with
-# the supply 10 mV high
+# counts in 4 us on a line of -0.5 C per count, 488 MHz at 25 C with the
+# supply 10 mV high, and bit 0 rising at exactly half of each frequency
 
 test ring-post-counts {counts in 4 us, coldest first} -body {
     set figures [post good.log]
@@ -80,6 +81,53 @@ test ring-post-step-zero {a step of zero is printed as zero, not dropped} -body 
         [spice::slurp [file join $cases good.log]]]
     figure [post [makeFile $text flat_step.log]] count_step_min
 } -result 0
+
+# Bit 0 against the ring. Each gap log is good.log with the bit-0 rates
+# changed as its test says.
+
+test ring-post-edges-good {bit 0 at half the ring, and a straight line} -body {
+    set figures [post good.log]
+    list [figure $figures edge_gap_pct] [figure $figures bow_k]
+} -result {0.0000 0.00000}
+
+test ring-post-edges-bowed {gap and bow, hand calculation} -body {
+    # f_t50 = 474 MHz, so the bow is (500 + 450 - 2 x 474) / (500 - 450) = 0.04.
+    # r_t25 = 243.5 MHz, twice that is 487 against 487.5, a gap of 0.5 / 487.5.
+    set figures [post bowed.log]
+    list [figure $figures edge_gap_pct] [figure $figures bow_k]
+} -result {0.1026 0.04000}
+
+test ring-post-edges-over {1.01 % breaks the 1 % rows} -body {
+    # r_t50 = 235.10125 MHz, so 2 r = 470.2025 MHz = 475 MHz x 0.9899
+    set gap [figure [post gap_over.log] edge_gap_pct]
+    set limits [calibrate::spec_limits [file join $root signoff sensor.toml]]
+    list $gap [calibrate::violations $limits [dict create edge_gap_pct $gap]]
+} -result {1.0100 {{ring_edges_agree 1.0100 1} {ring_edges_agree_mc 1.0100 1}}}
+
+test ring-post-edges-inside {0.99 %, with 2 r above f, meets them} -body {
+    # r_t50 = 239.85125 MHz, so 2 r = 479.7025 MHz = 475 MHz x 1.0099
+    set gap [figure [post gap_inside.log] edge_gap_pct]
+    set limits [calibrate::spec_limits [file join $root signoff sensor.toml]]
+    list $gap [calibrate::violations $limits [dict create edge_gap_pct $gap]]
+} -result {0.9900 {}}
+
+test ring-post-edges-hot-worst {0.5 % at 0 C and 2 % at 100 C} -body {
+    # r_t0 = 248.75 MHz (2 r = 497.5) and r_t100 = 220.5 MHz (2 r = 441)
+    figure [post gap_hot.log] edge_gap_pct
+} -result 2.0000
+
+test ring-post-edges-cold-worst {2 % at 0 C and 0.5 % at 100 C} -body {
+    # r_t0 = 245 MHz (2 r = 490) and r_t100 = 223.875 MHz (2 r = 447.75)
+    figure [post gap_cold.log] edge_gap_pct
+} -result 2.0000
+
+test ring-post-edges-missing {a log without the bit-0 rate at 50 C} -body {
+    post no_bit0.log
+} -returnCodes error -result "ring_post: spice: no figure r_t50"
+
+test ring-post-edges-garbled {a bit-0 rate with letters in it} -body {
+    post garbled_bit0.log
+} -returnCodes error -result "ring_post: spice: r_t25 = '2.437500OOOOe+08' is not a number"
 
 # Bad logs and points, each a failure with its reason
 

@@ -46,20 +46,58 @@ proc outside {device lengths width} {
     return $missing
 }
 
-test space-size {the grid holds the plan's 1152 points} -body {
+test space-size {the grid holds the plan's 1,536,000 points} -body {
     set size 1
-    foreach key {fn fp Ln Lp S} {
+    foreach key [point::keys split] {
         set size [expr {$size * [llength [point::values $key]]}]
     }
     set size
-} -result 1152
+} -result 1536000
 
-test space-nfet-bins {every NMOS length at 0.42 um lies in exactly one nfet_01v8 bin} -body {
+# Split grid, in the leaf cells and the bias cell
+
+test space-switch-nfet-bins {NMOS switches and the NAND's NMOS: every Ln at wn} -body {
     outside nfet_01v8 [point::values Ln] [point::values wn]
 } -result {}
 
-test space-pfet-bins {every PMOS length at 0.84 um lies in exactly one pfet_01v8 bin} -body {
+test space-switch-pfet-bins {PMOS switches and the NAND's PMOS: every Lp at wp} -body {
     outside pfet_01v8 [point::values Lp] [point::values wp]
+} -result {}
+
+test space-header-bins {headers and the vbp diode: every Lh at wp} -body {
+    outside pfet_01v8 [point::values Lh] [point::values wp]
+} -result {}
+
+test space-footer-bins {footers and the vbn diode: every Lf at wn} -body {
+    outside nfet_01v8 [point::values Lf] [point::values wn]
+} -result {}
+
+test space-held-nfet-bins {the NMOS held on in the vbp branch: every La at wn} -body {
+    outside nfet_01v8 [point::values La] [point::values wn]
+} -result {}
+
+test space-held-pfet-bins {the PMOS held on in the vbn branch: every Lb at wp} -body {
+    outside pfet_01v8 [point::values Lb] [point::values wp]
+} -result {}
+
+test space-buffer-bins {the output buffer at its fixed length} -body {
+    concat [outside nfet_01v8 [point::fixed buffer_l] [point::values wn]] \
+        [outside pfet_01v8 [point::fixed buffer_l] [point::values wp]]
+} -result {}
+
+test space-decap-bins {the bias decoupling at its fixed sizes} -body {
+    concat [outside nfet_01v8 [point::fixed decap_l] [point::fixed decap_wn]] \
+        [outside pfet_01v8 [point::fixed decap_l] [point::fixed decap_wp]]
+} -result {}
+
+# Plain grid of the recorded ring sweep
+
+test space-plain-nfet-bins {every plain-ring NMOS length at wn} -body {
+    outside nfet_01v8 [point::values Ln plain] [point::values wn plain]
+} -result {}
+
+test space-plain-pfet-bins {every plain-ring PMOS length at wp} -body {
+    outside pfet_01v8 [point::values Lp plain] [point::values wp plain]
 } -result {}
 
 test space-bins-read {the bins are read, so a size off every bin is found} -body {
