@@ -1,7 +1,8 @@
 Ring oscillator bench: frequency over temperature, supply power and supply sensitivity
 * ring_out clocks tspc_toggle, the first counter bit, on a supply of its own.
-* Each pass runs until the ring has given settle + periods rising edges. The
-* sixth pass repeats 25 C with every supply 10 mV high.
+* Each pass runs until ring_out has risen settle + periods + 1 times, and the
+* frequency is taken over the periods + 1 whole periods from the settle-th
+* rise to the last. The sixth pass repeats 25 C with every supply 10 mV high.
 
 .param vdd=1.8
 Vdd vdd 0 {vdd}
@@ -14,7 +15,7 @@ Xload ring_out clear bit0 bit0_n vdd_load 0 tspc_toggle
 .control
 * Loop state and results live in the const plot, since each tran opens a new plot
 let settle = 6
-let periods = 40
+let periods = 20
 let needed = settle + periods + 1
 let stop = 4n
 let step = 10p
@@ -65,8 +66,12 @@ foreach t 0 25 50 75 100 25
     end
     if rises lt needed
       let stop = stop * 2
+      * Once the ring runs, the next try is sized from its period as later passes are
       if rises gt 2
-        let stop = stop * needed / rises
+        meas tran t_early when v(ring_out)=0.9 rise=2
+        meas tran t_later when v(ring_out)=0.9 rise=3
+        let stop = 1.3 * (0.25n + needed * (t_later - t_early))
+        let step = (t_later - t_early) / 200
       end
     end
   end

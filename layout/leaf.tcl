@@ -26,6 +26,10 @@ namespace eval ::leaf {
     variable endcap 0.13
     variable first_x 0.60
     variable edge_margin 0.20
+
+    # Rail contacts take one slot of every rail_slots along the rail (0.34 um
+    # a slot), tap contact and mcon in turn
+    variable rail_slots 4
 }
 
 proc ::leaf::grid {um} {
@@ -115,6 +119,7 @@ proc ::leaf::device_row {kind x0 y0 width lengths contacted stripes} {
 # Rails, taps and the n-well, across the whole cell width so that cells abut.
 # Tap contacts and rail vias share the li rail, so they take turns along it.
 proc ::leaf::frame {width} {
+    variable rail_slots
     set height [get height]
     foreach side {vss vdd} tap {psd nsd} cut {psc nsc} {
         lassign [get ${side}_rail] y1 y2
@@ -126,8 +131,10 @@ proc ::leaf::frame {width} {
         set middle [expr {($t1 + $t2) / 2.0}]
         set slot 0
         for {set x 0.25} {$x + 0.17 <= $width - 0.25 + 1e-9} {set x [expr {$x + 0.34}]} {
-            set type [expr {$slot % 2 == 0 ? $cut : "mcon"}]
-            rect $type $x [expr {$middle - 0.085}] [expr {$x + 0.17}] [expr {$middle + 0.085}]
+            switch -- [expr {$slot % $rail_slots}] {
+                0 {rect $cut $x [expr {$middle - 0.085}] [expr {$x + 0.17}] [expr {$middle + 0.085}]}
+                2 {rect mcon $x [expr {$middle - 0.085}] [expr {$x + 0.17}] [expr {$middle + 0.085}]}
+            }
             incr slot
         }
     }

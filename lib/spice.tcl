@@ -48,7 +48,7 @@ proc ::spice::body {path} {
 proc ::spice::compose {title corner vdd cell_files body {seed ""}} {
     set text "* $title\n"
     append text [model_line $corner [expr {$seed ne ""}]] \n
-    append text ".option seed=[expr {$seed eq "" ? 1 : $seed}]\n"
+    append text ".option seed=[expr {$seed eq "" ? 1 : $seed}] klu\n"
     foreach path $cell_files {
         append text [slurp $path] \n
     }

@@ -40,10 +40,10 @@ test ring-bench-power {supply power at 25 C in uW, positive} -body {
 
 test ring-bench-dead {a ring that never starts gives no frequency} -body {
     bench_on ring_dead
-} -returnCodes error -match glob -result "*ring_out gave 0 of 47 rising edges*"
+} -returnCodes error -match glob -result "*ring_out gave 0 of 27 rising edges*"
 
 # Bit 0 of the stand-in changes state at every rise of ring_out, on the same
-# phase, so its crossings in the span of 41 ring periods number 41 exactly
+# phase, so its crossings in the span of 21 ring periods number 21 exactly
 # and twice its rate is f. The span's ends fall on bit-0 edges here, the
 # hardest case for counting them.
 
@@ -58,7 +58,7 @@ test ring-bench-edges-divided {an exact divide-by-two reads no gap} -body {
 } -result 0.0000
 
 test ring-bench-edges-undivided {a bit 0 that does not divide reads 100 %} -body {
-    # 82 crossings in 41 periods, so r = f and |f - 2 r| / f = 1
+    # 42 crossings in 21 periods, so r = f and |f - 2 r| / f = 1
     set undivided [bench_on ring_undivided]
     list [near [spice::figure $undivided r_t0] 5e8 1e-3] \
         [spice::figure [post_on ring_undivided] edge_gap_pct]
@@ -66,9 +66,9 @@ test ring-bench-edges-undivided {a bit 0 that does not divide reads 100 %} -body
 
 # The 0 C pass on the schematic cells of the design point, with the
 # waveforms written out. Bit 0's rises are counted again from them in Tcl,
-# only its rising crossings of mid-supply this time. The span holds 41 ring
-# periods, so the deck's rate gives 20.5 rises and the waveform 20 or 21 by
-# bit 0's phase. A rate off by two would give 41 or 10.25.
+# only its rising crossings of mid-supply this time. The span holds 21 ring
+# periods, so the deck's rate gives 10.5 rises and the waveform 10 or 11 by
+# bit 0's phase. A rate off by two would give 21 or 5.25.
 
 test ring-bench-edges-schematic {bit-0 rises from the deck and from its waveform} -body {
     set folder [makeDirectory bench-schematic]
@@ -102,6 +102,6 @@ test ring-bench-edges-schematic {bit-0 rises from the deck and from its waveform
         set previous [list $bit $ring]
     }
     list $ring_rises [format %.2f $deck_rises] $bit_rises
-} -match regexp -result {^41 20\.50 2[01]$}
+} -match regexp -result {^21 10\.50 1[01]$}
 
 cleanupTests

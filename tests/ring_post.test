@@ -181,7 +181,9 @@ test ring-post-no-folder {no log named and no SIGNOFF_DIR} -body {
 
 # The deck and the post script together, on stand-in cells whose answer is
 # known: 487.5 MHz at 25 C rises by 0.1 % for 10 mV, which is 1.95 counts in
-# 4 us and -0.975 C on the -0.5 C per count line
+# 4 us and -0.975 C on the -0.5 C per count line. 500 and 450 MHz give
+# exactly 2000 and 1800 counts, so a measured frequency a few ppm low rounds
+# down by one, and either count is taken.
 
 test ring-post-standin {deck and post script on the stand-in ring} -body {
     set body [spice::body [file join $root benches ring.sp]]
@@ -193,6 +195,6 @@ test ring-post-standin {deck and post script on the stand-in ring} -body {
     list [near [figure $figures supply_error_c] -0.975 0.01] \
         [near [figure $figures fit_slope] -0.5 0.005] \
         [figure $figures count_t0] [figure $figures count_t100]
-} -result {1 1 2000 1800}
+} -match regexp -result {^1 1 (2000|1999) (1800|1799)$}
 
 cleanupTests
