@@ -1,6 +1,6 @@
 Counter tail energy: bits 1 to 12 and the holding register, per ring cycle
 * ripple and hold_register run on one measured supply. Bit 0 is stood in
-* for by a pulse source and two ring inverters on a supply of their own,
+* for by a pulse source and two copies of the ring's output buffer on a supply of their own,
 * which is not counted. LOAD stays low, so every master latch of the
 * register follows its bit; one LOAD per conversion of thousands of ring
 * cycles costs nothing per ring cycle.
@@ -17,8 +17,8 @@ Vload load 0 0
 
 * Bit 0 stand-in: the source toggles once per ring period
 Vbit0 bit0_source 0 pulse(0 {vdd} {first_edge} {edge} {edge} {1 / f_ring - edge} {2 / f_ring})
-Xbit0_n bit0_source bit0_n vdd_driver 0 ring_inv_f1
-Xbit0 bit0_n bit0 vdd_driver 0 ring_inv_f1
+Xbit0_n bit0_source bit0_n vdd_driver 0 ring_buffer
+Xbit0 bit0_n bit0 vdd_driver 0 ring_buffer
 
 Xbits bit0_n clr_n q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 vdd_count 0 ripple
 Xregister load bit0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12
