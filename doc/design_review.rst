@@ -98,3 +98,43 @@ The second review read the plan and the specification and simulated nothing. Eac
 **Case 3. Nothing shows that CLR clears the counter.** The case held for the plan and is fixed. A tied-off reset in the netlist generator would go into the layout too, so LVS passes, and no row read the count after a clear. The sensor bench's second pass now presets every bit high, clears, waits, measures the standby current, and counts a window from zero; both of its loads go into ``count_error`` with a preset of zero. In the signoff run at fc53216 every such load was within 0.5 of a count at all corners at 0 and 100 C.
 
 **Case 4. A flip of bit 0 during the 1 us hold can hide inside the one-count limit.** The case holds for the plan. A leakage flip adds one count whichever way it goes, so an error of -0.6 can become +0.4, and each run holds only one bit-0 state. The counter bench now fails unless both loads of a pass read the same count (``loads_differ``), and it runs two passes whose presets differ by one, so bit 0 is held for 1 us at ff and 100 C in both states. Both pass on the extracted counter. The sensor bench does the same on the whole sensor (rows ``sensor_loads`` at 0 and 100 C and ``sensor_hold_states`` at 100 C), and both are met at every corner.
+
+Revision 2
+----------
+
+The plan was revised for the split-bias starved ring, and one more reviewer read the revision. Its findings and what now covers them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R15
+     - high
+     - Every binding row comes from the ring bench's ``.measure`` frequency, which no counter checks. Timing a rising edge to the next falling edge would double f, resolution would read 0.17 instead of 0.34 C per count, and every row would pass on a wrong figure.
+     - The ring bench also counts bit 0 of its TSPC load over the span of the frequency measurement and prints ``edge_gap_pct``, the largest gap between f and twice the bit-0 edge rate over the five temperatures. The project's rows ``ring_edges_agree`` and ``ring_edges_agree_mc`` hold it at 1 % or less at every corner and in every sample.
+     - ``benches/ring.sp`` counts bit 0's mid-supply crossings in both directions over the 21 ring periods of the span and halves them, since an odd span holds 10 or 11 rising edges by bit 0's phase. ``tests/ring_post.test`` (ring-post-edges-*) has a case just past 1 % and one just inside, the worst gap at 0 C and at 100 C, and a missing and a garbled bit-0 figure. ``tests/ring_bench.test`` runs the deck on a stand-in that divides by two (0 %) and one that does not (100 %), and ring-bench-edges-schematic counts bit 0's rises again in Tcl from the written waveform of a run on the schematic cells and holds the two counts within one edge. Both rows are met in ``signoff run signoff/sensor.toml`` at every corner and in all 30 samples.
+   * - R16
+     - high
+     - The step max(1, round(s / n)) with s a quarter of the index range is one index for every n on grids of six values or fewer, so the descent never settles on either ring grid.
+     - A real-valued position in index space that moves by (s / n) x g with s the whole index range, rounded only to evaluate.
+     - Not built yet. The optimiser still takes the old step, and its full space is now the revision-2 grid, which it cannot list (``dawnring:optimiser`` in ``signoff/pending``).
+   * - R17
+     - high
+     - starved_tspc and the crossings are set at one ring frequency, and redrawing the ring or choosing a new point moves it. A patch of ``design/sensor.point`` stops applying once the optimiser rewrites the file.
+     - The TSPC sizes live in ``design/tspc.point``, which the optimiser never writes. The fault is set again at each new ring, and the crossings run with the short benches before the long form.
+     - ``design/tspc.point`` holds the five TSPC sizes, read by ``layout/netlist.tcl`` and ``layout/build.tcl`` through ``point::read_tspc`` (``tests/point.test``, point-tspc-*, and ``tests/netlist.test``, netlist-tspc-*). ``bin/dawnring optimise --write`` rewrites only the variables' lines of ``design/sensor.point``. The starved_tspc patch now edits ``design/tspc.point``. At the split ring it escapes (listed in ``signoff/pending`` with its figures), so it is not set again yet. The crossings are not built yet.
+   * - R18
+     - high
+     - A process monitor on the sensor's EN would draw over 400 uW per conversion and overflow 13 bits.
+     - The monitor gets its own enable, counter and power row, with enough stages to stay under 1.5 GHz.
+     - Not built yet (``dawnring:block:process_monitor``).
+   * - R19
+     - medium
+     - The supply-compensated variant and the monitor add about 22 minutes of CI, the run times predate RC extraction, and signing off only the default configuration leaves the variant's supply row ungated.
+     - Run times measured on RC netlists, one budget for every configuration, and CI signs off every configuration.
+     - Partly. The ring bench now runs on RC netlists, where a run takes about 80 s of one core against 30 s before. KLU, a first temperature sized from its period and 21 measured periods in place of 41 bring it down from about 560 s. The budget for every configuration is not written yet.

@@ -23,6 +23,14 @@ proc ::spice::model_line {corner {mismatch 0}} {
     return ".lib $library [expr {$mismatch ? "${corner}_mm" : $corner}]"
 }
 
+# The checkout's commit, and whether tracked files differ from it, for the
+# first line of a generated result
+proc ::spice::commit_label {root} {
+    set commit [exec git -C $root rev-parse --short HEAD]
+    set dirty [exec git -C $root status --porcelain --untracked-files=no]
+    return "commit $commit[expr {$dirty ne "" ? " with uncommitted changes" : ""}]"
+}
+
 proc ::spice::slurp {path} {
     if {![file readable $path]} {
         error "spice: can't read $path"
