@@ -1,38 +1,60 @@
 Sensor ring: design notes
 =========================
 
-The ring is an odd loop of S inverting stages. Stage 0 is a NAND2 whose second input is the enable, so the loop runs while EN is high and stops with the NAND output high when EN falls. The other S - 1 stages are inverters, and one more inverter buffers the loop into ``ring_out``, so the counter load does not sit on the loop. With an even number of inverters behind the NAND, a stopped ring holds ``ring_out`` low.
+The ring is an odd loop of S inverting stages. Stage 0 is a NAND2 whose second input is the enable, so the loop runs while EN is high and stops with the NAND output high when EN falls. The other S - 1 stages are current-starved inverters with split bias, and one plain inverter buffers the loop into ``ring_out``, so the counter load does not sit on the loop. With an even number of inverters behind the NAND, a stopped ring holds ``ring_out`` low.
+
+Each starved stage has a PMOS header above its PMOS switch and an NMOS footer below its NMOS switch. The headers share the bias ``vbp`` and the footers share ``vbn``, and both come from one bias cell, ``ring_bias``. ``vbp`` is a PMOS diode at the header length over an NMOS held on by VDD, so the pull-up current copies an NMOS current, which falls as the die warms. ``vbn`` is an NMOS diode at the footer length under a PMOS held on by VSS, so the pull-down current copies a PMOS current, which rises with temperature at 1.8 V. The balance of the two edges sets how much the frequency curve bows, which is why this ring can meet the frequency ratio and the fit residual together where the plain ring of revision 1 could not (Sensor ring: topology study). The bias is not gated by EN, since a starved stage whose header and footer are off would float and the stopped ring must hold ``ring_out`` low.
 
 Every cell is drawn by our own Magic Tcl (``layout/leaf.tcl``) with paint, box and label on sky130A, and tiled by ``layout/tile.tcl``. ``layout/netlist.tcl`` types out the schematics in ``cells/`` from the same design point, and signoff's ``[[rebuilt]]`` check holds the committed files equal to freshly written ones. Each finger is its own device in the schematic, so no subcircuit of ours carries ``m=``.
 
 Design point
 ------------
 
-``design/sensor.point`` holds the point that the cells are drawn at. This release draws the starting point of the plan.
+``design/sensor.point`` holds the point that the cells are drawn at, ``topology split`` with the carried ring of the topology study (split_s7_la7_ln0.5_fh2_ff6). It has not been through the sizing study.
 
 .. list-table::
    :header-rows: 1
 
    * - Variable
      - Value
+     - Grid
      - Meaning
-   * - fn
-     - 3
-     - NMOS fingers of each ring inverter, 0.42 um wide (wn)
-   * - fp
-     - 1
-     - PMOS fingers of each ring inverter, 0.84 um wide (wp)
-   * - Ln
-     - 1.25 um
-     - NMOS length
-   * - Lp
-     - 0.15 um
-     - PMOS length
    * - S
-     - 5
-     - Stages in the loop (the NAND and four inverters)
+     - 7
+     - 5, 7, 9
+     - Stages in the loop, the NAND and S - 1 starved stages
+   * - fn, Ln
+     - 1, 0.5 um
+     - 1 to 4; 0.3, 0.4, 0.5, 0.75 um
+     - NMOS switch fingers (0.42 um wide) and length, the NAND's NMOS as well
+   * - fp, Lp
+     - 1, 0.15 um
+     - 1, 2; 0.15, 0.25 um
+     - PMOS switch fingers (0.84 um wide) and length, the NAND's PMOS as well
+   * - fh, Lh
+     - 2, 0.5 um
+     - 1 to 4; 0.35, 0.5, 1.0, 1.5, 2.0 um
+     - Header fingers per stage (0.84 um wide), and the length of the headers and of the vbp diode
+   * - ff, Lf
+     - 6, 0.5 um
+     - 2, 4, 5, 6, 8; 0.5, 1.0 um
+     - Footer fingers per stage (0.42 um wide), and the length of the footers and of the vbn diode
+   * - La
+     - 7 um
+     - 4, 5, 6, 7, 8, 10, 12, 14 um
+     - Length of the NMOS held on in the vbp branch
+   * - Lb
+     - 4 um
+     - 1.0, 1.5, 2, 4, 8 um
+     - Length of the PMOS held on in the vbn branch
+   * - wn, wp, fa, fb
+     - 0.42 um, 0.84 um, 1, 1
+     - fixed
+     - Finger widths of the leaf cells, and the fingers of each branch's held-on device and of its diode
 
-``lib/point.tcl`` refuses a point with a missing key, a value off the optimiser's grid, a word where a number goes, or a file that is not a Tcl dict.
+The grid has 1,536,000 points. The output buffer (one NMOS and two PMOS fingers at 0.15 um) and the bias decoupling (four fingers of 4 um on each bias node) are fixed sizes in ``lib/point.tcl`` (``point::fixed``). The TSPC first counter bit has its own file, ``design/tspc.point``, which the optimiser never writes, so a planted change of a TSPC device still applies when the ring point moves.
+
+``lib/point.tcl`` refuses a point with a missing key, a value off its topology's grid, a word, NaN, Inf or hex where a number goes, or a file that is not a Tcl dict, and hands a value back in the grid's own spelling (``fn 1.0`` is ``fn 1``), since cell names are made from it. A point of ``topology plain`` is checked against the revision-1 grid and typed out as the plain ring. It is kept only so that the recorded plain-ring grid of the optimiser's proof can be simulated again, and ``layout/build.tcl`` refuses to draw it.
 
 Cells
 -----
@@ -44,14 +66,20 @@ Cells
      - Ports
      - Contents
    * - ring_inv_f1 .. ring_inv_f4
-     - a, y, vdd, vss
-     - Inverter with 1 to 4 NMOS fingers at Ln and fp PMOS fingers at Lp
+     - a, y, vbp, vbn, vdd, vss
+     - Starved stage with 1 to 4 NMOS switch fingers at Ln, ff footers at Lf on vbn, fp PMOS switch fingers at Lp and fh headers at Lh on vbp
    * - ring_nand
      - a, b, y, vdd, vss
-     - NAND2. The NMOS side is fn stacks of two devices at Ln (a next to the output, b next to vss), the PMOS side fp devices of each input at Lp
+     - NAND2, not starved. The NMOS side is fn stacks of two devices at Ln (a next to the output, b next to vss), the PMOS side fp devices of each input at Lp
+   * - ring_buffer
+     - a, y, vdd, vss
+     - Plain inverter that drives ``ring_out``, with the bias buses passing over it
+   * - ring_bias
+     - vbp, vbn, vdd, vss
+     - Both bias branches and the decoupling of each bias node to its own rail
    * - ring
      - en, ring_out, vdd, vss
-     - ring_nand, S - 1 copies of ring_inv_f{fn} in the loop and one more as the buffer, with the feedback wire
+     - ring_nand, S - 1 copies of ring_inv_f{fn} in the loop, ring_buffer and ring_bias, with the feedback wire and the bias buses
 
 All leaf cells are 5.0 um high and share one row plan, so they abut left to right with their rails, taps and n-well joined. From the bottom edge:
 
@@ -65,8 +93,8 @@ All leaf cells are 5.0 um high and share one row plan, so they abut left to righ
      - metal1 over li, p+ tap
      - vss rail, with the substrate tie along its length
    * - 0.70 to 1.03
-     - poly
-     - NAND input b under the NMOS row (unused in the inverters)
+     - poly under metal1
+     - vbn bus under the NMOS row of the starved stages (the NAND's input b there)
    * - 1.37 to 1.79
      - n diffusion
      - NMOS fingers, 0.42 um wide
@@ -77,22 +105,45 @@ All leaf cells are 5.0 um high and share one row plan, so they abut left to righ
      - p diffusion in the n-well
      - PMOS fingers, 0.84 um wide
    * - 3.98 to 4.31
-     - poly
-     - NAND input b over the PMOS row
+     - poly under metal1
+     - vbp bus over the PMOS row of the starved stages (the NAND's input b there)
    * - 4.52 to 5.00
      - metal1 over li, n+ tap
      - vdd rail, with the n-well tie along its length
 
-Each cell's input pad meets the output bus of the cell on its left, so the tiler joins the stages by placing them side by side. The NAND's two b buses are joined by a metal1 strap at its right side, which carries the ``en`` label in the ring. The feedback runs on metal2 over the row, from the last inverter's output (the buffer's input pad) back to the NAND's a input, through li, mcon, metal1 and via1 at each end. The ports ``en``, ``ring_out``, ``vdd`` and ``vss`` are labelled on metal1 in the ring cell.
+The rails take a tap contact and an mcon in turn on every fourth slot of 0.34 um. Every slot was used at first, but signoff extracts each rail as a mesh with a node at every contact, and the sparser rails leave 1658 resistors in the ring's RC netlist against 1883, with no change of any figure.
 
-At the present point the ring is about 40.6 um by 5.1 um, with the n-well standing 0.08 um over the top rail (207 um2 of bounding box, from signoff's LVS figure ``ring.area_um2``).
+Each cell's input pad meets the output bus of the cell on its left, so the tiler joins the stages by placing them side by side. The NAND's two b buses are joined by a metal1 strap at its right side, which carries the ``en`` label in the ring.
+
+Starved stage
+~~~~~~~~~~~~~
+
+The NMOS row holds the fn switch fingers and then the ff footer fingers on one diffusion, and the PMOS row the fp switch fingers and then the fh headers. Each switch shares its diffusion with the first finger of its starving device, and the contacts alternate so that the node between them (``foot`` on the NMOS row, ``head`` on the PMOS row) lies between the switch and the first footer or header. The other foot and head contacts are joined by a metal1 bar along their row. The footer gates hang from the vbn bus below the NMOS row and the header gates from the vbp bus above the PMOS row. Each bus is poly, tied at the cell's left edge to a metal1 bus over it that runs the whole width, so vbp and vbn run along the ring on metal1 from cell to cell. The switches' gates take the middle bus as in the plain inverter.
+
+At the present point a stage is 6.68 um wide, most of it the six footers. ring_inv_f1 to ring_inv_f4 are all drawn at the point's fp, Ln, Lp, fh, Lh, ff and Lf, and the ring uses ring_inv_f{fn}.
+
+Bias cell
+~~~~~~~~~
+
+From the left, ``ring_bias`` holds the vbp diode and four PMOS decoupling fingers on the PMOS row, over the vbn diode and four NMOS decoupling fingers on the NMOS row. Every one of their gates is on its own node's poly bus, and the decoupling devices have both sides on their rail. Then follows the NMOS held on by VDD, alone in its column, whose gate runs up past the empty PMOS row to a poly contact and li to the vdd rail, and last the PMOS held on by VSS, whose gate runs down to the vss rail. The buses enter at the left edge on metal1 and reach the drains of the held-on devices. At the present point the cell is 31.84 um wide, most of it the 7 um and 4 um held-on devices and the 4 um decoupling fingers.
+
+The study ran without decoupling. In throw-away schematic decks of the ring bench at commit 72310a5 (not committed), none, four and sixteen fingers of 4 um on each node gave residuals of 1.60, 1.56 and 1.51 C at fs and 1.42, 1.48 and 1.46 C at sf, so the decoupling moves the two skewed corners by less than 0.1 C. Four fingers were kept (about 110 fF on vbp and 55 fF on vbn).
+
+Tiling
+~~~~~~
+
+The ring is the NAND, the six stages, the buffer and the bias cell in one row, 78.2 um long with its n-well (399 um2 by signoff's ``ring.area_um2``). The bias cell sits at the far end, so that the stages' buses pass over the buffer into it and no bias wire crosses a switching node. The feedback runs on metal2 over the row, from the last stage's output (the buffer's input pad) back to the NAND's a input, through li, mcon, metal1 and via1 at each end. The ports ``en``, ``ring_out``, ``vdd`` and ``vss`` are labelled on metal1 in the ring cell, ``ring_out`` at the buffer's output.
 
 Ring bench
 ----------
 
-``benches/ring.sp`` runs the ring with ``ring_out`` clocking ``tspc_toggle``, the first counter bit, held out of clear. A ``.control`` loop sets ``option temp`` to 0, 25, 50, 75 and 100 C in one run. At each temperature the transient is sized by a count of periods rather than a fixed time: the first temperature starts from 4 ns and doubles (or grows by the ratio of edges wanted to edges seen) until ``ring_out`` has given 6 rising edges of start-up and 41 more, at most eight tries. Each later temperature starts from the period just measured, with 30 % to spare. The frequency is 41 periods over the time between the 6th and the 47th rising edge at mid-supply, and the supply power is the ring supply's average current over the same edges times VDD. The load sits on a supply of its own, so ``power_uw`` (taken at 25 C) is the ring's with its buffer. A ring that stops or never starts ends the deck with an error line and no figures.
+``benches/ring.sp`` runs the ring with ``ring_out`` clocking ``tspc_toggle``, the first counter bit, held out of clear. A ``.control`` loop sets ``option temp`` to 0, 25, 50, 75 and 100 C in one run. At each temperature the transient is sized by a count of periods rather than a fixed time. The first temperature starts from 4 ns and doubles until ``ring_out`` has risen three times, and then sizes its next try from the period between the second and third rise, with 30 % to spare and 200 time steps a period. Each later temperature starts from the period just measured in the same way. The frequency is 21 periods over the time between the 6th and the 27th rising edge at mid-supply, and the supply power is the ring supply's average current over the same edges times VDD. The load sits on a supply of its own, so ``power_uw`` (taken at 25 C) is the ring's with its buffer and bias. A ring that stops or never starts ends the deck with an error line and no figures.
 
-``tests/ring_bench.test`` runs the same deck on stand-in cells whose answers are known by hand: a source at 500 MHz x (1 - 0.001 T) for the ring, and an 18 kohm resistor with tc1 = 0.001 from vdd to vss, with a 2 fF capacitor in place of the TSPC. The bench must give 500, 487.5, 475, 462.5 and 450 MHz, a ratio of 1.1111 (not its inverse) and 1.8^2 / 17964 ohm = 180.36 uW at 25 C, each within 0.1 %. A stand-in ring that never starts must fail.
+Over the same span the deck counts bit 0 of the TSPC, which toggles on every rise of ``ring_out``, and prints its rate of rising edges ``r_t0`` to ``r_t100``. The span holds an odd number of ring periods, so bit 0's rises alone would read one high or one low by its phase. Its crossings of mid-supply in both directions are counted and halved instead. The post script prints ``edge_gap_pct``, the largest of 100 x abs(f - 2 r) / f over the five temperatures, which the project's rows ``ring_edges_agree`` and ``ring_edges_agree_mc`` hold at 1 % or less. A frequency timed between the wrong edges would read about 100 %.
+
+Every simulation of the project, signoff's through ``[spice] options`` and our own through ``spice::compose``, uses ngspice's KLU solver. On the RC-extracted ring the 0 C pass took 90 s with KLU against 239 s with the default solver and gave the same figures to ten digits (throw-away decks at commit 72310a5). A whole ring bench run takes about 80 s of one core on the RC netlists.
+
+``tests/ring_bench.test`` runs the same deck on stand-in cells whose answers are known by hand: a source at 500 MHz x (1 - 0.001 T) for the ring, an 18 kohm resistor with tc1 = 0.001 from vdd to vss, and in place of the TSPC a source that divides ``ring_out`` by two. The bench must give 500, 487.5, 475, 462.5 and 450 MHz, a ratio of 1.1111 (not its inverse), 1.8^2 / 17964 ohm = 180.36 uW at 25 C, bit-0 rates of half each frequency and an edge gap of 0 %, each within 0.1 %. A stand-in whose bit 0 follows the ring without dividing must read 100 %, and a ring that never starts must fail. ring-bench-edges-schematic runs the 0 C pass on the schematic cells of the point with the waveforms written out, counts bit 0's rising crossings again in Tcl, and holds them within one edge of the deck's rate times the span (10 or 11 against 10.50).
 
 Calibration
 -----------
@@ -119,14 +170,14 @@ A reading is made from the count of ring periods in a 4 us window, and calibrati
 
 Fewer than three points, unequal lists, all counts equal, an empty list or a value that is not a finite decimal number (NaN and hex included) is an error, never a zero. The limits are judged on exact values, so the source's 100 C over 1024 counts is 0.09765625 C per count, which the paper prints as 0.097.
 
-The ring bench's post script, ``benches/ring_post.tcl``, reads the deck's log and prints the counts ``count_t0`` to ``count_t100``, ``count_step_min``, the fit (``fit_slope``, ``fit_offset``, ``fit_r2``), ``residual_c``, ``resolution_c``, ``trim_error_c`` beside the ``trim_slope`` it used, and ``supply_error_c``. The trim keeps the typical slope and moves the offset so that the reading is exact at 25 C. A mismatch sample has no typical slope of its own, so the slope is kept in ``design/sensor.point`` as ``trim_slope``. For now it is the tt fit after extraction (-0.574 C per count), until the long-form characterisation gives it. The deck repeats 25 C with every supply 10 mV high, and the supply error is the fit slope times the change in the unrounded count, so that the counter's rounding does not hide a change of one or two counts. A log that is missing, empty or cut short, a figure printed twice or not as a number, an error line or a failed measure, and a point without a negative ``trim_slope`` each stop the post script with exit 1 and a message.
+The ring bench's post script, ``benches/ring_post.tcl``, reads the deck's log and prints the counts ``count_t0`` to ``count_t100``, ``count_step_min``, the fit (``fit_slope``, ``fit_offset``, ``fit_r2``), ``residual_c``, ``resolution_c``, ``trim_error_c`` beside the ``trim_slope`` it used, ``supply_error_c``, ``edge_gap_pct`` and ``bow_k``. The trim keeps the typical slope and moves the offset so that the reading is exact at 25 C. A mismatch sample has no typical slope of its own, so the slope is kept in ``design/sensor.point`` as ``trim_slope``. For now it is the tt fit of the RC-extracted split ring (-0.794 C per count), until the long-form characterisation gives it. The deck repeats 25 C with every supply 10 mV high, and the supply error is the fit slope times the change in the unrounded count, so that the counter's rounding does not hide a change of one or two counts. A log that is missing, empty or cut short, a figure printed twice or not as a number, an error line or a failed measure, and a point without a negative ``trim_slope`` each stop the post script with exit 1 and a message.
 
 ``tests/calibrate.test`` checks the routines against hand calculations (the source's resolution, its line -0.5167 x Count + 395.3 fitted back with R^2 = 1, and one reading moved by 1 C, which leaves 0.8 C at the middle point and 0.4 C at an end), cases just inside and just past each limit, the worst and least picked in both orders, and bad inputs. ``tests/ring_post.test`` runs the post script on committed logs in ``tests/cases/ring_post/`` and runs the deck and the post script together on the stand-in cells, whose 0.1 % rise for 10 mV is 1.95 counts, so -0.975 C on their -0.5 C per count line.
 
 Figures after extraction
 ------------------------
 
-The table is from ``signoff run signoff/sensor.toml`` at commit 4b81f45 on the extracted ring and TSPC load (Magic's devices and wiring capacitance), collected with ``bin/dawnring collect runs/ring-corners.csv``, whose first line names the same commit. Counts are in a 4 us window. The trim error uses the typical slope of -0.574 C per count at every corner, which is why it grows at the corners whose own slope is furthest from it (ss and sf).
+The extracted figures are from ``signoff run signoff/sensor.toml`` at commit a3969b0 on the RC-extracted ring and TSPC load, collected with ``bin/dawnring collect runs/ring-corners.csv``. The schematic figures are from ``bin/dawnring ring --schematic --corner CORNER`` at the same commit, the same bench on the committed schematics, which carry no junction areas and no wiring. Counts are in a 4 us window. Each cell gives the extracted figure, then the schematic one.
 
 .. list-table::
    :header-rows: 1
@@ -135,77 +186,139 @@ The table is from ``signoff run signoff/sensor.toml`` at commit 4b81f45 on the e
      - f(0 C) (MHz)
      - f(100 C) (MHz)
      - Ratio
-     - Count at 0 / 100 C
-     - Smallest step
+     - Bow k
      - Residual (C)
      - Resolution (C/count)
-     - Trim error (C)
-     - Supply error (C)
      - Ring power at 25 C (uW)
    * - tt
-     - 354.0
-     - 310.8
-     - 1.139
-     - 1415 / 1243
-     - 35
-     - 3.42
-     - 0.581
-     - 6.12
-     - -6.99
-     - 135.4
+     - 202.5 / 382.9
+     - 170.9 / 310.3
+     - 1.185 / 1.234
+     - -0.011 / +0.017
+     - 0.48 / 0.56
+     - 0.794 / 0.345
+     - 55.8 / 57.0
    * - ss
-     - 295.2
-     - 257.8
-     - 1.145
-     - 1180 / 1031
-     - 29
-     - 4.14
-     - 0.671
-     - 15.88
-     - -6.96
-     - 111.6
+     - 171.0 / 327.3
+     - 147.2 / 270.3
+     - 1.162 / 1.211
+     - -0.020 / +0.012
+     - 0.63 / 0.52
+     - 1.042 / 0.439
+     - 46.5 / 47.8
    * - ff
-     - 412.9
-     - 364.1
-     - 1.134
-     - 1651 / 1456
-     - 41
-     - 3.07
-     - 0.513
-     - 7.72
-     - -6.74
-     - 160.2
+     - 236.2 / 440.5
+     - 195.1 / 349.8
+     - 1.211 / 1.259
+     - +0.010 / +0.029
+     - 0.37 / 0.79
+     - 0.610 / 0.276
+     - 68.1 / 68.8
    * - sf
-     - 334.7
-     - 300.8
-     - 1.113
-     - 1338 / 1203
-     - 28
-     - 3.01
-     - 0.741
-     - 19.90
-     - -8.85
-     - 129.4
+     - 198.2 / 375.3
+     - 176.1 / 321.3
+     - 1.125 / 1.168
+     - -0.093 / -0.057
+     - 2.41 / 1.48
+     - 1.136 / 0.463
+     - 54.0 / 55.3
    * - fs
-     - 366.5
-     - 316.7
-     - 1.157
-     - 1465 / 1266
-     - 40
-     - 3.62
-     - 0.503
-     - 9.44
-     - -6.09
-     - 138.9
+     - 200.5 / 376.6
+     - 162.6 / 293.3
+     - 1.233 / 1.284
+     - +0.038 / +0.059
+     - 1.15 / 1.62
+     - 0.658 / 0.300
+     - 56.6 / 57.5
 
-Over the 30 mismatch samples at tt the ratio lies between 1.1364 and 1.1417, the residual between 3.10 and 3.65 C, the resolution between 0.565 and 0.595 C per count, the smallest step between 34 and 36 counts, and the trim error between 4.85 and 7.27 C. The count falls at every corner and sample, and the largest count (1651, at ff and 0 C) fits the 13-bit counter with room to spare, so ``count_falls``, ``count_falls_mc`` and ``count_fits`` are met. The ratio is met only at fs, and the residual and the resolution nowhere, so those rows stand open in ``signoff/pending`` with these figures.
+The bow is k = (f0 + f100 - 2 f50) / (f0 - f100), printed by the post script as ``bow_k``. A pure parabola leaves a residual of about 25 k in C, and a positive k is a convex frequency curve.
 
-On the schematics the same point runs at 461.7 MHz at 0 C and 399.7 MHz at 100 C (ratio 1.155) with 132.4 uW at tt (``bin/dawnring evaluate design/sensor.point FOLDER`` at 4b81f45). Extraction slows the ring by about 23 % and takes 0.016 off the ratio. It adds the drain junction areas and perimeters and 39 fF of wiring (``ring.wiring_fF``), none of which the schematics carry. A 10 mV rise of the supply speeds the ring by about 0.9 %, which reads as 6 to 9 C. This is a stretch row without a limit, and it is the reason for the supply-compensated variant in the plan.
+After extraction the ratio is met at every corner but sf (1.125), the residual at every corner but sf (2.41 C), and the resolution nowhere (0.794 C per count at tt, against 0.5). The count falls at every corner (smallest step 19 counts at sf), and the largest count, 944 at ff and 0 C, fits the 13-bit counter, so ``count_falls`` and ``count_fits`` are met. ``edge_gap_pct`` is 0 at every corner and in every sample, so ``ring_edges_agree`` and its samples row are met.
 
-The point has not been through the sizing study. The topology study (Sensor ring: topology study) shows why a plain ring cannot meet the ratio and the residual together, and gives a split-bias current-starved ring that meets both on schematics.
+Over the 30 mismatch samples at tt the ratio lies between 1.172 and 1.211, the residual between 0.00 and 1.21 C, the resolution between 0.699 and 0.870 C per count, the smallest step between 27 and 35 counts, and the trim error between 0.43 and 9.16 C. So ``frequency_ratio_mc`` and ``fit_residual_mc`` are met and ``resolution_mc`` is not. The trim uses the typical slope in ``design/sensor.point``, now the tt fit of this run (-0.794 C per count). At the corners it leaves 0.43 C at tt and 13 to 23 C elsewhere, where the corner's own slope is far from it. A 10 mV rise of the supply reads as -5.9 to -12.2 C.
 
-Check by hand at tt
-~~~~~~~~~~~~~~~~~~~
+Where the margin goes
+~~~~~~~~~~~~~~~~~~~~~
+
+Extraction nearly halves the frequency, since the starved stages switch their nodes with small currents and every femtofarad of wiring counts against a gate load of about 3 fF a node. ``benches/wiring.tcl`` runs the ring bench on the RC-extracted ring with parts of its parasitics taken away. The table is from ``tclsh benches/wiring.tcl --corner tt -j 2`` at commit a3969b0 (``runs/wiring-tt.csv``). A group's capacitance is the extraction's wiring capacitance on its nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Wiring (fF)
+     - f(0 C) (MHz)
+     - Ratio
+     - Bow k
+     - Resolution (C/count)
+   * - As extracted
+     - 102.9 in all
+     - 202.5
+     - 1.185
+     - -0.011
+     - 0.794
+   * - Feedback node fb without its capacitance
+     - 6.95
+     - 254.9
+     - 1.197
+     - -0.001
+     - 0.595
+   * - Stage outputs s1 to s6 without theirs
+     - 9.24
+     - 284.6
+     - 1.211
+     - -0.016
+     - 0.505
+   * - Foot and head nodes without theirs
+     - 10.21
+     - 206.8
+     - 1.185
+     - -0.009
+     - 0.769
+   * - vbp and vbn without theirs
+     - 52.43
+     - 213.1
+     - 1.187
+     - -0.012
+     - 0.746
+   * - No wiring capacitance at all
+     -
+     - 345.1
+     - 1.221
+     - -0.000
+     - 0.400
+   * - Junction areas set to zero
+     -
+     - 211.5
+     - 1.189
+     - -0.004
+     - 0.746
+   * - Wire resistance set to 1 mohm
+     -
+     - 209.1
+     - 1.191
+     - -0.004
+     - 0.746
+   * - Schematic
+     -
+     - 382.9
+     - 1.234
+     - +0.017
+     - 0.345
+
+Wiring capacitance on the switching nodes takes most of it. The feedback node carries 6.95 fF (3.01 fF of it to vss, mostly the 44 um metal2 wire back to the NAND) against 1.70 fF for a stage output, and its one slow stage costs about a fifth of the frequency. The stage outputs' own 1.3 to 1.7 fF each (the li output bus across the stage's width, the input pad and poly bus) cost about 30 %. Junctions, wire resistance, the starved nodes and the bias nodes, although the bias nodes hold half of the ring's wiring, cost 2 to 5 % each. A fixed load slows both edges alike, so it lowers the ratio, by 0.049 at tt and 0.043 at sf, and it moves the bow down by 0.028 at tt, 0.036 at sf and 0.021 at fs. This takes sf past the residual limit and helps fs. The resolution falls with the frequency, from 0.345 to 0.794 C per count at tt.
+
+A route on metal3 in place of metal2 gave the feedback node 5.85 fF against 5.95 fF in a capacitance-only extraction (a throw-away build at commit 72310a5), because fringe capacitance per micron is about the same on every layer, so only a shorter feedback wire or a stronger stage would win this back. For the sizing study this means more current per stage (more header and footer fingers, or shorter held-on devices), so that the same wiring is a smaller share of each node, with sf's bow and the resolution as the rows to aim at. The conversion power has room for it, at 101.5 uW against 250 uW.
+
+The residual and the resolution also move with the counter's rounding. At 0.8 C per count, one count more or less at one temperature moves the residual by a few tenths of a degree (for example, the extracted variant with no capacitance on fb reads 0.00 C because its counts step by exactly 42).
+
+Plain ring (revision 1)
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The drawn plain ring (fn 3, Ln 1.25 um, fp 1, Lp 0.15 um, S 5) ran at 354.0 MHz at 0 C at tt after a capacitance-only extraction, with ratios of 1.113 to 1.157 and residuals of 3.01 to 4.14 C over the corners (signoff run at 4b81f45, in the history of ``runs/ring-corners.csv``). Its hand check of the fit follows, since it checks the post script's arithmetic whatever the ring.
+
+Check by hand at tt (plain ring)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 This check was made on the signoff run at commit 9a38edd, when ``ring_out`` still drove a ring inverter as its load. The printed frequencies at tt were 354.262, 341.248, 329.823, 319.786 and 310.962 MHz. Times 4 us they are 1417.05, 1364.99, 1319.29, 1279.14 and 1243.85, so the counts are 1417, 1364, 1319, 1279 and 1243 (note that 1364.99 rounds down to 1364). The mean count is 6622 / 5 = 1324.4, so the deviations are 92.6, 39.6, -5.4, -45.4 and -81.4 against temperature deviations of -50, -25, 0, 25 and 50 C.
 
@@ -224,7 +337,9 @@ Optimiser
 
 The objective is the conversion power at tt, estimated as the ring bench's supply power at 25 C plus E_tail x f(25 C). The bench runs its power figure at 25 C, not the 27 C of the specification, which changes the power by well under 1 %. E_tail, the energy per ring cycle of counter bits 1 to 12 and the register, is kept in ``design/sensor.point`` as ``etail_fj``. It is 139.4 fJ, measured on the extracted cells (see Counter energy below). The constraints are the specification's rows for ratio, residual, resolution and falling count, read from the locked limits and narrowed by guard bands of three mismatch sigmas (the point's ``guard_*`` keys, from the 30 samples of the signoff run at 9a38edd), and f(ff, 0 C) at most ``f_ff_max`` (1.5 GHz less the same run's three sigmas of f(0 C), 1.477 GHz). An infeasible point scores its power plus 1000 uW per unit of summed normalised violation, so the descent is led back toward the feasible region. A point whose evaluation failed is stored as infeasible with F = Inf.
 
-An evaluation (``lib/evaluate.tcl``) is a child process, ``bin/dawnring evaluate POINT FOLDER``, which writes its point's netlists (schematic mode) or draws and extracts the leaf cells and the ring with Magic (``layout/build.tcl`` and ``layout/extract.tcl``, extracted mode), runs ``benches/ring.sp`` at tt with its post script, and runs the 0 C pass of the same bench at ff. ``lib/pool.tcl`` runs up to ``-j N`` of them at once, each in its own run folder with one ngspice thread. A schematic evaluation takes about 25 s of one core and an extracted one about 30 s. At the present point the extracted mode gives 354.5 MHz at 0 C and 135.4 uW at tt against signoff's 354.0 MHz and 135.4 uW on its own extraction (4b81f45), within 0.15 %.
+An evaluation (``lib/evaluate.tcl``) is a child process, ``bin/dawnring evaluate POINT FOLDER``, which writes its point's netlists (schematic mode) or draws and extracts the leaf cells and the ring with Magic (``layout/build.tcl`` and ``layout/extract.tcl``, extracted mode), runs ``benches/ring.sp`` at tt with its post script, and runs the 0 C pass of the same bench at ff. ``lib/pool.tcl`` runs up to ``-j N`` of them at once, each in its own run folder with one ngspice thread. A schematic evaluation takes about 25 s of one core and an extracted one about 30 s. At the plain ring of revision 1 the extracted mode gives 354.5 MHz at 0 C and 135.4 uW at tt against signoff's 354.0 MHz and 135.4 uW on its own extraction (4b81f45), within 0.15 %. The extracted mode still extracts capacitance only, while signoff now extracts the ring with resistance as well. On the split ring the capacitance-only extraction runs at 216.0 MHz at tt and 0 C against 202.5 MHz with RC (throw-away decks at commit 72310a5), so the two modes no longer agree within a percent.
+
+The optimiser knows two spaces. ``full`` is the revision-2 grid of the split ring, 1,536,000 points, which the present search cannot take yet because it lists every point of a space before it starts (``dawnring:optimiser`` in ``signoff/pending``). ``ring_grid`` is the recorded plain-ring grid of the proof below. ``evaluate::space_base`` turns each of its points into a plain ring (``topology plain``, S 5, fp 1) that keeps the design point's guard bands, ``f_ff_max`` and ``etail_fj``, so that the recorded table is scored and simulated again as it was swept.
 
 .. list-table::
    :header-rows: 1
@@ -293,7 +408,7 @@ The stopped ring holds ``ring_out`` low. With the clock low, stages 1 and 2 are 
    * - vdd, vss
      - 1.8 V supply
 
-The sizes live in ``design/sensor.point`` (``tspc_wn`` 0.42 um and ``tspc_wp`` 0.84 um for the clocked stages, ``tspc_lk`` 1.0 um for the keeper, ``tspc_l3`` 0.15 um for xn4 and ``tspc_lp3`` 0.15 um for xp3, the precharge device that the planted starved_tspc fault lengthens). Every length is 0.15 um elsewhere. ``layout/tspc.tcl`` draws the cell from the same keys in one 5.0 um row of ten gate columns on the ring's row plan, 8.69 um wide (46.2 um2 by ``tspc_toggle.area_um2``), with 10.3 fF of wiring.
+The sizes live in ``design/tspc.point`` (``tspc_wn`` 0.42 um and ``tspc_wp`` 0.84 um for the clocked stages, ``tspc_lk`` 1.0 um for the keeper, ``tspc_l3`` 0.15 um for xn4 and ``tspc_lp3`` 0.15 um for xp3, the precharge device that the planted starved_tspc fault lengthens). Every length is 0.15 um elsewhere. ``layout/tspc.tcl`` draws the cell from the same keys in one 5.0 um row of ten gate columns on the ring's row plan, 8.69 um wide (46.2 um2 by ``tspc_toggle.area_um2``), with 10.3 fF of wiring.
 
 On its extracted netlist the cell toggled on all 30 of 30 clock edges at 1.5 GHz at ff and 0 C after a clear, with 180 ps from clock to q. It held q at 0.1 mV and at 1.800 V for 1 us with the clock low at ff and 100 C. These were throw-away decks on signoff's extraction of the cell, not committed. The committed check of both is the counter bench below. In another throw-away schematic deck, driven through two ring inverters, the same sizes toggled cleanly at 2.5 GHz at ff and 0 C, 1.7 times the 1.5 GHz ceiling, and failed at 3 GHz, where the driver itself may have been the limit.
 
@@ -327,11 +442,11 @@ Bit 1 runs at half the ring frequency, 750 MHz at the 1.5 GHz ceiling, so its cl
 Counter bench
 ~~~~~~~~~~~~~
 
-``benches/counter.sp`` runs the extracted ``counter`` and ``hold_register`` with ``ring_out`` driven by a source through two ring inverters. The counter is preset with ``.ic`` on both latches of every bit, written by ``benches/counter_preset.tcl`` from the parameter ``preset``. Four clock edges follow at ``f_clk``, as the ring gives them before it stops with ``ring_out`` low. LOAD rises 12 ns after the last edge and again 1 us after it, and COUNT is read 1 ns after each LOAD. One pass starts at 4092, so the last edge carries through every bit into bit 12 (4095 to 4096) just before the first load and bit 0 is held low for 1 us. A second pass starts at 4093 and ends on 4097 with bit 0 held high. The bench prints each load's error (register count less preset less four), ``count_error`` (the larger in size, with its sign), ``loads_differ`` (passes whose two loads differ) and ``settle_ns`` (last clock edge to the full carry into bit 12).
+``benches/counter.sp`` runs the extracted ``counter`` and ``hold_register`` with ``ring_out`` driven by a source through two copies of the ring's output buffer (``ring_buffer``). The counter is preset with ``.ic`` on both latches of every bit, written by ``benches/counter_preset.tcl`` from the parameter ``preset``. Four clock edges follow at ``f_clk``, as the ring gives them before it stops with ``ring_out`` low. LOAD rises 12 ns after the last edge and again 1 us after it, and COUNT is read 1 ns after each LOAD. One pass starts at 4092, so the last edge carries through every bit into bit 12 (4095 to 4096) just before the first load and bit 0 is held low for 1 us. A second pass starts at 4093 and ends on 4097 with bit 0 held high. The bench prints each load's error (register count less preset less four), ``count_error`` (the larger in size, with its sign), ``loads_differ`` (passes whose two loads differ) and ``settle_ns`` (last clock edge to the full carry into bit 12).
 
 The names of the flip-flops' latch nets in the preset are Magic's, which drop the trailing # of the kit's schematic names, so the preset fits the extracted counter only.
 
-The project's own rows in ``signoff/sensor.toml`` hold ``count_error`` between -1 and 1 and ``loads_differ`` at 0 at ff and 0 C (1.5 GHz), at ff and 100 C (1.5 GHz, the leakiest hold) and at ss and 100 C (250 MHz, the slowest ring), and ``settle_ns`` at most 11.5 ns at ss and 100 C. ``signoff run signoff/sensor.toml`` at commit 14322d3 gave, on the extracted cells:
+The project's own rows in ``signoff/sensor.toml`` hold ``count_error`` between -1 and 1 and ``loads_differ`` at 0 at ff and 0 C (1.5 GHz), at ff and 100 C (1.5 GHz, the leakiest hold) and at ss and 100 C (250 MHz, the slowest ring), and ``settle_ns`` at most 11.5 ns at ss and 100 C. ``signoff run signoff/sensor.toml`` at commit a3969b0 gave, on the extracted cells:
 
 .. list-table::
    :header-rows: 1
@@ -343,22 +458,22 @@ The project's own rows in ``signoff/sensor.toml`` hold ``count_error`` between -
    * - ff, 0 C
      - 1.5 GHz
      - 0, 0, 0, 0
-     - 5.63 ns
+     - 5.64 ns
    * - ff, 100 C
      - 1.5 GHz
      - 0, 0, 0, 0
-     - 5.60 ns
+     - 5.62 ns
    * - ss, 100 C
      - 250 MHz
      - 0, 0, 0, 0
-     - 9.75 ns
+     - 9.78 ns
 
-A first version loaded 6 ns after the last edge, from a schematic run that settled in 4.2 ns at ss and 100 C. Run on the extracted cells with ``signoff sim signoff/sensor.toml counter --corner ss`` before it was committed, the full carry took 9.6 ns there, and the load at 6 ns read 3968 for 4096 (bits 7 to 12 not yet moved) in the first pass and 1 for 4097 in the second. This is case 1 of the second review. The gap is now 12 ns after the last edge, 2.25 ns over the slowest ripple. Counted from EN falling it is 13.7 ns with the ring's drain of 1.69 ns at ss and 100 C, and the datasheet will state a minimum gap of 14 ns and a maximum of 1 us.
+Until the split ring the two drivers were copies of ``ring_inv_f1``, the plain ring inverter, and the run at 14322d3 gave 5.63, 5.60 and 9.75 ns with every load exact. A first version loaded 6 ns after the last edge, from a schematic run that settled in 4.2 ns at ss and 100 C. Run on the extracted cells with ``signoff sim signoff/sensor.toml counter --corner ss`` before it was committed, the full carry took 9.6 ns there, and the load at 6 ns read 3968 for 4096 (bits 7 to 12 not yet moved) in the first pass and 1 for 4097 in the second. This is case 1 of the second review. The gap is now 12 ns after the last edge, 2.25 ns over the slowest ripple. Counted from EN falling it is 13.7 ns with the ring's drain of 1.69 ns at ss and 100 C, and the datasheet will state a minimum gap of 14 ns and a maximum of 1 us.
 
 Counter energy
 ~~~~~~~~~~~~~~
 
-``benches/etail.sp`` runs ``ripple`` and ``hold_register`` on one measured supply, with bit 0 stood in for by a source through two ring inverters on a supply that is not counted and LOAD held low. It integrates the supply charge over 512 ring cycles at 400 MHz after 33, and prints ``etail_fj``, the energy per ring cycle. The stretch row ``counter_energy`` runs it at tt.
+``benches/etail.sp`` runs ``ripple`` and ``hold_register`` on one measured supply, with bit 0 stood in for by a source through two copies of ``ring_buffer`` on a supply that is not counted and LOAD held low. It integrates the supply charge over 512 ring cycles at 400 MHz after 33, and prints ``etail_fj``, the energy per ring cycle. The stretch row ``counter_energy`` runs it at tt.
 
 .. list-table::
    :header-rows: 1
@@ -371,7 +486,10 @@ Counter energy
      - ``signoff sim signoff/sensor.toml etail --corner tt --schematic`` at commit 14322d3
    * - Extracted ripple and hold_register
      - 139.4
-     - Stretch row ``counter_energy`` of ``signoff run signoff/sensor.toml`` at commit 14322d3
+     - Stretch row ``counter_energy`` of ``signoff run signoff/sensor.toml`` at commit 14322d3, bit 0 through two plain ring inverters
+   * - Extracted ripple and hold_register
+     - 139.7
+     - Stretch row ``counter_energy`` of ``signoff run signoff/sensor.toml`` at commit a3969b0, bit 0 through two copies of ``ring_buffer``
 
 The kit's schematic netlists of the flip-flops carry no source and drain areas, and the extraction adds those junctions and 366 fF of wiring, so the extracted figure is about twice the schematic one. The optimiser uses the extracted 139.4 fJ. A count from the kit's liberty (tt_025C_1v80) of two clock transitions, one bit toggle and two register D transitions per ring cycle gives about 56 fJ, within 25 % of the schematic run. The rest is the register's master latches, which follow their bits while LOAD is low and which the liberty's D-pin energy does not hold. An earlier version of the deck that placed the kit flip-flops directly and ran 2048 cycles gave 69.7 fJ at 400 MHz and 69.9 fJ at 800 MHz on schematics, with 1.7 nW of leakage.
 
@@ -382,14 +500,14 @@ Whole sensor
 
 ::
 
-    y 5.68 +--------------------------------------------------------------------------+
-           |                          hold_register (flipped), x 66.95 to 166.31      |
-    y 2.48 | ring            | counter: TSPC 40.04 to 48.73, clear inverter,          |
-           | x 0 to 40.04    | ripple row 51.77 to 184.71                             |
-    y-0.24 +--------------------------------------------------------------------------+
-           x -0.40                                                          x 184.90
+    y 5.68 +------------------------------------------------------------------------------------+
+           |                                         hold_register (flipped), x 104.31 to 204.05|
+    y 2.48 | ring: NAND, 6 stages, buffer, bias | counter: TSPC 77.59 to 86.28, clear inverter,  |
+           | x 0 to 77.59                       | ripple row 89.13 to 222.45                     |
+    y-0.24 +------------------------------------------------------------------------------------+
+           x -0.40                                                                       x 222.45
 
-``ring_out`` runs on metal2 from the ring's output pad to the TSPC's clock. The counter bits q0 to q12 reach the register's D inputs on metal3, over the metal2 tracks of clr_n and LOAD, on five levels chosen so that no two verticals cross. The ports EN, CLR, LOAD, COUNT[0] to COUNT[12], VDD and VSS are labelled on metal in the top cell, and so are ``ring_out`` and q0 to q12 for probing after extraction. The bounding box is about 185.3 by 5.9 um, 1101.6 um2 by signoff's figure ``sensor.area_um2``, against the 4000 um2 of the row ``area``, with 421 fF of wiring.
+``ring_out`` runs on metal2 from the ring's output pad to the TSPC's clock. The counter bits q0 to q12 reach the register's D inputs on metal3, over the metal2 tracks of clr_n and LOAD, on five levels chosen so that no two verticals cross. The ports EN, CLR, LOAD, COUNT[0] to COUNT[12], VDD and VSS are labelled on metal in the top cell, and so are ``ring_out`` and q0 to q12 for probing after extraction. ``ring_out`` passes over the bias cell on its way to the TSPC. The bounding box is about 222.8 by 5.9 um, 1324.8 um2 by signoff's figure ``sensor.area_um2`` (signoff run at a3969b0), against the 4000 um2 of the row ``area``, with 489 fF of wiring. The sensor, counter and register are still extracted for capacitance only.
 
 .. list-table::
    :header-rows: 1
@@ -418,9 +536,9 @@ Sensor bench
 
 ``benches/sensor.sp`` runs the extracted sensor. A first run opens a 20 ns window and counts the rising edges n of ``ring_out``, as the counter counts them. Pass 1 presets 4096 - n with ``.ic`` on the counter's latches, so that the last counted edge makes the full carry through every bit, opens the same window, and loads 14 ns and 1 us after EN falls, with bit 0 held low. Pass 2 presets every bit high, clears, measures the standby current with EN low, then counts from zero a window made one period longer when n is even, so that bit 0 is held high, and loads at the same two gaps. The ring's frequency is measured on ``ring_out`` in pass 1's window. Each load's error is the register count less the preset, less that frequency times the window, and ``count_error`` is the larger in size, with its sign. ``power_uw`` is the average supply power while the window is open. The project's rows ``sensor_loads`` (each pass's two loads agree, at 0 and 100 C) and ``sensor_hold_states`` (bit 0 held in both states at 100 C) share the runs of ``edges_counted``.
 
-The ring's start-up and drain keep the count error off 0 (-0.17 to +0.49 of a count in the run below). The window opens some way ahead of the first rising edge, and edges go on for the drain after EN falls.
+The ring's start-up and drain keep the count error off 0 (-0.14 to +0.68 of a count in the run below). The window opens some way ahead of the first rising edge, and edges go on for the drain after EN falls.
 
-``signoff run signoff/sensor.toml`` at commit fc53216 gave, and the run at 14322d3 gave again, on the extracted sensor (every load of both passes agreed, and bit 0 was held in both states at every corner):
+``signoff run signoff/sensor.toml`` at commit a3969b0 gave, on the sensor extracted for capacitance only (every load of both passes agreed, and bit 0 was held in both states at every corner):
 
 .. list-table::
    :header-rows: 1
@@ -430,85 +548,87 @@ The ring's start-up and drain keep the count error off 0 (-0.17 to +0.49 of a co
      - Ring (MHz)
      - count_error
      - Power (uW)
-     - Standby (nA)
+     - Standby (uA)
    * - ff, 0 C
-     - 8
-     - 395.1
-     - +0.11
-     - 232.2
-     - 5.4
-   * - ff, 100 C
-     - 7
-     - 349.7
-     - +0.01
-     - 224.3
-     - 243.6
-   * - fs, 0 C
-     - 7
-     - 352.5
-     - -0.05
-     - 205.7
-     - 4.7
-   * - fs, 100 C
-     - 6
-     - 307.1
-     - -0.17
-     - 186.9
-     - 175.4
-   * - sf, 0 C
-     - 7
-     - 325.3
-     - +0.49
-     - 182.2
-     - 1.5
-   * - sf, 100 C
-     - 6
-     - 292.8
-     - +0.17
-     - 174.4
-     - 33.8
-   * - ss, 0 C
-     - 6
-     - 288.5
-     - +0.27
-     - 161.2
-     - 12.7
-   * - ss, 100 C
      - 5
-     - 252.7
-     - -0.05
-     - 151.6
-     - 17.0
+     - 239.8
+     - +0.20
+     - 127.0
+     - 12.6
+   * - ff, 100 C
+     - 4
+     - 196.8
+     - +0.06
+     - 125.7
+     - 11.8
+   * - fs, 0 C
+     - 4
+     - 200.1
+     - -0.00
+     - 105.8
+     - 11.9
+   * - fs, 100 C
+     - 4
+     - 166.6
+     - +0.67
+     - 82.6
+     - 10.9
+   * - sf, 0 C
+     - 4
+     - 201.5
+     - -0.03
+     - 101.6
+     - 10.5
+   * - sf, 100 C
+     - 4
+     - 178.4
+     - +0.43
+     - 87.7
+     - 9.8
+   * - ss, 0 C
+     - 4
+     - 174.5
+     - +0.64
+     - 75.4
+     - 10.0
+   * - ss, 100 C
+     - 3
+     - 149.1
+     - +0.02
+     - 83.7
+     - 9.2
    * - tt, 0 C
-     - 7
-     - 341.0
-     - +0.18
-     - 195.9
-     - 9.0
+     - 4
+     - 205.5
+     - -0.14
+     - 107.5
+     - 11.2
    * - tt, 100 C
-     - 6
-     - 302.0
-     - -0.05
-     - 183.3
-     - 43.3
+     - 4
+     - 172.9
+     - +0.68
+     - 82.7
+     - 10.3
    * - tt, 27 C
-     - 7
-     - 329.2
-     - +0.42
-     - 186.4
-     - 2.1
+     - 4
+     - 200.0
+     - +0.00
+     - 101.5
+     - 10.9
 
-The rows ``edges_counted``, ``edges_counted_fast``, ``power`` (186.4 uW at tt and 27 C, against 250) and ``area`` are met. Standby is a stretch row without a limit; it is leakage, 1.5 to 244 nA, largest at ff and 100 C.
+The rows ``edges_counted``, ``edges_counted_fast``, ``power`` (101.5 uW at tt and 27 C, against 250) and ``area`` are met. The split ring runs at 150 to 240 MHz in the sensor, so a 20 ns window holds 3 to 5 edges. Standby is a stretch row without a limit. It is now the bias current of the split ring, 9.2 to 12.6 uA, since the bias is not gated by EN, where the plain ring drew only leakage (1.5 to 244 nA in the run at 14322d3).
 
 Power against the optimiser's estimate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At the present point the optimiser's F, in its extracted mode, is the ring's 135.4 uW at 25 C plus 139.4 fJ x 341.0 MHz = 47.5 uW, so 182.9 uW. The sensor bench gives 186.4 uW at tt and 27 C, 1.9 % more. The gap is under the 5 % that the plan asks to be explained. It is what F leaves out: bit 0 itself, the charge that bit 0 puts into bit 1's clock and the register's first D input, and the ring's start-up inside the 20 ns window.
+At the plain ring of revision 1 the optimiser's F, in its extracted mode, was the ring's 135.4 uW at 25 C plus 139.4 fJ x 341.0 MHz = 47.5 uW, so 182.9 uW, and the sensor bench gave 186.4 uW at tt and 27 C, 1.9 % more (signoff run at 14322d3).
+
+At the split ring F from the RC-extracted ring bench is 55.8 uW plus 139.4 fJ x 194.7 MHz = 27.1 uW, so 82.9 uW, and the sensor bench gives 101.5 uW (both from the signoff run at a3969b0), 22 % more. That is well over the 5 % that the plan lets pass unexplained, and it was not looked into here. F still leaves out bit 0 itself, the sensor's ring runs on a capacitance-only extraction at 200.0 MHz against 194.7 MHz, and the always-on bias draws about 10.9 uA in both. E_tail with bit 0 and this comparison are the next step's.
 
 Planted faults
 --------------
 
-Each planted fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, with a ``[[fault]]`` entry in ``signoff/sensor.toml``. Every one is caught.
+Each planted fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, with a ``[[fault]]`` entry in ``signoff/sensor.toml``. Four are caught at the split ring, and starved_tspc escapes (listed in ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -529,8 +649,10 @@ Each planted fault is a patch in ``tests/faults/`` that signoff applies to a cop
      - The optimiser returns the highest point of its table
      - ``make test-optimiser`` (optimise-proof-function)
    * - starved_tspc
-     - ``tspc_lp3`` 5.75 um in ``design/sensor.point``, so the TSPC's precharge device xp3 is long in the schematic and the layout alike
+     - ``tspc_lp3`` 5.75 um in ``design/tspc.point``, so the TSPC's precharge device xp3 is long in the schematic and the layout alike
      - ``spec:edges_counted_fast``
 
-The starving was chosen with the sensor bench on the extracted sensor. The runs were not looked into node by node, so why the starved precharge adds counts rather than dropping them is not known. At 5.75 um the count is 5 too high at ff and 0 C, while tt and 27 C still counts within 0.35 of a count. Shorter lengths (3.5 to 5 um) failed only at ff and 100 C, and 6 um failed at tt as well.
+The starving was chosen with the sensor bench on the extracted sensor with the plain ring. The runs were not looked into node by node, so why the starved precharge adds counts rather than dropping them is not known. At 5.75 um the count was 5 too high at ff and 0 C, where the plain ring ran at 395 MHz, while tt and 27 C still counted within 0.35 of a count. Shorter lengths (3.5 to 5 um) failed only at ff and 100 C, and 6 um failed at tt as well.
+
+The split ring runs at 240 MHz at ff and 0 C in the sensor, and there the starved TSPC keeps up. In the signoff run at a3969b0 the faulted copy read a count error of +0.16 at ff and 0 C against +0.20 without the fault, so ``edges_counted_fast`` still passed and the fault escaped. The starving has to be set again for this ring frequency.
 

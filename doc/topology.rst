@@ -3,7 +3,7 @@ Sensor ring: topology study
 
 The ring we carry forward from this study is a current-starved ring with split bias. Every inverting stage after the enable NAND has a PMOS header above its PMOS switch and an NMOS footer below its NMOS switch. The header gates share vbp, which is the gate of a PMOS diode loaded by a long NMOS whose gate sits at VDD. The pull-up current therefore copies an NMOS current, and that falls with temperature. The footer gates share vbn, which is the gate of an NMOS diode fed by a long PMOS whose gate sits at ground. The pull-down current copies that PMOS current, which rises with temperature because the pfet_01v8 is below its zero-temperature-coefficient point at 1.8 V. The two edges of each stage thus carry opposite temperature coefficients, and their balance sets the curvature of frequency against temperature.
 
-All figures below are from schematic simulation in ngspice 45 with the sky130A models at 1.8 V. No layout was drawn for the split ring and nothing was extracted, so none of these numbers include wiring or junction parasitics beyond the device models.
+The figures of the study are from schematic simulation in ngspice 45 with the sky130A models at 1.8 V, and none of them include wiring or junction parasitics beyond the device models. The ring was drawn afterwards, and the last section, The drawn ring, gives what it gave after RC extraction.
 
 Figures
 -------
@@ -368,9 +368,60 @@ Both configurations were run over 30 mismatch samples at tt_mm, seeds 1 to 30 (`
 
 split_s7_la7_ln0.5_fh2_ff6 meets every limit in all 30 samples, with its largest residual at 1.11 C and its smallest ratio at 1.2049. split_s7_la7_ln0.5_fh3 does not. Seeds 14, 22 and 30 leave residuals of 1.846 C, 1.897 C and 1.726 C, so its low corner residuals do not survive mismatch.
 
-What is still open
+What was left open
 ------------------
 
-The carried ring meets the limits, but only just. Its fs residual is 1.482 C and its sf residual 1.415 C, against a limit of 1.5 C, and we had aimed at 1.2 C. Its sf resolution is 0.4566 C/count against 0.5. We found no single change that brings the sf and fs bows together without lifting the whole curve, and none of the 37 split configurations run at the corners reached 1.2 C in both skewed corners. A ring with more margin may need a different bias, for example one in which both edges take their current from branches with the same mix of NMOS and PMOS.
+The carried ring meets the limits in the study, but only just. Its fs residual is 1.482 C and its sf residual 1.415 C, against a limit of 1.5 C, and we had aimed at 1.2 C. Its sf resolution is 0.4566 C/count against 0.5. We found no single change that brings the sf and fs bows together without lifting the whole curve, and none of the 37 split configurations run at the corners reached 1.2 C in both skewed corners. A ring with more margin may need a different bias, for example one in which both edges take their current from branches with the same mix of NMOS and PMOS.
 
-The study was schematic only. No layout of the split ring exists, so nothing was extracted, and the starved stages, bias branches and their wiring have not been drawn in the row plan of the plain cells. Supply sensitivity, the one-point trim and the ring drain were not run on the split ring, and mismatch was run only at tt, not combined with the skewed corners. Corners were run at 1.8 V only. The bias nodes vbp and vbn carry no decoupling capacitance.
+The study itself was schematic only. Supply sensitivity, the one-point trim and the ring drain were not run on the split ring in it, mismatch was run only at tt and not combined with the skewed corners, and corners were run at 1.8 V only.
+
+The drawn ring
+--------------
+
+The carried ring is now drawn (Sensor ring: design notes, sections Cells and Figures after extraction). The ring bench of the project differs from the study's decks: ``ring_out`` drives the TSPC first counter bit through a plain buffer on the ring's supply, the bias nodes carry four fingers of MOS decoupling each, and the frequency is taken over 21 periods at 200 time steps a period. On the committed schematics that bench gives the figures in the right-hand half of each cell below (``bin/dawnring ring --schematic --corner CORNER`` at commit a3969b0), and after RC extraction those in the left-hand half (``signoff run signoff/sensor.toml`` at a3969b0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f(0 C) (MHz)
+     - Ratio
+     - Bow k
+     - Residual (C)
+     - Resolution (C/count)
+   * - tt
+     - 202.5 / 382.9
+     - 1.185 / 1.234
+     - -0.011 / +0.017
+     - 0.48 / 0.56
+     - 0.794 / 0.345
+   * - ss
+     - 171.0 / 327.3
+     - 1.162 / 1.211
+     - -0.020 / +0.012
+     - 0.63 / 0.52
+     - 1.042 / 0.439
+   * - ff
+     - 236.2 / 440.5
+     - 1.211 / 1.259
+     - +0.010 / +0.029
+     - 0.37 / 0.79
+     - 0.610 / 0.276
+   * - sf
+     - 198.2 / 375.3
+     - 1.125 / 1.168
+     - -0.093 / -0.057
+     - 2.41 / 1.48
+     - 1.136 / 0.463
+   * - fs
+     - 200.5 / 376.6
+     - 1.233 / 1.284
+     - +0.038 / +0.059
+     - 1.15 / 1.62
+     - 0.658 / 0.300
+
+On the project's schematic bench the ring already misses the residual at fs (1.62 C against the study's 1.48 C). After extraction it runs at about half the frequency at every corner. The ratio falls by 0.04 to 0.05, the bow moves down by 0.02 to 0.04, and the resolution more than doubles. The bow's shift takes sf to 2.41 C and brings fs back to 1.15 C. Over the 30 mismatch samples at tt the drawn ring meets the ratio (1.172 at least) and the residual (1.21 C at most) but not the resolution (0.699 to 0.870 C per count).
+
+The parasitic that costs the margin is wiring capacitance on the switching nodes (``benches/wiring.tcl``, ``runs/wiring-tt.csv`` at a3969b0). The starved stages move about 3 fF of gate load a node with small currents. The 6.95 fF of the feedback node, mostly its 44 um wire back to the NAND, and the 1.3 to 1.7 fF of each stage output's own wiring take the frequency from 345 MHz with no wiring capacitance down to 202.5 MHz at tt. Junction areas, wire resistance and the capacitance of the starved nodes and the bias nodes cost 2 to 5 % each. A load that does not change with temperature slows the pull-up and the pull-down alike, which lowers the ratio and moves the bow down at every corner.
+
+What the sizing study has to aim at is therefore stages with more current for the same wiring (more header and footer fingers, or shorter held-on devices in the bias), which raises the frequency back toward the schematic's and gives the resolution its margin, and sf's bow, now the worst corner by far. The ring draws 55.8 uW and the sensor 101.5 uW at tt, so the 250 uW power row leaves room for about twice the current.

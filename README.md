@@ -1,6 +1,6 @@
 # dawnring-sizer
 
-dawnring-sizer sizes, draws and signs off a ring-oscillator temperature sensor on sky130A. An odd ring of CMOS stages runs while EN is high, a counter counts its edges over a fixed window, and the count falls as the die warms up. The project draws its own leaf cells in Magic, types out their schematics from one design point (`design/sensor.point`), and characterises them in ngspice. The method follows "Nano-CMOS Thermal Sensor Design Optimization for Efficient Temperature Measurement" (Okobiah, Mohanty and Kougianos), moved to sky130A.
+dawnring-sizer sizes, draws and signs off a ring-oscillator temperature sensor on sky130A. An odd ring of current-starved CMOS stages runs while EN is high, a counter counts its edges over a fixed window, and the count falls as the die warms up. The project draws its own leaf cells in Magic, types out their schematics from one design point (`design/sensor.point`, with the first counter bit's sizes in `design/tspc.point`), and characterises them in ngspice. The method follows "Nano-CMOS Thermal Sensor Design Optimization for Efficient Temperature Measurement" (Okobiah, Mohanty and Kougianos), moved to sky130A.
 
 ## What you need
 
@@ -16,16 +16,17 @@ dawnring-sizer sizes, draws and signs off a ring-oscillator temperature sensor o
 
 `make test` is what CI runs (`.ci/run` installs the Debian packages first).
 
-Other targets: `make build` draws the layouts into `build/gds` and writes the netlists into `build/cells`; `make netlists` rewrites the committed schematics in `cells/` after the point changes. `bin/dawnring ring --corner ss` runs the ring bench at another corner, and `--schematic` runs it on the schematics instead of the extracted cells. `bin/dawnring optimise` and `bin/dawnring sweep` search and sweep the design grid (`make optimise` writes the point only with `WRITE=--write`), `make test-optimiser` runs the optimiser's proof tests alone, and `make bench-optimiser` compares it with random search on the recorded ring grid. `signoff sim signoff/sensor.toml BENCH --corner CORNER` runs one bench (ring, counter, sensor, etail) while designing.
+Other targets: `make build` draws the layouts into `build/gds` and writes the netlists into `build/cells`; `make netlists` rewrites the committed schematics in `cells/` after the point changes. `bin/dawnring ring --corner ss` runs the ring bench at another corner, and `--schematic` runs it on the schematics instead of the extracted cells. `bin/dawnring optimise` and `bin/dawnring sweep` search and sweep the design grid (`make optimise` writes the point only with `WRITE=--write`), `make test-optimiser` runs the optimiser's proof tests alone, and `make bench-optimiser` compares it with random search on the recorded ring grid. `tclsh benches/wiring.tcl --corner tt` runs the ring bench on the RC-extracted ring with parts of its parasitics taken away (`runs/wiring-tt.csv`). `signoff sim signoff/sensor.toml BENCH --corner CORNER` runs one bench (ring, counter, sensor, etail) while designing.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | design/sensor.point | The design point, a Tcl dict |
+| design/tspc.point | Sizes of the TSPC first counter bit, which the optimiser never writes |
 | layout/ | Magic Tcl: leaf drawings, the TSPC, the kit-cell rows, the tilers, the netlister, the extraction for the optimiser |
 | cells/ | Schematics typed out by layout/netlist.tcl, committed |
-| benches/ | ngspice decks, the ring bench's post script, the topology study |
+| benches/ | ngspice decks, the ring bench's post script, the wiring bench, the topology study |
 | lib/ | Tcl packages: point, spice, calibrate, optimise, evaluate, pool |
 | signoff/ | sensor.toml, the locked limits, the open items |
 | tests/ | tcltest files, known misses, cases |
