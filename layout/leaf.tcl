@@ -158,6 +158,26 @@ proc ::leaf::strap {box y} {
     rect locali $x1 [expr {min($y1 - 0.08, $y)}] $x2 [expr {max($y2 + 0.08, $y)}]
 }
 
+# Opens a cell for drawing in internal units
+proc ::leaf::open_cell {name} {
+    load $name -silent
+    units internal
+    snap internal
+}
+
+# Heights of the row plan that every leaf cell draws to, as a dict of the
+# names the drawing procedures use
+proc ::leaf::levels {} {
+    lassign [get mid_bus] bus1 bus2
+    lassign [get out_bus] out1 out2
+    lassign [get low_bus] low1 low2
+    lassign [get high_bus] high1 high2
+    return [dict create ndiff_y [get ndiff_y] pdiff_y [get pdiff_y] \
+        bus1 $bus1 bus2 $bus2 out1 $out1 out2 $out2 low1 $low1 low2 $low2 \
+        high1 $high1 high2 $high2 \
+        vss_top [lindex [get vss_li] 1] vdd_bottom [lindex [get vdd_li] 0]]
+}
+
 # Inverter with fn NMOS fingers at Ln and fp PMOS fingers at Lp.
 # Input a on the left edge, output y on the right edge, both at the middle bus.
 # With through set, the starved row's bias buses pass over it on metal1.
@@ -165,16 +185,9 @@ proc ::leaf::inverter {name fn fp Ln Lp wn wp {through 0}} {
     variable first_x
     variable edge_margin
     variable endcap
-    load $name -silent
-    units internal
-    snap internal
-
-    set ndiff_y [get ndiff_y]
-    set pdiff_y [get pdiff_y]
-    lassign [get mid_bus] bus1 bus2
-    lassign [get out_bus] out1 out2
-    set vss_top [lindex [get vss_li] 1]
-    set vdd_bottom [lindex [get vdd_li] 0]
+    open_cell $name
+    set levels [levels]
+    dict with levels {}
 
     set nlengths [lrepeat $fn $Ln]
     set ncontacts [lrepeat [expr {$fn + 1}] 1]
@@ -234,18 +247,9 @@ proc ::leaf::nand {name fn fp Ln Lp wn wp} {
     variable edge_margin
     variable endcap
     variable contact
-    load $name -silent
-    units internal
-    snap internal
-
-    set ndiff_y [get ndiff_y]
-    set pdiff_y [get pdiff_y]
-    lassign [get mid_bus] bus1 bus2
-    lassign [get out_bus] out1 out2
-    lassign [get low_bus] low1 low2
-    lassign [get high_bus] high1 high2
-    set vss_top [lindex [get vss_li] 1]
-    set vdd_bottom [lindex [get vdd_li] 0]
+    open_cell $name
+    set levels [levels]
+    dict with levels {}
 
     # NMOS columns: out A mid B vss B mid A out ...
     set nlengths {}
@@ -411,18 +415,9 @@ proc ::leaf::starved {name switches point} {
     variable endcap
     dict with point {}
     set fn $switches
-    load $name -silent
-    units internal
-    snap internal
-
-    set ndiff_y [get ndiff_y]
-    set pdiff_y [get pdiff_y]
-    lassign [get mid_bus] bus1 bus2
-    lassign [get out_bus] out1 out2
-    lassign [get low_bus] low1 low2
-    lassign [get high_bus] high1 high2
-    set vss_top [lindex [get vss_li] 1]
-    set vdd_bottom [lindex [get vdd_li] 0]
+    open_cell $name
+    set levels [levels]
+    dict with levels {}
 
     set nlengths [concat [lrepeat $fn $Ln] [lrepeat $ff $Lf]]
     set nroles [starved_roles $fn $ff foot vss]
@@ -510,18 +505,11 @@ proc ::leaf::bias {name point} {
     }
     set decaps [::point::fixed decap_fingers]
     set decap_l [::point::fixed decap_l]
-    load $name -silent
-    units internal
-    snap internal
-
-    set ndiff_y [get ndiff_y]
-    set pdiff_y [get pdiff_y]
-    lassign [get low_bus] low1 low2
-    lassign [get high_bus] high1 high2
+    open_cell $name
+    set levels [levels]
+    dict with levels {}
     set vss_li [get vss_li]
     set vdd_li [get vdd_li]
-    set vss_top [lindex $vss_li 1]
-    set vdd_bottom [lindex $vdd_li 0]
     set gap 0.30
 
     # Diodes and decoupling

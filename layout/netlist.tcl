@@ -58,22 +58,6 @@ proc ::netlist::nand {fn fp Ln Lp wn wp} {
     return $text
 }
 
-# Plain ring of the revision-1 grid: the NAND, S - 1 inverters and the
-# buffer. The last inverter drives the feedback net fb, which is the NAND's
-# a input and the buffer's input.
-proc ::netlist::plain_ring {fn stages} {
-    set cell ring_inv_f$fn
-    set text ".subckt ring en ring_out vdd vss\n"
-    append text "xnand fb en s1 vdd vss ring_nand\n"
-    for {set stage 1} {$stage < $stages} {incr stage} {
-        set output [expr {$stage == $stages - 1 ? "fb" : "s[expr {$stage + 1}]"}]
-        append text "xinv$stage s$stage $output vdd vss $cell\n"
-    }
-    append text "xbuf fb ring_out vdd vss $cell\n"
-    append text ".ends ring\n"
-    return $text
-}
-
 # Starved stage: fh headers at vbp over fp PMOS switches, fn NMOS switches
 # over ff footers at vbn
 proc ::netlist::starved {cell switches point} {
@@ -110,17 +94,25 @@ proc ::netlist::bias {point} {
     return $text
 }
 
-# The NAND, S - 1 starved stages, the plain buffer and the bias cell
-proc ::netlist::split_ring {fn stages} {
+# The NAND, S - 1 stages and the buffer. The last stage drives the feedback
+# net fb, which is the NAND's a input and the buffer's input. The split
+# ring's stages take the bias buses, its buffer is the plain ring_buffer and
+# its bias cell is placed too. The plain ring buffers with one more of its
+# own inverters.
+proc ::netlist::ring {fn stages topology} {
     set cell ring_inv_f$fn
+    set split [expr {$topology eq "split"}]
+    set buses [expr {$split ? " vbp vbn" : ""}]
     set text ".subckt ring en ring_out vdd vss\n"
     append text "xnand fb en s1 vdd vss ring_nand\n"
     for {set stage 1} {$stage < $stages} {incr stage} {
         set output [expr {$stage == $stages - 1 ? "fb" : "s[expr {$stage + 1}]"}]
-        append text "xinv$stage s$stage $output vbp vbn vdd vss $cell\n"
+        append text "xinv$stage s$stage $output$buses vdd vss $cell\n"
     }
-    append text "xbuf fb ring_out vdd vss ring_buffer\n"
-    append text "xbias vbp vbn vdd vss ring_bias\n"
+    append text "xbuf fb ring_out vdd vss [expr {$split ? "ring_buffer" : $cell}]\n"
+    if {$split} {
+        append text "xbias vbp vbn vdd vss ring_bias\n"
+    }
     append text ".ends ring\n"
     return $text
 }
@@ -253,10 +245,8 @@ proc ::netlist::main {point_file folder {tspc_file ""}} {
         write $folder ring_buffer $point_file [inverter ring_buffer [point::fixed buffer_fn] \
             [point::fixed buffer_fp] $buffer_l $buffer_l $wn $wp]
         write $folder ring_bias $point_file [bias $point]
-        write $folder ring $point_file [split_ring $fn $S]
-    } else {
-        write $folder ring $point_file [plain_ring $fn $S]
     }
+    write $folder ring $point_file [ring $fn $S $topology]
     write $folder tspc_toggle $tspc_file [tspc_toggle $tspc]
     write $folder counter $point_file [counter]
     write $folder ripple $point_file [ripple]
