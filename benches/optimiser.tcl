@@ -9,7 +9,7 @@ source [file join $root tests proof.tcl]
 
 proc main {} {
     global root
-    set base [evaluate::space_base ring_grid [point::read [file join $root design sensor.point]]]
+    set base [point::read [file join $root design sensor.point]]
     set table [proof::ring_table]
     set space [evaluate::space ring_grid]
     set size [dict size $table]

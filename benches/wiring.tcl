@@ -216,11 +216,7 @@ proc ::wiring::main {arguments} {
         file delete -force $folder
         file mkdir $folder
         if {$name eq "schematic"} {
-            set cells [list tspc_toggle ring_inv_f[dict get $point fn] ring_nand ring]
-            if {[dict get $point topology] eq "split"} {
-                lappend cells ring_buffer ring_bias
-            }
-            set files [lmap cell [lsort -unique $cells] {file join $root cells $cell.spice}]
+            set files [lmap cell [point::ring_cells $point] {file join $root cells $cell.spice}]
         } else {
             set patterns [expr {$group eq "" ? {} : [dict get $groups $group]}]
             set ring [write [file join $folder ring.spice] [rewrite $extracted $source $change $patterns]]

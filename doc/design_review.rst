@@ -117,7 +117,7 @@ The plan was revised for the split-bias starved ring, and one more reviewer read
      - high
      - Every binding row comes from the ring bench's ``.measure`` frequency, which no counter checks. Timing a rising edge to the next falling edge would double f, resolution would read 0.17 instead of 0.34 C per count, and every row would pass on a wrong figure.
      - The ring bench also counts bit 0 of its TSPC load over the span of the frequency measurement and prints ``edge_gap_pct``, the largest gap between f and twice the bit-0 edge rate over the five temperatures. The project's rows ``ring_edges_agree`` and ``ring_edges_agree_mc`` hold it at 1 % or less at every corner and in every sample.
-     - ``benches/ring.sp`` counts bit 0's mid-supply crossings in both directions over the 21 ring periods of the span and halves them, since an odd span holds 10 or 11 rising edges by bit 0's phase. ``tests/ring_post.test`` (ring-post-edges-*) has a case just past 1 % and one just inside, the worst gap at 0 C and at 100 C, and a missing and a garbled bit-0 figure. ``tests/ring_bench.test`` runs the deck on a stand-in that divides by two (0 %) and one that does not (100 %), and ring-bench-edges-schematic counts bit 0's rises again in Tcl from the written waveform of a run on the schematic cells and holds the two counts within one edge. Both rows are met in ``signoff run signoff/sensor.toml`` at every corner and in all 30 samples.
+     - ``benches/ring.sp`` counts bit 0's mid-supply crossings in both directions over the 21 ring periods of the span and halves them, since an odd span holds 10 or 11 rising edges by bit 0's phase. ``tests/ring_post.test`` (ring-post-edges-*) has a case just past 1 % and one just inside, the worst gap at 0 C and at 100 C, and a missing and a garbled bit-0 figure. ``tests/ring_bench.test`` runs the deck on a stand-in that divides by two (0 %) and one that does not (100 %), and ring-bench-edges-schematic counts bit 0's rises again in Tcl from the written waveform of a run on the schematic cells and holds the two counts within one edge. Both rows are met in ``signoff run signoff/sensor.toml`` at commit a3969b0, at every corner and in all 30 samples.
    * - R16
      - high
      - The step max(1, round(s / n)) with s a quarter of the index range is one index for every n on grids of six values or fewer, so the descent never settles on either ring grid.
@@ -137,4 +137,4 @@ The plan was revised for the split-bias starved ring, and one more reviewer read
      - medium
      - The supply-compensated variant and the monitor add about 22 minutes of CI, the run times predate RC extraction, and signing off only the default configuration leaves the variant's supply row ungated.
      - Run times measured on RC netlists, one budget for every configuration, and CI signs off every configuration.
-     - Partly. The ring bench now runs on RC netlists, where a run takes about 80 s of one core against 30 s before. KLU, a first temperature sized from its period and 21 measured periods in place of 41 bring it down from about 560 s. The budget for every configuration is not written yet.
+     - Partly. The ring bench now runs on RC netlists, where a run takes 78 to 89 s of one core in ``signoff run signoff/sensor.toml`` at commit 909a160, against the plan's 30 s for capacitance-only netlists. In throw-away runs of the earlier deck at commit 72310a5 (not committed) a run took about 560 s. KLU, a first temperature sized from its period and 21 measured periods in place of 41 brought it down. ``.ci/run`` on a fresh clone at commit 7cc75c6 took 38 min on two cores, 35.4 of them in the spec check. The budget for every configuration is not written yet.

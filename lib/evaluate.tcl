@@ -90,10 +90,7 @@ proc ::evaluate::space_base {name base} {
 
 proc ::evaluate::schematic_cells {point_file folder} {
     variable root
-    set cells {ring ring_nand ring_inv_f1 ring_inv_f2 ring_inv_f3 ring_inv_f4 tspc_toggle}
-    if {[dict get [point::read $point_file] topology] eq "split"} {
-        lappend cells ring_buffer ring_bias
-    }
+    set cells [point::ring_cells [point::read $point_file]]
     exec tclsh [file join $root layout netlist.tcl] $point_file [file join $folder cells] 2>@1
     return [lmap cell $cells {file join $folder cells $cell.spice}]
 }

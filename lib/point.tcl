@@ -66,6 +66,15 @@ proc ::point::values {key {topology split}} {
     return [dict get $grid $key]
 }
 
+# Cells of the ring and its TSPC load that a bench of the point needs
+proc ::point::ring_cells {point} {
+    set cells [list ring ring_nand ring_inv_f[dict get $point fn] tspc_toggle]
+    if {[dict get $point topology] eq "split"} {
+        lappend cells ring_buffer ring_bias
+    }
+    return $cells
+}
+
 proc ::point::fixed {key} {
     variable fixed
     return [dict get $fixed $key]

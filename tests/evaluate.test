@@ -130,7 +130,7 @@ test evaluate-cells-split {the split ring's schematic cells, buffer and bias inc
     set cells [evaluate::schematic_cells [file join $root design sensor.point] $folder]
     list [lsort [lmap path $cells {file rootname [file tail $path]}]] \
         [llength [lsearch -all [lmap path $cells {file exists $path}] 1]]
-} -result {{ring ring_bias ring_buffer ring_inv_f1 ring_inv_f2 ring_inv_f3 ring_inv_f4 ring_nand tspc_toggle} 9}
+} -result {{ring ring_bias ring_buffer ring_inv_f1 ring_nand tspc_toggle} 6}
 
 test evaluate-cells-plain {the plain ring's schematic cells, no buffer or bias cell} -body {
     set folder [makeDirectory cells-plain]
@@ -140,7 +140,7 @@ test evaluate-cells-plain {the plain ring's schematic cells, no buffer or bias c
     list [lsort [lmap path $cells {file rootname [file tail $path]}]] \
         [llength [lsearch -all [lmap path $cells {file exists $path}] 1]] \
         [glob -nocomplain -directory [file join $folder cells] ring_b*.spice]
-} -result {{ring ring_inv_f1 ring_inv_f2 ring_inv_f3 ring_inv_f4 ring_nand tspc_toggle} 7 {}}
+} -result {{ring ring_inv_f3 ring_nand tspc_toggle} 4 {}}
 
 test evaluate-extracted-plain {a plain point has no layout} -body {
     set folder [makeDirectory extracted-plain]
