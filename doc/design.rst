@@ -111,7 +111,7 @@ All leaf cells are 5.0 um high and share one row plan, so they abut left to righ
      - metal1 over li, n+ tap
      - vdd rail, with the n-well tie along its length
 
-The rails take a tap contact and an mcon in turn on every fourth slot of 0.34 um. Every slot was used at first, but signoff extracts each rail as a mesh with a node at every contact, and the sparser rails leave 1658 resistors in the ring's RC netlist against 1883, with no change of any figure.
+The rails take a tap contact and an mcon in turn on every fourth slot of 0.34 um. Every slot was used at first, but signoff extracts each rail as a mesh with a node at every contact, and the sparser rails leave 1658 resistors in the ring's RC netlist against 1883 (``signoff extract signoff/sensor.toml ring tspc_toggle`` before and after the change, at commit 72310a5). In throw-away runs of the whole ring bench at tt on the two extractions (not committed) the run took 190 s against 200 s, the count at 25 C moved from 779 to 778 and the residual from 0.316 to 0.315 C, and every other count stayed.
 
 Each cell's input pad meets the output bus of the cell on its left, so the tiler joins the stages by placing them side by side. The NAND's two b buses are joined by a metal1 strap at its right side, which carries the ``en`` label in the ring.
 
@@ -120,14 +120,14 @@ Starved stage
 
 The NMOS row holds the fn switch fingers and then the ff footer fingers on one diffusion, and the PMOS row the fp switch fingers and then the fh headers. Each switch shares its diffusion with the first finger of its starving device, and the contacts alternate so that the node between them (``foot`` on the NMOS row, ``head`` on the PMOS row) lies between the switch and the first footer or header. The other foot and head contacts are joined by a metal1 bar along their row. The footer gates hang from the vbn bus below the NMOS row and the header gates from the vbp bus above the PMOS row. Each bus is poly, tied at the cell's left edge to a metal1 bus over it that runs the whole width, so vbp and vbn run along the ring on metal1 from cell to cell. The switches' gates take the middle bus as in the plain inverter.
 
-At the present point a stage is 6.68 um wide, most of it the six footers. ring_inv_f1 to ring_inv_f4 are all drawn at the point's fp, Ln, Lp, fh, Lh, ff and Lf, and the ring uses ring_inv_f{fn}.
+At the present point a stage is 6.68 um wide (the GDS of ``make build`` at commit a3969b0), most of it the six footers. ring_inv_f1 to ring_inv_f4 are all drawn at the point's fp, Ln, Lp, fh, Lh, ff and Lf, and the ring uses ring_inv_f{fn}.
 
 Bias cell
 ~~~~~~~~~
 
-From the left, ``ring_bias`` holds the vbp diode and four PMOS decoupling fingers on the PMOS row, over the vbn diode and four NMOS decoupling fingers on the NMOS row. Every one of their gates is on its own node's poly bus, and the decoupling devices have both sides on their rail. Then follows the NMOS held on by VDD, alone in its column, whose gate runs up past the empty PMOS row to a poly contact and li to the vdd rail, and last the PMOS held on by VSS, whose gate runs down to the vss rail. The buses enter at the left edge on metal1 and reach the drains of the held-on devices. At the present point the cell is 31.84 um wide, most of it the 7 um and 4 um held-on devices and the 4 um decoupling fingers.
+From the left, ``ring_bias`` holds the vbp diode and four PMOS decoupling fingers on the PMOS row, over the vbn diode and four NMOS decoupling fingers on the NMOS row. Every one of their gates is on its own node's poly bus, and the decoupling devices have both sides on their rail. Then follows the NMOS held on by VDD, alone in its column, whose gate runs up past the empty PMOS row to a poly contact and li to the vdd rail, and last the PMOS held on by VSS, whose gate runs down to the vss rail. The buses enter at the left edge on metal1 and reach the drains of the held-on devices. At the present point the cell is 31.84 um wide (the same GDS), most of it the 7 um and 4 um held-on devices and the 4 um decoupling fingers.
 
-The study ran without decoupling. In throw-away schematic decks of the ring bench at commit 72310a5 (not committed), none, four and sixteen fingers of 4 um on each node gave residuals of 1.60, 1.56 and 1.51 C at fs and 1.42, 1.48 and 1.46 C at sf, so the decoupling moves the two skewed corners by less than 0.1 C. Four fingers were kept (about 110 fF on vbp and 55 fF on vbn).
+The study ran without decoupling. In throw-away schematic decks of the ring bench at commit 72310a5 (not committed), none, four and sixteen fingers of 4 um on each node gave residuals of 1.60, 1.56 and 1.51 C at fs and 1.42, 1.48 and 1.46 C at sf, so the decoupling moves the two skewed corners by less than 0.1 C. Four fingers were kept, 13.4 um2 of gate on vbp and 6.7 um2 on vbn, which is about 110 fF and 55 fF at a gate capacitance of 8.3 fF/um2.
 
 Tiling
 ~~~~~~
@@ -141,7 +141,7 @@ Ring bench
 
 Over the same span the deck counts bit 0 of the TSPC, which toggles on every rise of ``ring_out``, and prints its rate of rising edges ``r_t0`` to ``r_t100``. The span holds an odd number of ring periods, so bit 0's rises alone would read one high or one low by its phase. Its crossings of mid-supply in both directions are counted and halved instead. The post script prints ``edge_gap_pct``, the largest of 100 x abs(f - 2 r) / f over the five temperatures, which the project's rows ``ring_edges_agree`` and ``ring_edges_agree_mc`` hold at 1 % or less. A frequency timed between the wrong edges would read about 100 %.
 
-Every simulation of the project, signoff's through ``[spice] options`` and our own through ``spice::compose``, uses ngspice's KLU solver. On the RC-extracted ring the 0 C pass took 90 s with KLU against 239 s with the default solver and gave the same figures to ten digits (throw-away decks at commit 72310a5). A whole ring bench run takes about 80 s of one core on the RC netlists.
+Every simulation of the project, signoff's through ``[spice] options`` and our own through ``spice::compose``, uses ngspice's KLU solver. On the RC-extracted ring the 0 C pass took 90 s with KLU against 239 s with the default solver and gave the same figures to ten digits (throw-away decks at commit 72310a5). A whole ring bench run took 78 to 89 s of one core on the RC netlists in ``signoff run signoff/sensor.toml`` at commit 909a160.
 
 ``tests/ring_bench.test`` runs the same deck on stand-in cells whose answers are known by hand: a source at 500 MHz x (1 - 0.001 T) for the ring, an 18 kohm resistor with tc1 = 0.001 from vdd to vss, and in place of the TSPC a source that divides ``ring_out`` by two. The bench must give 500, 487.5, 475, 462.5 and 450 MHz, a ratio of 1.1111 (not its inverse), 1.8^2 / 17964 ohm = 180.36 uW at 25 C, bit-0 rates of half each frequency and an edge gap of 0 %, each within 0.1 %. A stand-in whose bit 0 follows the ring without dividing must read 100 %, and a ring that never starts must fail. ring-bench-edges-schematic runs the 0 C pass on the schematic cells of the point with the waveforms written out, counts bit 0's rising crossings again in Tcl, and holds them within one edge of the deck's rate times the span (10 or 11 against 10.50).
 
