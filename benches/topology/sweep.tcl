@@ -5,6 +5,7 @@
 #   tclsh benches/topology/sweep.tcl stages ?-j 3?
 #   tclsh benches/topology/sweep.tcl attempts tt|corners|mismatch ?label ...? ?-j 3?
 #   tclsh benches/topology/sweep.tcl ideal
+#   tclsh benches/topology/sweep.tcl merge
 
 package require Tcl 8.6
 
@@ -14,6 +15,9 @@ lappend auto_path [file join $root lib]
 package require dawnring::calibrate
 package require dawnring::spice
 package require dawnring::pool
+set parts_folder [file join $root runs topology]
+set attempts_table [file join $root runs topology-attempts.csv]
+set steps {ideal stages tt corners mismatch}
 set temperatures {0 25 50 75 100}
 set window 4e-6
 set vdd 1.8
@@ -396,11 +400,34 @@ set figure_columns {f0_mhz f25_mhz f50_mhz f75_mhz f100_mhz ratio residual_c
 
 proc csv_header {path command {access w}} {
     set channel [open $path $access]
+    header_lines $channel $command
+    return $channel
+}
+
+proc header_lines {channel command} {
     set now [string trim [exec date -u]]
     puts $channel "# Made by: $command (run $now)"
     puts $channel "# Commit: uncommitted working tree of the first release work"
     puts $channel "# Schematic rings at 1.8 V, counts are floor(f x 4 us), power at 25 C"
+}
+
+# Part file of a step, opened to write (w) or to add a run (a). A new file
+# starts with the title line that merge_attempts looks for.
+proc open_part {step command access} {
+    global parts_folder
+    set path [file join $parts_folder $step.csv]
+    set new [expr {$access eq "w" || ![file exists $path]}]
+    file mkdir $parts_folder
+    set channel [open $path $access]
+    if {$new} {
+        puts $channel "[part_title $step], written by benches/topology/sweep.tcl"
+    }
+    header_lines $channel $command
     return $channel
+}
+
+proc part_title {step} {
+    return "# Step $step of runs/topology-attempts.csv"
 }
 
 # Study runs
@@ -478,7 +505,6 @@ proc run_configs {study configs corners seeds workers} {
 }
 
 proc study_stages {workers command} {
-    global root figure_columns
     # Lowest residual at ratio 1.15 or more, and at 1.14 or more
     set points {{1 3 0.5 0.5} {3 1 2.0 0.5}}
     set configs {}
@@ -490,7 +516,7 @@ proc study_stages {workers command} {
         }
     }
     set rows [run_configs stages $configs tt {{}} $workers]
-    set channel [csv_header [file join $root build topology stages.part] $command]
+    set channel [open_part stages $command w]
     foreach row $rows {
         lassign $row label kind stages arguments corner seed figures
         puts $channel [join [list stages $label $kind $stages \
@@ -502,11 +528,11 @@ proc study_stages {workers command} {
 
 # Ideal curves at a ratio of 1.15, with f(0 C) = 500 MHz
 proc study_ideal {command} {
-    global root temperatures window
+    global temperatures window
     set ratio 1.15
     set high 500e6
     set low [expr {$high / $ratio}]
-    set channel [csv_header [file join $root build topology ideal.part] $command]
+    set channel [open_part ideal $command w]
     foreach shape {linear_period linear_frequency} {
         set results {}
         foreach temp $temperatures {
@@ -536,8 +562,7 @@ proc study_ideal {command} {
 # Rows are added to the step's part file, so that a later run of a step
 # keeps the rows of the earlier ones
 proc write_rows {step rows command} {
-    global root
-    set channel [csv_header [file join $root build topology $step.part] $command a]
+    set channel [open_part $step $command a]
     foreach row $rows {
         lassign $row label kind stages arguments corner seed figures
         puts $channel [join [list $step $label $kind $stages \
@@ -656,32 +681,46 @@ proc study_attempts {workers command arguments} {
     write_rows $step $rows $command
 }
 
-# Merges the part files of every step into the attempts table
+# Rebuilds the attempts table from the part files of every step. Comment
+# lines are kept once each, in the order first seen, and rows in step order.
 proc merge_attempts {} {
-    global root figure_columns
+    global parts_folder attempts_table steps figure_columns
+    set columns [list step label topology stages parameters corner seed {*}$figure_columns]
     set comments {}
     set body {}
-    foreach step {ideal stages tt corners mismatch} {
-        set path [file join $root build topology $step.part]
+    foreach step $steps {
+        set path [file join $parts_folder $step.csv]
         if {![file exists $path]} {
-            continue
+            error "missing part file $path"
         }
         set channel [open $path r]
-        foreach line [split [string trimright [read $channel] \n] \n] {
+        set lines [split [string trimright [read $channel] \n] \n]
+        close $channel
+        if {![string match "[part_title $step]*" [lindex $lines 0]]} {
+            error "$path: first line is not \"[part_title $step]\""
+        }
+        set number 1
+        foreach line [lrange $lines 1 end] {
+            incr number
             if {[string match "#*" $line]} {
                 if {$line ni $comments} {
                     lappend comments $line
                 }
-            } else {
-                lappend body $line
+                continue
             }
+            set fields [split $line ,]
+            if {[llength $fields] != [llength $columns]} {
+                error "$path line $number: [llength $fields] fields, not [llength $columns]"
+            }
+            if {[lindex $fields 0] ne $step} {
+                error "$path line $number: row of step [lindex $fields 0]"
+            }
+            lappend body $line
         }
-        close $channel
     }
-    set channel [open [file join $root runs topology-attempts.csv] w]
+    set channel [open $attempts_table w]
     puts $channel [join $comments \n]
-    puts $channel [join [list step label topology stages parameters corner seed \
-        {*}$figure_columns] ,]
+    puts $channel [join $columns ,]
     puts $channel [join $body \n]
     close $channel
 }
@@ -705,8 +744,9 @@ proc main {argv} {
         stages { study_stages $workers $command }
         attempts { study_attempts $workers $command [lrange $argv 1 end] }
         ideal { study_ideal $command }
+        merge { merge_attempts }
         default {
-            puts stderr "usage: sweep.tcl grid|stages|ideal|attempts tt|corners|mismatch ?label ...? ?-j N?"
+            puts stderr "usage: sweep.tcl grid|stages|ideal|merge|attempts tt|corners|mismatch ?label ...? ?-j N?"
             exit 2
         }
     }
