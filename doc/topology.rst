@@ -31,7 +31,7 @@ Each deck runs the ring at 0, 25, 50, 75 and 100 C. A coarse transient first fin
 
 The limits hold at tt, ss, ff, sf and fs, and over 30 mismatch samples at tt. We also kept the ring power at 25 C well under 200 uW and f(ff, 0 C) at or below 1.5 GHz.
 
-Every attempt is a row of ``runs/topology-attempts.csv``, which is rebuilt from the part file of each step. The plain-ring grid has its own table, ``runs/topology-grid.csv``. The command that made each group of rows is given with it below and is also kept in the table's header.
+Every attempt is a row of ``runs/topology-attempts.csv``. The rows of each step (ideal, stages, tt, corners and mismatch) are kept in the step's part file, ``runs/topology/STEP.csv``, which is committed along with the table. A run of an attempts step adds its rows to the part file, so earlier runs of the step stay in the table, while the ideal and stages steps write theirs anew. The table is rebuilt from all five part files after every step, and ``tclsh benches/topology/sweep.tcl merge`` rebuilds it alone. A missing part file or a row with the wrong number of fields stops the merge with an error. The part files were first split from the table by ``benches/topology/split_attempts.tcl``. The plain-ring grid has its own table, ``runs/topology-grid.csv``. The command that made each group of rows is given with it below and is also kept in the table's header.
 
 Plain ring
 ----------
