@@ -444,7 +444,14 @@ Counter bench
 
 ``benches/counter.sp`` runs the extracted ``counter`` and ``hold_register`` with ``ring_out`` driven by a source through two copies of the ring's output buffer (``ring_buffer``). The counter is preset with ``.ic`` on both latches of every bit, written by ``benches/counter_preset.tcl`` from the parameter ``preset``. Four clock edges follow at ``f_clk``, as the ring gives them before it stops with ``ring_out`` low. LOAD rises 12 ns after the last edge and again 1 us after it, and COUNT is read 1 ns after each LOAD. One pass starts at 4092, so the last edge carries through every bit into bit 12 (4095 to 4096) just before the first load and bit 0 is held low for 1 us. A second pass starts at 4093 and ends on 4097 with bit 0 held high. The bench prints each load's error (register count less preset less four), ``count_error`` (the larger in size, with its sign), ``loads_differ`` (passes whose two loads differ) and ``settle_ns`` (last clock edge to the full carry into bit 12).
 
-The names of the flip-flops' latch nets in the preset are Magic's, which drop the trailing # of the kit's schematic names, so the preset fits the extracted counter only.
+Presets
+^^^^^^^
+
+Both benches run without ``uic``, so ngspice holds every net named by an ``.ic`` at its level while it solves the initial operating point. RC extraction splits a net into pieces joined by wire resistance (``xcounter.xbits_xbit1_a_1108_47__a_3546_47n1`` is one of the pieces of bit 1's slave node), and the pieces follow the named one through the wiring. ``benches/preset_post.tcl``, the post script of both benches, reads every initial solution in the run's log and fails the run when a piece sits more than a tenth of VDD from its net, when the log has no initial solution (a run with ``uic``, where the pieces would start at 0 V) or when ngspice warned of a preset net that the netlist lacks. It prints ``preset_nets``, ``preset_pieces`` and ``preset_offset_mv``, the largest distance of a piece from its net. On the RC-extracted counter at ff and 0 C it found 50 preset nets with 428 pieces, the farthest 134 mV from its net (``signoff sim signoff/sensor.toml counter --corner ff --at f_clk=1.5e9`` at commit 1c28e9f, post script run on its folder). That piece belongs to a master latch's inverted node, which the latch's open input gate pulls against the preset while the operating point is solved.
+
+The kit's schematics spell the flip-flops' inner nets with a trailing # (``a_1108_47#``) and Magic's extraction drops it. ngspice stops with an ``.ic syntax error`` on a preset net that the netlist lacks when the level is an expression, and only warns when it is a plain number, so one deck cannot carry both spellings, and the ``.if`` of ngspice 45 breaks the kit's model parameters when a deck holds one. ``benches/counter_preset.tcl`` therefore writes the preset block into ``benches/counter.sp`` and ``benches/sensor.sp`` and writes ``benches/counter_kit.sp`` and ``benches/sensor_kit.sp``, the same decks spelled for the schematics, which signoff takes with ``-D presets=_kit`` (``[vars]`` of ``signoff/sensor.toml``). With the decks of commit d43fec3, ``signoff sim signoff/sensor.toml counter --corner ff --schematic --at f_clk=1.5e9 -D presets=_kit`` read every load exact at 0 and 100 C. ngspice leaves nodes with # out of its initial solution, so on the schematics the post script checks only the two preset nets of our own TSPC. Schematic nets are never split.
+
+``tests/preset_post.test`` runs stand-ins of a split net: both pieces reached, a piece held away by a stronger driver (fails), a net that the netlist lacks (ngspice stops, and with a plain-number level the post script fails), ``uic`` (fails), the # spelling on a kit-like cell and the plain spelling there (ngspice stops). Logs written by hand check a piece 0.179 V and 0.181 V from its net at 1.8 V, the worst of two pieces in both orders, a second solution, a top-level net whose pieces sit inside the instance it feeds, and a missing or garbled log. It also holds the four decks equal to what the generator writes.
 
 The project's own rows in ``signoff/sensor.toml`` hold ``count_error`` between -1 and 1 and ``loads_differ`` at 0 at ff and 0 C (1.5 GHz), at ff and 100 C (1.5 GHz, the leakiest hold) and at ss and 100 C (250 MHz, the slowest ring), and ``settle_ns`` at most 11.5 ns at ss and 100 C. ``signoff run signoff/sensor.toml`` at commit a3969b0 gave, on the extracted cells:
 
