@@ -19,6 +19,12 @@ test drain-worst-phase {the longest drain of the eight phases, not the shortest}
     expr {abs([spice::figure $figures drain_ns] - 1.0) < 0.02}
 } -result 1
 
+test drain-slow-ring {a ring slower than the split ring at ss and 100 C} -body {
+    set slow [drain_on drain_slow]
+    list [expr {abs([spice::figure $slow period_ns] - 8.333) < 0.01}] \
+        [expr {abs([spice::figure $slow drain_ns] - 1.0) < 0.02}]
+} -result {1 1}
+
 test drain-dead {a ring that never starts gives no period} -body {
     drain_on ring_dead
 } -returnCodes error -match glob -result "*measure*"
