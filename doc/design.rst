@@ -383,7 +383,9 @@ The planted faults ``gradient_sign`` (the move follows the sign of the differenc
 Ring drain
 ----------
 
-``benches/ring_drain.sp`` drops EN at eight phases of one ring period and measures the last ``ring_out`` edge after it, at 100 C. On the extracted ring with its TSPC load the worst phase gives 1.69 ns at ss (period 3.89 ns) and 1.41 ns at tt (period 3.21 ns), from ``bin/dawnring drain --corner ss`` and ``--corner tt`` at commit 086d9e6. This is the ring's share of the minimum LOAD gap.
+``benches/ring_drain.sp`` drops EN at eight phases of one ring period and measures the last ``ring_out`` edge after it, at 100 C. EN is first held high for 60 ns, so that the period can be timed between the fourth and fifth rises of a ring as slow as the split ring at ss, which runs at 147 MHz there after RC extraction. On the RC-extracted ring with its TSPC load the worst phase gives 3.20 ns at ss (period 6.80 ns) and 2.66 ns at tt (period 5.86 ns), from ``bin/dawnring drain --corner ss`` at commit d2a5350 and ``bin/dawnring drain --corner tt`` at commit 57087bd. This is the ring's share of the minimum LOAD gap. The plain ring of revision 1 drained in 1.69 ns at ss and 1.41 ns at tt after a capacitance-only extraction (commit 086d9e6). For both rings the drain is a little under half a period (0.43 of it for the plain ring, 0.47 for the split ring at ss).
+
+The stopped ring holds ``ring_out`` low, so the last edge is a fall, while the counter's last carry starts at the rise before it. Adding the drain to the carry therefore overstates the gap by the width of the last high pulse of ``ring_out``.
 
 First counter bit
 -----------------
@@ -446,7 +448,7 @@ Counter bench
 
 The names of the flip-flops' latch nets in the preset are Magic's, which drop the trailing # of the kit's schematic names, so the preset fits the extracted counter only.
 
-The project's own rows in ``signoff/sensor.toml`` hold ``count_error`` between -1 and 1 and ``loads_differ`` at 0 at ff and 0 C (1.5 GHz), at ff and 100 C (1.5 GHz, the leakiest hold) and at ss and 100 C (250 MHz, the slowest ring), and ``settle_ns`` at most 11.5 ns at ss and 100 C. ``signoff run signoff/sensor.toml`` at commit a3969b0 gave, on the extracted cells:
+The project's own rows in ``signoff/sensor.toml`` hold ``count_error`` between -1 and 1 and ``loads_differ`` at 0 at ff and 0 C (1.5 GHz), at ff and 100 C (1.5 GHz, the leakiest hold) and at ss and 100 C (250 MHz, the slowest ring), and ``settle_ns`` at most 11.8 ns at ss and 100 C (the minimum gap less the register set-up, below). ``signoff run signoff/sensor.toml`` at commit a3969b0 gave, on the extracted cells:
 
 .. list-table::
    :header-rows: 1
@@ -468,7 +470,31 @@ The project's own rows in ``signoff/sensor.toml`` hold ``count_error`` between -
      - 0, 0, 0, 0
      - 9.78 ns
 
-Until the split ring the two drivers were copies of ``ring_inv_f1``, the plain ring inverter, and the run at 14322d3 gave 5.63, 5.60 and 9.75 ns with every load exact. A first version loaded 6 ns after the last edge, from a schematic run that settled in 4.2 ns at ss and 100 C. Run on the extracted cells with ``signoff sim signoff/sensor.toml counter --corner ss`` before it was committed, the full carry took 9.6 ns there, and the load at 6 ns read 3968 for 4096 (bits 7 to 12 not yet moved) in the first pass and 1 for 4097 in the second. This is case 1 of the second review. The gap is now 12 ns after the last edge, 2.25 ns over the slowest ripple. Counted from EN falling it is 13.7 ns with the ring's drain of 1.69 ns at ss and 100 C, and the datasheet will state a minimum gap of 14 ns and a maximum of 1 us.
+Until the split ring the two drivers were copies of ``ring_inv_f1``, the plain ring inverter, and the run at 14322d3 gave 5.63, 5.60 and 9.75 ns with every load exact. A first version loaded 6 ns after the last edge, from a schematic run that settled in 4.2 ns at ss and 100 C. Run on the extracted cells with ``signoff sim signoff/sensor.toml counter --corner ss`` before it was committed, the full carry took 9.6 ns there, and the load at 6 ns read 3968 for 4096 (bits 7 to 12 not yet moved) in the first pass and 1 for 4097 in the second. This is case 1 of the second review.
+
+The minimum gap is the ring's drain, the full carry through all 13 bits and the register's set-up, all at ss and 100 C. On the RC netlists the full carry takes 10.41 ns there, with every load exact (``signoff sim signoff/sensor.toml counter --corner ss --at temp=100 --at f_clk=2.5e8`` at commit 1c28e9f). A throw-away copy of the same deck that stopped at 30 ns (not committed) read 10.49 ns, so the simulator's time step alone moves the figure by about 0.1 ns.
+
+``benches/setup.sp`` measures the set-up on bit 12 of the extracted ``hold_register``, the bit that the full carry reaches last. A first LOAD stores the old level, D moves to the new level, and LOAD rises again. The lead of D over LOAD is taken between their mid-supply crossings, and an edge counts as captured when ``count12`` holds the new level 1 ns after LOAD, when the counter and sensor benches read the register. D moves on a 250 ps ramp, since the counter's bits took about 150 ps from 20 to 80 % at ss and 100 C in the same throw-away deck. A bisection to 5 ps between a lag of 0.5 ns and a lead of 2 ns finds the least lead that is captured for a rising and for a falling D, and ``setup_ns`` is the larger. When either end of the bracket is not taken as expected the deck prints no figures, so the run fails. ``tests/setup_bench.test`` checks it on stand-in registers of known set-up in ``tests/cases/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Rising D (ns)
+     - Falling D (ns)
+   * - ``signoff sim signoff/sensor.toml setup --corner ss --at temp=100`` at commit d2a5350, 250 ps ramp
+     - 0.115
+     - 0.184
+   * - The same deck with a 40 ps ramp, run before it was committed
+     - 0.071
+     - 0.130
+   * - Liberty of ``sky130_fd_sc_hd__dfxtp_1`` at ss_100C_1v60, 24 ps on CLK and 150 ps on D
+     - 0.157
+     - 0.315
+
+The liberty's figures are interpolated linearly in its table (``setup_rising`` of pin D), whose slews are taken from 20 to 80 %. They lie above ours because that corner runs at 1.6 V against our 1.8 V, and because the liberty takes the set-up as the lead at which clock to Q grows by 10 %. A run of the set-up bench takes about 4 minutes of one core, so it has no row and does not run in CI. The counter bench's loads at the minimum gap already check carry and set-up together.
+
+We add a margin of 1 ns for mismatch, for the sensor's longer wires from counter to register and for the time step, and round up to a whole nanosecond. After the last clock edge this gives 10.41 + 0.18 + 1 = 11.59 ns, so the counter bench still loads 12 ns after its last edge, and ``counter_settling`` holds the carry to 11.8 ns, the gap less the set-up rounded up to 0.2 ns. Counted from EN falling the drain of 3.20 ns (Ring drain) is added, 3.20 + 10.41 + 0.18 + 1 = 14.79 ns, so the sensor bench loads 15 ns after EN falls. With the liberty's 0.32 ns in place of our set-up both gaps would round to the same figures. The datasheet will state a minimum gap of 15 ns from EN falling to LOAD rising and a maximum of 1 us.
 
 Counter energy
 ~~~~~~~~~~~~~~
@@ -534,7 +560,7 @@ Whole sensor
 Sensor bench
 ~~~~~~~~~~~~
 
-``benches/sensor.sp`` runs the extracted sensor. A first run opens a 20 ns window and counts the rising edges n of ``ring_out``, as the counter counts them. Pass 1 presets 4096 - n with ``.ic`` on the counter's latches, so that the last counted edge makes the full carry through every bit, opens the same window, and loads 14 ns and 1 us after EN falls, with bit 0 held low. Pass 2 presets every bit high, clears, measures the standby current with EN low, then counts from zero a window made one period longer when n is even, so that bit 0 is held high, and loads at the same two gaps. The ring's frequency is measured on ``ring_out`` in pass 1's window. Each load's error is the register count less the preset, less that frequency times the window, and ``count_error`` is the larger in size, with its sign. ``power_uw`` is the average supply power while the window is open. The project's rows ``sensor_loads`` (each pass's two loads agree, at 0 and 100 C) and ``sensor_hold_states`` (bit 0 held in both states at 100 C) share the runs of ``edges_counted``.
+``benches/sensor.sp`` runs the extracted sensor. A first run opens a 20 ns window and counts the rising edges n of ``ring_out``, as the counter counts them. Pass 1 presets 4096 - n with ``.ic`` on the counter's latches, so that the last counted edge makes the full carry through every bit, opens the same window, and loads 15 ns (the minimum gap, Counter bench) and 1 us after EN falls, with bit 0 held low. Pass 2 presets every bit high, clears, measures the standby current with EN low, then counts from zero a window made one period longer when n is even, so that bit 0 is held high, and loads at the same two gaps. The ring's frequency is measured on ``ring_out`` in pass 1's window. Each load's error is the register count less the preset, less that frequency times the window, and ``count_error`` is the larger in size, with its sign. ``power_uw`` is the average supply power while the window is open. The project's rows ``sensor_loads`` (each pass's two loads agree, at 0 and 100 C) and ``sensor_hold_states`` (bit 0 held in both states at 100 C) share the runs of ``edges_counted``.
 
 The ring's start-up and drain keep the count error off 0 (-0.14 to +0.68 of a count in the run below). The window opens some way ahead of the first rising edge, and edges go on for the drain after EN falls.
 
