@@ -562,6 +562,8 @@ Sensor bench
 
 ``benches/sensor.sp`` runs the extracted sensor. A first run opens a 20 ns window and counts the rising edges n of ``ring_out``, as the counter counts them. Pass 1 presets 4096 - n with ``.ic`` on the counter's latches, so that the last counted edge makes the full carry through every bit, opens the same window, and loads 15 ns (the minimum gap, Counter bench) and 1 us after EN falls, with bit 0 held low. Pass 2 presets every bit high, clears, measures the standby current with EN low, then counts from zero a window made one period longer when n is even, so that bit 0 is held high, and loads at the same two gaps. The ring's frequency is measured on ``ring_out`` in pass 1's window. Each load's error is the register count less the preset, less that frequency times the window, and ``count_error`` is the larger in size, with its sign. ``power_uw`` is the average supply power while the window is open. The project's rows ``sensor_loads`` (each pass's two loads agree, at 0 and 100 C) and ``sensor_hold_states`` (bit 0 held in both states at 100 C) share the runs of ``edges_counted``.
 
+On the RC netlists at ss and 100 C each pass's two loads agreed at the 15 ns gap, with a count error of +0.07 and bit 0 held in both states (``signoff sim signoff/sensor.toml sensor --corner ss --at temp=100`` at commit 57087bd, 5.5 minutes of one core). In that run the last counted rise of ``ring_out`` came 3.07 ns before EN fell, so the load followed it by 18.1 ns against a full carry of 10.41 ns. The bench thus does not drop EN at the worst phase of the drain, and the sum of the drain, the carry and the set-up (Counter bench) is what covers that phase.
+
 The ring's start-up and drain keep the count error off 0 (-0.14 to +0.68 of a count in the run below). The window opens some way ahead of the first rising edge, and edges go on for the drain after EN falls.
 
 ``signoff run signoff/sensor.toml`` at commit a3969b0 gave, on the sensor extracted for capacitance only (every load of both passes agreed, and bit 0 was held in both states at every corner):
