@@ -455,6 +455,11 @@ The kit's schematics spell the flip-flops' inner nets with a trailing # (``a_110
 
 ``tests/preset_post.test`` runs stand-ins of a split net: both pieces reached, a piece held away by a stronger driver (fails), a net that the netlist lacks (ngspice stops, and with a plain-number level the post script fails), ``uic`` (fails), the # spelling on a kit-like cell and the plain spelling there (ngspice stops). Logs written by hand check a piece 0.179 V and 0.181 V from its net at 1.8 V, the worst of two pieces in both orders, a second solution, a top-level net whose pieces sit inside the instance it feeds, and a missing or garbled log. It also holds the four decks equal to what the generator writes.
 
+Time step
+^^^^^^^^^
+
+Both benches tighten ngspice's truncation-error tolerance (``trtol``) from 7 to 1 and let the step grow to 2 ns, so that it is small through the edges and large through the idle 1 us gap. With the default tolerance the step limit decided the answer on the RC-extracted counter at ff and 0 C: the full carry read 6.86, 6.20 and 2.28 ns at limits of 0.2, 0.1 and 0.5 ns, and at 1 and 2 ns the 4093 pass lost 256 counts. With ``trtol=1`` it read 5.8846 ns at both 0.1 and 2 ns with every load exact, and the run took 48 s of one core against 208 s. On the sensor at tt and 27 C the change moved the window's ring frequency from 192.27 to 193.23 MHz (the ring bench gives 194.7 MHz at 25 C), the power from 93.86 to 95.45 uW and the count error from +0.19 to +0.17, and the run took 112 s against 396 s. Gear integration at the default tolerance agreed with itself at 0.2 and 2 ns (5.41 ns) but not at 0.05 ns (5.98 ns), and read the window's ring at 201 to 206 MHz, so it was not taken. These were throw-away copies of the runs of ``signoff sim`` at commit 1c28e9f with signoff's own ``.spiceinit``, not committed.
+
 The project's own rows in ``signoff/sensor.toml`` hold ``count_error`` between -1 and 1 and ``loads_differ`` at 0 at ff and 0 C (1.5 GHz), at ff and 100 C (1.5 GHz, the leakiest hold) and at ss and 100 C (250 MHz, the slowest ring), and ``settle_ns`` at most 11.8 ns at ss and 100 C (the minimum gap less the register set-up, below). ``signoff run signoff/sensor.toml`` at commit a3969b0 gave, on the extracted cells:
 
 .. list-table::
