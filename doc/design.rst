@@ -545,7 +545,7 @@ Whole sensor
     y-0.24 +------------------------------------------------------------------------------------+
            x -0.40                                                                       x 222.45
 
-``ring_out`` runs on metal2 from the ring's output pad to the TSPC's clock. The counter bits q0 to q12 reach the register's D inputs on metal3, over the metal2 tracks of clr_n and LOAD, on five levels chosen so that no two verticals cross. The ports EN, CLR, LOAD, COUNT[0] to COUNT[12], VDD and VSS are labelled on metal in the top cell, and so are ``ring_out`` and q0 to q12 for probing after extraction. ``ring_out`` passes over the bias cell on its way to the TSPC. The bounding box is about 222.8 by 5.9 um, 1324.8 um2 by signoff's figure ``sensor.area_um2`` (signoff run at a3969b0), against the 4000 um2 of the row ``area``, with 489 fF of wiring. The sensor, counter and register are still extracted for capacitance only.
+``ring_out`` runs on metal2 from the ring's output pad to the TSPC's clock. The counter bits q0 to q12 reach the register's D inputs on metal3, over the metal2 tracks of clr_n and LOAD, on five levels chosen so that no two verticals cross. The ports EN, CLR, LOAD, COUNT[0] to COUNT[12], VDD and VSS are labelled on metal in the top cell, and so are ``ring_out`` and q0 to q12 for probing after extraction. ``ring_out`` passes over the bias cell on its way to the TSPC. The bounding box is about 222.8 by 5.9 um, 1324.8 um2 by signoff's figure ``sensor.area_um2`` (signoff run at a3969b0), against the 4000 um2 of the row ``area``, with 489 fF of wiring. Since commit 1c28e9f the sensor, counter, ripple and register are extracted with resistance as well as capacitance, as the ring was.
 
 .. list-table::
    :header-rows: 1
