@@ -408,7 +408,7 @@ The stopped ring holds ``ring_out`` low. With the clock low, stages 1 and 2 are 
    * - vdd, vss
      - 1.8 V supply
 
-The sizes live in ``design/tspc.point`` (``tspc_wn`` 0.42 um and ``tspc_wp`` 0.84 um for the clocked stages, ``tspc_lk`` 1.0 um for the keeper, ``tspc_l3`` 0.15 um for xn4 and ``tspc_lp3`` 0.15 um for xp3, the precharge device that the planted starved_tspc fault lengthens). Every length is 0.15 um elsewhere. ``layout/tspc.tcl`` draws the cell from the same keys in one 5.0 um row of ten gate columns on the ring's row plan, 8.69 um wide (46.2 um2 by ``tspc_toggle.area_um2``), with 10.3 fF of wiring.
+The sizes live in ``design/tspc.point`` (``tspc_wn`` 0.42 um and ``tspc_wp`` 0.84 um for the clocked stages, ``tspc_lk`` 1.0 um for the keeper, which the planted starved_tspc fault shortens, ``tspc_l3`` 0.15 um for xn4 and ``tspc_lp3`` 0.15 um for xp3, the precharge device). Every length is 0.15 um elsewhere. ``layout/tspc.tcl`` draws the cell from the same keys in one 5.0 um row of ten gate columns on the ring's row plan, 8.69 um wide (46.2 um2 by ``tspc_toggle.area_um2``), with 10.3 fF of wiring.
 
 On its extracted netlist the cell toggled on all 30 of 30 clock edges at 1.5 GHz at ff and 0 C after a clear, with 180 ps from clock to q. It held q at 0.1 mV and at 1.800 V for 1 us with the clock low at ff and 100 C. These were throw-away decks on signoff's extraction of the cell, not committed. The committed check of both is the counter bench below. In another throw-away schematic deck, driven through two ring inverters, the same sizes toggled cleanly at 2.5 GHz at ff and 0 C, 1.7 times the 1.5 GHz ceiling, and failed at 3 GHz, where the driver itself may have been the limit.
 
@@ -628,7 +628,7 @@ At the split ring F from the RC-extracted ring bench is 55.8 uW plus 139.4 fJ x 
 Planted faults
 --------------
 
-Each planted fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, with a ``[[fault]]`` entry in ``signoff/sensor.toml``. Four are caught at the split ring, and starved_tspc escapes (listed in ``signoff/pending``).
+Each planted fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, with a ``[[fault]]`` entry in ``signoff/sensor.toml``. Four are caught at the split ring. starved_tspc has been set again for the RC-extracted split ring, where the sensor bench with it misses edges at ff and 0 C (below), but the faults check itself has not been run on the new setting.
 
 .. list-table::
    :header-rows: 1
@@ -649,10 +649,130 @@ Each planted fault is a patch in ``tests/faults/`` that signoff applies to a cop
      - The optimiser returns the highest point of its table
      - ``make test-optimiser`` (optimise-proof-function)
    * - starved_tspc
-     - ``tspc_lp3`` 5.75 um in ``design/tspc.point``, so the TSPC's precharge device xp3 is long in the schematic and the layout alike
+     - ``tspc_lk`` 0.3 um in ``design/tspc.point``, so the keeper on the TSPC's qb node is short and strong in the schematic and the layout alike
      - ``spec:edges_counted_fast``
 
-The starving was chosen with the sensor bench on the extracted sensor with the plain ring. The runs were not looked into node by node, so why the starved precharge adds counts rather than dropping them is not known. At 5.75 um the count was 5 too high at ff and 0 C, where the plain ring ran at 395 MHz, while tt and 27 C still counted within 0.35 of a count. Shorter lengths (3.5 to 5 um) failed only at ff and 100 C, and 6 um failed at tt as well.
+starved_tspc shortens the keeper on the TSPC's qb node (xfn and xfp) from 1.0 to 0.3 um, so that its NMOS xfn is nearly as strong as stage 3's pull-up xp4. Bit 0 still rises on every edge, since xn4 and xn5 take qb low against the keeper's PMOS xfp within 0.5 ns. It is the fall of bit 0 that fails. When bit 0 is high and the clock rises, y discharges and xp4 pulls qb up against xfn, whose gate q is still high. At ff and 0 C qb stops at 0.6 to 0.7 V, under the switching point of the inverter that drives q, and stays there while the clock is high. When the clock falls, y is precharged, xp4 turns off and the keeper takes qb back to 0, so bit 0 stays high, the edge is lost and bit 1 misses its clock. The balance is close enough that the same kind of edge sometimes gets through late (0.5 to 1.9 ns after the clock). Each pass lost two of its five window edges, so the count is 1.67 below f x window. At tt and 27 C qb is at 0.78 V about 0.5 ns after the edge and keeps rising, and q is down within 1.2 ns. These waveforms come from throw-away copies of the two signoff runs' decks with ``wrdata`` of the TSPC's nodes, which gave the same figures and were not committed.
 
-The split ring runs at 240 MHz at ff and 0 C in the sensor, and there the starved TSPC keeps up. In the signoff run at a3969b0 the faulted copy read a count error of +0.16 at ff and 0 C against +0.20 without the fault, so ``edges_counted_fast`` still passed and the fault escaped. The starving has to be set again for this ring frequency.
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Corner
+     - Ring (MHz)
+     - Edges in 20 ns
+     - Carry pass error
+     - Cleared pass error
+   * - No fault, commit 1c28e9f
+     - ff, 0 C
+     - 233.4
+     - 5
+     - +0.33
+     - +0.33
+   * - No fault, commit 1c28e9f
+     - tt, 27 C
+     - 192.3
+     - 4
+     - +0.15
+     - +0.19
+   * - ``tspc_lk`` 0.3 um, commit d21916c with the patch
+     - ff, 0 C
+     - 233.5
+     - 5
+     - -1.67
+     - -1.67
+   * - ``tspc_lk`` 0.3 um, commit d21916c with the patch
+     - tt, 27 C
+     - 192.3
+     - 4
+     - +0.15
+     - +0.12
+   * - ``tspc_lp3`` 5.75 um, commit 3c81249 with its patch (plain ring, capacitance-only extraction)
+     - ff, 0 C
+     - 399.5
+     - 8
+     - +3.01
+     - +5.01
+
+Each row is one run of ``signoff sim signoff/sensor.toml sensor --corner ff --at temp=0`` (or ``--corner tt --at temp=27``) at the commit named, where a patch is named with it applied by ``git apply`` and the project rebuilt with ``make build netlists``, as the fault's build does. The two loads of each pass agreed in every run. With the fault the rows ``edges_counted`` and ``edges_counted_fast`` are missed at ff and 0 C (-1.67) and met at tt and 27 C.
+
+The same patched copy at the other points, from ``signoff sim signoff/sensor.toml sensor --corner ss,fs,sf --at temp=0,100``, ``--corner tt --at temp=0,100`` and ``--corner ff --at temp=100`` at d21916c, gave these count errors. A 1 in parentheses is ``bit0_states`` where both passes left bit 0 in the same state, which the row ``sensor_hold_states`` does not allow at 100 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0 C
+     - 100 C
+   * - ff
+     - -1.67
+     - +0.19
+   * - fs
+     - -0.00
+     - -0.17
+   * - sf
+     - -3.94 (1)
+     - +0.66
+   * - ss
+     - -3.24 (1)
+     - +0.07
+   * - tt
+     - -4.00 (1)
+     - +0.63 (1)
+
+The fault loses edges at 0 C at every corner but fs, and at 100 C it counts within one everywhere. Which points lose edges depends on where qb stalls against the inverter's switching point, and both move with the corner and the temperature. We have not looked into it further.
+
+The setting sits in a narrow window. We swept it on throw-away copies of commit 1c28e9f with one key changed and the sensor bench shortened (the long load 30 ns after EN falls instead of 1 us, each pass 90 ns), which without the fault gives +0.33 at ff and 0 C like the full bench. Each figure is the ``count_error`` of ``signoff sim signoff/sensor.toml sensor --corner ff --at temp=0`` or ``--corner tt --at temp=27`` on such a copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - ff, 0 C
+     - tt, 27 C
+   * - ``tspc_lk`` 0.2 or 0.25 um
+     - -4.67
+     - -3.81
+   * - ``tspc_lk`` 0.27 um
+     - -4.67
+     - +0.19
+   * - ``tspc_lk`` 0.28 um
+     - -4.67
+     - +0.15
+   * - ``tspc_lk`` 0.29 um
+     - -3.67
+     - +0.15
+   * - ``tspc_lk`` 0.3 um
+     - -1.67
+     - +0.15
+   * - ``tspc_lk`` 0.32 um
+     - +0.33
+     - +0.19
+   * - ``tspc_lk`` 0.35 um
+     - +0.34
+     - -2.81
+   * - ``tspc_lk`` 0.4, 0.55 or 0.7 um
+     - +0.33
+     - +0.19
+   * - ``tspc_lp3`` 5.75 um
+     - +0.32
+     - +0.18
+   * - ``tspc_lp3`` 8 um
+     - +2.34
+     - +1.13
+   * - ``tspc_lp3`` 12 um
+     - +4.35
+     - +5.17
+   * - ``tspc_lp3`` 20 um
+     - +5.32
+     - +4.12
+   * - ``tspc_l3`` 2 or 4 um
+     - +0.32 and +0.36
+     - +0.19
+
+At 0.29 um and below the clear of bit 0 fails as well at ff and 0 C, since the clear device xpc fights xfn just as xp4 does, and bit 0 reads high through the whole cleared pass. Of the lengths tried, 0.3 um is the longest that misses edges there and the only one of those that still clears bit 0. It misses the row by only 0.67 of a count. At 0.35 um tt and 27 C lost edges while ff and 0 C counted, so near the balance the result does not follow the length in order, and a change to the TSPC, its load or the clock's edges can move it. A longer xp3 only adds counts, at both corners, and a longer xn4 changes nothing up to 4 um, so neither can be the fault at this ring.
+
+The first setting lengthened stage 2's precharge device xp3 from 0.15 to 5.75 um. It was chosen at the plain ring (commit 3c81249, capacitance-only extraction), and it counted too high rather than missing edges. We ran it again (last row of the first table, on a git worktree of 3c81249 with its patch) and followed the TSPC's nodes edge by edge in a throw-away copy of that run's deck with ``wrdata``, which gave the same figures and was not committed. xp3's long gate couples the clock onto y. The clock's rising edges lifted y above the supply, to 2.3 to 2.7 V, and its falling edges dragged y down again, by 0.6 to 1.2 V even where bit 0 was low and y had no path to ground. The long xp3 was too weak to pull y back quickly. Where bit 0 was high, y fell to 0.41 V or below as the clock fell, and x, rising as stage 1 opened while the clock was still above the NMOS threshold, added to it through xn2 and xn3. xp4, whose gate is y and which has no clock device in series, then pulled qb high against the keeper while the clock was low. Bit 0 fell with no rising edge, qn rose and clocked bit 1, and the next rising edge set bit 0 again, so each such falling edge added one count. Five of the nine falling edges of the cleared pass did this, which is its +5.01. The two falling edges with bit 0 high that added nothing left y at 1.18 V and 0.66 V, and there qb rose to at most 0.42 V and fell back.
+
+At the split ring ``ring_out`` falls more slowly (0.58 to 0.65 ns from 90 to 10 %, against 0.38 to 0.46 ns at the plain ring), so xp3 has longer to hold y up. In a throw-away run of the shortened bench with xp3 at 5.75 um, y stopped at 0.72 to 1.06 V and qb rose to at most 0.31 V, so no count was added (+0.32 at ff and 0 C, +0.18 at tt and 27 C, in the sweep table). This agrees with the +0.16 that the signoff run at a3969b0 read at ff and 0 C with that setting on the capacitance-only sensor, where the fault escaped.
 
