@@ -335,7 +335,7 @@ Optimiser
 
 ``lib/optimise.tcl`` searches the design grid by stochastic gradient descent with random restarts, after Algorithm 1 of the source paper. It works in grid indices, so every move is a whole number of grid steps. A restart draws its start from the points not visited yet. Each iteration picks one variable at random and evaluates the points one grid step either side of the present point along it (at the edge of the grid, the point itself and its one neighbour). The variable then moves against the sign of their difference by max(1, round(s / n)) steps, where s is a quarter of the variable's range and n counts the iterations of the descent, and it is clamped to the grid. A tie is broken by the generator. A descent ends after a set count of iterations (20 by default), or when |F(n+1) - F(n)| stays strictly below epsilon for two iterations. The search ends after its restarts, its evaluation budget, or when every point has been visited. Every evaluation is kept in a table, so no point is simulated twice and cached neighbours cost nothing, and the result is the lowest point of the table, where any feasible point beats every infeasible one. The generator is the package's own (Park and Miller's minimal standard with multiplier 48271), so a seed repeats a search exactly on any machine. All budgets are counts.
 
-The objective is the conversion power at tt, estimated as the ring bench's supply power at 25 C plus E_tail x f(25 C). The bench runs its power figure at 25 C, not the 27 C of the specification, which changes the power by well under 1 %. E_tail, the energy per ring cycle of counter bits 1 to 12 and the register, is kept in ``design/sensor.point`` as ``etail_fj``. It is 139.4 fJ, measured on the extracted cells (see Counter energy below). The constraints are the specification's rows for ratio, residual, resolution and falling count, read from the locked limits and narrowed by guard bands of three mismatch sigmas (the point's ``guard_*`` keys, from the 30 samples of the signoff run at 9a38edd), and f(ff, 0 C) at most ``f_ff_max`` (1.5 GHz less the same run's three sigmas of f(0 C), 1.477 GHz). An infeasible point scores its power plus 1000 uW per unit of summed normalised violation, so the descent is led back toward the feasible region. A point whose evaluation failed is stored as infeasible with F = Inf.
+The objective is the conversion power at tt, estimated as the ring bench's supply power at 25 C plus E_tail x f(25 C). The bench runs its power figure at 25 C, not the 27 C of the specification, which changes the estimate by about 0.1 %. E_tail, the energy per ring cycle of the whole counter, TSPC bit 0 included, and the register, is kept in ``design/sensor.point`` as ``etail_fj``. It is 201.7 fJ, measured on the RC-extracted cells (see Counter energy below). The ring bench puts its TSPC on a supply of its own, so the ring's power holds the ring's buffer driving the TSPC's clock and E_tail holds the TSPC itself. At the drawn point F is 95.1 uW against the sensor bench's 93.9 uW at tt and 27 C (see Power against the optimiser's estimate). The constraints are the specification's rows for ratio, residual, resolution and falling count, read from the locked limits and narrowed by guard bands of three mismatch sigmas (the point's ``guard_*`` keys, from the 30 samples of the signoff run at 9a38edd), and f(ff, 0 C) at most ``f_ff_max`` (1.5 GHz less the same run's three sigmas of f(0 C), 1.477 GHz). An infeasible point scores its power plus 1000 uW per unit of summed normalised violation, so the descent is led back toward the feasible region. A point whose evaluation failed is stored as infeasible with F = Inf.
 
 An evaluation (``lib/evaluate.tcl``) is a child process, ``bin/dawnring evaluate POINT FOLDER``, which writes its point's netlists (schematic mode) or draws and extracts the leaf cells and the ring with Magic (``layout/build.tcl`` and ``layout/extract.tcl``, extracted mode), runs ``benches/ring.sp`` at tt with its post script, and runs the 0 C pass of the same bench at ff. ``lib/pool.tcl`` runs up to ``-j N`` of them at once, each in its own run folder with one ngspice thread. A schematic evaluation takes about 25 s of one core and an extracted one about 30 s. At the plain ring of revision 1 the extracted mode gives 354.5 MHz at 0 C and 135.4 uW at tt against signoff's 354.0 MHz and 135.4 uW on its own extraction (4b81f45), within 0.15 %. The extracted mode still extracts capacitance only, while signoff now extracts the ring with resistance as well. On the split ring the capacitance-only extraction runs at 216.0 MHz at tt and 0 C against 202.5 MHz with RC (throw-away decks at commit 72310a5), so the two modes no longer agree within a percent.
 
@@ -473,25 +473,67 @@ Until the split ring the two drivers were copies of ``ring_inv_f1``, the plain r
 Counter energy
 ~~~~~~~~~~~~~~
 
-``benches/etail.sp`` runs ``ripple`` and ``hold_register`` on one measured supply, with bit 0 stood in for by a source through two copies of ``ring_buffer`` on a supply that is not counted and LOAD held low. It integrates the supply charge over 512 ring cycles at 400 MHz after 33, and prints ``etail_fj``, the energy per ring cycle. The stretch row ``counter_energy`` runs it at tt.
+``benches/etail.sp`` runs the extracted ``counter`` (the TSPC bit 0, the clear inverter and the ripple) and ``hold_register`` on one measured supply, with CLR low after a short clear and LOAD held low. Their clock is a 200 MHz source shaped by two copies of ``ring_buffer`` on a supply that is not counted, as in the counter bench. The ring bench already counts the ring's own buffer driving the TSPC's clock, so that drive stays off the measured supply here (the deck prints it as ``driver_fj``, 35.0 fJ). The deck integrates the measured supply's charge over 128 ring cycles after 9 and prints ``etail_fj``, the energy per ring cycle. Over 128 counts bits 0 to 6 make whole cycles and bit 7 toggles once, and the bits above it are left out, about 2^-8 of the energy. The stretch row ``counter_energy`` runs the deck at tt.
+
+The rate is near f(25 C) of the split ring at tt, 194.7 MHz after RC extraction. The energy per cycle hardly depends on it, as the table shows for 400 MHz. A first version of the deck kept the earlier 512 cycles, and on the RC netlists it did not finish within signoff's 30 minutes. The 128 cycles take about 7 minutes of one core at time steps of at most 50 ps. A throw-away copy of the deck with steps of at most 20 ps (at commit 5109a65, not committed) read 199.36 fJ, 1.1 % lower, in 13 minutes.
 
 .. list-table::
    :header-rows: 1
 
-   * - View
+   * - Bench and view
      - E_tail (fJ per ring cycle)
      - Run
-   * - Kit schematic cells
+   * - Bits 1 to 12 and the register with bit 0 stood in for, kit schematic cells, 400 MHz
      - 69.1
      - ``signoff sim signoff/sensor.toml etail --corner tt --schematic`` at commit 14322d3
-   * - Extracted ripple and hold_register
+   * - The same on the extracted ripple and hold_register (capacitance only)
      - 139.4
-     - Stretch row ``counter_energy`` of ``signoff run signoff/sensor.toml`` at commit 14322d3, bit 0 through two plain ring inverters
-   * - Extracted ripple and hold_register
-     - 139.7
-     - Stretch row ``counter_energy`` of ``signoff run signoff/sensor.toml`` at commit a3969b0, bit 0 through two copies of ``ring_buffer``
+     - Stretch row ``counter_energy`` of ``signoff run signoff/sensor.toml`` at commit 14322d3 (139.7 at a3969b0, with bit 0 through two copies of ``ring_buffer``)
+   * - Whole counter and register, RC-extracted, 200 MHz
+     - 201.65
+     - ``signoff sim signoff/sensor.toml etail --corner tt`` at commit 5109a65
+   * - The same at 400 MHz
+     - 201.18
+     - ``signoff sim signoff/sensor.toml etail --corner tt --at f_ring=400e6`` at commit 77f9884
 
-The kit's schematic netlists of the flip-flops carry no source and drain areas, and the extraction adds those junctions and 366 fF of wiring, so the extracted figure is about twice the schematic one. The optimiser uses the extracted 139.4 fJ. A count from the kit's liberty (tt_025C_1v80) of two clock transitions, one bit toggle and two register D transitions per ring cycle gives about 56 fJ, within 25 % of the schematic run. The rest is the register's master latches, which follow their bits while LOAD is low and which the liberty's D-pin energy does not hold. An earlier version of the deck that placed the kit flip-flops directly and ran 2048 cycles gave 69.7 fJ at 400 MHz and 69.9 fJ at 800 MHz on schematics, with 1.7 nW of leakage.
+The optimiser uses 201.7 fJ. Of this, the TSPC takes about 62 fJ, almost a third, because every one of its nodes switches at the ring rate or half of it, while bit k of the ripple toggles once in 2^k cycles.
+
+We checked the TSPC's share twice in throw-away decks (not committed) on signoff's RC netlists of the cells at commit 1c28e9f, whose layout 5109a65 keeps, with the bench's window at 200 MHz. With bit 0 stood in for as before, ripple and register take 139.6 fJ, so the TSPC adds 62.1 fJ. With the TSPC as its own cell on a supply of its own, clocking the ripple and driving the register, it takes 62.1 fJ, and ripple and register 137.4 fJ. Their sum is 2.2 fJ under the bench's figure, which holds the counter cell's wiring and clear inverter as well.
+
+By hand, the TSPC's switching nodes and the two inputs that it drives hold 32.7 fF in the extracted counter and register. Each node counts its wiring, its gate area at 8.3 fF/um2 with the kit's overlap capacitance, and its junctions at the kit's zero-bias values derated to about 0.75 for a 1.8 V swing. Every one of these nodes rises once in two ring cycles, so the TSPC takes 0.5 x 32.7 fF x (1.8 V)^2 = 53.0 fJ a ring cycle, 15 % under the simulated 62.1 fJ. A count of capacitance leaves out the current through the clocked stages while they switch and the keeper's fight when qb flips.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Holds
+     - Capacitance (fF)
+   * - x
+     - Stage 1 output, gate of xn2
+     - 2.20
+   * - y
+     - Stage 2 output, gates of xp4 and xn5
+     - 3.42
+   * - qb
+     - Stage 3 output, keeper and clear drains, gates of the q inverter and stage 1
+     - 8.35
+   * - q (bit 0)
+     - Gates of the keeper (1.0 um long) and of the qn inverter
+     - 11.23
+   * - D0 of the register
+     - Input of the first ``dfxtp_1``
+     - 2.00
+   * - qn (clock of bit 1)
+     - Input of bit 1's ``dfrbp_1``
+     - 3.93
+   * - s1, s2, s3
+     - Nodes inside the stacks
+     - 1.59
+   * - Sum
+     -
+     - 32.72
+
+For bits 1 to 12 and the register alone, the kit's schematic netlists of the flip-flops carry no source and drain areas, and the extraction adds those junctions and 366 fF of wiring, so the extracted figure was about twice the schematic one. A count from the kit's liberty (tt_025C_1v80) of two clock transitions, one bit toggle and two register D transitions per ring cycle gives about 56 fJ, within 25 % of the schematic run. The rest is the register's master latches, which follow their bits while LOAD is low and which the liberty's D-pin energy does not hold. An earlier version of the deck that placed the kit flip-flops directly and ran 2048 cycles gave 69.7 fJ at 400 MHz and 69.9 fJ at 800 MHz on schematics, with 1.7 nW of leakage.
 
 Whole sensor
 ------------
@@ -623,7 +665,43 @@ Power against the optimiser's estimate
 
 At the plain ring of revision 1 the optimiser's F, in its extracted mode, was the ring's 135.4 uW at 25 C plus 139.4 fJ x 341.0 MHz = 47.5 uW, so 182.9 uW, and the sensor bench gave 186.4 uW at tt and 27 C, 1.9 % more (signoff run at 14322d3).
 
-At the split ring F from the RC-extracted ring bench is 55.8 uW plus 139.4 fJ x 194.7 MHz = 27.1 uW, so 82.9 uW, and the sensor bench gives 101.5 uW (both from the signoff run at a3969b0), 22 % more. That is well over the 5 % that the plan lets pass unexplained, and it was not looked into here. F still leaves out bit 0 itself, the sensor's ring runs on a capacitance-only extraction at 200.0 MHz against 194.7 MHz, and the always-on bias draws about 10.9 uA in both. E_tail with bit 0 and this comparison are the next step's.
+At the split ring on the RC netlists, F is the ring bench's 55.81 uW at 25 C plus 201.65 fJ x 194.73 MHz = 39.27 uW, so 95.08 uW (``bin/dawnring ring --corner tt`` at commit 1c28e9f and the Counter energy run at 5109a65). The sensor bench gives ``power_uw`` = 93.86 uW at tt and 27 C (``signoff sim signoff/sensor.toml sensor --corner tt --at temp=27`` at commit 1c28e9f), 1.22 uW or 1.3 % under F. Both hold the always-on bias, 10.8 uA in the same sensor run. The close agreement is partly chance. Running steadily, the sensor draws 4.0 % more than F because of its top-level wiring, and the bench's 20 ns window reads about as much under the steady state because it holds the ring's start-up.
+
+We measured the steps between the two in throw-away decks (not committed) on the same RC netlists, signoff's extraction of the cells at commit 1c28e9f, with time steps of at most 0.05 ns. Each row changes one thing from the row above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Power (uW)
+     - Change (uW)
+     - What changes
+   * - F
+     - 95.08
+     -
+     -
+   * - Ring, counter and register as separate cells, ``ring_out`` joined directly, 25 C, 64 ring periods from the 6th rising edge
+     - 94.52
+     - -0.56
+     - The ring takes 55.82 uW at 194.52 MHz, against 55.81 uW at 194.73 MHz in its bench. The counter and register take 198.95 fJ a cycle on the ring's own edges, against 201.65 fJ on the bench's shaped source, most of which is the bench's coarser time step (199.36 fJ at 20 ps, see Counter energy).
+   * - The same at 27 C
+     - 94.39
+     - -0.13
+     - Temperature
+   * - Whole sensor, EN held high, the same periods at 27 C
+     - 98.86
+     - +4.46
+     - The sensor's top-level wiring. ``ring_out`` carries 4.68 fF more than in the ring and counter cells, and q0 to q12 carry 0.7 to 4.1 fF more for their metal3 routes to the register. At 193.5 MHz, C x VDD^2 x f for ``ring_out`` and half of that, divided by 2^k, for bit k give 2.93 + 1.75 = 4.7 uW by hand.
+   * - The sensor bench's window, 2.025 to 22.025 ns with EN falling at 22 ns
+     - 94.74
+     - -4.11
+     - Start-up. The first rising edge of ``ring_out`` comes 2.44 ns after EN rises, while the bias already draws. Stopping the ring at 22 ns adds 0.03 uW.
+   * - The sensor bench as it runs, with time steps of at most 0.2 ns
+     - 93.86
+     - -0.88
+     - Time step
+
+The sensor bench's time step also moves its ring. With steps of at most 0.2 ns the sensor's ring ran at 192.30 MHz in these decks at 25, 27 and 31 C alike, 5.200 ns or 26 steps a period, so the ring locks to the step. With steps of at most 0.05 ns it runs at 194.14 MHz at 25 C and 193.51 MHz at 27 C, and 0.025 ns moves the frequency by a further 0.1 %. The bench's ``f_window_mhz`` of 192.27 MHz at tt and 27 C is therefore about 0.6 % low, and its ``power_uw`` 0.9 uW low. The sensor bench is left as it is here.
 
 Planted faults
 --------------
