@@ -10,23 +10,20 @@
 # resistance. With uic there is no operating point and the pieces start at
 # 0 V, so a log without an initial solution fails here.
 
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require dawnring::spice
+
 proc fail {message} {
     puts stderr "preset_post: $message"
     exit 1
 }
 
 proc slurp {path} {
-    if {![file readable $path]} {
-        fail "can't read $path"
+    if {[catch {spice::slurp $path} text]} {
+        fail $text
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
     return $text
-}
-
-proc number {value} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
 }
 
 # Nets preset by the deck's .ic lines
@@ -62,7 +59,7 @@ proc solutions {log} {
         for {} {$index < $count} {incr index} {
             set line [string trim [lindex $lines $index]]
             if {$line eq ""} break
-            if {[llength $line] != 2 || ![number [lindex $line 1]]} {
+            if {[llength $line] != 2 || ![spice::number [lindex $line 1]]} {
                 fail "run.log: garbled line in the initial solution: $line"
             }
             dict set table [string tolower [lindex $line 0]] [lindex $line 1]

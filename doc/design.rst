@@ -333,7 +333,7 @@ The post script printed ``fit_slope = -0.57399``, ``residual_c = 3.2772`` and ``
 Optimiser
 ---------
 
-``lib/optimise.tcl`` searches the design grid by stochastic gradient descent with random restarts, after Algorithm 1 of the source paper. It works in grid indices, so every move is a whole number of grid steps. A restart draws its start from the points not visited yet. Each iteration picks one variable at random and evaluates the points one grid step either side of the present point along it (at the edge of the grid, the point itself and its one neighbour). The variable then moves against the sign of their difference by max(1, round(s / n)) steps, where s is a quarter of the variable's range and n counts the iterations of the descent, and it is clamped to the grid. A tie is broken by the generator. A descent ends after a set count of iterations (20 by default), or when |F(n+1) - F(n)| stays strictly below epsilon for two iterations. The search ends after its restarts, its evaluation budget, or when every point has been visited. Every evaluation is kept in a table, so no point is simulated twice and cached neighbours cost nothing, and the result is the lowest point of the table, where any feasible point beats every infeasible one. The generator is the package's own (Park and Miller's minimal standard with multiplier 48271), so a seed repeats a search exactly on any machine. All budgets are counts.
+``lib/optimise.tcl`` searches the design grid by stochastic gradient descent with random restarts, after Algorithm 1 of the source paper. It works in grid indices, so every move is a whole number of grid steps. A restart draws its start from the points not visited yet. Each iteration picks one variable at random and evaluates the points one grid step either side of the present point along it (at the edge of the grid, the point itself and its one neighbour). The variable then moves against the sign of their difference by max(1, round(s / n)) steps, where s is a quarter of the variable's range and n counts the iterations of the descent, and it is clamped to the grid. A tie is broken by the generator. A descent ends after a set count of iterations (20 by default), or when ``|F(n+1) - F(n)|`` stays strictly below epsilon for two iterations. The search ends after its restarts, its evaluation budget, or when every point has been visited. Every evaluation is kept in a table, so no point is simulated twice and cached neighbours cost nothing, and the result is the lowest point of the table, where any feasible point beats every infeasible one. The generator is the package's own (Park and Miller's minimal standard with multiplier 48271), so a seed repeats a search exactly on any machine. All budgets are counts.
 
 The objective is the conversion power at tt, estimated as the ring bench's supply power at 25 C plus E_tail x f(25 C). The bench runs its power figure at 25 C, not the 27 C of the specification, which changes the estimate by about 0.1 %. E_tail, the energy per ring cycle of the whole counter, TSPC bit 0 included, and the register, is kept in ``design/sensor.point`` as ``etail_fj``. It is 201.7 fJ, measured on the RC-extracted cells (see Counter energy below). The ring bench puts its TSPC on a supply of its own, so the ring's power holds the ring's buffer driving the TSPC's clock and E_tail holds the TSPC itself. At the drawn point F is 95.1 uW against the sensor bench's 93.9 uW at tt and 27 C (see Power against the optimiser's estimate). The constraints are the specification's rows for ratio, residual, resolution and falling count, read from the locked limits and narrowed by guard bands of three mismatch sigmas (the point's ``guard_*`` keys, from the 30 samples of the signoff run at 9a38edd), and f(ff, 0 C) at most ``f_ff_max`` (1.5 GHz less the same run's three sigmas of f(0 C), 1.477 GHz). An infeasible point scores its power plus 1000 uW per unit of summed normalised violation, so the descent is led back toward the feasible region. A point whose evaluation failed is stored as infeasible with F = Inf.
 

@@ -79,7 +79,7 @@ First review
      - medium
      - A TSPC device narrowed in the layout alone fails LVS before any simulation, so it never shows that the bench catches missed edges.
      - starved_tspc changes the TSPC size in ``design/sensor.point``, which the schematic and the layout both read.
-     - ``tests/faults/starved_tspc.patch`` sets ``tspc_lp3`` 5.75 in ``design/sensor.point``, and its build (``make build netlists``) redraws the TSPC and rewrites its schematic, so DRC and LVS pass and only ``spec:edges_counted_fast`` can catch it. Signoff's faults check reports it caught.
+     - ``tests/faults/starved_tspc.patch`` sets ``tspc_lk`` 0.3 in ``design/tspc.point`` (the keeper on qb, 1.0 um long in the design), and its build (``make build netlists``) redraws the TSPC and rewrites its schematic, so DRC and LVS pass and only ``spec:edges_counted_fast`` can catch it. The earlier setting, ``tspc_lp3`` 5.75 um, counted 5 too high at the plain ring and escaped at the split ring (Sensor ring design notes, Planted faults).
    * - R14
      - high
      - Frequency ratio and fit residual pull against each other. No point of 378 reached ratio 1.15 with a residual under 1.90 C.
