@@ -308,7 +308,7 @@ Extraction nearly halves the frequency, since the starved stages switch their no
 
 Wiring capacitance on the switching nodes takes most of it. The feedback node carries 6.95 fF (3.01 fF of it to vss, mostly the 44 um metal2 wire back to the NAND) against 1.70 fF for a stage output, and its one slow stage costs about a fifth of the frequency. The stage outputs' own 1.3 to 1.7 fF each (the li output bus across the stage's width, the input pad and poly bus) cost about 30 %. Junctions, wire resistance, the starved nodes and the bias nodes, although the bias nodes hold half of the ring's wiring, cost 2 to 5 % each. A fixed load slows both edges alike, so it lowers the ratio, by 0.049 at tt and 0.043 at sf, and it moves the bow down by 0.028 at tt, 0.036 at sf and 0.021 at fs. This takes sf past the residual limit and helps fs. The resolution falls with the frequency, from 0.345 to 0.794 C per count at tt.
 
-A route on metal3 in place of metal2 gave the feedback node 5.85 fF against 5.95 fF in a capacitance-only extraction (a throw-away build at commit 72310a5), because fringe capacitance per micron is about the same on every layer, so only a shorter feedback wire or a stronger stage would win this back. For the sizing study this means more current per stage (more header and footer fingers, or shorter held-on devices), so that the same wiring is a smaller share of each node, with sf's bow and the resolution as the rows to aim at. The conversion power has room for it, at 101.5 uW against 250 uW.
+A route on metal3 in place of metal2 gave the feedback node 5.85 fF against 5.95 fF in a capacitance-only extraction (a throw-away build at commit 72310a5), because fringe capacitance per micron is about the same on every layer, so only a shorter feedback wire or a stronger stage would win this back. For the sizing study this means more current per stage (more header and footer fingers, or shorter held-on devices), so that the same wiring is a smaller share of each node, with sf's bow and the resolution as the rows to aim at. The conversion power has room for it, at 92.2 uW against 250 uW (sensor bench at tt and 27 C, signoff run at commit 1b05bcd).
 
 The residual and the resolution also move with the counter's rounding. At 0.8 C per count, one count more or less at one temperature moves the residual by a few tenths of a degree (for example, the extracted variant with no capacitance on fb reads 0.00 C because its counts step by exactly 42).
 
@@ -460,7 +460,7 @@ Time step
 
 Both benches tighten ngspice's truncation-error tolerance (``trtol``) from 7 to 1 and let the step grow to 2 ns, so that it is small through the edges and large through the idle 1 us gap. With the default tolerance the step limit decided the answer on the RC-extracted counter at ff and 0 C: the full carry read 6.86, 6.20 and 2.28 ns at limits of 0.2, 0.1 and 0.5 ns, and at 1 and 2 ns the 4093 pass lost 256 counts. With ``trtol=1`` it read 5.8846 ns at both 0.1 and 2 ns with every load exact, and the run took 48 s of one core against 208 s. On the sensor at tt and 27 C the change moved the window's ring frequency from 192.27 to 193.23 MHz (the ring bench gives 194.7 MHz at 25 C), the power from 93.86 to 95.45 uW and the count error from +0.19 to +0.17, and the run took 112 s against 396 s. Gear integration at the default tolerance agreed with itself at 0.2 and 2 ns (5.41 ns) but not at 0.05 ns (5.98 ns), and read the window's ring at 201 to 206 MHz, so it was not taken. These were throw-away copies of the runs of ``signoff sim`` at commit 1c28e9f with signoff's own ``.spiceinit``, not committed.
 
-The project's own rows in ``signoff/sensor.toml`` hold ``count_error`` between -1 and 1 and ``loads_differ`` at 0 at ff and 0 C (1.5 GHz), at ff and 100 C (1.5 GHz, the leakiest hold) and at ss and 100 C (250 MHz, the slowest ring), and ``settle_ns`` at most 11.8 ns at ss and 100 C (the minimum gap less the register set-up, below). ``signoff run signoff/sensor.toml`` at commit a3969b0 gave, on the extracted cells:
+The project's own rows in ``signoff/sensor.toml`` hold ``count_error`` between -1 and 1 and ``loads_differ`` at 0 at ff and 0 C (1.5 GHz), at ff and 100 C (1.5 GHz, the leakiest hold) and at ss and 100 C (250 MHz, the slowest ring), and ``settle_ns`` at most 11.8 ns at ss and 100 C (the minimum gap less the register set-up, below). ``signoff run signoff/sensor.toml`` at commit 1b05bcd gave, on the cells extracted with resistance and capacitance:
 
 .. list-table::
    :header-rows: 1
@@ -472,19 +472,21 @@ The project's own rows in ``signoff/sensor.toml`` hold ``count_error`` between -
    * - ff, 0 C
      - 1.5 GHz
      - 0, 0, 0, 0
-     - 5.64 ns
+     - 5.88 ns
    * - ff, 100 C
      - 1.5 GHz
      - 0, 0, 0, 0
-     - 5.62 ns
+     - 5.84 ns
    * - ss, 100 C
      - 250 MHz
      - 0, 0, 0, 0
-     - 9.78 ns
+     - 9.48 ns
+
+Every preset piece started within 134 mV of its net (``preset_offset_mv``, 428 pieces). On the capacitance-only extraction, the run at a3969b0 gave 5.64, 5.62 and 9.78 ns.
 
 Until the split ring the two drivers were copies of ``ring_inv_f1``, the plain ring inverter, and the run at 14322d3 gave 5.63, 5.60 and 9.75 ns with every load exact. A first version loaded 6 ns after the last edge, from a schematic run that settled in 4.2 ns at ss and 100 C. Run on the extracted cells with ``signoff sim signoff/sensor.toml counter --corner ss`` before it was committed, the full carry took 9.6 ns there, and the load at 6 ns read 3968 for 4096 (bits 7 to 12 not yet moved) in the first pass and 1 for 4097 in the second. This is case 1 of the second review.
 
-The minimum gap is the ring's drain, the full carry through all 13 bits and the register's set-up, all at ss and 100 C. On the RC netlists the full carry takes 10.41 ns there, with every load exact (``signoff sim signoff/sensor.toml counter --corner ss --at temp=100 --at f_clk=2.5e8`` at commit 1c28e9f). A throw-away copy of the same deck that stopped at 30 ns (not committed) read 10.49 ns, so the simulator's time step alone moves the figure by about 0.1 ns.
+The minimum gap is the ring's drain, the full carry through all 13 bits and the register's set-up, all at ss and 100 C. On the RC netlists the full carry takes 10.41 ns there, with every load exact (``signoff sim signoff/sensor.toml counter --corner ss --at temp=100 --at f_clk=2.5e8`` at commit 1c28e9f). A throw-away copy of the same deck that stopped at 30 ns (not committed) read 10.49 ns, so the simulator's time step alone moves the figure by about 0.1 ns. With the time step that the benches take now (Time step, above), the same carry reads 9.48 ns (signoff run at commit 1b05bcd). The gap keeps the larger figure.
 
 ``benches/setup.sp`` measures the set-up on bit 12 of the extracted ``hold_register``, the bit that the full carry reaches last. A first LOAD stores the old level, D moves to the new level, and LOAD rises again. The lead of D over LOAD is taken between their mid-supply crossings, and an edge counts as captured when ``count12`` holds the new level 1 ns after LOAD, when the counter and sensor benches read the register. D moves on a 250 ps ramp, since the counter's bits took about 150 ps from 20 to 80 % at ss and 100 C in the same throw-away deck. A bisection to 5 ps between a lag of 0.5 ns and a lead of 2 ns finds the least lead that is captured for a rising and for a falling D, and ``setup_ns`` is the larger. When either end of the bracket is not taken as expected the deck prints no figures, so the run fails. ``tests/setup_bench.test`` checks it on stand-in registers of known set-up in ``tests/cases/``.
 
@@ -614,13 +616,13 @@ Whole sensor
 Sensor bench
 ~~~~~~~~~~~~
 
-``benches/sensor.sp`` runs the extracted sensor. A first run opens a 20 ns window and counts the rising edges n of ``ring_out``, as the counter counts them. Pass 1 presets 4096 - n with ``.ic`` on the counter's latches, so that the last counted edge makes the full carry through every bit, opens the same window, and loads 15 ns (the minimum gap, Counter bench) and 1 us after EN falls, with bit 0 held low. Pass 2 presets every bit high, clears, measures the standby current with EN low, then counts from zero a window made one period longer when n is even, so that bit 0 is held high, and loads at the same two gaps. The ring's frequency is measured on ``ring_out`` in pass 1's window. Each load's error is the register count less the preset, less that frequency times the window, and ``count_error`` is the larger in size, with its sign. ``power_uw`` is the average supply power while the window is open. The project's rows ``sensor_loads`` (each pass's two loads agree, at 0 and 100 C) and ``sensor_hold_states`` (bit 0 held in both states at 100 C) share the runs of ``edges_counted``.
+``benches/sensor.sp`` runs the extracted sensor. A first run opens a 20 ns window and counts the rising edges n of ``ring_out``, as the counter counts them. Pass 1 presets 4096 - n with ``.ic`` on the counter's latches, so that the last counted edge makes the full carry through every bit, opens a window that closes a quarter period after the nth rise, and loads 15 ns (the minimum gap, Counter bench) and 1 us after EN falls, with bit 0 held low. Pass 2 presets every bit high, clears, measures the standby current with EN low, then counts from zero a window made one period longer when n is even, so that bit 0 is held high, and loads at the same two gaps. The ring's frequency is measured on ``ring_out`` in pass 1's window. The window used to end where the first run's did, 20 ns after EN rose, and when an edge was in flight there the two runs could disagree: after the change of time step, fs at 100 C counted 4 edges in the first run and 3 in pass 1, so the measure of the fourth rise failed and the run gave no figures (signoff run at commit a0e5ada). A quarter period after the nth rise the NAND has not yet fallen for the next one, which EN low then blocks, and the passes count exactly n. Each load's error is the register count less the preset, less that frequency times the window, and ``count_error`` is the larger in size, with its sign. ``power_uw`` is the average supply power while the window is open. The project's rows ``sensor_loads`` (each pass's two loads agree, at 0 and 100 C) and ``sensor_hold_states`` (bit 0 held in both states at 100 C) share the runs of ``edges_counted``.
 
-On the RC netlists at ss and 100 C each pass's two loads agreed at the 15 ns gap, with a count error of +0.07 and bit 0 held in both states (``signoff sim signoff/sensor.toml sensor --corner ss --at temp=100`` at commit 57087bd, 5.5 minutes of one core). In that run the last counted rise of ``ring_out`` came 3.07 ns before EN fell, so the load followed it by 18.1 ns against a full carry of 10.41 ns. The bench thus does not drop EN at the worst phase of the drain, and the sum of the drain, the carry and the set-up (Counter bench) is what covers that phase.
+On the RC netlists at ss and 100 C each pass's two loads agreed at the 15 ns gap, with a count error of +0.07 and bit 0 held in both states (``signoff sim signoff/sensor.toml sensor --corner ss --at temp=100`` at commit 57087bd, 5.5 minutes of one core). In that run the last counted rise of ``ring_out`` came 3.07 ns before EN fell, so the load followed it by 18.1 ns against a full carry of 10.41 ns. With the window that now closes a quarter period after the last counted rise, that rise comes 1.7 ns before EN falls at ss and 100 C, and the load follows it by 16.7 ns. The bench thus does not drop EN at the worst phase of the drain, and the sum of the drain, the carry and the set-up (Counter bench) is what covers that phase.
 
-The ring's start-up and drain keep the count error off 0 (-0.14 to +0.68 of a count in the run below). The window opens some way ahead of the first rising edge, and edges go on for the drain after EN falls.
+The ring's start-up keeps the count error off 0 (+0.26 to +0.34 of a count in the run below), since the window opens some way ahead of the first rising edge.
 
-``signoff run signoff/sensor.toml`` at commit a3969b0 gave, on the sensor extracted for capacitance only (every load of both passes agreed, and bit 0 was held in both states at every corner):
+``signoff run signoff/sensor.toml`` at commit 1b05bcd gave, on the sensor extracted with resistance and capacitance (every load of both passes agreed, bit 0 was held in both states at every corner, and every one of the 430 preset pieces started within 134 mV of its net):
 
 .. list-table::
    :header-rows: 1
@@ -633,72 +635,72 @@ The ring's start-up and drain keep the count error off 0 (-0.14 to +0.68 of a co
      - Standby (uA)
    * - ff, 0 C
      - 5
-     - 239.8
-     - +0.20
-     - 127.0
-     - 12.6
+     - 235.4
+     - +0.28
+     - 118.6
+     - 12.5
    * - ff, 100 C
      - 4
-     - 196.8
-     - +0.06
-     - 125.7
-     - 11.8
+     - 193.2
+     - +0.29
+     - 110.9
+     - 11.7
    * - fs, 0 C
      - 4
-     - 200.1
-     - -0.00
-     - 105.8
-     - 11.9
+     - 199.3
+     - +0.29
+     - 94.9
+     - 11.8
    * - fs, 100 C
      - 4
-     - 166.6
-     - +0.67
-     - 82.6
+     - 160.4
+     - +0.34
+     - 87.5
      - 10.9
    * - sf, 0 C
      - 4
-     - 201.5
-     - -0.03
-     - 101.6
-     - 10.5
+     - 197.6
+     - +0.26
+     - 90.4
+     - 10.4
    * - sf, 100 C
      - 4
-     - 178.4
-     - +0.43
-     - 87.7
+     - 175.0
+     - +0.26
+     - 89.7
      - 9.8
    * - ss, 0 C
      - 4
-     - 174.5
-     - +0.64
-     - 75.4
-     - 10.0
+     - 170.8
+     - +0.28
+     - 78.5
+     - 9.9
    * - ss, 100 C
      - 3
-     - 149.1
-     - +0.02
-     - 83.7
+     - 146.1
+     - +0.28
+     - 76.9
      - 9.2
    * - tt, 0 C
      - 4
-     - 205.5
-     - -0.14
-     - 107.5
+     - 202.2
+     - +0.27
+     - 93.9
      - 11.2
    * - tt, 100 C
      - 4
-     - 172.9
-     - +0.68
-     - 82.7
+     - 169.9
+     - +0.28
+     - 89.3
      - 10.3
    * - tt, 27 C
      - 4
-     - 200.0
-     - +0.00
-     - 101.5
-     - 10.9
+     - 193.2
+     - +0.27
+     - 92.2
+     - 10.8
 
-The rows ``edges_counted``, ``edges_counted_fast``, ``power`` (101.5 uW at tt and 27 C, against 250) and ``area`` are met. The split ring runs at 150 to 240 MHz in the sensor, so a 20 ns window holds 3 to 5 edges. Standby is a stretch row without a limit. It is now the bias current of the split ring, 9.2 to 12.6 uA, since the bias is not gated by EN, where the plain ring drew only leakage (1.5 to 244 nA in the run at 14322d3).
+The rows ``edges_counted``, ``edges_counted_fast``, ``power`` (92.2 uW at tt and 27 C, against 250), ``area`` and the project's ``sensor_loads`` and ``sensor_hold_states`` are met at every corner. The split ring runs at 146 to 235 MHz in the sensor, so a 20 ns window holds 3 to 5 edges. Standby is a stretch row without a limit. It is the bias current of the split ring, 9.2 to 12.5 uA, since the bias is not gated by EN, where the plain ring drew only leakage (1.5 to 244 nA in the run at 14322d3). On the capacitance-only sensor the run at a3969b0 gave count errors of -0.14 to +0.68, 101.5 uW at tt and 27 C, and the same standby.
 
 Power against the optimiser's estimate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -741,7 +743,7 @@ We measured the steps between the two in throw-away decks (not committed) on the
      - -0.88
      - Time step
 
-The sensor bench's time step also moves its ring. With steps of at most 0.2 ns the sensor's ring ran at 192.30 MHz in these decks at 25, 27 and 31 C alike, 5.200 ns or 26 steps a period, so the ring locks to the step. With steps of at most 0.05 ns it runs at 194.14 MHz at 25 C and 193.51 MHz at 27 C, and 0.025 ns moves the frequency by a further 0.1 %. The bench's ``f_window_mhz`` of 192.27 MHz at tt and 27 C is therefore about 0.6 % low, and its ``power_uw`` 0.9 uW low. The sensor bench is left as it is here.
+The sensor bench's time step also moves its ring. With steps of at most 0.2 ns the sensor's ring ran at 192.30 MHz in these decks at 25, 27 and 31 C alike, 5.200 ns or 26 steps a period, so the ring locks to the step. With steps of at most 0.05 ns it runs at 194.14 MHz at 25 C and 193.51 MHz at 27 C, and 0.025 ns moves the frequency by a further 0.1 %. The bench's ``f_window_mhz`` of 192.27 MHz at tt and 27 C was therefore about 0.6 % low, and its ``power_uw`` 0.9 uW low. The sensor bench now takes its step from the truncation error (Counter bench, Time step) and closes its window a quarter period after the last counted rise. In ``signoff run signoff/sensor.toml`` at commit 1b05bcd it reads 193.23 MHz and 92.23 uW at tt and 27 C, 2.85 uW or 3.0 % under F. Its window is now 19.3 ns (EN rises at 2.0 ns and falls at 21.3 ns, a quarter period after the fourth rise at 20.0 ns), so the start-up is a larger share of it. That part of the change was not measured step by step.
 
 Planted faults
 --------------

@@ -424,4 +424,4 @@ On the project's schematic bench the ring already misses the residual at fs (1.6
 
 The parasitic that costs the margin is wiring capacitance on the switching nodes (``benches/wiring.tcl``, ``runs/wiring-tt.csv`` at a3969b0). The starved stages move about 3 fF of gate load a node with small currents. The 6.95 fF of the feedback node, mostly its 44 um wire back to the NAND, and the 1.3 to 1.7 fF of each stage output's own wiring take the frequency from 345 MHz with no wiring capacitance down to 202.5 MHz at tt. Junction areas, wire resistance and the capacitance of the starved nodes and the bias nodes cost 2 to 5 % each. A load that does not change with temperature slows the pull-up and the pull-down alike, which lowers the ratio and moves the bow down at every corner.
 
-What the sizing study has to aim at is therefore stages with more current for the same wiring (more header and footer fingers, or shorter held-on devices in the bias), which raises the frequency back toward the schematic's and gives the resolution its margin, and sf's bow, now the worst corner by far. The ring draws 55.8 uW and the sensor 101.5 uW at tt, so the 250 uW power row leaves room for about twice the current.
+What the sizing study has to aim at is therefore stages with more current for the same wiring (more header and footer fingers, or shorter held-on devices in the bias), which raises the frequency back toward the schematic's and gives the resolution its margin, and sf's bow, now the worst corner by far. The ring draws 55.8 uW and the sensor 101.5 uW at tt on the capacitance-only sensor (92.2 uW on RC netlists, signoff run at commit 1b05bcd), so the 250 uW power row leaves room for about twice the current.
