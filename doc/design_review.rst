@@ -39,17 +39,17 @@ First review
      - medium
      - A TSPC sized for the fastest grid ring counts the chosen ring with a margin of five, so a starved device still counts every edge.
      - Size the TSPC for 1.5 GHz at ff and 0 C, and set the starving of the fault by simulation at the chosen point.
-     - The TSPC toggles at 1.5 GHz at ff and 0 C after extraction (row ``counter_fast``). The drawn ring runs at 413 MHz there, so the margin is still wide: lengthening the output stage's clock device xn4 to the 20 um model limit left the cell counting on schematics. The planted fault lengthens the stage 2 precharge device xp3 instead, to 5.75 um, found by sensor bench runs on the extracted sensor at 3.5, 4.5, 5, 5.5, 5.75, 6 and 12 um. At 5.75 um the count is 5 too high at ff and 0 C and within 0.35 of a count at tt and 27 C; at 5.5 um ff and 0 C reads 1.01 too high; at 6 um tt and 27 C fails too. The fault must be chosen again at the sizing study's point.
+     - The TSPC toggles at 1.5 GHz at ff and 0 C after extraction (row ``counter_fast``). The drawn ring runs at 413 MHz there, so the margin is still wide: lengthening the output stage's clock device xn4 to the 20 um model limit left the cell counting on schematics. The planted fault first lengthened the stage 2 precharge device xp3 to 5.75 um, which counted 5 too high at the plain ring and escaped at the split ring. It now shortens the keeper on qb to 0.3 um, so that stage 3's pull-up stalls against it: at the split ring after RC extraction the sensor bench reads -2.73 at ff and 0 C (edges missed) and +0.26 at tt and 27 C (signoff run at commit 1b05bcd and a copy with the patch). The fault must be chosen again at the sizing study's point.
    * - R6
      - medium
      - A 50 ns window never toggles bits 6 to 12, so a broken upper bit or a short LOAD gap passes.
      - The counter and sensor benches preset the counter just below a carry through every bit and load at the minimum gap as well as the maximum.
-     - ``benches/counter.sp`` presets 4092 so that the last of four edges carries through every bit into bit 12, and loads at the minimum gap and after 1 us (rows ``counter_fast``, ``counter_hot``, ``counter_slow``, ``counter_settling``). Its first 6 ns gap read 3968 for 4096 at ss and 100 C after extraction, and the gap is now 12 ns against a 9.75 ns full carry. ``benches/sensor.sp`` does the same on the whole sensor, with the preset set from the counted edges so that the last one makes the full carry, and loads 14 ns and 1 us after EN falls (rows ``edges_counted`` and ``sensor_loads``, met at every corner).
+     - ``benches/counter.sp`` presets 4092 so that the last of four edges carries through every bit into bit 12, and loads at the minimum gap and after 1 us (rows ``counter_fast``, ``counter_hot``, ``counter_slow``, ``counter_settling``). Its first 6 ns gap read 3968 for 4096 at ss and 100 C after extraction, and the gap is now 12 ns against a full carry of 9.48 ns on RC netlists (10.41 ns with the earlier time step). ``benches/sensor.sp`` does the same on the whole sensor, with the preset set from the counted edges so that the last one makes the full carry, and loads 15 ns and 1 us after EN falls (rows ``edges_counted`` and ``sensor_loads``, met at every corner in the signoff run at commit 1b05bcd). The presets reach every piece of their nets after RC extraction (``benches/preset_post.tcl``, ``tests/preset_post.test``).
    * - R7
      - medium
      - An objective of ring power alone scores S 5 and S 9 nearly alike, while the counter takes about as much again.
      - F is ring power plus E_tail x f, with E_tail measured once on the transistor-level counter.
-     - ``lib/evaluate.tcl`` scores F as the ring power plus ``etail_fj`` x f(25 C), checked by hand in ``tests/evaluate.test`` (evaluate-score-power: 100 uW plus 64 fJ x 480 MHz is 130.72 uW). The value of ``etail_fj`` (139.4 fJ after extraction, 69.1 fJ on the kit's schematics) and the runs that measured it are given in Sensor ring design notes, Counter energy. At the drawn point F is 182.9 uW against the sensor bench's 186.4 uW at tt and 27 C, 1.9 % apart (Sensor ring design notes, Power against the optimiser's estimate).
+     - ``lib/evaluate.tcl`` scores F as the ring power plus ``etail_fj`` x f(25 C), checked by hand in ``tests/evaluate.test`` (evaluate-score-power: 100 uW plus 64 fJ x 480 MHz is 130.72 uW). The value of ``etail_fj`` (139.4 fJ after extraction, 69.1 fJ on the kit's schematics) and the runs that measured it are given in Sensor ring design notes, Counter energy. At the drawn plain ring F was 182.9 uW against the sensor bench's 186.4 uW at tt and 27 C, 1.9 % apart. At the split ring on RC netlists, with E_tail now holding the TSPC (201.7 fJ), F is 95.08 uW against 92.23 uW, 3.0 % apart, and the steps between the two are measured (Sensor ring design notes, Power against the optimiser's estimate).
    * - R8
      - medium
      - The constrained optimum sits on the binding limit, so about half of the mismatch samples fail.
@@ -91,7 +91,7 @@ Second review
 
 The second review read the plan and the specification and simulated nothing. Each case below was checked with the shortest run that would show it.
 
-**Case 1. The minimum LOAD gap leaves out the ring drain and the register set-up.** The case holds, and the counter bench showed it. After EN falls, an edge already in the loop still runs through the remaining stages and the buffer, and only then does the ripple through the 13 bits start. ``bin/dawnring drain --corner ss`` (``benches/ring_drain.sp`` on the extracted ring, 100 C, worst of eight phases) gives a last ``ring_out`` edge 1.69 ns after EN falls, against a period of 3.89 ns (with the TSPC as load, at 086d9e6). The counter bench (``benches/counter.sp``) chooses its preset so that the last edge makes the full carry. With a load 6 ns after that edge, chosen from a schematic ripple of 4.2 ns, the extracted counter and register at ss and 100 C read 3968 for 4096, since the full carry took 9.6 ns. The gap after the last edge is now 12 ns, held by the row ``counter_settling`` (full carry at most 11.5 ns, 9.75 ns measured), so the minimum gap from EN low is 1.69 + 12 = 13.7 ns. The sensor bench now loads 14 ns after EN falls, after a preset that makes the last counted edge carry through every bit, and its rows ``edges_counted`` and ``sensor_loads`` are met at every corner.
+**Case 1. The minimum LOAD gap leaves out the ring drain and the register set-up.** The case holds, and the counter bench showed it. After EN falls, an edge already in the loop still runs through the remaining stages and the buffer, and only then does the ripple through the 13 bits start. ``bin/dawnring drain --corner ss`` (``benches/ring_drain.sp`` on the extracted ring, 100 C, worst of eight phases) gave a last ``ring_out`` edge 1.69 ns after EN falls, against a period of 3.89 ns (with the TSPC as load, at 086d9e6), and 3.20 ns on the split ring after RC extraction (period 6.80 ns, at d2a5350). The counter bench (``benches/counter.sp``) chooses its preset so that the last edge makes the full carry. With a load 6 ns after that edge, chosen from a schematic ripple of 4.2 ns, the extracted counter and register at ss and 100 C read 3968 for 4096, since the full carry took 9.6 ns. The gap after the last edge is 12 ns, held by the row ``counter_settling``. On the split ring after RC extraction it holds the full carry to 11.8 ns, the gap less the register set-up of 0.18 ns measured by ``benches/setup.sp``, and 9.48 ns is measured. The minimum gap from EN low is the drain, the carry and the set-up with a margin of 1 ns, 15 ns. The sensor bench now loads 15 ns after EN falls, after a preset that makes the last counted edge carry through every bit, and its rows ``edges_counted`` and ``sensor_loads`` are met at every corner.
 
 **Case 2. The plain ring cannot meet the ratio and the residual together.** The case holds, with one correction. A counter reads frequency, so it is the frequency that must fall linearly with temperature, and the period must then rise faster than linearly, not slower. A ring whose period rises exactly linearly at a ratio of 1.15 leaves 1.85 C in a five-point fit of the 4 us counts (1.79 C without the counter's rounding), as the case says. Schematic runs bear out the rest. Of 288 plain five-stage rings on the plan's grid, none with a ratio of 1.15 or more has a residual under 3.06 C, and three, five and nine stages do no better. Wider NMOS, series resistors and a split-bias current-starved ring were then tried (Sensor ring: topology study). A seven-stage ring whose pull-up current copies an NMOS (falling with temperature) and whose pull-down current copies a PMOS (rising with temperature) meets the ratio, the residual and the resolution at all five corners and in all 30 mismatch samples on schematics, with a worst residual of 1.48 C at fs and so without margin. The drawn ring is still the plain one, and its rows stay open after extraction. The case stays open under ``dawnring:study:sizing`` in ``signoff/pending``: the sizing study must draw the split ring and close the rows after extraction with margin.
 
@@ -127,7 +127,7 @@ The plan was revised for the split-bias starved ring, and one more reviewer read
      - high
      - starved_tspc and the crossings are set at one ring frequency, and redrawing the ring or choosing a new point moves it. A patch of ``design/sensor.point`` stops applying once the optimiser rewrites the file.
      - The TSPC sizes live in ``design/tspc.point``, which the optimiser never writes. The fault is set again at each new ring, and the crossings run with the short benches before the long form.
-     - ``design/tspc.point`` holds the five TSPC sizes, read by ``layout/netlist.tcl`` and ``layout/build.tcl`` through ``point::read_tspc`` (``tests/point.test``, point-tspc-*, and ``tests/netlist.test``, netlist-tspc-*). ``bin/dawnring optimise --write`` rewrites only the variables' lines of ``design/sensor.point``. The starved_tspc patch now edits ``design/tspc.point``. At the split ring it escapes (listed in ``signoff/pending`` with its figures), so it is not set again yet. The crossings are not built yet.
+     - ``design/tspc.point`` holds the five TSPC sizes, read by ``layout/netlist.tcl`` and ``layout/build.tcl`` through ``point::read_tspc`` (``tests/point.test``, point-tspc-*, and ``tests/netlist.test``, netlist-tspc-*). ``bin/dawnring optimise --write`` rewrites only the variables' lines of ``design/sensor.point``. The starved_tspc patch edits ``design/tspc.point`` and was set again at the split ring (the keeper 0.3 um long), where signoff's faults check reports it caught at -2.73 counts at ff and 0 C in the run at commit 1b05bcd, with tt and 27 C at +0.26 in a copy with the patch. It sits in a narrow window of keeper lengths (Sensor ring design notes, Planted faults). The crossings are not built yet.
    * - R18
      - high
      - A process monitor on the sensor's EN would draw over 400 uW per conversion and overflow 13 bits.
