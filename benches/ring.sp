@@ -70,7 +70,7 @@ foreach t 0 25 50 75 100 25
       if rises gt 2
         meas tran t_early when v(ring_out)=0.9 rise=2
         meas tran t_later when v(ring_out)=0.9 rise=3
-        let stop = 1.3 * (0.25n + needed * (t_later - t_early))
+        let stop = 1.15 * (0.25n + needed * (t_later - t_early))
         let step = (t_later - t_early) / 200
       end
     end
@@ -99,8 +99,9 @@ foreach t 0 25 50 75 100 25
     let crossings = nint(mean(bit_changes and inside) * length(inside))
     let r_$key = crossings / 2 / (t_last - t_first)
   end
-  * The next pass starts from this period, with room to spare
-  let stop = 1.3 * (0.25n + needed / f_$key)
+  * The next pass is sized from this period with 15 % to spare, over the
+  * 3 to 6 % that each 25 C step slows the ring and its start-up
+  let stop = 1.15 * (0.25n + needed / f_$key)
   let step = 1 / (f_$key * 200)
 end
 let f_ratio = f_t0 / f_t100
