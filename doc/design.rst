@@ -896,3 +896,101 @@ The first setting lengthened stage 2's precharge device xp3 from 0.15 to 5.75 um
 
 At the split ring ``ring_out`` falls more slowly (0.58 to 0.65 ns from 90 to 10 %, against 0.38 to 0.46 ns at the plain ring), so xp3 has longer to hold y up. In a throw-away run of the shortened bench with xp3 at 5.75 um, y stopped at 0.72 to 1.06 V and qb rose to at most 0.31 V, so no count was added (+0.32 at ff and 0 C, +0.18 at tt and 27 C, in the sweep table). This agrees with the +0.16 that the signoff run at a3969b0 read at ff and 0 C with that setting on the capacitance-only sensor, where the fault escaped.
 
+
+CI run time
+-----------
+
+``.ci/run`` ran on a fresh clone at commit 1b05bcd with an empty HOME, pinned to two cores (``taskset -c 6,7``), and took 40.6 minutes (2437 s). The Debian packages were already installed, so the set-up only checked them. Each line of its output was stamped with the seconds since the start, and the benches' run times come from the run folders that signoff left (the deck written to the log or post script finished). Other work ran on the machine's other six cores at the same time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Wall time
+     - Core time
+     - Runs
+   * - Set-up and ``make build`` (Magic draws every cell, netlists typed out)
+     - 1 s
+     - 1 s
+     -
+   * - Unit tests, ``tclsh tests/all.tcl`` (315 tests)
+     - 114 s
+     - 114 s
+     -
+   * - signoff lock and rebuilt
+     - 1 s
+     -
+     -
+   * - signoff DRC and LVS, 13 cells each
+     - 13 s
+     -
+     - beside the first spec runs
+   * - signoff PEX, RC extraction of 13 cells
+     - 86 s
+     -
+     - beside the first spec runs
+   * - spec, ring bench at the five corners
+     -
+     - 374 s
+     - 5, 75 s each
+   * - spec, ring bench over 30 samples at tt
+     -
+     - 2091 s
+     - 30, 70 s each
+   * - spec, sensor bench
+     -
+     - 1087 s
+     - 11, 99 s each
+   * - spec, counter bench
+     -
+     - 118 s
+     - 3
+   * - spec, counter energy bench
+     -
+     - 374 s
+     - 1
+   * - spec, whole check
+     - 2198 s
+     - 4044 s of benches
+     - 50
+   * - faults, all five
+     - 122 s
+     -
+     - starved_tspc rebuilds and runs one sensor bench
+   * - Total
+     - 2437 s
+     -
+     -
+
+The spec check took 176 s more than half of its benches' core time, for the extraction of the benches' cells and the counter energy bench, which ran last and alone for about five minutes. Its row now comes ahead of the counter rows (commit after 1b05bcd), so that it starts beside them.
+
+Two changes made the RC netlists affordable. The counter and sensor benches take their step from the truncation error (Counter bench, Time step), which brought a sensor run from 396 s to about 100 s. Without it the eleven sensor runs alone would have taken about 73 core-minutes. The ring bench sizes each pass with 15 % to spare in place of 30 %, which gave the same figures to every printed digit at tt, sf and fs and cut a run from 68 to 61 s (throw-away copies of the signoff runs at 1b05bcd, not committed). That change came after the timed run.
+
+Budget
+~~~~~~
+
+CI must end within 60 minutes on two cores, and it will have to sign off the process monitor and the supply-compensated variant as well. The variant has a ring, bias and extraction of its own and runs the ring and sensor benches again, and the monitor adds a plain ring and its counter at the five corners. We set these shares of the 60 minutes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Share
+     - Now
+   * - Set-up, build, unit tests
+     - 3 min
+     - 1.9 min
+   * - Sensor: signoff's checks, ring, sensor, counter and energy benches, faults
+     - 28 min
+     - 38.7 min
+   * - Supply-compensated variant: its checks, ring and sensor benches
+     - 22 min
+     - not built
+   * - Process monitor: its ring and counter benches
+     - 4 min
+     - not built
+   * - Margin
+     - 3 min
+     -
+
+The sensor is over its share by about 11 minutes, and the ring bench over its 30 samples is most of it (35 of the 67 core-minutes of benches). The 15 % sizing takes about 2 minutes off. Runs we measured but did not take: at 100 time steps a period with ``trtol=1`` a ring run took 42 s against 68 s, but its frequencies read 0.13 % low against 400 steps a period, where 200 steps read 0.02 % low (throw-away copies of the tt run at a3969b0, not committed). That is about one count in 800 at every temperature, so it was left for the sizing study to weigh. Not yet tried: leaving the 10 mV supply pass out of the 30 samples, since no row reads the supply error of a sample, which is one pass in six of each sample's run. Until the variant and the monitor are built the present CI fits with 19 minutes to spare.

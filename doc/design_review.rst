@@ -137,4 +137,4 @@ The plan was revised for the split-bias starved ring, and one more reviewer read
      - medium
      - The supply-compensated variant and the monitor add about 22 minutes of CI, the run times predate RC extraction, and signing off only the default configuration leaves the variant's supply row ungated.
      - Run times measured on RC netlists, one budget for every configuration, and CI signs off every configuration.
-     - Partly. The ring bench now runs on RC netlists, where a run takes 78 to 89 s of one core in ``signoff run signoff/sensor.toml`` at commit 909a160, against the plan's 30 s for capacitance-only netlists. In throw-away runs of the earlier deck at commit 72310a5 (not committed) a run took about 560 s. KLU, a first temperature sized from its period and 21 measured periods in place of 41 brought it down. ``.ci/run`` on a fresh clone at commit 7cc75c6 took 38 min on two cores, 35.4 of them in the spec check. The budget for every configuration is not written yet.
+     - Partly. Every block is now extracted with RC, and ``.ci/run`` on a fresh clone at commit 1b05bcd on two cores took 40.6 minutes, each group timed (Sensor ring design notes, CI run time): unit tests 114 s, the spec check 2198 s with 67 core-minutes of benches (ring 41, sensor 18, counter 2, counter energy 6), faults 122 s. The counter and sensor benches take their step from the truncation error, which cut a sensor run from 396 s to about 100 s, and the ring bench sizes its passes more tightly with the same figures. The budget for all three configurations is written, with 28 minutes for the sensor, and the sensor is about 11 minutes over it, mostly in the ring bench's 30 samples. The cheaper ring runs that would close it are measured but not taken, so CI does not yet have room for the variant and the monitor.
