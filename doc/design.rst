@@ -449,7 +449,7 @@ Counter bench
 Presets
 ^^^^^^^
 
-Both benches run without ``uic``, so ngspice holds every net named by an ``.ic`` at its level while it solves the initial operating point. RC extraction splits a net into pieces joined by wire resistance (``xcounter.xbits_xbit1_a_1108_47__a_3546_47n1`` is one of the pieces of bit 1's slave node), and the pieces follow the named one through the wiring. ``benches/preset_post.tcl``, the post script of both benches, reads every initial solution in the run's log and fails the run when a piece sits more than a tenth of VDD from its net, when the log has no initial solution (a run with ``uic``, where the pieces would start at 0 V) or when ngspice warned of a preset net that the netlist lacks. It prints ``preset_nets``, ``preset_pieces`` and ``preset_offset_mv``, the largest distance of a piece from its net. On the RC-extracted counter at ff and 0 C it found 50 preset nets with 428 pieces, the farthest 134 mV from its net (``signoff run signoff/sensor.toml`` at commit 1b05bcd). That piece belongs to a master latch's inverted node, which the latch's open input gate pulls against the preset while the operating point is solved.
+Both benches run without ``uic``, so ngspice holds every net named by an ``.ic`` at its level while it solves the initial operating point. RC extraction splits a net into pieces joined by wire resistance (``xcounter.xbits_xbit1_a_1108_47__a_3546_47n1`` is one of the pieces of bit 1's slave node), and the pieces follow the named one through the wiring. ``benches/preset_post.tcl``, the post script of both benches, reads every initial solution in the run's log and fails the run when a piece sits more than a tenth of VDD from its net, when the log has no initial solution (a run with ``uic``, where the pieces would start at 0 V) or when ngspice warned of a preset net that the netlist lacks. It prints ``preset_nets``, ``preset_pieces`` and ``preset_offset_mv``, the largest distance of a piece from its net. On the RC-extracted counter at ff and 0 C it found 50 preset nets with 428 pieces, the farthest 134.1 mV from its net (``signoff run signoff/sensor.toml`` at commit 1b05bcd). That piece belongs to a master latch's inverted node, which the latch's open input gate pulls against the preset while the operating point is solved.
 
 The kit's schematics spell the flip-flops' inner nets with a trailing # (``a_1108_47#``) and Magic's extraction drops it. ngspice stops with an ``.ic syntax error`` on a preset net that the netlist lacks when the level is an expression, and only warns when it is a plain number, so one deck cannot carry both spellings, and the ``.if`` of ngspice 45 breaks the kit's model parameters when a deck holds one. ``benches/counter_preset.tcl`` therefore writes the preset block into ``benches/counter.sp`` and ``benches/sensor.sp`` and writes ``benches/counter_kit.sp`` and ``benches/sensor_kit.sp``, the same decks spelled for the schematics, which signoff takes with ``-D presets=_kit`` (``[vars]`` of ``signoff/sensor.toml``). With the decks of commit d43fec3, ``signoff sim signoff/sensor.toml counter --corner ff --schematic --at f_clk=1.5e9 -D presets=_kit`` read every load exact at 0 and 100 C. ngspice leaves nodes with # out of its initial solution, so on the schematics the post script checks only the two preset nets of our own TSPC. Schematic nets are never split.
 
@@ -458,7 +458,7 @@ The kit's schematics spell the flip-flops' inner nets with a trailing # (``a_110
 Time step
 ^^^^^^^^^
 
-Both benches tighten ngspice's truncation-error tolerance (``trtol``) from 7 to 1 and let the step grow to 2 ns, so that it is small through the edges and large through the idle 1 us gap. With the default tolerance the step limit decided the answer on the RC-extracted counter at ff and 0 C: the full carry read 6.86, 6.20 and 2.28 ns at limits of 0.2, 0.1 and 0.5 ns, and at 1 and 2 ns the 4093 pass lost 256 counts. With ``trtol=1`` it read 5.8846 ns at both 0.1 and 2 ns with every load exact, and the run took 48 s of one core against 208 s. On the sensor at tt and 27 C the change moved the window's ring frequency from 192.27 to 193.23 MHz (the ring bench gives 194.7 MHz at 25 C), the power from 93.86 to 95.45 uW and the count error from +0.19 to +0.17, and the run took 112 s against 396 s. Gear integration at the default tolerance agreed with itself at 0.2 and 2 ns (5.41 ns) but not at 0.05 ns (5.98 ns), and read the window's ring at 201 to 206 MHz, so it was not taken. These were throw-away copies of the runs of ``signoff sim`` at commit 1c28e9f with signoff's own ``.spiceinit``, not committed.
+Both benches tighten ngspice's truncation-error tolerance (``trtol``) from 7 to 1 and let the step grow to 2 ns, so that it is small through the edges and large through the idle 1 us gap. With the default tolerance the step limit decided the answer on the RC-extracted counter at ff and 0 C: the full carry read 6.86, 6.20 and 2.28 ns at limits of 0.2, 0.1 and 0.5 ns, and at 1 and 2 ns the 4093 pass lost 256 counts (those two runs without signoff's ``.spiceinit``). With ``trtol=1`` it read 5.8846 ns at both 0.1 and 2 ns with every load exact, and the run took 48 s of one core against 208 s. On the sensor at tt and 27 C the change moved the window's ring frequency from 192.27 to 193.23 MHz (the ring bench gives 194.7 MHz at 25 C), the power from 93.86 to 95.45 uW and the count error from +0.19 to +0.17, and the run took 112 s against 396 s. Gear integration at the default tolerance agreed with itself at 0.2 and 2 ns (5.41 ns) but not at 0.05 ns (5.98 ns), and read the window's ring at 201 to 206 MHz, so it was not taken. These were throw-away copies of the runs of ``signoff sim`` at commit 1c28e9f, with signoff's own ``.spiceinit`` unless stated, not committed.
 
 The project's own rows in ``signoff/sensor.toml`` hold ``count_error`` between -1 and 1 and ``loads_differ`` at 0 at ff and 0 C (1.5 GHz), at ff and 100 C (1.5 GHz, the leakiest hold) and at ss and 100 C (250 MHz, the slowest ring), and ``settle_ns`` at most 11.8 ns at ss and 100 C (the minimum gap less the register set-up, below). ``signoff run signoff/sensor.toml`` at commit 1b05bcd gave, on the cells extracted with resistance and capacitance:
 
@@ -482,7 +482,7 @@ The project's own rows in ``signoff/sensor.toml`` hold ``count_error`` between -
      - 0, 0, 0, 0
      - 9.48 ns
 
-Every preset piece started within 134 mV of its net (``preset_offset_mv``, 428 pieces). On the capacitance-only extraction, the run at a3969b0 gave 5.64, 5.62 and 9.78 ns.
+Every preset piece started within 134.1 mV of its net (``preset_offset_mv``, 428 pieces). On the capacitance-only extraction, the run at a3969b0 gave 5.64, 5.62 and 9.78 ns.
 
 Until the split ring the two drivers were copies of ``ring_inv_f1``, the plain ring inverter, and the run at 14322d3 gave 5.63, 5.60 and 9.75 ns with every load exact. A first version loaded 6 ns after the last edge, from a schematic run that settled in 4.2 ns at ss and 100 C. Run on the extracted cells with ``signoff sim signoff/sensor.toml counter --corner ss`` before it was committed, the full carry took 9.6 ns there, and the load at 6 ns read 3968 for 4096 (bits 7 to 12 not yet moved) in the first pass and 1 for 4097 in the second. This is case 1 of the second review.
 
@@ -622,7 +622,7 @@ On the RC netlists at ss and 100 C each pass's two loads agreed at the 15 ns gap
 
 The ring's start-up keeps the count error off 0 (+0.26 to +0.34 of a count in the run below), since the window opens some way ahead of the first rising edge.
 
-``signoff run signoff/sensor.toml`` at commit 1b05bcd gave, on the sensor extracted with resistance and capacitance (every load of both passes agreed, bit 0 was held in both states at every corner, and every one of the 430 preset pieces started within 134 mV of its net):
+``signoff run signoff/sensor.toml`` at commit 1b05bcd gave, on the sensor extracted with resistance and capacitance (every load of both passes agreed, bit 0 was held in both states at every corner, and every one of the 430 preset pieces started within 133.3 mV of its net):
 
 .. list-table::
    :header-rows: 1
