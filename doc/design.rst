@@ -748,7 +748,7 @@ The sensor bench's time step also moves its ring. With steps of at most 0.2 ns t
 Planted faults
 --------------
 
-Each planted fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, with a ``[[fault]]`` entry in ``signoff/sensor.toml``. Four are caught at the split ring. starved_tspc has been set again for the RC-extracted split ring, where the sensor bench with it misses edges at ff and 0 C (below), but the faults check itself has not been run on the new setting.
+Each planted fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, with a ``[[fault]]`` entry in ``signoff/sensor.toml``. All five are caught in ``signoff run signoff/sensor.toml`` at commit 1b05bcd, starved_tspc with a count error of -2.73 at ff and 0 C. Its figures below were taken before the benches' change of time step and window (Counter bench, Time step), and a copy of 1b05bcd with the patch applied reads -2.73 at ff and 0 C and +0.26 at tt and 27 C.
 
 .. list-table::
    :header-rows: 1
