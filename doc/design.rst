@@ -748,7 +748,7 @@ The sensor bench's time step also moves its ring. With steps of at most 0.2 ns t
 Planted faults
 --------------
 
-Each planted fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, with a ``[[fault]]`` entry in ``signoff/sensor.toml``. All five are caught in ``signoff run signoff/sensor.toml`` at commit 1b05bcd, starved_tspc with a count error of -2.73 at ff and 0 C. Its figures below were taken before the benches' change of time step and window (Counter bench, Time step), and a copy of 1b05bcd with the patch applied reads -2.73 at ff and 0 C and +0.26 at tt and 27 C.
+Each planted fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, with a ``[[fault]]`` entry in ``signoff/sensor.toml``. All five are caught in ``signoff run signoff/sensor.toml`` at commit 1b05bcd, starved_tspc with a count error of -2.73 at ff and 0 C. Its figures below were taken before the benches' change of time step and window (Counter bench, Time step), and a copy of commit d6e9bcb (the same benches and cells) with the patch applied reads -2.73 at ff and 0 C and +0.26 at tt and 27 C in ``signoff sim signoff/sensor.toml sensor``.
 
 .. list-table::
    :header-rows: 1
