@@ -451,7 +451,7 @@ Presets
 
 Both benches run without ``uic``, so ngspice holds every net named by an ``.ic`` at its level while it solves the initial operating point. RC extraction splits a net into pieces joined by wire resistance (``xcounter.xbits_xbit1_a_1108_47__a_3546_47n1`` is one of the pieces of bit 1's slave node), and the pieces follow the named one through the wiring. ``benches/preset_post.tcl``, the post script of both benches, reads every initial solution in the run's log and fails the run when a piece sits more than a tenth of VDD from its net, when the log has no initial solution (a run with ``uic``, where the pieces would start at 0 V) or when ngspice warned of a preset net that the netlist lacks. It prints ``preset_nets``, ``preset_pieces`` and ``preset_offset_mv``, the largest distance of a piece from its net. On the RC-extracted counter at ff and 0 C it found 50 preset nets with 428 pieces, the farthest 134.1 mV from its net (``signoff run signoff/sensor.toml`` at commit 1b05bcd). That piece belongs to a master latch's inverted node, which the latch's open input gate pulls against the preset while the operating point is solved.
 
-The kit's schematics spell the flip-flops' inner nets with a trailing # (``a_1108_47#``) and Magic's extraction drops it. ngspice stops with an ``.ic syntax error`` on a preset net that the netlist lacks when the level is an expression, and only warns when it is a plain number, so one deck cannot carry both spellings, and the ``.if`` of ngspice 45 breaks the kit's model parameters when a deck holds one. ``benches/counter_preset.tcl`` therefore writes the preset block into ``benches/counter.sp`` and ``benches/sensor.sp`` and writes ``benches/counter_kit.sp`` and ``benches/sensor_kit.sp``, the same decks spelled for the schematics, which signoff takes with ``-D presets=_kit`` (``[vars]`` of ``signoff/sensor.toml``). With the decks of commit d43fec3, ``signoff sim signoff/sensor.toml counter --corner ff --schematic --at f_clk=1.5e9 -D presets=_kit`` read every load exact at 0 and 100 C. ngspice leaves nodes with # out of its initial solution, so on the schematics the post script checks only the two preset nets of our own TSPC. Schematic nets are never split.
+The kit's schematics spell the flip-flops' inner nets with a trailing # (``a_1108_47#``) and Magic's extraction drops it. ngspice stops with an ``.ic syntax error`` on a preset net that the netlist lacks when the level is an expression, and only warns when it is a plain number, so one deck cannot carry both spellings, and the ``.if`` of ngspice 45 breaks the kit's model parameters when a deck holds one. ``benches/counter_preset.tcl`` therefore writes the preset block into ``benches/counter.sp`` and ``benches/sensor.sp`` and writes ``benches/counter_kit.sp`` and ``benches/sensor_kit.sp``, the same decks spelled for the schematics, which signoff takes with ``-D presets=_kit`` (``[vars]`` of ``signoff/sensor.toml``). With the decks of commit d43fec3, ``signoff sim signoff/sensor.toml counter --corner ff --schematic --at f_clk=1.5e9 -D presets=_kit`` read every load exact at 0 and 100 C, and ``signoff sim signoff/sensor.toml sensor --corner tt --at temp=27 --schematic -D presets=_kit`` at commit 7164407 counted 7 edges at 361.6 MHz with a count error of +0.26, both loads of each pass agreeing and bit 0 held in both states. ngspice leaves nodes with # out of its initial solution, so on the schematics the post script checks only the two preset nets of our own TSPC. Schematic nets are never split.
 
 ``tests/preset_post.test`` runs stand-ins of a split net: both pieces reached, a piece held away by a stronger driver (fails), a net that the netlist lacks (ngspice stops, and with a plain-number level the post script fails), ``uic`` (fails), the # spelling on a kit-like cell and the plain spelling there (ngspice stops). Logs written by hand check a piece 0.179 V and 0.181 V from its net at 1.8 V, the worst of two pieces in both orders, a second solution, a top-level net whose pieces sit inside the instance it feeds, and a missing or garbled log. It also holds the four decks equal to what the generator writes.
 
