@@ -1,8 +1,10 @@
 Ring oscillator bench: frequency over temperature, supply power and supply sensitivity
 * ring_out clocks tspc_toggle, the first counter bit, on a supply of its own.
-* Each pass runs until ring_out has risen settle + periods + 1 times, and the
-* frequency is taken over the periods + 1 whole periods from the settle-th
-* rise to the last. The sixth pass repeats 25 C with every supply 10 mV high.
+* Each pass runs until ring_out has risen settle + span times, and the
+* frequency is taken over the span of whole periods from the settle-th rise
+* to the last. The sixth pass repeats 25 C with every supply 10 mV high. It is
+* left out of mismatch samples, where the kit's MC_MM_SWITCH is 1, since no
+* row reads the supply error of a sample.
 
 .param vdd=1.8
 Vdd vdd 0 {vdd}
@@ -11,12 +13,15 @@ Ven en 0 pwl(0 0 0.2n 0 0.25n {vdd})
 Xring en ring_out vdd 0 ring
 Vclear clear 0 0
 Xload ring_out clear bit0 bit0_n vdd_load 0 tspc_toggle
+Vmismatch mismatch 0 {MC_MM_SWITCH}
 
 .control
 * Loop state and results live in the const plot, since each tran opens a new plot
+* Bit 0 toggles at every rise, so the ring's load, and its period, alternate
+* between two values. An even span holds as many of each.
 let settle = 6
-let periods = 20
-let needed = settle + periods + 1
+let span = 10
+let needed = settle + span
 let stop = 4n
 let step = 10p
 let tries = 0
@@ -42,10 +47,15 @@ let f_ratio = 0
 let power_uw = 0
 let pass = 0
 let vplus = 0
+let mismatch_on = 0
 foreach t 0 25 50 75 100 25
   let pass = pass + 1
   set key = t$t
   if pass = 6
+    let mismatch_on = v(mismatch)[0] gt 0.5
+    if mismatch_on
+      break
+    end
     set key = t25_vplus
     alterparam vdd = $&vplus
     reset
@@ -87,10 +97,9 @@ foreach t 0 25 50 75 100 25
   let f_$key = (needed - settle) / (t_last - t_first)
   let power_$key = -supply * v(vdd)[0] * 1e6
 
-  * Bit-0 rises per second over the same span, as a check on f. The span
-  * holds needed - settle ring periods, an odd number, so bit 0's rises alone
-  * would read one high or one low by its phase. Its crossings both ways are
-  * halved instead, each counted if the sample after it lies in [t_first, t_last).
+  * Bit-0 rises per second over the same span, as a check on f. Bit 0's
+  * crossings both ways are halved, each counted if the sample after it lies
+  * in [t_first, t_last), so that a span of either parity reads exactly.
   if pass lt 6
     let bit_high = v(bit0) gt 0.5 * v(vdd_load)[0]
     let bit_changes = bit_high[1,$&last] ne bit_high[0,$&before]
@@ -111,7 +120,10 @@ print f_t25
 print f_t50
 print f_t75
 print f_t100
-print f_t25_vplus
+print mismatch_on
+if mismatch_on = 0
+  print f_t25_vplus
+end
 print r_t0
 print r_t25
 print r_t50

@@ -38,7 +38,19 @@ proc main {arguments} {
 
     set figures [spice::figures [spice::slurp $log]]
     set frequencies [lmap t $temperatures {spice::figure $figures f_t$t}]
-    set raised [spice::figure $figures f_t25_vplus]
+
+    # A mismatch sample runs no raised-supply pass, so it has no supply error
+    set mismatch [spice::figure $figures mismatch_on]
+    if {$mismatch != 0 && $mismatch != 1} {
+        error "mismatch_on = $mismatch is neither 0 nor 1"
+    }
+    set sample [expr {$mismatch == 1}]
+    if {$sample && [dict exists $figures f_t25_vplus]} {
+        error "a mismatch sample printed f_t25_vplus, but its pass is left out of samples"
+    }
+    if {!$sample} {
+        set raised [spice::figure $figures f_t25_vplus]
+    }
     set rates [lmap t $temperatures {spice::figure $figures r_t$t}]
 
     # Counts in the 4 us window
@@ -48,8 +60,10 @@ proc main {arguments} {
 
     # Reading change at 25 C for 10 mV more supply, taken on the unrounded
     # count so that the counter's rounding does not hide it
-    set counts_raised [expr {($raised - [lindex $frequencies 1]) * $::calibrate::window}]
-    set supply_error [expr {[dict get $fit slope] * $counts_raised}]
+    if {!$sample} {
+        set counts_raised [expr {($raised - [lindex $frequencies 1]) * $::calibrate::window}]
+        set supply_error [expr {[dict get $fit slope] * $counts_raised}]
+    }
 
     # Ring frequency against twice the bit-0 rate, the worst temperature
     set gap 0.0
@@ -75,7 +89,9 @@ proc main {arguments} {
     puts [format "resolution_c = %.5f" [calibrate::resolution $temperatures $counts]]
     puts [format "trim_slope = %.6g" $slope]
     puts [format "trim_error_c = %.4f" [dict get $trim error]]
-    puts [format "supply_error_c = %.4f" $supply_error]
+    if {!$sample} {
+        puts [format "supply_error_c = %.4f" $supply_error]
+    }
     puts [format "edge_gap_pct = %.4f" $gap]
     puts [format "bow_k = %.5f" $bow]
 }

@@ -2,11 +2,11 @@ source [file join [file dirname [file normalize [info script]]] setup.tcl]
 package require dawnring::spice
 
 # The ring bench's own measurement, run on stand-in cells whose answers are known
-proc bench_on {cells} {
+proc bench_on {cells {seed ""}} {
     global root
     set body [spice::body [file join $root benches ring.sp]]
-    set deck [spice::compose "ring bench on $cells" tt 1.8 [list [file join $root tests cases $cells.spice]] $body]
-    return [spice::figures [spice::run [makeDirectory bench-$cells] $deck]]
+    set deck [spice::compose "ring bench on $cells" tt 1.8 [list [file join $root tests cases $cells.spice]] $body $seed]
+    return [spice::figures [spice::run [makeDirectory bench-$cells$seed] $deck]]
 }
 
 # The post script on a bench's log, with a plain point for its trim slope
@@ -40,10 +40,10 @@ test ring-bench-power {supply power at 25 C in uW, positive} -body {
 
 test ring-bench-dead {a ring that never starts gives no frequency} -body {
     bench_on ring_dead
-} -returnCodes error -match glob -result "*ring_out gave 0 of 27 rising edges*"
+} -returnCodes error -match glob -result "*ring_out gave 0 of 16 rising edges*"
 
 # Bit 0 of the stand-in changes state at every rise of ring_out, on the same
-# phase, so its crossings in the span of 21 ring periods number 21 exactly
+# phase, so its crossings in the span of 10 ring periods number 10 exactly
 # and twice its rate is f. The span's ends fall on bit-0 edges here, the
 # hardest case for counting them.
 
@@ -58,7 +58,7 @@ test ring-bench-edges-divided {an exact divide-by-two reads no gap} -body {
 } -result 0.0000
 
 test ring-bench-edges-undivided {a bit 0 that does not divide reads 100 %} -body {
-    # 42 crossings in 21 periods, so r = f and |f - 2 r| / f = 1
+    # 20 crossings in 10 periods, so r = f and |f - 2 r| / f = 1
     set undivided [bench_on ring_undivided]
     list [near [spice::figure $undivided r_t0] 5e8 1e-3] \
         [spice::figure [post_on ring_undivided] edge_gap_pct]
@@ -66,9 +66,9 @@ test ring-bench-edges-undivided {a bit 0 that does not divide reads 100 %} -body
 
 # The 0 C pass on the schematic cells of the design point, with the
 # waveforms written out. Bit 0's rises are counted again from them in Tcl,
-# only its rising crossings of mid-supply this time. The span holds 21 ring
-# periods, so the deck's rate gives 10.5 rises and the waveform 10 or 11 by
-# bit 0's phase. A rate off by two would give 21 or 5.25.
+# only its rising crossings of mid-supply this time. The span holds 10 ring
+# periods, an even number, so the deck's rate gives 5 rises and the waveform
+# 5 whatever bit 0's phase. A rate off by two would give 10 or 2.5.
 
 test ring-bench-edges-schematic {bit-0 rises from the deck and from its waveform} -body {
     set folder [makeDirectory bench-schematic]
@@ -102,6 +102,21 @@ test ring-bench-edges-schematic {bit-0 rises from the deck and from its waveform
         set previous [list $bit $ring]
     }
     list $ring_rises [format %.2f $deck_rises] $bit_rises
-} -match regexp -result {^21 10\.50 1[01]$}
+} -result {10 5.00 5}
+
+# A seed draws a mismatch sample from the kit's tt_mm, whose MC_MM_SWITCH is
+# 1, and the bench leaves the raised-supply pass out of it
+
+test ring-bench-sample {a mismatch sample runs five passes} -body {
+    set sample [bench_on ring_standin 7]
+    list [expr {[spice::figure $sample mismatch_on] == 1}] [dict exists $sample f_t25_vplus] \
+        [near [spice::figure $sample f_t100] 4.5e8 1e-3] \
+        [expr {[spice::figure $figures mismatch_on] == 0}] [dict exists $figures f_t25_vplus]
+} -result {1 0 1 1 1}
+
+test ring-bench-sample-post {the post script on the sample prints no supply error} -body {
+    set posted [post_on ring_standin7]
+    list [dict exists $posted supply_error_c] [spice::figure $posted count_step_min]
+} -result {0 50}
 
 cleanupTests

@@ -179,6 +179,32 @@ test ring-post-no-folder {no log named and no SIGNOFF_DIR} -body {
     list $code [regsub {\nchild process exited abnormally$} $output ""]
 } -result {1 {ring_post: SIGNOFF_DIR is not set and no log was given}}
 
+# A mismatch sample runs no raised-supply pass, so it prints no supply error,
+# and its other figures are those of the same log as a nominal run
+
+test ring-post-sample {a mismatch sample has every figure but the supply error} -body {
+    set nominal [post good.log]
+    set sample [post sample.log]
+    set same [expr {[dict remove $nominal supply_error_c] eq $sample}]
+    list [dict exists $sample supply_error_c] [dict exists $nominal supply_error_c] $same
+} -result {0 1 1}
+
+test ring-post-sample-vplus {a mismatch sample that printed the raised-supply pass} -body {
+    post sample_vplus.log
+} -returnCodes error -result "ring_post: a mismatch sample printed f_t25_vplus, but its pass is left out of samples"
+
+test ring-post-no-vplus {a nominal run without the raised-supply pass} -body {
+    post no_vplus.log
+} -returnCodes error -result "ring_post: spice: no figure f_t25_vplus"
+
+test ring-post-no-mismatch {a log without the mismatch flag} -body {
+    post no_mismatch.log
+} -returnCodes error -result "ring_post: spice: no figure mismatch_on"
+
+test ring-post-mismatch-half {a mismatch flag that is neither 0 nor 1} -body {
+    post mismatch_half.log
+} -returnCodes error -result "ring_post: mismatch_on = 5.000000e-01 is neither 0 nor 1"
+
 # The deck and the post script together, on stand-in cells whose answer is
 # known: 487.5 MHz at 25 C rises by 0.1 % for 10 mV, which is 1.95 counts in
 # 4 us and -0.975 C on the -0.5 C per count line. 500 and 450 MHz give
