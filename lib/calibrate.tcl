@@ -204,8 +204,13 @@ proc ::calibrate::spec_limits {path} {
                 error "calibrate: $path:$number: $key = $value is not a string"
             }
             dict set row $key $value
-        } elseif {$key eq "stretch" && $value eq "true"} {
-            dict set row stretch 1
+        } elseif {$key eq "stretch"} {
+            if {$value ni {true false}} {
+                error "calibrate: $path:$number: stretch = $value is neither true nor false"
+            }
+            if {$value} {
+                dict set row stretch 1
+            }
         }
     }
     return $rows

@@ -234,6 +234,22 @@ test calibrate-limits-no-name {a row without its name} -body {
     calibrate::spec_limits $path
 } -returnCodes error -match glob -result "*has no name or figure"
 
+# A stretch row gates nothing, so only stretch = true leaves the constraints
+
+test calibrate-limits-stretch {rows with stretch true, false and none} -body {
+    set path [makeFile [join {
+        {[[spec]]} {name = "kept"} {figure = "ring.residual_c"} {max = 1.5} {stretch = false} {}
+        {[[spec]]} {name = "dropped"} {figure = "ring.supply_error_c"} {max = 1} {stretch = true} {}
+        {[[spec]]} {name = "plain"} {figure = "ring.f_ratio"} {min = 1.15} {}
+    } \n] stretch.toml]
+    calibrate::spec_limits $path
+} -result {kept {ring.residual_c {} 1.5} plain {ring.f_ratio 1.15 {}}}
+
+test calibrate-limits-stretch-garbled {a stretch that is neither true nor false} -body {
+    set path [makeFile "\[\[spec\]\]\nname = \"fit_residual\"\nfigure = \"ring.residual_c\"\nmax = 1.5\nstretch = yes\n" stretchy.toml]
+    calibrate::spec_limits $path
+} -returnCodes error -match glob -result "*stretchy.toml:5: stretch = yes is neither true nor false"
+
 test calibrate-violations-garbled {a figure that is not a number} -body {
     calibrate::violations $limits {residual_c 1.2.3}
 } -returnCodes error -result "calibrate: figure residual_c = '1.2.3' is not a number"

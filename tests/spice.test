@@ -61,4 +61,12 @@ test spice-body {the title line and .end are dropped} -body {
     spice::body $path
 } -result "V1 a 0 1\n"
 
+# Every ngspice run is one thread, set in its folder's own .spiceinit
+
+test spice-run-init {the run folder's .spiceinit} -body {
+    set folder [makeDirectory init]
+    spice::run $folder "init test\nV1 a 0 1\nR1 a 0 1k\n.op\n.end\n"
+    lsort [split [string trim [spice::slurp [file join $folder .spiceinit]]] \n]
+} -result {{set ng_nomodcheck} {set ngbehavior=hsa} {set num_threads=1} {set numdgt=10}}
+
 cleanupTests
