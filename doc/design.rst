@@ -137,9 +137,11 @@ The ring is the NAND, the six stages, the buffer and the bias cell in one row, 7
 Ring bench
 ----------
 
-``benches/ring.sp`` runs the ring with ``ring_out`` clocking ``tspc_toggle``, the first counter bit, held out of clear. A ``.control`` loop sets ``option temp`` to 0, 25, 50, 75 and 100 C in one run. At each temperature the transient is sized by a count of periods rather than a fixed time. The first temperature starts from 4 ns and doubles until ``ring_out`` has risen three times, and then sizes its next try from the period between the second and third rise, with 30 % to spare and 200 time steps a period. Each later temperature starts from the period just measured in the same way. The frequency is 21 periods over the time between the 6th and the 27th rising edge at mid-supply, and the supply power is the ring supply's average current over the same edges times VDD. The load sits on a supply of its own, so ``power_uw`` (taken at 25 C) is the ring's with its buffer and bias. A ring that stops or never starts ends the deck with an error line and no figures.
+``benches/ring.sp`` runs the ring with ``ring_out`` clocking ``tspc_toggle``, the first counter bit, held out of clear. A ``.control`` loop sets ``option temp`` to 0, 25, 50, 75 and 100 C in one run. At each temperature the transient is sized by a count of periods rather than a fixed time. The first temperature starts from 4 ns and doubles until ``ring_out`` has risen three times, and then sizes its next try from the period between the second and third rise, with 15 % to spare and 200 time steps a period. Each later temperature starts from the period just measured in the same way. The frequency is 10 periods over the time between the 6th and the 16th rising edge at mid-supply, and the supply power is the ring supply's average current over the same edges times VDD. The load sits on a supply of its own, so ``power_uw`` (taken at 25 C) is the ring's with its buffer and bias. A ring that stops or never starts ends the deck with an error line and no figures.
 
-Over the same span the deck counts bit 0 of the TSPC, which toggles on every rise of ``ring_out``, and prints its rate of rising edges ``r_t0`` to ``r_t100``. The span holds an odd number of ring periods, so bit 0's rises alone would read one high or one low by its phase. Its crossings of mid-supply in both directions are counted and halved instead. The post script prints ``edge_gap_pct``, the largest of 100 x abs(f - 2 r) / f over the five temperatures, which the project's rows ``ring_edges_agree`` and ``ring_edges_agree_mc`` hold at 1 % or less. A frequency timed between the wrong edges would read about 100 %.
+The span must hold an even number of periods. Bit 0 toggles at every rise, so the ring drives the TSPC's clock input in its two states by turns and its periods alternate between two lengths. An odd span holds one more of one kind. Against a 40-period reference at 0 and 100 C (tt, sf, fs and the first sample) the old span of 21 periods read 0.006 to 0.011 % off and a span of 11 read 0.011 to 0.020 % off, while a span of 10 read under 0.001 % off (``runs/ring_span/span.tcl`` on the signoff ring decks of 1b05bcd, output in ``runs/ring_span/span.txt``). Six periods of settling are enough. Spans of 10 from the 4th and the 3rd rise read up to 0.005 and 0.013 % off, and from the 6th, as the deck has it, no further off than a span of 20.
+
+Over the same span the deck counts bit 0 of the TSPC and prints its rate of rising edges ``r_t0`` to ``r_t100``. Its crossings of mid-supply in both directions are counted and halved, so that the rate does not hang on bit 0's phase at the span's ends. The post script prints ``edge_gap_pct``, the largest of 100 x abs(f - 2 r) / f over the five temperatures, which the project's rows ``ring_edges_agree`` and ``ring_edges_agree_mc`` hold at 1 % or less. A frequency timed between the wrong edges would read about 100 %.
 
 Every simulation of the project, signoff's through ``[spice] options`` and our own through ``spice::compose``, uses ngspice's KLU solver. On the RC-extracted ring the 0 C pass took 90 s with KLU against 239 s with the default solver and gave the same figures to ten digits (throw-away decks at commit 72310a5). A whole ring bench run took 78 to 89 s of one core on the RC netlists in ``signoff run signoff/sensor.toml`` at commit 909a160.
 
@@ -170,7 +172,7 @@ A reading is made from the count of ring periods in a 4 us window, and calibrati
 
 Fewer than three points, unequal lists, all counts equal, an empty list or a value that is not a finite decimal number (NaN and hex included) is an error, never a zero. The limits are judged on exact values, so the source's 100 C over 1024 counts is 0.09765625 C per count, which the paper prints as 0.097.
 
-The ring bench's post script, ``benches/ring_post.tcl``, reads the deck's log and prints the counts ``count_t0`` to ``count_t100``, ``count_step_min``, the fit (``fit_slope``, ``fit_offset``, ``fit_r2``), ``residual_c``, ``resolution_c``, ``trim_error_c`` beside the ``trim_slope`` it used, ``supply_error_c``, ``edge_gap_pct`` and ``bow_k``. The trim keeps the typical slope and moves the offset so that the reading is exact at 25 C. A mismatch sample has no typical slope of its own, so the slope is kept in ``design/sensor.point`` as ``trim_slope``. For now it is the tt fit of the RC-extracted split ring (-0.794 C per count), until the long-form characterisation gives it. The deck repeats 25 C with every supply 10 mV high, and the supply error is the fit slope times the change in the unrounded count, so that the counter's rounding does not hide a change of one or two counts. A log that is missing, empty or cut short, a figure printed twice or not as a number, an error line or a failed measure, and a point without a negative ``trim_slope`` each stop the post script with exit 1 and a message.
+The ring bench's post script, ``benches/ring_post.tcl``, reads the deck's log and prints the counts ``count_t0`` to ``count_t100``, ``count_step_min``, the fit (``fit_slope``, ``fit_offset``, ``fit_r2``), ``residual_c``, ``resolution_c``, ``trim_error_c`` beside the ``trim_slope`` it used, ``supply_error_c``, ``edge_gap_pct`` and ``bow_k``. The trim keeps the typical slope and moves the offset so that the reading is exact at 25 C. A mismatch sample has no typical slope of its own, so the slope is kept in ``design/sensor.point`` as ``trim_slope``. For now it is the tt fit of the RC-extracted split ring (-0.794 C per count), until the long-form characterisation gives it. The deck repeats 25 C with every supply 10 mV high, and the supply error is the fit slope times the change in the unrounded count, so that the counter's rounding does not hide a change of one or two counts. Mismatch samples leave that pass out, since no row reads a sample's supply error. The deck finds them by the kit's ``MC_MM_SWITCH``, which is 1 only in the ``tt_mm`` section, and prints it as ``mismatch_on``. The post script then prints no ``supply_error_c``, and it stops when a sample does print the raised pass or when a nominal run does not. A log that is missing, empty or cut short, a figure printed twice or not as a number, an error line or a failed measure, and a point without a negative ``trim_slope`` each stop the post script with exit 1 and a message.
 
 ``tests/calibrate.test`` checks the routines against hand calculations (the source's resolution, its line -0.5167 x Count + 395.3 fitted back with R^2 = 1, and one reading moved by 1 C, which leaves 0.8 C at the middle point and 0.4 C at an end), cases just inside and just past each limit, the worst and least picked in both orders, and bad inputs. ``tests/ring_post.test`` runs the post script on committed logs in ``tests/cases/ring_post/`` and runs the deck and the post script together on the stand-in cells, whose 0.1 % rise for 10 mV is 1.95 counts, so -0.975 C on their -0.5 C per count line.
 
