@@ -2,7 +2,10 @@
 package require Tcl 8.6
 package provide dawnring::optimise 1.0
 
-namespace eval ::optimise {}
+namespace eval ::optimise {
+    # Random draws of a restart point before the grid is walked
+    variable draws 100
+}
 
 # Generator
 #
@@ -95,6 +98,10 @@ proc ::optimise::settled {a b epsilon} {
 # evaluate is a command prefix called with a list of points (each a dict of
 # variable to value). It returns one dict per point with at least F and
 # feasible. A failed evaluation must come back as F = Inf, feasible 0.
+#
+# progress, when given, is called after every batch of evaluations with the
+# restart count, the evaluations done, the budget, the best point so far and
+# the space.
 
 proc ::optimise::search {space evaluate args} {
     set options [dict merge {
@@ -113,47 +120,49 @@ proc ::optimise::search {space evaluate args} {
         }
     }
 
+    if {![string is double -strict ${-epsilon}] || !(${-epsilon} >= 0) || ${-epsilon} == Inf} {
+        error "optimise: epsilon ${-epsilon} must be a number of at least 0"
+    }
+
     set state [generator ${-seed}]
     set names [dict keys $space]
     start run $space $evaluate ${-budget} ${-progress}
+    set descents {}
 
-    set restart 0
-    while {$restart < ${-restarts} && $run(evaluations) < ${-budget} && [llength $run(open)]} {
-        incr restart
+    while {$run(restarts) < ${-restarts} && $run(evaluations) < ${-budget} && ![complete run]} {
+        incr run(restarts)
 
         set x [unvisited run state]
         lassign [evaluated run [list $x]] current
-        if {$current eq ""} break
+        if {$current eq ""} {
+            incr run(restarts) -1
+            break
+        }
+        set position [lmap index $x {expr {double($index)}}]
 
         set quiet 0
+        set done 0
         for {set n 1} {$n <= ${-iterations}} {incr n} {
             # Paired evaluation along one variable
             set variable [draw state [llength $names]]
             set count [llength [dict get $space [lindex $names $variable]]]
             if {$count < 2} continue
-            set position [lindex $x $variable]
-            set low [expr {max(0, $position - 1)}]
-            set high [expr {min($count - 1, $position + 1)}]
+            lassign [neighbours $count [lindex $x $variable]] low high
             set below [lreplace $x $variable $variable $low]
             set above [lreplace $x $variable $variable $high]
             set pair [evaluated run [list $below $above]]
             if {[llength $pair] < 2} break
             lassign $pair lower upper
 
-            set difference [compare $upper $lower]
-            if {$difference == 0} {
-                set direction [expr {[draw state 2] ? 1 : -1}]
-            } else {
-                set direction [expr {-$difference}]
-            }
-
-            # 1/n decaying step of a quarter of the range
-            set reach [expr {($count - 1) / 4.0}]
-            set step [expr {max(1, round($reach / $n))}]
-            set target [expr {min($count - 1, max(0, $position + $direction * $step))}]
-            set next [lreplace $x $variable $variable $target]
+            # Against the difference, clamped to the grid
+            set slope [gradient [dict get $lower F] [dict get $upper F]]
+            set place [expr {[lindex $position $variable] - [step $count $n $slope]}]
+            set place [expr {min($count - 1.0, max(0.0, $place))}]
+            lset position $variable $place
+            set next [lreplace $x $variable $variable [nearest $place state]]
             lassign [evaluated run [list $next]] moved
             if {$moved eq ""} break
+            incr done
 
             if {[settled [dict get $moved F] [dict get $current F] ${-epsilon}]} {
                 incr quiet
@@ -164,8 +173,45 @@ proc ::optimise::search {space evaluate args} {
             set current $moved
             if {$quiet >= 2} break
         }
+        lappend descents $done
     }
-    return [finish run [dict create restarts $restart]]
+    return [finish run [dict create restarts $run(restarts) descents $descents]]
+}
+
+# The two points of a paired evaluation along a variable of count values:
+# one step either side, or at an edge the point and its one neighbour
+proc ::optimise::neighbours {count position} {
+    return [list [expr {max(0, $position - 1)}] [expr {min($count - 1, $position + 1)}]]
+}
+
+# Paired difference F(upper) - F(lower) over the mean size of the two,
+# clipped to -1 .. 1. A failed point (F = Inf) is the worse of the pair, and
+# two failed points are a tie (0).
+proc ::optimise::gradient {lower upper} {
+    if {$lower == Inf || $upper == Inf} {
+        return [expr {double([compare_numbers $upper $lower])}]
+    }
+    set mean [expr {(abs($lower) + abs($upper)) / 2.0}]
+    if {$mean == 0} {
+        return 0.0
+    }
+    return [expr {max(-1.0, min(1.0, ($upper - $lower) / $mean))}]
+}
+
+# Grid index nearest a position; the generator picks the side of a half
+proc ::optimise::nearest {place stateName} {
+    upvar 1 $stateName state
+    set below [expr {int(floor($place))}]
+    if {$place - $below == 0.5} {
+        return [expr {$below + [draw state 2]}]
+    }
+    return [expr {round($place)}]
+}
+
+# Step in index of iteration n along a variable of count values, for the
+# normalised gradient g: (s / n) x g with s the whole index range, no floor
+proc ::optimise::step {count n gradient} {
+    return [expr {($count - 1.0) / $n * $gradient}]
 }
 
 # Random search with the same budget, for comparison
@@ -173,38 +219,36 @@ proc ::optimise::random_search {space evaluate args} {
     set options [dict merge {-seed 1 -budget 100} $args]
     set state [generator [dict get $options -seed]]
     start run $space $evaluate [dict get $options -budget] {}
-    while {[llength $run(open)] && $run(evaluations) < $run(budget)} {
+    while {![complete run] && $run(evaluations) < $run(budget)} {
         evaluated run [list [unvisited run state]]
     }
     return [finish run {}]
 }
 
-# Search state, an array in the caller: the visited table, the points not
-# visited yet (with their positions, so that one leaves in constant time)
-# and the count of evaluations
+# Search state, an array in the caller: the visited table, the count of
+# evaluations and of restarts
 proc ::optimise::start {runName space evaluate budget progress} {
     upvar 1 $runName run
     array unset run
     set run(space) $space
+    set run(size) [space_size $space]
     set run(evaluate) $evaluate
     set run(budget) $budget
     set run(progress) $progress
     set run(evaluations) 0
+    set run(restarts) 0
     set run(table) [dict create]
-    set run(open) {}
-    set run(where) [dict create]
-    set size [space_size $space]
-    for {set number 0} {$number < $size} {incr number} {
-        set index [nth $space $number]
-        lappend run(open) $index
-        dict set run(where) $index $number
-    }
+}
+
+proc ::optimise::complete {runName} {
+    upvar 1 $runName run
+    return [expr {[dict size $run(table)] >= $run(size)}]
 }
 
 proc ::optimise::finish {runName extra} {
     upvar 1 $runName run
     return [dict merge [dict create table $run(table) evaluations $run(evaluations) \
-        size [space_size $run(space)] best [best $run(table)]] $extra]
+        size $run(size) best [best $run(table)]] $extra]
 }
 
 # Evaluates the points not in the table yet, in one call so that they can
@@ -228,38 +272,69 @@ proc ::optimise::evaluated {runName indices} {
             error "optimise: [llength $wanted] points evaluated, [llength $results] results"
         }
         foreach index $wanted result $results {
-            if {![dict exists $result F] || ![dict exists $result feasible]} {
-                error "optimise: the result for $index has no F or feasible"
-            }
+            check $index $result
             dict set run(table) $index $result
-            visit run $index
         }
         incr run(evaluations) [llength $wanted]
         if {$run(progress) ne ""} {
-            {*}$run(progress) $run(evaluations) $run(budget) [best $run(table)] $run(space)
+            {*}$run(progress) $run(restarts) $run(evaluations) $run(budget) [best $run(table)] $run(space)
         }
     }
     return [lmap index $indices {dict get $run(table) $index}]
 }
 
-# A point drawn from those not visited yet
-proc ::optimise::unvisited {runName stateName} {
-    upvar 1 $runName run $stateName state
-    if {[llength $run(open)] == 0} {
-        error "optimise: every point has been visited"
+# A result must hold a number or Inf as F, never NaN or -Inf, since the
+# paired difference and the ordering can't take them
+proc ::optimise::check {index result} {
+    if {[catch {dict size $result}] || ![dict exists $result F] || ![dict exists $result feasible]} {
+        error "optimise: the result for $index has no F or feasible"
     }
-    return [lindex $run(open) [draw state [llength $run(open)]]]
+    set value [dict get $result F]
+    if {![string is double -strict $value] || $value != $value || $value == -Inf} {
+        error "optimise: the result for $index has F = '$value', not a number or Inf"
+    }
+    if {![string is boolean -strict [dict get $result feasible]]} {
+        error "optimise: the result for $index has feasible = '[dict get $result feasible]'"
+    }
 }
 
-# Moves the last open point into the visited point's place
-proc ::optimise::visit {runName index} {
-    upvar 1 $runName run
-    set position [dict get $run(where) $index]
-    set last [lindex $run(open) end]
-    lset run(open) $position $last
-    dict set run(where) $last $position
-    set run(open) [lreplace $run(open) end end]
-    dict unset run(where) $index
+# A restart point not visited yet. Points are drawn at random and drawn again
+# when visited, up to a count of draws; only then is the grid walked for the
+# unvisited points, which happens when the grid is nearly full.
+proc ::optimise::unvisited {runName stateName} {
+    upvar 1 $runName run $stateName state
+    variable draws
+    for {set tries 0} {$tries < $draws} {incr tries} {
+        set index [nth $run(space) [draw state $run(size)]]
+        if {![dict exists $run(table) $index]} {
+            return $index
+        }
+    }
+    set open {}
+    for {set number 0} {$number < $run(size)} {incr number} {
+        set index [nth $run(space) $number]
+        if {![dict exists $run(table) $index]} {
+            lappend open $index
+        }
+    }
+    if {[llength $open] == 0} {
+        error "optimise: every point has been visited"
+    }
+    return [lindex $open [draw state [llength $open]]]
+}
+
+# Progress
+
+proc ::optimise::describe {variables} {
+    return [join [lmap {name value} $variables {string cat "$name $value"}] ", "]
+}
+
+# One line after a batch of evaluations, from the search's progress call
+proc ::optimise::progress_line {restarts done budget best space} {
+    set result [dict get $best result]
+    set state [expr {[dict get $result feasible] ? "feasible" : "infeasible"}]
+    return [format "restarts %d, evaluations %d of %d, best F %.1f uW at %s (%s)" $restarts $done \
+        $budget [dict get $result F] [describe [values $space [dict get $best index]]] $state]
 }
 
 # Lowest point of the table: any feasible point beats every infeasible one

@@ -80,6 +80,80 @@ test optimise-settled {|F(n+1) - F(n)| strictly below epsilon, and failed points
         [optimise::settled 10.0 10.0 0.0] [optimise::settled Inf Inf 0.5] [optimise::settled Inf 10 0.5]
 } -result {1 0 0 1 0}
 
+# Step rule
+
+test optimise-step-la {steps on La's eight values at g = 1, and below half an index from n = 15} -body {
+    set steps [lmap n {1 2 3 4 14 15 16} {format %.3f [optimise::step 8 $n 1.0]}]
+    list $steps [format %.3f [optimise::step 8 2 -0.5]]
+} -result {{7.000 3.500 2.333 1.750 0.500 0.467 0.438} -1.750}
+
+test optimise-gradient {the paired difference over the mean size, both orders, and clipped} -body {
+    # 11 - 10 over 10.5; 100 - 1 over 50.5 is 1.96
+    lmap pair {{10 11} {11 10} {1 100} {100 1} {5 5} {0 0}} {
+        format %.4f [optimise::gradient {*}$pair]
+    }
+} -result {0.0952 -0.0952 1.0000 -1.0000 0.0000 0.0000}
+
+test optimise-gradient-failed {a failed point is the worse of the pair, two are a tie} -body {
+    list [optimise::gradient Inf 10.0] [optimise::gradient 10.0 Inf] [optimise::gradient Inf Inf]
+} -result {-1.0 1.0 0.0}
+
+test optimise-neighbours {the pair is one step either side, or the edge point and its neighbour} -body {
+    lmap case {{8 3} {8 0} {8 7} {8 6} {2 0} {2 1}} {optimise::neighbours {*}$case}
+} -result {{2 4} {0 1} {6 7} {5 7} {0 1} {0 1}}
+
+test optimise-nearest {a position is rounded to its nearest index, a half by the generator} -body {
+    set state 1
+    list [optimise::nearest 2.49 state] [optimise::nearest 2.51 state] [optimise::nearest 0.0 state] \
+        [lsort -unique [lmap i {1 2 3 4 5 6 7 8} {optimise::nearest 2.5 state}]]
+} -result {2 3 0 {2 3}}
+
+# Descents
+
+# F rises by 1 in 1000 along La's eight values, so every step is a few
+# hundredths of an index and the rounded point never moves
+proc gentle {points} {
+    lmap point $points {
+        dict create F [expr {1000.0 + [lsearch {4 5 6 7 8 10 12 14} [dict get $point La]]}] feasible 1
+    }
+}
+
+test optimise-descent-still {a descent ends when its rounded point stops moving} -body {
+    # Seed 2 starts at index 6; its pair is 5 and 7, and the point stays
+    set search [optimise::search {La {4 5 6 7 8 10 12 14}} gentle -seed 2 -restarts 1 -epsilon 0.5]
+    list [dict get $search descents] [lsort [dict keys [dict get $search table]]]
+} -result {2 {5 6 7}}
+
+test optimise-descent-default {by default a descent runs its iterations out} -body {
+    # The default epsilon of 0 never counts a step as settled
+    set search [optimise::search {La {4 5 6 7 8 10 12 14}} gentle -seed 2 -restarts 1 -iterations 9]
+    dict get $search descents
+} -result 9
+
+test optimise-descent-moves {a descent moves against the difference by (s / n) x g} -body {
+    # Seed 1 starts at index 7 of eight; F is 10 + index, and failed at 7.
+    # The pair 6 and 7 has g = 1, so the first step of 7 reaches index 0.
+    set ::visits {}
+    optimise::search {La {4 5 6 7 8 10 12 14}} {rising ::visits} -seed 1 -restarts 1 -budget 3
+    lmap point $::visits {dict get $point La}
+} -setup {
+    proc rising {logName points} {
+        upvar #0 $logName log
+        lmap point $points {
+            lappend log $point
+            set index [lsearch {4 5 6 7 8 10 12 14} [dict get $point La]]
+            expr {$index == 7 ? {F Inf feasible 0} : [list F [expr {10.0 + $index}] feasible 1]}
+        }
+    }
+} -result {14 12 4}
+
+test optimise-two-values {a variable of two values is probed, one of one value is not} -body {
+    set search [optimise::search {S {7} Lf {0.5 1.0}} {apply {{points} {
+        lmap point $points {dict create F [expr {10.0 * [dict get $point Lf]}] feasible 1}
+    }}} -seed 1 -restarts 1 -budget 10]
+    list [dict get $search evaluations] [dict get [dict get $search best] index]
+} -result {2 {0 0}}
+
 # Search rules
 
 test optimise-no-revisit {no point is evaluated twice} -body {
@@ -95,19 +169,64 @@ test optimise-every-point {the search ends when every point is visited} -body {
         [dict get [dict get $search best] index]
 } -result {12 12 {0 0}}
 
-test optimise-restarts-unvisited {a restart draws only from points not visited} -body {
-    optimise::start run [counting_space] {counting ::visits} 100 {}
-    set space [counting_space]
-    for {set number 0} {$number < 12} {incr number} {
-        if {$number != 6} {
-            optimise::visit run [optimise::nth $space $number]
+# Restart points
+
+# The table of a run filled with every point of its space but `left`
+proc visited_but {runName space left} {
+    upvar 1 $runName run
+    for {set number 0} {$number < [optimise::space_size $space]} {incr number} {
+        set index [optimise::nth $space $number]
+        if {$index ni $left} {
+            dict set run(table) $index {F 0 feasible 1}
         }
     }
+}
+
+test optimise-draw-last {a restart finds the one point left, by draws and by the walk} -body {
+    # Of 12 points the draws find it. Of 4096, 100 draws miss it and the
+    # walk over the grid reads every point.
+    optimise::start small [counting_space] {counting ::visits} 100 {}
+    visited_but small [counting_space] {{1 2}}
     set state 1
-    set drawn [lsort -unique [lmap i {1 2 3 4 5 6 7 8} {optimise::unvisited run state}]]
-    optimise::visit run [optimise::nth $space 6]
-    list $drawn [optimise::nth $space 6] [catch {optimise::unvisited run state} message] $message
-} -result {{{1 2}} {1 2} 1 {optimise: every point has been visited}}
+    set drawn [lsort -unique [lmap i {1 2 3 4 5 6 7 8} {optimise::unvisited small state}]]
+
+    optimise::start large [proof::function_space] proof::function_batch 100 {}
+    visited_but large [proof::function_space] {{3 0 7 5}}
+    set ::reads 0
+    trace add execution optimise::nth enter {apply {args {incr ::reads}}}
+    set state 1
+    set found [optimise::unvisited large state]
+    trace remove execution optimise::nth enter {apply {args {incr ::reads}}}
+    list $drawn $found $::reads
+} -result {{{1 2}} {3 0 7 5} 4196}
+
+test optimise-draw-none {a restart on a full table stops with an error} -body {
+    optimise::start run [counting_space] {counting ::visits} 100 {}
+    visited_but run [counting_space] {}
+    set state 1
+    optimise::unvisited run state
+} -returnCodes error -result "optimise: every point has been visited"
+
+test optimise-full-space {a search on the 1,536,000-point grid reads only the points it draws} -body {
+    # Listing the grid before the search would reach nth 1,536,000 times
+    set ::reads 0
+    trace add execution optimise::nth enter {apply {args {incr ::reads}}}
+    set search [optimise::search [evaluate::space full] full_bowl -seed 4 -budget 12]
+    trace remove execution optimise::nth enter {apply {args {incr ::reads}}}
+    list [dict get $search size] [dict get $search evaluations] [expr {$::reads <= 100}]
+} -setup {
+    # Stand-in of the sensor evaluator: a bowl over the grid indices
+    proc full_bowl {points} {
+        set space [evaluate::space full]
+        lmap point $points {
+            set F 50.0
+            dict for {name value} $point {
+                set F [expr {$F + [lsearch -exact [dict get $space $name] $value] ** 2}]
+            }
+            dict create F $F feasible 1
+        }
+    }
+} -result {1536000 12 1}
 
 test optimise-budget {the budget is a count of evaluations} -body {
     set ::visits {}
@@ -134,6 +253,23 @@ test optimise-failed-stored {a failed evaluation is stored as infeasible with F 
     list [dict size $failed] [dict get [dict get $search best] index]
 } -result {4 {1 0}}
 
+test optimise-failed-pair {a pair with both points failed leaves the variable where it is} -body {
+    # Seed 1 starts on the middle of three points, between two failed ones
+    set search [optimise::search {x {0 1 2}} {apply {{points} {
+        lmap point $points {expr {[dict get $point x] == 1 ? {F 10.0 feasible 1} : {F Inf feasible 0}}}
+    }}} -seed 1 -restarts 1 -iterations 5]
+    list [dict get $search evaluations] [dict get $search descents] [dict get $search table]
+} -result {3 5 {1 {F 10.0 feasible 1} 0 {F Inf feasible 0} 2 {F Inf feasible 0}}}
+
+test optimise-bad-score {a result whose F is not a number or Inf} -body {
+    lmap F {NaN -Inf 12x {}} {
+        catch {optimise::search [counting_space] [list apply {{F points} {
+            lmap point $points {dict create F $F feasible 1}
+        }} $F] -budget 5} message
+        set message
+    }
+} -result {{optimise: the result for 1 3 has F = 'NaN', not a number or Inf} {optimise: the result for 1 3 has F = '-Inf', not a number or Inf} {optimise: the result for 1 3 has F = '12x', not a number or Inf} {optimise: the result for 1 3 has F = '', not a number or Inf}}
+
 test optimise-bad-result {an evaluator that returns too few results} -body {
     optimise::search [counting_space] {apply {{points} {return {}}}} -budget 5
 } -returnCodes error -match glob -result "optimise: * points evaluated, 0 results"
@@ -141,6 +277,34 @@ test optimise-bad-result {an evaluator that returns too few results} -body {
 test optimise-bad-option {an unknown option} -body {
     optimise::search [counting_space] {counting ::visits} -budjet 5
 } -returnCodes error -result "optimise: unknown option -budjet"
+
+test optimise-counts-one {budget, restarts and iterations of 1 are taken} -body {
+    dict get [optimise::search [counting_space] {counting ::visits} -budget 1 -restarts 1 -iterations 1] evaluations
+} -result 1
+
+test optimise-counts-zero {budget, restarts and iterations of 0 are refused} -body {
+    lmap option {-budget -restarts -iterations} {
+        catch {optimise::search [counting_space] {counting ::visits} $option 0} message
+        set message
+    }
+} -result {{optimise: budget 0 must be a whole number of at least 1} {optimise: restarts 0 must be a whole number of at least 1} {optimise: iterations 0 must be a whole number of at least 1}}
+
+test optimise-bad-epsilon {epsilon must be a number of at least 0} -body {
+    lmap epsilon {-0.1 abc NaN} {
+        catch {optimise::search [counting_space] {counting ::visits} -epsilon $epsilon} message
+        set message
+    }
+} -result {{optimise: epsilon -0.1 must be a number of at least 0} {optimise: epsilon abc must be a number of at least 0} {optimise: epsilon NaN must be a number of at least 0}}
+
+# Progress
+
+test optimise-progress {one line per batch with restarts, evaluations of the budget and the best so far} -body {
+    set ::lines {}
+    optimise::search [counting_space] {counting ::visits} -seed 3 -budget 5 -progress {apply {args {
+        lappend ::lines [optimise::progress_line {*}$args]
+    }}}
+    set ::lines
+} -result {{restarts 1, evaluations 1 of 5, best F 9.0 uW at x 2, y 1 (feasible)} {restarts 1, evaluations 2 of 5, best F 5.0 uW at x 1, y 1 (feasible)} {restarts 1, evaluations 4 of 5, best F 4.0 uW at x 1, y 0 (feasible)} {restarts 2, evaluations 5 of 5, best F 4.0 uW at x 1, y 0 (feasible)}}
 
 # Objective
 
@@ -159,6 +323,12 @@ test optimise-score-max {a figure over a maximum, and just at it} -body {
     list [dict get [optimise::score {power_uw 1 residual_c 1.5} {fit {residual_c "" 1.5}}] feasible] \
         [dict get [optimise::score {power_uw 1 residual_c 1.5001} {fit {residual_c "" 1.5}}] feasible]
 } -result {1 0}
+
+test optimise-score-over-max {the penalty of a figure over its maximum, by hand} -body {
+    # 1.8 against 1.5 is 20 % over, 200 uW at 1000 uW per unit
+    set score [optimise::score {power_uw 120 residual_c 1.8} {fit {residual_c "" 1.5}}]
+    list [format %.3f [dict get $score F]] [dict get $score feasible] [dict get $score broken]
+} -result {320.000 0 fit}
 
 test optimise-score-missing {a constraint whose figure was not measured} -body {
     optimise::score {power_uw 1} {fit {residual_c "" 1.5}}
