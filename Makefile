@@ -35,7 +35,7 @@ unit:
 test-optimiser:
 	tclsh tests/all.tcl tests 'optimise*.test'
 
-# Evaluations and distance from the optimum on the recorded ring grid
+# Evaluations and distance from the optimum on the test function and the recorded ring grid
 bench-optimiser:
 	tclsh benches/optimiser.tcl
 

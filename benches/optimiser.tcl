@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# Optimiser benchmark on the recorded ring grid: evaluations and distance
-# from the sweep's optimum, against random search with the same budget
+# Optimiser benchmark on the proof cases, the test function and the recorded
+# ring grid: evaluations and distance from the optimum, against random search
+# with the same budget
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
@@ -9,15 +10,23 @@ source [file join $root tests proof.tcl]
 
 proc main {} {
     global root
+    set space [proof::function_space]
+    set size [optimise::space_size $space]
+    set optimum [proof::function_minimum]
+    set budget [expr {$size / 10}]
+    puts [format "test function: %d points, minimum F %.2f, budget %d evaluations" $size $optimum $budget]
+    compare $space proof::function_batch $optimum $budget
+
     set base [point::read [file join $root design sensor.point]]
     set table [proof::ring_table]
-    set space [evaluate::space ring_grid]
     set size [dict size $table]
-    set budget [expr {$size / 2}]
     set optimum [dict get [proof::ring_optimum $table $base] F]
-    set evaluate [list proof::ring_batch $table $base]
+    set budget [expr {$size / 2}]
+    puts [format "\nring grid: %d points swept, optimum F %.2f uW, budget %d evaluations" $size $optimum $budget]
+    compare [evaluate::space ring_grid] [list proof::ring_batch $table $base] $optimum $budget
+}
 
-    puts [format "ring grid: %d points swept, optimum F %.2f uW, budget %d evaluations" $size $optimum $budget]
+proc compare {space evaluate optimum budget} {
     puts [format "%-8s %5s %6s %11s %10s %9s" method seed used "within 5 %" "best F" distance]
     foreach method {search random_search} {
         set hits 0
