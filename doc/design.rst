@@ -333,13 +333,17 @@ The post script printed ``fit_slope = -0.57399``, ``residual_c = 3.2772`` and ``
 Optimiser
 ---------
 
-``lib/optimise.tcl`` searches the design grid by stochastic gradient descent with random restarts, after Algorithm 1 of the source paper. It works in grid indices, so every move is a whole number of grid steps. A restart draws its start from the points not visited yet. Each iteration picks one variable at random and evaluates the points one grid step either side of the present point along it (at the edge of the grid, the point itself and its one neighbour). The variable then moves against the sign of their difference by max(1, round(s / n)) steps, where s is a quarter of the variable's range and n counts the iterations of the descent, and it is clamped to the grid. A tie is broken by the generator. A descent ends after a set count of iterations (20 by default), or when ``|F(n+1) - F(n)|`` stays strictly below epsilon for two iterations. The search ends after its restarts, its evaluation budget, or when every point has been visited. Every evaluation is kept in a table, so no point is simulated twice and cached neighbours cost nothing, and the result is the lowest point of the table, where any feasible point beats every infeasible one. The generator is the package's own (Park and Miller's minimal standard with multiplier 48271), so a seed repeats a search exactly on any machine. All budgets are counts.
+``lib/optimise.tcl`` searches the design grid by stochastic gradient descent with random restarts, after Algorithm 1 of the source paper. It works in grid indices, so a step means the same on every variable whatever its unit. A restart draws a point at random and draws again while the point is in the table already, up to 100 draws. Only then does it walk the grid for the points not visited yet, which happens when the grid is nearly full, so a search on the 1,536,000 points of the full space starts at once. Each iteration picks one variable at random and evaluates the points one grid step either side of the present point along it (at the edge of the grid, the point itself and its one neighbour).
+
+The descent keeps a real-valued position in index space. The paired difference F(upper) - F(lower), divided by the mean size of the two scores and clipped to -1 .. 1, is the gradient estimate g. The variable moves by (s / n) x g against it, where s is the variable's whole index range (its count of values less one) and n counts the iterations of the descent. The position is clamped to the grid and rounded only to pick the point to evaluate, and a position exactly halfway between two indices goes to either side by the generator. The step has no floor, so it decays below half an index and the descent settles. On La's eight values the steps at g = 1 are 7, 3.5, 2.33 and 1.75 index, and from n = 15 they are under half an index. A pair with equal scores gives g = 0 and leaves the variable where it is. A failed point (F = Inf) is the worse of its pair, so the step is a full one away from it, and two failed points are a tie.
+
+A descent ends after a set count of iterations (20 by default), or when ``|F(n+1) - F(n)|`` stays strictly below epsilon for two iterations. A step that rounds to the point it left counts as such an iteration, so with epsilon above zero a descent ends once its rounded point stops moving. The default epsilon is 0, which never ends a descent early, and ``bin/dawnring optimise`` uses 0.5 uW. The search ends after its restarts, its evaluation budget, or when every point has been visited. Every evaluation is kept in a table, so no point is simulated twice and cached neighbours cost nothing, and the result is the lowest point of the table, where any feasible point beats every infeasible one. A result whose F is not a number or Inf (NaN, -Inf, a word) stops the search with an error. The generator is the package's own (Park and Miller's minimal standard with multiplier 48271), so a seed repeats a search exactly on any machine. All budgets are counts.
 
 The objective is the conversion power at tt, estimated as the ring bench's supply power at 25 C plus E_tail x f(25 C). The bench runs its power figure at 25 C, not the 27 C of the specification, which changes the estimate by about 0.1 %. E_tail, the energy per ring cycle of the whole counter, TSPC bit 0 included, and the register, is kept in ``design/sensor.point`` as ``etail_fj``. It is 201.7 fJ, measured on the RC-extracted cells (see Counter energy below). The ring bench puts its TSPC on a supply of its own, so the ring's power holds the ring's buffer driving the TSPC's clock and E_tail holds the TSPC itself. At the drawn point F is 95.1 uW against the sensor bench's 93.9 uW at tt and 27 C (see Power against the optimiser's estimate). The constraints are the specification's rows for ratio, residual, resolution and falling count, read from the locked limits and narrowed by guard bands of three mismatch sigmas (the point's ``guard_*`` keys, from the 30 samples of the signoff run at 9a38edd), and f(ff, 0 C) at most ``f_ff_max`` (1.5 GHz less the same run's three sigmas of f(0 C), 1.477 GHz). An infeasible point scores its power plus 1000 uW per unit of summed normalised violation, so the descent is led back toward the feasible region. A point whose evaluation failed is stored as infeasible with F = Inf.
 
 An evaluation (``lib/evaluate.tcl``) is a child process, ``bin/dawnring evaluate POINT FOLDER``, which writes its point's netlists (schematic mode) or draws and extracts the leaf cells and the ring with Magic (``layout/build.tcl`` and ``layout/extract.tcl``, extracted mode), runs ``benches/ring.sp`` at tt with its post script, and runs the 0 C pass of the same bench at ff. ``lib/pool.tcl`` runs up to ``-j N`` of them at once, each in its own run folder with one ngspice thread. A schematic evaluation takes about 25 s of one core and an extracted one about 30 s. At the plain ring of revision 1 the extracted mode gives 354.5 MHz at 0 C and 135.4 uW at tt against signoff's 354.0 MHz and 135.4 uW on its own extraction (4b81f45), within 0.15 %. The extracted mode still extracts capacitance only, while signoff now extracts the ring with resistance as well. On the split ring the capacitance-only extraction runs at 216.0 MHz at tt and 0 C against 202.5 MHz with RC (throw-away decks at commit 72310a5), so the two modes no longer agree within a percent.
 
-The optimiser knows two spaces. ``full`` is the revision-2 grid of the split ring, 1,536,000 points, which the present search cannot take yet because it lists every point of a space before it starts (``dawnring:optimiser`` in ``signoff/pending``). ``ring_grid`` is the recorded plain-ring grid of the proof below. ``evaluate::space_base`` turns each of its points into a plain ring (``topology plain``, S 5, fp 1) that keeps the design point's guard bands, ``f_ff_max`` and ``etail_fj``, so that the recorded table is scored and simulated again as it was swept.
+The optimiser knows two spaces. ``full`` is the revision-2 grid of the split ring, 1,536,000 points. ``ring_grid`` is the recorded plain-ring grid of the proof below. ``evaluate::space_base`` turns each of its points into a plain ring (``topology plain``, S 5, fp 1) that keeps the design point's guard bands, ``f_ff_max`` and ``etail_fj``, so that the recorded table is scored and simulated again as it was swept.
 
 .. list-table::
    :header-rows: 1
@@ -347,38 +351,50 @@ The optimiser knows two spaces. ``full`` is the revision-2 grid of the split rin
    * - Command
      - Does
    * - ``bin/dawnring optimise [-j N] [--seed N] [--budget N] [--space full|ring_grid] [--mode schematic|extracted] [--write]``
-     - Searches the grid, printing evaluations done of the budget and the best point so far after each batch. ``--write`` sets the variables in ``design/sensor.point`` and only for a feasible best point.
+     - Searches the grid, printing one line after each batch of evaluations with the restarts so far, the evaluations done of the budget and the best point so far. ``--write`` sets the variables in ``design/sensor.point`` and only for a feasible best point.
    * - ``bin/dawnring sweep [-j N] [--space ring_grid] --out CSV``
      - Evaluates every point of a space and writes the figures with the command and commit.
    * - ``make bench-optimiser``
-     - Runs the optimiser and random search with the same budget on the recorded ring grid for ten seeds.
+     - Runs the optimiser and random search with the same budget on the test function and the recorded ring grid for ten seeds.
 
 Proof
 ~~~~~
 
-``tests/optimise.test`` holds the proof. The test function has four variables of eight values (4096 points), a bowl with its minimum of 22.0, a shallower bowl elsewhere, and a ripple that makes every second step a local minimum. With a budget of 409 evaluations (10 % of the grid) the optimiser's best point lies within 5 % of the minimum for 10 of the 10 seeds, random search for 3, and the optimiser with the gradient sign flipped for 2.
+``tests/optimise.test`` holds the proof, and ``make bench-optimiser`` prints its figures seed by seed. The test function has four variables of eight values (4096 points), a bowl with its minimum of 22.0, a shallower bowl elsewhere, and a ripple that makes every second step a local minimum. Its budget is 409 evaluations (10 % of the grid).
 
-The ring grid is 60 points at fp 1 and S 5 (fn 1 to 4, Ln 0.5 to 1.5 um, Lp 0.15, 0.25 and 0.5 um), swept once on schematics at tt and ff with ``bin/dawnring sweep -j 3 --space ring_grid --out tests/cases/ring_grid.csv`` at commit 4b81f45. No point of the grid meets the residual and the ratio together, so every point scores a penalty. The optimum of the table is fn 4, Ln 0.5 um, Lp 0.15 um with F = 458.5 uW: its residual is 0.58 C, but its ratio of 1.078 is short of the guarded 1.154, and its conversion power of 392.2 uW (E_tail of 139.4 fJ) is over the 250 uW of the power row. With a budget of 30 evaluations the benchmark (``make bench-optimiser`` at commit 086d9e6) gives:
+The ring grid is 60 points at fp 1 and S 5 (fn 1 to 4, Ln 0.5 to 1.5 um, Lp 0.15, 0.25 and 0.5 um), swept once on schematics at tt and ff with ``bin/dawnring sweep -j 3 --space ring_grid --out tests/cases/ring_grid.csv`` at commit 4b81f45. No point of the grid meets the residual and the ratio together, so every point scores a penalty. Scored with the present guard bands and E_tail, the optimum of the table is fn 4, Ln 0.5 um, Lp 0.15 um with F = 532.5 uW. Its residual is 0.58 C, but its ratio of 1.078 is short of the guarded 1.154, and its conversion power of 466.2 uW (E_tail of 201.7 fJ) is over the 250 uW of the power row. Its budget is 30 evaluations. With the step of the previous section the benchmark (``make bench-optimiser`` at commit 71a77e6) gives:
 
 .. list-table::
    :header-rows: 1
 
-   * - Method
+   * - Case and method
      - Seeds within 5 % of the optimum
      - Evaluations until within 5 % (median)
      - Mean distance of the best point
-   * - Optimiser
-     - 10 of 10
-     - 12.5
-     - 0.0 %
-   * - Random search
-     - 6 of 10
-     - 17.5 (6 seeds)
-     - 71.5 %
+   * - Test function, optimiser
+     - 9 of 10
+     - 139 (9 seeds)
+     - 0.91 %
+   * - Test function, random search
+     - 3 of 10
+     - 41 (3 seeds)
+     - 11.09 %
+   * - Ring grid, optimiser
+     - 7 of 10
+     - 17 (7 seeds)
+     - 15.24 %
+   * - Ring grid, random search
+     - 3 of 10
+     - 16 (3 seeds)
+     - 54.39 %
+
+The test function's proof holds. The ring grid's does not, since it asks for 8 of 10 seeds. Its three misses (seeds 5, 6 and 10) end on fn 3, Ln 0.5 um, Lp 0.15 um (803.0 uW, 50.8 % over), the optimum's neighbour along fn. A descent reaches that point only after several iterations, when its step along fn (3 / n x g, with fn's four values) is already under half an index, and none of the three moves on to fn 4 within the budget. The step of revision 1, max(1, round(s / n)) with s a quarter of the range, always moved at least one index and reached the optimum for 10 of 10 seeds (``make bench-optimiser`` at commit 086d9e6), but it never decayed on these grids (review finding R16). optimise-proof-ring is listed in ``tests/known_misses`` until the ring proof is met again. The recorded split-ring grid is not in the proof yet.
+
+The step is tested directly (``tests/optimise.test``, optimise-step-la), and so are the paired difference with one and two failed points (optimise-gradient-failed, optimise-failed-pair), a descent that ends when its rounded point stops moving (optimise-descent-still), the restart draw with one point left and with none (optimise-draw-last, optimise-draw-none), and a search of 12 evaluations on the full space with a stand-in evaluator, which reads the grid only at the points it draws (optimise-full-space).
 
 CI simulates the point fn 3, Ln 1.25 um, Lp 0.15 um of the table again (``tests/evaluate.test``, evaluate-grid-current) and fails if a frequency or the power has moved by more than 0.1 % or a count by more than one. A first version of the descent also counted a step clamped at the grid edge (no change of F) as settled, so descents ended after two such steps with epsilon zero. The ring proof then failed with 6 of 10 seeds, and the rule now follows the plan strictly.
 
-The planted faults ``gradient_sign`` (the move follows the sign of the difference) and ``highest_point`` (the result is the highest point of the table) are applied by signoff to a copy and must make ``make test-optimiser`` fail on optimise-proof-function.
+The planted faults ``gradient_sign`` (the move follows the sign of the difference) and ``highest_point`` (the result is the highest point of the table) are applied by signoff to a copy and must make ``make test-optimiser`` fail on optimise-proof-function. On copies of commit 71a77e6 with each patch applied, ``make bench-optimiser`` gives 0 of 10 seeds on the test function and 2 of 10 on the ring grid with ``gradient_sign``, and 0 of 10 on both with ``highest_point``, and ``make test-optimiser`` fails with optimise-proof-function in both copies.
 
 Ring drain
 ----------

@@ -19,7 +19,7 @@ First review
      - high
      - The first step rule moved every variable by the same large step, so the search clamped to grid corners, and a flipped gradient sign passed the proof test about as often as the right one.
      - Each iteration evaluates one random variable one grid step either side and moves it max(1, round(s/n)) steps against the sign. The proof uses a test function of at least 2500 points with 10 % budget, and random search must do worse.
-     - ``tests/optimise.test``: optimise-proof-function (10 of 10 seeds on a 4096-point test function with 10 % budget), optimise-proof-random (random search 3 of 10), optimise-proof-ring (10 of 10 on the recorded 60-point ring grid with half of it as budget, random search 6 of 10 in ``make bench-optimiser``). The planted gradient_sign fault brings the test function to 2 of 10 and is caught by signoff's faults check.
+     - ``tests/optimise.test``: optimise-proof-function (9 of 10 seeds on a 4096-point test function with 10 % budget), optimise-proof-random (random search 3 of 10), optimise-proof-ring (7 of 10 on the recorded 60-point ring grid with half of it as budget, random search 3 of 10), all with R16's step in ``make bench-optimiser`` at commit 71a77e6. The ring proof misses its 8 of 10 and is listed in ``tests/known_misses`` (see R16). The planted gradient_sign fault brings the test function to 0 of 10 and is caught by signoff's faults check.
    * - R2
      - high
      - With the ring stopped, a floating TSPC node leaks at ff and 100 C (47 nA into 3 fF, 0.9 V in about 0.06 us), corrupts bit 0 and clocks bit 1. A bench with one short gap never shows it.
@@ -74,7 +74,7 @@ First review
      - low
      - A transient sized for typical points ends before its window at the slow corners, and a failed point stored with its power alone looks cheapest.
      - Transients run for a count of periods, and a failed evaluation is stored as infeasible.
-     - ``benches/ring.sp`` sizes every transient from the measured period and stops with an error when ``ring_out`` gives too few edges. ``tests/ring_bench.test`` (ring-bench-dead) and ``tests/drain_bench.test`` (drain-dead) show that a ring that never starts gives no figures. The post script turns a cut-short, empty, garbled or missing log, a failed measure and a flat count into exit 1 (``tests/ring_post.test``, ring-post-truncated, ring-post-empty, ring-post-garbled, ring-post-nan, ring-post-missing, ring-post-failed-measure, ring-post-twice, ring-post-flat), and the calibration routines refuse short, flat and non-numeric input (``tests/calibrate.test``). A failed evaluation is stored as infeasible with F = Inf (``tests/optimise.test``, optimise-failed-stored and optimise-compare-failed, and ``tests/evaluate.test``, evaluate-batch-failed and evaluate-score-failed).
+     - ``benches/ring.sp`` sizes every transient from the measured period and stops with an error when ``ring_out`` gives too few edges. ``tests/ring_bench.test`` (ring-bench-dead) and ``tests/drain_bench.test`` (drain-dead) show that a ring that never starts gives no figures. The post script turns a cut-short, empty, garbled or missing log, a failed measure and a flat count into exit 1 (``tests/ring_post.test``, ring-post-truncated, ring-post-empty, ring-post-garbled, ring-post-nan, ring-post-missing, ring-post-failed-measure, ring-post-twice, ring-post-flat), and the calibration routines refuse short, flat and non-numeric input (``tests/calibrate.test``). A failed evaluation is stored as infeasible with F = Inf (``tests/optimise.test``, optimise-failed-stored and optimise-compare-failed, and ``tests/evaluate.test``, evaluate-batch-failed and evaluate-score-failed). A failed point in a paired evaluation is the worse of the pair and two failed points are a tie, so the step stays defined (optimise-gradient-failed, optimise-failed-pair, optimise-descent-moves).
    * - R13
      - medium
      - A TSPC device narrowed in the layout alone fails LVS before any simulation, so it never shows that the bench catches missed edges.
@@ -122,7 +122,7 @@ The plan was revised for the split-bias starved ring, and one more reviewer read
      - high
      - The step max(1, round(s / n)) with s a quarter of the index range is one index for every n on grids of six values or fewer, so the descent never settles on either ring grid.
      - A real-valued position in index space that moves by (s / n) x g with s the whole index range, rounded only to evaluate.
-     - Not built yet. The optimiser still takes the old step, and its full space is now the revision-2 grid, which it cannot list (``dawnring:optimiser`` in ``signoff/pending``).
+     - ``lib/optimise.tcl`` takes this step. ``tests/optimise.test`` checks it on La's eight values (optimise-step-la: 7, 3.5, 2.333 and 1.75 index at g = 1, exactly 0.5 at n = 14 and 0.467 at n = 15) and shows a descent that ends when its rounded point stops moving (optimise-descent-still). A restart draws its point at random, so the 1,536,000-point full space starts at once (optimise-full-space). The test function's proof holds with 9 of 10 seeds, but the ring grid's falls to 7 of 10, under its 8, and optimise-proof-ring is listed in ``tests/known_misses`` (Sensor ring design notes, Optimiser, Proof).
    * - R17
      - high
      - starved_tspc and the crossings are set at one ring frequency, and redrawing the ring or choosing a new point moves it. A patch of ``design/sensor.point`` stops applying once the optimiser rewrites the file.
@@ -138,3 +138,31 @@ The plan was revised for the split-bias starved ring, and one more reviewer read
      - The supply-compensated variant and the monitor add about 22 minutes of CI, the run times predate RC extraction, and signing off only the default configuration leaves the variant's supply row ungated.
      - Run times measured on RC netlists, one budget for every configuration, and CI signs off every configuration.
      - Partly. Every block is now extracted with RC, and ``.ci/run`` on a fresh clone at commit 1b05bcd on two cores took 40.6 minutes, each group timed (Sensor ring design notes, CI run time): unit tests 114 s, the spec check 2198 s with 67 core-minutes of benches (ring 41, sensor 18, counter 2, counter energy 6), faults 122 s. The counter and sensor benches take their step from the truncation error, which cut a sensor run from 396 s to about 100 s, and the ring bench sizes its passes more tightly with the same figures. The budget for all three configurations is written, with 28 minutes for the sensor, and the sensor is about 11 minutes over it, mostly in the ring bench's 30 samples. The cheaper ring runs that would close it are measured but not taken, so CI does not yet have room for the variant and the monitor.
+
+Changes the unit tests let through (issue 14)
+---------------------------------------------
+
+Each change below is a single operator in ``lib/optimise.tcl`` that the unit tests used to pass. Each was applied to a scratch copy of the file, with R16's step in place, and the test named beside it fails on the change and passes on the code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 25 30
+
+   * - Change
+     - Test that catches it
+     - What it shows
+   * - ``$count < 2`` to ``$count <= 2`` in the skip of variables with fewer than two values
+     - optimise-two-values
+     - A two-value variable is probed, a one-value variable is not.
+   * - ``min($count - 1, $position + 1)`` to ``min($count - 2, $position + 1)`` for the upper point of the pair
+     - optimise-neighbours
+     - The pair reaches the top value, from inside the grid and at each edge.
+   * - ``$value < 1`` to ``$value < 2`` in the check of -budget, -restarts and -iterations
+     - optimise-counts-one, with optimise-counts-zero
+     - 1 is accepted for each of the three and 0 is refused.
+   * - ``max(abs($high), 1e-12)`` to ``min(abs($high), 1e-12)`` in the penalty over an upper limit
+     - optimise-score-over-max
+     - A residual of 1.8 C against 1.5 C adds 200 uW, by hand.
+   * - Default -epsilon 0.0 to 1.0
+     - optimise-descent-default
+     - By default a descent runs its iterations out, even when its rounded point stands still.
