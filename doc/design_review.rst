@@ -142,7 +142,7 @@ The plan was revised for the split-bias starved ring, and one more reviewer read
 Changes the unit tests let through (issue 14)
 ---------------------------------------------
 
-Each change below is a single operator in ``lib/optimise.tcl`` that the unit tests used to pass. Each was applied to a scratch copy of the file, with R16's step in place, and the test named beside it fails on the change and passes on the code.
+Each change below is a single operator in ``lib/optimise.tcl``, ``lib/spice.tcl`` or ``lib/calibrate.tcl`` that the unit tests used to pass. Each was applied to a scratch copy of the file, with R16's step in place, and the test named beside it fails on the change and passes on the code. The last one cannot alter any result, and the reason stands in its row.
 
 .. list-table::
    :header-rows: 1
@@ -166,3 +166,12 @@ Each change below is a single operator in ``lib/optimise.tcl`` that the unit tes
    * - Default -epsilon 0.0 to 1.0
      - optimise-descent-default
      - By default a descent runs its iterations out, even when its rounded point stands still.
+   * - ``num_threads=1`` to ``num_threads=2`` in the run folder's ``.spiceinit`` (``lib/spice.tcl``)
+     - spice-run-init
+     - The folder of a run holds exactly the four lines, one thread among them.
+   * - ``$key eq "stretch" && $value eq "true"`` to ``||`` in ``calibrate::spec_limits``
+     - calibrate-limits-stretch, with calibrate-limits-stretch-garbled
+     - A row with ``stretch = false`` stays among the constraints and one with ``stretch = true`` leaves them. The line now also refuses a stretch that is neither true nor false.
+   * - ``* $title`` to ``/ $title`` in the deck's title line (``spice::compose``)
+     - None, an equivalent change
+     - ngspice takes the first line of a deck as its title whatever it holds, and nothing reads the title back. It reappears only in the log's ``Circuit:`` line, which ``spice::figures`` never takes for a figure, since a colon follows the word.
