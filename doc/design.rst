@@ -918,7 +918,7 @@ At the split ring ``ring_out`` falls more slowly (0.58 to 0.65 ns from 90 to 10 
 CI run time
 -----------
 
-``.ci/run`` ran on a fresh clone at commit 1b05bcd with an empty HOME, pinned to two cores (``taskset -c 6,7``), and took 40.6 minutes (2437 s). The Debian packages were already installed, so the set-up only checked them. Each line of its output was stamped with the seconds since the start, and the benches' run times come from the run folders that signoff left (the deck written to the log or post script finished). Other work ran on the machine's other six cores at the same time.
+``.ci/run`` ran on a fresh clone at commit 54b168f with an empty HOME, pinned to two cores (``taskset -c 0,1``), and took 30.1 minutes (1803 s). The Debian packages were already installed, so the set-up only checked them. Each line of its output was stamped with the seconds since the start, and the benches' run times come from the run folders that signoff left (the deck written to the log or post script finished). Other work ran on the machine's other six cores at the same time, among it a schematic sweep on four of them.
 
 .. list-table::
    :header-rows: 1
@@ -931,58 +931,60 @@ CI run time
      - 1 s
      - 1 s
      -
-   * - Unit tests, ``tclsh tests/all.tcl`` (315 tests)
-     - 114 s
-     - 114 s
+   * - Unit tests, ``tclsh tests/all.tcl`` (325 tests)
+     - 125 s
+     - 125 s
      -
    * - signoff lock and rebuilt
      - 1 s
      -
      -
    * - signoff DRC and LVS, 13 cells each
-     - 13 s
+     - 54 s
      -
      - beside the first spec runs
    * - signoff PEX, RC extraction of 13 cells
-     - 86 s
+     - 93 s
      -
      - beside the first spec runs
    * - spec, ring bench at the five corners
      -
-     - 374 s
-     - 5, 75 s each
+     - 211 s
+     - 5, 42 s each
    * - spec, ring bench over 30 samples at tt
      -
-     - 2091 s
-     - 30, 70 s each
+     - 1018 s
+     - 30, 34 s each
    * - spec, sensor bench
      -
-     - 1087 s
-     - 11, 99 s each
+     - 1112 s
+     - 11, 101 s each
    * - spec, counter bench
      -
-     - 118 s
+     - 126 s
      - 3
    * - spec, counter energy bench
      -
-     - 374 s
+     - 381 s
      - 1
    * - spec, whole check
-     - 2198 s
-     - 4044 s of benches
+     - 1552 s
+     - 2848 s of benches
      - 50
    * - faults, all five
-     - 122 s
+     - 123 s
      -
      - starved_tspc rebuilds and runs one sensor bench
    * - Total
-     - 2437 s
+     - 1803 s
      -
      -
 
-The spec check took 176 s more than half of its benches' core time, for the extraction of the benches' cells and the counter energy bench, which ran last and alone for about five minutes. Its row now comes ahead of the counter rows (commit after 1b05bcd), so that it starts beside them.
+The spec check took 128 s more than half of its benches' core time, for the extraction of the benches' cells. The run before, at commit 1b05bcd, took 40.6 minutes, with 2198 s in the spec check and 2465 core-seconds in the ring bench alone. Three changes to the ring bench took 1236 core-seconds off. Each pass is sized with 15 % to spare in place of 30 %, which gave the same figures to every printed digit at tt, sf and fs (throw-away copies of the signoff runs at 1b05bcd, not committed). The frequency is taken over 10 periods in place of 21, since an even span reads closer to a long reference (Ring bench). The 30 samples leave the raised-supply pass out, which no row of a sample reads. Ring runs fell from 75 to 42 s at the corners and from 70 to 34 s in the samples.
 
-Two changes made the RC netlists affordable. The counter and sensor benches take their step from the truncation error (Counter bench, Time step), which brought a sensor run from 396 s to about 100 s. Without it the eleven sensor runs alone would have taken about 73 core-minutes. The ring bench sizes each pass with 15 % to spare in place of 30 %, which gave the same figures to every printed digit at tt, sf and fs and cut a run from 68 to 61 s (throw-away copies of the signoff runs at 1b05bcd, not committed). That change came after the timed run.
+The change of span moved the frequencies by up to 0.02 % (the ratio at sf from 1.12512 to 1.12491, ``signoff sim signoff/sensor.toml ring`` on the tree of 591376f against the signoff run at 1b05bcd). That moved some counts across a whole count, and with them the residuals, which are taken on whole counts: 0.63 to 0.84 C at ss, 0.48 to 0.32 C at tt, and in sample 17 from 0.30 to 0 C. The resolution at tt went from 126 to 127 counts over 100 C (0.794 to 0.787 C per count). No row changed its verdict.
+
+Two changes made the RC netlists affordable before that. The counter and sensor benches take their step from the truncation error (Counter bench, Time step), which brought a sensor run from 396 s to about 100 s. Without it the eleven sensor runs alone would have taken about 73 core-minutes.
 
 Budget
 ~~~~~~
@@ -997,10 +999,10 @@ CI must end within 60 minutes on two cores, and it will have to sign off the pro
      - Now
    * - Set-up, build, unit tests
      - 3 min
-     - 1.9 min
+     - 2.1 min
    * - Sensor: signoff's checks, ring, sensor, counter and energy benches, faults
      - 28 min
-     - 38.7 min
+     - 27.9 min
    * - Supply-compensated variant: its checks, ring and sensor benches
      - 22 min
      - not built
@@ -1011,4 +1013,4 @@ CI must end within 60 minutes on two cores, and it will have to sign off the pro
      - 3 min
      -
 
-The sensor is over its share by about 11 minutes, and the ring bench over its 30 samples is most of it (35 of the 67 core-minutes of benches). The 15 % sizing takes about 2 minutes off. Runs we measured but did not take: at 100 time steps a period with ``trtol=1`` a ring run took 42 s against 68 s, but its frequencies read 0.13 % low against 400 steps a period, where 200 steps read 0.02 % low (throw-away copies of the tt run at a3969b0, not committed). That is about one count in 800 at every temperature, so it was left for the sizing study to weigh. Not yet tried: leaving the 10 mV supply pass out of the 30 samples, since no row reads the supply error of a sample, which is one pass in six of each sample's run. Until the variant and the monitor are built the present CI fits with 19 minutes to spare.
+The sensor now fits its share, with 4 s to spare, in the run at 54b168f. The ring bench is 43 % of its bench time and the sensor bench 39 %. Its edges_counted_fast row already shares the ff run at 0 C with edges_counted, so the eleven sensor runs are the ten of the five corners at 0 and 100 C and the power run at tt and 27 C. The plan's other saving, both temperatures of a sensor corner in one ngspice run, is not open to us: signoff runs the deck once for each temperature that a row's ``at`` names, and the rows are in the locked limits. A run we measured but did not take: at 100 time steps a period with ``trtol=1`` a ring run took 42 s against 68 s, but its frequencies read 0.13 % low against 400 steps a period, where 200 steps read 0.02 % low (throw-away copies of the tt run at a3969b0, not committed). That is about one count in 800 at every temperature. With the same ring bench the variant's ring and sensor runs come to about 39 core-minutes, 20 minutes on two cores before its own checks, so its 22 minutes hold only if its extraction and checks stay near the sensor's 2 minutes.

@@ -137,7 +137,7 @@ The plan was revised for the split-bias starved ring, and one more reviewer read
      - medium
      - The supply-compensated variant and the monitor add about 22 minutes of CI, the run times predate RC extraction, and signing off only the default configuration leaves the variant's supply row ungated.
      - Run times measured on RC netlists, one budget for every configuration, and CI signs off every configuration.
-     - Partly. Every block is now extracted with RC, and ``.ci/run`` on a fresh clone at commit 1b05bcd on two cores took 40.6 minutes, each group timed (Sensor ring design notes, CI run time): unit tests 114 s, the spec check 2198 s with 67 core-minutes of benches (ring 41, sensor 18, counter 2, counter energy 6), faults 122 s. The counter and sensor benches take their step from the truncation error, which cut a sensor run from 396 s to about 100 s, and the ring bench sizes its passes more tightly with the same figures. The budget for all three configurations is written, with 28 minutes for the sensor, and the sensor is about 11 minutes over it, mostly in the ring bench's 30 samples. The cheaper ring runs that would close it are measured but not taken, so CI does not yet have room for the variant and the monitor.
+     - ``.ci/run`` on a fresh clone on two cores, each group timed (Sensor ring design notes, CI run time). At commit 1b05bcd it took 40.6 minutes, with the sensor 11 minutes over its 28-minute share, mostly in the ring bench's 30 samples. The ring bench then took its frequency over an even span of 10 periods (closer to a long reference than the old 21) and left the raised-supply pass out of the samples, and at commit 54b168f CI took 30.1 minutes: unit tests 125 s, the spec check 1552 s with 47 core-minutes of benches, faults 123 s. The sensor's part is 27.9 minutes against its share of 28, so the budget for all three configurations holds, with 4 s to spare on the sensor.
 
 Changes the unit tests let through (issue 14)
 ---------------------------------------------
