@@ -335,21 +335,53 @@ Optimiser
 
 ``lib/optimise.tcl`` searches the design grid by stochastic gradient descent with random restarts, after Algorithm 1 of the source paper. It works in grid indices, so every move is a whole number of grid steps. A restart draws its start from the points not visited yet. Each iteration picks one variable at random and evaluates the points one grid step either side of the present point along it (at the edge of the grid, the point itself and its one neighbour). The variable then moves against the sign of their difference by max(1, round(s / n)) steps, where s is a quarter of the variable's range and n counts the iterations of the descent, and it is clamped to the grid. A tie is broken by the generator. A descent ends after a set count of iterations (20 by default), or when ``|F(n+1) - F(n)|`` stays strictly below epsilon for two iterations. The search ends after its restarts, its evaluation budget, or when every point has been visited. Every evaluation is kept in a table, so no point is simulated twice and cached neighbours cost nothing, and the result is the lowest point of the table, where any feasible point beats every infeasible one. The generator is the package's own (Park and Miller's minimal standard with multiplier 48271), so a seed repeats a search exactly on any machine. All budgets are counts.
 
-The objective is the conversion power at tt, estimated as the ring bench's supply power at 25 C plus E_tail x f(25 C). The bench runs its power figure at 25 C, not the 27 C of the specification, which changes the estimate by about 0.1 %. E_tail, the energy per ring cycle of the whole counter, TSPC bit 0 included, and the register, is kept in ``design/sensor.point`` as ``etail_fj``. It is 201.7 fJ, measured on the RC-extracted cells (see Counter energy below). The ring bench puts its TSPC on a supply of its own, so the ring's power holds the ring's buffer driving the TSPC's clock and E_tail holds the TSPC itself. At the drawn point F is 95.1 uW against the sensor bench's 93.9 uW at tt and 27 C (see Power against the optimiser's estimate). The constraints are the specification's rows for ratio, residual, resolution and falling count, read from the locked limits and narrowed by guard bands of three mismatch sigmas (the point's ``guard_*`` keys, from the 30 samples of the signoff run at 9a38edd), and f(ff, 0 C) at most ``f_ff_max`` (1.5 GHz less the same run's three sigmas of f(0 C), 1.477 GHz). An infeasible point scores its power plus 1000 uW per unit of summed normalised violation, so the descent is led back toward the feasible region. A point whose evaluation failed is stored as infeasible with F = Inf.
+The objective is the conversion power at tt, estimated as the ring bench's supply power at 25 C plus E_tail x f(25 C). The bench runs its power figure at 25 C, not the 27 C of the specification, which changes the estimate by about 0.1 %. E_tail, the energy per ring cycle of the whole counter, TSPC bit 0 included, and the register, is kept in ``design/sensor.point`` as ``etail_fj``. It is 201.7 fJ, measured on the RC-extracted cells (see Counter energy below). The ring bench puts its TSPC on a supply of its own, so the ring's power holds the ring's buffer driving the TSPC's clock and E_tail holds the TSPC itself. At the drawn point F is 95.1 uW against the sensor bench's 93.9 uW at tt and 27 C (see Power against the optimiser's estimate). The ring's power is drawn from the bench's Vdd, which feeds the stages, the output buffer and both bias branches, since ``cells/ring.spice`` passes its vdd to ``ring_buffer`` and ``ring_bias``. The constraints are the specification's rows for ratio, residual and falling count at each of the five corners (tt, ss, ff, sf and fs), resolution at tt as its row has it, and f(ff, 0 C) at most ``f_ff_max``. The limits are read from the locked limits file and narrowed by the guard bands below. Each row is judged at its worst corner, so a point whose residual breaks the limit in sf alone is infeasible. An infeasible point scores its power plus 1000 uW per unit of summed normalised violation, so the descent is led back toward the feasible region. A point whose evaluation failed is stored as infeasible with F = Inf.
 
-An evaluation (``lib/evaluate.tcl``) is a child process, ``bin/dawnring evaluate POINT FOLDER``, which writes its point's netlists (schematic mode) or draws and extracts the leaf cells and the ring with Magic (``layout/build.tcl`` and ``layout/extract.tcl``, extracted mode), runs ``benches/ring.sp`` at tt with its post script, and runs the 0 C pass of the same bench at ff. ``lib/pool.tcl`` runs up to ``-j N`` of them at once, each in its own run folder with one ngspice thread. A schematic evaluation takes about 25 s of one core and an extracted one about 30 s. At the plain ring of revision 1 the extracted mode gives 354.5 MHz at 0 C and 135.4 uW at tt against signoff's 354.0 MHz and 135.4 uW on its own extraction (4b81f45), within 0.15 %. The extracted mode still extracts capacitance only, while signoff now extracts the ring with resistance as well. On the split ring the capacitance-only extraction runs at 216.0 MHz at tt and 0 C against 202.5 MHz with RC (throw-away decks at commit 72310a5), so the two modes no longer agree within a percent.
+The guard bands are three sample sigmas of the 30 mismatch samples at tt of the RC-extracted split ring. They come from ``signoff sim signoff/sensor.toml ring -j 6 --out /tmp/ringsim`` on the tree of commit 591376f, read by ``tclsh benches/guard.tcl /tmp/ringsim``, and are kept in ``design/sensor.point``.
 
-The optimiser knows two spaces. ``full`` is the revision-2 grid of the split ring, 1,536,000 points, which the present search cannot take yet because it lists every point of a space before it starts (``dawnring:optimiser`` in ``signoff/pending``). ``ring_grid`` is the recorded plain-ring grid of the proof below. ``evaluate::space_base`` turns each of its points into a plain ring (``topology plain``, S 5, fp 1) that keeps the design point's guard bands, ``f_ff_max`` and ``etail_fj``, so that the recorded table is scored and simulated again as it was swept.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Three sigmas
+     - Key
+     - Guarded limit
+   * - f_ratio
+     - 0.02967
+     - ``guard_ratio``
+     - at least 1.1797
+   * - residual_c
+     - 0.823 C
+     - ``guard_residual_c``
+     - at most 0.677 C
+   * - resolution_c
+     - 0.1148 C per count
+     - ``guard_resolution_c``
+     - at most 0.385 C per count
+   * - count_step_min
+     - 5.542 counts
+     - ``guard_step``
+     - at least 6.542 counts
+   * - f(0 C)
+     - 8.024 %
+     - ``f_ff_max``
+     - f(ff, 0 C) at most 1.3796 GHz (1.5 GHz less 8.024 %)
+
+The drawn ring counts only about 126 over 0 to 100 C at tt, so the rounding of a count moves a sample's residual by a few tenths of a degree, and much of the residual's sigma is rounding rather than mismatch. The samples' mean resolution is 0.78 C per count, over the 0.5 C per count of the resolution row. ``benches/guard.tcl`` fails unless it finds exactly 30 sample folders, each giving every figure once (``tests/guard.test``, with the three sigmas of ``tests/cases/guard_samples.txt`` worked out by hand).
+
+An evaluation (``lib/evaluate.tcl``) is a child process, ``bin/dawnring evaluate POINT FOLDER --space SPACE``, which writes its point's netlists (schematic mode) or draws and extracts the leaf cells and the ring with Magic (``layout/build.tcl`` and ``layout/extract.tcl``, extracted mode). It then runs the whole of ``benches/ring.sp`` with its post script at each corner of its space, each corner in a run folder of its own, and the ff run also gives f(ff, 0 C). ``lib/pool.tcl`` runs up to ``-j N`` of them at once, each in its own run folder with one ngspice thread. A schematic evaluation of the carried ring at the five corners took 89 s of one core. The time of an extracted one at five corners has not been measured (at tt and the cold pass at ff it was about 30 s). At the plain ring of revision 1 the extracted mode gives 354.5 MHz at 0 C and 135.4 uW at tt against signoff's 354.0 MHz and 135.4 uW on its own extraction (4b81f45), within 0.15 %. The extracted mode still extracts capacitance only, while signoff now extracts the ring with resistance as well. On the split ring the capacitance-only extraction runs at 216.0 MHz at tt and 0 C against 202.5 MHz with RC (throw-away decks at commit 72310a5), so the two modes no longer agree within a percent.
+
+The optimiser knows three spaces. ``full`` is the revision-2 grid of the split ring, 1,536,000 points, which the present search cannot take yet because it lists every point of a space before it starts (``dawnring:optimiser`` in ``signoff/pending``). ``ring_grid`` and ``split_grid`` are the recorded grids of the proof below. ``evaluate::space_base`` turns each point of the ring grid into a plain ring (``topology plain``, S 5, fp 1) that keeps the design point's guard bands, ``f_ff_max`` and ``etail_fj``, so that the recorded table is scored and simulated again as it was swept. The ring grid was recorded at tt with only the cold pass at ff, so it is judged at tt alone, and its evaluations run the bench at tt and ff. The corners belong to the space (``evaluate::corners``), and a figure missing at one of them is an error, never a corner skipped.
 
 .. list-table::
    :header-rows: 1
 
    * - Command
      - Does
-   * - ``bin/dawnring optimise [-j N] [--seed N] [--budget N] [--space full|ring_grid] [--mode schematic|extracted] [--write]``
+   * - ``bin/dawnring optimise [-j N] [--seed N] [--budget N] [--space full|ring_grid|split_grid] [--mode schematic|extracted] [--write]``
      - Searches the grid, printing evaluations done of the budget and the best point so far after each batch. ``--write`` sets the variables in ``design/sensor.point`` and only for a feasible best point.
-   * - ``bin/dawnring sweep [-j N] [--space ring_grid] --out CSV``
-     - Evaluates every point of a space and writes the figures with the command and commit.
+   * - ``bin/dawnring sweep [-j N] [--space ring_grid|split_grid] [--mode schematic|extracted] --out CSV``
+     - Evaluates every point of a space and writes the figures of every simulated corner with the command and commit, then prints the count of feasible points and the optimum.
    * - ``make bench-optimiser``
      - Runs the optimiser and random search with the same budget on the recorded ring grid for ten seeds.
 
@@ -358,7 +390,7 @@ Proof
 
 ``tests/optimise.test`` holds the proof. The test function has four variables of eight values (4096 points), a bowl with its minimum of 22.0, a shallower bowl elsewhere, and a ripple that makes every second step a local minimum. With a budget of 409 evaluations (10 % of the grid) the optimiser's best point lies within 5 % of the minimum for 10 of the 10 seeds, random search for 3, and the optimiser with the gradient sign flipped for 2.
 
-The ring grid is 60 points at fp 1 and S 5 (fn 1 to 4, Ln 0.5 to 1.5 um, Lp 0.15, 0.25 and 0.5 um), swept once on schematics at tt and ff with ``bin/dawnring sweep -j 3 --space ring_grid --out tests/cases/ring_grid.csv`` at commit 4b81f45. No point of the grid meets the residual and the ratio together, so every point scores a penalty. The optimum of the table is fn 4, Ln 0.5 um, Lp 0.15 um with F = 458.5 uW: its residual is 0.58 C, but its ratio of 1.078 is short of the guarded 1.154, and its conversion power of 392.2 uW (E_tail of 139.4 fJ) is over the 250 uW of the power row. With a budget of 30 evaluations the benchmark (``make bench-optimiser`` at commit 086d9e6) gives:
+The ring grid is 60 points at fp 1 and S 5 (fn 1 to 4, Ln 0.5 to 1.5 um, Lp 0.15, 0.25 and 0.5 um), swept once on schematics at tt and ff with ``bin/dawnring sweep -j 3 --space ring_grid --out tests/cases/ring_grid.csv`` at commit 4b81f45. No point of the grid meets the residual and the ratio together, so every point scores a penalty. With the guard bands and E_tail of the present design point, the optimum of the table is fn 4, Ln 0.5 um, Lp 0.15 um with F = 570.6 uW: its residual is 0.58 C, but its ratio of 1.078 is short of the guarded 1.180, its f(ff, 0 C) of 1.404 GHz is over the guarded 1.380 GHz, and its conversion power of 466.2 uW is over the 250 uW of the power row. With a budget of 30 evaluations the benchmark (``make bench-optimiser`` at commit 086d9e6, with the plain ring's guard bands and E_tail of 139.4 fJ) gives:
 
 .. list-table::
    :header-rows: 1

@@ -54,12 +54,12 @@ First review
      - medium
      - The constrained optimum sits on the binding limit, so about half of the mismatch samples fail.
      - Each constraint carries a guard band of three mismatch sigmas, and candidates run at all five corners and after extraction.
-     - The guard bands are the point's ``guard_*`` keys, three sigmas of the 30 samples of the signoff run at 9a38edd, and ``tests/evaluate.test`` (evaluate-guard-*, evaluate-guard-edges) shows that a figure inside the specification but inside the band is infeasible. Running the candidates at all five corners and after extraction comes with the sizing study.
+     - The guard bands are the point's ``guard_*`` keys, three sigmas of the 30 samples of the RC-extracted split ring (signoff run on the tree of commit 591376f, read by ``benches/guard.tcl``), and ``tests/evaluate.test`` (evaluate-guard-*, evaluate-guard-edges) shows that a figure inside the specification but inside the band is infeasible. Every evaluation runs the whole ring bench at all five corners and judges each row at its worst corner (Sensor ring design notes, Optimiser). Running the candidates after extraction and over mismatch comes with the sizing study.
    * - R9
      - medium
      - The TSPC target and the counter width were set for rings that the power limit excludes, and 12 bits could overflow.
      - The grid starts at Ln 0.5 um, the optimiser rejects f(ff, 0 C) over 1.5 GHz, and W = 13.
-     - The row ``count_fits`` (count at 0 C below 6553, which is 2^13 with 25 % to spare) in ``signoff/sensor.toml`` is met: the ring bench's post script gives 1651 counts at ff and 0 C after extraction, and at most 1427 over the 30 samples. The optimiser rejects f(ff, 0 C) over 1.477 GHz (``tests/evaluate.test``, evaluate-guard-speed). The extracted counter counts a 1.5 GHz clock at ff and 0 C without error (row ``counter_fast``), and bit 1's flip-flop has at least twice the liberty's minimum pulse width at 750 MHz.
+     - The row ``count_fits`` (count at 0 C below 6553, which is 2^13 with 25 % to spare) in ``signoff/sensor.toml`` is met: the ring bench's post script gives 1651 counts at ff and 0 C after extraction, and at most 1427 over the 30 samples. The optimiser rejects f(ff, 0 C) over 1.3796 GHz (``tests/evaluate.test``, evaluate-guard-speed). The extracted counter counts a 1.5 GHz clock at ff and 0 C without error (row ``counter_fast``), and bit 1's flip-flop has at least twice the liberty's minimum pulse width at 750 MHz.
    * - R10
      - medium
      - Each mismatch sample's own slope is a full fit, not a one-point trim, and under-reports the spread.

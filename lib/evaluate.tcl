@@ -11,9 +11,10 @@ namespace eval ::evaluate {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable magic_rc sky130A/libs.tech/magic/sky130A.magicrc
 
-    # Figures that one evaluation prints
-    variable figures {f_t0 f_t25 f_t100 f_ratio power_uw count_t0 count_t100
-        count_step_min residual_c resolution_c f_ff_t0}
+    # Figures that an evaluation keeps from each corner's run, from the deck
+    # and from its post script. Each is stored with its corner, as residual_c_sf.
+    variable deck_figures {f_t0 f_t25 f_t100 f_ratio power_uw}
+    variable post_figures {count_t0 count_t100 count_step_min residual_c resolution_c}
 }
 
 # Design points
@@ -60,8 +61,12 @@ proc ::evaluate::space {name} {
             # Sixty plain rings at fp 1 and S 5, swept once for the proof test
             return [dict create fn {1 2 3 4} Ln {0.5 0.75 1.0 1.25 1.5} Lp {0.15 0.25 0.5}]
         }
+        split_grid {
+            # Split rings around the carried point, swept once for the proof test
+            return [dict create Lh {0.35 0.5 1.0} La {4 5 6 7 8} Lb {1.0 2 4 8}]
+        }
         default {
-            error "evaluate: unknown space '$name' (full or ring_grid)"
+            error "evaluate: unknown space '$name' (full, ring_grid or split_grid)"
         }
     }
 }
@@ -71,7 +76,7 @@ proc ::evaluate::space {name} {
 # grid holds (guard bands, tail energy, speed limit, trim slope).
 proc ::evaluate::space_base {name base} {
     switch -- $name {
-        full {
+        full - split_grid {
             return $base
         }
         ring_grid {
@@ -81,9 +86,48 @@ proc ::evaluate::space_base {name base} {
                 wn [point::values wn plain] wp [point::values wp plain]]]
         }
         default {
-            error "evaluate: unknown space '$name' (full or ring_grid)"
+            error "evaluate: unknown space '$name' (full, ring_grid or split_grid)"
         }
     }
+}
+
+# Corners at which a space's constraints are judged. The ring grid was
+# recorded at tt, with only f(ff, 0 C) taken from ff.
+proc ::evaluate::corners {name} {
+    switch -- $name {
+        full - split_grid {
+            return {tt ss ff sf fs}
+        }
+        ring_grid {
+            return {tt}
+        }
+        default {
+            error "evaluate: unknown space '$name' (full, ring_grid or split_grid)"
+        }
+    }
+}
+
+# Corners that an evaluation simulates: the judged ones, and ff for the
+# counter's speed limit
+proc ::evaluate::simulated {name} {
+    set corners [corners $name]
+    if {"ff" ni $corners} {
+        lappend corners ff
+    }
+    return $corners
+}
+
+# Figures that an evaluation of the space prints, corner by corner
+proc ::evaluate::figures {name} {
+    variable deck_figures
+    variable post_figures
+    set names {}
+    foreach corner [simulated $name] {
+        foreach figure [concat $deck_figures $post_figures] {
+            lappend names ${figure}_$corner
+        }
+    }
+    return $names
 }
 
 # Cells at the point
@@ -132,10 +176,12 @@ proc ::evaluate::extracted_cells {point_file folder} {
 
 # One evaluation
 
-# The ring bench at tt over temperature with its post script, and the ring
-# at ff and 0 C for the counter's speed limit. Returns the figures.
-proc ::evaluate::run {point_file folder {mode schematic}} {
+# The whole ring bench with its post script at each corner, every corner in
+# a run folder of its own. Returns the figures, named with their corner.
+proc ::evaluate::run {point_file folder corners {mode schematic}} {
     variable root
+    variable deck_figures
+    variable post_figures
     file mkdir $folder
     switch -- $mode {
         schematic {set cells [schematic_cells $point_file $folder]}
@@ -143,33 +189,24 @@ proc ::evaluate::run {point_file folder {mode schematic}} {
         default {error "evaluate: unknown mode '$mode' (schematic or extracted)"}
     }
     set body [spice::body [file join $root benches ring.sp]]
-
-    set deck [spice::compose "ring bench at tt, $mode cells" tt 1.8 $cells $body]
-    set log [spice::run [file join $folder tt] $deck]
     set figures [dict create]
-    foreach name {f_t0 f_t25 f_t100 f_ratio power_uw} {
-        dict set figures $name [spice::figure [spice::figures $log] $name]
-    }
-    set posted [exec tclsh [file join $root benches ring_post.tcl] \
-        [file join $folder tt run.log] $point_file 2>@1]
-    foreach name {count_t0 count_t100 count_step_min residual_c resolution_c} {
-        dict set figures $name [spice::figure [spice::figures $posted] $name]
-    }
-
-    # Only the 0 C pass of the same bench
-    set changes {
-        "foreach t 0 25 50 75 100 25" "foreach t 0"
-        "let f_ratio = f_t0 / f_t100" "let f_ratio = 0"
-    }
-    foreach {line -} $changes {
-        if {[string first $line $body] < 0} {
-            error "evaluate: benches/ring.sp has no line '$line'"
+    foreach corner $corners {
+        if {$corner ni {tt ss ff sf fs}} {
+            error "evaluate: unknown corner '$corner'"
+        }
+        set deck [spice::compose "ring bench at $corner, $mode cells" $corner 1.8 $cells $body]
+        set log [spice::run [file join $folder $corner] $deck]
+        set printed [spice::figures $log]
+        foreach name $deck_figures {
+            dict set figures ${name}_$corner [spice::figure $printed $name]
+        }
+        set posted [exec tclsh [file join $root benches ring_post.tcl] \
+            [file join $folder $corner run.log] $point_file 2>@1]
+        set printed [spice::figures $posted]
+        foreach name $post_figures {
+            dict set figures ${name}_$corner [spice::figure $printed $name]
         }
     }
-    set cold [string map $changes $body]
-    set deck [spice::compose "ring at ff and 0 C, $mode cells" ff 1.8 $cells $cold]
-    set log [spice::run [file join $folder ff] $deck]
-    dict set figures f_ff_t0 [spice::figure [spice::figures $log] f_t0]
     return $figures
 }
 
@@ -209,28 +246,80 @@ proc ::evaluate::constraints {point} {
     return $rows
 }
 
+# The figures that the constraints and the objective read, each taken at
+# its worst judged corner: the least ratio and count step, the largest
+# residual, the resolution at tt as its specification row has it, f(ff, 0 C)
+# and the power and frequency at tt. Returns the figures and their corners.
+proc ::evaluate::worst {figures name} {
+    set corners [corners $name]
+    set picked [dict create]
+    set where [dict create]
+    foreach {figure sense judged} [list \
+        f_ratio min $corners \
+        residual_c max $corners \
+        count_step_min min $corners \
+        resolution_c max tt \
+        power_uw max tt \
+        f_t25 max tt] {
+        set value ""
+        foreach corner $judged {
+            set measured [corner_figure $figures ${figure}_$corner]
+            if {$value eq "" || ($sense eq "min" ? $measured < $value : $measured > $value)} {
+                set value $measured
+                dict set where $figure $corner
+            }
+        }
+        dict set picked $figure $value
+    }
+    dict set picked f_ff_t0 [corner_figure $figures f_t0_ff]
+    dict set where f_ff_t0 ff
+    return [dict create figures $picked corners $where]
+}
+
+proc ::evaluate::corner_figure {figures key} {
+    if {![dict exists $figures $key]} {
+        error "evaluate: no figure $key"
+    }
+    set value [dict get $figures $key]
+    if {![spice::number $value]} {
+        error "evaluate: $key = '$value' is not a number"
+    }
+    return $value
+}
+
 # Conversion power at tt: ring power at 25 C plus the counter's energy per
-# ring cycle times the ring frequency
-proc ::evaluate::score {figures point} {
+# ring cycle times the ring frequency. The ring's power is the bench's Vdd,
+# which feeds the stages, the output buffer and both bias branches (the ring
+# cell passes its vdd to ring_buffer and ring_bias), and not the TSPC load.
+proc ::evaluate::score {figures point name} {
     if {[dict size $figures] == 0} {
         return [dict create F Inf feasible 0 violation Inf figures {}]
     }
     if {![dict exists $point etail_fj]} {
         error "evaluate: the design point has no etail_fj"
     }
-    set conversion [expr {[dict get $figures power_uw]
-        + [dict get $point etail_fj] * 1e-15 * [dict get $figures f_t25] * 1e6}]
-    set scored [optimise::score [dict replace $figures power_uw $conversion] [constraints $point]]
+    set worst [worst $figures $name]
+    set judged [dict get $worst figures]
+    set conversion [expr {[dict get $judged power_uw]
+        + [dict get $point etail_fj] * 1e-15 * [dict get $judged f_t25] * 1e6}]
+    set rows [constraints $point]
+    set scored [optimise::score [dict replace $judged power_uw $conversion] $rows]
 
     # The figures stay as measured, with the estimate beside them
     dict set scored figures [dict replace $figures conversion_uw $conversion]
+    dict set scored worst $judged
+    set corners [dict get $worst corners]
+    dict set scored corners $corners
+    dict set scored broken_at [concat {*}[lmap row [dict get $scored broken] {
+        list $row [dict get $corners [lindex [dict get $rows $row] 0]]
+    }]]
     return $scored
 }
 
-# Evaluator for optimise::search: runs the points through the pool, one
-# child process a point, each in its own folder. A point that fails is
-# stored as infeasible with F = Inf.
-proc ::evaluate::batch {base folder mode workers points} {
+# Evaluator for optimise::search: runs the points of a space through the
+# pool, one child process a point, each in its own folder. A point that
+# fails is stored as infeasible with F = Inf.
+proc ::evaluate::batch {name base folder mode workers points} {
     variable root
     set commands {}
     set labels {}
@@ -241,31 +330,30 @@ proc ::evaluate::batch {base folder mode workers points} {
         file mkdir $run
         set point_file [write_point [file join $run sensor.point] [point $base $variables]]
         lappend commands [list [info nameofexecutable] [file join $root bin dawnring] \
-            evaluate $point_file $run --mode $mode]
+            evaluate $point_file $run --mode $mode --space $name]
         lappend labels $label
     }
     set results {}
     foreach outcome [pool::run $commands $workers] variables $points label $labels {
         lassign $outcome status output
         set figures {}
-        if {$status == 0 && ![catch {read_figures $output} read]} {
+        if {$status == 0 && ![catch {read_figures $output $name} read]} {
             set figures $read
         } else {
             set message [lindex [split [string trim $output] \n] end]
             puts stderr "evaluate: $label failed: $message"
         }
-        set result [score $figures [point $base $variables]]
+        set result [score $figures [point $base $variables] $name]
         dict set result point $variables
         lappend results $result
     }
     return $results
 }
 
-proc ::evaluate::read_figures {output} {
-    variable figures
+proc ::evaluate::read_figures {output space} {
     set printed [spice::figures $output]
     set result [dict create]
-    foreach name $figures {
+    foreach name [figures $space] {
         dict set result $name [spice::figure $printed $name]
     }
     return $result

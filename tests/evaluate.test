@@ -8,11 +8,18 @@ proc near {value expected tolerance} {
     return [expr {abs($value / $expected - 1.0) <= $tolerance}]
 }
 
-# Figures of a point that meets every constraint by a wide margin
-proc good_figures {} {
-    return [dict create f_t0 5e8 f_t25 4.8e8 f_t100 4.2e8 f_ratio 1.19 power_uw 100.0 \
-        count_t0 2000 count_t100 1680 count_step_min 60 residual_c 0.5 resolution_c 0.31 \
-        f_ff_t0 6e8]
+# Figures of a point that meets every constraint at every corner by a wide
+# margin, named with their corners
+proc good_figures {{corners {tt ss ff sf fs}}} {
+    set figures [dict create]
+    foreach corner $corners {
+        dict for {name value} {f_t0 5e8 f_t25 4.8e8 f_t100 4.2e8 f_ratio 1.21 power_uw 100.0
+                count_t0 2000 count_t100 1680 count_step_min 60 residual_c 0.5 resolution_c 0.31} {
+            dict set figures ${name}_$corner $value
+        }
+    }
+    dict set figures f_t0_ff 6e8
+    return $figures
 }
 
 # Constraints
@@ -32,45 +39,134 @@ test evaluate-constraints-no-guard {a point without its guard bands} -body {
 
 test evaluate-score-power {conversion power, hand calculation} -body {
     # 100 uW of ring and 64 fJ x 480 MHz = 30.72 uW of counter
-    set score [evaluate::score [good_figures] [dict merge $base {etail_fj 64}]]
+    set score [evaluate::score [good_figures] [dict merge $base {etail_fj 64}] split_grid]
     list [format %.2f [dict get $score F]] [dict get $score feasible] \
-        [dict get $score figures power_uw] [format %.2f [dict get $score figures conversion_uw]]
+        [dict get $score figures power_uw_tt] [format %.2f [dict get $score figures conversion_uw]]
 } -result {130.72 1 100.0 130.72}
 
+test evaluate-score-power-tt {the objective takes power and frequency at tt, not the worst corner} -body {
+    set figures [dict merge [good_figures] {power_uw_ff 140.0 f_t25_ff 6e8 power_uw_ss 80.0 f_t25_ss 4e8}]
+    format %.2f [dict get [evaluate::score $figures [dict merge $base {etail_fj 64}] split_grid] F]
+} -result 130.72
+
 foreach {name figure value guarded} {
-    ratio f_ratio 1.1500 frequency_ratio
-    residual residual_c 1.4999 fit_residual
-    resolution resolution_c 0.4999 resolution
-    step count_step_min 1 count_falls
-    speed f_ff_t0 1.49e9 counter_speed
+    ratio f_ratio_tt 1.1500 frequency_ratio
+    residual residual_c_tt 1.4999 fit_residual
+    resolution resolution_c_tt 0.4999 resolution
+    step count_step_min_tt 1 count_falls
+    speed f_t0_ff 1.49e9 counter_speed
 } {
     test evaluate-guard-$name "$figure inside the specification but inside the guard band is infeasible" -body {
-        set score [evaluate::score [dict replace [good_figures] $figure $value] $base]
+        set score [evaluate::score [dict replace [good_figures] $figure $value] $base split_grid]
         list [dict get $score feasible] [dict get $score broken]
     } -result [list 0 $guarded]
 }
 
-test evaluate-guard-edges {each guarded bound met exactly, and missed by a hair} -body {
+test evaluate-guard-edges {each guarded bound met exactly, and missed by a hair, at sf} -body {
     set verdicts {}
+    set figures {frequency_ratio f_ratio_sf fit_residual residual_c_sf resolution resolution_c_tt
+        count_falls count_step_min_sf counter_speed f_t0_ff}
     dict for {row limit} [evaluate::constraints $base] {
-        lassign $limit figure low high
+        lassign $limit - low high
+        set figure [dict get $figures $row]
         set bound [expr {$low ne "" ? $low : $high}]
         set hair [expr {($low ne "" ? -1 : 1) * 1e-6 * abs($bound)}]
-        set at [dict get [evaluate::score [dict replace [good_figures] $figure $bound] $base] feasible]
-        set past [dict get [evaluate::score [dict replace [good_figures] $figure [expr {$bound + $hair}]] $base] feasible]
+        set at [dict get [evaluate::score [dict replace [good_figures] $figure $bound] $base split_grid] feasible]
+        set past [dict get [evaluate::score [dict replace [good_figures] $figure [expr {$bound + $hair}]] $base split_grid] feasible]
         lappend verdicts "$row $at $past"
     }
     set verdicts
 } -result {{frequency_ratio 1 0} {fit_residual 1 0} {resolution 1 0} {count_falls 1 0} {counter_speed 1 0}}
 
+# Corners
+
+test evaluate-corners {corners judged and simulated by space} -body {
+    lmap space {full split_grid ring_grid} {
+        list [evaluate::corners $space] [evaluate::simulated $space]
+    }
+} -result {{{tt ss ff sf fs} {tt ss ff sf fs}} {{tt ss ff sf fs} {tt ss ff sf fs}} {tt {tt ff}}}
+
+test evaluate-figures {figures that an evaluation prints, corner by corner} -body {
+    set names [evaluate::figures split_grid]
+    list [llength $names] [lrange $names 0 1] [lindex $names end] \
+        [llength [evaluate::figures ring_grid]] [lindex [evaluate::figures ring_grid] 10]
+} -result {50 {f_t0_tt f_t25_tt} resolution_c_fs 20 f_t0_ff}
+
+test evaluate-sf-residual {a point whose sf residual alone breaks the limit is infeasible} -body {
+    # Every other corner's residual is 0.5 C, well inside the guarded 1.5 C
+    set score [evaluate::score [dict replace [good_figures] residual_c_sf 1.55] $base split_grid]
+    list [dict get $score feasible] [dict get $score broken] [dict get $score broken_at] \
+        [dict get $score worst residual_c]
+} -result {0 fit_residual {fit_residual sf} 1.55}
+
+test evaluate-sf-residual-within {the same residual at sf inside the guarded limit is feasible} -body {
+    set limit [expr {1.5 - [dict get $base guard_residual_c]}]
+    set score [evaluate::score [dict replace [good_figures] residual_c_sf [expr {$limit - 0.001}]] $base split_grid]
+    list [dict get $score feasible] [dict get $score corners residual_c]
+} -result {1 sf}
+
+# Unequal values at two corners, in both orders: the worse one is picked
+foreach {name figure first second worse} {
+    ratio f_ratio 1.19 1.23 1.19
+    residual residual_c 0.62 0.41 0.62
+    step count_step_min 55 71 55
+} {
+    test evaluate-worst-$name "worst $figure over the corners, in both orders" -body {
+        set picked {}
+        foreach {ss fs} [list $first $second $second $first] {
+            set figures [dict replace [good_figures] ${figure}_ss $ss ${figure}_fs $fs]
+            set worst [evaluate::worst $figures split_grid]
+            lappend picked [dict get $worst figures $figure] [dict get $worst corners $figure]
+        }
+        set picked
+    } -result [list $worse ss $worse fs]
+}
+
+test evaluate-worst-resolution {resolution is judged at tt only, as its specification row has it} -body {
+    set figures [dict replace [good_figures] resolution_c_ss 0.61 resolution_c_tt 0.33]
+    set score [evaluate::score $figures $base split_grid]
+    list [dict get $score feasible] [dict get $score worst resolution_c] [dict get $score corners resolution_c]
+} -result {1 0.33 tt}
+
+test evaluate-worst-speed {the counter's speed limit reads f(0 C) of the ff run} -body {
+    set figures [dict replace [good_figures] f_t0_tt 1.45e9 f_t0_ff 1.41e9]
+    set score [evaluate::score $figures $base split_grid]
+    list [dict get $score feasible] [dict get $score broken_at]
+} -result {0 {counter_speed ff}}
+
+test evaluate-missing-corner {a missing corner's figure fails} -body {
+    evaluate::score [dict remove [good_figures] residual_c_sf] $base split_grid
+} -returnCodes error -result "evaluate: no figure residual_c_sf"
+
+test evaluate-missing-ff {a missing ff run fails, even on the ring grid} -body {
+    evaluate::score [dict remove [good_figures tt] f_t0_ff] $base ring_grid
+} -returnCodes error -result "evaluate: no figure f_t0_ff"
+
+test evaluate-garbled-corner {a garbled corner figure fails} -body {
+    evaluate::score [dict replace [good_figures] f_ratio_fs 1.2x] $base split_grid
+} -returnCodes error -result "evaluate: f_ratio_fs = '1.2x' is not a number"
+
+test evaluate-tt-grid {the ring grid is judged at tt, the split grid needs all five corners} -body {
+    set figures [good_figures tt]
+    dict set figures residual_c_sf 1.9
+    set plain [evaluate::score $figures $base ring_grid]
+    set split [catch {evaluate::score $figures $base split_grid} message]
+    list [dict get $plain feasible] $split $message
+} -result {1 1 {evaluate: no figure f_ratio_ss}}
+
 test evaluate-score-failed {a failed evaluation is infeasible with F = Inf} -body {
-    set score [evaluate::score {} $base]
+    set score [evaluate::score {} $base split_grid]
     list [dict get $score F] [dict get $score feasible]
 } -result {Inf 0}
 
 test evaluate-score-no-etail {a point without the counter's energy} -body {
-    evaluate::score [good_figures] [dict remove $base etail_fj]
+    evaluate::score [good_figures] [dict remove $base etail_fj] split_grid
 } -returnCodes error -result "evaluate: the design point has no etail_fj"
+
+test evaluate-unknown-corner {a corner that the kit does not have} -body {
+    set folder [makeDirectory corner]
+    evaluate::run [file join $root design sensor.point] $folder {tt nokit}
+} -returnCodes error -result "evaluate: unknown corner 'nokit'"
 
 # Points and spaces
 
@@ -78,9 +174,26 @@ test evaluate-label {run folder name of a point} -body {
     evaluate::label {fn 3 Ln 1.25 Lp 0.15}
 } -result fn3_Ln1.25_Lp0.15
 
-test evaluate-space-sizes {the split grid and the recorded ring grid} -body {
-    list [optimise::space_size [evaluate::space full]] [optimise::space_size [evaluate::space ring_grid]]
-} -result {1536000 60}
+test evaluate-space-sizes {the split grid and the recorded grids} -body {
+    lmap space {full ring_grid split_grid} {optimise::space_size [evaluate::space $space]}
+} -result {1536000 60 60}
+
+test evaluate-space-split-grid {the split grid is a product of subsets of the full grid's values} -body {
+    set full [evaluate::space full]
+    set outside {}
+    dict for {name values} [evaluate::space split_grid] {
+        foreach value $values {
+            if {![dict exists $full $name] || [lsearch -exact -real [dict get $full $name] $value] < 0} {
+                lappend outside "$name $value"
+            }
+        }
+    }
+    set outside
+} -result {}
+
+test evaluate-base-split-grid {the split grid's points build on the design point} -body {
+    expr {[evaluate::space_base split_grid $base] eq $base}
+} -result 1
 
 test evaluate-space-full {the full space is every split variable that varies} -body {
     dict keys [evaluate::space full]
@@ -88,7 +201,7 @@ test evaluate-space-full {the full space is every split variable that varies} -b
 
 test evaluate-space-unknown {an unknown space} -body {
     evaluate::space nokit
-} -returnCodes error -result "evaluate: unknown space 'nokit' (full or ring_grid)"
+} -returnCodes error -result "evaluate: unknown space 'nokit' (full, ring_grid or split_grid)"
 
 test evaluate-base-full {the full space's points build on the design point} -body {
     expr {[evaluate::space_base full $base] eq $base}
@@ -113,7 +226,7 @@ test evaluate-base-ring-grid-again {the ring grid's base applied twice is the sa
 
 test evaluate-base-unknown {the base of an unknown space} -body {
     evaluate::space_base nokit $base
-} -returnCodes error -result "evaluate: unknown space 'nokit' (full or ring_grid)"
+} -returnCodes error -result "evaluate: unknown space 'nokit' (full, ring_grid or split_grid)"
 
 test evaluate-write-point {a written point reads back} -body {
     set path [evaluate::write_point [makeFile {} written.point] \
@@ -153,32 +266,34 @@ test evaluate-extracted-plain {a plain point has no layout} -body {
 
 test evaluate-batch-failed {a point whose evaluation fails is stored with F = Inf} -body {
     # S 4 is off the grid, so the child process stops before any simulation
-    set results [evaluate::batch $base [makeDirectory batch] schematic 1 {{fh 3 S 4}}]
+    set results [evaluate::batch split_grid $base [makeDirectory batch] schematic 1 {{fh 3 S 4}}]
     set result [lindex $results 0]
     list [llength $results] [dict get $result F] [dict get $result feasible] [dict get $result point]
 } -result {1 Inf 0 {fh 3 S 4}}
 
-# The recorded ring grid is current: one point simulated again
+# The recorded grids are current: one point of each simulated again
 
-test evaluate-grid-current {one point of tests/cases/ring_grid.csv simulated again} -body {
-    set table [proof::ring_table]
-    set variables {fn 3 Ln 1.25 Lp 0.15}
-    set recorded [dict get $table $variables]
-    set ring [evaluate::space_base ring_grid $base]
-    set results [evaluate::batch $ring [makeDirectory current] schematic 1 [list $variables]]
-    set figures [dict get [lindex $results 0] figures]
+proc moved {figures recorded names tolerance counts} {
     set moved {}
-    foreach name {f_t0 f_t25 f_t100 power_uw f_ff_t0} {
-        if {![near [dict get $figures $name] [dict get $recorded $name] 1e-3]} {
+    foreach name $names {
+        if {![near [dict get $figures $name] [dict get $recorded $name] $tolerance]} {
             lappend moved "$name [dict get $recorded $name] -> [dict get $figures $name]"
         }
     }
-    foreach name {count_t0 count_t100} {
+    foreach name $counts {
         if {abs([dict get $figures $name] - [dict get $recorded $name]) > 1} {
             lappend moved "$name [dict get $recorded $name] -> [dict get $figures $name]"
         }
     }
-    set moved
-} -result {}
+    return $moved
+}
 
+test evaluate-grid-current {one point of tests/cases/ring_grid.csv simulated again} -body {
+    set table [proof::ring_table]
+    set variables {fn 3 Ln 1.25 Lp 0.15}
+    set ring [evaluate::space_base ring_grid $base]
+    set results [evaluate::batch ring_grid $ring [makeDirectory current] schematic 1 [list $variables]]
+    moved [dict get [lindex $results 0] figures] [dict get $table $variables] \
+        {f_t0_tt f_t25_tt f_t100_tt power_uw_tt f_t0_ff} 1e-3 {count_t0_tt count_t100_tt}
+} -result {}
 cleanupTests

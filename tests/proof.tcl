@@ -1,5 +1,5 @@
 # Proof cases of the optimiser: a test function with a known minimum, and
-# the recorded ring grid. Sourced by tests/optimise.test and the benchmark.
+# the recorded ring grids. Sourced by tests/optimise.test and the benchmark.
 package require dawnring::optimise
 package require dawnring::evaluate
 
@@ -46,13 +46,14 @@ proc ::proof::function_minimum {} {
     return $lowest
 }
 
-# Ring grid
+# Recorded grids
 
-# The recorded sweep as a dict of point (variable dict) to figures
-proc ::proof::ring_table {{path ""}} {
+# A recorded sweep of a space (ring_grid or split_grid) as a dict of point
+# (variable dict) to figures. A point whose evaluation failed holds no figures.
+proc ::proof::ring_table {{path ""} {space ring_grid}} {
     variable root
     if {$path eq ""} {
-        set path [file join $root tests cases ring_grid.csv]
+        set path [file join $root tests cases $space.csv]
     }
     if {![file readable $path]} {
         error "proof: can't read $path"
@@ -62,11 +63,21 @@ proc ::proof::ring_table {{path ""}} {
     close $channel
     set lines [lsearch -all -inline -not -glob $lines "#*"]
     set header [split [lindex $lines 0] ,]
-    set space [evaluate::space ring_grid]
-    set variables [dict keys $space]
+    set grid [evaluate::space $space]
+    set variables [dict keys $grid]
     if {[lrange $header 0 [llength $variables]-1] ne $variables} {
         error "proof: $path starts with [lrange $header 0 [llength $variables]-1], not $variables"
     }
+
+    # The ring grid was recorded before figures carried their corner: its
+    # figures are tt's, and f_ff_t0 is f(ff, 0 C)
+    set keys $header
+    if {$space eq "ring_grid"} {
+        set keys [lmap name $header {
+            expr {$name in $variables ? $name : $name eq "f_ff_t0" ? "f_t0_ff" : "${name}_tt"}
+        }]
+    }
+
     set table [dict create]
     foreach line [lrange $lines 1 end] {
         set cells [split $line ,]
@@ -75,43 +86,43 @@ proc ::proof::ring_table {{path ""}} {
         }
         set point [dict create]
         set figures [dict create]
-        foreach name $header value $cells {
+        set failed 0
+        foreach name $header key $keys value $cells {
             if {$name in $variables} {
                 dict set point $name $value
-            } elseif {$value ne "failed"} {
-                if {![calibrate::real $value]} {
-                    error "proof: $path: $name = '$value' is not a number"
-                }
-                dict set figures $name $value
+            } elseif {$value eq "failed"} {
+                set failed 1
+            } elseif {![calibrate::real $value]} {
+                error "proof: $path: $name = '$value' is not a number"
+            } else {
+                dict set figures $key $value
             }
         }
-        dict set table $point $figures
+        dict set table $point [expr {$failed ? {} : $figures}]
     }
-    if {[dict size $table] != [optimise::space_size $space]} {
-        error "proof: $path holds [dict size $table] points, the grid has [optimise::space_size $space]"
+    if {[dict size $table] != [optimise::space_size $grid]} {
+        error "proof: $path holds [dict size $table] points, the grid has [optimise::space_size $grid]"
     }
     return $table
 }
 
-# Evaluator on the recorded table, scored as the optimiser scores a run on
-# the plain rings that the table holds
-proc ::proof::ring_batch {table base points} {
-    set base [evaluate::space_base ring_grid $base]
+# Evaluator on a recorded table, scored as the optimiser scores a run of
+# the space, at the corners it was recorded with
+proc ::proof::ring_batch {table base points {space ring_grid}} {
+    set base [evaluate::space_base $space $base]
     set results {}
     foreach point $points {
-        set figures [dict get $table $point]
-        if {[dict size $figures] < [llength $evaluate::figures]} {
-            set figures {}
-        }
-        lappend results [evaluate::score $figures [evaluate::point $base $point]]
+        set result [evaluate::score [dict get $table $point] [evaluate::point $base $point] $space]
+        dict set result point $point
+        lappend results $result
     }
     return $results
 }
 
 # Best F of the whole table, feasible points first
-proc ::proof::ring_optimum {table base} {
+proc ::proof::ring_optimum {table base {space ring_grid}} {
     set best ""
-    foreach result [ring_batch $table $base [dict keys $table]] {
+    foreach result [ring_batch $table $base [dict keys $table] $space] {
         if {$best eq "" || [optimise::compare $result $best] < 0} {
             set best $result
         }
