@@ -369,7 +369,7 @@ The guard bands are three sample sigmas of the 30 mismatch samples at tt of the 
 
 The drawn ring counts only about 126 over 0 to 100 C at tt, so the rounding of a count moves a sample's residual by a few tenths of a degree, and much of the residual's sigma is rounding rather than mismatch. The samples' mean resolution is 0.78 C per count, over the 0.5 C per count of the resolution row. ``benches/guard.tcl`` fails unless it finds exactly 30 sample folders, each giving every figure once (``tests/guard.test``, with the three sigmas of ``tests/cases/guard_samples.txt`` worked out by hand).
 
-An evaluation (``lib/evaluate.tcl``) is a child process, ``bin/dawnring evaluate POINT FOLDER --space SPACE``, which writes its point's netlists (schematic mode) or draws and extracts the leaf cells and the ring with Magic (``layout/build.tcl`` and ``layout/extract.tcl``, extracted mode). It then runs the whole of ``benches/ring.sp`` with its post script at each corner of its space, each corner in a run folder of its own, and the ff run also gives f(ff, 0 C). ``lib/pool.tcl`` runs up to ``-j N`` of them at once, each in its own run folder with one ngspice thread. A schematic evaluation of the carried ring at the five corners took 89 s of one core. The time of an extracted one at five corners has not been measured (at tt and the cold pass at ff it was about 30 s). At the plain ring of revision 1 the extracted mode gives 354.5 MHz at 0 C and 135.4 uW at tt against signoff's 354.0 MHz and 135.4 uW on its own extraction (4b81f45), within 0.15 %. The extracted mode still extracts capacitance only, while signoff now extracts the ring with resistance as well. On the split ring the capacitance-only extraction runs at 216.0 MHz at tt and 0 C against 202.5 MHz with RC (throw-away decks at commit 72310a5), so the two modes no longer agree within a percent.
+An evaluation (``lib/evaluate.tcl``) is a child process, ``bin/dawnring evaluate POINT FOLDER --space SPACE``, which writes its point's netlists (schematic mode) or draws and extracts the leaf cells and the ring with Magic (``layout/build.tcl`` and ``layout/extract.tcl``, extracted mode). It then runs the whole of ``benches/ring.sp`` with its post script at each corner of its space, each corner in a run folder of its own, and the ff run also gives f(ff, 0 C). ``lib/pool.tcl`` runs up to ``-j N`` of them at once, each in its own run folder with one ngspice thread. A schematic evaluation at the five corners takes about 83 s of one core (the split grid's sweep below). The time of an extracted one at five corners has not been measured (at tt and the cold pass at ff it was about 30 s). At the plain ring of revision 1 the extracted mode gives 354.5 MHz at 0 C and 135.4 uW at tt against signoff's 354.0 MHz and 135.4 uW on its own extraction (4b81f45), within 0.15 %. The extracted mode still extracts capacitance only, while signoff now extracts the ring with resistance as well. On the split ring the capacitance-only extraction runs at 216.0 MHz at tt and 0 C against 202.5 MHz with RC (throw-away decks at commit 72310a5), so the two modes no longer agree within a percent.
 
 The optimiser knows three spaces. ``full`` is the revision-2 grid of the split ring, 1,536,000 points, which the present search cannot take yet because it lists every point of a space before it starts (``dawnring:optimiser`` in ``signoff/pending``). ``ring_grid`` and ``split_grid`` are the recorded grids of the proof below. ``evaluate::space_base`` turns each point of the ring grid into a plain ring (``topology plain``, S 5, fp 1) that keeps the design point's guard bands, ``f_ff_max`` and ``etail_fj``, so that the recorded table is scored and simulated again as it was swept. The ring grid was recorded at tt with only the cold pass at ff, so it is judged at tt alone, and its evaluations run the bench at tt and ff. The corners belong to the space (``evaluate::corners``), and a figure missing at one of them is an error, never a corner skipped.
 
@@ -408,7 +408,15 @@ The ring grid is 60 points at fp 1 and S 5 (fn 1 to 4, Ln 0.5 to 1.5 um, Lp 0.15
      - 17.5 (6 seeds)
      - 71.5 %
 
+With the split ring's guard bands and the same optimiser, ``tclsh benches/optimiser.tcl`` at commit 2545d10 gives 9 of 10 seeds for the optimiser and 6 of 10 for random search.
+
 CI simulates the point fn 3, Ln 1.25 um, Lp 0.15 um of the table again (``tests/evaluate.test``, evaluate-grid-current) and fails if a frequency or the power has moved by more than 0.1 % or a count by more than one. A first version of the descent also counted a step clamped at the grid edge (no change of F) as settled, so descents ended after two such steps with epsilon zero. The ring proof then failed with 6 of 10 seeds, and the rule now follows the plan strictly.
+
+The split grid is 60 split rings around the carried ring: Lh of 0.35, 0.5 and 1.0 um, La of 4 to 8 um and Lb of 1.0, 2, 4 and 8 um, with the other variables at the design point. It is a product of subsets of the full grid's values, placed by schematic runs of a few neighbours of the carried ring at sf and fs. In the table La moves the residual from one skewed corner to the other (at Lh 0.5 um and Lb 4 um, La of 7 um leaves 1.58 C in sf and 1.50 C in fs, and 8 um leaves 1.06 C and 1.64 C), and the lowest worst-corner residuals (1.32 to 1.41 C) sit at Lh 1.0 um with La of 4 or 5 um and Lb of 1.0 or 2 um. The grid was swept on schematics at all five corners with ``taskset -c 2-5 bin/dawnring sweep -j 4 --space split_grid --mode schematic --out tests/cases/split_grid.csv`` at commit 2545d10, in 1247 s on four cores (about 83 s of one core a point). An earlier sweep of the same commit, whose header named uncommitted changes because a test file had been edited meanwhile, gave the same figures to every printed digit.
+
+No point of the split grid is feasible under the guard bands above. Every point leaves at least 1.32 C of residual in sf or fs, against the guarded 0.677 C. The optimum of the table is Lh 1.0 um, La 5 um, Lb 2 um with F = 1135.7 uW: its ratio in sf is 1.165 against the guarded 1.180, its residual in fs is 1.32 C, and its conversion power is 169.6 uW. Against the specification's limits without guard bands four points are feasible, and the best of them is Lh 0.35 um, La 7 um, Lb 4 um at 131.3 uW, so the grid does straddle the limits themselves. With a budget of 30 evaluations and the optimiser of commit 2545d10, the best point lies within 5 % of the guarded optimum for 10 of 10 seeds (random search 6 of 10), and within 5 % of the unguarded optimum for 8 of 10. These counts come from a script outside the repository over ``proof::grid_batch``, and ``tests/optimise.test`` does not hold the split grid's proof yet.
+
+CI simulates the carried ring of the split grid again (``tests/evaluate.test``, evaluate-split-grid-current) and holds every frequency, power and count at the five corners exactly to the table. The point gave the same 50 figures to every printed digit in both sweeps and in a run of its own on another core in another folder.
 
 The planted faults ``gradient_sign`` (the move follows the sign of the difference) and ``highest_point`` (the result is the highest point of the table) are applied by signoff to a copy and must make ``make test-optimiser`` fail on optimise-proof-function.
 

@@ -273,7 +273,7 @@ test evaluate-batch-failed {a point whose evaluation fails is stored with F = In
 
 # The recorded grids are current: one point of each simulated again
 
-proc moved {figures recorded names tolerance counts} {
+proc moved {figures recorded names tolerance counts {slack 1}} {
     set moved {}
     foreach name $names {
         if {![near [dict get $figures $name] [dict get $recorded $name] $tolerance]} {
@@ -281,7 +281,7 @@ proc moved {figures recorded names tolerance counts} {
         }
     }
     foreach name $counts {
-        if {abs([dict get $figures $name] - [dict get $recorded $name]) > 1} {
+        if {abs([dict get $figures $name] - [dict get $recorded $name]) > $slack} {
             lappend moved "$name [dict get $recorded $name] -> [dict get $figures $name]"
         }
     }
@@ -296,4 +296,31 @@ test evaluate-grid-current {one point of tests/cases/ring_grid.csv simulated aga
     moved [dict get [lindex $results 0] figures] [dict get $table $variables] \
         {f_t0_tt f_t25_tt f_t100_tt power_uw_tt f_t0_ff} 1e-3 {count_t0_tt count_t100_tt}
 } -result {}
+test evaluate-split-table {the recorded split grid is whole and read with its corners} -body {
+    set table [proof::grid_table split_grid]
+    set figures [dict get $table {Lh 0.5 La 7 Lb 4}]
+    set missing [lmap name [evaluate::figures split_grid] {
+        if {[dict exists $figures $name]} continue
+        set name
+    }]
+    list [dict size $table] $missing
+} -result {60 {}}
+
+# The split grid's carried ring at five corners. Runs of this point in other
+# folders and on other cores gave the same 50 figures to every printed digit,
+# so the table must be met exactly.
+test evaluate-split-grid-current {one point of tests/cases/split_grid.csv simulated again} -body {
+    set table [proof::grid_table split_grid]
+    set variables {Lh 0.5 La 7 Lb 4}
+    set results [evaluate::batch split_grid $base [makeDirectory split-current] schematic 1 [list $variables]]
+    set figures [dict get [lindex $results 0] figures]
+    set frequencies {}
+    set counts {}
+    foreach corner {tt ss ff sf fs} {
+        lappend frequencies f_t0_$corner f_t25_$corner f_t100_$corner power_uw_$corner
+        lappend counts count_t0_$corner count_t100_$corner
+    }
+    moved $figures [dict get $table $variables] $frequencies 0 $counts 0
+} -result {}
+
 cleanupTests

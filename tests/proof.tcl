@@ -50,7 +50,7 @@ proc ::proof::function_minimum {} {
 
 # A recorded sweep of a space (ring_grid or split_grid) as a dict of point
 # (variable dict) to figures. A point whose evaluation failed holds no figures.
-proc ::proof::ring_table {{path ""} {space ring_grid}} {
+proc ::proof::grid_table {space {path ""}} {
     variable root
     if {$path eq ""} {
         set path [file join $root tests cases $space.csv]
@@ -108,7 +108,7 @@ proc ::proof::ring_table {{path ""} {space ring_grid}} {
 
 # Evaluator on a recorded table, scored as the optimiser scores a run of
 # the space, at the corners it was recorded with
-proc ::proof::ring_batch {table base points {space ring_grid}} {
+proc ::proof::grid_batch {space table base points} {
     set base [evaluate::space_base $space $base]
     set results {}
     foreach point $points {
@@ -120,14 +120,27 @@ proc ::proof::ring_batch {table base points {space ring_grid}} {
 }
 
 # Best F of the whole table, feasible points first
-proc ::proof::ring_optimum {table base {space ring_grid}} {
+proc ::proof::grid_optimum {space table base} {
     set best ""
-    foreach result [ring_batch $table $base [dict keys $table] $space] {
+    foreach result [grid_batch $space $table $base [dict keys $table]] {
         if {$best eq "" || [optimise::compare $result $best] < 0} {
             set best $result
         }
     }
     return $best
+}
+
+# The ring grid's table, evaluator and optimum
+proc ::proof::ring_table {{path ""}} {
+    return [grid_table ring_grid $path]
+}
+
+proc ::proof::ring_batch {table base points} {
+    return [grid_batch ring_grid $table $base $points]
+}
+
+proc ::proof::ring_optimum {table base} {
+    return [grid_optimum ring_grid $table $base]
 }
 
 # Share of seeds whose best point lies within 5 % of the optimum

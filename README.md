@@ -26,7 +26,7 @@ Other targets: `make build` draws the layouts into `build/gds` and writes the ne
 | design/tspc.point | Sizes of the TSPC first counter bit, which the optimiser never writes |
 | layout/ | Magic Tcl: leaf drawings, the TSPC, the kit-cell rows, the tilers, the netlister, the extraction for the optimiser |
 | cells/ | Schematics typed out by layout/netlist.tcl, committed |
-| benches/ | ngspice decks, the ring bench's post script, the wiring bench, the topology study |
+| benches/ | ngspice decks, the ring bench's post script, the guard-band script, the wiring bench, the topology study |
 | lib/ | Tcl packages: point, spice, calibrate, optimise, evaluate, pool |
 | signoff/ | sensor.toml, the locked limits, the open items |
 | tests/ | tcltest files, known misses, cases |
