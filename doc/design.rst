@@ -341,21 +341,53 @@ The descent keeps a real-valued position in index space. The paired difference F
 
 A descent ends after a set count of iterations (20 by default), or when ``|F(n+1) - F(n)|`` stays strictly below epsilon for two iterations. A step that rounds to the point it left counts as such an iteration, so with epsilon above zero a descent ends once its rounded point stops moving. The default epsilon is 0, which never ends a descent early, and ``bin/dawnring optimise`` uses 0.5 uW. The search ends after its restarts, its evaluation budget, or when every point has been visited. Every evaluation is kept in a table, so no point is simulated twice and cached neighbours cost nothing, and the result is the lowest point of the table, where any feasible point beats every infeasible one. A result whose F is not a number or Inf (NaN, -Inf, a word) stops the search with an error. The generator is the package's own (Park and Miller's minimal standard with multiplier 48271), so a seed repeats a search exactly on any machine. All budgets are counts.
 
-The objective is the conversion power at tt, estimated as the ring bench's supply power at 25 C plus E_tail x f(25 C). The bench runs its power figure at 25 C, not the 27 C of the specification, which changes the estimate by about 0.1 %. E_tail, the energy per ring cycle of the whole counter, TSPC bit 0 included, and the register, is kept in ``design/sensor.point`` as ``etail_fj``. It is 201.7 fJ, measured on the RC-extracted cells (see Counter energy below). The ring bench puts its TSPC on a supply of its own, so the ring's power holds the ring's buffer driving the TSPC's clock and E_tail holds the TSPC itself. At the drawn point F is 95.1 uW against the sensor bench's 93.9 uW at tt and 27 C (see Power against the optimiser's estimate). The constraints are the specification's rows for ratio, residual, resolution and falling count, read from the locked limits and narrowed by guard bands of three mismatch sigmas (the point's ``guard_*`` keys, from the 30 samples of the signoff run at 9a38edd), and f(ff, 0 C) at most ``f_ff_max`` (1.5 GHz less the same run's three sigmas of f(0 C), 1.477 GHz). An infeasible point scores its power plus 1000 uW per unit of summed normalised violation, so the descent is led back toward the feasible region. A point whose evaluation failed is stored as infeasible with F = Inf.
+The objective is the conversion power at tt, estimated as the ring bench's supply power at 25 C plus E_tail x f(25 C). The bench runs its power figure at 25 C, not the 27 C of the specification, which changes the estimate by about 0.1 %. E_tail, the energy per ring cycle of the whole counter, TSPC bit 0 included, and the register, is kept in ``design/sensor.point`` as ``etail_fj``. It is 201.7 fJ, measured on the RC-extracted cells (see Counter energy below). The ring bench puts its TSPC on a supply of its own, so the ring's power holds the ring's buffer driving the TSPC's clock and E_tail holds the TSPC itself. At the drawn point F is 95.1 uW against the sensor bench's 93.9 uW at tt and 27 C (see Power against the optimiser's estimate). The ring's power is drawn from the bench's Vdd, which feeds the stages, the output buffer and both bias branches, since ``cells/ring.spice`` passes its vdd to ``ring_buffer`` and ``ring_bias``. The constraints are the specification's rows for ratio, residual and falling count at each of the five corners (tt, ss, ff, sf and fs), resolution at tt as its row has it, and f(ff, 0 C) at most ``f_ff_max``. The limits are read from the locked limits file and narrowed by the guard bands below. Each row is judged at its worst corner, so a point whose residual breaks the limit in sf alone is infeasible. An infeasible point scores its power plus 1000 uW per unit of summed normalised violation, so the descent is led back toward the feasible region. A point whose evaluation failed is stored as infeasible with F = Inf.
 
-An evaluation (``lib/evaluate.tcl``) is a child process, ``bin/dawnring evaluate POINT FOLDER``, which writes its point's netlists (schematic mode) or draws and extracts the leaf cells and the ring with Magic (``layout/build.tcl`` and ``layout/extract.tcl``, extracted mode), runs ``benches/ring.sp`` at tt with its post script, and runs the 0 C pass of the same bench at ff. ``lib/pool.tcl`` runs up to ``-j N`` of them at once, each in its own run folder with one ngspice thread. A schematic evaluation takes about 25 s of one core and an extracted one about 30 s. At the plain ring of revision 1 the extracted mode gives 354.5 MHz at 0 C and 135.4 uW at tt against signoff's 354.0 MHz and 135.4 uW on its own extraction (4b81f45), within 0.15 %. The extracted mode still extracts capacitance only, while signoff now extracts the ring with resistance as well. On the split ring the capacitance-only extraction runs at 216.0 MHz at tt and 0 C against 202.5 MHz with RC (throw-away decks at commit 72310a5), so the two modes no longer agree within a percent.
+The guard bands are three sample sigmas of the 30 mismatch samples at tt of the RC-extracted split ring. They come from ``signoff sim signoff/sensor.toml ring -j 6 --out /tmp/ringsim`` on the tree of commit 591376f, read by ``tclsh benches/guard.tcl /tmp/ringsim``, and are kept in ``design/sensor.point``.
 
-The optimiser knows two spaces. ``full`` is the revision-2 grid of the split ring, 1,536,000 points. ``ring_grid`` is the recorded plain-ring grid of the proof below. ``evaluate::space_base`` turns each of its points into a plain ring (``topology plain``, S 5, fp 1) that keeps the design point's guard bands, ``f_ff_max`` and ``etail_fj``, so that the recorded table is scored and simulated again as it was swept.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Three sigmas
+     - Key
+     - Guarded limit
+   * - f_ratio
+     - 0.02967
+     - ``guard_ratio``
+     - at least 1.1797
+   * - residual_c
+     - 0.823 C
+     - ``guard_residual_c``
+     - at most 0.677 C
+   * - resolution_c
+     - 0.1148 C per count
+     - ``guard_resolution_c``
+     - at most 0.385 C per count
+   * - count_step_min
+     - 5.542 counts
+     - ``guard_step``
+     - at least 6.542 counts
+   * - f(0 C)
+     - 8.024 %
+     - ``f_ff_max``
+     - f(ff, 0 C) at most 1.3796 GHz (1.5 GHz less 8.024 %)
+
+The drawn ring counts only about 126 over 0 to 100 C at tt, so the rounding of a count moves a sample's residual by a few tenths of a degree, and much of the residual's sigma is rounding rather than mismatch. The samples' mean resolution is 0.78 C per count, over the 0.5 C per count of the resolution row. ``benches/guard.tcl`` fails unless it finds exactly 30 sample folders, each giving every figure once (``tests/guard.test``, with the three sigmas of ``tests/cases/guard_samples.txt`` worked out by hand).
+
+An evaluation (``lib/evaluate.tcl``) is a child process, ``bin/dawnring evaluate POINT FOLDER --space SPACE``, which writes its point's netlists (schematic mode) or draws and extracts the leaf cells and the ring with Magic (``layout/build.tcl`` and ``layout/extract.tcl``, extracted mode). It then runs the whole of ``benches/ring.sp`` with its post script at each corner of its space, each corner in a run folder of its own, and the ff run also gives f(ff, 0 C). ``lib/pool.tcl`` runs up to ``-j N`` of them at once, each in its own run folder with one ngspice thread. A schematic evaluation at the five corners takes about 83 s of one core (the split grid's sweep below). The time of an extracted one at five corners has not been measured (at tt and the cold pass at ff it was about 30 s). At the plain ring of revision 1 the extracted mode gives 354.5 MHz at 0 C and 135.4 uW at tt against signoff's 354.0 MHz and 135.4 uW on its own extraction (4b81f45), within 0.15 %. The extracted mode still extracts capacitance only, while signoff now extracts the ring with resistance as well. On the split ring the capacitance-only extraction runs at 216.0 MHz at tt and 0 C against 202.5 MHz with RC (throw-away decks at commit 72310a5), so the two modes no longer agree within a percent.
+
+The optimiser knows three spaces. ``full`` is the revision-2 grid of the split ring, 1,536,000 points. ``ring_grid`` and ``split_grid`` are the recorded grids of the proof below. ``evaluate::space_base`` turns each point of the ring grid into a plain ring (``topology plain``, S 5, fp 1) that keeps the design point's guard bands, ``f_ff_max`` and ``etail_fj``, so that the recorded table is scored and simulated again as it was swept. The ring grid was recorded at tt with only the cold pass at ff, so it is judged at tt alone, and its evaluations run the bench at tt and ff. The corners belong to the space (``evaluate::corners``), and a figure missing at one of them is an error, never a corner skipped.
 
 .. list-table::
    :header-rows: 1
 
    * - Command
      - Does
-   * - ``bin/dawnring optimise [-j N] [--seed N] [--budget N] [--space full|ring_grid] [--mode schematic|extracted] [--write]``
+   * - ``bin/dawnring optimise [-j N] [--seed N] [--budget N] [--space full|ring_grid|split_grid] [--mode schematic|extracted] [--write]``
      - Searches the grid, printing one line after each batch of evaluations with the restarts so far, the evaluations done of the budget and the best point so far. ``--write`` sets the variables in ``design/sensor.point`` and only for a feasible best point.
-   * - ``bin/dawnring sweep [-j N] [--space ring_grid] --out CSV``
-     - Evaluates every point of a space and writes the figures with the command and commit.
+   * - ``bin/dawnring sweep [-j N] [--space ring_grid|split_grid] [--mode schematic|extracted] --out CSV``
+     - Evaluates every point of a space and writes the figures of every simulated corner with the command and commit, then prints the count of feasible points and the optimum.
    * - ``make bench-optimiser``
      - Runs the optimiser and random search with the same budget on the test function and the recorded ring grid for ten seeds.
 
@@ -394,7 +426,15 @@ The test function's proof holds. The ring grid's does not, since it asks for 8 o
 
 The step is tested directly (``tests/optimise.test``, optimise-step-la), and so are the paired difference with one and two failed points (optimise-gradient-failed, optimise-failed-pair), a descent that ends when its rounded point stops moving (optimise-descent-still), the restart draw with one point left and with none (optimise-draw-last, optimise-draw-none), and a search of 12 evaluations on the full space with a stand-in evaluator, which reads the grid only at the points it draws (optimise-full-space).
 
+With the split ring's guard bands and the same optimiser, ``tclsh benches/optimiser.tcl`` at commit 2545d10 gives 9 of 10 seeds for the optimiser and 6 of 10 for random search.
+
 CI simulates the point fn 3, Ln 1.25 um, Lp 0.15 um of the table again (``tests/evaluate.test``, evaluate-grid-current) and fails if a frequency or the power has moved by more than 0.1 % or a count by more than one. A first version of the descent also counted a step clamped at the grid edge (no change of F) as settled, so descents ended after two such steps with epsilon zero. The ring proof then failed with 6 of 10 seeds, and the rule now follows the plan strictly.
+
+The split grid is 60 split rings around the carried ring: Lh of 0.35, 0.5 and 1.0 um, La of 4 to 8 um and Lb of 1.0, 2, 4 and 8 um, with the other variables at the design point. It is a product of subsets of the full grid's values, placed by schematic runs of a few neighbours of the carried ring at sf and fs. In the table La moves the residual from one skewed corner to the other (at Lh 0.5 um and Lb 4 um, La of 7 um leaves 1.58 C in sf and 1.50 C in fs, and 8 um leaves 1.06 C and 1.64 C), and the lowest worst-corner residuals (1.32 to 1.41 C) sit at Lh 1.0 um with La of 4 or 5 um and Lb of 1.0 or 2 um. The grid was swept on schematics at all five corners with ``taskset -c 2-5 bin/dawnring sweep -j 4 --space split_grid --mode schematic --out tests/cases/split_grid.csv`` at commit 2545d10, in 1247 s on four cores (about 83 s of one core a point). An earlier sweep of the same commit, whose header named uncommitted changes because a test file had been edited meanwhile, gave the same figures to every printed digit.
+
+No point of the split grid is feasible under the guard bands above. Every point leaves at least 1.32 C of residual in sf or fs, against the guarded 0.677 C. The optimum of the table is Lh 1.0 um, La 5 um, Lb 2 um with F = 1135.7 uW: its ratio in sf is 1.165 against the guarded 1.180, its residual in fs is 1.32 C, and its conversion power is 169.6 uW. Against the specification's limits without guard bands four points are feasible, and the best of them is Lh 0.35 um, La 7 um, Lb 4 um at 131.3 uW, so the grid does straddle the limits themselves. With a budget of 30 evaluations and the optimiser of commit 2545d10, the best point lies within 5 % of the guarded optimum for 10 of 10 seeds (random search 6 of 10), and within 5 % of the unguarded optimum for 8 of 10. These counts come from a script outside the repository over ``proof::grid_batch``, and ``tests/optimise.test`` does not hold the split grid's proof yet.
+
+CI simulates the carried ring of the split grid again (``tests/evaluate.test``, evaluate-split-grid-current) and holds every frequency, power and count at the five corners exactly to the table. The point gave the same 50 figures to every printed digit in both sweeps and in a run of its own on another core in another folder.
 
 The planted faults ``gradient_sign`` (the move follows the sign of the difference) and ``highest_point`` (the result is the highest point of the table) are applied by signoff to a copy and must make ``make test-optimiser`` fail on optimise-proof-function. On copies of commit 71a77e6 with each patch applied, ``make bench-optimiser`` gives 0 of 10 seeds on the test function and 2 of 10 on the ring grid with ``gradient_sign``, and 0 of 10 on both with ``highest_point``, and ``make test-optimiser`` fails with optimise-proof-function in both copies.
 
