@@ -14,7 +14,8 @@ namespace eval ::evaluate {
     # Figures that an evaluation keeps from each corner's run, from the deck
     # and from its post script. Each is stored with its corner, as residual_c_sf.
     variable deck_figures {f_t0 f_t25 f_t100 f_ratio power_uw}
-    variable post_figures {count_t0 count_t100 count_step_min residual_c resolution_c}
+    variable post_figures {count_t0 count_t25 count_t50 count_t75 count_t100 count_step_min
+        residual_c resolution_c}
 }
 
 # Design points

@@ -69,13 +69,12 @@ proc ::proof::grid_table {space {path ""}} {
         error "proof: $path starts with [lrange $header 0 [llength $variables]-1], not $variables"
     }
 
-    # The ring grid was recorded before figures carried their corner: its
-    # figures are tt's, and f_ff_t0 is f(ff, 0 C)
-    set keys $header
-    if {$space eq "ring_grid"} {
-        set keys [lmap name $header {
-            expr {$name in $variables ? $name : $name eq "f_ff_t0" ? "f_t0_ff" : "${name}_tt"}
-        }]
+    set missing [lmap name [evaluate::figures $space] {
+        if {$name in $header} continue
+        set name
+    }]
+    if {[llength $missing]} {
+        error "proof: $path has no column [lindex $missing 0]"
     }
 
     set table [dict create]
@@ -87,7 +86,7 @@ proc ::proof::grid_table {space {path ""}} {
         set point [dict create]
         set figures [dict create]
         set failed 0
-        foreach name $header key $keys value $cells {
+        foreach name $header value $cells {
             if {$name in $variables} {
                 dict set point $name $value
             } elseif {$value eq "failed"} {
@@ -95,7 +94,7 @@ proc ::proof::grid_table {space {path ""}} {
             } elseif {![calibrate::real $value]} {
                 error "proof: $path: $name = '$value' is not a number"
             } else {
-                dict set figures $key $value
+                dict set figures $name $value
             }
         }
         dict set table $point [expr {$failed ? {} : $figures}]
