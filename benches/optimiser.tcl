@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Optimiser benchmark on the proof cases, the test function and the recorded
-# ring grid: evaluations and distance from the optimum, against random search
-# with the same budget
+# ring and split grids: evaluations and distance from the optimum, against
+# random search with the same budget
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
@@ -24,6 +24,22 @@ proc main {} {
     set budget [expr {$size / 2}]
     puts [format "\nring grid: %d points swept, optimum F %.2f uW, budget %d evaluations" $size $optimum $budget]
     compare [evaluate::space ring_grid] [list proof::ring_batch $table $base] $optimum $budget
+
+    # The split grid against the specification's limits, as its proof has it,
+    # and with the guard bands of the design point
+    set table [proof::grid_table split_grid]
+    set size [dict size $table]
+    set budget [expr {$size / 2}]
+    foreach {name point} [list "specification's limits" [proof::unguarded $base] \
+            "guard bands of the design point" $base] {
+        set best [proof::grid_optimum split_grid $table $point]
+        set feasible [llength [lsearch -all [lmap result \
+            [proof::grid_batch split_grid $table $point [dict keys $table]] {dict get $result feasible}] 1]]
+        puts [format "\nsplit grid, %s: %d points swept, %d feasible, optimum F %.2f uW at %s, budget %d evaluations" \
+            $name $size $feasible [dict get $best F] [optimise::describe [dict get $best point]] $budget]
+        compare [evaluate::space split_grid] [list proof::grid_batch split_grid $table $point] \
+            [dict get $best F] $budget
+    }
 }
 
 proc compare {space evaluate optimum budget} {

@@ -375,7 +375,7 @@ The guard bands are three sample sigmas of the 30 mismatch samples at tt of the 
 
 The drawn ring counts only about 126 over 0 to 100 C at tt, so the rounding of a count moves a sample's residual by a few tenths of a degree, and much of the residual's sigma is rounding rather than mismatch. The samples' mean resolution is 0.78 C per count, over the 0.5 C per count of the resolution row. ``benches/guard.tcl`` fails unless it finds exactly 30 sample folders, each giving every figure once (``tests/guard.test``, with the three sigmas of ``tests/cases/guard_samples.txt`` worked out by hand).
 
-An evaluation (``lib/evaluate.tcl``) is a child process, ``bin/dawnring evaluate POINT FOLDER --space SPACE``, which writes its point's netlists (schematic mode) or draws and extracts the leaf cells and the ring with Magic (``layout/build.tcl`` and ``layout/extract.tcl``, extracted mode). It then runs the whole of ``benches/ring.sp`` with its post script at each corner of its space, each corner in a run folder of its own, and the ff run also gives f(ff, 0 C). ``lib/pool.tcl`` runs up to ``-j N`` of them at once, each in its own run folder with one ngspice thread. A schematic evaluation at the five corners takes about 83 s of one core (the split grid's sweep below). The time of an extracted one at five corners has not been measured (at tt and the cold pass at ff it was about 30 s). At the plain ring of revision 1 the extracted mode gives 354.5 MHz at 0 C and 135.4 uW at tt against signoff's 354.0 MHz and 135.4 uW on its own extraction (4b81f45), within 0.15 %. The extracted mode still extracts capacitance only, while signoff now extracts the ring with resistance as well. On the split ring the capacitance-only extraction runs at 216.0 MHz at tt and 0 C against 202.5 MHz with RC (throw-away decks at commit 72310a5), so the two modes no longer agree within a percent.
+An evaluation (``lib/evaluate.tcl``) is a child process, ``bin/dawnring evaluate POINT FOLDER --space SPACE [--jobs N]``. In schematic mode it writes its point's netlists. In extracted mode it draws every cell at the point with Magic (``layout/build.tcl``) and extracts the ring and the TSPC with resistance and capacitance by ``signoff extract``, pointed at the evaluation's own layout through the ``build`` entry of ``[vars]`` in ``signoff/sensor.toml``, so that the optimiser sees the same parasitics as sign-off. It then runs the whole of ``benches/ring.sp`` with its post script at each corner of its space, each corner in a run folder of its own with one ngspice thread, up to ``--jobs`` corners at once, and the ff run also gives f(ff, 0 C). ``lib/pool.tcl`` runs up to ``-j N`` points at once. A schematic evaluation at the five corners takes about 83 s of one core (the split grid's sweep below). At the carried split ring an extracted evaluation took 132 s on two cores with ``--jobs 2`` (218 core-seconds), and it gave the figures of ``signoff sim signoff/sensor.toml ring`` on the tree of 591376f to every printed digit at all five corners (f(0 C) 202.51 MHz, ratio 1.1851 and residual 0.32 C at tt, ratio 1.1249 and residual 2.41 C at sf). Magic's own extraction with ``extresist``, flattened first, gave 171.0 MHz at tt and 0 C instead, with 20 % more capacitance in the ring (123.0 fF against 102.9 fF), and was not taken.
 
 The optimiser knows three spaces. ``full`` is the revision-2 grid of the split ring, 1,536,000 points. ``ring_grid`` and ``split_grid`` are the recorded grids of the proof below. ``evaluate::space_base`` turns each point of the ring grid into a plain ring (``topology plain``, S 5, fp 1) that keeps the design point's guard bands, ``f_ff_max`` and ``etail_fj``, so that the recorded table is scored and simulated again as it was swept. The ring grid was recorded at tt with only the cold pass at ff, so it is judged at tt alone, and its evaluations run the bench at tt and ff. The corners belong to the space (``evaluate::corners``), and a figure missing at one of them is an error, never a corner skipped.
 

@@ -140,22 +140,22 @@ proc ::evaluate::schematic_cells {point_file folder} {
     return [lmap cell $cells {file join $folder cells $cell.spice}]
 }
 
-# Draws the leaf cells, the ring and the TSPC load at the point and
-# extracts them with Magic, so every evaluation sees its own wiring and junctions
+# Draws the leaf cells, the ring and the TSPC load at the point with Magic,
+# and extracts them with resistance and capacitance through signoff's own
+# extraction, so that every evaluation sees its own wiring as sign-off does
 proc ::evaluate::extracted_cells {point_file folder} {
     variable root
     variable magic_rc
     set rc [file join [spice::pdk_root] $magic_rc]
-    set build [file join $folder layout]
+    set build [file normalize [file join $folder layout]]
     set saved [array get ::env]
     set ::env(POINT) [file normalize $point_file]
-    set ::env(BUILD) [file normalize $build]
+    set ::env(BUILD) $build
     set failed [catch {
         set previous [pwd]
         cd $root
         try {
             exec magic -dnull -noconsole -rcfile $rc [file join $root layout build.tcl] < /dev/null 2>@1
-            exec magic -dnull -noconsole -rcfile $rc [file join $root layout extract.tcl] < /dev/null 2>@1
         } finally {
             cd $previous
         }
@@ -166,10 +166,25 @@ proc ::evaluate::extracted_cells {point_file folder} {
     if {$failed} {
         error "evaluate: layout at $point_file failed: $message"
     }
-    set files [lmap cell {ring tspc_toggle} {file join $build extracted $cell.spice}]
+
+    set extracted [file join $build extracted]
+    set failed [catch {
+        set previous [pwd]
+        cd $root
+        try {
+            exec signoff extract [file join signoff sensor.toml] -D build=$build ring tspc_toggle \
+                --out [file join $build signoff] --to $extracted 2>@1
+        } finally {
+            cd $previous
+        }
+    } message]
+    if {$failed} {
+        error "evaluate: extraction at $point_file failed: $message"
+    }
+    set files [lmap cell {ring tspc_toggle} {file join $extracted $cell.spice}]
     foreach path $files {
         if {![file exists $path]} {
-            error "evaluate: Magic wrote no $path"
+            error "evaluate: signoff extract wrote no $path"
         }
     }
     return $files
@@ -178,11 +193,17 @@ proc ::evaluate::extracted_cells {point_file folder} {
 # One evaluation
 
 # The whole ring bench with its post script at each corner, every corner in
-# a run folder of its own. Returns the figures, named with their corner.
-proc ::evaluate::run {point_file folder corners {mode schematic}} {
+# a run folder of its own, at most `workers` corners at once. Returns the
+# figures, named with their corner.
+proc ::evaluate::run {point_file folder corners {mode schematic} {workers 1}} {
     variable root
     variable deck_figures
     variable post_figures
+    foreach corner $corners {
+        if {$corner ni {tt ss ff sf fs}} {
+            error "evaluate: unknown corner '$corner'"
+        }
+    }
     file mkdir $folder
     switch -- $mode {
         schematic {set cells [schematic_cells $point_file $folder]}
@@ -190,13 +211,15 @@ proc ::evaluate::run {point_file folder corners {mode schematic}} {
         default {error "evaluate: unknown mode '$mode' (schematic or extracted)"}
     }
     set body [spice::body [file join $root benches ring.sp]]
-    set figures [dict create]
+    set jobs {}
     foreach corner $corners {
-        if {$corner ni {tt ss ff sf fs}} {
-            error "evaluate: unknown corner '$corner'"
-        }
-        set deck [spice::compose "ring bench at $corner, $mode cells" $corner 1.8 $cells $body]
-        set log [spice::run [file join $folder $corner] $deck]
+        lappend jobs [file join $folder $corner] \
+            [spice::compose "ring bench at $corner, $mode cells" $corner 1.8 $cells $body]
+    }
+    set logs [spice::run_parallel $jobs $workers]
+
+    set figures [dict create]
+    foreach corner $corners log $logs {
         set printed [spice::figures $log]
         foreach name $deck_figures {
             dict set figures ${name}_$corner [spice::figure $printed $name]
@@ -320,7 +343,7 @@ proc ::evaluate::score {figures point name} {
 # Evaluator for optimise::search: runs the points of a space through the
 # pool, one child process a point, each in its own folder. A point that
 # fails is stored as infeasible with F = Inf.
-proc ::evaluate::batch {name base folder mode workers points} {
+proc ::evaluate::batch {name base folder mode workers corner_workers points} {
     variable root
     set commands {}
     set labels {}
@@ -331,7 +354,7 @@ proc ::evaluate::batch {name base folder mode workers points} {
         file mkdir $run
         set point_file [write_point [file join $run sensor.point] [point $base $variables]]
         lappend commands [list [info nameofexecutable] [file join $root bin dawnring] \
-            evaluate $point_file $run --mode $mode --space $name]
+            evaluate $point_file $run --mode $mode --space $name --jobs $corner_workers]
         lappend labels $label
     }
     set results {}

@@ -1,5 +1,6 @@
 # ngspice decks: composing, running in a run folder, and reading figures
 package require Tcl 8.6
+package require dawnring::pool
 package provide dawnring::spice 1.0
 
 namespace eval ::spice {
@@ -66,9 +67,8 @@ proc ::spice::compose {title corner vdd cell_files body {seed ""}} {
     return $text
 }
 
-# One ngspice process with one thread, in its own folder. Returns the log.
-proc ::spice::run {folder deck {name run}} {
-    global env
+# A run folder: its .spiceinit, with one thread, and the deck. Returns the deck's path.
+proc ::spice::prepare {folder deck {name run}} {
     file mkdir $folder
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10"
@@ -77,6 +77,19 @@ proc ::spice::run {folder deck {name run}} {
     set channel [open $path w]
     puts -nonewline $channel $deck
     close $channel
+    return $path
+}
+
+proc ::spice::keep_log {folder name log} {
+    set channel [open [file join $folder $name.log] w]
+    puts -nonewline $channel $log
+    close $channel
+}
+
+# One ngspice process with one thread, in its own folder. Returns the log.
+proc ::spice::run {folder deck {name run}} {
+    global env
+    set path [prepare $folder $deck $name]
 
     set saved [array get env SPICE_USERINIT_DIR]
     set env(SPICE_USERINIT_DIR) [file normalize $folder]
@@ -84,9 +97,7 @@ proc ::spice::run {folder deck {name run}} {
     array unset env SPICE_USERINIT_DIR
     array set env $saved
 
-    set channel [open [file join $folder $name.log] w]
-    puts -nonewline $channel $log
-    close $channel
+    keep_log $folder $name $log
     if {$failed && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
         error "spice: ngspice did not run: $log"
     }
@@ -94,6 +105,33 @@ proc ::spice::run {folder deck {name run}} {
         error "spice: ngspice exited non-zero, see [file join $folder $name.log]"
     }
     return $log
+}
+
+# Decks in folders of their own, as {folder deck ...}, run as at most
+# `workers` ngspice processes at once. Returns the logs in the same order.
+proc ::spice::run_parallel {jobs workers} {
+    if {[llength $jobs] % 2} {
+        error "spice: jobs must pair each folder with a deck"
+    }
+    set commands {}
+    foreach {folder deck} $jobs {
+        set path [prepare $folder $deck]
+        lappend commands [list env SPICE_USERINIT_DIR=[file normalize $folder] ngspice -b $path]
+    }
+    set logs {}
+    set failed {}
+    foreach {folder deck} $jobs outcome [pool::run $commands $workers] {
+        lassign $outcome status log
+        keep_log $folder run $log
+        if {$status != 0} {
+            lappend failed [file join $folder run.log]
+        }
+        lappend logs $log
+    }
+    if {[llength $failed]} {
+        error "spice: ngspice exited non-zero, see [join $failed {, }]"
+    }
+    return $logs
 }
 
 # A finite decimal number. Tcl's own test also takes NaN, Inf and hex.

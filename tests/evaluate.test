@@ -266,7 +266,7 @@ test evaluate-extracted-plain {a plain point has no layout} -body {
 
 test evaluate-batch-failed {a point whose evaluation fails is stored with F = Inf} -body {
     # S 4 is off the grid, so the child process stops before any simulation
-    set results [evaluate::batch split_grid $base [makeDirectory batch] schematic 1 {{fh 3 S 4}}]
+    set results [evaluate::batch split_grid $base [makeDirectory batch] schematic 1 1 {{fh 3 S 4}}]
     set result [lindex $results 0]
     list [llength $results] [dict get $result F] [dict get $result feasible] [dict get $result point]
 } -result {1 Inf 0 {fh 3 S 4}}
@@ -288,14 +288,35 @@ proc moved {figures recorded names tolerance counts {slack 1}} {
     return $moved
 }
 
+# The recorded grids are current. One point of each is simulated again, and
+# each table's fit figures are worked out again from its own counts, so that
+# a change of the post script shows even where no simulation would.
+# Runs of the same point in other folders, on other cores and in two sweeps
+# gave the same figures to every printed digit, so frequencies and power
+# must agree to 1 ppm and counts to one.
+
+proc deck_names {corners} {
+    concat {*}[lmap corner $corners {
+        list f_t0_$corner f_t25_$corner f_t100_$corner power_uw_$corner
+    }]
+}
+
+proc count_names {corners} {
+    concat {*}[lmap corner $corners {
+        lmap t {0 25 50 75 100} {string cat count_t${t}_ $corner}
+    }]
+}
+
 test evaluate-grid-current {one point of tests/cases/ring_grid.csv simulated again} -body {
-    set table [proof::ring_table]
+    set table [proof::grid_table ring_grid]
     set variables {fn 3 Ln 1.25 Lp 0.15}
     set ring [evaluate::space_base ring_grid $base]
-    set results [evaluate::batch ring_grid $ring [makeDirectory current] schematic 1 [list $variables]]
+    set results [evaluate::batch ring_grid $ring [makeDirectory current] schematic 1 2 [list $variables]]
+    set corners [evaluate::simulated ring_grid]
     moved [dict get [lindex $results 0] figures] [dict get $table $variables] \
-        {f_t0_tt f_t25_tt f_t100_tt power_uw_tt f_t0_ff} 1e-3 {count_t0_tt count_t100_tt}
+        [deck_names $corners] 1e-6 [count_names $corners]
 } -result {}
+
 test evaluate-split-table {the recorded split grid is whole and read with its corners} -body {
     set table [proof::grid_table split_grid]
     set figures [dict get $table {Lh 0.5 La 7 Lb 4}]
@@ -306,21 +327,59 @@ test evaluate-split-table {the recorded split grid is whole and read with its co
     list [dict size $table] $missing
 } -result {60 {}}
 
-# The split grid's carried ring at five corners. Runs of this point in other
-# folders and on other cores gave the same 50 figures to every printed digit,
-# so the table must be met exactly.
 test evaluate-split-grid-current {one point of tests/cases/split_grid.csv simulated again} -body {
     set table [proof::grid_table split_grid]
     set variables {Lh 0.5 La 7 Lb 4}
-    set results [evaluate::batch split_grid $base [makeDirectory split-current] schematic 1 [list $variables]]
-    set figures [dict get [lindex $results 0] figures]
-    set frequencies {}
-    set counts {}
-    foreach corner {tt ss ff sf fs} {
-        lappend frequencies f_t0_$corner f_t25_$corner f_t100_$corner power_uw_$corner
-        lappend counts count_t0_$corner count_t100_$corner
-    }
-    moved $figures [dict get $table $variables] $frequencies 0 $counts 0
+    set results [evaluate::batch split_grid $base [makeDirectory split-current] schematic 1 2 [list $variables]]
+    set corners [evaluate::simulated split_grid]
+    moved [dict get [lindex $results 0] figures] [dict get $table $variables] \
+        [deck_names $corners] 1e-6 [count_names $corners]
 } -result {}
+
+# Fit figures of a table worked out again from its counts, as the post
+# script prints them
+proc refitted {space {table ""}} {
+    if {$table eq ""} {
+        set table [proof::grid_table $space]
+    }
+    set temperatures {0 25 50 75 100}
+    set differ {}
+    dict for {point figures} $table {
+        foreach corner [evaluate::simulated $space] {
+            set counts [lmap t $temperatures {dict get $figures count_t${t}_$corner}]
+            set fit [calibrate::fit $temperatures $counts]
+            foreach {name value} [list \
+                residual_c [format %.4f [dict get $fit residual]] \
+                resolution_c [format %.5f [calibrate::resolution $temperatures $counts]] \
+                count_step_min [calibrate::step_min $temperatures $counts]] {
+                if {[dict get $figures ${name}_$corner] != $value} {
+                    lappend differ "$point $corner $name [dict get $figures ${name}_$corner] -> $value"
+                }
+            }
+        }
+    }
+    return $differ
+}
+
+test evaluate-ring-grid-refit {the ring grid's fits follow from its counts} -body {
+    refitted ring_grid
+} -result {}
+
+test evaluate-split-grid-refit {the split grid's fits follow from its counts} -body {
+    refitted split_grid
+} -result {}
+
+test evaluate-refit-stale {a table whose residual no longer follows from its counts} -body {
+    set path [file join $root tests cases split_grid.csv]
+    set lines [split [string trim [spice::slurp $path]] \n]
+    set header [split [lindex $lines 1] ,]
+    set column [lsearch $header residual_c_sf]
+    set row [split [lindex $lines 2] ,]
+    lset row $column [expr {[lindex $row $column] + 0.5}]
+    lset lines 2 [join $row ,]
+    set stale [makeFile [join $lines \n] split_stale.csv]
+    set table [proof::grid_table split_grid $stale]
+    llength [lsearch -all [refitted split_grid $table] "* sf residual_c *"]
+} -result 1
 
 cleanupTests

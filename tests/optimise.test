@@ -365,6 +365,7 @@ test optimise-function-grid {the test function has 4096 points, a known minimum 
 test optimise-proof-function {within 5 % of the minimum for 8 of 10 seeds with 10 % of the grid} -body {
     set hits [proof::hits search [proof::function_space] proof::function_batch \
         [proof::function_minimum] 409]
+    puts "test function: $hits of 10 seeds within 5 % of the minimum"
     expr {$hits >= 8 ? "ok" : "$hits of 10"}
 } -result ok
 
@@ -387,17 +388,56 @@ test optimise-proof-ring {within 5 % of the sweep's optimum for 8 of 10 seeds wi
     set table [proof::ring_table]
     set optimum [dict get [proof::ring_optimum $table $base] F]
     set hits [proof::hits search [evaluate::space ring_grid] [list proof::ring_batch $table $base] $optimum 30]
+    puts "ring grid: $hits of 10 seeds within 5 % of the optimum"
     expr {$hits >= 8 ? "ok" : "$hits of 10"}
 } -result ok
 
+# Copies of the recorded ring grid, cut or spoiled
+proc ring_lines {} {
+    global root
+    return [split [string trim [spice::slurp [file join $root tests cases ring_grid.csv]]] \n]
+}
+
 test optimise-ring-table-garbled {a garbled table fails} -body {
-    set path [makeFile "fn,Ln,Lp,f_t0\n1,0.5,0.15,4.5e8x\n" garbled_grid.csv]
-    proof::ring_table $path
-} -returnCodes error -match glob -result "proof: *: f_t0 = '4.5e8x' is not a number"
+    set lines [ring_lines]
+    set row [split [lindex $lines 2] ,]
+    lset row 3 [lindex $row 3]x
+    lset lines 2 [join $row ,]
+    proof::ring_table [makeFile [join $lines \n] garbled_grid.csv]
+} -returnCodes error -match glob -result "proof: *: f_t0_tt = '*x' is not a number"
 
 test optimise-ring-table-short {a table with points missing fails} -body {
-    set path [makeFile "fn,Ln,Lp,f_t0\n1,0.5,0.15,4.5e8\n" short_grid.csv]
-    proof::ring_table $path
+    proof::ring_table [makeFile [join [lrange [ring_lines] 0 2] \n] short_grid.csv]
 } -returnCodes error -match glob -result "proof: * holds 1 points, the grid has 60"
+
+test optimise-ring-table-column {a table without one of the figures fails} -body {
+    set lines [lmap line [ring_lines] {
+        if {[string match #* $line]} {
+            set line
+        } else {
+            join [lreplace [split $line ,] end end] ,
+        }
+    }]
+    proof::ring_table [makeFile [join $lines \n] narrow_grid.csv]
+} -returnCodes error -match glob -result "proof: * has no column *"
+
+# Proof on the recorded split grid, against the specification's limits
+
+test optimise-split-table {the split grid straddles the limits} -body {
+    set table [proof::grid_table split_grid]
+    set results [proof::grid_batch split_grid $table [proof::unguarded $base] [dict keys $table]]
+    set feasible [llength [lsearch -all [lmap result $results {dict get $result feasible}] 1]]
+    expr {$feasible > 0 && $feasible < [dict size $table] ? "ok" : "$feasible feasible"}
+} -result ok
+
+test optimise-proof-split {within 5 % of the sweep's optimum for 8 of 10 seeds with half the grid} -body {
+    set table [proof::grid_table split_grid]
+    set unguarded [proof::unguarded $base]
+    set optimum [proof::grid_optimum split_grid $table $unguarded]
+    set hits [proof::hits search [evaluate::space split_grid] \
+        [list proof::grid_batch split_grid $table $unguarded] [dict get $optimum F] 30]
+    puts "split grid: $hits of 10 seeds within 5 % of the optimum"
+    expr {$hits >= 8 && [dict get $optimum feasible] ? "ok" : "$hits of 10"}
+} -result ok
 
 cleanupTests

@@ -129,6 +129,15 @@ proc ::proof::grid_optimum {space table base} {
     return $best
 }
 
+# The design point with no guard bands, and the counter's speed limit at
+# the TSPC's rating. Under the split ring's guard bands no point of the
+# split grid is feasible, so its proof is judged against the
+# specification's limits themselves, where some points are and some are not.
+proc ::proof::unguarded {base} {
+    return [dict merge $base {guard_ratio 0 guard_residual_c 0 guard_resolution_c 0
+        guard_step 0 f_ff_max 1.5e9}]
+}
+
 # The ring grid's table, evaluator and optimum
 proc ::proof::ring_table {{path ""}} {
     return [grid_table ring_grid $path]

@@ -69,4 +69,32 @@ test spice-run-init {the run folder's .spiceinit} -body {
     lsort [split [string trim [spice::slurp [file join $folder .spiceinit]]] \n]
 } -result {{set ng_nomodcheck} {set ngbehavior=hsa} {set num_threads=1} {set numdgt=10}}
 
+# Decks run side by side, each in its own folder. The ten digits of each
+# figure come from numdgt in the folder's own .spiceinit.
+
+test spice-parallel-order {logs come back in the order of the decks} -body {
+    set folder [makeDirectory parallel]
+    set jobs {}
+    foreach name {first second third} volts {1 2 3} {
+        lappend jobs [file join $folder $name] \
+            "$name\nV1 a 0 $volts\nR1 a 0 1k\n.control\nop\nlet $name = v(a)\nprint $name\n.endc\n.end\n"
+    }
+    set logs [spice::run_parallel $jobs 2]
+    list [lmap log $logs name {first second third} {spice::figure [spice::figures $log] $name}] \
+        [lmap name {first second third} {file exists [file join $folder $name .spiceinit]}]
+} -result {{1.0000000000e+00 2.0000000000e+00 3.0000000000e+00} {1 1 1}}
+
+test spice-parallel-failed {a deck that fails is named, and the others keep their logs} -body {
+    set folder [makeDirectory parallel-failed]
+    set jobs [list [file join $folder good] "good\nV1 a 0 1\nR1 a 0 1k\n.op\n.end\n" \
+        [file join $folder bad] "bad\nV1 a 0 1\nX1 a b nosuch\n.op\n.end\n"]
+    set code [catch {spice::run_parallel $jobs 2} message]
+    list $code [string match "spice: ngspice exited non-zero, see *bad/run.log" $message] \
+        [file exists [file join $folder good run.log]]
+} -result {1 1 1}
+
+test spice-parallel-unpaired {a folder without its deck} -body {
+    spice::run_parallel [list [makeDirectory unpaired]] 1
+} -returnCodes error -result "spice: jobs must pair each folder with a deck"
+
 cleanupTests
