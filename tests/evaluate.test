@@ -89,8 +89,8 @@ test evaluate-corners {corners judged and simulated by space} -body {
 test evaluate-figures {figures that an evaluation prints, corner by corner} -body {
     set names [evaluate::figures split_grid]
     list [llength $names] [lrange $names 0 1] [lindex $names end] \
-        [llength [evaluate::figures ring_grid]] [lindex [evaluate::figures ring_grid] 10]
-} -result {50 {f_t0_tt f_t25_tt} resolution_c_fs 20 f_t0_ff}
+        [llength [evaluate::figures ring_grid]] [lindex [evaluate::figures ring_grid] 13]
+} -result {65 {f_t0_tt f_t25_tt} resolution_c_fs 26 f_t0_ff}
 
 test evaluate-sf-residual {a point whose sf residual alone breaks the limit is infeasible} -body {
     # Every other corner's residual is 0.5 C, well inside the guarded 1.5 C
