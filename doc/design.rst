@@ -396,47 +396,48 @@ Proof
 
 ``tests/optimise.test`` holds the proof, and ``make bench-optimiser`` prints its figures seed by seed. The test function has four variables of eight values (4096 points), a bowl with its minimum of 22.0, a shallower bowl elsewhere, and a ripple that makes every second step a local minimum. Its budget is 409 evaluations (10 % of the grid).
 
-The ring grid is 60 points at fp 1 and S 5 (fn 1 to 4, Ln 0.5 to 1.5 um, Lp 0.15, 0.25 and 0.5 um), swept once on schematics at tt and ff with ``bin/dawnring sweep -j 3 --space ring_grid --out tests/cases/ring_grid.csv`` at commit 4b81f45. No point of the grid meets the residual and the ratio together, so every point scores a penalty. Scored with the present guard bands and E_tail, the optimum of the table is fn 4, Ln 0.5 um, Lp 0.15 um with F = 532.5 uW. Its residual is 0.58 C, but its ratio of 1.078 is short of the guarded 1.154, and its conversion power of 466.2 uW (E_tail of 201.7 fJ) is over the 250 uW of the power row. Its budget is 30 evaluations. With the step of the previous section the benchmark (``make bench-optimiser`` at commit 71a77e6) gives:
+The ring grid is 60 plain rings at fp 1 and S 5 (fn 1 to 4, Ln 0.5 to 1.5 um, Lp 0.15, 0.25 and 0.5 um). It was first swept at commit 4b81f45, and its residuals had gone stale since, because the post script now fits all five temperatures (2.96 C in the table against 2.48 C run again at fn 3, Ln 0.5 um, Lp 0.25 um). It was swept again on schematics at tt and ff with ``bin/dawnring sweep -j 2 --space ring_grid --mode schematic --out tests/cases/ring_grid.csv`` at commit 170f17a, and it is judged at tt as it was recorded. No point of it is feasible. With the guard bands and E_tail of the design point its optimum is fn 4, Ln 0.5 um, Lp 0.15 um at F = 993.7 uW, short of the ratio and the residual at tt and over the speed limit at ff.
+
+The split grid is 60 split rings around the carried ring: Lh of 0.35, 0.5 and 1.0 um, La of 4 to 8 um and Lb of 1.0, 2, 4 and 8 um, with the other variables at the design point. It is a product of subsets of the full grid's values, placed by schematic runs of a few neighbours of the carried ring at sf and fs. La moves the residual from one skewed corner to the other (at Lh 0.5 um and Lb 4 um, La of 7 um leaves 1.58 C in sf and 1.50 C in fs, and 8 um leaves 1.06 C and 1.64 C). It was swept on schematics at all five corners with ``taskset -c 2-5 bin/dawnring sweep -j 4 --space split_grid --mode schematic --out tests/cases/split_grid.csv`` at commit 170f17a in about 21 minutes on four cores. Under the split ring's guard bands no point is feasible, since every point leaves at least 1.32 C of residual in sf or fs against the guarded 0.677 C. The proof therefore judges the split grid against the specification's limits themselves, with no guard bands and f(ff, 0 C) held to the TSPC's 1.5 GHz (``proof::unguarded``). There four points are feasible, and the optimum is Lh 0.35 um, La 7 um, Lb 4 um at 131.3 uW. optimise-split-table checks that the grid holds feasible and infeasible points. The limits of the design and of the sizing run are not changed by this.
+
+Both grids have a budget of 30 evaluations, half of each. ``make bench-optimiser`` on the tree of commit 943f644 gave:
 
 .. list-table::
    :header-rows: 1
 
-   * - Case and method
-     - Seeds within 5 % of the optimum
-     - Evaluations until within 5 % (median)
-     - Mean distance of the best point
-   * - Test function, optimiser
+   * - Case
+     - Optimiser, seeds within 5 %
+     - Random search, seeds within 5 %
+     - Optimiser, mean distance
+     - Random search, mean distance
+   * - Test function, 409 evaluations
      - 9 of 10
-     - 139 (9 seeds)
+     - 3 of 10
      - 0.91 %
-   * - Test function, random search
-     - 3 of 10
-     - 41 (3 seeds)
      - 11.09 %
-   * - Ring grid, optimiser
+   * - Ring grid
      - 7 of 10
-     - 17 (7 seeds)
-     - 15.24 %
-   * - Ring grid, random search
      - 3 of 10
-     - 16 (3 seeds)
-     - 54.39 %
+     - 21.89 %
+     - 67.79 %
+   * - Split grid, specification's limits
+     - 7 of 10
+     - 8 of 10
+     - 13.85 %
+     - 7.78 %
+   * - Split grid, guard bands of the design point (no feasible point)
+     - 4 of 10
+     - 3 of 10
+     - 11.34 %
+     - 7.45 %
 
-The test function's proof holds. The ring grid's does not, since it asks for 8 of 10 seeds. Its three misses (seeds 5, 6 and 10) end on fn 3, Ln 0.5 um, Lp 0.15 um (803.0 uW, 50.8 % over), the optimum's neighbour along fn. A descent reaches that point only after several iterations, when its step along fn (3 / n x g, with fn's four values) is already under half an index, and none of the three moves on to fn 4 within the budget. The step of revision 1, max(1, round(s / n)) with s a quarter of the range, always moved at least one index and reached the optimum for 10 of 10 seeds (``make bench-optimiser`` at commit 086d9e6), but it never decayed on these grids (review finding R16). optimise-proof-ring is listed in ``tests/known_misses`` until the ring proof is met again. The recorded split-ring grid is not in the proof yet.
+The test function's proof holds. Both grid proofs miss their 8 of 10, and optimise-proof-ring and optimise-proof-split are listed in ``tests/known_misses``. The ring grid's three misses (seeds 5, 6 and 10) end on fn 3, Ln 0.5 um, Lp 0.15 um, the optimum's neighbour along fn, at 1718.8 uW. By the time a descent stands there, its step along fn (3 / n x g, with four values of fn) is under half an index, and none of the three moves on to fn 4 within the budget. On the split grid random search does better than the optimiser with the same budget, 8 of 10 seeds against 7, and so random search passes that proof at half the grid where the optimiser does not. The step of revision 1, max(1, round(s / n)) with s a quarter of the range, always moved at least one index and had reached the old ring grid's optimum for 10 of 10 seeds (``make bench-optimiser`` at commit 086d9e6), but it never decayed on these grids (review finding R16).
 
 The step is tested directly (``tests/optimise.test``, optimise-step-la), and so are the paired difference with one and two failed points (optimise-gradient-failed, optimise-failed-pair), a descent that ends when its rounded point stops moving (optimise-descent-still), the restart draw with one point left and with none (optimise-draw-last, optimise-draw-none), and a search of 12 evaluations on the full space with a stand-in evaluator, which reads the grid only at the points it draws (optimise-full-space).
 
-With the split ring's guard bands and the same optimiser, ``tclsh benches/optimiser.tcl`` at commit 2545d10 gives 9 of 10 seeds for the optimiser and 6 of 10 for random search.
+CI checks that both tables are current. It simulates one point of each again (``tests/evaluate.test``, evaluate-grid-current at fn 3, Ln 1.25 um, Lp 0.15 um, and evaluate-split-grid-current at the carried ring) and holds every frequency and power to 1 ppm of the table and every count to one. Runs of the same point in other folders, on other cores and in two sweeps gave the same figures to every printed digit, so 1 ppm only leaves room for another machine's rounding. It also works out each table's residual, resolution and smallest step again from its five counts at every corner (evaluate-ring-grid-refit, evaluate-split-grid-refit), which shows a change of the post script without a simulation, and a table with one residual spoiled fails it (evaluate-refit-stale). A first version of the descent also counted a step clamped at the grid edge (no change of F) as settled, so descents ended after two such steps with epsilon zero. The ring proof then failed with 6 of 10 seeds, and the rule now follows the plan strictly.
 
-CI simulates the point fn 3, Ln 1.25 um, Lp 0.15 um of the table again (``tests/evaluate.test``, evaluate-grid-current) and fails if a frequency or the power has moved by more than 0.1 % or a count by more than one. A first version of the descent also counted a step clamped at the grid edge (no change of F) as settled, so descents ended after two such steps with epsilon zero. The ring proof then failed with 6 of 10 seeds, and the rule now follows the plan strictly.
-
-The split grid is 60 split rings around the carried ring: Lh of 0.35, 0.5 and 1.0 um, La of 4 to 8 um and Lb of 1.0, 2, 4 and 8 um, with the other variables at the design point. It is a product of subsets of the full grid's values, placed by schematic runs of a few neighbours of the carried ring at sf and fs. In the table La moves the residual from one skewed corner to the other (at Lh 0.5 um and Lb 4 um, La of 7 um leaves 1.58 C in sf and 1.50 C in fs, and 8 um leaves 1.06 C and 1.64 C), and the lowest worst-corner residuals (1.32 to 1.41 C) sit at Lh 1.0 um with La of 4 or 5 um and Lb of 1.0 or 2 um. The grid was swept on schematics at all five corners with ``taskset -c 2-5 bin/dawnring sweep -j 4 --space split_grid --mode schematic --out tests/cases/split_grid.csv`` at commit 2545d10, in 1247 s on four cores (about 83 s of one core a point). An earlier sweep of the same commit, whose header named uncommitted changes because a test file had been edited meanwhile, gave the same figures to every printed digit.
-
-No point of the split grid is feasible under the guard bands above. Every point leaves at least 1.32 C of residual in sf or fs, against the guarded 0.677 C. The optimum of the table is Lh 1.0 um, La 5 um, Lb 2 um with F = 1135.7 uW: its ratio in sf is 1.165 against the guarded 1.180, its residual in fs is 1.32 C, and its conversion power is 169.6 uW. Against the specification's limits without guard bands four points are feasible, and the best of them is Lh 0.35 um, La 7 um, Lb 4 um at 131.3 uW, so the grid does straddle the limits themselves. With a budget of 30 evaluations and the optimiser of commit 2545d10, the best point lies within 5 % of the guarded optimum for 10 of 10 seeds (random search 6 of 10), and within 5 % of the unguarded optimum for 8 of 10. These counts come from a script outside the repository over ``proof::grid_batch``, and ``tests/optimise.test`` does not hold the split grid's proof yet.
-
-CI simulates the carried ring of the split grid again (``tests/evaluate.test``, evaluate-split-grid-current) and holds every frequency, power and count at the five corners exactly to the table. The point gave the same 50 figures to every printed digit in both sweeps and in a run of its own on another core in another folder.
-
-The planted faults ``gradient_sign`` (the move follows the sign of the difference) and ``highest_point`` (the result is the highest point of the table) are applied by signoff to a copy and must make ``make test-optimiser`` fail on optimise-proof-function. On copies of commit 71a77e6 with each patch applied, ``make bench-optimiser`` gives 0 of 10 seeds on the test function and 2 of 10 on the ring grid with ``gradient_sign``, and 0 of 10 on both with ``highest_point``, and ``make test-optimiser`` fails with optimise-proof-function in both copies.
+The planted faults ``gradient_sign`` (the move follows the sign of the difference) and ``highest_point`` (the result is the highest point of the table) are applied by signoff to a copy and must make ``make test-optimiser`` fail on optimise-proof-function, whose test prints its count of seeds. ``tclsh benches/optimiser.tcl`` on copies of commit 943f644 with each patch applied gave, for the test function, the ring grid and the split grid against the limits, 0, 3 and 4 of 10 seeds with ``gradient_sign`` and 0, 0 and 0 of 10 with ``highest_point``.
 
 Ring drain
 ----------

@@ -122,7 +122,7 @@ The plan was revised for the split-bias starved ring, and one more reviewer read
      - high
      - The step max(1, round(s / n)) with s a quarter of the index range is one index for every n on grids of six values or fewer, so the descent never settles on either ring grid.
      - A real-valued position in index space that moves by (s / n) x g with s the whole index range, rounded only to evaluate.
-     - ``lib/optimise.tcl`` takes this step. ``tests/optimise.test`` checks it on La's eight values (optimise-step-la: 7, 3.5, 2.333 and 1.75 index at g = 1, exactly 0.5 at n = 14 and 0.467 at n = 15) and shows a descent that ends when its rounded point stops moving (optimise-descent-still). A restart draws its point at random, so the 1,536,000-point full space starts at once (optimise-full-space). The test function's proof holds with 9 of 10 seeds, but the ring grid's falls to 7 of 10, under its 8, and optimise-proof-ring is listed in ``tests/known_misses`` (Sensor ring design notes, Optimiser, Proof).
+     - ``lib/optimise.tcl`` takes this step. ``tests/optimise.test`` checks it on La's eight values (optimise-step-la: 7, 3.5, 2.333 and 1.75 index at g = 1, exactly 0.5 at n = 14 and 0.467 at n = 15) and shows a descent that ends when its rounded point stops moving (optimise-descent-still). A restart draws its point at random, so the 1,536,000-point full space starts at once (optimise-full-space). The test function's proof holds with 9 of 10 seeds, but the recorded grids' proofs fall to 7 of 10 each, under their 8 (the ring grid, and the split grid judged against the specification's limits, where random search reaches 8), and optimise-proof-ring and optimise-proof-split are listed in ``tests/known_misses`` (Sensor ring design notes, Optimiser, Proof).
    * - R17
      - high
      - starved_tspc and the crossings are set at one ring frequency, and redrawing the ring or choosing a new point moves it. A patch of ``design/sensor.point`` stops applying once the optimiser rewrites the file.
