@@ -263,6 +263,17 @@ proc ::evaluate::constraints {point} {
             dict set rows $row [list $figure "" [expr {$high - $band}]]
         }
     }
+
+    # A sizing run may hold the residual to a design target in place of its
+    # guard band, whose three sigmas are mostly the rounding of the counts
+    if {[dict exists $point target_residual_c]} {
+        set target [dict get $point target_residual_c]
+        lassign [dict get $limits fit_residual] - - high
+        if {![spice::number $target] || $target <= 0 || $target > $high} {
+            error "evaluate: target_residual_c $target must be a number above 0 and at most the limit $high"
+        }
+        dict set rows fit_residual [list residual_c "" $target]
+    }
     if {![dict exists $point f_ff_max]} {
         error "evaluate: the design point has no f_ff_max"
     }

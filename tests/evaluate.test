@@ -35,6 +35,30 @@ test evaluate-constraints-no-guard {a point without its guard bands} -body {
     evaluate::constraints [dict remove $base guard_residual_c]
 } -returnCodes error -result "evaluate: the design point has no guard_residual_c"
 
+# A sizing run's design target for the residual, in place of its guard band
+
+test evaluate-target-residual {the residual held to the target, the other rows to their guard bands} -body {
+    set point [dict merge $base {guard_ratio 0.01 guard_residual_c 0.2 guard_resolution_c 0.05 guard_step 2
+        f_ff_max 1.4e9 target_residual_c 1.2}]
+    set rows [evaluate::constraints $point]
+    list [dict get $rows fit_residual] [dict get $rows frequency_ratio]
+} -result {{residual_c {} 1.2} {f_ratio 1.16 {}}}
+
+test evaluate-target-residual-edges {a residual just inside and just past the target} -body {
+    set point [dict merge $base {target_residual_c 1.2}]
+    lmap residual {1.2 1.2001} {
+        dict get [evaluate::score [dict replace [good_figures] residual_c_fs $residual] $point split_grid] feasible
+    }
+} -result {1 0}
+
+test evaluate-target-residual-over {a target looser than the specification's limit} -body {
+    evaluate::constraints [dict merge $base {target_residual_c 1.6}]
+} -returnCodes error -result "evaluate: target_residual_c 1.6 must be a number above 0 and at most the limit 1.5"
+
+test evaluate-target-residual-garbled {a target that is no number} -body {
+    evaluate::constraints [dict merge $base {target_residual_c 1.2C}]
+} -returnCodes error -result "evaluate: target_residual_c 1.2C must be a number above 0 and at most the limit 1.5"
+
 # Score
 
 test evaluate-score-power {conversion power, hand calculation} -body {
