@@ -9,7 +9,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 TSPC = design/tspc.point
 LAYOUT = layout/leaf.tcl layout/tile.tcl layout/tspc.tcl layout/rows.tcl layout/build.tcl lib/point.tcl $(POINT) $(TSPC)
 
-.PHONY: all build netlists unit test test-optimiser bench-optimiser optimise clean
+.PHONY: all build netlists unit test test-optimiser bench-optimiser optimise crossings clean
 
 # Main job: layouts and netlists of the design point, then the ring bench at tt
 all: build
@@ -42,6 +42,12 @@ bench-optimiser:
 # Sizing run on schematics; writes design/sensor.point only with WRITE=--write
 optimise:
 	bin/dawnring optimise $(WRITE)
+
+# Ring and sensor benches at ss and 0 C, ff and 100 C, and ff and 100 C at
+# 1.71 V, outside CI, JOBS runs at once
+JOBS = 2
+crossings: build
+	JOBS=$(JOBS) tclsh benches/crossings.tcl runs/crossings.csv
 
 test: build unit
 	signoff run signoff/sensor.toml; status=$$?; \
