@@ -142,7 +142,9 @@ proc ::evaluate::schematic_cells {point_file folder} {
 
 # Draws the leaf cells, the ring and the TSPC load at the point with Magic,
 # and extracts them with resistance and capacitance through signoff's own
-# extraction, so that every evaluation sees its own wiring as sign-off does
+# extraction, so that every evaluation sees its own wiring as sign-off does.
+# The build and schematics entries of [vars] point signoff at the point's own
+# layout and schematics.
 proc ::evaluate::extracted_cells {point_file folder} {
     variable root
     variable magic_rc
@@ -167,13 +169,16 @@ proc ::evaluate::extracted_cells {point_file folder} {
         error "evaluate: layout at $point_file failed: $message"
     }
 
+    # signoff extract checks the layout against the point's own schematics
+    set schematics [file normalize [file join $folder cells]]
+    exec tclsh [file join $root layout netlist.tcl] $point_file $schematics 2>@1
     set extracted [file join $build extracted]
     set failed [catch {
         set previous [pwd]
         cd $root
         try {
-            exec signoff extract [file join signoff sensor.toml] -D build=$build ring tspc_toggle \
-                --out [file join $build signoff] --to $extracted 2>@1
+            exec signoff extract [file join signoff sensor.toml] -D build=$build -D schematics=$schematics \
+                ring tspc_toggle --out [file join $build signoff] --to $extracted 2>@1
         } finally {
             cd $previous
         }
