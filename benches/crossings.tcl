@@ -57,6 +57,15 @@ proc crossings::rows {output values_csv} {
     return $rows
 }
 
+# signoff sim exits 1 when a row is missed, so a run counts as finished by
+# its closing line and not by its exit status
+proc crossings::finished {output what} {
+    set last [lindex [split [string trim $output] \n] end]
+    if {![string match "Not a sign-off.*" $last]} {
+        error "crossings: signoff sim of $what did not finish:\n$output"
+    }
+}
+
 proc crossings::main {arguments} {
     variable cases
     variable benches
@@ -91,9 +100,7 @@ proc crossings::main {arguments} {
     foreach run $runs outcome $outcomes {
         lassign $run name corner temp vdd bench path
         lassign $outcome status output
-        if {$status != 0} {
-            error "crossings: signoff sim of $bench for $name failed:\n$output"
-        }
+        finished $output "$bench for $name"
         foreach row [rows $output [file join $path spec values.csv]] {
             lassign $row row value unit verdict
             lappend lines [join [list $name $corner $temp $vdd $bench $row $value $unit $verdict] ,]

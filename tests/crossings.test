@@ -39,4 +39,12 @@ test crossings-empty-values {a values file with its header alone} -body {
     crossings::rows "" [makeFile "row,where,value,unit,netlist\n" empty_values.csv]
 } -returnCodes error -match glob -result "crossings: * holds no rows"
 
+test crossings-finished {a run that printed its closing line} -body {
+    crossings::finished $output "ring at ff"
+} -result {}
+
+test crossings-unfinished {a run cut off before its closing line} -body {
+    crossings::finished [join [lrange [split $output \n] 0 3] \n] "ring at ff"
+} -returnCodes error -match glob -result "crossings: signoff sim of ring at ff did not finish:*"
+
 cleanupTests
