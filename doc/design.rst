@@ -956,6 +956,13 @@ The first setting lengthened stage 2's precharge device xp3 from 0.15 to 5.75 um
 At the split ring ``ring_out`` falls more slowly (0.58 to 0.65 ns from 90 to 10 %, against 0.38 to 0.46 ns at the plain ring), so xp3 has longer to hold y up. In a throw-away run of the shortened bench with xp3 at 5.75 um, y stopped at 0.72 to 1.06 V and qb rose to at most 0.31 V, so no count was added (+0.32 at ff and 0 C, +0.18 at tt and 27 C, in the sweep table). This agrees with the +0.16 that the signoff run at a3969b0 read at ff and 0 C with that setting on the capacitance-only sensor, where the fault escaped.
 
 
+Crossings
+---------
+
+``make crossings`` (``benches/crossings.tcl``) runs the ring and sensor benches with ``signoff sim`` at three points outside the corner table: ss at 0 C, ff at 100 C, and ff at 100 C with the supply at 1.71 V. It writes every row's value and signoff's verdict to ``runs/crossings.csv``. signoff sim exits 1 when a row misses, so a run counts as finished by its closing line instead (``tests/crossings.test``). The ring bench sweeps 0 to 100 C in every run, so its crossings at ss and ff hold the whole sweep and repeat the signoff run's corners, and only the supply is new at 1.71 V.
+
+On the carried ring (commit 9996a17) every sensor row holds at every crossing: the count is within 0.29 counts, both loads agree, bit 0 holds both states, and the power is at most 110.9 uW (ff, 100 C). At ff, 100 C and 1.71 V the ring's residual is 1.57 C, over the 1.5 C limit, with a ratio of 1.167 and 27 counts at the smallest step. The resolution misses at every crossing, as it does at the corners. The residual at 1.71 V is listed in ``signoff/pending`` under ``dawnring:crossings`` until the sizing study mends it.
+
 CI run time
 -----------
 
