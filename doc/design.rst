@@ -235,7 +235,7 @@ The extracted figures are from ``signoff run signoff/sensor.toml`` at commit a39
 
 The bow is k = (f0 + f100 - 2 f50) / (f0 - f100), printed by the post script as ``bow_k``. A pure parabola leaves a residual of about 25 k in C, and a positive k is a convex frequency curve.
 
-After extraction the ratio is met at every corner but sf (1.125), the residual at every corner but sf (2.41 C), and the resolution nowhere (0.794 C per count at tt, against 0.5). The count falls at every corner (smallest step 19 counts at sf), and the largest count, 944 at ff and 0 C, fits the 13-bit counter, so ``count_falls`` and ``count_fits`` are met. ``edge_gap_pct`` is 0 at every corner and in every sample, so ``ring_edges_agree`` and its samples row are met.
+After extraction the ratio is met at every corner but sf (1.125), the residual at every corner but sf (2.41 C), and the resolution nowhere (0.794 C per count at tt, against 0.5). The count falls at every corner (smallest step 19 counts at sf), and the largest count, 944 at ff and 0 C, fits the 13-bit counter, so ``count_falls`` and ``count_fits`` are met. ``edge_gap_pct`` is 0 at every corner and in every sample, so ``ring_edges_agree`` and its samples row are met. The ring bench's even span of 10 periods (commit 591376f) moved counts across a whole count at some temperatures, so the signoff run of ``.ci/run`` at 54b168f reads residuals of 0.32 C at tt and 0.84 C at ss, and 0.787 C per count at tt (CI run time). The sf figures are unchanged.
 
 Over the 30 mismatch samples at tt the ratio lies between 1.172 and 1.211, the residual between 0.00 and 1.21 C, the resolution between 0.699 and 0.870 C per count, the smallest step between 27 and 35 counts, and the trim error between 0.43 and 9.16 C. So ``frequency_ratio_mc`` and ``fit_residual_mc`` are met and ``resolution_mc`` is not. The trim uses the typical slope in ``design/sensor.point``, now the tt fit of this run (-0.794 C per count). At the corners it leaves 0.43 C at tt and 13 to 23 C elsewhere, where the corner's own slope is far from it. A 10 mV rise of the supply reads as -5.9 to -12.2 C.
 
