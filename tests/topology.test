@@ -46,7 +46,7 @@ test topology-merge-rewritten {a step written anew leaves the other steps' rows}
     }] [lmap row [rows_of $attempts_table stages] {lindex [split $row ,] 1}]
 } -result {{1 1 1 1} s5_again}
 
-test topology-merge-appended {a rerun of an attempts step keeps its earlier rows} -body {
+test topology-merge-appended {a rerun of an attempts step keeps its earlier rows and adds its own header} -body {
     copy_parts appended
     set command "tclsh benches/topology/sweep.tcl attempts corners split_s7_la7 -j 3"
     write_rows corners [list [failed_row split_s7_la7]] $command
@@ -55,10 +55,10 @@ test topology-merge-appended {a rerun of an attempts step keeps its earlier rows
     set committed [split [contents $committed_table] \n]
     set added [lmap line [lsearch -all -inline -glob [split [contents $attempts_table] \n] "#*"] {
         if {$line in $committed} continue
-        string match "# Made by: $command *" $line
+        expr {[string match "# Made by: $command *" $line] || [string match "# Commit: *" $line]}
     }]
     list [expr {[lrange $after 0 end-1] eq $before}] [lindex [split [lindex $after end] ,] 1] $added
-} -result {1 split_s7_la7 1}
+} -result {1 split_s7_la7 {1 1}}
 
 test topology-merge-missing {a missing part file is an error naming it, and no table is written} -body {
     file delete [file join [copy_parts missing] corners.csv]

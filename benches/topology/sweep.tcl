@@ -4,6 +4,7 @@
 #   tclsh benches/topology/sweep.tcl grid ?-j 3?
 #   tclsh benches/topology/sweep.tcl stages ?-j 3?
 #   tclsh benches/topology/sweep.tcl attempts tt|corners|mismatch ?label ...? ?-j 3?
+#   tclsh benches/topology/sweep.tcl attempts mixed label ... ?-j 2?
 #   tclsh benches/topology/sweep.tcl ideal
 #   tclsh benches/topology/sweep.tcl merge
 
@@ -17,7 +18,7 @@ package require dawnring::spice
 package require dawnring::pool
 set parts_folder [file join $root runs topology]
 set attempts_table [file join $root runs topology-attempts.csv]
-set steps {ideal stages tt corners mismatch}
+set steps {ideal stages tt corners mismatch mixed}
 set temperatures {0 25 50 75 100}
 set window 4e-6
 set vdd 1.8
@@ -222,6 +223,45 @@ proc tracked_topology {stages fn fp ln lp fh lh ff lf fa la fb lb lm ls} {
     return $topology
 }
 
+# As split_topology, but both bias branches take their reference current from
+# the same pair of held-on devices, an NMOS (fa, La) with its gate at VDD and
+# a PMOS (fb, Lb) with its gate at ground, in parallel or in series. The sf
+# and fs skews then move the header and footer currents alike. The extra
+# devices keep their bodies on the rails, as in the drawn bias cell.
+proc mixed_topology {stages join fn fp ln lp fh lh ff lf fa la fb lb} {
+    set cells [list \
+        [cell_nand ring_nand $fn $fp $ln $lp] \
+        [cell_starved_both ring_starved $fn $fp $ln $lp $fh $lh $ff $lf] \
+        [cell_inverter ring_buffer 1 2 0.15 0.15]]
+    set kinds [lrepeat [expr {$stages - 1}] {ring_starved {vbp vbn}}]
+    if {$join ni {parallel series}} {
+        error "mixed bias join must be parallel or series, not $join"
+    }
+
+    # Header bias, PMOS diode over the held-on pair. In series the PMOS
+    # comes first, so that each held-on device has a rail on one side.
+    set bias [fingers pfet 1 ap vbp vbp vddr vddr $lh 0.84]
+    if {$join eq "parallel"} {
+        lappend bias {*}[fingers pfet $fb aq 0 0 vbp vddr $lb 0.84]
+        lappend bias {*}[fingers nfet $fa an vbp vddr 0 0 $la 0.42]
+    } else {
+        lappend bias {*}[fingers pfet $fb aq amid 0 vbp vddr $lb 0.84]
+        lappend bias {*}[fingers nfet $fa an amid vddr 0 0 $la 0.42]
+    }
+
+    # Footer bias, the held-on pair over an NMOS diode
+    if {$join eq "parallel"} {
+        lappend bias {*}[fingers pfet $fb bp vbn 0 vddr vddr $lb 0.84]
+        lappend bias {*}[fingers nfet $fa bm vddr vddr vbn 0 $la 0.42]
+    } else {
+        lappend bias {*}[fingers pfet $fb bp bmid 0 vddr vddr $lb 0.84]
+        lappend bias {*}[fingers nfet $fa bm bmid vddr vbn 0 $la 0.42]
+    }
+    lappend bias {*}[fingers nfet 1 bn vbn vbn 0 0 $lf 0.42]
+    return [dict create cells $cells stages $kinds bias $bias buffer ring_buffer \
+        nand ring_nand]
+}
+
 proc ring_deck {topology corner seed guess} {
     global skip_periods measure_periods points_per_period temperatures vdd
     set lines [list "* ring topology bench, $corner corner"]
@@ -404,10 +444,20 @@ proc csv_header {path command {access w}} {
     return $channel
 }
 
+# Commit of the tree that ran, and whether it had changes of its own
+proc commit_line {} {
+    global root
+    set commit [exec git -C $root rev-parse --short HEAD]
+    if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
+        append commit " with uncommitted changes"
+    }
+    return $commit
+}
+
 proc header_lines {channel command} {
     set now [string trim [exec date -u]]
     puts $channel "# Made by: $command (run $now)"
-    puts $channel "# Commit: uncommitted working tree of the first release work"
+    puts $channel "# Commit: [commit_line]"
     puts $channel "# Schematic rings at 1.8 V, counts are floor(f x 4 us), power at 25 C"
 }
 
@@ -641,9 +691,34 @@ proc attempt_configs {} {
         {split_s7_la8_fn2_ln0.5_fh3 split 7 {2 1 0.5 0.15 3 0.5 8 0.5 1 8.0 1 4.0}}]
 }
 
-proc find_configs {labels} {
+# Mixed-bias rings around the carried ring, whose switch, header and footer
+# sizes they keep. The arguments are the join of the held-on pair, then as
+# for the split ring.
+proc mixed_configs {} {
+    set carried {1 1 0.5 0.15 2 0.5 6 0.5}
+    set configs {}
+    foreach {join la lb} {
+        parallel 7.0 4.0
+        parallel 7.0 8.0
+        parallel 10.0 4.0
+        parallel 7.0 2.0
+        parallel 4.0 8.0
+        series 7.0 4.0
+        series 4.0 2.0
+        series 4.0 1.0
+    } {
+        set label "mix_[string range $join 0 2]_la[format %g $la]_lb[format %g $lb]"
+        lappend configs [list $label mixed 7 [list $join {*}$carried 1 $la 1 $lb]]
+    }
+    return $configs
+}
+
+proc find_configs {labels {configs {}}} {
+    if {![llength $configs]} {
+        set configs [attempt_configs]
+    }
     set found {}
-    foreach config [attempt_configs] {
+    foreach config $configs {
         if {[lindex $config 0] in $labels} {
             lappend found $config
         }
@@ -674,8 +749,12 @@ proc study_attempts {workers command arguments} {
             set rows [run_configs mismatch [find_configs $labels] tt_mm \
                 $seeds $workers]
         }
+        mixed {
+            set rows [run_configs mixed [find_configs $labels [mixed_configs]] \
+                {tt ss ff sf fs} {{}} $workers]
+        }
         default {
-            error "attempts step must be tt, corners or mismatch"
+            error "attempts step must be tt, corners, mismatch or mixed"
         }
     }
     write_rows $step $rows $command
@@ -746,7 +825,7 @@ proc main {argv} {
         ideal { study_ideal $command }
         merge { merge_attempts }
         default {
-            puts stderr "usage: sweep.tcl grid|stages|ideal|merge|attempts tt|corners|mismatch ?label ...? ?-j N?"
+            puts stderr "usage: sweep.tcl grid|stages|ideal|merge|attempts tt|corners|mismatch|mixed ?label ...? ?-j N?"
             exit 2
         }
     }
