@@ -223,12 +223,13 @@ proc tracked_topology {stages fn fp ln lp fh lh ff lf fa la fb lb lm ls} {
     return $topology
 }
 
-# As split_topology, but both bias branches take their reference current from
-# the same pair of held-on devices, an NMOS (fa, La) with its gate at VDD and
-# a PMOS (fb, Lb) with its gate at ground, in parallel or in series. The sf
-# and fs skews then move the header and footer currents alike. The extra
+# As split_topology, but each bias branch takes its reference current from an
+# NMOS held on (gate at VDD) and a PMOS held on (gate at ground), in parallel
+# or in series, so that the sf and fs skews move the header and footer
+# currents alike. The vbp branch pairs its NMOS (fa, La) with a PMOS (fc, Lc),
+# and the vbn branch its PMOS (fb, Lb) with an NMOS (fd, Ld). The added
 # devices keep their bodies on the rails, as in the drawn bias cell.
-proc mixed_topology {stages join fn fp ln lp fh lh ff lf fa la fb lb} {
+proc mixed_topology {stages join fn fp ln lp fh lh ff lf fa la fb lb fc lc fd ld} {
     set cells [list \
         [cell_nand ring_nand $fn $fp $ln $lp] \
         [cell_starved_both ring_starved $fn $fp $ln $lp $fh $lh $ff $lf] \
@@ -242,20 +243,20 @@ proc mixed_topology {stages join fn fp ln lp fh lh ff lf fa la fb lb} {
     # comes first, so that each held-on device has a rail on one side.
     set bias [fingers pfet 1 ap vbp vbp vddr vddr $lh 0.84]
     if {$join eq "parallel"} {
-        lappend bias {*}[fingers pfet $fb aq 0 0 vbp vddr $lb 0.84]
+        lappend bias {*}[fingers pfet $fc aq 0 0 vbp vddr $lc 0.84]
         lappend bias {*}[fingers nfet $fa an vbp vddr 0 0 $la 0.42]
     } else {
-        lappend bias {*}[fingers pfet $fb aq amid 0 vbp vddr $lb 0.84]
+        lappend bias {*}[fingers pfet $fc aq amid 0 vbp vddr $lc 0.84]
         lappend bias {*}[fingers nfet $fa an amid vddr 0 0 $la 0.42]
     }
 
     # Footer bias, the held-on pair over an NMOS diode
     if {$join eq "parallel"} {
         lappend bias {*}[fingers pfet $fb bp vbn 0 vddr vddr $lb 0.84]
-        lappend bias {*}[fingers nfet $fa bm vddr vddr vbn 0 $la 0.42]
+        lappend bias {*}[fingers nfet $fd bm vddr vddr vbn 0 $ld 0.42]
     } else {
         lappend bias {*}[fingers pfet $fb bp bmid 0 vddr vddr $lb 0.84]
-        lappend bias {*}[fingers nfet $fa bm bmid vddr vbn 0 $la 0.42]
+        lappend bias {*}[fingers nfet $fd bm bmid vddr vbn 0 $ld 0.42]
     }
     lappend bias {*}[fingers nfet 1 bn vbn vbn 0 0 $lf 0.42]
     return [dict create cells $cells stages $kinds bias $bias buffer ring_buffer \
@@ -386,7 +387,8 @@ proc figures {results} {
             return {}
         }
         set values [dict get $results $temp]
-        if {[lindex $values 0] eq "failed"} {
+        # A measure that missed its edge leaves the line short
+        if {[lindex $values 0] eq "failed" || [llength $values] < 5} {
             return {}
         }
         lappend freqs [lindex $values 0]
@@ -691,25 +693,37 @@ proc attempt_configs {} {
         {split_s7_la8_fn2_ln0.5_fh3 split 7 {2 1 0.5 0.15 3 0.5 8 0.5 1 8.0 1 4.0}}]
 }
 
-# Mixed-bias rings around the carried ring, whose switch, header and footer
-# sizes they keep. The arguments are the join of the held-on pair, then as
-# for the split ring.
+# Mixed-bias rings around the carried ring. The arguments are the join of
+# the held-on pairs, then as for the split ring, then fc, Lc, fd and Ld. The
+# first eight give both branches the same pair (Lc = Lb, Ld = La).
 proc mixed_configs {} {
-    set carried {1 1 0.5 0.15 2 0.5 6 0.5}
     set configs {}
     foreach {join la lb} {
-        parallel 7.0 4.0
-        parallel 7.0 8.0
-        parallel 10.0 4.0
-        parallel 7.0 2.0
-        parallel 4.0 8.0
-        series 7.0 4.0
-        series 4.0 2.0
-        series 4.0 1.0
+        parallel 7 4
+        parallel 7 8
+        parallel 10 4
+        parallel 7 2
+        parallel 4 8
+        series 7 4
+        series 4 2
+        series 4 1
     } {
-        set label "mix_[string range $join 0 2]_la[format %g $la]_lb[format %g $lb]"
-        lappend configs [list $label mixed 7 [list $join {*}$carried 1 $la 1 $lb]]
+        set label "mix_[string range $join 0 2]_la${la}_lb${lb}"
+        lappend configs [list $label mixed 7 \
+            [list $join 1 1 0.5 0.15 2 0.5 6 0.5 1 $la 1 $lb 1 $lb 1 $la]]
     }
+
+    # Shorter NMOS in the vbn branch, then header, footer and La moves
+    lappend configs \
+        {mix_par_la7_lb4_ld2 mixed 7 {parallel 1 1 0.5 0.15 2 0.5 6 0.5 1 7 1 4 1 4 1 2}} \
+        {mix_par_la7_lb4_ld1 mixed 7 {parallel 1 1 0.5 0.15 2 0.5 6 0.5 1 7 1 4 1 4 1 1}} \
+        {mix_par_la7_lb4_ld0.5 mixed 7 {parallel 1 1 0.5 0.15 2 0.5 6 0.5 1 7 1 4 1 4 1 0.5}} \
+        {mix_par_la7_lb4_ff5 mixed 7 {parallel 1 1 0.5 0.15 2 0.5 5 0.5 1 7 1 4 1 4 1 7}} \
+        {mix_par_la7_lb4_fh3 mixed 7 {parallel 1 1 0.5 0.15 3 0.5 6 0.5 1 7 1 4 1 4 1 7}} \
+        {mix_par_la7_lb4_ld1_ff5 mixed 7 {parallel 1 1 0.5 0.15 2 0.5 5 0.5 1 7 1 4 1 4 1 1}} \
+        {mix_par_la7_lb4_ld1_fh3 mixed 7 {parallel 1 1 0.5 0.15 3 0.5 6 0.5 1 7 1 4 1 4 1 1}} \
+        {mix_par_la6_lb4 mixed 7 {parallel 1 1 0.5 0.15 2 0.5 6 0.5 1 6 1 4 1 4 1 6}} \
+        {mix_par_la5_lb4 mixed 7 {parallel 1 1 0.5 0.15 2 0.5 6 0.5 1 5 1 4 1 4 1 5}}
     return $configs
 }
 
