@@ -724,6 +724,18 @@ proc mixed_configs {} {
         {mix_par_la7_lb4_ld1_fh3 mixed 7 {parallel 1 1 0.5 0.15 3 0.5 6 0.5 1 7 1 4 1 4 1 1}} \
         {mix_par_la6_lb4 mixed 7 {parallel 1 1 0.5 0.15 2 0.5 6 0.5 1 6 1 4 1 4 1 6}} \
         {mix_par_la5_lb4 mixed 7 {parallel 1 1 0.5 0.15 2 0.5 6 0.5 1 5 1 4 1 4 1 5}}
+
+    # Around the two rings that met 1.2 C, and the split ring at the sizes of
+    # the first
+    lappend configs \
+        {mix_par_la7_lb4_ld2_fh3 mixed 7 {parallel 1 1 0.5 0.15 3 0.5 6 0.5 1 7 1 4 1 4 1 2}} \
+        {mix_par_la7_lb4_ld0.5_fh3 mixed 7 {parallel 1 1 0.5 0.15 3 0.5 6 0.5 1 7 1 4 1 4 1 0.5}} \
+        {mix_par_la8_lb4_ld1_fh3 mixed 7 {parallel 1 1 0.5 0.15 3 0.5 6 0.5 1 8 1 4 1 4 1 1}} \
+        {mix_par_la7_lb2_ld1_fh3 mixed 7 {parallel 1 1 0.5 0.15 3 0.5 6 0.5 1 7 1 2 1 2 1 1}} \
+        {mix_par_la7_lb4_ld1_fh3_ff5 mixed 7 {parallel 1 1 0.5 0.15 3 0.5 5 0.5 1 7 1 4 1 4 1 1}} \
+        {mix_par_la7_lb4_ld2_ff5 mixed 7 {parallel 1 1 0.5 0.15 2 0.5 5 0.5 1 7 1 4 1 4 1 2}} \
+        {mix_par_la8_lb4_ld1_ff5 mixed 7 {parallel 1 1 0.5 0.15 2 0.5 5 0.5 1 8 1 4 1 4 1 1}} \
+        {split_s7_la7_ln0.5_fh3_ff6 split 7 {1 1 0.5 0.15 3 0.5 6 0.5 1 7.0 1 4.0}}
     return $configs
 }
 
