@@ -446,13 +446,18 @@ proc csv_header {path command {access w}} {
     return $channel
 }
 
-# Commit of the tree that ran, and whether it had changes of its own
+# Commit of the tree that ran, and whether it had changes of its own. It is
+# read once, at the start, because the rows are written at the end of a run.
 proc commit_line {} {
-    global root
+    global root run_commit
+    if {[info exists run_commit]} {
+        return $run_commit
+    }
     set commit [exec git -C $root rev-parse --short HEAD]
     if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
         append commit " with uncommitted changes"
     }
+    set run_commit $commit
     return $commit
 }
 
@@ -772,7 +777,8 @@ proc study_attempts {workers command arguments} {
             for {set seed 1} {$seed <= 30} {incr seed} {
                 lappend seeds $seed
             }
-            set rows [run_configs mismatch [find_configs $labels] tt_mm \
+            set configs [concat [attempt_configs] [mixed_configs]]
+            set rows [run_configs mismatch [find_configs $labels $configs] tt_mm \
                 $seeds $workers]
         }
         mixed {
@@ -844,6 +850,7 @@ proc main {argv} {
         error "at most 3 ngspice workers"
     }
     set study [lindex $argv 0]
+    commit_line
     switch -- $study {
         grid { study_grid $workers $command }
         stages { study_stages $workers $command }
