@@ -31,7 +31,7 @@ Each deck runs the ring at 0, 25, 50, 75 and 100 C. A coarse transient first fin
 
 The limits hold at tt, ss, ff, sf and fs, and over 30 mismatch samples at tt. We also kept the ring power at 25 C well under 200 uW and f(ff, 0 C) at or below 1.5 GHz.
 
-Every attempt is a row of ``runs/topology-attempts.csv``. The rows of each step (ideal, stages, tt, corners and mismatch) are kept in the step's part file, ``runs/topology/STEP.csv``, which is committed along with the table. A run of an attempts step adds its rows to the part file, so earlier runs of the step stay in the table, while the ideal and stages steps write theirs anew. The table is rebuilt from all five part files after every step, and ``tclsh benches/topology/sweep.tcl merge`` rebuilds it alone. A missing part file or a row with the wrong number of fields stops the merge with an error. The part files were first split from the table by ``benches/topology/split_attempts.tcl``. The plain-ring grid has its own table, ``runs/topology-grid.csv``. The command that made each group of rows is given with it below and is also kept in the table's header.
+Every attempt is a row of ``runs/topology-attempts.csv``. The rows of each step (ideal, stages, tt, corners, mismatch and mixed) are kept in the step's part file, ``runs/topology/STEP.csv``, which is committed along with the table. A run of an attempts step adds its rows to the part file, so earlier runs of the step stay in the table, while the ideal and stages steps write theirs anew. The table is rebuilt from all six part files after every step, and ``tclsh benches/topology/sweep.tcl merge`` rebuilds it alone. A missing part file or a row with the wrong number of fields stops the merge with an error. The part files of the first five steps were split from the table by ``benches/topology/split_attempts.tcl``. Runs made since then name their commit in their header, where the older ones say they ran on an uncommitted tree. The plain-ring grid has its own table, ``runs/topology-grid.csv``. The command that made each group of rows is given with it below and is also kept in the table's header.
 
 Plain ring
 ----------
@@ -425,3 +425,303 @@ On the project's schematic bench the ring already misses the residual at fs (1.6
 The parasitic that costs the margin is wiring capacitance on the switching nodes (``benches/wiring.tcl``, ``runs/wiring-tt.csv`` at a3969b0). The starved stages move about 3 fF of gate load a node with small currents. The 6.95 fF of the feedback node, mostly its 44 um wire back to the NAND, and the 1.3 to 1.7 fF of each stage output's own wiring take the frequency from 345 MHz with no wiring capacitance down to 202.5 MHz at tt. Junction areas, wire resistance and the capacitance of the starved nodes and the bias nodes cost 2 to 5 % each. A load that does not change with temperature slows the pull-up and the pull-down alike, which lowers the ratio and moves the bow down at every corner.
 
 What the sizing study has to aim at is therefore stages with more current for the same wiring (more header and footer fingers, or shorter held-on devices in the bias), which raises the frequency back toward the schematic's and gives the resolution its margin, and sf's bow, now the worst corner by far. The ring draws 55.8 uW and the sensor 101.5 uW at tt on the capacitance-only sensor (92.2 uW on RC netlists, signoff run at commit 1b05bcd), so the 250 uW power row leaves room for about twice the current.
+
+Second attempt: mixed bias in both branches
+-------------------------------------------
+
+The carried ring copies an NMOS current into its pull-ups and a PMOS current into its pull-downs, which is why sf and fs bow its curve in opposite directions. In this attempt each bias branch draws on both kinds of device. The vbp branch keeps its NMOS held on (fa, La) and gets a PMOS beside it, from vbp to ground with its gate at ground (fc, Lc). The vbn branch keeps its PMOS held on (fb, Lb) and gets an NMOS beside it, from VDD to vbn with its gate at VDD (fd, Ld). The added devices have their bodies on the rails. Everything else is the carried ring (7 stages, fn 1, Ln 0.5 um, fp 1, Lp 0.15 um, fh 2, Lh 0.5 um, ff 6, Lf 0.5 um) unless a row says otherwise, and every added device is one finger. The decks come from ``mixed_topology`` in ``benches/topology/sweep.tcl``, like the study's other decks, so no separate netlist was written. They use kit nfet_01v8 and pfet_01v8 devices only, and no source other than the supplies and the enable ramp that every study deck has.
+
+We also joined the pair in series, with the PMOS under the vbp diode and the NMOS below it to ground, and in the vbn branch the PMOS from VDD and the NMOS below it down to vbn.
+
+The rings were run at the five corners by ``tclsh benches/topology/sweep.tcl attempts mixed LABEL ... -j 2``, which adds their rows to the new step ``mixed`` (``runs/topology/mixed.csv``). Two runs make up the step, the first 17 rings at commit de9492a and the last 8 at commit 901690c, and each run's full command is in the part file's header. An earlier run of the first eight rings, at commit 1c691ad, stopped while reading its results, because a series ring left a measure line without a value, and it wrote no rows. Those eight rings are in the first run again.
+
+Results
+~~~~~~~
+
+The table gives the worst corner of each ring and its bow k (see Why the frequency must be linear) in the two skewed corners. The carried ring (split_s7_la7_ln0.5_fh2_ff6) and split_s7_la7_ln0.5_fh2_ff5 are from the corners step, and split_s7_la7_ln0.5_fh3_ff6 was run with the mixed rings. The lengths are in um, and "none" is a device the split ring does not have.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - La, Lb, Lc, Ld
+     - fh, ff
+     - Worst residual (C)
+     - Least ratio
+     - Largest resolution (C/count)
+     - k in sf / fs
+   * - split_s7_la7_ln0.5_fh2_ff6
+     - 7, 4, none, none
+     - 2, 6
+     - 1.482 (fs)
+     - 1.1694 (sf)
+     - 0.4566
+     - -0.056 / +0.058
+   * - mix_par_la7_lb4
+     - 7, 4, 4, 7
+     - 2, 6
+     - 1.491 (fs)
+     - 1.1867 (sf)
+     - 0.4292
+     - -0.025 / +0.057
+   * - mix_par_la7_lb8
+     - 7, 8, 8, 7
+     - 2, 6
+     - 4.433 (sf)
+     - 1.1247 (sf)
+     - 0.6993
+     - -0.159 / -0.011
+   * - mix_par_la7_lb2
+     - 7, 2, 2, 7
+     - 2, 6
+     - 1.908 (fs)
+     - 1.2148 (sf)
+     - 0.3802
+     - +0.027 / +0.075
+   * - mix_par_la10_lb4
+     - 10, 4, 4, 10
+     - 2, 6
+     - 2.029 (fs)
+     - 1.2322 (sf)
+     - 0.4386
+     - -0.004 / +0.077
+   * - mix_par_la6_lb4
+     - 6, 4, 4, 6
+     - 2, 6
+     - 1.360 (fs)
+     - 1.1664 (sf)
+     - 0.4367
+     - -0.037 / +0.049
+   * - mix_par_la5_lb4
+     - 5, 4, 4, 5
+     - 2, 6
+     - 1.401 (sf)
+     - 1.1436 (sf)
+     - 0.4566
+     - -0.051 / +0.040
+   * - mix_par_la4_lb8
+     - 4, 8, 8, 4
+     - 2, 6
+     - 14.260 (ss)
+     - 1.0473 (ss)
+     - 1.5625
+     - -0.294 / -0.144
+   * - mix_par_la7_lb4_ld2
+     - 7, 4, 4, 2
+     - 2, 6
+     - 1.477 (fs)
+     - 1.2046 (sf)
+     - 0.4202
+     - +0.007 / +0.056
+   * - mix_par_la7_lb4_ld1
+     - 7, 4, 4, 1
+     - 2, 6
+     - 1.477 (fs)
+     - 1.2107 (sf)
+     - 0.4167
+     - +0.018 / +0.055
+   * - mix_par_la7_lb4_ld0.5
+     - 7, 4, 4, 0.5
+     - 2, 6
+     - 1.483 (fs)
+     - 1.2141 (sf)
+     - 0.4167
+     - +0.023 / +0.054
+   * - mix_par_la7_lb4_ff5
+     - 7, 4, 4, 7
+     - 2, 5
+     - 1.792 (sf)
+     - 1.1645 (sf)
+     - 0.4785
+     - -0.068 / +0.044
+   * - mix_par_la7_lb4_fh3
+     - 7, 4, 4, 7
+     - 3, 6
+     - 2.797 (sf)
+     - 1.1274 (sf)
+     - 0.4505
+     - -0.104 / +0.027
+   * - mix_par_la7_lb4_ld1_ff5
+     - 7, 4, 4, 1
+     - 2, 5
+     - 1.101 (fs)
+     - 1.2024 (sf)
+     - 0.4545
+     - +0.004 / +0.041
+   * - mix_par_la7_lb4_ld2_ff5
+     - 7, 4, 4, 2
+     - 2, 5
+     - 1.101 (fs)
+     - 1.1918 (sf)
+     - 0.4608
+     - -0.016 / +0.042
+   * - mix_par_la8_lb4_ld1_ff5
+     - 8, 4, 4, 1
+     - 2, 5
+     - 1.281 (ff)
+     - 1.2191 (sf)
+     - 0.4484
+     - +0.009 / +0.051
+   * - mix_par_la7_lb4_ld1_fh3
+     - 7, 4, 4, 1
+     - 3, 6
+     - 0.623 (fs)
+     - 1.1757 (ss)
+     - 0.3831
+     - +0.009 / +0.024
+   * - mix_par_la7_lb4_ld2_fh3
+     - 7, 4, 4, 2
+     - 3, 6
+     - 0.689 (fs)
+     - 1.1628 (sf)
+     - 0.3953
+     - -0.023 / +0.025
+   * - mix_par_la7_lb4_ld0.5_fh3
+     - 7, 4, 4, 0.5
+     - 3, 6
+     - 0.840 (ff)
+     - 1.1753 (ss)
+     - 0.3846
+     - +0.024 / +0.021
+   * - mix_par_la8_lb4_ld1_fh3
+     - 8, 4, 4, 1
+     - 3, 6
+     - 0.996 (fs)
+     - 1.1929 (sf)
+     - 0.3704
+     - +0.014 / +0.035
+   * - mix_par_la7_lb2_ld1_fh3
+     - 7, 2, 2, 1
+     - 3, 6
+     - 1.778 (fs)
+     - 1.1912 (sf)
+     - 0.3125
+     - +0.039 / +0.071
+   * - mix_par_la7_lb4_ld1_fh3_ff5
+     - 7, 4, 4, 1
+     - 3, 5
+     - 2.141 (ss)
+     - 1.1482 (ss)
+     - 0.4651
+     - -0.030 / -0.012
+   * - split_s7_la7_ln0.5_fh2_ff5
+     - 7, 4, none, none
+     - 2, 5
+     - 3.051 (sf)
+     - 1.1415 (sf)
+     - 0.5650
+     - -0.108 / +0.045
+   * - split_s7_la7_ln0.5_fh3_ff6
+     - 7, 4, none, none
+     - 3, 6
+     - 4.603 (sf)
+     - 1.0993 (sf)
+     - 0.5917
+     - -0.169 / +0.029
+
+Every parallel ring counts strictly down at every corner. The three series rings (mix_ser_la7_lb4, mix_ser_la4_lb2 and mix_ser_la4_lb1) run at 0.66 to 38 MHz, their frequency rises with temperature (ratios of 0.05 to 0.10), and some of their ss and sf decks lost the measure and read as failed. We take the series pair to be much weaker than either of its devices alone, which leaves the headers near threshold, and did not run it further.
+
+With the same pair in both branches (Lc = Lb and Ld = La), mix_par_la7_lb4 brings sf from a bow of -0.056 to -0.025 and its residual from 1.415 C to 0.656 C, but fs is left where it was (1.491 C). We take the reason to be the NMOS added to the vbn branch, whose source sits at vbn and body at ground, so that at 7 um it adds little and the pull-down still copies mostly a PMOS current. A shorter Ld (2, 1 and 0.5 um) gives that NMOS its share. It lifts the sf bow to +0.007 to +0.023 and leaves fs at about +0.055, so the gap between the two skewed corners falls from 0.114 to between 0.031 and 0.049. What remains is a curve that bows up at every corner, and the changes that the earlier rounds found to lower k (three header fingers, or five footer fingers) now lower both skewed corners together instead of widening the gap. On the split ring the same changes take sf to 4.603 C (fh 3) and 3.051 C (ff 5).
+
+Longer or shorter held-on devices in both branches at once move k as they did on the split ring. La of 10 um raises the bow and the ratio, and La of 5 or 6 um lowers both. Lb and Lc of 8 um pull the bow far down and those of 2 um push it up, so Lb stays at 4 um.
+
+Best rings
+~~~~~~~~~~
+
+At the five corners on schematics, six rings meet a worst-corner residual of 1.2 C or less with a ratio of 1.15 or more at every corner: mix_par_la7_lb4_ld1_fh3 (0.623 C), mix_par_la7_lb4_ld2_fh3 (0.689 C), mix_par_la7_lb4_ld0.5_fh3 (0.840 C), mix_par_la8_lb4_ld1_fh3 (0.996 C), mix_par_la7_lb4_ld1_ff5 (1.101 C) and mix_par_la7_lb4_ld2_ff5 (1.101 C). All of them stay under 0.5 C/count and count strictly down. The carried ring gives 1.415 C in sf and 1.482 C in fs, and the split ring with the sizes of mix_par_la7_lb4_ld1_fh3 (split_s7_la7_ln0.5_fh3_ff6) gives 4.603 C in sf at a ratio of 1.0993.
+
+Two of them were looked at more closely. mix_par_la7_lb4_ld1_fh3 has the lowest residual, and mix_par_la8_lb4_ld1_fh3 trades some of it for ratio.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f(0 C) (MHz)
+     - f(100 C) (MHz)
+     - Ratio
+     - Residual (C)
+     - Resolution (C/count)
+     - Ring power at 25 C (uW)
+   * - tt
+     - 520.319 / 493.274
+     - 432.27 / 402.907
+     - 1.2037 / 1.2243
+     - 0.000 / 0.278
+     - 0.2841 / 0.2762
+     - 66.5 / 62.9
+   * - ss
+     - 435.761 / 413.817
+     - 370.628 / 346.413
+     - 1.1757 / 1.1946
+     - 0.380 / 0.111
+     - 0.3831 / 0.3704
+     - 55.0 / 52.0
+   * - ff
+     - 612.918 / 579.678
+     - 495.643 / 460.332
+     - 1.2366 / 1.2593
+     - 0.561 / 0.854
+     - 0.2132 / 0.2096
+     - 80.0 / 75.7
+   * - sf
+     - 532.558 / 506.276
+     - 452.445 / 424.422
+     - 1.1771 / 1.1929
+     - 0.310 / 0.363
+     - 0.3115 / 0.3049
+     - 69.4 / 65.9
+   * - fs
+     - 503.42 / 474.814
+     - 407.208 / 377.028
+     - 1.2363 / 1.2594
+     - 0.623 / 0.996
+     - 0.2597 / 0.2558
+     - 64.1 / 60.3
+
+Each cell gives mix_par_la7_lb4_ld1_fh3 on the left and mix_par_la8_lb4_ld1_fh3 on the right. f(ff, 0 C) is 612.9 MHz and 579.7 MHz, well under 1.5 GHz, and the ring power stays under 81 uW at every corner.
+
+Mismatch
+~~~~~~~~
+
+The two rings were then run over 30 mismatch samples at tt_mm, seeds 1 to 30 (``tclsh benches/topology/sweep.tcl attempts mismatch mix_par_la8_lb4_ld1_fh3 -j 2`` at commit 51a03ba, and the same for mix_par_la7_lb4_ld1_fh3 at 6f717d3). Their rows are in the mismatch step with those of the split rings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - mix_par_la7_lb4_ld1_fh3 min
+     - mix_par_la7_lb4_ld1_fh3 max
+     - mix_par_la8_lb4_ld1_fh3 min
+     - mix_par_la8_lb4_ld1_fh3 max
+   * - Ratio
+     - 1.1667
+     - 1.2250
+     - 1.1920
+     - 1.2450
+   * - Residual (C)
+     - 0.000
+     - 2.972
+     - 0.115
+     - 2.112
+   * - Resolution (C/count)
+     - 0.2597
+     - 0.3521
+     - 0.2571
+     - 0.3279
+   * - f(25 C) (MHz)
+     - 470.334
+     - 519.224
+     - 441.021
+     - 492.156
+   * - Ring power at 25 C (uW)
+     - 64.4
+     - 67.9
+     - 60.7
+     - 64.4
+
+Neither ring holds the residual over mismatch. mix_par_la8_lb4_ld1_fh3 stays at 1.2 C or less in 29 samples, but seed 18 leaves 2.112 C. mix_par_la7_lb4_ld1_fh3 goes over 1.2 C in four samples (seeds 15, 18, 28 and 29 at 1.444, 2.972, 1.361 and 1.658 C), two of them over the 1.5 C limit. Every sample of both rings keeps a ratio over 1.15 and counts strictly down. The carried split ring stayed at 1.11 C or less in the same 30 samples. We did not look into which devices seed 18 moves. The mixed bias has more devices whose mismatch moves every stage at once, and the short Ld is one of them, so that is where we would look first.
+
+What this attempt does not show
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Everything here is schematic, at 1.8 V, and nothing of the mixed bias is drawn or extracted. On the drawn split ring, extraction lowered the ratio by 0.04 to 0.05 and moved the bow down by 0.02 to 0.04 at every corner (The drawn ring). If the mixed rings moved the same way, the ratio of mix_par_la7_lb4_ld1_fh3 in ss (1.1757) would fall below 1.15, and mix_par_la8_lb4_ld1_fh3 (1.1929 in sf) would keep it only just, so the ratio margin is the next thing to buy. Their bows in the skewed corners sit close together and slightly positive, which leaves room for the downward shift of extraction. The sizes probed are the switch, header and footer sizes of the carried ring with fh 3 or ff 5, La of 4 to 10 um, Lb and Lc of 2 to 8 um (1 um in series) and Ld of 0.5 to 7 um, all with one finger per bias device. The series join was run only with Lc = Lb and Ld = La. Mismatch was run at tt on two rings only, and the supply error, the one-point trim and corners combined with mismatch were not run.
