@@ -4,6 +4,7 @@
 #   tclsh benches/topology/sweep.tcl grid ?-j 3?
 #   tclsh benches/topology/sweep.tcl stages ?-j 3?
 #   tclsh benches/topology/sweep.tcl attempts tt|corners|mismatch ?label ...? ?-j 3?
+#   tclsh benches/topology/sweep.tcl attempts mixed label ... ?-j 2?
 #   tclsh benches/topology/sweep.tcl ideal
 #   tclsh benches/topology/sweep.tcl merge
 
@@ -17,7 +18,7 @@ package require dawnring::spice
 package require dawnring::pool
 set parts_folder [file join $root runs topology]
 set attempts_table [file join $root runs topology-attempts.csv]
-set steps {ideal stages tt corners mismatch}
+set steps {ideal stages tt corners mismatch mixed}
 set temperatures {0 25 50 75 100}
 set window 4e-6
 set vdd 1.8
@@ -222,6 +223,46 @@ proc tracked_topology {stages fn fp ln lp fh lh ff lf fa la fb lb lm ls} {
     return $topology
 }
 
+# As split_topology, but each bias branch takes its reference current from an
+# NMOS held on (gate at VDD) and a PMOS held on (gate at ground), in parallel
+# or in series, so that the sf and fs skews move the header and footer
+# currents alike. The vbp branch pairs its NMOS (fa, La) with a PMOS (fc, Lc),
+# and the vbn branch its PMOS (fb, Lb) with an NMOS (fd, Ld). The added
+# devices keep their bodies on the rails, as in the drawn bias cell.
+proc mixed_topology {stages join fn fp ln lp fh lh ff lf fa la fb lb fc lc fd ld} {
+    set cells [list \
+        [cell_nand ring_nand $fn $fp $ln $lp] \
+        [cell_starved_both ring_starved $fn $fp $ln $lp $fh $lh $ff $lf] \
+        [cell_inverter ring_buffer 1 2 0.15 0.15]]
+    set kinds [lrepeat [expr {$stages - 1}] {ring_starved {vbp vbn}}]
+    if {$join ni {parallel series}} {
+        error "mixed bias join must be parallel or series, not $join"
+    }
+
+    # Header bias, PMOS diode over the held-on pair. In series the PMOS
+    # comes first, so that each held-on device has a rail on one side.
+    set bias [fingers pfet 1 ap vbp vbp vddr vddr $lh 0.84]
+    if {$join eq "parallel"} {
+        lappend bias {*}[fingers pfet $fc aq 0 0 vbp vddr $lc 0.84]
+        lappend bias {*}[fingers nfet $fa an vbp vddr 0 0 $la 0.42]
+    } else {
+        lappend bias {*}[fingers pfet $fc aq amid 0 vbp vddr $lc 0.84]
+        lappend bias {*}[fingers nfet $fa an amid vddr 0 0 $la 0.42]
+    }
+
+    # Footer bias, the held-on pair over an NMOS diode
+    if {$join eq "parallel"} {
+        lappend bias {*}[fingers pfet $fb bp vbn 0 vddr vddr $lb 0.84]
+        lappend bias {*}[fingers nfet $fd bm vddr vddr vbn 0 $ld 0.42]
+    } else {
+        lappend bias {*}[fingers pfet $fb bp bmid 0 vddr vddr $lb 0.84]
+        lappend bias {*}[fingers nfet $fd bm bmid vddr vbn 0 $ld 0.42]
+    }
+    lappend bias {*}[fingers nfet 1 bn vbn vbn 0 0 $lf 0.42]
+    return [dict create cells $cells stages $kinds bias $bias buffer ring_buffer \
+        nand ring_nand]
+}
+
 proc ring_deck {topology corner seed guess} {
     global skip_periods measure_periods points_per_period temperatures vdd
     set lines [list "* ring topology bench, $corner corner"]
@@ -346,7 +387,8 @@ proc figures {results} {
             return {}
         }
         set values [dict get $results $temp]
-        if {[lindex $values 0] eq "failed"} {
+        # A measure that missed its edge leaves the line short
+        if {[lindex $values 0] eq "failed" || [llength $values] < 5} {
             return {}
         }
         lappend freqs [lindex $values 0]
@@ -404,10 +446,25 @@ proc csv_header {path command {access w}} {
     return $channel
 }
 
+# Commit of the tree that ran, and whether it had changes of its own. It is
+# read once, at the start, because the rows are written at the end of a run.
+proc commit_line {} {
+    global root run_commit
+    if {[info exists run_commit]} {
+        return $run_commit
+    }
+    set commit [exec git -C $root rev-parse --short HEAD]
+    if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
+        append commit " with uncommitted changes"
+    }
+    set run_commit $commit
+    return $commit
+}
+
 proc header_lines {channel command} {
     set now [string trim [exec date -u]]
     puts $channel "# Made by: $command (run $now)"
-    puts $channel "# Commit: uncommitted working tree of the first release work"
+    puts $channel "# Commit: [commit_line]"
     puts $channel "# Schematic rings at 1.8 V, counts are floor(f x 4 us), power at 25 C"
 }
 
@@ -641,9 +698,58 @@ proc attempt_configs {} {
         {split_s7_la8_fn2_ln0.5_fh3 split 7 {2 1 0.5 0.15 3 0.5 8 0.5 1 8.0 1 4.0}}]
 }
 
-proc find_configs {labels} {
+# Mixed-bias rings around the carried ring. The arguments are the join of
+# the held-on pairs, then as for the split ring, then fc, Lc, fd and Ld. The
+# first eight give both branches the same pair (Lc = Lb, Ld = La).
+proc mixed_configs {} {
+    set configs {}
+    foreach {join la lb} {
+        parallel 7 4
+        parallel 7 8
+        parallel 10 4
+        parallel 7 2
+        parallel 4 8
+        series 7 4
+        series 4 2
+        series 4 1
+    } {
+        set label "mix_[string range $join 0 2]_la${la}_lb${lb}"
+        lappend configs [list $label mixed 7 \
+            [list $join 1 1 0.5 0.15 2 0.5 6 0.5 1 $la 1 $lb 1 $lb 1 $la]]
+    }
+
+    # Shorter NMOS in the vbn branch, then header, footer and La moves
+    lappend configs \
+        {mix_par_la7_lb4_ld2 mixed 7 {parallel 1 1 0.5 0.15 2 0.5 6 0.5 1 7 1 4 1 4 1 2}} \
+        {mix_par_la7_lb4_ld1 mixed 7 {parallel 1 1 0.5 0.15 2 0.5 6 0.5 1 7 1 4 1 4 1 1}} \
+        {mix_par_la7_lb4_ld0.5 mixed 7 {parallel 1 1 0.5 0.15 2 0.5 6 0.5 1 7 1 4 1 4 1 0.5}} \
+        {mix_par_la7_lb4_ff5 mixed 7 {parallel 1 1 0.5 0.15 2 0.5 5 0.5 1 7 1 4 1 4 1 7}} \
+        {mix_par_la7_lb4_fh3 mixed 7 {parallel 1 1 0.5 0.15 3 0.5 6 0.5 1 7 1 4 1 4 1 7}} \
+        {mix_par_la7_lb4_ld1_ff5 mixed 7 {parallel 1 1 0.5 0.15 2 0.5 5 0.5 1 7 1 4 1 4 1 1}} \
+        {mix_par_la7_lb4_ld1_fh3 mixed 7 {parallel 1 1 0.5 0.15 3 0.5 6 0.5 1 7 1 4 1 4 1 1}} \
+        {mix_par_la6_lb4 mixed 7 {parallel 1 1 0.5 0.15 2 0.5 6 0.5 1 6 1 4 1 4 1 6}} \
+        {mix_par_la5_lb4 mixed 7 {parallel 1 1 0.5 0.15 2 0.5 6 0.5 1 5 1 4 1 4 1 5}}
+
+    # Around the two rings that met 1.2 C, and the split ring at the sizes of
+    # the first
+    lappend configs \
+        {mix_par_la7_lb4_ld2_fh3 mixed 7 {parallel 1 1 0.5 0.15 3 0.5 6 0.5 1 7 1 4 1 4 1 2}} \
+        {mix_par_la7_lb4_ld0.5_fh3 mixed 7 {parallel 1 1 0.5 0.15 3 0.5 6 0.5 1 7 1 4 1 4 1 0.5}} \
+        {mix_par_la8_lb4_ld1_fh3 mixed 7 {parallel 1 1 0.5 0.15 3 0.5 6 0.5 1 8 1 4 1 4 1 1}} \
+        {mix_par_la7_lb2_ld1_fh3 mixed 7 {parallel 1 1 0.5 0.15 3 0.5 6 0.5 1 7 1 2 1 2 1 1}} \
+        {mix_par_la7_lb4_ld1_fh3_ff5 mixed 7 {parallel 1 1 0.5 0.15 3 0.5 5 0.5 1 7 1 4 1 4 1 1}} \
+        {mix_par_la7_lb4_ld2_ff5 mixed 7 {parallel 1 1 0.5 0.15 2 0.5 5 0.5 1 7 1 4 1 4 1 2}} \
+        {mix_par_la8_lb4_ld1_ff5 mixed 7 {parallel 1 1 0.5 0.15 2 0.5 5 0.5 1 8 1 4 1 4 1 1}} \
+        {split_s7_la7_ln0.5_fh3_ff6 split 7 {1 1 0.5 0.15 3 0.5 6 0.5 1 7.0 1 4.0}}
+    return $configs
+}
+
+proc find_configs {labels {configs {}}} {
+    if {![llength $configs]} {
+        set configs [attempt_configs]
+    }
     set found {}
-    foreach config [attempt_configs] {
+    foreach config $configs {
         if {[lindex $config 0] in $labels} {
             lappend found $config
         }
@@ -671,11 +777,16 @@ proc study_attempts {workers command arguments} {
             for {set seed 1} {$seed <= 30} {incr seed} {
                 lappend seeds $seed
             }
-            set rows [run_configs mismatch [find_configs $labels] tt_mm \
+            set configs [concat [attempt_configs] [mixed_configs]]
+            set rows [run_configs mismatch [find_configs $labels $configs] tt_mm \
                 $seeds $workers]
         }
+        mixed {
+            set rows [run_configs mixed [find_configs $labels [mixed_configs]] \
+                {tt ss ff sf fs} {{}} $workers]
+        }
         default {
-            error "attempts step must be tt, corners or mismatch"
+            error "attempts step must be tt, corners, mismatch or mixed"
         }
     }
     write_rows $step $rows $command
@@ -739,6 +850,7 @@ proc main {argv} {
         error "at most 3 ngspice workers"
     }
     set study [lindex $argv 0]
+    commit_line
     switch -- $study {
         grid { study_grid $workers $command }
         stages { study_stages $workers $command }
@@ -746,7 +858,7 @@ proc main {argv} {
         ideal { study_ideal $command }
         merge { merge_attempts }
         default {
-            puts stderr "usage: sweep.tcl grid|stages|ideal|merge|attempts tt|corners|mismatch ?label ...? ?-j N?"
+            puts stderr "usage: sweep.tcl grid|stages|ideal|merge|attempts tt|corners|mismatch|mixed ?label ...? ?-j N?"
             exit 2
         }
     }
