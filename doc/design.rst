@@ -439,6 +439,53 @@ CI checks that both tables are current. It simulates one point of each again (``
 
 The planted faults ``gradient_sign`` (the move follows the sign of the difference) and ``highest_point`` (the result is the highest point of the table) are applied by signoff to a copy and must make ``make test-optimiser`` fail on optimise-proof-function, whose test prints its count of seeds. ``tclsh benches/optimiser.tcl`` on copies of commit 943f644 with each patch applied gave, for the test function, the ring grid and the split grid against the limits, 0, 3 and 4 of 10 seeds with ``gradient_sign`` and 0, 0 and 0 of 10 with ``highest_point``.
 
+Sizing study
+~~~~~~~~~~~~
+
+The first sizing run searched the full grid in extracted mode at all five corners, with the residual held to the design target of 1.2 C and every other row to its guard band:
+
+``taskset -c 2-7 bin/dawnring optimise -j 2 --corner-jobs 5 --space full --mode extracted --seed 1 --budget 60 --target-residual 1.2 --out runs/optimise-split.csv`` at commit 5d3306c.
+
+Its budget was 60 evaluations, which took 68 minutes on six cores (about 68 s an evaluation with five corners side by side). Every evaluated point is in ``runs/optimise-split.csv`` in the order of evaluation. The search made 14 restarts, and none of the 60 points is feasible, so ``design/sensor.point`` was not rewritten and the carried ring stays the design. The three best points share S 7, fn 1, fp 2, Ln 0.5 um, Lp 0.15 um, four header fingers of 0.35 um, eight footer fingers of 0.5 um and La of 12 um, and differ in Lb:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point (Lb)
+     - F (uW)
+     - Conversion power (uW)
+     - Least ratio
+     - Worst residual (C)
+     - Resolution at tt (C/count)
+   * - 1.5 um
+     - 906.2
+     - 121.0
+     - 1.205 (sf)
+     - 1.667 (fs)
+     - 0.538
+   * - 2 um
+     - 978.5
+     - 114.4
+     - 1.201 (sf)
+     - 1.725 (fs)
+     - 0.549
+   * - 4 um
+     - 1146.0
+     - 103.0
+     - 1.168 (sf)
+     - 1.729 (sf)
+     - 0.614
+   * - Carried ring (Lb 4 um, fh 2, Lh 0.5 um, ff 6, fp 1, La 7 um)
+     - 
+     - 95.1
+     - 1.125 (sf)
+     - 2.41 (sf)
+     - 0.787
+
+The best point was run again on the extracted tiled ring at the five corners and over the 30 samples, with ``signoff sim signoff/sensor.toml ring -j 6`` in a clone of commit 0c30df3 whose ``design/sensor.point`` held the point (``make netlists`` and ``make build`` first). The ratio is met at every corner (least 1.205 at sf) and over the samples (1.250 to 1.289), the residual over the samples (0.56 to 1.05 C), and the count falls by at least 34 counts at the corners and 39 over the samples. It misses the residual at fs (1.667 C), the resolution at tt (0.538 C per count) and the resolution over the samples (0.518 to 0.606). Against the carried ring it meets the ratio, which the carried ring misses at sf, and it is nearer the residual and resolution limits, for about 26 uW more conversion power (F at the point, 121.0 against 95.1 uW). Its trim spread of 21.9 to 38.5 C reads against the carried ring's typical slope, which this point does not share.
+
+The sizing row stays open (``dawnring:study:sizing`` in ``signoff/pending``). Of the three attempts that the plan asks for at the rows out of reach, two are recorded: this run of the grid, and the mixed bias of the topology study (*Sensor ring: topology study*, Second attempt), which met a worst-corner residual of 0.62 C with a ratio of 1.176 at the five corners on schematics but left samples over 1.5 C. Its ring is not drawn. The third attempt has not been made, and the chosen point was not drawn or signed off, so starved_tspc stays set at the carried ring.
+
 Ring drain
 ----------
 
