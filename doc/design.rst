@@ -482,7 +482,7 @@ Its budget was 60 evaluations, which took 68 minutes on six cores (about 68 s an
      - 2.41 (sf)
      - 0.787
 
-The two best points were run again on the extracted tiled ring at the five corners and over the 30 samples, with ``signoff sim signoff/sensor.toml ring -j 6`` in clones of commit 0c30df3 whose ``design/sensor.point`` held the point (``make netlists`` and ``make build`` first). At the best point the ratio is met at every corner (least 1.205 at sf) and over the samples (1.250 to 1.289), the residual over the samples (0.56 to 1.05 C), and the count falls by at least 34 counts at the corners and 39 over the samples. It misses the residual at fs (1.667 C), the resolution at tt (0.538 C per count) and the resolution over the samples (0.518 to 0.606). Against the carried ring it meets the ratio, which the carried ring misses at sf, and it is nearer the residual and resolution limits, for about 26 uW more conversion power (F at the point, 121.0 against 95.1 uW). Its trim spread of 21.9 to 38.5 C reads against the carried ring's typical slope, which this point does not share. The second point (Lb 2 um), run the same way, gave the same picture: ratio 1.201 at sf and 1.246 to 1.287 over the samples, residual 1.725 C at fs and 0.56 to 0.97 C over the samples, resolution 0.549 at tt and 0.529 to 0.617 over the samples.
+The two best points were run again on the extracted tiled ring at the five corners and over the 30 samples, with ``signoff sim signoff/sensor.toml ring -j 6`` in clones of commits 0c30df3 (best point) and 78981cd (second point, which adds only the record) whose ``design/sensor.point`` held the point (``make netlists`` and ``make build`` first). At the best point the ratio is met at every corner (least 1.205 at sf) and over the samples (1.250 to 1.289), the residual over the samples (0.56 to 1.05 C), and the count falls by at least 34 counts at the corners and 39 over the samples. It misses the residual at fs (1.667 C), the resolution at tt (0.538 C per count) and the resolution over the samples (0.518 to 0.606). Against the carried ring it meets the ratio, which the carried ring misses at sf, and it is nearer the residual and resolution limits, for about 26 uW more conversion power (F at the point, 121.0 against 95.1 uW). Its trim spread of 21.9 to 38.5 C reads against the carried ring's typical slope, which this point does not share. The second point (Lb 2 um), run the same way, gave the same picture: ratio 1.201 at sf and 1.246 to 1.287 over the samples, residual 1.725 C at fs and 0.56 to 0.97 C over the samples, resolution 0.549 at tt and 0.529 to 0.617 over the samples.
 
 The sizing row stays open (``dawnring:study:sizing`` in ``signoff/pending``). Of the three attempts that the plan asks for at the rows out of reach, two are recorded: this run of the grid, and the mixed bias of the topology study (*Sensor ring: topology study*, Second attempt), which met a worst-corner residual of 0.62 C with a ratio of 1.176 at the five corners on schematics but left samples over 1.5 C. Its ring is not drawn. The third attempt has not been made, and the chosen point was not drawn or signed off, so starved_tspc stays set at the carried ring.
 
