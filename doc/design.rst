@@ -1108,4 +1108,4 @@ CI must end within 60 minutes on two cores, and it will have to sign off the pro
      - 3 min
      -
 
-The sensor now fits its share, with 4 s to spare, in the run at 54b168f. The ring bench is 43 % of its bench time and the sensor bench 39 %. Its edges_counted_fast row already shares the ff run at 0 C with edges_counted, so the eleven sensor runs are the ten of the five corners at 0 and 100 C and the power run at tt and 27 C. The plan's other saving, both temperatures of a sensor corner in one ngspice run, is not open to us: signoff runs the deck once for each temperature that a row's ``at`` names, and the rows are in the locked limits. A run we measured but did not take: at 100 time steps a period with ``trtol=1`` a ring run took 42 s against 68 s, but its frequencies read 0.13 % low against 400 steps a period, where 200 steps read 0.02 % low (throw-away copies of the tt run at a3969b0, not committed). That is about one count in 800 at every temperature. With the same ring bench the variant's ring and sensor runs come to about 39 core-minutes, 20 minutes on two cores before its own checks, so its 22 minutes hold only if its extraction and checks stay near the sensor's 2 minutes.
+The sensor fitted its share, with 4 s to spare, in the run at 54b168f, but two later runs took longer with other work on the machine's other cores: 1927 s at 0c30df3 and 2001 s at 7f185c5 (sensor part 29.2 and 30.5 minutes), although neither changed a bench. The share is therefore met only on a lightly loaded machine, and the sensor has no margin in it. The ring bench is 43 % of its bench time and the sensor bench 39 %. Its edges_counted_fast row already shares the ff run at 0 C with edges_counted, so the eleven sensor runs are the ten of the five corners at 0 and 100 C and the power run at tt and 27 C. The plan's other saving, both temperatures of a sensor corner in one ngspice run, is not open to us: signoff runs the deck once for each temperature that a row's ``at`` names, and the rows are in the locked limits. A run we measured but did not take: at 100 time steps a period with ``trtol=1`` a ring run took 42 s against 68 s, but its frequencies read 0.13 % low against 400 steps a period, where 200 steps read 0.02 % low (throw-away copies of the tt run at a3969b0, not committed). That is about one count in 800 at every temperature. With the same ring bench the variant's ring and sensor runs come to about 39 core-minutes, 20 minutes on two cores before its own checks, so its 22 minutes hold only if its extraction and checks stay near the sensor's 2 minutes.
