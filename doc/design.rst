@@ -564,7 +564,9 @@ The kit's schematics spell the flip-flops' inner nets with a trailing # (``a_110
 Time step
 ^^^^^^^^^
 
-Both benches tighten ngspice's truncation-error tolerance (``trtol``) from 7 to 1 and let the step grow to 2 ns, so that it is small through the edges and large through the idle 1 us gap. With the default tolerance the step limit decided the answer on the RC-extracted counter at ff and 0 C: the full carry read 6.86, 6.20 and 2.28 ns at limits of 0.2, 0.1 and 0.5 ns, and at 1 and 2 ns the 4093 pass lost 256 counts (those two runs without signoff's ``.spiceinit``). With ``trtol=1`` it read 5.8846 ns at both 0.1 and 2 ns with every load exact, and the run took 48 s of one core against 208 s. On the sensor at tt and 27 C the change moved the window's ring frequency from 192.27 to 193.23 MHz (the ring bench gives 194.7 MHz at 25 C), the power from 93.86 to 95.45 uW and the count error from +0.19 to +0.17, and the run took 112 s against 396 s. Gear integration at the default tolerance agreed with itself at 0.2 and 2 ns (5.41 ns) but not at 0.05 ns (5.98 ns), and read the window's ring at 201 to 206 MHz, so it was not taken. These were throw-away copies of the runs of ``signoff sim`` at commit 1c28e9f, with signoff's own ``.spiceinit`` unless stated, not committed.
+Both benches tighten ngspice's truncation-error tolerance (``trtol``) from 7 to 1 and let the step grow to 10 ns, so that it is small through the edges and large through the idle 1 us gap. With the default tolerance the step limit decided the answer on the RC-extracted counter at ff and 0 C: the full carry read 6.86, 6.20 and 2.28 ns at limits of 0.2, 0.1 and 0.5 ns, and at 1 and 2 ns the 4093 pass lost 256 counts (those two runs without signoff's ``.spiceinit``). With ``trtol=1`` it read 5.8846 ns at both 0.1 and 2 ns with every load exact, and the run took 48 s of one core against 208 s. On the sensor at tt and 27 C the change moved the window's ring frequency from 192.27 to 193.23 MHz (the ring bench gives 194.7 MHz at 25 C), the power from 93.86 to 95.45 uW and the count error from +0.19 to +0.17, and the run took 112 s against 396 s. Gear integration at the default tolerance agreed with itself at 0.2 and 2 ns (5.41 ns) but not at 0.05 ns (5.98 ns), and read the window's ring at 201 to 206 MHz, so it was not taken. These were throw-away copies of the runs of ``signoff sim`` at commit 1c28e9f, with signoff's own ``.spiceinit`` unless stated, not committed.
+
+The limit was 2 ns at first and was raised to 10 ns to make CI cheaper. The first window run was cut from 40 to 30 ns at the same time. On the extracted sensor at every corner at 0 and 100 C and at tt and 27 C, every window frequency, power, load and bit-0 state agreed to six digits between the two versions, and so did every count error but one: at tt and 0 C the cleared pass's error moved from +0.2749 to +0.2731, since the shorter first run times its period on other steps. The standby current moved by at most 0.02 %. The eleven runs took 3.96 minutes on four cores against 6.15 minutes on three (``signoff sim signoff/sensor.toml sensor`` on clones of commit a8c53b2 with and without the change). The counter bench's three runs gave the same figures to every printed digit, the full carry 5.8846 ns at ff and 0 C among them. At 10 ns the step jumped over the standby window of pass 2 (15 to 29 ns) with a single point inside it at ff and fs at 0 C, and the average failed there, so the deck puts breakpoints at the window's ends in pass 2 with a zero-volt source. With the patch of starved_tspc applied to a copy of the changed clone, the sensor reads -4.74 at ff and 0 C and +0.28 at tt and 27 C (``signoff sim signoff/sensor.toml sensor`` at each point), so the fault is still caught where it must be and counts within one count where it must not.
 
 The project's own rows in ``signoff/sensor.toml`` hold ``count_error`` between -1 and 1 and ``loads_differ`` at 0 at ff and 0 C (1.5 GHz), at ff and 100 C (1.5 GHz, the leakiest hold) and at ss and 100 C (250 MHz, the slowest ring), and ``settle_ns`` at most 11.8 ns at ss and 100 C (the minimum gap less the register set-up, below). ``signoff run signoff/sensor.toml`` at commit 1b05bcd gave, on the cells extracted with resistance and capacitance:
 
@@ -1013,7 +1015,7 @@ On the carried ring (commit 9996a17) every sensor row holds at every crossing: t
 CI run time
 -----------
 
-``.ci/run`` ran on a fresh clone at commit 54b168f with an empty HOME, pinned to two cores (``taskset -c 0,1``), and took 30.1 minutes (1803 s). The Debian packages were already installed, so the set-up only checked them. Each line of its output was stamped with the seconds since the start, and the benches' run times come from the run folders that signoff left (the deck written to the log or post script finished). Other work ran on the machine's other six cores at the same time, among it a schematic sweep on four of them.
+``.ci/run`` ran on a fresh clone at commit 1d821f7 with an empty HOME, pinned to two cores (``taskset -c 0,1``), and took 24.2 minutes (1450 s). The Debian packages were already installed, so the set-up only checked them. Each line of its output was stamped with the seconds since the start, and the benches' run times come from the run folders that signoff left (the deck written to the log or post script finished). Other work of ours ran on the machine's other six cores at the same time.
 
 .. list-table::
    :header-rows: 1
@@ -1026,60 +1028,58 @@ CI run time
      - 1 s
      - 1 s
      -
-   * - Unit tests, ``tclsh tests/all.tcl`` (325 tests)
-     - 125 s
-     - 125 s
+   * - Unit tests, ``tclsh tests/all.tcl`` (394 tests)
+     - 100 s
+     - 100 s
      -
    * - signoff lock and rebuilt
      - 1 s
      -
      -
    * - signoff DRC and LVS, 13 cells each
-     - 54 s
+     - 22 s
      -
      - beside the first spec runs
    * - signoff PEX, RC extraction of 13 cells
-     - 93 s
+     - 40 s
      -
      - beside the first spec runs
    * - spec, ring bench at the five corners
      -
-     - 211 s
-     - 5, 42 s each
+     - 156 s
+     - 5, 28 to 36 s each
    * - spec, ring bench over 30 samples at tt
      -
-     - 1018 s
-     - 30, 34 s each
+     - 785 s
+     - 30, 22 to 37 s each
    * - spec, sensor bench
      -
-     - 1112 s
-     - 11, 101 s each
+     - 886 s
+     - 11, 68 to 97 s each
    * - spec, counter bench
      -
-     - 126 s
+     - 106 s
      - 3
    * - spec, counter energy bench
      -
-     - 381 s
+     - 354 s
      - 1
    * - spec, whole check
-     - 1552 s
-     - 2848 s of benches
+     - 1265 s
+     - 2287 s of benches
      - 50
    * - faults, all five
-     - 123 s
+     - 82 s
      -
      - starved_tspc rebuilds and runs one sensor bench
    * - Total
-     - 1803 s
+     - 1450 s
      -
      -
 
-The spec check took 128 s more than half of its benches' core time, for the extraction of the benches' cells. The run before, at commit 1b05bcd, took 40.6 minutes, with 2198 s in the spec check and 2465 core-seconds in the ring bench alone. Three changes to the ring bench took 1236 core-seconds off. Each pass is sized with 15 % to spare in place of 30 %, which gave the same figures to every printed digit at tt, sf and fs (throw-away copies of the signoff runs at 1b05bcd, not committed). The frequency is taken over 10 periods in place of 21, since an even span reads closer to a long reference (Ring bench). The 30 samples leave the raised-supply pass out, which no row of a sample reads. Ring runs fell from 75 to 42 s at the corners and from 70 to 34 s in the samples.
+The spec check took 121 s more than half of its benches' core time, for the extraction of the benches' cells. Against the run at 54b168f (30.1 minutes, 2848 s of benches) the sensor bench fell from 101 to 80 s a run and the counter bench from 42 to 35 s, since both now let the step grow to 10 ns through the idle gap (Time step). The ring bench, which did not change, also ran faster, 27 s a run against 34 s, and so did the energy bench (354 s against 381 s). The machine's speed thus moves a whole run by several minutes: the final run of the last part, at a8c53b2 with nothing else on the machine, took 2010 s with the ring and sensor benches unchanged from 54b168f, while 54b168f itself had taken 1803 s with other work running. We therefore read the budget against the slowest of these runs, not the fastest.
 
-The change of span moved the frequencies by up to 0.02 % (the ratio at sf from 1.12512 to 1.12491, ``signoff sim signoff/sensor.toml ring`` on the tree of 591376f against the signoff run at 1b05bcd). That moved some counts across a whole count, and with them the residuals, which are taken on whole counts: 0.63 to 0.84 C at ss, 0.48 to 0.32 C at tt, and in sample 17 from 0.30 to 0 C. The resolution at tt went from 126 to 127 counts over 100 C (0.794 to 0.787 C per count). No row changed its verdict.
-
-Two changes made the RC netlists affordable before that. The counter and sensor benches take their step from the truncation error (Counter bench, Time step), which brought a sensor run from 396 s to about 100 s. Without it the eleven sensor runs alone would have taken about 73 core-minutes.
+Earlier changes made the RC netlists affordable. The counter and sensor benches take their step from the truncation error (Counter bench, Time step), which brought a sensor run from 396 s to about 100 s, and the ring bench takes its frequency over an even span of 10 periods and leaves the raised-supply pass out of the samples (Ring bench), which brought CI from 40.6 minutes at 1b05bcd to 30.1 at 54b168f.
 
 Budget
 ~~~~~~
@@ -1094,10 +1094,10 @@ CI must end within 60 minutes on two cores, and it will have to sign off the pro
      - Now
    * - Set-up, build, unit tests
      - 3 min
-     - 2.1 min
+     - 1.7 min
    * - Sensor: signoff's checks, ring, sensor, counter and energy benches, faults
      - 28 min
-     - 27.9 min
+     - 22.5 min
    * - Supply-compensated variant: its checks, ring and sensor benches
      - 22 min
      - not built
@@ -1108,4 +1108,4 @@ CI must end within 60 minutes on two cores, and it will have to sign off the pro
      - 3 min
      -
 
-The sensor fitted its share, with 4 s to spare, in the run at 54b168f, but two later runs took longer with other work on the machine's other cores: 1927 s at 0c30df3 and 2001 s at 7f185c5 (sensor part 29.2 and 30.5 minutes), although neither changed a bench. The share is therefore met only on a lightly loaded machine, and the sensor has no margin in it. The ring bench is 43 % of its bench time and the sensor bench 39 %. Its edges_counted_fast row already shares the ff run at 0 C with edges_counted, so the eleven sensor runs are the ten of the five corners at 0 and 100 C and the power run at tt and 27 C. The plan's other saving, both temperatures of a sensor corner in one ngspice run, is not open to us: signoff runs the deck once for each temperature that a row's ``at`` names, and the rows are in the locked limits. A run we measured but did not take: at 100 time steps a period with ``trtol=1`` a ring run took 42 s against 68 s, but its frequencies read 0.13 % low against 400 steps a period, where 200 steps read 0.02 % low (throw-away copies of the tt run at a3969b0, not committed). That is about one count in 800 at every temperature. With the same ring bench the variant's ring and sensor runs come to about 39 core-minutes, 20 minutes on two cores before its own checks, so its 22 minutes hold only if its extraction and checks stay near the sensor's 2 minutes.
+The "Now" column is the run at 1d821f7. With the same benches, the runs at 54b168f, 0c30df3, 7f185c5 and a8c53b2 took 1803, 1927, 2001 and 2010 s, the last with nothing else on the machine, so the 11 % between them is the machine's own spread and not the load on its other cores, as an earlier version of this section had it. Taken at that spread the sensor's part at 1d821f7 comes to 25.1 minutes, inside its 28. The ring bench is 41 % of its bench time and the sensor bench 39 %. Its edges_counted_fast row already shares the ff run at 0 C with edges_counted, so the eleven sensor runs are the ten of the five corners at 0 and 100 C and the power run at tt and 27 C. The plan's other saving, both temperatures of a sensor corner in one ngspice run, is not open to us: signoff runs the deck once for each temperature that a row's ``at`` names, and the rows are in the locked limits. A run we measured but did not take: at 100 time steps a period with ``trtol=1`` a ring run took 42 s against 68 s, but its frequencies read 0.13 % low against 400 steps a period, where 200 steps read 0.02 % low (throw-away copies of the tt run at a3969b0, not committed). That is about one count in 800 at every temperature. Nor did we take a longer step limit in the energy bench: at 0.2 ns in place of 50 ps its figure moved from 201.65 to 203.09 fJ, and to 199.88 fJ with ``trtol=1`` as well, so the energy is only known to about 1 % at those steps (throw-away copies of the run of ``signoff sim signoff/sensor.toml etail --corner tt`` at a8c53b2, not committed). With the present ring and sensor benches the variant's ring and sensor runs come to about 30 core-minutes, 15 minutes on two cores before its own checks, which leaves 7 of its 22 minutes for its extraction, checks and a start-up bench.

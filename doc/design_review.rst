@@ -137,7 +137,7 @@ The plan was revised for the split-bias starved ring, and one more reviewer read
      - medium
      - The supply-compensated variant and the monitor add about 22 minutes of CI, the run times predate RC extraction, and signing off only the default configuration leaves the variant's supply row ungated.
      - Run times measured on RC netlists, one budget for every configuration, and CI signs off every configuration.
-     - ``.ci/run`` on a fresh clone on two cores, each group timed (Sensor ring design notes, CI run time). At commit 1b05bcd it took 40.6 minutes, with the sensor 11 minutes over its 28-minute share, mostly in the ring bench's 30 samples. The ring bench then took its frequency over an even span of 10 periods (closer to a long reference than the old 21) and left the raised-supply pass out of the samples, and at commit 54b168f CI took 30.1 minutes: unit tests 125 s, the spec check 1552 s with 47 core-minutes of benches, faults 123 s. The sensor's part was 27.9 minutes against its share of 28. Two later runs at 0c30df3 and 7f185c5, with other work on the other cores, took 32.1 and 33.4 minutes (sensor part 29.2 and 30.5), so the budget holds only on a lightly loaded machine and the sensor has no margin in its share.
+     - ``.ci/run`` on a fresh clone on two cores, each group timed (Sensor ring design notes, CI run time). At commit 1b05bcd it took 40.6 minutes, with the sensor 11 minutes over its 28-minute share, mostly in the ring bench's 30 samples. The ring bench then took its frequency over an even span of 10 periods (closer to a long reference than the old 21) and left the raised-supply pass out of the samples, and at commit 54b168f CI took 30.1 minutes. Three later runs of the same benches took 32.1 to 33.5 minutes, one of them with nothing else on the machine, so runs spread by about 11 % with the machine itself. The sensor and counter benches then let their step grow to 10 ns through the idle gap, with the same figures, and at commit 1d821f7 CI took 24.2 minutes: unit tests 100 s, the spec check 1265 s with 38 core-minutes of benches, faults 82 s. The sensor's part was 22.5 minutes, or 25.1 at the 11 % spread, against its share of 28.
 
 Changes the unit tests let through (issue 14)
 ---------------------------------------------
