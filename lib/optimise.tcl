@@ -5,6 +5,12 @@ package provide dawnring::optimise 1.0
 namespace eval ::optimise {
     # Random draws of a restart point before the grid is walked
     variable draws 100
+
+    # Descent settings of a sizing run. bin/dawnring optimise and the proof
+    # both read them from here, so the proof covers the settings of a run.
+    # scale is the share of a variable's index range that makes a, the
+    # step's scale, chosen by benches/step_scale.tcl on seeds of its own.
+    variable settings {iterations 20 epsilon 0.5 scale 1.0}
 }
 
 # Generator
@@ -104,15 +110,17 @@ proc ::optimise::settled {a b epsilon} {
 # the space.
 
 proc ::optimise::search {space evaluate args} {
-    set options [dict merge {
-        -seed 1 -budget 100 -restarts 1000 -iterations 20 -epsilon 0.0
-        -progress {}
-    } $args]
+    variable settings
+    set defaults [dict create -seed 1 -budget 100 -restarts 1000 -progress {}]
+    dict for {name value} $settings {
+        dict set defaults -$name $value
+    }
     foreach key [dict keys $args] {
-        if {$key ni {-seed -budget -restarts -iterations -epsilon -progress}} {
+        if {![dict exists $defaults $key]} {
             error "optimise: unknown option $key"
         }
     }
+    set options [dict merge $defaults $args]
     dict with options {}
     foreach {name value} [list budget ${-budget} restarts ${-restarts} iterations ${-iterations}] {
         if {![string is entier -strict $value] || $value < 1} {
@@ -123,9 +131,23 @@ proc ::optimise::search {space evaluate args} {
     if {![string is double -strict ${-epsilon}] || !(${-epsilon} >= 0) || ${-epsilon} == Inf} {
         error "optimise: epsilon ${-epsilon} must be a number of at least 0"
     }
+    if {![string is double -strict ${-scale}] || !(${-scale} > 0) || ${-scale} > 1} {
+        error "optimise: scale ${-scale} must be a number above 0 and at most 1"
+    }
+
+    # Variables with one value are never drawn
+    set names [dict keys $space]
+    set varied {}
+    foreach name $names {
+        if {[llength [dict get $space $name]] > 1} {
+            lappend varied [lsearch -exact $names $name]
+        }
+    }
+    if {[llength $varied] == 0} {
+        error "optimise: no variable of the space has two or more values"
+    }
 
     set state [generator ${-seed}]
-    set names [dict keys $space]
     start run $space $evaluate ${-budget} ${-progress}
     set descents {}
 
@@ -140,29 +162,37 @@ proc ::optimise::search {space evaluate args} {
         }
         set position [lmap index $x {expr {double($index)}}]
 
+        # n counts the iterations of this descent that simulated a point,
+        # the present one's pair included; iterations that only read the
+        # table leave the step as it was
+        set simulated 0
         set quiet 0
         set done 0
-        for {set n 1} {$n <= ${-iterations}} {incr n} {
+        for {set iteration 1} {$iteration <= ${-iterations}} {incr iteration} {
+            set before $run(evaluations)
+
             # Paired evaluation along one variable
-            set variable [draw state [llength $names]]
+            set variable [lindex $varied [draw state [llength $varied]]]
             set count [llength [dict get $space [lindex $names $variable]]]
-            if {$count < 2} continue
             lassign [neighbours $count [lindex $x $variable]] low high
             set below [lreplace $x $variable $variable $low]
             set above [lreplace $x $variable $variable $high]
             set pair [evaluated run [list $below $above]]
             if {[llength $pair] < 2} break
             lassign $pair lower upper
+            set n [expr {max(1, $simulated + ($run(evaluations) > $before))}]
 
             # Against the difference, clamped to the grid
-            set slope [gradient [dict get $lower F] [dict get $upper F]]
-            set place [expr {[lindex $position $variable] - [step $count $n $slope]}]
-            set place [expr {min($count - 1.0, max(0.0, $place))}]
+            set slope [gradient [dict get $lower F] [dict get $upper F] [expr {$high - $low}]]
+            set place [clamp [expr {[lindex $position $variable] - [step $count $n $slope ${-scale}]}] $count]
             lset position $variable $place
             set next [lreplace $x $variable $variable [nearest $place state]]
             lassign [evaluated run [list $next]] moved
             if {$moved eq ""} break
             incr done
+            if {$run(evaluations) > $before} {
+                incr simulated
+            }
 
             if {[settled [dict get $moved F] [dict get $current F] ${-epsilon}]} {
                 incr quiet
@@ -184,10 +214,10 @@ proc ::optimise::neighbours {count position} {
     return [list [expr {max(0, $position - 1)}] [expr {min($count - 1, $position + 1)}]]
 }
 
-# Paired difference F(upper) - F(lower) over the mean size of the two,
-# clipped to -1 .. 1. A failed point (F = Inf) is the worse of the pair, and
-# two failed points are a tie (0).
-proc ::optimise::gradient {lower upper} {
+# Paired difference F(upper) - F(lower) per index of the pair's spacing,
+# over the mean size of the two, clipped to -1 .. 1. A failed point
+# (F = Inf) is the worse of the pair, and two failed points are a tie (0).
+proc ::optimise::gradient {lower upper spacing} {
     if {$lower == Inf || $upper == Inf} {
         return [expr {double([compare_numbers $upper $lower])}]
     }
@@ -195,7 +225,12 @@ proc ::optimise::gradient {lower upper} {
     if {$mean == 0} {
         return 0.0
     }
-    return [expr {max(-1.0, min(1.0, ($upper - $lower) / $mean))}]
+    return [expr {max(-1.0, min(1.0, ($upper - $lower) / double($spacing) / $mean))}]
+}
+
+# Position held to the grid of count values
+proc ::optimise::clamp {place count} {
+    return [expr {min($count - 1.0, max(0.0, $place))}]
 }
 
 # Grid index nearest a position; the generator picks the side of a half
@@ -209,9 +244,10 @@ proc ::optimise::nearest {place stateName} {
 }
 
 # Step in index of iteration n along a variable of count values, for the
-# normalised gradient g: (s / n) x g with s the whole index range, no floor
-proc ::optimise::step {count n gradient} {
-    return [expr {($count - 1.0) / $n * $gradient}]
+# normalised gradient g: (a / n) x g with a the share `scale` of the whole
+# index range, no floor
+proc ::optimise::step {count n gradient scale} {
+    return [expr {$scale * ($count - 1.0) / $n * $gradient}]
 }
 
 # Random search with the same budget, for comparison

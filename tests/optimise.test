@@ -82,25 +82,43 @@ test optimise-settled {|F(n+1) - F(n)| strictly below epsilon, and failed points
 
 # Step rule
 
+test optimise-settings {a sizing run's descent settings, which the proof also uses} -body {
+    set optimise::settings
+} -result {iterations 20 epsilon 0.5 scale 1.0}
+
 test optimise-step-la {steps on La's eight values at g = 1, and below half an index from n = 15} -body {
-    set steps [lmap n {1 2 3 4 14 15 16} {format %.3f [optimise::step 8 $n 1.0]}]
-    list $steps [format %.3f [optimise::step 8 2 -0.5]]
-} -result {{7.000 3.500 2.333 1.750 0.500 0.467 0.438} -1.750}
+    set steps [lmap n {1 2 3 4 14 15 16} {format %.3f [optimise::step 8 $n 1.0 1.0]}]
+    list $steps [format %.3f [optimise::step 8 2 -0.5 1.0]] [format %.3f [optimise::step 8 2 1.0 0.25]]
+} -result {{7.000 3.500 2.333 1.750 0.500 0.467 0.438} -1.750 0.875}
 
 test optimise-gradient {the paired difference over the mean size, both orders, and clipped} -body {
     # 11 - 10 over 10.5; 100 - 1 over 50.5 is 1.96
     lmap pair {{10 11} {11 10} {1 100} {100 1} {5 5} {0 0}} {
-        format %.4f [optimise::gradient {*}$pair]
+        format %.4f [optimise::gradient {*}$pair 1]
     }
 } -result {0.0952 -0.0952 1.0000 -1.0000 0.0000 0.0000}
 
+test optimise-gradient-spacing {F = 10 + index at the edge and one step in: the same slope per index} -body {
+    # The edge pair 0 and 1 spans one index, the pair 0 and 2 around index 1
+    # spans two. Both are 1 per index; g differs only by the mean size of the
+    # pair (10.5 and 11), where the undivided difference gave 0.0952 and 0.1818.
+    set edge [optimise::gradient 10.0 11.0 1]
+    set inside [optimise::gradient 10.0 12.0 2]
+    list [format %.4f $edge] [format %.4f $inside] \
+        [format %.4f [expr {$edge * 10.5}]] [format %.4f [expr {$inside * 11.0}]]
+} -result {0.0952 0.0909 1.0000 1.0000}
+
 test optimise-gradient-failed {a failed point is the worse of the pair, two are a tie} -body {
-    list [optimise::gradient Inf 10.0] [optimise::gradient 10.0 Inf] [optimise::gradient Inf Inf]
+    list [optimise::gradient Inf 10.0 1] [optimise::gradient 10.0 Inf 2] [optimise::gradient Inf Inf 2]
 } -result {-1.0 1.0 0.0}
 
 test optimise-neighbours {the pair is one step either side, or the edge point and its neighbour} -body {
     lmap case {{8 3} {8 0} {8 7} {8 6} {2 0} {2 1}} {optimise::neighbours {*}$case}
 } -result {{2 4} {0 1} {6 7} {5 7} {0 1} {0 1}}
+
+test optimise-clamp {a position is held to the grid, just past and just inside each end} -body {
+    lmap place {-0.4 -0.001 0.0 0.001 6.999 7.0 7.001 7.3} {optimise::clamp $place 8}
+} -result {0.0 0.0 0.0 0.001 6.999 7.0 7.0 7.0}
 
 test optimise-nearest {a position is rounded to its nearest index, a half by the generator} -body {
     set state 1
@@ -110,11 +128,31 @@ test optimise-nearest {a position is rounded to its nearest index, a half by the
 
 # Descents
 
+# The iteration count n and gradient g of every step of a search
+proc steps {space evaluate args} {
+    set ::steps {}
+    set tracer {apply {{command operation} {lappend ::steps [lrange $command 2 3]}}}
+    trace add execution optimise::step enter $tracer
+    try {
+        optimise::search $space $evaluate {*}$args
+    } finally {
+        trace remove execution optimise::step enter $tracer
+    }
+    return [lmap step $::steps {lassign $step n g; list $n [format %.4f $g]}]
+}
+
 # F rises by 1 in 1000 along La's eight values, so every step is a few
 # hundredths of an index and the rounded point never moves
 proc gentle {points} {
     lmap point $points {
         dict create F [expr {1000.0 + [lsearch {4 5 6 7 8 10 12 14} [dict get $point La]]}] feasible 1
+    }
+}
+
+# F = 10 + index along La's eight values
+proc linear {points} {
+    lmap point $points {
+        dict create F [expr {10.0 + [lsearch {4 5 6 7 8 10 12 14} [dict get $point La]]}] feasible 1
     }
 }
 
@@ -124,13 +162,35 @@ test optimise-descent-still {a descent ends when its rounded point stops moving}
     list [dict get $search descents] [lsort [dict keys [dict get $search table]]]
 } -result {2 {5 6 7}}
 
-test optimise-descent-default {by default a descent runs its iterations out} -body {
-    # The default epsilon of 0 never counts a step as settled
-    set search [optimise::search {La {4 5 6 7 8 10 12 14}} gentle -seed 2 -restarts 1 -iterations 9]
+test optimise-descent-epsilon-zero {with epsilon 0 a descent runs its iterations out} -body {
+    set search [optimise::search {La {4 5 6 7 8 10 12 14}} gentle -seed 2 -restarts 1 -iterations 9 \
+        -epsilon 0]
     dict get $search descents
 } -result 9
 
-test optimise-descent-moves {a descent moves against the difference by (s / n) x g} -body {
+test optimise-descent-default {by default a descent ends on a sizing run's epsilon and iteration cap} -body {
+    # As optimise-descent-still, with no settings given
+    set still [optimise::search {La {4 5 6 7 8 10 12 14}} gentle -seed 2 -restarts 1]
+    set capped [optimise::search {La {4 5 6 7 8 10 12 14}} gentle -seed 2 -restarts 1 -epsilon 0]
+    list [dict get $still descents] [dict get $capped descents]
+} -result {2 20}
+
+test optimise-step-count-table {a descent whose pairs are all in the table keeps its step} -body {
+    # The point never moves, so from the second iteration on the pair and the
+    # point are read from the table and n stays 1
+    steps {La {4 5 6 7 8 10 12 14}} gentle -seed 2 -restarts 1 -iterations 6 -epsilon 0
+} -result {{1 0.0010} {1 0.0010} {1 0.0010} {1 0.0010} {1 0.0010} {1 0.0010}}
+
+test optimise-step-count-new {n counts the iterations that simulated a point, the present pair included} -body {
+    # Seed 4 starts at index 4 of eight, and its pair 3 and 5 is new (n 1).
+    # The step of 0.5 lands on 3.5, which the generator rounds to 3, a new
+    # point. At 3 the pair 2 and 4 holds one new point (n 2), and the step
+    # of 0.27 stays at 3. From then on the pair and the point are read from
+    # the table, and n stays 2 where the count of iterations gave 3 and 4.
+    steps {La {4 5 6 7 8 10 12 14}} linear -seed 4 -restarts 1 -iterations 4 -epsilon 0
+} -result {{1 0.0714} {2 0.0769} {2 0.0769} {2 0.0769}}
+
+test optimise-descent-moves {a descent moves against the difference by (a / n) x g} -body {
     # Seed 1 starts at index 7 of eight; F is 10 + index, and failed at 7.
     # The pair 6 and 7 has g = 1, so the first step of 7 reaches index 0.
     set ::visits {}
@@ -147,12 +207,46 @@ test optimise-descent-moves {a descent moves against the difference by (s / n) x
     }
 } -result {14 12 4}
 
+test optimise-descent-ends {a descent moves onto a variable's top and bottom values} -body {
+    # F changes fourfold an index toward one end. Seed 4 starts at index 4,
+    # g is 0.88 on its pair 3 and 5, and the first step of 6.2 index is
+    # clamped at that end.
+    set reached {}
+    foreach {name sense} {falling -1 rising 1} {
+        set ::moves {}
+        set tracer {apply {{command code result operation} {lappend ::moves $result}}}
+        trace add execution optimise::nearest leave $tracer
+        optimise::search {La {4 5 6 7 8 10 12 14}} [list apply {{sense points} {
+            lmap point $points {
+                set index [lsearch {4 5 6 7 8 10 12 14} [dict get $point La]]
+                dict create F [expr {100.0 * 4.0 ** ($sense * $index)}] feasible 1
+            }
+        }} $sense] -seed 4 -restarts 1 -iterations 3 -epsilon 0
+        trace remove execution optimise::nearest leave $tracer
+        lappend reached $name $::moves
+    }
+    set reached
+} -result {falling {7 7 7} rising {0 0 0}}
+
 test optimise-two-values {a variable of two values is probed, one of one value is not} -body {
     set search [optimise::search {S {7} Lf {0.5 1.0}} {apply {{points} {
         lmap point $points {dict create F [expr {10.0 * [dict get $point Lf]}] feasible 1}
     }}} -seed 1 -restarts 1 -budget 10]
     list [dict get $search evaluations] [dict get [dict get $search best] index]
 } -result {2 {0 0}}
+
+test optimise-one-value-dropped {every iteration probes a variable of two or more values} -body {
+    # S and fp have one value each; each of the six iterations steps along La
+    llength [steps {S {7} La {4 5 6 7 8 10 12 14} fp {1}} gentle -seed 2 -restarts 1 -iterations 6 \
+        -epsilon 0]
+} -result 6
+
+test optimise-no-variable {a space whose variables all have one value} -body {
+    lmap space {{S {7} fp {1}} {}} {
+        catch {optimise::search $space gentle} message
+        set message
+    }
+} -result {{optimise: no variable of the space has two or more values} {optimise: no variable of the space has two or more values}}
 
 # Search rules
 
@@ -257,7 +351,7 @@ test optimise-failed-pair {a pair with both points failed leaves the variable wh
     # Seed 1 starts on the middle of three points, between two failed ones
     set search [optimise::search {x {0 1 2}} {apply {{points} {
         lmap point $points {expr {[dict get $point x] == 1 ? {F 10.0 feasible 1} : {F Inf feasible 0}}}
-    }}} -seed 1 -restarts 1 -iterations 5]
+    }}} -seed 1 -restarts 1 -iterations 5 -epsilon 0]
     list [dict get $search evaluations] [dict get $search descents] [dict get $search table]
 } -result {3 5 {1 {F 10.0 feasible 1} 0 {F Inf feasible 0} 2 {F Inf feasible 0}}}
 
