@@ -456,35 +456,13 @@ test optimise-function-grid {the test function has 4096 points, a known minimum 
     list [optimise::space_size $space] [proof::function_minimum] [expr {$minima > 1}]
 } -result {4096 22.0 1}
 
-test optimise-proof-function {within 5 % of the minimum for 8 of 10 seeds with 10 % of the grid} -body {
-    set hits [proof::hits search [proof::function_space] proof::function_batch \
-        [proof::function_minimum] 409]
-    puts "test function: $hits of 10 seeds within 5 % of the minimum"
-    expr {$hits >= 8 ? "ok" : "$hits of 10"}
-} -result ok
-
-test optimise-proof-random {random search with the same budget does worse} -body {
-    set minimum [proof::function_minimum]
-    set descent [proof::hits search [proof::function_space] proof::function_batch $minimum 409]
-    set random [proof::hits random_search [proof::function_space] proof::function_batch $minimum 409]
-    expr {$random < 8 && $random < $descent ? "ok" : "random $random, descent $descent"}
-} -result ok
-
-# Proof on the recorded ring grid
+# Recorded grids
 
 set base [point::read [file join $root design sensor.point]]
 
 test optimise-ring-table {the recorded grid is whole} -body {
     dict size [proof::ring_table]
 } -result 60
-
-test optimise-proof-ring {within 5 % of the sweep's optimum for 8 of 10 seeds with half the grid} -body {
-    set table [proof::ring_table]
-    set optimum [dict get [proof::ring_optimum $table $base] F]
-    set hits [proof::hits search [evaluate::space ring_grid] [list proof::ring_batch $table $base] $optimum 30]
-    puts "ring grid: $hits of 10 seeds within 5 % of the optimum"
-    expr {$hits >= 8 ? "ok" : "$hits of 10"}
-} -result ok
 
 # Copies of the recorded ring grid, cut or spoiled
 proc ring_lines {} {
@@ -515,8 +493,6 @@ test optimise-ring-table-column {a table without one of the figures fails} -body
     proof::ring_table [makeFile [join $lines \n] narrow_grid.csv]
 } -returnCodes error -match glob -result "proof: * has no column *"
 
-# Proof on the recorded split grid, against the specification's limits
-
 test optimise-split-table {the split grid straddles the limits} -body {
     set table [proof::grid_table split_grid]
     set results [proof::grid_batch split_grid $table [proof::unguarded $base] [dict keys $table]]
@@ -524,14 +500,151 @@ test optimise-split-table {the split grid straddles the limits} -body {
     expr {$feasible > 0 && $feasible < [dict size $table] ? "ok" : "$feasible feasible"}
 } -result ok
 
-test optimise-proof-split {within 5 % of the sweep's optimum for 8 of 10 seeds with half the grid} -body {
-    set table [proof::grid_table split_grid]
-    set unguarded [proof::unguarded $base]
-    set optimum [proof::grid_optimum split_grid $table $unguarded]
-    set hits [proof::hits search [evaluate::space split_grid] \
-        [list proof::grid_batch split_grid $table $unguarded] [dict get $optimum F] 30]
-    puts "split grid: $hits of 10 seeds within 5 % of the optimum"
-    expr {$hits >= 8 && [dict get $optimum feasible] ? "ok" : "$hits of 10"}
-} -result ok
+test optimise-grid-optima {the optima of the recorded grids, and the lower of two unequal scores in both orders} -body {
+    set ring [proof::scored_optimum [proof::scored ring_grid [proof::ring_table] $base]]
+    set split [proof::scored_optimum [proof::scored split_grid [proof::grid_table split_grid] \
+        [proof::unguarded $base]]]
+    set low {F 10.0 feasible 1 point a}
+    set high {F 11.0 feasible 1 point b}
+    list [dict get $ring point] [format %.1f [dict get $ring F]] [dict get $ring feasible] \
+        [dict get $split point] [format %.1f [dict get $split F]] [dict get $split feasible] \
+        [dict get [proof::scored_optimum [dict create a $low b $high]] point] \
+        [dict get [proof::scored_optimum [dict create b $high a $low]] point]
+} -result {{fn 4 Ln 0.5 Lp 0.15} 993.7 0 {Lh 0.35 La 7 Lb 4} 131.3 1 a a}
+
+# The verdict
+
+test optimise-judge-bar {the descent must lead random search by three sigmas: just past and just short} -body {
+    # p = 0.5 over 200 seeds: sigma 0.0354, so the bar is a rate of 0.6061
+    lmap descent {121 122} {
+        set verdict [proof::judge $descent 100 200]
+        list [dict get $verdict holds] [format %.2f [dict get $verdict margin]]
+    }
+} -result {{0 2.97} {1 3.11}}
+
+test optimise-judge-order {unequal rates in both orders} -body {
+    lmap pair {{122 100} {100 122}} {
+        set verdict [proof::judge {*}$pair 200]
+        list [dict get $verdict holds] [format %.2f [dict get $verdict margin]]
+    }
+} -result {{1 3.11} {0 -3.19}}
+
+test optimise-judge-certain {random search that never or always hits} -body {
+    # With sigma 0 the descent must still do better, never merely as well
+    lmap pair {{0 0} {1 0} {200 200} {199 200}} {
+        set verdict [proof::judge {*}$pair 200]
+        list [dict get $verdict holds] [dict get $verdict margin]
+    }
+} -result {{0 0.0} {1 Inf} {0 0.0} {0 -Inf}}
+
+test optimise-judge-garbled {hit counts that are no whole number of the seeds} -body {
+    lmap pair {{201 100} {100 -1} {1.5 100} {{} 100}} {
+        catch {proof::judge {*}$pair 200} message
+        set message
+    }
+} -result {{proof: descent hits 201 must be a whole number from 0 to 200} {proof: random hits -1 must be a whole number from 0 to 200} {proof: descent hits 1.5 must be a whole number from 0 to 200} {proof: descent hits  must be a whole number from 0 to 200}}
+
+test optimise-hit {within 5 % of the optimum, just past and just inside, and for a negative optimum} -body {
+    list [proof::hit 105.0 100.0] [proof::hit 105.001 100.0] [proof::hit -95.0 -100.0] [proof::hit -94.9 -100.0]
+} -result {1 0 1 0}
+
+test optimise-seed-lists {the proof's seeds and the seeds that choose settings} -body {
+    set both [concat $proof::seeds $proof::tuning_seeds]
+    list [llength $proof::seeds] [llength [lsort -unique $proof::seeds]] [llength $proof::tuning_seeds] \
+        [llength [lsort -unique $both]] [llength [lmap seed $both {optimise::generator $seed}]]
+} -result {200 200 200 400 400}
+
+# Cases of the proof, built once
+proc proof_case {name} {
+    global base
+    if {![info exists ::cases]} {
+        set ::cases [proof::cases $base]
+    }
+    return [dict get $::cases $name]
+}
+
+proc proof_verdict {name} {
+    set verdict [proof::rates [proof_case $name] $proof::seeds]
+    set line [proof::line $name $verdict [llength $proof::seeds]]
+    puts $line
+    return [expr {[dict get $verdict holds] ? "holds" : $line}]
+}
+
+# The step's scale, chosen on the tuning seeds (runs/step_scale.csv)
+
+test optimise-best-scale {the scale with the largest least margin, in both orders} -body {
+    set rows {}
+    foreach {scale margins} {1.0 {5.0 2.0} 0.5 {3.0 2.5} 0.25 {9.0 -1.0}} {
+        foreach margin $margins {
+            lappend rows [dict create scale $scale margin_sigma $margin]
+        }
+    }
+    list [proof::best_scale $rows] [proof::best_scale [lreverse $rows]]
+} -result {0.5 0.5}
+
+proc scale_lines {} {
+    global root
+    return [split [string trim [spice::slurp [file join $root runs step_scale.csv]]] \n]
+}
+
+test optimise-scale-record-garbled {a garbled record of the scales fails} -body {
+    set lines [scale_lines]
+    set row [split [lindex $lines 3] ,]
+    lset row 4 [lindex $row 4]x
+    lset lines 3 [join $row ,]
+    proof::scale_record [makeFile [join $lines \n] garbled_scale.csv]
+} -returnCodes error -match glob -result "proof: *: descent_hits = '*x' is not a number"
+
+test optimise-scale-record-short {a record with a field missing, no rows or no file fails} -body {
+    set lines [scale_lines]
+    lset lines 3 [join [lrange [split [lindex $lines 3] ,] 0 end-1] ,]
+    lmap path [list [makeFile [join $lines \n] short_scale.csv] \
+        [makeFile [join [lrange [scale_lines] 0 1] \n] empty_scale.csv] \
+        [file join [temporaryDirectory] no_scale.csv]] {
+        catch {proof::scale_record $path} message
+        string map [list $path PATH] $message
+    }
+} -match glob -result {{proof: PATH has a row of 9 fields, not 10: *} {proof: PATH holds no rows} {proof: can't read PATH}}
+
+test optimise-scale-record-current {the record of the scales is current, and the setting is its choice} -body {
+    set rows [proof::scale_record [file join $root runs step_scale.csv]]
+    set stale {}
+    set random [dict create]
+    foreach row $rows {
+        set case [proof_case [dict get $row case]]
+        set name [dict get $row case]
+        if {![dict exists $random $name]} {
+            dict set random $name [proof::hits random_search $case $proof::tuning_seeds]
+        }
+        set descent [proof::hits search $case $proof::tuning_seeds -scale [dict get $row scale]]
+        if {$descent != [dict get $row descent_hits] || [dict get $random $name] != [dict get $row random_hits]} {
+            lappend stale "[dict get $row scale] $name: $descent and [dict get $random $name]"
+        }
+    }
+    list [llength $rows] [lsort -unique [lmap row $rows {dict get $row scale}]] $stale \
+        [expr {[proof::best_scale $rows] == [dict get $optimise::settings scale]}]
+} -result {15 {0.25 0.5 1.0} {} 1}
+
+# The proof by hit rates, on the proof's own seeds, at a sizing run's settings
+
+test optimise-proof-function {the descent beats random search on the test function at 10 % of its grid} -body {
+    proof_verdict "test function at 10 %"
+} -result holds
+
+test optimise-proof-ring {the descent beats random search on the ring grid at half the grid} -body {
+    proof_verdict "ring grid at half"
+} -result holds
+
+test optimise-proof-ring-quarter {the descent beats random search on the ring grid at a quarter of the grid} -body {
+    proof_verdict "ring grid at a quarter"
+} -result holds
+
+test optimise-proof-split {the descent beats random search on the split grid at half the grid} -body {
+    proof_verdict "split grid at half"
+} -result holds
+
+test optimise-proof-split-quarter {the descent beats random search on the split grid at a quarter of the grid} -body {
+    proof_verdict "split grid at a quarter"
+} -result holds
 
 cleanupTests

@@ -5,7 +5,17 @@ package require dawnring::evaluate
 
 namespace eval ::proof {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable seeds {1 2 3 4 5 6 7 8 9 10}
+
+    # Seeds 1 to 200 judge the proof. Settings such as the step's scale are
+    # chosen on seeds 1001 to 1200 only, so that the seeds that judge the
+    # proof never pick its settings.
+    variable seeds {}
+    variable tuning_seeds {}
+    for {set seed 1} {$seed <= 200} {incr seed} {
+        lappend seeds $seed
+        lappend tuning_seeds [expr {1000 + $seed}]
+    }
+    unset seed
 }
 
 # Test function
@@ -118,17 +128,6 @@ proc ::proof::grid_batch {space table base points} {
     return $results
 }
 
-# Best F of the whole table, feasible points first
-proc ::proof::grid_optimum {space table base} {
-    set best ""
-    foreach result [grid_batch $space $table $base [dict keys $table]] {
-        if {$best eq "" || [optimise::compare $result $best] < 0} {
-            set best $result
-        }
-    }
-    return $best
-}
-
 # The design point with no guard bands, and the counter's speed limit at
 # the TSPC's rating. Under the split ring's guard bands no point of the
 # split grid is feasible, so its proof is judged against the
@@ -138,29 +137,194 @@ proc ::proof::unguarded {base} {
         guard_step 0 f_ff_max 1.5e9}]
 }
 
-# The ring grid's table, evaluator and optimum
+# The ring grid's table
 proc ::proof::ring_table {{path ""}} {
     return [grid_table ring_grid $path]
 }
 
-proc ::proof::ring_batch {table base points} {
-    return [grid_batch ring_grid $table $base $points]
+# Scored grids
+
+# Every point of a recorded grid scored once, so that a search reads its
+# results from a dict
+proc ::proof::scored {space table base} {
+    set scores [dict create]
+    foreach result [grid_batch $space $table $base [dict keys $table]] {
+        dict set scores [dict get $result point] $result
+    }
+    return $scores
 }
 
-proc ::proof::ring_optimum {table base} {
-    return [grid_optimum ring_grid $table $base]
+proc ::proof::lookup {scores points} {
+    return [lmap point $points {dict get $scores $point}]
 }
 
-# Share of seeds whose best point lies within 5 % of the optimum
-proc ::proof::hits {kind space evaluate optimum budget} {
-    variable seeds
-    set hits 0
-    foreach seed $seeds {
-        set search [optimise::$kind $space $evaluate -seed $seed -budget $budget]
-        set found [dict get [dict get $search best] result F]
-        if {$found <= $optimum + 0.05 * abs($optimum)} {
-            incr hits
+# Best F of a scored grid, feasible points first
+proc ::proof::scored_optimum {scores} {
+    set best ""
+    foreach result [dict values $scores] {
+        if {$best eq "" || [optimise::compare $result $best] < 0} {
+            set best $result
         }
     }
+    return $best
+}
+
+# Cases
+
+# The proof's cases in order, each a dict of its space, evaluator, optimum F
+# and budget. The ring grid is scored with the design point's guard bands,
+# the split grid against the specification's limits (proof::unguarded).
+proc ::proof::cases {base} {
+    set space [function_space]
+    set cases [dict create "test function at 10 %" [dict create space $space \
+        evaluate proof::function_batch optimum [function_minimum] \
+        budget [expr {[optimise::space_size $space] / 10}]]]
+    foreach {name grid point} [list ring ring_grid $base split split_grid [unguarded $base]] {
+        set scores [scored $grid [grid_table $grid] $point]
+        set optimum [dict get [scored_optimum $scores] F]
+        set size [dict size $scores]
+        foreach {share divisor} {half 2 "a quarter" 4} {
+            dict set cases "$name grid at $share" [dict create space [evaluate::space $grid] \
+                evaluate [list proof::lookup $scores] optimum $optimum \
+                budget [expr {$size / $divisor}]]
+        }
+    }
+    return $cases
+}
+
+# A best F within 5 % of the optimum
+proc ::proof::hit {found optimum} {
+    return [expr {$found <= $optimum + 0.05 * abs($optimum)}]
+}
+
+# Best F of each seed's run, for the descent (search) or random search with
+# the case's budget. Options go to the descent, such as -scale when the
+# step's scale is being chosen.
+proc ::proof::found {kind case seeds args} {
+    if {$kind eq "random_search" && [llength $args]} {
+        error "proof: random search takes no options, not $args"
+    }
+    return [lmap seed $seeds {
+        set run [optimise::$kind [dict get $case space] [dict get $case evaluate] \
+            -seed $seed -budget [dict get $case budget] {*}$args]
+        dict get [dict get $run best] result F
+    }]
+}
+
+proc ::proof::hits {kind case seeds args} {
+    set hits 0
+    foreach F [found $kind $case $seeds {*}$args] {
+        incr hits [hit $F [dict get $case optimum]]
+    }
     return $hits
+}
+
+# The verdict on two counts of hits over the same count of seeds. The
+# descent's rate must exceed random search's rate p by at least three
+# binomial standard deviations of p, sqrt(p (1 - p) / N). The margin is in
+# those deviations, and Inf when random search always or never hits.
+proc ::proof::judge {descent random seeds} {
+    foreach {name value} [list descent $descent random $random] {
+        if {![string is entier -strict $value] || $value < 0 || $value > $seeds} {
+            error "proof: $name hits $value must be a whole number from 0 to $seeds"
+        }
+    }
+    set p [expr {double($random) / $seeds}]
+    set rate [expr {double($descent) / $seeds}]
+    set sigma [expr {sqrt($p * (1 - $p) / $seeds)}]
+    set lead [expr {$rate - $p}]
+    if {$sigma > 0} {
+        set margin [expr {$lead / $sigma}]
+    } elseif {$lead == 0} {
+        set margin 0.0
+    } else {
+        set margin [expr {$lead > 0 ? Inf : -Inf}]
+    }
+    set holds [expr {$lead > 0 && $lead >= 3 * $sigma}]
+    return [dict create descent $rate random $p sigma $sigma margin $margin holds $holds]
+}
+
+# One line of the rates table
+proc ::proof::line {name verdict seeds} {
+    set margin [dict get $verdict margin]
+    if {abs($margin) != Inf} {
+        set margin [format %+.2f $margin]
+    }
+    return [format "%-24s descent %.3f, random %.3f, %s sigma over %d seeds: %s" $name \
+        [dict get $verdict descent] [dict get $verdict random] $margin $seeds \
+        [expr {[dict get $verdict holds] ? "holds" : "misses"}]]
+}
+
+# Rates of both methods on one case over a seed list, with the verdict
+proc ::proof::rates {case seeds args} {
+    set descent [hits search $case $seeds {*}$args]
+    set random [hits random_search $case $seeds]
+    return [dict merge [judge $descent $random [llength $seeds]] \
+        [dict create descent_hits $descent random_hits $random]]
+}
+
+# The step's scale
+
+# Shares of the index range tried as the step's scale a
+proc ::proof::scales {} {
+    return {1.0 0.5 0.25}
+}
+
+# Columns of the record of the scales tried, runs/step_scale.csv
+proc ::proof::scale_columns {} {
+    return {scale case budget seeds descent_hits random_hits descent_rate random_rate margin_sigma holds}
+}
+
+# Rows of the record as dicts, checked for every column and number
+proc ::proof::scale_record {path} {
+    if {![file readable $path]} {
+        error "proof: can't read $path"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set lines [lsearch -all -inline -not -glob $lines "#*"]
+    set columns [scale_columns]
+    if {[lindex $lines 0] ne [join $columns ,]} {
+        error "proof: $path starts with '[lindex $lines 0]', not [join $columns ,]"
+    }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set cells [split $line ,]
+        if {[llength $cells] != [llength $columns]} {
+            error "proof: $path has a row of [llength $cells] fields, not [llength $columns]: $line"
+        }
+        set row [dict create]
+        foreach name $columns value $cells {
+            if {$name ne "case" && ![string is double -strict $value]} {
+                error "proof: $path: $name = '$value' is not a number"
+            }
+            dict set row $name $value
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] == 0} {
+        error "proof: $path holds no rows"
+    }
+    return $rows
+}
+
+# The scale whose least margin over the cases is the largest. The first
+# scale tried wins a tie.
+proc ::proof::best_scale {rows} {
+    set least [dict create]
+    foreach row $rows {
+        set scale [dict get $row scale]
+        set margin [dict get $row margin_sigma]
+        if {![dict exists $least $scale] || $margin < [dict get $least $scale]} {
+            dict set least $scale $margin
+        }
+    }
+    set best ""
+    dict for {scale margin} $least {
+        if {$best eq "" || $margin > [dict get $least $best]} {
+            set best $scale
+        }
+    }
+    return $best
 }
