@@ -32,6 +32,24 @@ proc known_misses {path} {
     return $misses
 }
 
+# tcltest's account of a failed test, from its first "----" line, such as
+# the result it gave against the one it should have given
+proc account {output test} {
+    set lines {}
+    set inside 0
+    foreach line [split $output \n] {
+        if {$line eq "==== $test FAILED"} {
+            break
+        }
+        if {[string match "==== $test *FAILED" $line]} {
+            set inside 1
+        } elseif {$inside && ([llength $lines] || [string match "---- *" $line])} {
+            lappend lines "    $line"
+        }
+    }
+    return [join $lines \n]
+}
+
 set misses [known_misses [file join $here known_misses]]
 set passed 0
 set failed 0
@@ -68,6 +86,7 @@ foreach file $files {
         } else {
             lappend unexpected $test
             puts "---- $name: $test failed"
+            puts [account $output $test]
         }
     }
     if {$status} {

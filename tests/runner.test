@@ -18,6 +18,14 @@ test runner-unlisted {a failure that is not a known miss fails the run} -body {
     run_all unlisted
 } -result {1 {1 passed, 1 failed}}
 
+test runner-unlisted-account {an unlisted failure is printed with the result it gave} -body {
+    catch {exec [info nameofexecutable] [file join $root tests all.tcl] \
+        [file join $root tests cases runner unlisted] 2>@1} output
+    set lines [split $output \n]
+    set at [lsearch -exact $lines "---- one.test: unlisted-b failed"]
+    lrange $lines $at+1 $at+4
+} -result {{    ---- Result was:} {    2} {    ---- Result should have been (exact matching):} {    3}}
+
 test runner-listed {a listed miss is counted and printed but does not fail the run} -body {
     set status [catch {exec [info nameofexecutable] [file join $root tests all.tcl] \
         [file join $root tests cases runner listed] 2>@1} output]
