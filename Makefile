@@ -35,7 +35,7 @@ unit:
 test-optimiser:
 	tclsh tests/all.tcl tests 'optimise*.test'
 
-# Evaluations and distance from the optimum on the test function and the recorded ring grid
+# Hit rates of the descent and of random search on the proof's cases and seeds
 bench-optimiser:
 	tclsh benches/optimiser.tcl
 

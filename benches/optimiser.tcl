@@ -1,7 +1,6 @@
 #!/usr/bin/env tclsh
-# Optimiser benchmark on the proof cases, the test function and the recorded
-# ring and split grids: evaluations and distance from the optimum, against
-# random search with the same budget
+# Hit rates of the descent and of random search with the same budget on the
+# proof's cases and seeds, at a sizing run's settings
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
@@ -10,79 +9,47 @@ source [file join $root tests proof.tcl]
 
 proc main {} {
     global root
-    set space [proof::function_space]
-    set size [optimise::space_size $space]
-    set optimum [proof::function_minimum]
-    set budget [expr {$size / 10}]
-    puts [format "test function: %d points, minimum F %.2f, budget %d evaluations" $size $optimum $budget]
-    compare $space proof::function_batch $optimum $budget
+    set seeds $proof::seeds
+    set count [llength $seeds]
+    set settings $optimise::settings
+    puts [format "%d seeds (%d to %d), iterations %d, epsilon %s, step scale a = %s of the index range" \
+        $count [lindex $seeds 0] [lindex $seeds end] [dict get $settings iterations] \
+        [dict get $settings epsilon] [dict get $settings scale]]
+    puts "A hit is a best point within 5 % of the optimum. The proof holds where the descent's rate"
+    puts "is at least the bar, random search's rate plus three binomial sigmas of it, and above it.\n"
+    puts [format "%-24s %6s %10s %8s %8s %6s %8s  %-7s %9s %9s" case budget optimum descent random bar margin \
+        verdict "descent d" "random d"]
 
-    set base [point::read [file join $root design sensor.point]]
-    set table [proof::ring_table]
-    set size [dict size $table]
-    set optimum [dict get [proof::ring_optimum $table $base] F]
-    set budget [expr {$size / 2}]
-    puts [format "\nring grid: %d points swept, optimum F %.2f uW, budget %d evaluations" $size $optimum $budget]
-    compare [evaluate::space ring_grid] [list proof::ring_batch $table $base] $optimum $budget
-
-    # The split grid against the specification's limits, as its proof has it,
-    # and with the guard bands of the design point
-    set table [proof::grid_table split_grid]
-    set size [dict size $table]
-    set budget [expr {$size / 2}]
-    foreach {name point} [list "specification's limits" [proof::unguarded $base] \
-            "guard bands of the design point" $base] {
-        set best [proof::grid_optimum split_grid $table $point]
-        set feasible [llength [lsearch -all [lmap result \
-            [proof::grid_batch split_grid $table $point [dict keys $table]] {dict get $result feasible}] 1]]
-        puts [format "\nsplit grid, %s: %d points swept, %d feasible, optimum F %.2f uW at %s, budget %d evaluations" \
-            $name $size $feasible [dict get $best F] [optimise::describe [dict get $best point]] $budget]
-        compare [evaluate::space split_grid] [list proof::grid_batch split_grid $table $point] \
-            [dict get $best F] $budget
-    }
-}
-
-proc compare {space evaluate optimum budget} {
-    puts [format "%-8s %5s %6s %11s %10s %9s" method seed used "within 5 %" "best F" distance]
-    foreach method {search random_search} {
-        set hits 0
-        set distances {}
-        foreach seed $proof::seeds {
-            set ::trace {}
-            set run [optimise::$method $space [list traced $evaluate] -seed $seed -budget $budget]
-            set found [dict get [dict get $run best] result F]
-            set distance [expr {100.0 * ($found - $optimum) / abs($optimum)}]
-            set reached [first_within $::trace $optimum]
-            if {$distance <= 5.0} {
-                incr hits
-            }
-            lappend distances $distance
-            puts [format "%-8s %5d %6d %11s %10.2f %8.2f%%" [expr {$method eq "search" ? "sgd" : "random"}] \
-                $seed [dict get $run evaluations] $reached $found $distance]
+    set cases [proof::cases [point::read [file join $root design sensor.point]]]
+    dict for {name case} $cases {
+        set optimum [dict get $case optimum]
+        set found [dict create]
+        set hits [dict create]
+        foreach kind {search random_search} {
+            dict set found $kind [proof::found $kind $case $seeds]
+            dict set hits $kind [tcl::mathop::+ {*}[lmap F [dict get $found $kind] {proof::hit $F $optimum}]]
         }
-        puts [format "%s: %d of %d seeds within 5 %%, mean distance %.2f %%" \
-            [expr {$method eq "search" ? "sgd" : "random"}] $hits [llength $proof::seeds] \
-            [expr {[tcl::mathop::+ {*}$distances] / [llength $distances]}]]
-    }
-}
-
-# Keeps every result in evaluation order
-proc traced {evaluate points} {
-    set results [{*}$evaluate $points]
-    lappend ::trace {*}$results
-    return $results
-}
-
-# Evaluations until the best so far first lies within 5 % of the optimum
-proc first_within {trace optimum} {
-    set count 0
-    foreach result $trace {
-        incr count
-        if {[dict get $result F] <= $optimum + 0.05 * abs($optimum)} {
-            return $count
+        set verdict [proof::judge [dict get $hits search] [dict get $hits random_search] $count]
+        set bar [expr {[dict get $verdict random] + 3 * [dict get $verdict sigma]}]
+        set margin [dict get $verdict margin]
+        if {abs($margin) != Inf} {
+            set margin [format %+.2f $margin]
         }
+        puts [format "%-24s %6d %10.2f %8.3f %8.3f %6.3f %8s  %-7s %8.2f%% %8.2f%%" $name \
+            [dict get $case budget] $optimum [dict get $verdict descent] [dict get $verdict random] $bar \
+            $margin [expr {[dict get $verdict holds] ? "holds" : "misses"}] \
+            [distance [dict get $found search] $optimum] [distance [dict get $found random_search] $optimum]]
     }
-    return never
+    puts "\nmargin in sigmas of random search's rate; d is the mean distance of the best point from the optimum"
+}
+
+# Mean distance of the best points from the optimum, in per cent of it
+proc distance {found optimum} {
+    set total 0.0
+    foreach F $found {
+        set total [expr {$total + 100.0 * ($F - $optimum) / abs($optimum)}]
+    }
+    return [expr {$total / [llength $found]}]
 }
 
 main
