@@ -192,6 +192,13 @@ test evaluate-unknown-corner {a corner that the kit does not have} -body {
     evaluate::run [file join $root design sensor.point] $folder {tt nokit}
 } -returnCodes error -result "evaluate: unknown corner 'nokit'"
 
+test evaluate-netlister-message {a failing netlister's message reaches the error} -body {
+    # A file where the netlister's cells folder should go stops it
+    set folder [makeDirectory netlister]
+    makeFile {} cells $folder
+    evaluate::run [file join $root design sensor.point] $folder {tt}
+} -returnCodes error -match glob -result {netlist: can't create directory "*cells": file already exists*}
+
 # Points and spaces
 
 test evaluate-label {run folder name of a point} -body {
