@@ -343,7 +343,7 @@ A descent ends after a set count of iterations (20 by default), or when ``|F(n+1
 
 The objective is the conversion power at tt, estimated as the ring bench's supply power at 25 C plus E_tail x f(25 C). The bench runs its power figure at 25 C, not the 27 C of the specification, which changes the estimate by about 0.1 %. E_tail, the energy per ring cycle of the whole counter, TSPC bit 0 included, and the register, is kept in ``design/sensor.point`` as ``etail_fj``. It is 201.7 fJ, measured on the RC-extracted cells (see Counter energy below). The ring bench puts its TSPC on a supply of its own, so the ring's power holds the ring's buffer driving the TSPC's clock and E_tail holds the TSPC itself. At the drawn point F is 95.1 uW against the sensor bench's 93.9 uW at tt and 27 C (see Power against the optimiser's estimate). The ring's power is drawn from the bench's Vdd, which feeds the stages, the output buffer and both bias branches, since ``cells/ring.spice`` passes its vdd to ``ring_buffer`` and ``ring_bias``. The constraints are the specification's rows for ratio, residual and falling count at each of the five corners (tt, ss, ff, sf and fs), resolution at tt as its row has it, and f(ff, 0 C) at most ``f_ff_max``. The limits are read from the locked limits file and narrowed by the guard bands below. Each row is judged at its worst corner, so a point whose residual breaks the limit in sf alone is infeasible. An infeasible point scores its power plus 1000 uW per unit of summed normalised violation, so the descent is led back toward the feasible region. A point whose evaluation failed is stored as infeasible with F = Inf.
 
-The guard bands are three sample sigmas of the 30 mismatch samples at tt of the RC-extracted split ring. They come from ``signoff sim signoff/sensor.toml ring -j 6 --out /tmp/ringsim`` on the tree of commit 591376f, read by ``tclsh benches/guard.tcl /tmp/ringsim``, and are kept in ``design/sensor.point``.
+The guard bands are three sample sigmas of the 30 mismatch samples at tt of the RC-extracted split ring. They come from ``signoff sim signoff/sensor.toml ring -j 6`` at commit 591376f, read by ``benches/guard.tcl`` from the run's ``spec/ring`` folder, and are kept in ``design/sensor.point``.
 
 .. list-table::
    :header-rows: 1
