@@ -33,8 +33,8 @@ proc known_misses {path} {
 }
 
 # tcltest's account of a failed test, from its first "----" line, such as
-# the result it gave against the one it should have given
-proc account {output test} {
+# the result it gave against the one it should have given, each line indented
+proc account {output test indent} {
     set lines {}
     set inside 0
     foreach line [split $output \n] {
@@ -44,7 +44,7 @@ proc account {output test} {
         if {[string match "==== $test *FAILED" $line]} {
             set inside 1
         } elseif {$inside && ([llength $lines] || [string match "---- *" $line])} {
-            lappend lines "    $line"
+            lappend lines "$indent$line"
         }
     }
     return [join $lines \n]
@@ -55,6 +55,7 @@ set passed 0
 set failed 0
 set unexpected {}
 set listed {}
+set accounts [dict create]
 set files [lsort [glob -nocomplain -directory $here $pattern]]
 if {[llength $files] == 0} {
     puts "no test files in $here"
@@ -83,10 +84,14 @@ foreach file $files {
         incr failed
         if {[dict exists $misses $test]} {
             lappend listed $test
+            dict set accounts $test [account $output $test "      "]
         } else {
             lappend unexpected $test
             puts "---- $name: $test failed"
-            puts [account $output $test]
+            set text [account $output $test "    "]
+            if {$text ne ""} {
+                puts $text
+            }
         }
     }
     if {$status} {
@@ -101,6 +106,9 @@ if {[dict size $misses]} {
     dict for {test reason} $misses {
         set seen [expr {$test in $listed ? "failed" : "passed now, remove from the list"}]
         puts "  $test: $reason ($seen)"
+        if {[dict exists $accounts $test] && [dict get $accounts $test] ne ""} {
+            puts [dict get $accounts $test]
+        }
     }
 }
 puts "$passed passed, $failed failed"

@@ -26,10 +26,10 @@ test runner-unlisted-account {an unlisted failure is printed with the result it 
     lrange $lines $at+1 $at+4
 } -result {{    ---- Result was:} {    2} {    ---- Result should have been (exact matching):} {    3}}
 
-test runner-listed {a listed miss is counted and printed but does not fail the run} -body {
+test runner-listed {a listed miss is counted and printed with its result but does not fail the run} -body {
     set status [catch {exec [info nameofexecutable] [file join $root tests all.tcl] \
         [file join $root tests cases runner listed] 2>@1} output]
-    list $status [string match "*unlisted-b: the case fails on purpose (failed)*" $output] \
+    list $status [string match "*unlisted-b: the case fails on purpose (failed)\n      ---- Result was:\n      2\n*" $output] \
         [lindex [split [string trim $output] \n] end]
 } -result {0 1 {1 passed, 1 failed}}
 
