@@ -335,11 +335,13 @@ The post script printed ``fit_slope = -0.57399``, ``residual_c = 3.2772`` and ``
 Optimiser
 ---------
 
-``lib/optimise.tcl`` searches the design grid by stochastic gradient descent with random restarts, after Algorithm 1 of the source paper. It works in grid indices, so a step means the same on every variable whatever its unit. A restart draws a point at random and draws again while the point is in the table already, up to 100 draws. Only then does it walk the grid for the points not visited yet, which happens when the grid is nearly full, so a search on the 1,536,000 points of the full space starts at once. Each iteration picks one variable at random and evaluates the points one grid step either side of the present point along it (at the edge of the grid, the point itself and its one neighbour).
+``lib/optimise.tcl`` searches the design grid by stochastic gradient descent with random restarts, after Algorithm 1 of the source paper. It works in grid indices, so a step means the same on every variable whatever its unit. A restart draws a point at random and draws again while the point is in the table already, up to 100 draws. Only then does it walk the grid for the points not visited yet, which happens when the grid is nearly full, so a search on the 1,536,000 points of the full space starts at once. Each iteration picks one variable at random and evaluates the points one grid step either side of the present point along it (at the edge of the grid, the point itself and its one neighbour). Variables with one value are dropped before the search draws, so they use up no iterations, and a space with no variable of two or more values stops the search with an error.
 
-The descent keeps a real-valued position in index space. The paired difference F(upper) - F(lower), divided by the mean size of the two scores and clipped to -1 .. 1, is the gradient estimate g. The variable moves by (s / n) x g against it, where s is the variable's whole index range (its count of values less one) and n counts the iterations of the descent. The position is clamped to the grid and rounded only to pick the point to evaluate, and a position exactly halfway between two indices goes to either side by the generator. The step has no floor, so it decays below half an index and the descent settles. On La's eight values the steps at g = 1 are 7, 3.5, 2.33 and 1.75 index, and from n = 15 they are under half an index. A pair with equal scores gives g = 0 and leaves the variable where it is. A failed point (F = Inf) is the worse of its pair, so the step is a full one away from it, and two failed points are a tie.
+The descent keeps a real-valued position in index space. The gradient estimate g is the paired difference F(upper) - F(lower), divided by the pair's spacing in index (two inside the grid, one at an edge) and by the mean size of the two scores, and clipped to -1 .. 1. With F = 10 + index, g is 1/10.5 = 0.095 at the edge and 1/11 = 0.091 one step in. Before the division by the spacing the second was 0.182, so a descent saw twice the slope one step inside the grid. The variable moves by (a / n) x g against the gradient. a is a share of the variable's whole index range (its count of values less one), and the share chosen is the whole range (Step scale, below). n counts the iterations of the present descent that simulated a point, the present pair included, so an iteration whose pair and point are read back from the table leaves the step as it was. When n counted every iteration, about three iterations in four spent nothing and still shrank the step, and descents reached the iteration cap while still heading downhill.
 
-A descent ends after a set count of iterations (20 by default), or when ``|F(n+1) - F(n)|`` stays strictly below epsilon for two iterations. A step that rounds to the point it left counts as such an iteration, so with epsilon above zero a descent ends once its rounded point stops moving. The default epsilon is 0, which never ends a descent early, and ``bin/dawnring optimise`` uses 0.5 uW. The search ends after its restarts, its evaluation budget, or when every point has been visited. Every evaluation is kept in a table, so no point is simulated twice and cached neighbours cost nothing, and the result is the lowest point of the table, where any feasible point beats every infeasible one. A result whose F is not a number or Inf (NaN, -Inf, a word) stops the search with an error. The generator is the package's own (Park and Miller's minimal standard with multiplier 48271), so a seed repeats a search exactly on any machine. All budgets are counts.
+The position is clamped to the grid and rounded only to pick the point to evaluate, and a position exactly halfway between two indices goes to either side by the generator. The step has no floor, so it decays below half an index and the descent settles. On La's eight values the steps at g = 1 are 7, 3.5, 2.33 and 1.75 index, and from n = 15 they are under half an index. A pair with equal scores gives g = 0 and leaves the variable where it is. A failed point (F = Inf) is the worse of its pair, so the step is a full one away from it, and two failed points are a tie.
+
+A descent ends after 20 iterations, counted whether or not they simulated anything, or when ``|F(n+1) - F(n)|`` stays strictly below epsilon = 0.5 uW for two iterations. A step that rounds to the point it left counts as such an iteration, so a descent ends once its rounded point stops moving. The iteration cap, epsilon and the step's share of the range are one setting, ``optimise::settings`` in ``lib/optimise.tcl``. ``bin/dawnring optimise`` takes its defaults from it and the proof runs on it, so the proof covers the settings of a sizing run. The search's options ``-iterations``, ``-epsilon`` and ``-scale`` override it for one search, as the unit tests and the step-scale run do. The search ends after its restarts, its evaluation budget, or when every point has been visited. Every evaluation is kept in a table, so no point is simulated twice and cached neighbours cost nothing, and the result is the lowest point of the table, where any feasible point beats every infeasible one. A result whose F is not a number or Inf (NaN, -Inf, a word) stops the search with an error. The generator is the package's own (Park and Miller's minimal standard with multiplier 48271), so a seed repeats a search exactly on any machine. All budgets are counts.
 
 The objective is the conversion power at tt, estimated as the ring bench's supply power at 25 C plus E_tail x f(25 C). The bench runs its power figure at 25 C, not the 27 C of the specification, which changes the estimate by about 0.1 %. E_tail, the energy per ring cycle of the whole counter, TSPC bit 0 included, and the register, is kept in ``design/sensor.point`` as ``etail_fj``. It is 201.7 fJ, measured on the RC-extracted cells (see Counter energy below). The ring bench puts its TSPC on a supply of its own, so the ring's power holds the ring's buffer driving the TSPC's clock and E_tail holds the TSPC itself. At the drawn point F is 95.1 uW against the sensor bench's 93.9 uW at tt and 27 C (see Power against the optimiser's estimate). The ring's power is drawn from the bench's Vdd, which feeds the stages, the output buffer and both bias branches, since ``cells/ring.spice`` passes its vdd to ``ring_buffer`` and ``ring_bias``. The constraints are the specification's rows for ratio, residual and falling count at each of the five corners (tt, ss, ff, sf and fs), resolution at tt as its row has it, and f(ff, 0 C) at most ``f_ff_max``. The limits are read from the locked limits file and narrowed by the guard bands below. Each row is judged at its worst corner, so a point whose residual breaks the limit in sf alone is infeasible. An infeasible point scores its power plus 1000 uW per unit of summed normalised violation, so the descent is led back toward the feasible region. A point whose evaluation failed is stored as infeasible with F = Inf.
 
@@ -389,55 +391,146 @@ The optimiser knows three spaces. ``full`` is the revision-2 grid of the split r
    * - ``bin/dawnring sweep [-j N] [--space ring_grid|split_grid] [--mode schematic|extracted] --out CSV``
      - Evaluates every point of a space and writes the figures of every simulated corner with the command and commit, then prints the count of feasible points and the optimum.
    * - ``make bench-optimiser``
-     - Runs the optimiser and random search with the same budget on the test function and the recorded ring grid for ten seeds.
+     - Prints the proof's table: the hit rates of the descent and of random search with the same budget on each case over the proof's 200 seeds, the bar, the margin and the mean distance from the optimum.
+   * - ``tclsh benches/step_scale.tcl CSV``
+     - Writes the hit rates of every step scale tried, on the tuning seeds, with the command and commit.
 
 Proof
 ~~~~~
 
-``tests/optimise.test`` holds the proof, and ``make bench-optimiser`` prints its figures seed by seed. The test function has four variables of eight values (4096 points), a bowl with its minimum of 22.0, a shallower bowl elsewhere, and a ripple that makes every second step a local minimum. Its budget is 409 evaluations (10 % of the grid).
+``tests/optimise.test`` holds the proof, and ``make bench-optimiser`` prints its table. A hit is a search whose best point lies within 5 % of the optimum. On each case the descent's hit rate over seeds 1 to 200 is set beside that of random search with the same budget and seeds. The proof holds on a case when the descent's rate exceeds random search's rate p by at least three binomial standard deviations of p, sqrt(p (1 - p) / 200), and a case whose random search always or never hits needs the descent to do strictly better. Ten seeds could not tell a 70 % method from a 50 % one. Each recorded grid has exactly one point within 5 % of its optimum (the next lies 73 % over on the ring grid and 29 % over on the split grid), so at half the grid random search hits with p = 0.5, and the bar is then a rate of 0.606. The proof runs at the settings of a sizing run, read from ``optimise::settings``: 20 iterations, epsilon 0.5 uW and a the whole index range.
+
+The test function has four variables of eight values (4096 points), a bowl with its minimum of 22.0, a shallower bowl elsewhere, and a ripple that makes every second step a local minimum. Its budget is 409 evaluations (10 % of the grid).
 
 The ring grid is 60 plain rings at fp 1 and S 5 (fn 1 to 4, Ln 0.5 to 1.5 um, Lp 0.15, 0.25 and 0.5 um). It was first swept at commit 4b81f45, and its residuals had gone stale since, because the post script now fits all five temperatures (2.96 C in the table against 2.48 C run again at fn 3, Ln 0.5 um, Lp 0.25 um). It was swept again on schematics at tt and ff with ``bin/dawnring sweep -j 2 --space ring_grid --mode schematic --out tests/cases/ring_grid.csv`` at commit 170f17a, and it is judged at tt as it was recorded. No point of it is feasible. With the guard bands and E_tail of the design point its optimum is fn 4, Ln 0.5 um, Lp 0.15 um at F = 993.7 uW, short of the ratio and the residual at tt and over the speed limit at ff.
 
 The split grid is 60 split rings around the carried ring: Lh of 0.35, 0.5 and 1.0 um, La of 4 to 8 um and Lb of 1.0, 2, 4 and 8 um, with the other variables at the design point. It is a product of subsets of the full grid's values, placed by schematic runs of a few neighbours of the carried ring at sf and fs. La moves the residual from one skewed corner to the other (at Lh 0.5 um and Lb 4 um, La of 7 um leaves 1.58 C in sf and 1.50 C in fs, and 8 um leaves 1.06 C and 1.64 C). It was swept on schematics at all five corners with ``taskset -c 2-5 bin/dawnring sweep -j 4 --space split_grid --mode schematic --out tests/cases/split_grid.csv`` at commit 170f17a in about 21 minutes on four cores. Under the split ring's guard bands no point is feasible, since every point leaves at least 1.32 C of residual in sf or fs against the guarded 0.677 C. The proof therefore judges the split grid against the specification's limits themselves, with no guard bands and f(ff, 0 C) held to the TSPC's 1.5 GHz (``proof::unguarded``). There four points are feasible, and the optimum is Lh 0.35 um, La 7 um, Lb 4 um at 131.3 uW. optimise-split-table checks that the grid holds feasible and infeasible points. The limits of the design and of the sizing run are not changed by this.
 
-Both grids have a budget of 30 evaluations, half of each. ``make bench-optimiser`` on the tree of commit 943f644 gave:
+Each grid is searched with a budget of half its points (30 evaluations) and of a quarter (15). Every point of a grid is scored once before the searches, which read their results from that table. ``make bench-optimiser`` at commit 1c1b4c1 gave:
 
 .. list-table::
    :header-rows: 1
 
    * - Case
-     - Optimiser, seeds within 5 %
-     - Random search, seeds within 5 %
-     - Optimiser, mean distance
-     - Random search, mean distance
-   * - Test function, 409 evaluations
-     - 9 of 10
-     - 3 of 10
-     - 0.91 %
-     - 11.09 %
-   * - Ring grid
-     - 7 of 10
-     - 3 of 10
-     - 21.89 %
-     - 67.79 %
-   * - Split grid, specification's limits
-     - 7 of 10
-     - 8 of 10
-     - 13.85 %
-     - 7.78 %
-   * - Split grid, guard bands of the design point (no feasible point)
-     - 4 of 10
-     - 3 of 10
-     - 11.34 %
-     - 7.45 %
+     - Budget
+     - Descent
+     - Random search
+     - Bar
+     - Margin (sigmas)
+     - Proof
+   * - Test function, 10 %
+     - 409
+     - 0.510
+     - 0.305
+     - 0.403
+     - +6.30
+     - holds
+   * - Ring grid, half
+     - 30
+     - 0.615
+     - 0.510
+     - 0.616
+     - +2.97
+     - misses
+   * - Ring grid, a quarter
+     - 15
+     - 0.300
+     - 0.250
+     - 0.342
+     - +1.63
+     - misses
+   * - Split grid, half
+     - 30
+     - 0.630
+     - 0.455
+     - 0.561
+     - +4.97
+     - holds
+   * - Split grid, a quarter
+     - 15
+     - 0.370
+     - 0.235
+     - 0.325
+     - +4.50
+     - holds
 
-The test function's proof holds. Both grid proofs miss their 8 of 10, and optimise-proof-ring and optimise-proof-split are listed in ``tests/known_misses``. The ring grid's three misses (seeds 5, 6 and 10) end on fn 3, Ln 0.5 um, Lp 0.15 um, the optimum's neighbour along fn, at 1718.8 uW. By the time a descent stands there, its step along fn (3 / n x g, with four values of fn) is under half an index, and none of the three moves on to fn 4 within the budget. On the split grid random search does better than the optimiser with the same budget, 8 of 10 seeds against 7, and so random search passes that proof at half the grid where the optimiser does not. The step of revision 1, max(1, round(s / n)) with s a quarter of the range, always moved at least one index and had reached the old ring grid's optimum for 10 of 10 seeds (``make bench-optimiser`` at commit 086d9e6), but it never decayed on these grids (review finding R16).
+The proof holds on the test function and on the split grid at both budgets. On the ring grid it misses at both. At half the grid the descent hits for 123 seeds and random search for 102, one hit short of the bar of 124, and at a quarter 60 against 50, where the bar is 69. optimise-proof-ring and optimise-proof-ring-quarter are listed in ``tests/known_misses`` with these figures, and ``dawnring:optimiser`` stays in ``signoff/pending``. The earlier reading that random search does better than the descent on the split grid came from ten seeds and does not hold over 200 (0.455 against 0.630 at half the grid). ``tests/all.tcl`` prints each failed proof case with the rates it gave, and ``tclsh tests/optimise.test`` prints every case's rates.
 
-The step is tested directly (``tests/optimise.test``, optimise-step-la), and so are the paired difference with one and two failed points (optimise-gradient-failed, optimise-failed-pair), a descent that ends when its rounded point stops moving (optimise-descent-still), the restart draw with one point left and with none (optimise-draw-last, optimise-draw-none), and a search of 12 evaluations on the full space with a stand-in evaluator, which reads the grid only at the points it draws (optimise-full-space).
+The proof and the rest of ``tests/optimise.test`` take 7.7 to 8.1 s of one core (``taskset -c 6 make test-optimiser``, three runs at commit ca7a03a), about 5 s of which is optimise-scale-record-current (below). CI runs it once in the unit tests and once more under each optimiser fault.
+
+Step scale
+~~~~~~~~~~
+
+The step's scale a was chosen from three shares of the index range, the whole range, half and a quarter, on seeds 1001 to 1200, which the proof never uses (review finding R24). ``tclsh benches/step_scale.tcl runs/step_scale.csv`` at commit 011d525 ran the five proof cases at each share and wrote every rate into ``runs/step_scale.csv``. Random search takes no step, so its rates are the same for every share:
+
+.. list-table::
+   :header-rows: 1
+
+   * - a
+     - Test function, 10 %
+     - Ring grid, half
+     - Ring grid, a quarter
+     - Split grid, half
+     - Split grid, a quarter
+   * - Random search
+     - 0.275
+     - 0.495
+     - 0.255
+     - 0.475
+     - 0.230
+   * - Whole range
+     - 0.510 (+7.44)
+     - 0.630 (+3.82)
+     - 0.335 (+2.60)
+     - 0.640 (+4.67)
+     - 0.340 (+3.70)
+   * - Half
+     - 0.445 (+5.38)
+     - 0.540 (+1.27)
+     - 0.320 (+2.11)
+     - 0.675 (+5.66)
+     - 0.345 (+3.86)
+   * - A quarter
+     - 0.340 (+2.06)
+     - 0.485 (-0.28)
+     - 0.265 (+0.32)
+     - 0.660 (+5.24)
+     - 0.340 (+3.70)
+
+Each cell is the descent's hit rate with its margin over random search in sigmas. The choice is the share with the largest least margin over the five cases (``proof::best_scale``), which is the whole range at +2.60 sigmas, against +1.27 for half and -0.28 for a quarter. Half the range does a little better on the split grid, but it gives up most of the ring grid's lead. optimise-scale-record-current runs the record again in CI and holds ``optimise::settings`` to its choice, so a change of the descent that moves these rates fails CI until the record is written again.
+
+Tests
+~~~~~
+
+The step is tested directly (``tests/optimise.test``, optimise-step-la), and so are the gradient's division by the pair's spacing (optimise-gradient-spacing), the count n on a descent whose pairs are all in the table (optimise-step-count-table, n stays 1) and on one that simulates (optimise-step-count-new), the clamp just past and just inside each end of the grid (optimise-clamp), a descent that moves onto a variable's top and bottom values (optimise-descent-ends), the dropped one-value variables and the space with none to search (optimise-one-value-dropped, optimise-no-variable), and the paired difference with one and two failed points (optimise-gradient-failed, optimise-failed-pair). Further tests cover a descent that ends when its rounded point stops moving (optimise-descent-still), the settings that a search takes by default (optimise-settings, optimise-descent-default), the restart draw with one point left and with none (optimise-draw-last, optimise-draw-none), and a search of 12 evaluations on the full space with a stand-in evaluator, which reads the grid only at the points it draws (optimise-full-space). The verdict has cases just past and just short of the bar, unequal rates in both orders, random search that never or always hits, and garbled counts (optimise-judge-bar, optimise-judge-order, optimise-judge-certain, optimise-judge-garbled).
 
 CI checks that both tables are current. It simulates one point of each again (``tests/evaluate.test``, evaluate-grid-current at fn 3, Ln 1.25 um, Lp 0.15 um, and evaluate-split-grid-current at the carried ring) and holds every frequency and power to 1 ppm of the table and every count to one. Runs of the same point in other folders, on other cores and in two sweeps gave the same figures to every printed digit, so 1 ppm only leaves room for another machine's rounding. It also works out each table's residual, resolution and smallest step again from its five counts at every corner (evaluate-ring-grid-refit, evaluate-split-grid-refit), which shows a change of the post script without a simulation, and a table with one residual spoiled fails it (evaluate-refit-stale). A first version of the descent also counted a step clamped at the grid edge (no change of F) as settled, so descents ended after two such steps with epsilon zero. The ring proof then failed with 6 of 10 seeds, and the rule now follows the plan strictly.
 
-The planted faults ``gradient_sign`` (the move follows the sign of the difference) and ``highest_point`` (the result is the highest point of the table) are applied by signoff to a copy and must make ``make test-optimiser`` fail on optimise-proof-function, whose test prints its count of seeds. ``tclsh benches/optimiser.tcl`` on copies of commit 943f644 with each patch applied gave, for the test function, the ring grid and the split grid against the limits, 0, 3 and 4 of 10 seeds with ``gradient_sign`` and 0, 0 and 0 of 10 with ``highest_point``.
+The planted faults ``gradient_sign`` (the move follows the sign of the difference) and ``highest_point`` (the result is the highest point of the table) are applied by signoff to a copy and must make ``make test-optimiser`` fail on optimise-proof-function. In copies of commit 1c1b4c1 with each patch applied, ``make test-optimiser`` exited non-zero and printed "optimise-proof-function failed" with the rates, and ``tclsh benches/optimiser.tcl`` gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - gradient_sign, descent against random
+     - highest_point, descent against random
+   * - Test function, 10 %
+     - 0.330 against 0.305 (+0.77)
+     - 0 against 0
+   * - Ring grid, half
+     - 0.325 against 0.510 (-5.23)
+     - 0 against 0
+   * - Ring grid, a quarter
+     - 0.145 against 0.250 (-3.43)
+     - 0 against 0
+   * - Split grid, half
+     - 0.365 against 0.455 (-2.56)
+     - 0 against 0
+   * - Split grid, a quarter
+     - 0.165 against 0.235 (-2.33)
+     - 0 against 0
+
+Every case misses under both faults. ``highest_point`` also takes random search's result, so both rates fall to 0 and the descent no longer does strictly better.
 
 Sizing study
 ~~~~~~~~~~~~

@@ -19,7 +19,7 @@ First review
      - high
      - The first step rule moved every variable by the same large step, so the search clamped to grid corners, and a flipped gradient sign passed the proof test about as often as the right one.
      - Each iteration evaluates one random variable one grid step either side and moves it max(1, round(s/n)) steps against the sign. The proof uses a test function of at least 2500 points with 10 % budget, and random search must do worse.
-     - ``tests/optimise.test``: optimise-proof-function (9 of 10 seeds on a 4096-point test function with 10 % budget), optimise-proof-random (random search 3 of 10), optimise-proof-ring (7 of 10 on the recorded 60-point ring grid with half of it as budget, random search 3 of 10), all with R16's step in ``make bench-optimiser`` at commit 71a77e6. The ring proof misses its 8 of 10 and is listed in ``tests/known_misses`` (see R16). The planted gradient_sign fault brings the test function to 0 of 10 and is caught by signoff's faults check.
+     - ``tests/optimise.test`` judges the descent against random search with the same budget by hit rates over seeds 1 to 200 (see R24). On the 4096-point test function with 10 % budget it hits for 0.510 of the seeds against 0.305, a lead of 6.30 sigmas of random search's rate (optimise-proof-function, ``make bench-optimiser`` at commit 1c1b4c1). The planted gradient_sign fault brings the test function to 0.330 against 0.305 (+0.77 sigmas), and signoff's faults check sees optimise-proof-function fail.
    * - R2
      - high
      - With the ring stopped, a floating TSPC node leaks at ff and 100 C (47 nA into 3 fF, 0.9 V in about 0.06 us), corrupts bit 0 and clocks bit 1. A bench with one short gap never shows it.
@@ -29,7 +29,7 @@ First review
      - high
      - The plan's CI reached 59 minutes before the ring grid, and over 90 with it.
      - The ring grid is swept once outside CI and one point is simulated again in CI. starved_tspc aims at the single row edges_counted_fast.
-     - The ring grid is recorded in ``tests/cases/ring_grid.csv`` and the proof reads it in about a second. CI simulates one of its points again (``tests/evaluate.test``, evaluate-grid-current, about 25 s), and the two optimiser faults rerun only ``make test-optimiser``. CI time from a clean clone on two cores is given in the closing note of each part. The row edges_counted_fast shares its run with edges_counted, and starved_tspc reruns only that row.
+     - The ring grid is recorded in ``tests/cases/ring_grid.csv`` and the proof, over 200 seeds and five cases, takes about 8 s of one core with the rest of ``tests/optimise.test``. CI simulates one of its points again (``tests/evaluate.test``, evaluate-grid-current, about 25 s), and the two optimiser faults rerun only ``make test-optimiser``. CI time from a clean clone on two cores is given in the closing note of each part. The row edges_counted_fast shares its run with edges_counted, and starved_tspc reruns only that row.
    * - R4
      - medium
      - tcltest exits 0 when a test fails, so a failing unit test or a caught optimiser fault would pass.
@@ -122,7 +122,7 @@ The plan was revised for the split-bias starved ring, and one more reviewer read
      - high
      - The step max(1, round(s / n)) with s a quarter of the index range is one index for every n on grids of six values or fewer, so the descent never settles on either ring grid.
      - A real-valued position in index space that moves by (s / n) x g with s the whole index range, rounded only to evaluate.
-     - ``lib/optimise.tcl`` takes this step. ``tests/optimise.test`` checks it on La's eight values (optimise-step-la: 7, 3.5, 2.333 and 1.75 index at g = 1, exactly 0.5 at n = 14 and 0.467 at n = 15) and shows a descent that ends when its rounded point stops moving (optimise-descent-still). A restart draws its point at random, so the 1,536,000-point full space starts at once (optimise-full-space). The test function's proof holds with 9 of 10 seeds, but the recorded grids' proofs fall to 7 of 10 each, under their 8 (the ring grid, and the split grid judged against the specification's limits, where random search reaches 8), and optimise-proof-ring and optimise-proof-split are listed in ``tests/known_misses`` (Sensor ring design notes, Optimiser, Proof).
+     - ``lib/optimise.tcl`` takes this step. ``tests/optimise.test`` checks it on La's eight values (optimise-step-la: 7, 3.5, 2.333 and 1.75 index at g = 1, exactly 0.5 at n = 14 and 0.467 at n = 15) and shows a descent that ends when its rounded point stops moving (optimise-descent-still). A restart draws its point at random, so the 1,536,000-point full space starts at once (optimise-full-space). Issue 19 made n count only the iterations that simulated a point, so that iterations which read the table no longer shrink the step (optimise-step-count-table, optimise-step-count-new). The proof by hit rates (R24) holds on the test function and on the split grid, judged against the specification's limits, at half and at a quarter of the grid. On the ring grid the descent leads random search by 2.97 sigmas at half (0.615 against 0.510) and 1.63 at a quarter, under the 3 it asks for, and optimise-proof-ring and optimise-proof-ring-quarter are listed in ``tests/known_misses`` (Sensor ring design notes, Optimiser, Proof).
    * - R17
      - high
      - starved_tspc and the crossings are set at one ring frequency, and redrawing the ring or choosing a new point moves it. A patch of ``design/sensor.point`` stops applying once the optimiser rewrites the file.
@@ -139,10 +139,28 @@ The plan was revised for the split-bias starved ring, and one more reviewer read
      - Run times measured on RC netlists, one budget for every configuration, and CI signs off every configuration.
      - ``.ci/run`` on a fresh clone on two cores, each group timed (Sensor ring design notes, CI run time). At commit 1b05bcd it took 40.6 minutes, with the sensor 11 minutes over its 28-minute share, mostly in the ring bench's 30 samples. The ring bench then took its frequency over an even span of 10 periods (closer to a long reference than the old 21) and left the raised-supply pass out of the samples, and at commit 54b168f CI took 30.1 minutes: unit tests 125 s, the spec check 1552 s with 47 core-minutes of benches, faults 123 s. The sensor's part was 27.9 minutes against its share of 28. Two later runs at 0c30df3 and 7f185c5, with other work on the other cores, took 32.1 and 33.4 minutes (sensor part 29.2 and 30.5), so the budget holds only on a lightly loaded machine and the sensor has no margin in its share.
 
-Changes the unit tests let through (issue 14)
----------------------------------------------
+Revision 3
+----------
 
-Each change below is a single operator in ``lib/optimise.tcl``, ``lib/spice.tcl`` or ``lib/calibrate.tcl`` that the unit tests used to pass. Each was applied to a scratch copy of the file, with R16's step in place, and the test named beside it fails on the change and passes on the code. The last one cannot alter any result, and the reason stands in its row.
+One more reviewer read revision 3 of the plan, which folds the ring, makes the bias topology a variable, adds the estimated mode and repairs the optimiser's step and proof. Its findings carry no severity. R20 to R23 join this table with the parts that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - ID
+     - Failing case
+     - Fix
+     - Covered by
+   * - R24
+     - The step scale a was to be chosen from the proof's hit rates, on the seeds that then judge the proof. At half the ring grid random search hits with p = 0.5, so over 200 seeds the bar is 0.606, and a descent whose true rate is 0.57 passes with p of up to 0.48 when the best of four values of a is taken on those seeds.
+     - a is chosen on a seed list of its own, every value tried is recorded with its rates, and the proof's fixed list judges once.
+     - ``tests/proof.tcl`` keeps seeds 1 to 200 for the proof and 1001 to 1200 for choosing settings, and optimise-seed-lists holds the two lists apart. ``tclsh benches/step_scale.tcl runs/step_scale.csv`` at commit 011d525 recorded the rates of a at the whole index range, half and a quarter on the tuning seeds, and the whole range was taken for the largest least margin over the five cases (+2.60 sigmas). optimise-scale-record-current runs the record again in CI and holds ``optimise::settings`` to its choice (Sensor ring design notes, Optimiser, Step scale). The proof then ran once on seeds 1 to 200 and holds on three of its five cases (R16).
+
+Changes the unit tests let through (issues 14 and 19)
+-----------------------------------------------------
+
+Each change below is a single operator in ``lib/optimise.tcl``, ``lib/evaluate.tcl``, ``lib/spice.tcl``, ``lib/calibrate.tcl`` or ``benches/crossings.tcl`` that the unit tests used to pass, found by random draws over the code for issues 14 and 19. Each was applied to a scratch copy of the file, and the test named beside it fails on the change and passes on the code. The last three cannot alter any result, and the reason stands in each row.
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +169,7 @@ Each change below is a single operator in ``lib/optimise.tcl``, ``lib/spice.tcl`
    * - Change
      - Test that catches it
      - What it shows
-   * - ``$count < 2`` to ``$count <= 2`` in the skip of variables with fewer than two values
+   * - ``> 1`` to ``> 2`` in the choice of the variables that a descent draws (``$count < 2`` to ``$count <= 2`` before issue 19)
      - optimise-two-values
      - A two-value variable is probed, a one-value variable is not.
    * - ``min($count - 1, $position + 1)`` to ``min($count - 2, $position + 1)`` for the upper point of the pair
@@ -163,9 +181,18 @@ Each change below is a single operator in ``lib/optimise.tcl``, ``lib/spice.tcl`
    * - ``max(abs($high), 1e-12)`` to ``min(abs($high), 1e-12)`` in the penalty over an upper limit
      - optimise-score-over-max
      - A residual of 1.8 C against 1.5 C adds 200 uW, by hand.
-   * - Default -epsilon 0.0 to 1.0
-     - optimise-descent-default
-     - By default a descent runs its iterations out, even when its rounded point stands still.
+   * - epsilon 0.5 to 1.0 in ``optimise::settings`` (default -epsilon 0.0 to 1.0 before issue 19)
+     - optimise-settings, with optimise-descent-default
+     - The settings of a sizing run, which the proof also uses, and a search that ends on them by default.
+   * - ``min($count - 1.0, ...)`` to ``min($count - 2.0, ...)`` in the clamp of a descent's position
+     - optimise-clamp, with optimise-descent-ends
+     - A position just past the top of the grid comes back to its top value, and a descent moves onto that value.
+   * - ``max(0.0, ...)`` to ``max(0.1, ...)`` in the same clamp
+     - optimise-clamp
+     - A position just below the grid comes back to exactly 0, and one just inside stays where it is.
+   * - The netlister's ``2>@1`` to ``2>=@1`` in ``evaluate::run`` (``evaluate::schematic_cells``)
+     - evaluate-netlister-message
+     - A failing netlister's own message reaches the error. With the change its stderr goes to a file named ``=@1`` and the error says only that the child process exited abnormally.
    * - ``num_threads=1`` to ``num_threads=2`` in the run folder's ``.spiceinit`` (``lib/spice.tcl``)
      - spice-run-init
      - The folder of a run holds exactly the four lines, one thread among them.
@@ -175,3 +202,9 @@ Each change below is a single operator in ``lib/optimise.tcl``, ``lib/spice.tcl`
    * - ``* $title`` to ``/ $title`` in the deck's title line (``spice::compose``)
      - None, an equivalent change
      - ngspice takes the first line of a deck as its title whatever it holds, and nothing reads the title back. It reappears only in the log's ``Circuit:`` line, which ``spice::figures`` never takes for a figure, since a colon follows the word.
+   * - Default ``workers`` of ``evaluate::run`` from 1 to 2
+     - None, an equivalent change
+     - Every caller that runs corners passes its count of workers (``bin/dawnring evaluate`` passes ``--jobs``), and the workers only set how many corners run at once. Each corner runs in its own folder and the figures are read back in corner order.
+   * - ``exit 1`` to ``exit 2`` when ``benches/crossings.tcl`` fails
+     - None, an equivalent change
+     - Both are failures to ``make crossings`` and to the shell, and nothing reads the value of the status.
