@@ -390,6 +390,17 @@ test optimise-bad-epsilon {epsilon must be a number of at least 0} -body {
     }
 } -result {{optimise: epsilon -0.1 must be a number of at least 0} {optimise: epsilon abc must be a number of at least 0} {optimise: epsilon NaN must be a number of at least 0}}
 
+test optimise-bad-scale {the step's share of the range must be above 0 and at most 1} -body {
+    set messages [lmap scale {0 1.0001 -0.5 abc} {
+        catch {optimise::search [counting_space] {counting ::visits} -scale $scale} message
+        set message
+    }]
+    set taken [lmap scale {1 0.0001} {
+        dict get [optimise::search [counting_space] {counting ::visits} -scale $scale -budget 4] evaluations
+    }]
+    list $messages $taken
+} -result {{{optimise: scale 0 must be a number above 0 and at most 1} {optimise: scale 1.0001 must be a number above 0 and at most 1} {optimise: scale -0.5 must be a number above 0 and at most 1} {optimise: scale abc must be a number above 0 and at most 1}} {4 4}}
+
 # Progress
 
 test optimise-progress {one line per batch with restarts, evaluations of the budget and the best so far} -body {
