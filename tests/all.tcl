@@ -32,11 +32,30 @@ proc known_misses {path} {
     return $misses
 }
 
+# tcltest's account of a failed test, from its first "----" line, such as
+# the result it gave against the one it should have given, each line indented
+proc account {output test indent} {
+    set lines {}
+    set inside 0
+    foreach line [split $output \n] {
+        if {$line eq "==== $test FAILED"} {
+            break
+        }
+        if {[string match "==== $test *FAILED" $line]} {
+            set inside 1
+        } elseif {$inside && ([llength $lines] || [string match "---- *" $line])} {
+            lappend lines "$indent$line"
+        }
+    }
+    return [join $lines \n]
+}
+
 set misses [known_misses [file join $here known_misses]]
 set passed 0
 set failed 0
 set unexpected {}
 set listed {}
+set accounts [dict create]
 set files [lsort [glob -nocomplain -directory $here $pattern]]
 if {[llength $files] == 0} {
     puts "no test files in $here"
@@ -65,9 +84,14 @@ foreach file $files {
         incr failed
         if {[dict exists $misses $test]} {
             lappend listed $test
+            dict set accounts $test [account $output $test "      "]
         } else {
             lappend unexpected $test
             puts "---- $name: $test failed"
+            set text [account $output $test "    "]
+            if {$text ne ""} {
+                puts $text
+            }
         }
     }
     if {$status} {
@@ -82,6 +106,9 @@ if {[dict size $misses]} {
     dict for {test reason} $misses {
         set seen [expr {$test in $listed ? "failed" : "passed now, remove from the list"}]
         puts "  $test: $reason ($seen)"
+        if {[dict exists $accounts $test] && [dict get $accounts $test] ne ""} {
+            puts [dict get $accounts $test]
+        }
     }
 }
 puts "$passed passed, $failed failed"

@@ -82,25 +82,43 @@ test optimise-settled {|F(n+1) - F(n)| strictly below epsilon, and failed points
 
 # Step rule
 
+test optimise-settings {a sizing run's descent settings, which the proof also uses} -body {
+    set optimise::settings
+} -result {iterations 20 epsilon 0.5 scale 1.0}
+
 test optimise-step-la {steps on La's eight values at g = 1, and below half an index from n = 15} -body {
-    set steps [lmap n {1 2 3 4 14 15 16} {format %.3f [optimise::step 8 $n 1.0]}]
-    list $steps [format %.3f [optimise::step 8 2 -0.5]]
-} -result {{7.000 3.500 2.333 1.750 0.500 0.467 0.438} -1.750}
+    set steps [lmap n {1 2 3 4 14 15 16} {format %.3f [optimise::step 8 $n 1.0 1.0]}]
+    list $steps [format %.3f [optimise::step 8 2 -0.5 1.0]] [format %.3f [optimise::step 8 2 1.0 0.25]]
+} -result {{7.000 3.500 2.333 1.750 0.500 0.467 0.438} -1.750 0.875}
 
 test optimise-gradient {the paired difference over the mean size, both orders, and clipped} -body {
     # 11 - 10 over 10.5; 100 - 1 over 50.5 is 1.96
     lmap pair {{10 11} {11 10} {1 100} {100 1} {5 5} {0 0}} {
-        format %.4f [optimise::gradient {*}$pair]
+        format %.4f [optimise::gradient {*}$pair 1]
     }
 } -result {0.0952 -0.0952 1.0000 -1.0000 0.0000 0.0000}
 
+test optimise-gradient-spacing {F = 10 + index at the edge and one step in: the same slope per index} -body {
+    # The edge pair 0 and 1 spans one index, the pair 0 and 2 around index 1
+    # spans two. Both are 1 per index; g differs only by the mean size of the
+    # pair (10.5 and 11), where the undivided difference gave 0.0952 and 0.1818.
+    set edge [optimise::gradient 10.0 11.0 1]
+    set inside [optimise::gradient 10.0 12.0 2]
+    list [format %.4f $edge] [format %.4f $inside] \
+        [format %.4f [expr {$edge * 10.5}]] [format %.4f [expr {$inside * 11.0}]]
+} -result {0.0952 0.0909 1.0000 1.0000}
+
 test optimise-gradient-failed {a failed point is the worse of the pair, two are a tie} -body {
-    list [optimise::gradient Inf 10.0] [optimise::gradient 10.0 Inf] [optimise::gradient Inf Inf]
+    list [optimise::gradient Inf 10.0 1] [optimise::gradient 10.0 Inf 2] [optimise::gradient Inf Inf 2]
 } -result {-1.0 1.0 0.0}
 
 test optimise-neighbours {the pair is one step either side, or the edge point and its neighbour} -body {
     lmap case {{8 3} {8 0} {8 7} {8 6} {2 0} {2 1}} {optimise::neighbours {*}$case}
 } -result {{2 4} {0 1} {6 7} {5 7} {0 1} {0 1}}
+
+test optimise-clamp {a position is held to the grid, just past and just inside each end} -body {
+    lmap place {-0.4 -0.001 0.0 0.001 6.999 7.0 7.001 7.3} {optimise::clamp $place 8}
+} -result {0.0 0.0 0.0 0.001 6.999 7.0 7.0 7.0}
 
 test optimise-nearest {a position is rounded to its nearest index, a half by the generator} -body {
     set state 1
@@ -110,11 +128,31 @@ test optimise-nearest {a position is rounded to its nearest index, a half by the
 
 # Descents
 
+# The iteration count n and gradient g of every step of a search
+proc steps {space evaluate args} {
+    set ::steps {}
+    set tracer {apply {{command operation} {lappend ::steps [lrange $command 2 3]}}}
+    trace add execution optimise::step enter $tracer
+    try {
+        optimise::search $space $evaluate {*}$args
+    } finally {
+        trace remove execution optimise::step enter $tracer
+    }
+    return [lmap step $::steps {lassign $step n g; list $n [format %.4f $g]}]
+}
+
 # F rises by 1 in 1000 along La's eight values, so every step is a few
 # hundredths of an index and the rounded point never moves
 proc gentle {points} {
     lmap point $points {
         dict create F [expr {1000.0 + [lsearch {4 5 6 7 8 10 12 14} [dict get $point La]]}] feasible 1
+    }
+}
+
+# F = 10 + index along La's eight values
+proc linear {points} {
+    lmap point $points {
+        dict create F [expr {10.0 + [lsearch {4 5 6 7 8 10 12 14} [dict get $point La]]}] feasible 1
     }
 }
 
@@ -124,13 +162,35 @@ test optimise-descent-still {a descent ends when its rounded point stops moving}
     list [dict get $search descents] [lsort [dict keys [dict get $search table]]]
 } -result {2 {5 6 7}}
 
-test optimise-descent-default {by default a descent runs its iterations out} -body {
-    # The default epsilon of 0 never counts a step as settled
-    set search [optimise::search {La {4 5 6 7 8 10 12 14}} gentle -seed 2 -restarts 1 -iterations 9]
+test optimise-descent-epsilon-zero {with epsilon 0 a descent runs its iterations out} -body {
+    set search [optimise::search {La {4 5 6 7 8 10 12 14}} gentle -seed 2 -restarts 1 -iterations 9 \
+        -epsilon 0]
     dict get $search descents
 } -result 9
 
-test optimise-descent-moves {a descent moves against the difference by (s / n) x g} -body {
+test optimise-descent-default {by default a descent ends on a sizing run's epsilon and iteration cap} -body {
+    # As optimise-descent-still, with no settings given
+    set still [optimise::search {La {4 5 6 7 8 10 12 14}} gentle -seed 2 -restarts 1]
+    set capped [optimise::search {La {4 5 6 7 8 10 12 14}} gentle -seed 2 -restarts 1 -epsilon 0]
+    list [dict get $still descents] [dict get $capped descents]
+} -result {2 20}
+
+test optimise-step-count-table {a descent whose pairs are all in the table keeps its step} -body {
+    # The point never moves, so from the second iteration on the pair and the
+    # point are read from the table and n stays 1
+    steps {La {4 5 6 7 8 10 12 14}} gentle -seed 2 -restarts 1 -iterations 6 -epsilon 0
+} -result {{1 0.0010} {1 0.0010} {1 0.0010} {1 0.0010} {1 0.0010} {1 0.0010}}
+
+test optimise-step-count-new {n counts the iterations that simulated a point, the present pair included} -body {
+    # Seed 4 starts at index 4 of eight, and its pair 3 and 5 is new (n 1).
+    # The step of 0.5 lands on 3.5, which the generator rounds to 3, a new
+    # point. At 3 the pair 2 and 4 holds one new point (n 2), and the step
+    # of 0.27 stays at 3. From then on the pair and the point are read from
+    # the table, and n stays 2 where the count of iterations gave 3 and 4.
+    steps {La {4 5 6 7 8 10 12 14}} linear -seed 4 -restarts 1 -iterations 4 -epsilon 0
+} -result {{1 0.0714} {2 0.0769} {2 0.0769} {2 0.0769}}
+
+test optimise-descent-moves {a descent moves against the difference by (a / n) x g} -body {
     # Seed 1 starts at index 7 of eight; F is 10 + index, and failed at 7.
     # The pair 6 and 7 has g = 1, so the first step of 7 reaches index 0.
     set ::visits {}
@@ -147,12 +207,46 @@ test optimise-descent-moves {a descent moves against the difference by (s / n) x
     }
 } -result {14 12 4}
 
+test optimise-descent-ends {a descent moves onto a variable's top and bottom values} -body {
+    # F changes fourfold an index toward one end. Seed 4 starts at index 4,
+    # g is 0.88 on its pair 3 and 5, and the first step of 6.2 index is
+    # clamped at that end.
+    set reached {}
+    foreach {name sense} {falling -1 rising 1} {
+        set ::moves {}
+        set tracer {apply {{command code result operation} {lappend ::moves $result}}}
+        trace add execution optimise::nearest leave $tracer
+        optimise::search {La {4 5 6 7 8 10 12 14}} [list apply {{sense points} {
+            lmap point $points {
+                set index [lsearch {4 5 6 7 8 10 12 14} [dict get $point La]]
+                dict create F [expr {100.0 * 4.0 ** ($sense * $index)}] feasible 1
+            }
+        }} $sense] -seed 4 -restarts 1 -iterations 3 -epsilon 0
+        trace remove execution optimise::nearest leave $tracer
+        lappend reached $name $::moves
+    }
+    set reached
+} -result {falling {7 7 7} rising {0 0 0}}
+
 test optimise-two-values {a variable of two values is probed, one of one value is not} -body {
     set search [optimise::search {S {7} Lf {0.5 1.0}} {apply {{points} {
         lmap point $points {dict create F [expr {10.0 * [dict get $point Lf]}] feasible 1}
     }}} -seed 1 -restarts 1 -budget 10]
     list [dict get $search evaluations] [dict get [dict get $search best] index]
 } -result {2 {0 0}}
+
+test optimise-one-value-dropped {every iteration probes a variable of two or more values} -body {
+    # S and fp have one value each; each of the six iterations steps along La
+    llength [steps {S {7} La {4 5 6 7 8 10 12 14} fp {1}} gentle -seed 2 -restarts 1 -iterations 6 \
+        -epsilon 0]
+} -result 6
+
+test optimise-no-variable {a space whose variables all have one value} -body {
+    lmap space {{S {7} fp {1}} {}} {
+        catch {optimise::search $space gentle} message
+        set message
+    }
+} -result {{optimise: no variable of the space has two or more values} {optimise: no variable of the space has two or more values}}
 
 # Search rules
 
@@ -257,7 +351,7 @@ test optimise-failed-pair {a pair with both points failed leaves the variable wh
     # Seed 1 starts on the middle of three points, between two failed ones
     set search [optimise::search {x {0 1 2}} {apply {{points} {
         lmap point $points {expr {[dict get $point x] == 1 ? {F 10.0 feasible 1} : {F Inf feasible 0}}}
-    }}} -seed 1 -restarts 1 -iterations 5]
+    }}} -seed 1 -restarts 1 -iterations 5 -epsilon 0]
     list [dict get $search evaluations] [dict get $search descents] [dict get $search table]
 } -result {3 5 {1 {F 10.0 feasible 1} 0 {F Inf feasible 0} 2 {F Inf feasible 0}}}
 
@@ -295,6 +389,17 @@ test optimise-bad-epsilon {epsilon must be a number of at least 0} -body {
         set message
     }
 } -result {{optimise: epsilon -0.1 must be a number of at least 0} {optimise: epsilon abc must be a number of at least 0} {optimise: epsilon NaN must be a number of at least 0}}
+
+test optimise-bad-scale {the step's share of the range must be above 0 and at most 1} -body {
+    set messages [lmap scale {0 1.0001 -0.5 abc} {
+        catch {optimise::search [counting_space] {counting ::visits} -scale $scale} message
+        set message
+    }]
+    set taken [lmap scale {1 0.0001} {
+        dict get [optimise::search [counting_space] {counting ::visits} -scale $scale -budget 4] evaluations
+    }]
+    list $messages $taken
+} -result {{{optimise: scale 0 must be a number above 0 and at most 1} {optimise: scale 1.0001 must be a number above 0 and at most 1} {optimise: scale -0.5 must be a number above 0 and at most 1} {optimise: scale abc must be a number above 0 and at most 1}} {4 4}}
 
 # Progress
 
@@ -362,35 +467,13 @@ test optimise-function-grid {the test function has 4096 points, a known minimum 
     list [optimise::space_size $space] [proof::function_minimum] [expr {$minima > 1}]
 } -result {4096 22.0 1}
 
-test optimise-proof-function {within 5 % of the minimum for 8 of 10 seeds with 10 % of the grid} -body {
-    set hits [proof::hits search [proof::function_space] proof::function_batch \
-        [proof::function_minimum] 409]
-    puts "test function: $hits of 10 seeds within 5 % of the minimum"
-    expr {$hits >= 8 ? "ok" : "$hits of 10"}
-} -result ok
-
-test optimise-proof-random {random search with the same budget does worse} -body {
-    set minimum [proof::function_minimum]
-    set descent [proof::hits search [proof::function_space] proof::function_batch $minimum 409]
-    set random [proof::hits random_search [proof::function_space] proof::function_batch $minimum 409]
-    expr {$random < 8 && $random < $descent ? "ok" : "random $random, descent $descent"}
-} -result ok
-
-# Proof on the recorded ring grid
+# Recorded grids
 
 set base [point::read [file join $root design sensor.point]]
 
 test optimise-ring-table {the recorded grid is whole} -body {
     dict size [proof::ring_table]
 } -result 60
-
-test optimise-proof-ring {within 5 % of the sweep's optimum for 8 of 10 seeds with half the grid} -body {
-    set table [proof::ring_table]
-    set optimum [dict get [proof::ring_optimum $table $base] F]
-    set hits [proof::hits search [evaluate::space ring_grid] [list proof::ring_batch $table $base] $optimum 30]
-    puts "ring grid: $hits of 10 seeds within 5 % of the optimum"
-    expr {$hits >= 8 ? "ok" : "$hits of 10"}
-} -result ok
 
 # Copies of the recorded ring grid, cut or spoiled
 proc ring_lines {} {
@@ -421,8 +504,6 @@ test optimise-ring-table-column {a table without one of the figures fails} -body
     proof::ring_table [makeFile [join $lines \n] narrow_grid.csv]
 } -returnCodes error -match glob -result "proof: * has no column *"
 
-# Proof on the recorded split grid, against the specification's limits
-
 test optimise-split-table {the split grid straddles the limits} -body {
     set table [proof::grid_table split_grid]
     set results [proof::grid_batch split_grid $table [proof::unguarded $base] [dict keys $table]]
@@ -430,14 +511,151 @@ test optimise-split-table {the split grid straddles the limits} -body {
     expr {$feasible > 0 && $feasible < [dict size $table] ? "ok" : "$feasible feasible"}
 } -result ok
 
-test optimise-proof-split {within 5 % of the sweep's optimum for 8 of 10 seeds with half the grid} -body {
-    set table [proof::grid_table split_grid]
-    set unguarded [proof::unguarded $base]
-    set optimum [proof::grid_optimum split_grid $table $unguarded]
-    set hits [proof::hits search [evaluate::space split_grid] \
-        [list proof::grid_batch split_grid $table $unguarded] [dict get $optimum F] 30]
-    puts "split grid: $hits of 10 seeds within 5 % of the optimum"
-    expr {$hits >= 8 && [dict get $optimum feasible] ? "ok" : "$hits of 10"}
-} -result ok
+test optimise-grid-optima {the optima of the recorded grids, and the lower of two unequal scores in both orders} -body {
+    set ring [proof::scored_optimum [proof::scored ring_grid [proof::ring_table] $base]]
+    set split [proof::scored_optimum [proof::scored split_grid [proof::grid_table split_grid] \
+        [proof::unguarded $base]]]
+    set low {F 10.0 feasible 1 point a}
+    set high {F 11.0 feasible 1 point b}
+    list [dict get $ring point] [format %.1f [dict get $ring F]] [dict get $ring feasible] \
+        [dict get $split point] [format %.1f [dict get $split F]] [dict get $split feasible] \
+        [dict get [proof::scored_optimum [dict create a $low b $high]] point] \
+        [dict get [proof::scored_optimum [dict create b $high a $low]] point]
+} -result {{fn 4 Ln 0.5 Lp 0.15} 993.7 0 {Lh 0.35 La 7 Lb 4} 131.3 1 a a}
+
+# The verdict
+
+test optimise-judge-bar {the descent must lead random search by three sigmas: just past and just short} -body {
+    # p = 0.5 over 200 seeds: sigma 0.0354, so the bar is a rate of 0.6061
+    lmap descent {121 122} {
+        set verdict [proof::judge $descent 100 200]
+        list [dict get $verdict holds] [format %.2f [dict get $verdict margin]]
+    }
+} -result {{0 2.97} {1 3.11}}
+
+test optimise-judge-order {unequal rates in both orders} -body {
+    lmap pair {{122 100} {100 122}} {
+        set verdict [proof::judge {*}$pair 200]
+        list [dict get $verdict holds] [format %.2f [dict get $verdict margin]]
+    }
+} -result {{1 3.11} {0 -3.19}}
+
+test optimise-judge-certain {random search that never or always hits} -body {
+    # With sigma 0 the descent must still do better, never merely as well
+    lmap pair {{0 0} {1 0} {200 200} {199 200}} {
+        set verdict [proof::judge {*}$pair 200]
+        list [dict get $verdict holds] [dict get $verdict margin]
+    }
+} -result {{0 0.0} {1 Inf} {0 0.0} {0 -Inf}}
+
+test optimise-judge-garbled {hit counts that are no whole number of the seeds} -body {
+    lmap pair {{201 100} {100 -1} {1.5 100} {{} 100}} {
+        catch {proof::judge {*}$pair 200} message
+        set message
+    }
+} -result {{proof: descent hits 201 must be a whole number from 0 to 200} {proof: random hits -1 must be a whole number from 0 to 200} {proof: descent hits 1.5 must be a whole number from 0 to 200} {proof: descent hits  must be a whole number from 0 to 200}}
+
+test optimise-hit {within 5 % of the optimum, just past and just inside, and for a negative optimum} -body {
+    list [proof::hit 105.0 100.0] [proof::hit 105.001 100.0] [proof::hit -95.0 -100.0] [proof::hit -94.9 -100.0]
+} -result {1 0 1 0}
+
+test optimise-seed-lists {the proof's seeds and the seeds that choose settings} -body {
+    set both [concat $proof::seeds $proof::tuning_seeds]
+    list [llength $proof::seeds] [llength [lsort -unique $proof::seeds]] [llength $proof::tuning_seeds] \
+        [llength [lsort -unique $both]] [llength [lmap seed $both {optimise::generator $seed}]]
+} -result {200 200 200 400 400}
+
+# Cases of the proof, built once
+proc proof_case {name} {
+    global base
+    if {![info exists ::cases]} {
+        set ::cases [proof::cases $base]
+    }
+    return [dict get $::cases $name]
+}
+
+proc proof_verdict {name} {
+    set verdict [proof::rates [proof_case $name] $proof::seeds]
+    set line [proof::line $name $verdict [llength $proof::seeds]]
+    puts $line
+    return [expr {[dict get $verdict holds] ? "holds" : $line}]
+}
+
+# The step's scale, chosen on the tuning seeds (runs/step_scale.csv)
+
+test optimise-best-scale {the scale with the largest least margin, in both orders} -body {
+    set rows {}
+    foreach {scale margins} {1.0 {5.0 2.0} 0.5 {3.0 2.5} 0.25 {9.0 -1.0}} {
+        foreach margin $margins {
+            lappend rows [dict create scale $scale margin_sigma $margin]
+        }
+    }
+    list [proof::best_scale $rows] [proof::best_scale [lreverse $rows]]
+} -result {0.5 0.5}
+
+proc scale_lines {} {
+    global root
+    return [split [string trim [spice::slurp [file join $root runs step_scale.csv]]] \n]
+}
+
+test optimise-scale-record-garbled {a garbled record of the scales fails} -body {
+    set lines [scale_lines]
+    set row [split [lindex $lines 3] ,]
+    lset row 4 [lindex $row 4]x
+    lset lines 3 [join $row ,]
+    proof::scale_record [makeFile [join $lines \n] garbled_scale.csv]
+} -returnCodes error -match glob -result "proof: *: descent_hits = '*x' is not a number"
+
+test optimise-scale-record-short {a record with a field missing, no rows or no file fails} -body {
+    set lines [scale_lines]
+    lset lines 3 [join [lrange [split [lindex $lines 3] ,] 0 end-1] ,]
+    lmap path [list [makeFile [join $lines \n] short_scale.csv] \
+        [makeFile [join [lrange [scale_lines] 0 1] \n] empty_scale.csv] \
+        [file join [temporaryDirectory] no_scale.csv]] {
+        catch {proof::scale_record $path} message
+        string map [list $path PATH] $message
+    }
+} -match glob -result {{proof: PATH has a row of 9 fields, not 10: *} {proof: PATH holds no rows} {proof: can't read PATH}}
+
+test optimise-scale-record-current {the record of the scales is current, and the setting is its choice} -body {
+    set rows [proof::scale_record [file join $root runs step_scale.csv]]
+    set stale {}
+    set random [dict create]
+    foreach row $rows {
+        set case [proof_case [dict get $row case]]
+        set name [dict get $row case]
+        if {![dict exists $random $name]} {
+            dict set random $name [proof::hits random_search $case $proof::tuning_seeds]
+        }
+        set descent [proof::hits search $case $proof::tuning_seeds -scale [dict get $row scale]]
+        if {$descent != [dict get $row descent_hits] || [dict get $random $name] != [dict get $row random_hits]} {
+            lappend stale "[dict get $row scale] $name: $descent and [dict get $random $name]"
+        }
+    }
+    list [llength $rows] [lsort -unique [lmap row $rows {dict get $row scale}]] $stale \
+        [expr {[proof::best_scale $rows] == [dict get $optimise::settings scale]}]
+} -result {15 {0.25 0.5 1.0} {} 1}
+
+# The proof by hit rates, on the proof's own seeds, at a sizing run's settings
+
+test optimise-proof-function {the descent beats random search on the test function at 10 % of its grid} -body {
+    proof_verdict "test function at 10 %"
+} -result holds
+
+test optimise-proof-ring {the descent beats random search on the ring grid at half the grid} -body {
+    proof_verdict "ring grid at half"
+} -result holds
+
+test optimise-proof-ring-quarter {the descent beats random search on the ring grid at a quarter of the grid} -body {
+    proof_verdict "ring grid at a quarter"
+} -result holds
+
+test optimise-proof-split {the descent beats random search on the split grid at half the grid} -body {
+    proof_verdict "split grid at half"
+} -result holds
+
+test optimise-proof-split-quarter {the descent beats random search on the split grid at a quarter of the grid} -body {
+    proof_verdict "split grid at a quarter"
+} -result holds
 
 cleanupTests
