@@ -78,6 +78,17 @@ test wiring-no-junctions {ad, as, pd and ps zeroed, w and l kept} -body {
     list [removed $text [join $after \n]] [lindex [lsearch -inline $after X0*]]
 } -result {{X0 X1 X2} {X0 s1__x fb__a_1_2t0 xinv1_foot vss__label3xt0 sky130_fd_pr__nfet_01v8 ad=0 pd=0 as=0 ps=0 w=0.42 l=0.5}}
 
+test wiring-nodes {each net's wiring with its part to each rail, in the ring's order} -body {
+    lmap row [wiring::nodes $text $source 3] {
+        lassign $row name kind total vss vdd
+        list $name $kind [format %.0f $total] [format %.0f $vss] [format %.0f $vdd]
+    }
+} -result {{fb feedback 7 1 2} {ring_out {buffer output} 256 256 0} {s1 {NAND output} 20 0 0} {s2 {stage output} 512 0 0} {xinv1_foot foot 96 32 0} {xinv1_head head 64 0 0} {vbp bias 128 0 0} {vbn bias 128 0 0} {en other 512 0 0} {fbx other 24 8 0}}
+
+test wiring-kinds {} -body {
+    lmap name {fb s1 s2 s12 xinv3_foot xinv3_head vbp vbn ring_out en} {wiring::kind $name}
+} -result {feedback {NAND output} {stage output} {stage output} foot head bias bias {buffer output} other}
+
 test wiring-no-ring {a netlist of another cell} -body {
     wiring::rewrite [spice::slurp [file join $cases no_ring.spice]] no_ring.spice no_wiring_c
 } -returnCodes error -result {no_ring.spice holds no .subckt ring}
