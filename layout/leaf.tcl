@@ -151,6 +151,52 @@ proc ::leaf::poly_contact {x y} {
     rect pc [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# Input pad at a cell's left edge: li over the gate bus's poly contact,
+# with metal1 on an mcon so that the wire from the last stage can land on it
+proc ::leaf::input_pad {} {
+    set levels [levels]
+    dict with levels {}
+    set middle [expr {($bus1 + $bus2) / 2.0}]
+    poly_contact 0.275 $middle
+    rect locali 0 $bus1 0.44 $bus2
+    rect mcon 0.115 [expr {$middle - 0.085}] 0.285 [expr {$middle + 0.085}]
+    rect metal1 0 [expr {$middle - 0.145}] 0.345 [expr {$middle + 0.145}]
+    return [list 0 [expr {$middle - 0.145}] 0.345 [expr {$middle + 0.145}]]
+}
+
+# Output on metal1 at the middle of the row: an mcon on each drain strap at
+# the middle height, and one metal1 track from the drains to x_to (a cell
+# edge). Returns the track's box.
+proc ::leaf::output_track {boxes x_to} {
+    set levels [levels]
+    dict with levels {}
+    set middle [expr {($bus1 + $bus2) / 2.0}]
+    set low $x_to
+    set high $x_to
+    foreach box $boxes {
+        lassign $box x1 - x2
+        set x [expr {($x1 + $x2) / 2.0}]
+        rect mcon [expr {$x - 0.085}] [expr {$middle - 0.085}] [expr {$x + 0.085}] [expr {$middle + 0.085}]
+        set low [expr {min($low, $x - 0.115)}]
+        set high [expr {max($high, $x + 0.115)}]
+    }
+    set track [list $low [expr {$middle - 0.145}] $high [expr {$middle + 0.145}]]
+    rect metal1 {*}$track
+    return $track
+}
+
+# Metal1 pad, via1 and metal2 pad on one centre at the middle of the row,
+# the metal2 stretched to x1 .. x2
+proc ::leaf::via1_at {x x1 x2} {
+    set levels [levels]
+    dict with levels {}
+    set middle [expr {($bus1 + $bus2) / 2.0}]
+    rect metal1 [expr {$x - 0.145}] [expr {$middle - 0.175}] [expr {$x + 0.145}] [expr {$middle + 0.175}]
+    rect via1 [expr {$x - 0.13}] [expr {$middle - 0.13}] [expr {$x + 0.13}] [expr {$middle + 0.13}]
+    rect metal2 [expr {$x - 0.155}] $bus1 [expr {$x + 0.155}] $bus2
+    rect metal2 [expr {min($x1, $x - 0.155)}] [expr {$middle - 0.085}] [expr {max($x2, $x + 0.155)}] [expr {$middle + 0.085}]
+}
+
 # Vertical li strap from a contact box to the height y. The li must pass
 # both ends of the contact by 0.08 in the direction it runs (li.5).
 proc ::leaf::strap {box y} {
@@ -208,18 +254,16 @@ proc ::leaf::inverter {name fn fp Ln Lp wn wp {through 0}} {
     # Gate bus and input contact
     set gate_end [expr {max([lindex $ngates end 1], [lindex $pgates end 1])}]
     rect poly 0.11 $bus1 $gate_end $bus2
-    set bus_middle [expr {($bus1 + $bus2) / 2.0}]
-    poly_contact 0.275 $bus_middle
-    rect locali 0 $bus1 0.44 $bus2
+    input_pad
 
-    # Sources to the rails, drains to the output bus
-    set first_drain $width
+    # Sources to the rails, drains to the output track
+    set drains {}
     foreach box $nboxes index [lsearch -all $nboxes *] {
         if {$index % 2 == 0} {
             strap $box $vss_top
         } else {
             strap $box $out2
-            set first_drain [expr {min($first_drain, [lindex $box 0])}]
+            lappend drains $box
         }
     }
     foreach box $pboxes index [lsearch -all $pboxes *] {
@@ -227,15 +271,15 @@ proc ::leaf::inverter {name fn fp Ln Lp wn wp {through 0}} {
             strap $box $vdd_bottom
         } else {
             strap $box $out1
-            set first_drain [expr {min($first_drain, [lindex $box 0])}]
+            lappend drains $box
         }
     }
-    rect locali $first_drain $out1 $width $out2
+    lassign [output_track $drains $width] - y1 - y2
 
     label_on vdd metal1 0 [lindex [get vdd_rail] 0] $width [lindex [get vdd_rail] 1] 3
     label_on vss metal1 0 [lindex [get vss_rail] 0] $width [lindex [get vss_rail] 1] 4
     label_on a locali 0 $bus1 0.44 $bus2 1
-    label_on y locali [expr {$width - 0.2}] $out1 $width $out2 2
+    label_on y metal1 [expr {$width - 0.2}] $y1 $width $y2 2
     return $width
 }
 
@@ -283,7 +327,8 @@ proc ::leaf::nand {name fn fp Ln Lp wn wp} {
 
     # Enable strap to the right of both rows
     set strap_x [expr {max($nend, $pend) + 0.35}]
-    set width [expr {$strap_x + 0.17 + 0.34 + 0.145 + $edge_margin}]
+    set handover_x [expr {$strap_x + 0.86}]
+    set width [expr {$handover_x + $edge_margin}]
     frame $width
 
     # Input a: middle bus over the A gates
@@ -297,8 +342,7 @@ proc ::leaf::nand {name fn fp Ln Lp wn wp} {
     set a_end 0
     foreach gate $a_gates {set a_end [expr {max($a_end, [lindex $gate 1])}]}
     rect poly 0.11 $bus1 $a_end $bus2
-    poly_contact 0.275 [expr {($bus1 + $bus2) / 2.0}]
-    rect locali 0 $bus1 0.44 $bus2
+    input_pad
 
     # Input b: low bus under the NMOS, high bus over the PMOS
     set b_start $width
@@ -343,13 +387,18 @@ proc ::leaf::nand {name fn fp Ln Lp wn wp} {
             set first_drain [expr {min($first_drain, [lindex $box 0])}]
         }
     }
+    # The output runs in li under the enable strap and goes up to metal2 at
+    # the right edge for the first stage's input track
     rect locali $first_drain $out1 $width $out2
+    set middle [expr {($bus1 + $bus2) / 2.0}]
+    rect mcon [expr {$handover_x - 0.085}] [expr {$middle - 0.085}] [expr {$handover_x + 0.085}] [expr {$middle + 0.085}]
+    via1_at $handover_x $handover_x $width
 
     label_on vdd metal1 0 [lindex [get vdd_rail] 0] $width [lindex [get vdd_rail] 1] 4
     label_on vss metal1 0 [lindex [get vss_rail] 0] $width [lindex [get vss_rail] 1] 5
     label_on a locali 0 $bus1 0.44 $bus2 1
     label_on b metal1 [expr {$via_x - 0.145}] $strap_y1 [expr {$via_x + 0.145}] $strap_y2 2
-    label_on y locali [expr {$width - 0.2}] $out1 $width $out2 3
+    label_on y metal2 [expr {$width - 0.2}] $bus1 $width $bus2 3
     return [dict create width $width strap [list [expr {$via_x - 0.145}] $strap_y1 [expr {$via_x + 0.145}] $strap_y2]]
 }
 
@@ -439,21 +488,28 @@ proc ::leaf::starved {name switches point} {
     frame $width
     set buses [bias_buses $width 1]
 
-    # Input bus over the switch gates only
+    # Input: the gate bus over the switch gates ends in a poly contact just
+    # past them, and the input track comes in on metal2 from the right edge,
+    # clear of the foot and head bars on metal1
+    set gate_start [expr {min([lindex $ngates 0 0], [lindex $pgates 0 0])}]
     set gate_end [expr {max([lindex $ngates $fn-1 1], [lindex $pgates $fp-1 1])}]
-    rect poly 0.11 $bus1 $gate_end $bus2
-    poly_contact 0.275 [expr {($bus1 + $bus2) / 2.0}]
-    rect locali 0 $bus1 0.44 $bus2
+    set middle [expr {($bus1 + $bus2) / 2.0}]
+    set input_x [expr {$gate_end + 0.2}]
+    rect poly $gate_start $bus1 $input_x $bus2
+    poly_contact $input_x $middle
+    rect locali [expr {$input_x - 0.165}] $bus1 [expr {$input_x + 0.165}] $bus2
+    rect mcon [expr {$input_x - 0.085}] [expr {$middle - 0.085}] [expr {$input_x + 0.085}] [expr {$middle + 0.085}]
+    via1_at $input_x $input_x $width
 
-    # Rails, output bus, and the foot and head nodes on metal1
-    set first_drain $width
+    # Rails, output track, and the foot and head nodes on metal1
+    set drains {}
     foreach boxes [list $nboxes $pboxes] roles [list $nroles $proles] \
             rail [list $vss_top $vdd_bottom] out [list $out2 $out1] node {foot head} {
         set pads {}
         foreach box $boxes role $roles {
             if {$role eq "y"} {
                 strap $box $out
-                set first_drain [expr {min($first_drain, [lindex $box 0])}]
+                lappend drains $box
             } elseif {$role eq $node} {
                 lappend pads [metal_tap $box]
             } else {
@@ -464,10 +520,11 @@ proc ::leaf::starved {name switches point} {
         lassign [lindex $pads end] - - x2 y2
         rect metal1 $x1 $y1 $x2 $y2
     }
-    rect locali $first_drain $out1 $width $out2
+    lassign [output_track $drains 0] - y1 - y2
+    via1_at 0.3 0 0.3
 
-    label_on a locali 0 $bus1 0.44 $bus2 1
-    label_on y locali [expr {$width - 0.2}] $out1 $width $out2 2
+    label_on a metal2 [expr {$width - 0.2}] $bus1 $width $bus2 1
+    label_on y metal1 0 $y1 0.2 $y2 2
     label_on vbp metal1 {*}[dict get $buses vbp] 3
     label_on vbn metal1 {*}[dict get $buses vbn] 4
     label_on vdd metal1 0 [lindex [get vdd_rail] 0] $width [lindex [get vdd_rail] 1] 5

@@ -8,64 +8,122 @@ proc ::tile::place {cell instance x {y 0}} {
     identify $instance
 }
 
-# Local interconnect, contact, metal1 pad and via1 at a point on the middle bus
-proc ::tile::via_stack {x y} {
-    leaf::rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+# The upper row of the folded ring stands this far above the lower, so that
+# the two rows' vdd taps and their li keep their spacing (difftap.3, li.3).
+# Metal1 fills the gap between the two vdd rails.
+namespace eval ::tile {
+    variable row_gap 0.1
+}
+
+# A cell turned by a Magic orientation (h, v or 180), with its own origin
+# at (x, y) in the parent
+proc ::tile::place_turned {cell instance x y orientation} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [leaf::grid $x] [leaf::grid $y] $orientation
+    identify $instance
+}
+
+# Metal1 pad and via1 at a point, for a metal2 line down to a metal1 track
+proc ::tile::via1_pad {x y} {
     leaf::rect metal1 [expr {$x - 0.145}] [expr {$y - 0.175}] [expr {$x + 0.145}] [expr {$y + 0.175}]
     leaf::rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-# The NAND, S - 1 starved stages, the plain buffer and the bias cell in one
-# row. widths holds the drawn widths of ring_nand, the stage, ring_buffer and
-# ring_bias, and strap the NAND's enable strap. The bias buses pass over the
-# buffer into the bias cell.
+# Metal2 between two via1 pads on one x
+proc ::tile::metal2_riser {x y1 y2} {
+    via1_pad $x $y1
+    via1_pad $x $y2
+    leaf::rect metal2 [expr {$x - 0.155}] [expr {min($y1, $y2) - 0.165}] \
+        [expr {$x + 0.155}] [expr {max($y1, $y2) + 0.165}]
+}
+
+# The ring folded into two rows that share the vdd rail. The lower row holds
+# the NAND and the first half of the stages, mirrored so that each output
+# leaves at the right edge into the next stage's input track. The upper row
+# is turned over and runs back: the rest of the stages and then the buffer,
+# whose input is the feedback node. The feedback drops straight from the
+# buffer's input to the NAND's a input, and the bias cell closes the far end
+# of the lower row. widths holds the drawn widths of ring_nand, the stage,
+# ring_buffer and ring_bias, and strap the NAND's enable strap.
 proc ::tile::ring {point widths strap} {
     set stages [dict get $point S]
     set cell ring_inv_f[dict get $point fn]
     set stage_width [dict get $widths stage]
+    set buffer_width [dict get $widths buffer]
+    set height [leaf::get height]
+    set top [expr {2 * $height + $::tile::row_gap}]
+    lassign [leaf::get mid_bus] bus1 bus2
+    set middle [expr {($bus1 + $bus2) / 2.0}]
+    set upper_middle [expr {$top - $middle}]
+    set lower [expr {($stages - 1) / 2}]
     load ring -silent
     units internal
     snap internal
 
-    place ring_nand xnand 0
-    set x [dict get $widths nand]
-    for {set stage 1} {$stage < $stages} {incr stage} {
-        place $cell xinv$stage $x
+    # Upper row from the left: the buffer, then the last stage back to stage lower + 1
+    place_turned ring_buffer xbuf $buffer_width $top 180
+    set x $buffer_width
+    for {set stage [expr {$stages - 1}]} {$stage > $lower} {incr stage -1} {
+        place_turned $cell xinv$stage $x $top v
         set x [expr {$x + $stage_width}]
     }
-    set buffer_x $x
-    place ring_buffer xbuf $buffer_x
-    set bias_x [expr {$buffer_x + [dict get $widths buffer]}]
-    place ring_bias xbias $bias_x
-    set width [expr {$bias_x + [dict get $widths bias]}]
+    set upper_end $x
 
-    # Feedback from the last stage's output to the NAND's a input, on metal2
-    lassign [leaf::get mid_bus] bus1 bus2
-    set middle [expr {($bus1 + $bus2) / 2.0}]
-    leaf::rect locali -0.40 $bus1 0 $bus2
-    set start_x -0.225
-    set end_x [expr {$buffer_x - 0.215}]
-    via_stack $start_x $middle
-    via_stack $end_x $middle
-    leaf::rect metal2 [expr {$start_x - 0.155}] $bus1 [expr {$end_x + 0.155}] $bus2
+    # Lower row: the NAND's a input under the via of the last stage's output
+    set junction [expr {$buffer_width + 0.3}]
+    set nand_x [expr {$junction - 0.2}]
+    tile::place ring_nand xnand $nand_x
+    set x [expr {$nand_x + [dict get $widths nand]}]
+    for {set stage 1} {$stage <= $lower} {incr stage} {
+        place_turned $cell xinv$stage [expr {$x + $stage_width}] 0 h
+        set x [expr {$x + $stage_width}]
+    }
+    set lower_end $x
+    place ring_bias xbias $lower_end
+    set width [expr {$lower_end + [dict get $widths bias]}]
+
+    # Feedback: from the via at the last stage's output, beside the buffer's
+    # input, straight down to the NAND's a input
+    metal2_riser $junction $middle $upper_middle
+
+    # Middle of the ring: from the via at the last lower stage's output, up
+    # and back on metal2 to the first upper stage's input track, which ends
+    # at the upper row's far edge
+    set hop_x [expr {$lower_end - 0.3}]
+    leaf::rect metal2 [expr {$hop_x - 0.155}] $bus1 [expr {$hop_x + 0.155}] [expr {$top - $bus1}]
+    leaf::rect metal2 $upper_end [expr {$top - $bus2}] [expr {$hop_x + 0.155}] [expr {$top - $bus1}]
+
+    # The upper row's buses and vss rail reach over the bias cell and drop
+    # to the lower row's on metal2
+    lassign [leaf::get low_bus] low1 low2
+    lassign [leaf::get high_bus] high1 high2
+    lassign [leaf::get vss_rail] vss1 vss2
+    set vbn_x [expr {$lower_end + 1.2}]
+    set vbp_x [expr {$lower_end + 1.8}]
+    set vss_x [expr {$lower_end + 2.4}]
+    foreach {y1 y2 x} [list $low1 $low2 $vbn_x $high1 $high2 $vbp_x $vss1 $vss2 $vss_x] {
+        set reach [expr {$x + 0.15}]
+        leaf::rect metal1 $upper_end [expr {$top - $y2}] $reach [expr {$top - $y1}]
+        metal2_riser $x [expr {($y1 + $y2) / 2.0}] [expr {$top - ($y1 + $y2) / 2.0}]
+    }
 
     # Ports on metal
-    set out_x [expr {$bias_x - 0.215}]
-    leaf::rect mcon [expr {$out_x - 0.085}] [expr {$middle - 0.085}] [expr {$out_x + 0.085}] [expr {$middle + 0.085}]
-    leaf::rect metal1 [expr {$out_x - 0.145}] [expr {$middle - 0.145}] [expr {$out_x + 0.145}] [expr {$middle + 0.145}]
-    leaf::label_on ring_out metal1 [expr {$out_x - 0.145}] [expr {$middle - 0.145}] [expr {$out_x + 0.145}] [expr {$middle + 0.145}] 2
+    set out_y1 [expr {$upper_middle - 0.145}]
+    set out_y2 [expr {$upper_middle + 0.145}]
+    leaf::label_on ring_out metal1 0 $out_y1 0.2 $out_y2 2
 
     lassign $strap sx1 sy1 sx2 sy2
+    set sx1 [expr {$sx1 + $nand_x}]
+    set sx2 [expr {$sx2 + $nand_x}]
     set en_y [expr {($sy1 + $sy2) / 2.0}]
     leaf::rect metal1 $sx1 [expr {$en_y - 0.2}] $sx2 [expr {$en_y + 0.2}]
     leaf::label_on en metal1 $sx1 [expr {$en_y - 0.2}] $sx2 [expr {$en_y + 0.2}] 1
 
-    foreach {name rail index} {vdd vdd_rail 3 vss vss_rail 4} {
-        lassign [leaf::get $rail] y1 y2
-        leaf::rect metal1 0 $y1 $width $y2
-        leaf::label_on $name metal1 0 $y1 $width $y2 $index
-    }
-    return [dict create width $width out_x $out_x]
+    lassign [leaf::get vdd_rail] y1 y2
+    leaf::rect metal1 0 $y1 $upper_end [expr {$top - $y1}]
+    leaf::label_on vdd metal1 $nand_x $y1 $upper_end $y2 3
+    leaf::label_on vss metal1 $nand_x $vss1 $width $vss2 4
+    return [dict create width $width height $top out_y $upper_middle nand_x $nand_x]
 }
 
 # Counter: the TSPC first bit, the kit inverter that makes the active-low
@@ -175,11 +233,12 @@ proc ::tile::metal3_line {x1 y1 x2 y2} {
         [expr {max($x1, $x2) + 0.15}] [expr {max($y1, $y2) + 0.15}]
 }
 
-# Sensor: the ring and the counter abut in one row on the ring cells' row
-# plan, both 0.24 um low so that their vss rails lie on the kit rows'. The
-# register is turned upside down over the ripple row and shares its vdd
-# rail. Bit k runs on metal3 from the counter's q pad up to one of five
-# levels, across, and up to the register's d pad.
+# Sensor: the folded ring, mirrored so that its NAND end and ring_out face
+# the counter, and the counter in one row on the ring cells' row plan, both
+# 0.24 um low so that their vss rails lie on the kit rows'. The register is
+# turned upside down over the ripple row and shares its vdd rail. Bit k runs
+# on metal3 from the counter's q pad up to one of five levels, across, and
+# up to the register's d pad.
 proc ::tile::sensor {point ring nand tspc} {
     variable ::rows::counter_bit
     variable ::rows::register_bit
@@ -224,7 +283,7 @@ proc ::tile::sensor {point ring nand tspc} {
     load sensor -silent
     units internal
     snap internal
-    place ring xring 0 $drop
+    place_turned ring xring $ring_width $drop h
     place counter xcounter $counter_x
     box values 0 0 0 0
     getcell hold_register child 0 0 parent [leaf::grid $register_x] [leaf::grid $register_y] v
@@ -245,16 +304,23 @@ proc ::tile::sensor {point ring nand tspc} {
     metal3_stack $tie_x 0
     metal3_line $tie_x 0 $tie_x $tie_y
 
-    # Ring output to the counter clock, on metal2 over the TSPC
-    lassign [leaf::get mid_bus] bus1 bus2
-    set out_x [dict get $ring out_x]
-    set out_y [expr {($bus1 + $bus2) / 2.0 + $drop}]
+    # One n-well from the ring's upper row over the gap to the TSPC's, which
+    # would otherwise touch in a sliver
+    set well_top [expr {[dict get $ring height] - [leaf::get nwell_y] + $drop}]
+    leaf::rect nwell [expr {$ring_width - [dict get $ring nand_x]}] [expr {[leaf::get nwell_y] + $drop}] \
+        [expr {$ring_width + 0.3}] $well_top
+
+    # Ring output to the counter clock, on metal2 down the gap between the
+    # NAND and the TSPC
+    set out_x [expr {$ring_width - 0.1}]
+    set out_y [expr {[dict get $ring out_y] + $drop}]
     lassign [dict get $tspc clk] x1 y1 x2 y2
     set clock_x [expr {$counter_x + $tspc_x + ($x1 + $x2) / 2.0}]
     set clock_y [expr {$tspc_y + ($y1 + $y2) / 2.0}]
     rows::via $out_x $out_y
     rows::via $clock_x $clock_y
-    leaf::rect metal2 [expr {$out_x - 0.16}] [expr {$out_y - 0.13}] [expr {$out_x + 0.16}] [expr {$clock_y + 0.13}]
+    leaf::rect metal2 [expr {$out_x - 0.16}] [expr {min($out_y, $clock_y) - 0.13}] \
+        [expr {$out_x + 0.16}] [expr {max($out_y, $clock_y) + 0.13}]
     rows::track $clock_y $out_x $clock_x
     leaf::label_on ring_out metal2 [expr {$out_x - 0.16}] [expr {$clock_y - 0.13}] [expr {$out_x + 0.16}] [expr {$clock_y + 0.13}]
 
@@ -300,6 +366,8 @@ proc ::tile::sensor {point ring nand tspc} {
 
     # Ports on metal
     lassign [dict get $nand strap] x1 y1 x2 y2
+    set nand_x [dict get $ring nand_x]
+    lassign [list [expr {$ring_width - $nand_x - $x2}] [expr {$ring_width - $nand_x - $x1}]] x1 x2
     leaf::rect metal1 $x1 [expr {$y1 + $drop}] $x2 [expr {$y2 + $drop}]
     leaf::label_on EN metal1 $x1 [expr {$y1 + $drop}] $x2 [expr {$y2 + $drop}] 1
     lassign [dict get $tspc clr] x1 y1 x2 y2
