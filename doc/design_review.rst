@@ -142,7 +142,7 @@ The plan was revised for the split-bias starved ring, and one more reviewer read
 Revision 3
 ----------
 
-One more reviewer read revision 3 of the plan, which folds the ring, makes the bias topology a variable, adds the estimated mode and repairs the optimiser's step and proof. Its findings carry no severity. R20 to R23 join this table with the parts that cover them.
+One more reviewer read revision 3 of the plan, which folds the ring, makes the bias topology a variable, adds the estimated mode and repairs the optimiser's step and proof. Its findings carry no severity.
 
 .. list-table::
    :header-rows: 1
@@ -152,6 +152,22 @@ One more reviewer read revision 3 of the plan, which folds the ring, makes the b
      - Failing case
      - Fix
      - Covered by
+   * - R20
+     - The estimated mode was to be held to extraction on frequency (2 %) and ratio (0.005) alone. The residual is about 25 k in C, so at sf a model exact at 0 and 100 C but 0.5 % high at 50 C moves k by 0.085 and the residual by about 2.1 C while passing both. The hold points were all split rings, while most of the grid is mixed.
+     - The hold also bounds the bow k (0.005) and the residual of the unrounded counts (0.15 C) at every corner, covers S 5, S 9 and both bias topologies, and a miss stops the study until the model is fitted again.
+     - Not built yet: the estimated mode and its hold against extraction are the next part of revision 3.
+   * - R21
+     - Lc and Ld exist only on mixed points, so a uniform restart lands on the split bias with p = 0.038, and with 14 restarts no descent is split with p = 0.58. The bias's index range of 1 also freezes it after the third step.
+     - The bias topology is not a descent variable. The search runs once for each topology on an equal share of the budget, and the best points are compared.
+     - Not built yet: the mixed bias and the bias topology on the grid come with the mixed ``ring_bias``, and the two searches with the sizing run of revision 3.
+   * - R22
+     - With the buffer at the far end from the NAND, the feedback node would run the second row again, about 2 fF at the drawn ring's 0.12 fF per um, twice a stage output's wiring. Tapping a far-end stage instead would leave ``ring_out`` high through the LOAD gap at some S.
+     - The buffer sits beside the last stage at the NAND end, and only the bias cell closes the far end.
+     - The folded ring places the buffer at the NAND end of the upper row, and the feedback drops from the last stage's output straight to the NAND's input a. ``tclsh benches/wiring.tcl --corner tt -j 2`` at commit ce8b18b (``runs/wiring-tt-nodes.csv``) gives the feedback node 2.35 fF of wiring, buffer input included, against 6.95 fF on the one-row ring and 2.52 fF on the heaviest stage output, the node that climbs from the lower row to the upper (Sensor ring design notes, Tiling). The buffer's input is still the last stage's output, so a stopped ring holds ``ring_out`` low at every S, and the sensor rows ``sensor_loads`` and ``sensor_hold_states`` hold on the folded ring.
+   * - R23
+     - The estimated mode adds junction areas and one capacitor a net but no nodes, so it costs what a schematic evaluation does, about 80 core-seconds at five corners against about 400 for an extracted one, not 15, and a study of 2,000 evaluations would take about 45 hours on four cores.
+     - The plan states about 80 core-seconds, the study's budget is sized from a measured evaluation, and cheaper screening is left to the designers.
+     - Not built yet: the estimated mode's cost is measured when it is built, and the sizing run of revision 3 takes its budget from it.
    * - R24
      - The step scale a was to be chosen from the proof's hit rates, on the seeds that then judge the proof. At half the ring grid random search hits with p = 0.5, so over 200 seeds the bar is 0.606, and a descent whose true rate is 0.57 passes with p of up to 0.48 when the best of four values of a is taken on those seeds.
      - a is chosen on a seed list of its own, every value tried is recorded with its rates, and the proof's fixed list judges once.
