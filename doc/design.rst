@@ -79,7 +79,7 @@ Cells
      - Both bias branches and the decoupling of each bias node to its own rail
    * - ring
      - en, ring_out, vdd, vss
-     - ring_nand, S - 1 copies of ring_inv_f{fn} in the loop, ring_buffer and ring_bias, with the feedback wire and the bias buses
+     - ring_nand, S - 1 copies of ring_inv_f{fn} in the loop, ring_buffer and ring_bias, folded into two rows, with the feedback and the middle of the loop on short risers and the upper row's buses dropped to the bias cell
 
 All leaf cells are 5.0 um high and share one row plan, so they abut left to right with their rails, taps and n-well joined. From the bottom edge:
 
@@ -99,8 +99,8 @@ All leaf cells are 5.0 um high and share one row plan, so they abut left to righ
      - n diffusion
      - NMOS fingers, 0.42 um wide
    * - 2.13 to 2.46
-     - poly, li
-     - Gate bus (input a) with its poly contact at the left edge, and the output bus on li to the right edge
+     - poly, li, metal1, metal2
+     - Gate bus (input a) and the signal tracks: in a starved stage the output on metal1 from its drains to the left edge and the input on metal2 from the right edge to a poly contact just past the switch gates; in the NAND and the buffer the input pad at the left edge and the output on li toward the right edge
    * - 2.80 to 3.64
      - p diffusion in the n-well
      - PMOS fingers, 0.84 um wide
@@ -113,7 +113,7 @@ All leaf cells are 5.0 um high and share one row plan, so they abut left to righ
 
 The rails take a tap contact and an mcon in turn on every fourth slot of 0.34 um. Every slot was used at first, but signoff extracts each rail as a mesh with a node at every contact, and the sparser rails leave 1658 resistors in the ring's RC netlist against 1883 (``signoff extract signoff/sensor.toml ring tspc_toggle`` before and after the change, at commit 72310a5). In throw-away runs of the whole ring bench at tt on the two extractions (not committed) the run took 190 s against 200 s, the count at 25 C moved from 779 to 778 and the residual from 0.316 to 0.315 C, and every other count stayed.
 
-Each cell's input pad meets the output bus of the cell on its left, so the tiler joins the stages by placing them side by side. The NAND's two b buses are joined by a metal1 strap at its right side, which carries the ``en`` label in the ring.
+Cells join by abutment. A starved stage gives its output at its left edge, on metal1 with a via up to metal2, and takes its input on metal2 at its right edge, so two stages side by side join where they meet, and a stage's input track carries the node across that stage. The NAND's output runs on li under its enable strap and goes up to metal2 at its right edge. The NAND and the buffer take their input at an li and metal1 pad at the left edge, which a riser on metal2 can land on. The NAND's two b buses are joined by a metal1 strap at its right side, which carries the ``en`` label in the ring.
 
 Starved stage
 ~~~~~~~~~~~~~
@@ -121,6 +121,8 @@ Starved stage
 The NMOS row holds the fn switch fingers and then the ff footer fingers on one diffusion, and the PMOS row the fp switch fingers and then the fh headers. Each switch shares its diffusion with the first finger of its starving device, and the contacts alternate so that the node between them (``foot`` on the NMOS row, ``head`` on the PMOS row) lies between the switch and the first footer or header. The other foot and head contacts are joined by a metal1 bar along their row. The footer gates hang from the vbn bus below the NMOS row and the header gates from the vbp bus above the PMOS row. Each bus is poly, tied at the cell's left edge to a metal1 bus over it that runs the whole width, so vbp and vbn run along the ring on metal1 from cell to cell. The switches' gates take the middle bus as in the plain inverter.
 
 At the present point a stage is 6.68 um wide (the GDS of ``make build`` at commit a3969b0), most of it the six footers. ring_inv_f1 to ring_inv_f4 are all drawn at the point's fp, Ln, Lp, fh, Lh, ff and Lf, and the ring uses ring_inv_f{fn}.
+
+Until revision 3 a stage took its input at a pad on its left edge and sent its output on an li bus from its drains, next to that pad, across its own width to the next stage. The li bus ran between the foot and head bars and over the gate bus, and each stage output carried 1.70 fF of wiring, a third of it to the two rails and the rest to the foot, head and bias nodes and the neighbouring outputs (``runs/wiring-one-row-tt-nodes.csv``). The output now leaves the drains on metal1 at the middle of the row toward the left edge, where the next stage's input sits, and the stage's own input comes in on metal2 from the right edge to a poly contact just past the switch gates. Every node still crosses one stage, since a stage's input and output both sit at its switch, but it crosses it on metal2, above the foot and head bars on metal1. A metal1 input track coupled 0.37 fF into the stage's own foot bar, a metal2 track of the bus's full height 0.16 fF, and a thin metal2 track 0.17 um high, as drawn, leaves 1.53 fF on each stage output. Metal3 was worse, at 1.76 fF, for its extra vias and wider lines (throw-away extractions of the three drawings at the carried point, not committed). So the stage outputs are 10 % lighter and not the third that revision 3 aimed at, since a stage's width, not its wiring style, sets the length that its node must cross.
 
 Bias cell
 ~~~~~~~~~
@@ -132,7 +134,69 @@ The study ran without decoupling. In throw-away schematic decks of the ring benc
 Tiling
 ~~~~~~
 
-The ring is the NAND, the six stages, the buffer and the bias cell in one row, 78.2 um long with its n-well (399 um2 by signoff's ``ring.area_um2``). The bias cell sits at the far end, so that the stages' buses pass over the buffer into it and no bias wire crosses a switching node. The feedback runs on metal2 over the row, from the last stage's output (the buffer's input pad) back to the NAND's a input, through li, mcon, metal1 and via1 at each end. The ports ``en``, ``ring_out``, ``vdd`` and ``vss`` are labelled on metal1 in the ring cell, ``ring_out`` at the buffer's output.
+The ring is folded into two rows of the row plan that share the vdd rail. The lower row holds the NAND and stages 1 to (S - 1)/2, each stage turned left to right so that it takes its input at its left edge, and then the bias cell. The upper row is turned upside down and runs back from the far end: stages (S + 1)/2 to S - 1 and, at the NAND end, the buffer turned end over end, whose input is the last stage's output. The upper row stands 0.1 um above the lower, so that the two rows' vdd taps and their li keep their spacing, and metal1 fills the gap between the two vdd rails. Between them, every node but two crosses one stage along its row, as above.
+
+The two other nodes climb from one row to the other on metal2. The feedback drops straight from the via at the last stage's output, beside the buffer's input, to the NAND's input pad below it, 5.5 um, with the NAND placed so that its pad lies under that via. The middle of the loop climbs from the last lower stage's output, at the far end, to the upper row and back along it to the first upper stage's input track. The NAND is 3.86 um wide and the buffer 1.98 um, so the lower row reaches 3.96 um further than the upper, and this node carries that step and both rows' crossing: 2.52 fF of wiring against 2.35 fF on the feedback (``runs/wiring-tt-nodes.csv``). So the feedback, buffer input included, carries less wiring than the heaviest stage output, as R22 of the plan's review asks. The stopped ring still holds ``ring_out`` low through the LOAD gap, since the buffer's input is the last stage's output at every S.
+
+The bias cell closes the far end of the lower row, and its buses join the lower row's by abutment. The upper row's vbn and vbp buses and its outer vss rail run on metal1 over the bias cell and drop on metal2 to the lower row's, 1.2 to 2.4 um into the bias cell and clear of the middle node's riser. The ports ``en``, ``ring_out``, ``vdd`` and ``vss`` are labelled on metal in the ring cell, ``ring_out`` at the buffer's output at the NAND end.
+
+At the carried point (S 7) the ring is 57.9 um long and 10.2 um high, 590.8 um2 by signoff's ``ring.area_um2``, against 399.0 um2 in one row, since the 31.8 um bias cell now stands below an empty half of the upper row. A clone with S 5 and the carried sizes was drawn from the same procedures, clean in DRC and LVS, and run with ``signoff sim signoff/sensor.toml ring -j 5 --samples 0`` on a clone of commit 126da52:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f(0 C) (MHz)
+     - f(100 C) (MHz)
+     - Ratio
+     - Bow k
+     - Residual (C)
+     - Resolution (C/count)
+     - Ring power at 25 C (uW)
+   * - tt
+     - 308.6
+     - 261.3
+     - 1.181
+     - -0.017
+     - 0.43
+     - 0.529
+     - 58.1
+   * - ss
+     - 260.4
+     - 224.7
+     - 1.159
+     - -0.015
+     - 0.56
+     - 0.699
+     - 48.7
+   * - ff
+     - 360.5
+     - 298.7
+     - 1.207
+     - -0.000
+     - 0.16
+     - 0.405
+     - 70.6
+   * - sf
+     - 301.5
+     - 269.5
+     - 1.119
+     - -0.100
+     - 2.85
+     - 0.781
+     - 56.2
+   * - fs
+     - 305.7
+     - 248.5
+     - 1.230
+     - +0.034
+     - 0.90
+     - 0.439
+     - 59.0
+
+Two fewer stages raise the frequency by 37 % and bring the resolution near its limit at tt, but lower the ratio, since the NAND and the fixed wiring are a larger share of a shorter loop, and sf misses the ratio and the residual by more than at S 7. The five-stage tiling works, and the carried sizes alone do not close the rows there either.
+
+In the sensor the ring is turned left to right, so that its NAND end and ``ring_out`` face the counter, and an n-well over the gap joins the buffer's well to the TSPC's, which would otherwise touch in a sliver. ``ring_out`` runs down the gap on metal2 to the TSPC's clock. The sensor is 2059.3 um2 at S 7, 1991.5 um2 at S 5 and 2127.1 um2 at S 9 (``signoff run signoff/sensor.toml --only drc,lvs`` on clones of commit 126da52 with S set in ``design/sensor.point``, each clean in DRC and LVS on all 13 cells), against the 4000 um2 limit.
 
 Ring bench
 ----------
@@ -179,7 +243,7 @@ The ring bench's post script, ``benches/ring_post.tcl``, reads the deck's log an
 Figures after extraction
 ------------------------
 
-The extracted figures are from ``signoff run signoff/sensor.toml`` at commit a3969b0 on the RC-extracted ring and TSPC load, collected with ``bin/dawnring collect runs/ring-corners.csv``. The schematic figures are from ``bin/dawnring ring --schematic --corner CORNER`` at the same commit, the same bench on the committed schematics, which carry no junction areas and no wiring. Counts are in a 4 us window. Each cell gives the extracted figure, then the schematic one.
+Each cell gives the folded ring of revision 3, then the one-row ring of revision 2, then the schematic, all at the carried point. The folded figures are from ``signoff run signoff/sensor.toml`` at commit ce8b18b on the RC-extracted ring and TSPC load, collected with ``bin/dawnring collect runs/ring-corners.csv``. The one-row figures are from the signoff run of ``.ci/run`` at commit 1d821f7 (CI run time), collected the same way, and the schematic figures from ``bin/dawnring ring --schematic --corner CORNER`` at commit ce8b18b, the same bench on the committed schematics, which carry no junction areas and no wiring. Counts are in a 4 us window.
 
 .. list-table::
    :header-rows: 1
@@ -193,51 +257,55 @@ The extracted figures are from ``signoff run signoff/sensor.toml`` at commit a39
      - Resolution (C/count)
      - Ring power at 25 C (uW)
    * - tt
-     - 202.5 / 382.9
-     - 170.9 / 310.3
-     - 1.185 / 1.234
-     - -0.011 / +0.017
-     - 0.48 / 0.56
-     - 0.794 / 0.345
-     - 55.8 / 57.0
+     - 225.9 / 202.5 / 382.9
+     - 190.1 / 170.9 / 310.2
+     - 1.189 / 1.185 / 1.234
+     - -0.006 / -0.011 / +0.015
+     - 0.28 / 0.32 / 0.35
+     - 0.699 / 0.787 / 0.344
+     - 55.9 / 55.7 / 56.9
    * - ss
-     - 171.0 / 327.3
-     - 147.2 / 270.3
-     - 1.162 / 1.211
-     - -0.020 / +0.012
-     - 0.63 / 0.52
-     - 1.042 / 0.439
-     - 46.5 / 47.8
+     - 190.7 / 171.0 / 327.3
+     - 163.5 / 147.2 / 270.3
+     - 1.166 / 1.162 / 1.211
+     - -0.004 / -0.019 / +0.012
+     - 0.00 / 0.84 / 0.52
+     - 0.926 / 1.053 / 0.439
+     - 47.0 / 46.5 / 47.8
    * - ff
-     - 236.2 / 440.5
-     - 195.1 / 349.8
-     - 1.211 / 1.259
-     - +0.010 / +0.029
-     - 0.37 / 0.79
-     - 0.610 / 0.276
-     - 68.1 / 68.8
+     - 263.6 / 236.2 / 440.6
+     - 217.0 / 195.1 / 349.8
+     - 1.215 / 1.211 / 1.259
+     - +0.008 / +0.010 / +0.028
+     - 0.43 / 0.37 / 0.84
+     - 0.538 / 0.610 / 0.275
+     - 67.2 / 68.1 / 68.8
    * - sf
-     - 198.2 / 375.3
-     - 176.1 / 321.3
-     - 1.125 / 1.168
-     - -0.093 / -0.057
-     - 2.41 / 1.48
-     - 1.136 / 0.463
-     - 54.0 / 55.3
+     - 221.3 / 198.2 / 375.2
+     - 196.1 / 176.2 / 321.4
+     - 1.128 / 1.125 / 1.168
+     - -0.081 / -0.092 / -0.056
+     - 1.78 / 2.41 / 1.58
+     - 0.990 / 1.136 / 0.465
+     - 54.1 / 54.0 / 55.2
    * - fs
-     - 200.5 / 376.6
-     - 162.6 / 293.3
-     - 1.233 / 1.284
-     - +0.038 / +0.059
-     - 1.15 / 1.62
-     - 0.658 / 0.300
-     - 56.6 / 57.5
+     - 223.3 / 200.5 / 376.5
+     - 180.6 / 162.6 / 293.3
+     - 1.237 / 1.233 / 1.284
+     - +0.040 / +0.037 / +0.057
+     - 1.14 / 1.15 / 1.50
+     - 0.585 / 0.658 / 0.300
+     - 56.6 / 56.5 / 57.5
 
 The bow is k = (f0 + f100 - 2 f50) / (f0 - f100), printed by the post script as ``bow_k``. A pure parabola leaves a residual of about 25 k in C, and a positive k is a convex frequency curve.
 
-After extraction the ratio is met at every corner but sf (1.125), the residual at every corner but sf (2.41 C), and the resolution nowhere (0.794 C per count at tt, against 0.5). The count falls at every corner (smallest step 19 counts at sf), and the largest count, 944 at ff and 0 C, fits the 13-bit counter, so ``count_falls`` and ``count_fits`` are met. ``edge_gap_pct`` is 0 at every corner and in every sample, so ``ring_edges_agree`` and its samples row are met. The ring bench's even span of 10 periods (commit 591376f) moved counts across a whole count at some temperatures, so the signoff run of ``.ci/run`` at 54b168f reads residuals of 0.32 C at tt and 0.84 C at ss, and 0.787 C per count at tt (CI run time). The sf figures are unchanged.
+The fold raised every corner's frequency by 11 to 12 %, the ratio by 0.003 to 0.004 and the bow at tt, ss and sf by 0.005 to 0.015, since less of each node is a fixed load. That is not enough. The ratio is met at every corner but sf (1.128), the residual at every corner but sf (1.78 C against 2.41 C in one row), and the resolution nowhere (0.699 C per count at tt, against 0.5). The count falls at every corner (smallest step 23 counts at sf), and the largest count, 1054 at ff and 0 C, fits the 13-bit counter, so ``count_falls`` and ``count_fits`` are met. ``edge_gap_pct`` is 0 at every corner and in every sample, so ``ring_edges_agree`` and its samples row are met.
 
-Over the 30 mismatch samples at tt the ratio lies between 1.172 and 1.211, the residual between 0.00 and 1.21 C, the resolution between 0.699 and 0.870 C per count, the smallest step between 27 and 35 counts, and the trim error between 0.43 and 9.16 C. So ``frequency_ratio_mc`` and ``fit_residual_mc`` are met and ``resolution_mc`` is not. The trim uses the typical slope in ``design/sensor.point``, now the tt fit of this run (-0.794 C per count). At the corners it leaves 0.43 C at tt and 13 to 23 C elsewhere, where the corner's own slope is far from it. A 10 mV rise of the supply reads as -5.9 to -12.2 C.
+Over the 30 mismatch samples at tt the ratio lies between 1.159 and 1.210, the residual between 0.00 and 1.57 C, the resolution between 0.633 and 0.840 C per count and the smallest step between 27 and 39 counts. So ``frequency_ratio_mc`` is met, and ``fit_residual_mc`` misses in one sample: sample 24, with a bow of -0.061 and a ratio of 1.159, leaves 1.567 C, where the one-row ring's samples stayed under 1.21 C. Samples 14, 25 and 30 leave 1.25 to 1.44 C. The samples' bow spreads downward from the typical -0.006, as sf's does, and the fold took the margin that the one-row ring had there. ``resolution_mc`` is not met either. The trim uses the typical slope in ``design/sensor.point``, now the tt fit of this run (-0.698 C per count), while the run itself trimmed with the one-row ring's -0.794, which left 2.0 to 17.9 C over the samples. A 10 mV rise of the supply reads as -5.7 to -11.6 C.
+
+In the same signoff run every sensor row is met on the folded ring after RC extraction: the conversion power is 99.9 uW at tt and 27 C (92.3 uW on the one-row ring at 1d821f7), the sensor 2059.3 um2, the count error +0.25 to +0.27 at every corner at 0 and 100 C, each pass's two loads equal and bit 0 held in both states through the 1 us gap. The counter rows, which do not see the ring, read as before (full carry 9.48 ns at ss and 100 C).
+
+The one-row ring, in the signoff run of ``.ci/run`` at 54b168f, met ``fit_residual_mc`` with samples from 0.00 to 1.21 C and missed ``resolution_mc`` with 0.699 to 0.870 C per count. A five-stage clone of the folded ring is in Tiling below.
 
 Where the margin goes
 ~~~~~~~~~~~~~~~~~~~~~
@@ -313,6 +381,86 @@ Wiring capacitance on the switching nodes takes most of it. The feedback node ca
 A route on metal3 in place of metal2 gave the feedback node 5.85 fF against 5.95 fF in a capacitance-only extraction (a throw-away build at commit 72310a5), because fringe capacitance per micron is about the same on every layer, so only a shorter feedback wire or a stronger stage would win this back. For the sizing study this means more current per stage (more header and footer fingers, or shorter held-on devices), so that the same wiring is a smaller share of each node, with sf's bow and the resolution as the rows to aim at. The conversion power has room for it, at 92.2 uW against 250 uW (sensor bench at tt and 27 C, signoff run at commit 1b05bcd).
 
 The residual and the resolution also move with the counter's rounding. At 0.8 C per count, one count more or less at one temperature moves the residual by a few tenths of a degree (for example, the extracted variant with no capacitance on fb reads 0.00 C because its counts step by exactly 42).
+
+Wiring of the folded ring
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Revision 3 folds the ring (Tiling) to take the feedback wire off, and ``benches/wiring.tcl`` now also writes the wiring capacitance of every net of the ring. The tables come from ``tclsh benches/wiring.tcl --corner tt -j 4 --out runs/wiring-one-row-tt.csv`` at commit e8c4909 on the one-row ring and ``tclsh benches/wiring.tcl --corner tt -j 2`` at commit ce8b18b on the folded ring, both at the carried point (``runs/wiring-one-row-tt-nodes.csv`` and ``runs/wiring-tt-nodes.csv``, with the variants beside them). Each figure is the net's wiring in fF, then its part to vss and to vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - One row
+     - Folded
+   * - Feedback fb, the NAND's input a and the buffer's input
+     - 6.95 (3.01, 1.26)
+     - 2.35 (0.78, 0.85)
+   * - NAND output s1
+     - 1.32 (0.32, 0.41)
+     - 1.88 (0.53, 0.52)
+   * - Stage outputs s2, s3, s5, s6
+     - 1.70 to 1.71 (0.36, 0.42)
+     - 1.53 to 1.54 (0.40, 0.32)
+   * - Stage output s4, the middle of the loop
+     - 1.70 (0.36, 0.42)
+     - 2.52 (0.76, 0.50)
+   * - Foot nodes
+     - 1.18
+     - 1.11
+   * - Head nodes
+     - 0.57
+     - 0.55
+   * - vbp
+     - 24.38
+     - 25.70
+   * - vbn
+     - 29.29
+     - 30.78
+
+The feedback node now carries a third of its old wiring and less than the heaviest stage output, s4, which climbs from the lower row to the upper and carries the lower row's 3.96 um step. s1 carries the NAND's own li output and the first stage's input track. The other stage outputs are 10 % lighter (Starved stage). Summed net by net, the switching nodes carry 12.9 fF of wiring against 16.8 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - f(0 C) one row (MHz)
+     - f(0 C) folded (MHz)
+     - Resolution folded (C/count)
+   * - As extracted
+     - 202.5
+     - 225.9
+     - 0.699
+   * - Feedback without its capacitance
+     - 254.9
+     - 246.8
+     - 0.621
+   * - NAND and stage outputs without theirs
+     - 284.6
+     - 328.2
+     - 0.431
+   * - Foot and head nodes without theirs
+     - 206.8
+     - 228.8
+     - 0.685
+   * - vbp and vbn without theirs
+     - 213.2
+     - 238.2
+     - 0.654
+   * - Junction areas set to zero
+     - 211.5
+     - 237.0
+     - 0.654
+   * - No wiring capacitance at all
+     - 345.1
+     - 345.6
+     - 0.400
+   * - Schematic
+     - 382.9
+     - 382.9
+     - 0.344
+
+The fold took the ring from 202.5 to 225.9 MHz at tt and 0 C, and the resolution from 0.787 to 0.699 C per count. Revision 3 had put a feedback as short as a stage hop and stage outputs a third lighter at about 271 MHz. With the feedback short, the stage outputs are now what the wiring costs: without their 9.9 fF the ring would run at 328 MHz. Their length is the width of a stage, 6.68 um at the carried point, most of it the six footers, so a stage with more current for its width is what the sizing study has to find.
 
 Plain ring (revision 1)
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -949,7 +1097,7 @@ The sensor bench's time step also moves its ring. With steps of at most 0.2 ns t
 Planted faults
 --------------
 
-Each planted fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, with a ``[[fault]]`` entry in ``signoff/sensor.toml``. All five are caught in ``signoff run signoff/sensor.toml`` at commit 1b05bcd, starved_tspc with a count error of -2.73 at ff and 0 C. Its figures below were taken before the benches' change of time step and window (Counter bench, Time step), and a copy of commit d6e9bcb (the same benches and cells) with the patch applied reads -2.73 at ff and 0 C and +0.26 at tt and 27 C in ``signoff sim signoff/sensor.toml sensor``.
+Each planted fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, with a ``[[fault]]`` entry in ``signoff/sensor.toml``. All five are caught in ``signoff run signoff/sensor.toml`` at commit ce8b18b on the folded ring. There starved_tspc's copy reads -5.72 at ff and 0 C and +0.27 at tt and 27 C (``signoff sim signoff/sensor.toml sensor`` on a copy of the fold's drawing with the patch applied, at each point), so the folded ring's faster clock, 263.6 against 236.2 MHz at ff and 0 C, leaves the fault caught where it must be and counting within one count where it must not. Before the fold it was caught in the signoff run at commit 1b05bcd with a count error of -2.73 at ff and 0 C. Its figures below were taken before the benches' change of time step and window (Counter bench, Time step), and a copy of commit d6e9bcb (the same benches and cells) with the patch applied reads -2.73 at ff and 0 C and +0.26 at tt and 27 C in ``signoff sim signoff/sensor.toml sensor``.
 
 .. list-table::
    :header-rows: 1
@@ -958,7 +1106,7 @@ Each planted fault is a patch in ``tests/faults/`` that signoff applies to a cop
      - Patch changes
      - Caught by
    * - open_feedback
-     - The ring's metal2 feedback stops 1 um short of the via to the buffer input
+     - The folded ring's feedback riser on metal2 is left out, so the NAND's input a is open
      - lvs of ``ring``
    * - cut_spacing
      - A metal spacing in ``ring_nand`` below the rule
