@@ -56,6 +56,11 @@ proc main {arguments} {
     # Counts in the 4 us window
     set counts [calibrate::counts $frequencies]
     set fit [calibrate::fit $temperatures $counts]
+
+    # The same fit on the unrounded counts, which a model can be held to
+    # without the counter's rounding
+    set exact [lmap frequency $frequencies {expr {$frequency * $::calibrate::window}}]
+    set exact_fit [calibrate::fit $temperatures $exact]
     set trim [calibrate::trim $temperatures $counts $slope]
 
     # Reading change at 25 C for 10 mV more supply, taken on the unrounded
@@ -86,6 +91,7 @@ proc main {arguments} {
     puts [format "fit_offset = %.6g" [dict get $fit offset]]
     puts [format "fit_r2 = %.8f" [dict get $fit r2]]
     puts [format "residual_c = %.4f" [dict get $fit residual]]
+    puts [format "residual_raw_c = %.4f" [dict get $exact_fit residual]]
     puts [format "resolution_c = %.5f" [calibrate::resolution $temperatures $counts]]
     puts [format "trim_slope = %.6g" $slope]
     puts [format "trim_error_c = %.4f" [dict get $trim error]]

@@ -82,6 +82,30 @@ test ring-post-step-zero {a step of zero is printed as zero, not dropped} -body 
     figure [post [makeFile $text flat_step.log]] count_step_min
 } -result 0
 
+# The residual of the unrounded counts, f x 4 us
+
+test ring-post-raw-middle {a middle count 0.08 over the line, kept only unrounded} -body {
+    # 475.02 MHz is 1900.08 counts. The middle point of five moves the
+    # fit's mean by a fifth of that and leaves four fifths at 50 C, so
+    # 0.8 x 0.08 x 0.5 C per count = 0.032 C. The counter reads 1900.
+    set text [string map {"f_t50 = 4.7500000000e+08" "f_t50 = 4.7502000000e+08"} \
+        [spice::slurp [file join $cases good.log]]]
+    set figures [post [makeFile $text raw_middle.log]]
+    list [figure $figures residual_c] [figure $figures residual_raw_c]
+} -result {0.0000 0.0320}
+
+test ring-post-raw-rounding {a count rounded down leaves a residual that the unrounded fit has not} -body {
+    set text [string map {"f_t0 = 5.0000000000e+08" "f_t0 = 4.9999990000e+08"} \
+        [spice::slurp [file join $cases good.log]]]
+    set figures [post [makeFile $text raw_rounding.log]]
+    list [figure $figures count_t0] [figure $figures residual_c] [figure $figures residual_raw_c]
+} -result {1999 0.2016 0.0001}
+
+test ring-post-raw-bowed {integer counts give the same residual both ways} -body {
+    set figures [post bowed.log]
+    expr {[figure $figures residual_c] == [figure $figures residual_raw_c] && [figure $figures residual_c] > 1}
+} -result 1
+
 # Bit 0 against the ring. Each gap log is good.log with the bit-0 rates
 # changed as its test says.
 
