@@ -16,6 +16,12 @@ namespace eval ::evaluate {
     variable deck_figures {f_t0 f_t25 f_t100 f_ratio power_uw}
     variable post_figures {count_t0 count_t25 count_t50 count_t75 count_t100 count_step_min
         residual_c resolution_c}
+
+    # Figures that an evaluation prints beside them for the estimated mode's
+    # hold against extraction, which the search and its records do not read
+    variable hold_figures {bow_k residual_raw_c}
+
+    variable modes {schematic estimated extracted}
 }
 
 # Design points
@@ -140,6 +146,20 @@ proc ::evaluate::schematic_cells {point_file folder} {
     return [lmap cell $cells {file join $folder cells $cell.spice}]
 }
 
+# The schematics with each finger's junctions and each net's wiring from
+# the fitted model (design/wiring.model), written into the run folder
+proc ::evaluate::estimated_cells {point_file folder} {
+    variable root
+    set failed [catch {
+        exec tclsh [file join $root layout estimate.tcl] $point_file [file join $folder cells] 2>@1
+    } message]
+    if {$failed} {
+        error "evaluate: estimated netlists at $point_file failed: $message"
+    }
+    set point [point::read $point_file]
+    return [lmap cell [point::ring_cells $point] {file join $folder cells $cell.spice}]
+}
+
 # Draws the leaf cells, the ring and the TSPC load at the point with Magic,
 # and extracts them with resistance and capacitance through signoff's own
 # extraction, so that every evaluation sees its own wiring as sign-off does.
@@ -204,17 +224,18 @@ proc ::evaluate::run {point_file folder corners {mode schematic} {workers 1}} {
     variable root
     variable deck_figures
     variable post_figures
+    variable hold_figures
+    variable modes
     foreach corner $corners {
         if {$corner ni {tt ss ff sf fs}} {
             error "evaluate: unknown corner '$corner'"
         }
     }
-    file mkdir $folder
-    switch -- $mode {
-        schematic {set cells [schematic_cells $point_file $folder]}
-        extracted {set cells [extracted_cells $point_file $folder]}
-        default {error "evaluate: unknown mode '$mode' (schematic or extracted)"}
+    if {$mode ni $modes} {
+        error "evaluate: unknown mode '$mode' (schematic, estimated or extracted)"
     }
+    file mkdir $folder
+    set cells [${mode}_cells $point_file $folder]
     set body [spice::body [file join $root benches ring.sp]]
     set jobs {}
     foreach corner $corners {
@@ -232,7 +253,7 @@ proc ::evaluate::run {point_file folder corners {mode schematic} {workers 1}} {
         set posted [exec tclsh [file join $root benches ring_post.tcl] \
             [file join $folder $corner run.log] $point_file 2>@1]
         set printed [spice::figures $posted]
-        foreach name $post_figures {
+        foreach name [concat $post_figures $hold_figures] {
             dict set figures ${name}_$corner [spice::figure $printed $name]
         }
     }
