@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Guard bands of the optimiser's constraints from a signoff run's 30 mismatch samples of the ring bench
+# Guard bands of the optimiser's constraints from the mismatch samples of the ring bench
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
@@ -7,7 +7,6 @@ package require dawnring::spice
 
 # The counter's speed limit, which f_ff_max keeps three sigmas of f(0 C) under
 set ceiling 1.5e9
-set samples 30
 
 proc fail {message} {
     puts stderr "guard: $message"
@@ -30,9 +29,16 @@ proc mean {values} {
 }
 
 proc main {arguments} {
-    global ceiling samples
+    global ceiling
+    set samples 30
+    if {[lindex $arguments 0] eq "--samples"} {
+        set arguments [lassign $arguments - samples]
+        if {![string is integer -strict $samples] || $samples < 2} {
+            error "--samples '$samples' must be a whole number of at least 2"
+        }
+    }
     if {[llength $arguments] != 1} {
-        fail "usage: guard.tcl FOLDER (a signoff run's spec/ring folder, or the folder above it)"
+        fail "usage: guard.tcl ?--samples N? FOLDER (a signoff run's spec/ring folder, the folder above it, or a folder of benches/estimated_samples.tcl)"
     }
     set folder [lindex $arguments 0]
     if {[file isdirectory [file join $folder spec ring]]} {

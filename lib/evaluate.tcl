@@ -20,6 +20,7 @@ namespace eval ::evaluate {
     # Figures that an evaluation prints beside them for the estimated mode's
     # hold against extraction, which the search and its records do not read
     variable hold_figures {bow_k residual_raw_c}
+    variable hold_deck_figures {f_t50 f_t75}
 
     variable modes {schematic estimated extracted}
 }
@@ -225,6 +226,7 @@ proc ::evaluate::run {point_file folder corners {mode schematic} {workers 1}} {
     variable deck_figures
     variable post_figures
     variable hold_figures
+    variable hold_deck_figures
     variable modes
     foreach corner $corners {
         if {$corner ni {tt ss ff sf fs}} {
@@ -247,7 +249,7 @@ proc ::evaluate::run {point_file folder corners {mode schematic} {workers 1}} {
     set figures [dict create]
     foreach corner $corners log $logs {
         set printed [spice::figures $log]
-        foreach name $deck_figures {
+        foreach name [concat $deck_figures $hold_deck_figures] {
             dict set figures ${name}_$corner [spice::figure $printed $name]
         }
         set posted [exec tclsh [file join $root benches ring_post.tcl] \

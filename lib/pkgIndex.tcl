@@ -4,3 +4,4 @@ package ifneeded dawnring::calibrate 1.0 [list source [file join $dir calibrate.
 package ifneeded dawnring::optimise 1.0 [list source [file join $dir optimise.tcl]]
 package ifneeded dawnring::pool 1.0 [list source [file join $dir pool.tcl]]
 package ifneeded dawnring::evaluate 1.0 [list source [file join $dir evaluate.tcl]]
+package ifneeded dawnring::hold 1.0 [list source [file join $dir hold.tcl]]

@@ -39,7 +39,7 @@ proc edit {path from to} {
 
 proc guard {folder} {
     global script
-    if {[catch {exec tclsh $script $folder 2>@1} output]} {
+    if {[catch {exec tclsh $script {*}$folder 2>@1} output]} {
         error [string trim [regsub {\nchild process exited abnormally$} $output ""]]
     }
     return $output
@@ -112,5 +112,23 @@ test guard-no-log {a sample without its post log fails} -body {
     file delete [file join $folder tt_sample_5 post.log]
     guard $folder
 } -returnCodes error -match glob -result "guard: *tt_sample_5/post.log: *"
+
+test guard-samples-count {--samples takes another count of samples} -body {
+    set folder [samples counted]
+    file copy [file join $folder tt_sample_3] [file join $folder tt_sample_31]
+    lindex [split [guard [list --samples 31 $folder]] \n] 0
+} -result "samples = 31"
+
+test guard-samples-short {--samples 31 over thirty folders fails} -body {
+    guard [list --samples 31 [samples short]]
+} -returnCodes error -match glob -result "guard: * holds 30 sample folders, not 31"
+
+test guard-samples-garbled {a count that is not a whole number fails} -body {
+    guard [list --samples 3O [samples garbled_count]]
+} -returnCodes error -result "guard: --samples '3O' must be a whole number of at least 2"
+
+test guard-samples-one {one sample has no sigma} -body {
+    guard [list --samples 1 [samples one]]
+} -returnCodes error -result "guard: --samples '1' must be a whole number of at least 2"
 
 cleanupTests
