@@ -56,6 +56,7 @@ set failed 0
 set unexpected {}
 set listed {}
 set accounts [dict create]
+set sources {}
 set files [lsort [glob -nocomplain -directory $here $pattern]]
 if {[llength $files] == 0} {
     puts "no test files in $here"
@@ -64,6 +65,9 @@ if {[llength $files] == 0} {
 
 foreach file $files {
     set name [file tail $file]
+    set channel [open $file]
+    append sources [read $channel] \n
+    close $channel
     set status [catch {exec [info nameofexecutable] $file 2>@1} output]
     set total [regexp -line -inline {^\S+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output]
     if {$total eq ""} {
@@ -104,7 +108,15 @@ foreach file $files {
 if {[dict size $misses]} {
     puts "Known misses (tests/known_misses):"
     dict for {test reason} $misses {
-        set seen [expr {$test in $listed ? "failed" : "passed now, remove from the list"}]
+        # a miss whose test is in none of the files run (a pattern chose
+        # others) was not run, so it is neither failed nor passed
+        if {$test in $listed} {
+            set seen failed
+        } elseif {[regexp "(^|\n)\\s*test\\s+[regsub -all {\W} $test {\\&}]\\s" $sources]} {
+            set seen "passed now, remove from the list"
+        } else {
+            set seen "not in the files run"
+        }
         puts "  $test: $reason ($seen)"
         if {[dict exists $accounts $test] && [dict get $accounts $test] ne ""} {
             puts [dict get $accounts $test]

@@ -33,6 +33,13 @@ test runner-listed {a listed miss is counted and printed with its result but doe
         [lindex [split [string trim $output] \n] end]
 } -result {0 1 {1 passed, 1 failed}}
 
+test runner-subset {a listed miss in a file that a pattern left out is said not to have run} -body {
+    set status [catch {exec [info nameofexecutable] [file join $root tests all.tcl] \
+        [file join $root tests cases runner subset] one.test 2>@1} output]
+    list $status [string match "*other-b: the case fails on purpose (not in the files run)*" $output] \
+        [string match "*one-b: the case passes although it is listed (passed now, remove from the list)*" $output]
+} -result {0 1 1}
+
 test runner-crash {a file that stops early fails the run} -body {
     run_all crash
 } -result {1 {0 passed, 1 failed}}

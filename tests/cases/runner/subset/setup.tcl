@@ -1,0 +1,2 @@
+package require tcltest
+namespace import ::tcltest::*
