@@ -159,6 +159,279 @@ proc ::fit::ring_measured {text stages} {
     return $measured
 }
 
+# Resistances
+
+# The resistors of an extraction as {from to ohms}, and each device's
+# drain, gate and source node with its type (n or p), from the lines of a
+# flattened cell
+proc ::fit::network {text} {
+    set resistors {}
+    set devices {}
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        set first [lindex $fields 0]
+        if {[string match -nocase r* $first] && [llength $fields] >= 4} {
+            set value [lindex $fields 3]
+            if {![spice::number $value]} {
+                error "fit: $first has value '$value'"
+            }
+            lappend resistors [list [lindex $fields 1] [lindex $fields 2] [expr {double($value)}]]
+        } elseif {[string match -nocase x* $first] && [string match sky130_fd_pr__*fet* [lindex $fields 5]]} {
+            lassign $fields name drain gate source - model
+            lappend devices [list $name [expr {[string match *nfet* $model] ? "n" : "p"}] $drain $gate $source]
+        }
+    }
+    return [list $resistors $devices]
+}
+
+# Effective resistance between every two of the given terminals of a
+# resistor network: the other nodes are eliminated one by one (fewest
+# neighbours first), and the reduced network is solved with the first
+# terminal grounded. Terminals must be connected. Returns a dict a,b -> ohms.
+proc ::fit::pair_resistances {resistors terminals} {
+    set links [dict create]
+    foreach resistor $resistors {
+        lassign $resistor from to ohms
+        if {$from eq $to} continue
+        set g [expr {1.0 / max($ohms, 1e-6)}]
+        foreach {x y} [list $from $to $to $from] {
+            set old [expr {[dict exists $links $x $y] ? [dict get $links $x $y] : 0.0}]
+            dict set links $x $y [expr {$old + $g}]
+        }
+    }
+    foreach terminal $terminals {
+        if {![dict exists $links $terminal]} {
+            error "fit: terminal $terminal is on no resistor"
+        }
+    }
+    # Eliminate the inner nodes
+    set inner [lmap node [dict keys $links] {expr {$node in $terminals ? [continue] : $node}}]
+    while {[llength $inner]} {
+        set best ""
+        foreach node $inner {
+            set degree [dict size [dict get $links $node]]
+            if {$best eq "" || $degree < $least} {
+                set best $node
+                set least $degree
+            }
+        }
+        set neighbours [dict get $links $best]
+        set total [tcl::mathop::+ 0.0 {*}[dict values $neighbours]]
+        dict unset links $best
+        foreach x [dict keys $neighbours] {
+            dict unset links $x $best
+        }
+        foreach {x gx} $neighbours {
+            foreach {y gy} $neighbours {
+                if {$x eq $y} continue
+                set old [expr {[dict exists $links $x $y] ? [dict get $links $x $y] : 0.0}]
+                dict set links $x $y [expr {$old + $gx * $gy / $total}]
+            }
+        }
+        set inner [lsearch -all -inline -not -exact $inner $best]
+    }
+    # Laplacian of the terminals with the first grounded, inverted by Gauss-Jordan
+    set rest [lrange $terminals 1 end]
+    set size [llength $rest]
+    for {set i 0} {$i < $size} {incr i} {
+        set x [lindex $rest $i]
+        for {set j 0} {$j < 2 * $size} {incr j} {
+            set m($i,$j) [expr {$j == $size + $i ? 1.0 : 0.0}]
+        }
+        set m($i,$i) [tcl::mathop::+ 0.0 {*}[dict values [dict get $links $x]]]
+        for {set j 0} {$j < $size} {incr j} {
+            set y [lindex $rest $j]
+            if {$i != $j && [dict exists $links $x $y]} {
+                set m($i,$j) [expr {-[dict get $links $x $y]}]
+            }
+        }
+    }
+    for {set column 0} {$column < $size} {incr column} {
+        if {abs($m($column,$column)) < 1e-15} {
+            error "fit: the terminals are not connected"
+        }
+        set pivot $m($column,$column)
+        for {set j 0} {$j < 2 * $size} {incr j} {
+            set m($column,$j) [expr {$m($column,$j) / $pivot}]
+        }
+        for {set i 0} {$i < $size} {incr i} {
+            if {$i == $column || $m($i,$column) == 0.0} continue
+            set factor $m($i,$column)
+            for {set j 0} {$j < 2 * $size} {incr j} {
+                set m($i,$j) [expr {$m($i,$j) - $factor * $m($column,$j)}]
+            }
+        }
+    }
+    set pairs [dict create]
+    foreach x $terminals i [concat -1 [lsearch -all $rest *]] {
+        foreach y $terminals j [concat -1 [lsearch -all $rest *]] {
+            if {$x eq $y} continue
+            set zxx [expr {$i < 0 ? 0.0 : $m($i,[expr {$size + $i}])}]
+            set zyy [expr {$j < 0 ? 0.0 : $m($j,[expr {$size + $j}])}]
+            set zxy [expr {$i < 0 || $j < 0 ? 0.0 : $m($i,[expr {$size + $j}])}]
+            dict set pairs $x,$y [expr {$zxx + $zyy - 2.0 * $zxy}]
+        }
+    }
+    return $pairs
+}
+
+# Each terminal's resistance to a common centre, the star that best gives
+# the pair resistances in least squares: with s_a the sum of a's pair
+# resistances and T terminals, x_a = (s_a - X) / (T - 2), X = sum s / (2T - 2).
+# Two terminals share their pair's resistance evenly.
+proc ::fit::star {pairs terminals} {
+    set count [llength $terminals]
+    if {$count < 2} {
+        error "fit: a star needs two terminals or more"
+    }
+    if {$count == 2} {
+        set half [expr {[dict get $pairs [join $terminals ,]] / 2.0}]
+        return [dict create [lindex $terminals 0] $half [lindex $terminals 1] $half]
+    }
+    set sums [dict create]
+    foreach x $terminals {
+        dict set sums $x [tcl::mathop::+ 0.0 {*}[lmap y $terminals {
+            expr {$x eq $y ? 0.0 : [dict get $pairs $x,$y]}
+        }]]
+    }
+    set whole [expr {[tcl::mathop::+ {*}[dict values $sums]] / (2.0 * $count - 2.0)}]
+    set star [dict create]
+    foreach x $terminals {
+        dict set star $x [expr {([dict get $sums $x] - $whole) / ($count - 2.0)}]
+    }
+    return $star
+}
+
+# What an extracted net is to a column on it, as estimate::net_role has it
+# for the cells' own nets
+proc ::fit::extracted_role {net} {
+    if {$net in {vdd vss}} {
+        return rail
+    }
+    if {[regexp {^(s\d+|fb|ring_out|en|vbp|vbn)$} $net]} {
+        return out
+    }
+    return inner
+}
+
+# Mean resistance of each kind of terminal of an extracted cell, as the
+# model's r_ keys: diffusion columns by device type and net role, and gates
+# on nets that switch. A column whose devices all have drain and source on
+# one node (decoupling) carries no current and is left out.
+proc ::fit::resistances {text} {
+    lassign [network $text] resistors devices
+    set by_net [dict create]
+    foreach resistor $resistors {
+        dict lappend by_net [wiring::net [lindex $resistor 0]] $resistor
+    }
+    # Each terminal node's kind
+    set kinds [dict create]
+    set carrying [dict create]
+    foreach device $devices {
+        lassign $device name type drain gate source
+        foreach node [list $drain $source] {
+            dict set kinds $node diffusion$type
+            if {$drain ne $source} {
+                dict set carrying $node 1
+            }
+        }
+        set net [wiring::net $gate]
+        if {$net ni {vdd vss vbp vbn} && (![dict exists $kinds $gate] || ![string match diffusion* [dict get $kinds $gate]])} {
+            dict set kinds $gate gate$type
+        }
+    }
+    set values [dict create]
+    dict for {net list} $by_net {
+        set terminals {}
+        dict for {node kind} $kinds {
+            if {[wiring::net $node] ne $net} continue
+            if {[string match diffusion* $kind] && ![dict exists $carrying $node]} continue
+            lappend terminals $node
+        }
+        # Terminals by connected piece of the net
+        foreach piece [pieces $list $terminals] {
+            if {[llength $piece] < 2} continue
+            set star [star [pair_resistances $list $piece] $piece]
+            dict for {node ohms} $star {
+                set kind [dict get $kinds $node]
+                set type [string index $kind end]
+                if {[string match gate* $kind]} {
+                    dict lappend values r_${type}_gate $ohms
+                } else {
+                    dict lappend values r_${type}_[extracted_role $net] $ohms
+                }
+            }
+        }
+    }
+    set model [dict create]
+    foreach key $::estimate::resistances {
+        if {![dict exists $values $key]} {
+            error "fit: the extraction has no terminal for $key"
+        }
+        set list [dict get $values $key]
+        dict set model $key [expr {[tcl::mathop::+ {*}$list] / double([llength $list])}]
+    }
+    return $model
+}
+
+# The terminals grouped by the connected pieces of a resistor list
+proc ::fit::pieces {resistors terminals} {
+    set parent [dict create]
+    foreach resistor $resistors {
+        lassign $resistor a b
+        foreach node [list $a $b] {
+            if {![dict exists $parent $node]} {
+                dict set parent $node $node
+            }
+        }
+        set ra [root_of parent $a]
+        set rb [root_of parent $b]
+        if {$ra ne $rb} {
+            dict set parent $ra $rb
+        }
+    }
+    set groups [dict create]
+    foreach terminal $terminals {
+        if {![dict exists $parent $terminal]} continue
+        dict lappend groups [root_of parent $terminal] $terminal
+    }
+    return [dict values $groups]
+}
+
+proc ::fit::root_of {name node} {
+    upvar 1 $name parent
+    while {[dict get $parent $node] ne $node} {
+        set node [dict get $parent $node]
+    }
+    return $node
+}
+
+# Coupling
+
+# The mean coupling in fF between the loop's neighbours in an extraction
+proc ::fit::adjacent {text stages} {
+    set pairs [dict create]
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {![string match -nocase c* [lindex $fields 0]]} continue
+        set value [lindex $fields 3]
+        if {![spice::number $value]} {
+            error "fit: [lindex $fields 0] has value '$value'"
+        }
+        set key [join [lsort [list [wiring::net [lindex $fields 1]] [wiring::net [lindex $fields 2]]]] ,]
+        dict set pairs $key [expr {([dict exists $pairs $key] ? [dict get $pairs $key] : 0.0) + $value * 1e15}]
+    }
+    set values {}
+    foreach pair [estimate::loop_pairs $stages] {
+        set key [join [lsort $pair] ,]
+        if {![dict exists $pairs $key]} {
+            error "fit: the extraction has no coupling between [join $pair { and }]"
+        }
+        lappend values [dict get $pairs $key]
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
 # Every coefficient and fixed term but the scale, from the extractions in a folder
 proc ::fit::terms {point extracted} {
     set leaves [dict create]
@@ -168,14 +441,16 @@ proc ::fit::terms {point extracted} {
     }
     set coefficients [stage_coefficients $point $leaves]
     set ring_path [file join $extracted ring.spice]
-    set measured [ring_measured [spice::slurp $ring_path] [dict get $point S]]
-    return [ring_terms $coefficients [estimate::lengths $point] $measured]
+    set ring_text [spice::slurp $ring_path]
+    set measured [ring_measured $ring_text [dict get $point S]]
+    return [dict merge [ring_terms $coefficients [estimate::lengths $point] $measured] \
+        [resistances $ring_text] [dict create adjacent [adjacent $ring_text [dict get $point S]]]]
 }
 
 proc ::fit::write_model {path model header} {
     set channel [open $path w]
     puts -nonewline $channel $header
-    foreach key [concat scale $::estimate::layers $::estimate::kinds] {
+    foreach key [concat scale $::estimate::layers $::estimate::kinds $::estimate::resistances $::estimate::couplings] {
         puts $channel [format "%s %.5g" $key [dict get $model $key]]
     }
     close $channel
@@ -268,8 +543,9 @@ proc ::fit::main {arguments} {
     set header "# Generated by tclsh benches/wiring_fit.tcl at $label: the wiring model of the estimated mode.\n"
     append header "# Fitted to signoff extract signoff/sensor.toml ring ring_inv_f1 .. ring_inv_f4 (RC) at design/sensor.point:\n"
     append header "# poly, li and metal1 in fF/um from the four stage cells, metal2 from the ring's middle node against its\n"
-    append header "# stage outputs, each kind's fixed term in fF from the ring's nets, and the scale on f(0 C) at tt in\n"
-    append header "# [file tail $corners_file] ([format %.4f [expr {$target / 1e6}]] MHz).\n"
+    append header "# stage outputs, each kind's fixed term in fF from the ring's nets, the coupling between neighbours of\n"
+    append header "# the loop in fF, each kind of terminal's resistance in ohms as the mean of its star arms in the ring's\n"
+    append header "# resistor networks, and the scale on f(0 C) at tt in [file tail $corners_file] ([format %.4f [expr {$target / 1e6}]] MHz).\n"
     write_model $out $model $header
     puts "wrote $out"
 }

@@ -15,6 +15,16 @@ namespace eval ::estimate {
     # and the fixed term of each kind of net (fF)
     variable layers {poly li metal1 metal2}
     variable kinds {stage_output nand_output middle feedback ring_out foot head vbp vbn crossing}
+
+    # Resistances in ohms: a diffusion column's contact and strap to its net,
+    # by device type and by what the net is (a rail, a node inside a stack
+    # such as foot or head, or any other net), and a gate's poly to its net
+    variable resistances {r_n_rail r_p_rail r_n_inner r_p_inner r_n_out r_p_out r_n_gate r_p_gate}
+
+    # Coupling in fF between each two neighbours of the loop (a stage's input
+    # and output), which switch in opposite senses, so that it counts twice
+    # as much as the same capacitance to ground
+    variable couplings {adjacent}
 }
 
 # Drawn widths
@@ -48,7 +58,8 @@ proc ::estimate::drawn {point} {
 
 # Area and perimeter of each column of a device row, split evenly between
 # the devices that share it. columns holds each column's net, devices each
-# finger's name in drawing order. Returns {name {net {area perimeter} ...}}.
+# finger's name in drawing order. Returns {name {net {area perimeter share}
+# ...}}, where share is the device's part of the column (1 or 0.5).
 proc ::estimate::row_junctions {devices columns width} {
     set count [llength $devices]
     if {[llength $columns] != $count + 1} {
@@ -62,7 +73,7 @@ proc ::estimate::row_junctions {devices columns width} {
             set columns_width [expr {$inner ? $::leaf::inner_column : $::leaf::end_column}]
             set share [expr {$inner ? 0.5 : 1.0}]
             lappend sides [lindex $columns $column] \
-                [list [expr {$share * $columns_width * $width}] [expr {$share * 2.0 * ($columns_width + $width)}]]
+                [list [expr {$share * $columns_width * $width}] [expr {$share * 2.0 * ($columns_width + $width)}] $share]
         }
         dict set junctions $name $sides
     }
@@ -94,26 +105,81 @@ proc ::estimate::junction_text {sides drain source} {
     return [format "ad=%.6g pd=%.6g as=%.6g ps=%.6g" $ad $pd $as $ps]
 }
 
+# What a net is to the resistance of a column on it: a rail, a node inside
+# a stack (a stage's foot or head, a NAND's stack), or any other net
+proc ::estimate::net_role {net} {
+    if {$net in {vdd vss}} {
+        return rail
+    }
+    if {$net in {foot head} || [string match stack* $net]} {
+        return inner
+    }
+    return out
+}
+
 # A cell's text from its schematic procedure with junctions on every
 # device. A device that no row names stands alone, with an end column on
-# each side, as a held-on device of the bias cell does.
-proc ::estimate::with_junctions {text junctions} {
+# each side, as a held-on device of the bias cell does. With a model, each
+# drain and source reaches its net through its column's resistance (twice
+# it for a device that shares the column, so that the two in parallel give
+# the column's own), and each gate on a net that switches (not a rail or a
+# bias node) through its poly's. A device with both ends on one net, a
+# decoupling finger, carries no current and takes no resistor, and a
+# resistance of zero is a plain connection.
+proc ::estimate::with_junctions {text junctions {model ""}} {
     set lines {}
+    set resistors {}
     foreach line [split $text \n] {
         set fields [regexp -all -inline {\S+} $line]
         if {[string match -nocase x* [lindex $fields 0]] && [string match sky130_fd_pr__* [lindex $fields 5]]} {
-            lassign $fields name drain - source - model
+            lassign $fields name drain gate source body model_name
             regexp {w=(\S+)} $line -> width
             if {[dict exists $junctions $name]} {
                 set sides [dict get $junctions $name]
             } else {
                 set sides [dict get [row_junctions [list $name] [list $drain $source] $width] $name]
             }
-            append line " " [junction_text $sides $drain $source]
+            set junction [junction_text $sides $drain $source]
+            if {$model ne "" && $drain ne $source} {
+                set type [expr {[string match *nfet* $model_name] ? "n" : "p"}]
+                set shares [dict create]
+                foreach {net side} $sides {
+                    dict set shares $net [lindex $side 2]
+                }
+                set pins {}
+                foreach pin [list $drain $source] end {d s} {
+                    set ohms [expr {[dict get $model r_${type}_[net_role $pin]] / [dict get $shares $pin]}]
+                    if {$ohms == 0} {
+                        lappend pins $pin
+                        continue
+                    }
+                    set node ${pin}_${name}_$end
+                    lappend resistors [format "rw_%s_%s %s %s %.6g" $name $end $pin $node $ohms]
+                    lappend pins $node
+                }
+                lassign $pins drain_node source_node
+                if {$gate ni {vdd vss vbp vbn} && [dict get $model r_${type}_gate] != 0} {
+                    set gate_node ${gate}_${name}_g
+                    lappend resistors [format "rw_%s_g %s %s %.6g" $name $gate $gate_node \
+                        [dict get $model r_${type}_gate]]
+                } else {
+                    set gate_node $gate
+                }
+                set line [join [concat $name $drain_node $gate_node $source_node [lrange $fields 4 end]] " "]
+            }
+            append line " " $junction
         }
         lappend lines $line
     }
-    return [join $lines \n]
+    set text [join $lines \n]
+    if {[llength $resistors] == 0} {
+        return $text
+    }
+    set index [string last ".ends" $text]
+    if {$index < 0} {
+        error "estimate: the cell has no .ends"
+    }
+    return "[string range $text 0 $index-1][join $resistors \n]\n[string range $text $index end]"
 }
 
 # Rows of the starved stage as leaf::starved draws them
@@ -340,8 +406,10 @@ proc ::estimate::lengths {point {widths ""}} {
 proc ::estimate::read_model {path} {
     variable layers
     variable kinds
+    variable resistances
+    variable couplings
     set model [point::pairs [point::slurp $path] $path]
-    foreach key [concat scale $layers $kinds] {
+    foreach key [concat scale $layers $kinds $resistances $couplings] {
         if {![dict exists $model $key]} {
             error "$path: missing key $key"
         }
@@ -354,8 +422,13 @@ proc ::estimate::read_model {path} {
         error "$path: scale must be positive"
     }
     foreach key [dict keys $model] {
-        if {$key ni [concat scale $layers $kinds]} {
+        if {$key ni [concat scale $layers $kinds $resistances $couplings]} {
             error "$path: unknown key $key"
+        }
+    }
+    foreach key [concat $resistances $couplings] {
+        if {[dict get $model $key] < 0} {
+            error "$path: $key must not be negative"
         }
     }
     return $model
@@ -380,6 +453,50 @@ proc ::estimate::with_capacitors {text capacitances scale} {
     set lines {}
     dict for {net farads} $capacitances {
         lappend lines [format "cw_%s %s vss %.6gf" $net $net [expr {$scale * $farads}]]
+    }
+    set index [string last ".ends" $text]
+    if {$index < 0} {
+        error "estimate: the cell has no .ends"
+    }
+    return "[string range $text 0 $index-1][join $lines \n]\n[string range $text $index end]"
+}
+
+# The loop's nets in order, NAND output first, and each two neighbours
+proc ::estimate::loop_pairs {stages} {
+    set loop {}
+    for {set stage 1} {$stage < $stages} {incr stage} {
+        lappend loop s$stage
+    }
+    lappend loop fb
+    set pairs {}
+    foreach a $loop b [concat [lrange $loop 1 end] [lindex $loop 0]] {
+        lappend pairs [list $a $b]
+    }
+    return $pairs
+}
+
+# The ring's wiring with each loop net's two couplings to its neighbours
+# taken out of its capacitance to ground, and the coupling capacitors, in
+# fF before the scale. The totals that the model gives stay as they were.
+proc ::estimate::split_couplings {capacitances stages adjacent} {
+    set pairs [loop_pairs $stages]
+    foreach pair $pairs {
+        foreach net $pair {
+            if {![dict exists $capacitances $net]} {
+                error "estimate: the wiring has no net $net"
+            }
+            dict set capacitances $net [expr {[dict get $capacitances $net] - $adjacent}]
+        }
+    }
+    return [list $capacitances [lmap pair $pairs {list {*}$pair $adjacent}]]
+}
+
+# A cell's text with coupling capacitors {a b fF} before its .ends, times the scale
+proc ::estimate::with_couplings {text couplings scale} {
+    set lines {}
+    foreach coupling $couplings {
+        lassign $coupling a b farads
+        lappend lines [format "cc_%s_%s %s %s %.6gf" $a $b $a $b [expr {$scale * $farads}]]
     }
     set index [string last ".ends" $text]
     if {$index < 0} {
@@ -426,21 +543,22 @@ proc ::estimate::main {point_file folder {model_file ""}} {
     set scale [dict get $model scale]
 
     set cell ring_inv_f$fn
-    set text [with_junctions [netlist::starved $cell $fn $point] [stage_rows $point $fn]]
+    set text [with_junctions [netlist::starved $cell $fn $point] [stage_rows $point $fn] $model]
     set text [with_capacitors $text [dict filter $wiring key foot head] $scale]
     write $folder $cell $point_file $model_file $text
     write $folder ring_nand $point_file $model_file \
-        [with_junctions [netlist::nand $fn $fp $Ln $Lp $wn $wp] [nand_rows $fn $fp $wn $wp]]
+        [with_junctions [netlist::nand $fn $fp $Ln $Lp $wn $wp] [nand_rows $fn $fp $wn $wp] $model]
     set buffer_l [point::fixed buffer_l]
     set buffer_fn [point::fixed buffer_fn]
     set buffer_fp [point::fixed buffer_fp]
     write $folder ring_buffer $point_file $model_file \
         [with_junctions [netlist::inverter ring_buffer $buffer_fn $buffer_fp $buffer_l $buffer_l $wn $wp] \
-            [inverter_rows $buffer_fn $buffer_fp $wn $wp]]
-    write $folder ring_bias $point_file $model_file [with_junctions [netlist::bias $point] [bias_rows $point]]
+            [inverter_rows $buffer_fn $buffer_fp $wn $wp] $model]
+    write $folder ring_bias $point_file $model_file [with_junctions [netlist::bias $point] [bias_rows $point] $model]
     set ring_nets [dict filter $wiring script {net -} {expr {$net ni {foot head}}}]
+    lassign [split_couplings $ring_nets $S [dict get $model adjacent]] ring_nets couplings
     write $folder ring $point_file $model_file \
-        [with_capacitors [netlist::ring $fn $S $topology] $ring_nets $scale]
+        [with_couplings [with_capacitors [netlist::ring $fn $S $topology] $ring_nets $scale] $couplings $scale]
     set tspc_file [file join $root design tspc.point]
     netlist::write $folder tspc_toggle $tspc_file [netlist::tspc_toggle [point::read_tspc $tspc_file]]
     return [lmap cell [point::ring_cells $point] {file join $folder $cell.spice}]

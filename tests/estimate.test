@@ -17,7 +17,7 @@ proc model_with {name from to} {
 
 test estimate-model {the committed model reads} -body {
     set model [estimate::read_model $model_file]
-    expr {[dict get $model scale] > 0 && [dict size $model] == 15}
+    expr {[dict get $model scale] > 0 && [dict size $model] == 24}
 } -result 1
 
 test estimate-model-missing {a model without its metal2 coefficient} -body {
@@ -37,13 +37,25 @@ test estimate-model-scale {a scale of zero} -body {
     estimate::read_model [model_with zero_scale {scale .*} "scale 0"]
 } -returnCodes error -match glob -result "*zero_scale.model: scale must be positive"
 
+test estimate-model-missing-resistance {a model without the NMOS gate's resistance} -body {
+    estimate::read_model [model_with no_gate {r_n_gate .*} ""]
+} -returnCodes error -match glob -result "*no_gate.model: missing key r_n_gate"
+
+test estimate-model-negative-resistance {a resistance below zero} -body {
+    estimate::read_model [model_with negative {r_p_rail .*} "r_p_rail -1"]
+} -returnCodes error -match glob -result "*negative.model: r_p_rail must not be negative"
+
+test estimate-model-negative-coupling {a coupling below zero} -body {
+    estimate::read_model [model_with negative_coupling {adjacent .*} "adjacent -0.001"]
+} -returnCodes error -match glob -result "*negative_coupling.model: adjacent must not be negative"
+
 test estimate-model-absent {no model file} -body {
     estimate::read_model [file join [temporaryDirectory] none.model]
 } -returnCodes error -match glob -result "point: can't read *none.model"
 
 # Junctions
 
-test estimate-row {three fingers on a row: ends whole, inner columns shared} -body {
+test estimate-row {three fingers on a row: ends whole, inner columns shared, each with its share} -body {
     set junctions [estimate::row_junctions {xa xb xc} {y vss y vss} 0.42]
     lmap name {xa xb} {
         lmap {net side} [dict get $junctions $name] {
@@ -51,10 +63,10 @@ test estimate-row {three fingers on a row: ends whole, inner columns shared} -bo
         }
     }
 } -result [list \
-    [list [list y [format %.4f [expr {$::leaf::end_column * 0.42}]] [format %.4f [expr {2 * ($::leaf::end_column + 0.42)}]]] \
-          [list vss [format %.4f [expr {0.5 * $::leaf::inner_column * 0.42}]] [format %.4f [expr {$::leaf::inner_column + 0.42}]]]] \
-    [list [list vss [format %.4f [expr {0.5 * $::leaf::inner_column * 0.42}]] [format %.4f [expr {$::leaf::inner_column + 0.42}]]] \
-          [list y [format %.4f [expr {0.5 * $::leaf::inner_column * 0.42}]] [format %.4f [expr {$::leaf::inner_column + 0.42}]]]]]
+    [list [list y [format %.4f [expr {$::leaf::end_column * 0.42}]] [format %.4f [expr {2 * ($::leaf::end_column + 0.42)}]] 1.0000] \
+          [list vss [format %.4f [expr {0.5 * $::leaf::inner_column * 0.42}]] [format %.4f [expr {$::leaf::inner_column + 0.42}]] 0.5000]] \
+    [list [list vss [format %.4f [expr {0.5 * $::leaf::inner_column * 0.42}]] [format %.4f [expr {$::leaf::inner_column + 0.42}]] 0.5000] \
+          [list y [format %.4f [expr {0.5 * $::leaf::inner_column * 0.42}]] [format %.4f [expr {$::leaf::inner_column + 0.42}]] 0.5000]]]
 
 test estimate-row-count {columns that do not match the fingers} -body {
     estimate::row_junctions {xa xb} {y vss} 0.42
@@ -72,6 +84,61 @@ test estimate-junction-foreign {a column of a net that the device does not touch
 test estimate-junction-one-net {a device with both ends on one net takes one column} -body {
     estimate::junction_text {vdd {0.1 1.0} vdd {0.2 2.0}} vdd vdd
 } -result "ad=0.1 pd=1 as=0 ps=0"
+
+# Resistors
+
+set resistive [dict create r_n_rail 300 r_p_rail 400 r_n_inner 180 r_p_inner 120 \
+    r_n_out 100 r_p_out 250 r_n_gate 50 r_p_gate 70]
+
+proc resistors {text} {
+    lsearch -all -inline [split $text \n] rw_*
+}
+
+test estimate-resistors-alone {a lone NMOS: each end through its column, the gate through its poly} -body {
+    set text ".subckt c a y vdd vss\nxn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends"
+    set out [estimate::with_junctions $text {} $resistive]
+    list [lindex [split $out \n] 1] [resistors $out]
+} -match glob -result {{xn1 y_xn1_d a_xn1_g vss_xn1_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=* as=* ps=*} {{rw_xn1_d y y_xn1_d 100} {rw_xn1_s vss vss_xn1_s 300} {rw_xn1_g a a_xn1_g 50}}}
+
+test estimate-resistors-shared {two PMOS sharing their middle column: twice its resistance each, the ends once} -body {
+    set text ".subckt c a y head vdd vss\nxp1 y a head vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\nxp2 y a head vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n.ends"
+    set junctions [estimate::row_junctions {xp1 xp2} {head y head} 0.84]
+    resistors [estimate::with_junctions $text $junctions $resistive]
+} -result {{rw_xp1_d y y_xp1_d 500} {rw_xp1_s head head_xp1_s 120} {rw_xp1_g a a_xp1_g 70} {rw_xp2_d y y_xp2_d 500} {rw_xp2_s head head_xp2_s 120} {rw_xp2_g a a_xp2_g 70}}
+
+test estimate-resistors-none {bias and rail gates, a decoupling finger, and a zero resistance take no resistor} -body {
+    set text ".subckt c vbn foot vdd vss\nxf1 foot vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5\nxc1 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4\n.ends"
+    set out [estimate::with_junctions $text {} [dict replace $resistive r_n_inner 0]]
+    list [lrange [split $out \n] 1 2] [resistors $out]
+} -match glob -result {{{xf1 foot vbn vss_xf1_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=*} {xc1 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=* pd=* as=0 ps=0}} {{rw_xf1_s vss vss_xf1_s 300}}}
+
+test estimate-resistors-without-model {no model, no resistor} -body {
+    set text ".subckt c a y vdd vss\nxn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends"
+    resistors [estimate::with_junctions $text {}]
+} -result {}
+
+test estimate-net-role {rails, nodes inside a stack, and the rest} -body {
+    lmap net {vdd vss foot head stack2 y a vbp} {estimate::net_role $net}
+} -result {rail rail inner inner inner out out out}
+
+# Coupling
+
+test estimate-loop-pairs {a ring of three stages: NAND output, one stage output, the feedback, and back} -body {
+    estimate::loop_pairs 3
+} -result {{s1 s2} {s2 fb} {fb s1}}
+
+test estimate-split-couplings {each loop net gives up two couplings to ground, the rest stays} -body {
+    lassign [estimate::split_couplings {s1 2.0 s2 3.0 fb 4.0 ring_out 1.0} 3 0.25] grounded couplings
+    list $grounded $couplings
+} -result {{s1 1.5 s2 2.5 fb 3.5 ring_out 1.0} {{s1 s2 0.25} {s2 fb 0.25} {fb s1 0.25}}}
+
+test estimate-split-couplings-missing {a loop net that the wiring lacks} -body {
+    estimate::split_couplings {s1 2.0 fb 4.0} 3 0.25
+} -returnCodes error -result "estimate: the wiring has no net s2"
+
+test estimate-couplings {coupling capacitors before .ends, scaled} -body {
+    estimate::with_couplings ".subckt c a b\n.ends" {{a b 0.5}} 2.0
+} -result ".subckt c a b\ncc_a_b a b 1f\n.ends"
 
 # Wiring
 
@@ -120,6 +187,8 @@ test estimate-hold-tt {estimated ring at tt against runs/ring-corners.csv} -body
     }
     set held [hold::compare $figures $extracted tt]
     dict get $held misses
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] hold_tt]
 } -result {}
 
 cleanupTests
