@@ -53,7 +53,8 @@ proc ::evaluate::label {variables} {
 proc ::evaluate::space {name} {
     switch -- $name {
         full {
-            # Every variable of the split grid that takes more than one value
+            # Every variable of the starved ring's grid that takes more than
+            # one value. The bias topology and Lc and Ld stay as the base has them.
             return [dict filter [point::grid split] script {name values} {
                 expr {[llength $values] > 1}
             }]
@@ -81,7 +82,7 @@ proc ::evaluate::space_base {name base} {
             return $base
         }
         ring_grid {
-            set sizes [concat topology {*}[lmap topology [point::topologies] {point::keys $topology}]]
+            set sizes [point::sizes]
             set point [dict filter $base script {key value} {expr {$key ni $sizes}}]
             return [dict merge $point [dict create topology plain S 5 fp 1 \
                 wn [point::values wn plain] wp [point::values wp plain]]]

@@ -3,8 +3,9 @@ package require Tcl 8.6
 package provide dawnring::point 1.0
 
 namespace eval ::point {
-    # Split-bias starved ring, the revision-2 grid. wn, wp, fa and fb are
-    # fixed by the leaf cells and the bias cell.
+    # Starved ring and its bias cell, the revision-3 grid. wn, wp, fa and fb
+    # are fixed by the leaf cells and the bias cell. The bias topology and the
+    # lengths that only the mixed bias has are in biases below.
     variable grids [dict create \
         split [dict create \
             S {5 7 9} \
@@ -16,7 +17,7 @@ namespace eval ::point {
             Lh {0.35 0.5 1.0 1.5 2.0} \
             ff {2 4 5 6 8} \
             Lf {0.5 1.0} \
-            La {4 5 6 7 8 10 12 14} \
+            La {4 5 6 7 8 10 12 14 16 20} \
             Lb {1.0 1.5 2 4 8} \
             wn {0.42} \
             wp {0.84} \
@@ -31,11 +32,22 @@ namespace eval ::point {
             wn {0.42} \
             wp {0.84}]]
 
-    # Devices that no grid varies: the ring's output buffer and the bias
-    # decoupling (fingers, width and length in um)
+    # Bias topologies of the starved ring and the lengths each one adds: the
+    # mixed bias's PMOS beside the held-on NMOS (Lc) and NMOS beside the
+    # held-on PMOS (Ld)
+    variable biases [dict create \
+        split {} \
+        mixed [dict create \
+            Lc {1.0 1.5 2 4 8} \
+            Ld {0.5 1 2 4 7}]]
+
+    # Devices that no grid varies: the ring's output buffer, the bias
+    # decoupling (fingers, width and length in um), and the lengths that
+    # ring_bias_mixed is drawn at when the point's bias is split
     variable fixed [dict create \
         buffer_fn 1 buffer_fp 2 buffer_l 0.15 \
-        decap_fingers 4 decap_wn 0.42 decap_wp 0.84 decap_l 4.0]
+        decap_fingers 4 decap_wn 0.42 decap_wp 0.84 decap_l 4.0 \
+        spare_Lc 1.0 spare_Ld 0.5]
 
     # TSPC first counter bit, read from its own file
     variable tspc_keys {tspc_wn tspc_wp tspc_lk tspc_l3 tspc_lp3}
@@ -46,33 +58,79 @@ proc ::point::topologies {} {
     return [dict keys $grids]
 }
 
-proc ::point::grid {{topology split}} {
+proc ::point::biases {} {
+    variable biases
+    return [dict keys $biases]
+}
+
+# The grid of a topology. The starved ring's grid also holds the lengths of
+# its bias topology, so grid split mixed has Lc and Ld and grid split none.
+proc ::point::grid {{topology split} {bias split}} {
     variable grids
+    variable biases
     if {![dict exists $grids $topology]} {
         error "point: unknown topology '$topology' ([join [dict keys $grids] { or }])"
     }
-    return [dict get $grids $topology]
+    if {![dict exists $biases $bias]} {
+        error "point: unknown bias '$bias' ([join [dict keys $biases] { or }])"
+    }
+    if {$topology ne "split"} {
+        return [dict get $grids $topology]
+    }
+    return [dict merge [dict get $grids $topology] [dict get $biases $bias]]
 }
 
-proc ::point::keys {{topology split}} {
-    return [dict keys [grid $topology]]
+proc ::point::keys {{topology split} {bias split}} {
+    return [dict keys [grid $topology $bias]]
 }
 
-proc ::point::values {key {topology split}} {
-    set grid [grid $topology]
+proc ::point::values {key {topology split} {bias split}} {
+    set grid [grid $topology $bias]
     if {![dict exists $grid $key]} {
         error "point: unknown variable '$key'"
     }
     return [dict get $grid $key]
 }
 
+# Every key that a grid or a bias topology can give a point
+proc ::point::sizes {} {
+    set keys {topology bias}
+    foreach topology [topologies] {
+        foreach bias [biases] {
+            foreach key [keys $topology $bias] {
+                if {$key ni $keys} {
+                    lappend keys $key
+                }
+            }
+        }
+    }
+    return $keys
+}
+
 # Cells of the ring and its TSPC load that a bench of the point needs
 proc ::point::ring_cells {point} {
     set cells [list ring ring_nand ring_inv_f[dict get $point fn] tspc_toggle]
     if {[dict get $point topology] eq "split"} {
-        lappend cells ring_buffer ring_bias
+        lappend cells ring_buffer ring_bias_[dict get $point bias]
     }
     return $cells
+}
+
+# The point as a bias cell of the given topology is drawn at: a mixed cell
+# beside a split point takes the spare lengths of Lc and Ld
+proc ::point::bias_point {point bias} {
+    if {$bias eq "split"} {
+        return [dict remove $point Lc Ld]
+    }
+    if {$bias ne "mixed"} {
+        error "point: unknown bias '$bias' ([join [biases] { or }])"
+    }
+    foreach key {Lc Ld} {
+        if {![dict exists $point $key]} {
+            dict set point $key [fixed spare_$key]
+        }
+    }
+    return $point
 }
 
 proc ::point::fixed {key} {
@@ -102,6 +160,7 @@ proc ::point::pairs {text source} {
 
 proc ::point::parse {text {source "point"}} {
     variable grids
+    variable biases
     set point [pairs $text $source]
     if {![dict exists $point topology]} {
         error "$source: missing key topology"
@@ -110,7 +169,33 @@ proc ::point::parse {text {source "point"}} {
     if {![dict exists $grids $topology]} {
         error "$source: topology = '$topology' is neither [join [dict keys $grids] { nor }]"
     }
-    set grid [dict get $grids $topology]
+
+    # Only the starved ring has a bias cell, and a device that its bias
+    # topology lacks must not be given a length
+    set extras [lsort -unique [concat bias {*}[lmap {name lengths} $biases {dict keys $lengths}]]]
+    if {$topology eq "split"} {
+        if {![dict exists $point bias]} {
+            error "$source: missing key bias"
+        }
+        set bias [dict get $point bias]
+        if {![dict exists $biases $bias]} {
+            error "$source: bias = '$bias' is neither [join [dict keys $biases] { nor }]"
+        }
+        set grid [grid $topology $bias]
+        foreach key $extras {
+            if {$key ne "bias" && [dict exists $point $key] && ![dict exists $grid $key]} {
+                error "$source: $key is given, but the $bias bias has no $key"
+            }
+        }
+    } else {
+        set grid [grid $topology]
+        foreach key $extras {
+            if {[dict exists $point $key]} {
+                error "$source: $key is given, but the $topology ring has no bias cell"
+            }
+        }
+    }
+
     foreach key [dict keys $grid] {
         if {![dict exists $point $key]} {
             error "$source: missing key $key"

@@ -1,7 +1,8 @@
 source [file join [file dirname [file normalize [info script]]] setup.tcl]
 package require dawnring::point
 
-set good "topology split\nS 7\nfn 1\nfp 1\nLn 0.5\nLp 0.15\nfh 2\nLh 0.5\nff 6\nLf 0.5\nLa 7\nLb 4\nwn 0.42\nwp 0.84\nfa 1\nfb 1\n"
+set good "topology split\nbias split\nS 7\nfn 1\nfp 1\nLn 0.5\nLp 0.15\nfh 2\nLh 0.5\nff 6\nLf 0.5\nLa 7\nLb 4\nwn 0.42\nwp 0.84\nfa 1\nfb 1\n"
+set mixed "topology split\nbias mixed\nS 5\nfn 1\nfp 1\nLn 0.5\nLp 0.15\nfh 3\nLh 0.5\nff 6\nLf 0.5\nLa 14\nLb 4\nLc 4\nLd 1\nwn 0.42\nwp 0.84\nfa 1\nfb 1\n"
 set plain "topology plain\nfn 3\nfp 1\nLn 1.25\nLp 0.15\nS 5\nwn 0.42\nwp 0.84\n"
 set tspc "tspc_wn 0.42\ntspc_wp 0.84\ntspc_lk 1.0\ntspc_l3 0.15\ntspc_lp3 0.15\n"
 
@@ -28,7 +29,7 @@ test point-committed-tspc {the committed TSPC sizes read} -body {
 
 test point-good {comments are dropped and every key is kept} -body {
     point::parse "# a comment\n$good"
-} -result {topology split S 7 fn 1 fp 1 Ln 0.5 Lp 0.15 fh 2 Lh 0.5 ff 6 Lf 0.5 La 7 Lb 4 wn 0.42 wp 0.84 fa 1 fb 1}
+} -result {topology split bias split S 7 fn 1 fp 1 Ln 0.5 Lp 0.15 fh 2 Lh 0.5 ff 6 Lf 0.5 La 7 Lb 4 wn 0.42 wp 0.84 fa 1 fb 1}
 
 test point-fixed-keys {keys outside the grid, such as the guard bands, are kept} -body {
     dict get [point::parse "$good\nguard_ratio 0.0042\n"] guard_ratio
@@ -61,7 +62,7 @@ set edges {
     Lh 0.34 2.01
     ff 1 9
     Lf 0.49 1.01
-    La 3.9 14.1
+    La 3.9 20.1
     Lb 0.99 8.1
     wn 0.41 0.43
     wp 0.83 0.85
@@ -87,6 +88,15 @@ test point-between-lengths {La between two grid values} -body {
     point::parse [with $good La 9]
 } -returnCodes error -match glob -result "*La = 9 is off the grid*"
 
+test point-long-held {La 16 and 20 of revision 3, and the values between them and 14} -body {
+    lmap value {16 20 15 18} {
+        if {[catch {dict get [point::parse [with $good La $value]] La} result]} {
+            set result [string match "*La = $value is off the grid*" $result]
+        }
+        set result
+    }
+} -result {16 20 1 1}
+
 test point-between-switch {Ln between two grid values} -body {
     point::parse [with $good Ln 0.45]
 } -returnCodes error -match glob -result "*Ln = 0.45 is off the grid*"
@@ -102,6 +112,78 @@ foreach {name text shown} {word short short brace {{}} {} comma 1,5 1,5} {
         point::parse [with $good Lh $text]
     } -returnCodes error -result "point: Lh = '$shown' is not a number"
 }
+
+# Mixed bias
+
+test point-mixed {a mixed point reads with its two lengths} -body {
+    point::parse $mixed
+} -result {topology split bias mixed S 5 fn 1 fp 1 Ln 0.5 Lp 0.15 fh 3 Lh 0.5 ff 6 Lf 0.5 La 14 Lb 4 Lc 4 Ld 1 wn 0.42 wp 0.84 fa 1 fb 1}
+
+test point-mixed-spelling {Lc and Ld come back in the grid's spelling} -body {
+    set point [point::parse [with [with $mixed Lc 1] Ld 7.0]]
+    list [dict get $point Lc] [dict get $point Ld]
+} -result {1.0 7}
+
+set mixed_edges {
+    Lc 0.99 8.1
+    Ld 0.49 7.1
+}
+
+test point-mixed-edges-cover {the edge cases cover every length that the mixed bias adds} -body {
+    set added [lmap key [point::keys split mixed] {
+        if {$key in [point::keys split split]} continue
+        set key
+    }]
+    expr {[lsort [lmap {key below above} $mixed_edges {set key}]] eq [lsort $added]}
+} -result 1
+
+foreach {key below above} $mixed_edges {
+    test point-below-$key "$key $below, just below the mixed grid" -body {
+        point::parse [with $mixed $key $below]
+    } -returnCodes error -result "point: $key = $below is off the grid ([point::values $key split mixed])"
+
+    test point-above-$key "$key $above, just above the mixed grid" -body {
+        point::parse [with $mixed $key $above]
+    } -returnCodes error -result "point: $key = $above is off the grid ([point::values $key split mixed])"
+
+    test point-missing-mixed-$key "a mixed point without $key" -body {
+        point::parse [without $mixed $key]
+    } -returnCodes error -result "point: missing key $key"
+
+    test point-split-with-$key "$key given with the split bias" -body {
+        point::parse "$good$key [lindex [point::values $key split mixed] 0]\n"
+    } -returnCodes error -result "point: $key is given, but the split bias has no $key"
+
+    test point-not-number-mixed-$key "$key given as a word" -body {
+        point::parse [with $mixed $key long]
+    } -returnCodes error -result "point: $key = 'long' is not a number"
+}
+
+test point-between-mixed {Lc and Ld between two grid values} -body {
+    lmap {key value} {Lc 3 Ld 1.5} {
+        catch {point::parse [with $mixed $key $value]} message
+        set message
+    }
+} -result {{point: Lc = 3 is off the grid (1.0 1.5 2 4 8)} {point: Ld = 1.5 is off the grid (0.5 1 2 4 7)}}
+
+test point-no-bias {a starved point without its bias topology} -body {
+    point::parse [without $good bias]
+} -returnCodes error -result "point: missing key bias"
+
+foreach {name value} {unknown nokit number 1 empty {{}}} {
+    test point-bias-$name "bias given as $value" -body {
+        point::parse [with $good bias $value]
+    } -returnCodes error -result "point: bias = '[lindex $value 0]' is neither split nor mixed"
+}
+
+test point-mixed-cells {a mixed point's ring takes the mixed bias cell} -body {
+    list [point::ring_cells [point::parse $mixed]] [point::ring_cells [point::parse $good]]
+} -result {{ring ring_nand ring_inv_f1 tspc_toggle ring_buffer ring_bias_mixed} {ring ring_nand ring_inv_f1 tspc_toggle ring_buffer ring_bias_split}}
+
+test point-grids {the bias grids and the keys a point may have} -body {
+    list [point::biases] [point::keys split mixed] [point::sizes] \
+        [catch {point::grid split nokit} message] $message
+} -result {{split mixed} {S fn fp Ln Lp fh Lh ff Lf La Lb wn wp fa fb Lc Ld} {topology bias S fn fp Ln Lp fh Lh ff Lf La Lb wn wp fa fb Lc Ld} 1 {point: unknown bias 'nokit' (split or mixed)}}
 
 # Topology
 
@@ -129,10 +211,18 @@ test point-plain-missing {a plain point is held to the plain grid's keys} -body 
     point::parse [without $plain fp]
 } -returnCodes error -result "point: missing key fp"
 
+test point-plain-bias {a plain point has no bias cell to name or size} -body {
+    lmap line {"bias split" "bias mixed" "Lc 4" "Ld 1"} {
+        catch {point::parse "$plain$line\n"} message
+        set message
+    }
+} -result [list {*}[lrepeat 2 "point: bias is given, but the plain ring has no bias cell"] \
+    "point: Lc is given, but the plain ring has no bias cell" "point: Ld is given, but the plain ring has no bias cell"]
+
 # Structure
 
 test point-odd-words {a value left out} -body {
-    point::parse "topology split fn"
+    point::parse "topology split bias split fn"
 } -returnCodes error -match glob -result "*not a Tcl dict*"
 
 test point-unbalanced {an open brace} -body {

@@ -46,15 +46,19 @@ proc outside {device lengths width} {
     return $missing
 }
 
-test space-size {the grid holds the plan's 1,536,000 points} -body {
+proc grid_size {bias} {
     set size 1
-    foreach key [point::keys split] {
-        set size [expr {$size * [llength [point::values $key]]}]
+    foreach key [point::keys split $bias] {
+        set size [expr {$size * [llength [point::values $key split $bias]]}]
     }
-    set size
-} -result 1536000
+    return $size
+}
 
-# Split grid, in the leaf cells and the bias cell
+test space-size {the revision-3 grid: 1,920,000 split points and 48,000,000 mixed ones} -body {
+    list [grid_size split] [grid_size mixed] [expr {[grid_size split] + [grid_size mixed]}]
+} -result {1920000 48000000 49920000}
+
+# Starved ring's grid, in the leaf cells and the bias cells
 
 test space-switch-nfet-bins {NMOS switches and the NAND's NMOS: every Ln at wn} -body {
     outside nfet_01v8 [point::values Ln] [point::values wn]
@@ -72,13 +76,28 @@ test space-footer-bins {footers and the vbn diode: every Lf at wn} -body {
     outside nfet_01v8 [point::values Lf] [point::values wn]
 } -result {}
 
-test space-held-nfet-bins {the NMOS held on in the vbp branch: every La at wn} -body {
+test space-held-nfet-bins {the NMOS held on in the vbp branch: every La at wn, 16 and 20 um included} -body {
     outside nfet_01v8 [point::values La] [point::values wn]
 } -result {}
 
 test space-held-pfet-bins {the PMOS held on in the vbn branch: every Lb at wp} -body {
     outside pfet_01v8 [point::values Lb] [point::values wp]
 } -result {}
+
+test space-mixed-pfet-bins {the mixed bias's PMOS beside the held-on NMOS: every Lc at wp} -body {
+    outside pfet_01v8 [point::values Lc split mixed] [point::values wp]
+} -result {}
+
+test space-mixed-nfet-bins {the mixed bias's NMOS beside the held-on PMOS: every Ld at wn} -body {
+    outside nfet_01v8 [point::values Ld split mixed] [point::values wn]
+} -result {}
+
+test space-spare-bins {ring_bias_mixed at the lengths it is drawn at beside a split point} -body {
+    concat [outside pfet_01v8 [point::fixed spare_Lc] [point::values wp]] \
+        [outside nfet_01v8 [point::fixed spare_Ld] [point::values wn]] \
+        [expr {[point::fixed spare_Lc] in [point::values Lc split mixed]}] \
+        [expr {[point::fixed spare_Ld] in [point::values Ld split mixed]}]
+} -result {1 1}
 
 test space-buffer-bins {the output buffer at its fixed length} -body {
     concat [outside nfet_01v8 [point::fixed buffer_l] [point::values wn]] \
