@@ -38,9 +38,13 @@ proc main {} {
     set buffer [leaf::inverter ring_buffer [point::fixed buffer_fn] [point::fixed buffer_fp] \
         $buffer_l $buffer_l $wn $wp 1]
     save ring_buffer
-    set bias [leaf::bias ring_bias $point]
-    save ring_bias
-    set widths [dict create nand [dict get $nand width] stage $drawn($fn) buffer $buffer bias $bias]
+    # Both bias cells, so that the one the ring does not use stays signed off too
+    foreach kind [point::biases] {
+        set bias_width($kind) [leaf::bias ring_bias_$kind $kind [point::bias_point $point $kind]]
+        save ring_bias_$kind
+    }
+    set widths [dict create nand [dict get $nand width] stage $drawn($fn) buffer $buffer \
+        bias $bias_width([dict get $point bias])]
     set ring [tile::ring $point $widths [dict get $nand strap]]
     save ring
     set tspc [tspc::toggle $tspc_point]
@@ -57,7 +61,7 @@ proc main {} {
     save sensor
 
     cd $root
-    foreach cell {ring_inv_f1 ring_inv_f2 ring_inv_f3 ring_inv_f4 ring_nand ring_buffer ring_bias ring tspc_toggle ripple hold_register counter sensor} {
+    foreach cell {ring_inv_f1 ring_inv_f2 ring_inv_f3 ring_inv_f4 ring_nand ring_buffer ring_bias_split ring_bias_mixed ring tspc_toggle ripple hold_register counter sensor} {
         load $cell
         select top cell
         gds write [file join $out gds $cell.gds]

@@ -546,27 +546,69 @@ proc ::leaf::rail_gate {gate y_from bus rail_li} {
     rect locali [expr {$x - 0.085}] [expr {min($y1, $r2)}] [expr {$x + 0.085}] [expr {max($y2, $r1)}]
 }
 
-# Bias of the starved stages. From the left: the two diodes with the
-# decoupling of their own node (vbp diode and PMOS decoupling on the PMOS row,
-# vbn diode and NMOS decoupling on the NMOS row), then the NMOS held on by
-# VDD, then the PMOS held on by VSS. Each held-on device stands alone in its
-# row, so its gate runs straight across the other row to its rail. The
-# buses enter on metal1 at the left edge.
-proc ::leaf::bias {name point} {
+# A device alone in its column from x, its gate run across the other row to
+# its rail (an NMOS to vdd, a PMOS to vss). Each end goes to a bias bus
+# (low_bus or high_bus) or straight to a rail (vdd or vss). Returns the
+# device's right edge and, for each bus it reaches, the right edge of the
+# metal1 that the bus needs there.
+proc ::leaf::lone_device {kind x width length left right} {
+    variable endcap
+    set levels [levels]
+    dict with levels {}
+    if {$kind eq "n"} {
+        set y0 $ndiff_y
+        set from [expr {$ndiff_y + $width}]
+        set gate_bus high_bus
+        set gate_rail [get vdd_li]
+    } else {
+        set y0 $pdiff_y
+        set from $pdiff_y
+        set gate_bus low_bus
+        set gate_rail [get vss_li]
+    }
+    set stripes [list [list [expr {$y0 - $endcap}] [expr {$y0 + $width + $endcap}]]]
+    lassign [device_row $kind $x $y0 $width [list $length] {1 1} $stripes] boxes gates x_end
+    rail_gate [lindex $gates 0] $from $gate_bus $gate_rail
+
+    set reach [dict create]
+    foreach box $boxes role [list $left $right] {
+        switch -- $role {
+            vss {strap $box $vss_top}
+            vdd {strap $box $vdd_bottom}
+            default {dict set reach $role [bus_contact $box $role]}
+        }
+    }
+    return [list $x_end $reach]
+}
+
+# Bias of the starved stages, split or mixed. From the left: the two diodes
+# with the decoupling of their own node (vbp diode and PMOS decoupling on the
+# PMOS row, vbn diode and NMOS decoupling on the NMOS row), then the NMOS
+# held on by VDD and the PMOS held on by VSS. The mixed bias puts its PMOS
+# from vbp to vss (gate at vss) right of the held-on NMOS and its NMOS from
+# vdd to vbn (gate at vdd) right of the held-on PMOS. Each of these devices
+# stands alone in its column, so its gate runs straight across the other row
+# to its rail. The mixed bias's two leave toward the same rail from their
+# gate and from one end, so that end is the left one, away from the riser at
+# the gate's right end. The buses enter on metal1 at the left
+# edge, and nothing but the buses and the rails lies on metal1 in the first
+# 2.6 um, where the ring drops the upper row's buses onto them.
+proc ::leaf::bias {name kind point} {
     variable first_x
     variable edge_margin
     variable endcap
     dict with point {}
     if {$fa != 1 || $fb != 1} {
-        error "ring_bias is drawn for one finger a branch, not fa $fa and fb $fb"
+        error "$name is drawn for one finger a branch, not fa $fa and fb $fb"
+    }
+    if {$kind ni {split mixed}} {
+        error "$name: unknown bias '$kind' (split or mixed)"
     }
     set decaps [::point::fixed decap_fingers]
     set decap_l [::point::fixed decap_l]
     open_cell $name
     set levels [levels]
     dict with levels {}
-    set vss_li [get vss_li]
-    set vdd_li [get vdd_li]
     set gap 0.30
 
     # Diodes and decoupling
@@ -589,31 +631,33 @@ proc ::leaf::bias {name point} {
     foreach box [lrange $nboxes 1 end] {
         strap $box $vss_top
     }
-    set vbp_x [bus_contact [lindex $pboxes 0] high_bus]
-    set vbn_x [bus_contact [lindex $nboxes 0] low_bus]
+    set reach [dict create \
+        high_bus [bus_contact [lindex $pboxes 0] high_bus] \
+        low_bus [bus_contact [lindex $nboxes 0] low_bus]]
 
-    # NMOS held on by VDD, drain on vbp
-    set held_x [expr {max($pend, $nend) + $gap}]
-    set stripes [list [list [expr {$ndiff_y - $endcap}] [expr {$ndiff_y + $wn + $endcap}]]]
-    lassign [device_row n $held_x $ndiff_y $wn [list $La] {1 1} $stripes] boxes gates held_end
-    rail_gate [lindex $gates 0] [expr {$ndiff_y + $wn}] high_bus $vdd_li
-    set vbp_x [bus_contact [lindex $boxes 0] high_bus]
-    strap [lindex $boxes 1] $vss_top
+    # Held-on devices and the mixed bias's two, left end first
+    set devices [list n $La high_bus vss]
+    if {$kind eq "mixed"} {
+        lappend devices p $Lc vss high_bus
+    }
+    lappend devices p $Lb low_bus vdd
+    if {$kind eq "mixed"} {
+        lappend devices n $Ld vdd low_bus
+    }
+    set x [expr {max($pend, $nend) + $gap}]
+    foreach {type length left right} $devices {
+        set width [expr {$type eq "n" ? $wn : $wp}]
+        lassign [lone_device $type $x $width $length $left $right] end reached
+        set reach [dict merge $reach $reached]
+        set x [expr {$end + $gap}]
+    }
 
-    # PMOS held on by VSS, drain on vbn
-    set held_x [expr {$held_end + $gap}]
-    set stripes [list [list [expr {$pdiff_y - $endcap}] [expr {$pdiff_y + $wp + $endcap}]]]
-    lassign [device_row p $held_x $pdiff_y $wp [list $Lb] {1 1} $stripes] boxes gates width
-    rail_gate [lindex $gates 0] $pdiff_y low_bus $vss_li
-    set vbn_x [bus_contact [lindex $boxes 0] low_bus]
-    strap [lindex $boxes 1] $vdd_bottom
-
-    set width [expr {$width + $edge_margin}]
+    set width [expr {$end + $edge_margin}]
     frame $width
-    foreach {name bus x port} [list vbp high_bus $vbp_x 1 vbn low_bus $vbn_x 2] {
+    foreach {net bus port} {vbp high_bus 1 vbn low_bus 2} {
         lassign [get $bus] y1 y2
-        rect metal1 0 $y1 $x $y2
-        label_on $name metal1 0 $y1 0.44 $y2 $port
+        rect metal1 0 $y1 [dict get $reach $bus] $y2
+        label_on $net metal1 0 $y1 0.44 $y2 $port
     }
     label_on vdd metal1 0 [lindex [get vdd_rail] 0] $width [lindex [get vdd_rail] 1] 3
     label_on vss metal1 0 [lindex [get vss_rail] 0] $width [lindex [get vss_rail] 1] 4

@@ -75,31 +75,38 @@ proc ::netlist::starved {cell switches point} {
 
 # Bias of the starved stages. vbp is a PMOS diode at the header length over
 # an NMOS held on, vbn a PMOS held on over an NMOS diode at the footer
-# length. Each diode has as many fingers as its held-on device. MOS
-# decoupling holds vbp to vdd and vbn to vss.
-proc ::netlist::bias {point} {
+# length. Each diode has as many fingers as its held-on device. The mixed
+# bias adds one PMOS from vbp to vss with its gate at vss (Lc) beside the
+# held-on NMOS, and one NMOS from vdd to vbn with its gate at vdd (Ld)
+# beside the held-on PMOS, each with its body on its rail. MOS decoupling
+# holds vbp to vdd and vbn to vss.
+proc ::netlist::bias {cell kind point} {
     variable nfet
     variable pfet
     dict with point {}
     set decaps [point::fixed decap_fingers]
     set decap_l [point::fixed decap_l]
-    set text ".subckt ring_bias vbp vbn vdd vss\n"
+    set text ".subckt $cell vbp vbn vdd vss\n"
     append text [fingers xpa $fa $pfet vbp vbp vdd vdd $wp $Lh]
     append text [fingers xna $fa $nfet vbp vdd vss vss $wn $La]
     append text [fingers xpb $fb $pfet vbn vss vdd vdd $wp $Lb]
     append text [fingers xnb $fb $nfet vbn vbn vss vss $wn $Lf]
+    if {$kind eq "mixed"} {
+        append text [fingers xpc 1 $pfet vss vss vbp vdd $wp $Lc]
+        append text [fingers xnd 1 $nfet vdd vdd vbn vss $wn $Ld]
+    }
     append text [fingers xcp $decaps $pfet vdd vbp vdd vdd [point::fixed decap_wp] $decap_l]
     append text [fingers xcn $decaps $nfet vss vbn vss vss [point::fixed decap_wn] $decap_l]
-    append text ".ends ring_bias\n"
+    append text ".ends $cell\n"
     return $text
 }
 
 # The NAND, S - 1 stages and the buffer. The last stage drives the feedback
 # net fb, which is the NAND's a input and the buffer's input. The split
 # ring's stages take the bias buses, its buffer is the plain ring_buffer and
-# its bias cell is placed too. The plain ring buffers with one more of its
-# own inverters.
-proc ::netlist::ring {fn stages topology} {
+# the bias cell of the point's bias is placed too. The plain ring buffers
+# with one more of its own inverters.
+proc ::netlist::ring {fn stages topology {bias split}} {
     set cell ring_inv_f$fn
     set split [expr {$topology eq "split"}]
     set buses [expr {$split ? " vbp vbn" : ""}]
@@ -111,7 +118,7 @@ proc ::netlist::ring {fn stages topology} {
     }
     append text "xbuf fb ring_out vdd vss [expr {$split ? "ring_buffer" : $cell}]\n"
     if {$split} {
-        append text "xbias vbp vbn vdd vss ring_bias\n"
+        append text "xbias vbp vbn vdd vss ring_bias_$bias\n"
     }
     append text ".ends ring\n"
     return $text
@@ -244,9 +251,14 @@ proc ::netlist::main {point_file folder {tspc_file ""}} {
         set buffer_l [point::fixed buffer_l]
         write $folder ring_buffer $point_file [inverter ring_buffer [point::fixed buffer_fn] \
             [point::fixed buffer_fp] $buffer_l $buffer_l $wn $wp]
-        write $folder ring_bias $point_file [bias $point]
+        foreach drawn [point::biases] {
+            write $folder ring_bias_$drawn $point_file \
+                [bias ring_bias_$drawn $drawn [point::bias_point $point $drawn]]
+        }
+        write $folder ring $point_file [ring $fn $S $topology $bias]
+    } else {
+        write $folder ring $point_file [ring $fn $S $topology]
     }
-    write $folder ring $point_file [ring $fn $S $topology]
     write $folder tspc_toggle $tspc_file [tspc_toggle $tspc]
     write $folder counter $point_file [counter]
     write $folder ripple $point_file [ripple]

@@ -44,7 +44,7 @@ proc ::tile::metal2_riser {x y1 y2} {
 # whose input is the feedback node. The feedback drops straight from the
 # buffer's input to the NAND's a input, and the bias cell closes the far end
 # of the lower row. widths holds the drawn widths of ring_nand, the stage,
-# ring_buffer and ring_bias, and strap the NAND's enable strap.
+# ring_buffer and the point's bias cell, and strap the NAND's enable strap.
 proc ::tile::ring {point widths strap} {
     set stages [dict get $point S]
     set cell ring_inv_f[dict get $point fn]
@@ -79,7 +79,7 @@ proc ::tile::ring {point widths strap} {
         set x [expr {$x + $stage_width}]
     }
     set lower_end $x
-    place ring_bias xbias $lower_end
+    place ring_bias_[dict get $point bias] xbias $lower_end
     set width [expr {$lower_end + [dict get $widths bias]}]
 
     # Feedback: from the via at the last stage's output, beside the buffer's
