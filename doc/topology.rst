@@ -31,17 +31,17 @@ Each deck runs the ring at 0, 25, 50, 75 and 100 C. A coarse transient first fin
 
 The limits hold at tt, ss, ff, sf and fs, and over 30 mismatch samples at tt. We also kept the ring power at 25 C well under 200 uW and f(ff, 0 C) at or below 1.5 GHz.
 
-Every attempt is a row of ``runs/topology-attempts.csv``. The rows of each step (ideal, stages, tt, corners, mismatch and mixed) are kept in the step's part file, ``runs/topology/STEP.csv``, which is committed along with the table. A run of an attempts step adds its rows to the part file, so earlier runs of the step stay in the table, while the ideal and stages steps write theirs anew. The table is rebuilt from all six part files after every step, and ``tclsh benches/topology/sweep.tcl merge`` rebuilds it alone. A missing part file or a row with the wrong number of fields stops the merge with an error. The part files of the first five steps were split from the table by ``benches/topology/split_attempts.tcl``. Runs made since then name their commit in their header, where the older ones say they ran on an uncommitted tree. The plain-ring grid has its own table, ``runs/topology-grid.csv``. The command that made each group of rows is given with it below and is also kept in the table's header.
+Every attempt is a row of ``runs/topology-attempts.csv``. The rows of each step (ideal, stages, tt, corners, mismatch and mixed) are kept in the step's part file, ``runs/topology/STEP.csv``, which is committed along with the table. A run of an attempts step adds its rows to the part file, so earlier runs of the step stay in the table, while the ideal and stages steps write theirs anew. The table is rebuilt from all six part files after every step, and ``tclsh study/topology/sweep.tcl merge`` rebuilds it alone. A missing part file or a row with the wrong number of fields stops the merge with an error. The part files of the first five steps were split from the table by ``study/topology/split_attempts.tcl``. Runs made since then name their commit in their header, where the older ones say they ran on an uncommitted tree. The plain-ring grid has its own table, ``runs/topology-grid.csv``. The command that made each group of rows is given with it below and is also kept in the table's header. The study's scripts were in ``benches/topology/`` until they moved to ``study/topology/``, since they are no bench of signoff, so the headers of the runs made before the move name the old path. The commands below give the new one.
 
 Plain ring
 ----------
 
-The grid swept 288 five-stage plain rings over fn 1 to 4, fp 1 to 4, Ln 0.5 to 2.0 um and Lp 0.15 to 0.5 um (``tclsh benches/topology/sweep.tcl grid -j 3``). Residuals range from 0.92 C to 7.75 C, but the low ones all have small ratios. The best point, fn 4, fp 1, Ln 0.5 um, Lp 0.15 um, reaches 0.92 C at a ratio of only 1.0788. Of the 197 points with a ratio of 1.15 or more, the lowest residual is 3.06 C, at fn 1, fp 3, Ln 0.5 um, Lp 0.5 um (ratio 1.1618). Changing the stage count does not help either. The two points rerun at 3, 5 and 9 stages (``tclsh benches/topology/sweep.tcl stages -j 3``) stay between 2.80 C and 3.95 C.
+The grid swept 288 five-stage plain rings over fn 1 to 4, fp 1 to 4, Ln 0.5 to 2.0 um and Lp 0.15 to 0.5 um (``tclsh study/topology/sweep.tcl grid -j 3``). Residuals range from 0.92 C to 7.75 C, but the low ones all have small ratios. The best point, fn 4, fp 1, Ln 0.5 um, Lp 0.15 um, reaches 0.92 C at a ratio of only 1.0788. Of the 197 points with a ratio of 1.15 or more, the lowest residual is 3.06 C, at fn 1, fp 3, Ln 0.5 um, Lp 0.5 um (ratio 1.1618). Changing the stage count does not help either. The two points rerun at 3, 5 and 9 stages (``tclsh study/topology/sweep.tcl stages -j 3``) stay between 2.80 C and 3.95 C.
 
 Why the frequency must be linear
 --------------------------------
 
-``tclsh benches/topology/sweep.tcl ideal`` scores two formula curves with f(0 C) = 500 MHz and a ratio of 1.15. The counter reads frequency, so a ring whose period rises linearly with temperature still bends in count.
+``tclsh study/topology/sweep.tcl ideal`` scores two formula curves with f(0 C) = 500 MHz and a ratio of 1.15. The counter reads frequency, so a ring whose period rises linearly with temperature still bends in count.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +66,7 @@ When reading corner runs we found it useful to work with the bow of the curve, k
 Attempts at tt
 --------------
 
-The first screening ran every topology once at tt (``tclsh benches/topology/sweep.tcl attempts tt -j 3``). The best row of each kind is below.
+The first screening ran every topology once at tt (``tclsh study/topology/sweep.tcl attempts tt -j 3``). The best row of each kind is below.
 
 .. list-table::
    :header-rows: 1
@@ -125,7 +125,7 @@ The p-well ring gave no result at any temperature. The resistor rings flatten th
 Split ring at the corners
 -------------------------
 
-The first corner run (``tclsh benches/topology/sweep.tcl attempts corners split_s5_la8 split_s5_la8_f16 split_s7_la7 split_s5_la4 -j 3``) left split_s7_la7 at 1.553 C in sf and 1.664 C in fs, with k of -0.062 in sf and +0.065 in fs. The header current is set by an NMOS and the footer current by a PMOS, so a skewed corner moves the two edges' currents apart, and the share of the period carried by each edge moves with them. In sf the curve bends one way and in fs the other, by nearly the same amount. Centring the curve at tt cannot fix that, and what we needed was a change that brings sf and fs together.
+The first corner run (``tclsh study/topology/sweep.tcl attempts corners split_s5_la8 split_s5_la8_f16 split_s7_la7 split_s5_la4 -j 3``) left split_s7_la7 at 1.553 C in sf and 1.664 C in fs, with k of -0.062 in sf and +0.065 in fs. The header current is set by an NMOS and the footer current by a PMOS, so a skewed corner moves the two edges' currents apart, and the share of the period carried by each edge moves with them. In sf the curve bends one way and in fs the other, by nearly the same amount. Centring the curve at tt cannot fix that, and what we needed was a change that brings sf and fs together.
 
 We then ran five rounds, each first at tt and then at all five corners, changing a few parameters of the split ring at a time. Every row is in the attempts table under step ``tt`` or ``corners``. The effects we saw are these.
 
@@ -217,7 +217,7 @@ Two configurations meet every limit at all five corners, and one of them also ho
 
 The diodes are one finger each. The buffer and its load are minimum inverters with two PMOS fingers on their own supply, so they do not enter the ring power.
 
-split_s7_la7_ln0.5_fh3 has the lowest worst-corner residual of all runs. Its corner rows come from ``tclsh benches/topology/sweep.tcl attempts corners split_s7_la5_ln0.5_fh2 split_s7_la7_ln0.5_fh3 split_s7_la7_ln0.75_fh3 split_s7_la7_fn2_ln0.3_fh2 split_s5_la6_ln0.5_fh2 split_s9_la6_ln0.5_fh2 -j 3``.
+split_s7_la7_ln0.5_fh3 has the lowest worst-corner residual of all runs. Its corner rows come from ``tclsh study/topology/sweep.tcl attempts corners split_s7_la5_ln0.5_fh2 split_s7_la7_ln0.5_fh3 split_s7_la7_ln0.75_fh3 split_s7_la7_fn2_ln0.3_fh2 split_s5_la6_ln0.5_fh2 split_s9_la6_ln0.5_fh2 -j 3``.
 
 .. list-table::
    :header-rows: 1
@@ -271,7 +271,7 @@ split_s7_la7_ln0.5_fh3 has the lowest worst-corner residual of all runs. Its cor
      - 1
      - 64.4
 
-Its ratio in sf is 1.1505, which leaves no margin at all. split_s7_la7_ln0.5_fh2_ff6 trades some residual for ratio. Its rows come from ``tclsh benches/topology/sweep.tcl attempts corners split_s7_la7_ln0.5_fh2_ff5 split_s7_la7_ln0.5_fh2_ff6 split_s7_la6_ln0.5_fh2 split_s7_la8_ln0.5_fh3 split_s7_la7_ln0.4_fh2 -j 3``.
+Its ratio in sf is 1.1505, which leaves no margin at all. split_s7_la7_ln0.5_fh2_ff6 trades some residual for ratio. Its rows come from ``tclsh study/topology/sweep.tcl attempts corners split_s7_la7_ln0.5_fh2_ff5 split_s7_la7_ln0.5_fh2_ff6 split_s7_la6_ln0.5_fh2 split_s7_la8_ln0.5_fh3 split_s7_la7_ln0.4_fh2 -j 3``.
 
 .. list-table::
    :header-rows: 1
@@ -330,7 +330,7 @@ Both rings draw well under the 200 uW budget, at most 74.9 uW (ff) and 60.7 uW (
 Mismatch
 --------
 
-Both configurations were run over 30 mismatch samples at tt_mm, seeds 1 to 30 (``tclsh benches/topology/sweep.tcl attempts mismatch split_s7_la7_ln0.5_fh3 split_s7_la7_ln0.5_fh2_ff6 -j 3``). The spread over the samples is below.
+Both configurations were run over 30 mismatch samples at tt_mm, seeds 1 to 30 (``tclsh study/topology/sweep.tcl attempts mismatch split_s7_la7_ln0.5_fh3 split_s7_la7_ln0.5_fh2_ff6 -j 3``). The spread over the samples is below.
 
 .. list-table::
    :header-rows: 1
@@ -429,11 +429,11 @@ What the sizing study has to aim at is therefore stages with more current for th
 Second attempt: mixed bias in both branches
 -------------------------------------------
 
-The carried ring copies an NMOS current into its pull-ups and a PMOS current into its pull-downs, which is why sf and fs bow its curve in opposite directions. In this attempt each bias branch draws on both kinds of device. The vbp branch keeps its NMOS held on (fa, La) and gets a PMOS beside it, from vbp to ground with its gate at ground (fc, Lc). The vbn branch keeps its PMOS held on (fb, Lb) and gets an NMOS beside it, from VDD to vbn with its gate at VDD (fd, Ld). The added devices have their bodies on the rails. Everything else is the carried ring (7 stages, fn 1, Ln 0.5 um, fp 1, Lp 0.15 um, fh 2, Lh 0.5 um, ff 6, Lf 0.5 um) unless a row says otherwise, and every added device is one finger. The decks come from ``mixed_topology`` in ``benches/topology/sweep.tcl``, like the study's other decks, so no separate netlist was written. They use kit nfet_01v8 and pfet_01v8 devices only, and no source other than the supplies and the enable ramp that every study deck has.
+The carried ring copies an NMOS current into its pull-ups and a PMOS current into its pull-downs, which is why sf and fs bow its curve in opposite directions. In this attempt each bias branch draws on both kinds of device. The vbp branch keeps its NMOS held on (fa, La) and gets a PMOS beside it, from vbp to ground with its gate at ground (fc, Lc). The vbn branch keeps its PMOS held on (fb, Lb) and gets an NMOS beside it, from VDD to vbn with its gate at VDD (fd, Ld). The added devices have their bodies on the rails. Everything else is the carried ring (7 stages, fn 1, Ln 0.5 um, fp 1, Lp 0.15 um, fh 2, Lh 0.5 um, ff 6, Lf 0.5 um) unless a row says otherwise, and every added device is one finger. The decks come from ``mixed_topology`` in ``study/topology/sweep.tcl``, like the study's other decks, so no separate netlist was written. They use kit nfet_01v8 and pfet_01v8 devices only, and no source other than the supplies and the enable ramp that every study deck has.
 
 We also joined the pair in series, with the PMOS under the vbp diode and the NMOS below it to ground, and in the vbn branch the PMOS from VDD and the NMOS below it down to vbn.
 
-The rings were run at the five corners by ``tclsh benches/topology/sweep.tcl attempts mixed LABEL ... -j 2``, which adds their rows to the new step ``mixed`` (``runs/topology/mixed.csv``). Two runs make up the step, the first 17 rings at commit de9492a and the last 8 at commit 901690c, and each run's full command is in the part file's header. An earlier run of the first eight rings, at commit 1c691ad, stopped while reading its results, because a series ring left a measure line without a value, and it wrote no rows. Those eight rings are in the first run again.
+The rings were run at the five corners by ``tclsh study/topology/sweep.tcl attempts mixed LABEL ... -j 2``, which adds their rows to the new step ``mixed`` (``runs/topology/mixed.csv``). Two runs make up the step, the first 17 rings at commit de9492a and the last 8 at commit 901690c, and each run's full command is in the part file's header. An earlier run of the first eight rings, at commit 1c691ad, stopped while reading its results, because a series ring left a measure line without a value, and it wrote no rows. Those eight rings are in the first run again.
 
 Results
 ~~~~~~~
@@ -683,7 +683,7 @@ Each cell gives mix_par_la7_lb4_ld1_fh3 on the left and mix_par_la8_lb4_ld1_fh3 
 Mismatch
 ~~~~~~~~
 
-The two rings were then run over 30 mismatch samples at tt_mm, seeds 1 to 30 (``tclsh benches/topology/sweep.tcl attempts mismatch mix_par_la8_lb4_ld1_fh3 -j 2`` at commit 51a03ba, and the same for mix_par_la7_lb4_ld1_fh3 at 6f717d3). Their rows are in the mismatch step with those of the split rings.
+The two rings were then run over 30 mismatch samples at tt_mm, seeds 1 to 30 (``tclsh study/topology/sweep.tcl attempts mismatch mix_par_la8_lb4_ld1_fh3 -j 2`` at commit 51a03ba, and the same for mix_par_la7_lb4_ld1_fh3 at 6f717d3). Their rows are in the mismatch step with those of the split rings.
 
 .. list-table::
    :header-rows: 1

@@ -1,5 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] setup.tcl]
-source [file join $root benches topology sweep.tcl]
+source [file join $root study topology sweep.tcl]
 
 set committed_parts [file join $root runs topology]
 set committed_table [file join $root runs topology-attempts.csv]
@@ -37,7 +37,7 @@ test topology-merge-committed {the committed parts merge into the committed tabl
 
 test topology-merge-rewritten {a step written anew leaves the other steps' rows} -body {
     copy_parts rewritten
-    set channel [open_part stages "tclsh benches/topology/sweep.tcl stages -j 3" w]
+    set channel [open_part stages "tclsh study/topology/sweep.tcl stages -j 3" w]
     puts $channel [join [list stages s5_again plain 5 "1 3 0.5 0.5" tt "" {*}[lrepeat 13 failed]] ,]
     close $channel
     merge_attempts
@@ -48,7 +48,7 @@ test topology-merge-rewritten {a step written anew leaves the other steps' rows}
 
 test topology-merge-appended {a rerun of an attempts step keeps its earlier rows and adds its own header} -body {
     copy_parts appended
-    set command "tclsh benches/topology/sweep.tcl attempts corners split_s7_la7 -j 3"
+    set command "tclsh study/topology/sweep.tcl attempts corners split_s7_la7 -j 3"
     write_rows corners [list [failed_row split_s7_la7]] $command
     set before [rows_of $committed_table corners]
     set after [rows_of $attempts_table corners]

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Splits runs/topology-attempts.csv into the part file of each step in runs/topology/
 #
-#   tclsh benches/topology/split_attempts.tcl
+#   tclsh study/topology/split_attempts.tcl
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here sweep.tcl]
@@ -25,7 +25,7 @@ close $channel
 set shared [lrange $comments 1 2]
 set runs {}
 foreach line $comments {
-    if {[regexp {^# Made by: tclsh benches/topology/sweep.tcl (.*) \(run [^)]*\)$} $line -> command]} {
+    if {[regexp {^# Made by: tclsh (?:benches|study)/topology/sweep.tcl (.*) \(run [^)]*\)$} $line -> command]} {
         lappend runs [dict create made $line command $command extra {}]
     } elseif {$line ni $shared} {
         set last [lindex $runs end]
@@ -82,7 +82,7 @@ foreach step $steps {
 file mkdir $parts_folder
 foreach step $steps {
     set channel [open [file join $parts_folder $step.csv] w]
-    puts $channel "[part_title $step], split from that table by benches/topology/split_attempts.tcl"
+    puts $channel "[part_title $step], split from that table by study/topology/split_attempts.tcl"
     set next 0
     foreach run $runs {
         if {[dict get $run step] ne $step} {

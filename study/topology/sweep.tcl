@@ -1,12 +1,12 @@
 #!/usr/bin/env tclsh
 # Schematic topology study for the free-running sensor ring.
 #
-#   tclsh benches/topology/sweep.tcl grid ?-j 3?
-#   tclsh benches/topology/sweep.tcl stages ?-j 3?
-#   tclsh benches/topology/sweep.tcl attempts tt|corners|mismatch ?label ...? ?-j 3?
-#   tclsh benches/topology/sweep.tcl attempts mixed label ... ?-j 2?
-#   tclsh benches/topology/sweep.tcl ideal
-#   tclsh benches/topology/sweep.tcl merge
+#   tclsh study/topology/sweep.tcl grid ?-j 3?
+#   tclsh study/topology/sweep.tcl stages ?-j 3?
+#   tclsh study/topology/sweep.tcl attempts tt|corners|mismatch ?label ...? ?-j 3?
+#   tclsh study/topology/sweep.tcl attempts mixed label ... ?-j 2?
+#   tclsh study/topology/sweep.tcl ideal
+#   tclsh study/topology/sweep.tcl merge
 
 package require Tcl 8.6
 
@@ -477,7 +477,7 @@ proc open_part {step command access} {
     file mkdir $parts_folder
     set channel [open $path $access]
     if {$new} {
-        puts $channel "[part_title $step], written by benches/topology/sweep.tcl"
+        puts $channel "[part_title $step], written by study/topology/sweep.tcl"
     }
     header_lines $channel $command
     return $channel
@@ -840,7 +840,7 @@ proc merge_attempts {} {
 
 proc main {argv} {
     set workers 3
-    set command "tclsh benches/topology/sweep.tcl [join $argv]"
+    set command "tclsh study/topology/sweep.tcl [join $argv]"
     set index [lsearch -exact $argv -j]
     if {$index >= 0} {
         set workers [lindex $argv [expr {$index + 1}]]
