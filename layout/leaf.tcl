@@ -518,6 +518,13 @@ proc ::leaf::starved {name switches point} {
         }
         lassign [lindex $pads 0] x1 y1
         lassign [lindex $pads end] - - x2 y2
+        # A lone pad (fp 1 and fh 1) is under the metal1 minimum area
+        # (met1.6), so it is widened to 0.31 um
+        if {$x2 - $x1 < 0.31} {
+            set middle [expr {($x1 + $x2) / 2.0}]
+            set x1 [expr {$middle - 0.155}]
+            set x2 [expr {$middle + 0.155}]
+        }
         rect metal1 $x1 $y1 $x2 $y2
     }
     lassign [output_track $drains 0] - y1 - y2
