@@ -205,9 +205,9 @@ test evaluate-label {run folder name of a point} -body {
     evaluate::label {fn 3 Ln 1.25 Lp 0.15}
 } -result fn3_Ln1.25_Lp0.15
 
-test evaluate-space-sizes {the split grid and the recorded grids} -body {
+test evaluate-space-sizes {the starved ring's grid at the split bias and the recorded grids} -body {
     lmap space {full ring_grid split_grid} {optimise::space_size [evaluate::space $space]}
-} -result {1536000 60 60}
+} -result {1920000 60 60}
 
 test evaluate-space-split-grid {the split grid is a product of subsets of the full grid's values} -body {
     set full [evaluate::space full]
@@ -247,8 +247,23 @@ test evaluate-base-ring-grid {a ring grid point is a plain ring of five stages a
     }]
     list [dict get $point topology] [dict get $point S] [dict get $point fp] [dict get $point fn] \
         [dict get $point Ln] [dict get $point Lp] [dict get $point wn] [dict get $point wp] \
-        [lmap key {fh Lh ff Lf La Lb fa fb} {dict exists $point $key}] $kept
-} -result {plain 5 1 3 1.25 0.15 0.42 0.84 {0 0 0 0 0 0 0 0} {1 1 1 1 1 1 1}}
+        [lmap key {bias fh Lh ff Lf La Lb fa fb} {dict exists $point $key}] $kept
+} -result {plain 5 1 3 1.25 0.15 0.42 0.84 {0 0 0 0 0 0 0 0 0} {1 1 1 1 1 1 1}}
+
+test evaluate-base-ring-grid-mixed {a mixed design point leaves its bias and its Lc and Ld out of a ring grid point} -body {
+    set mixed [dict merge $base {bias mixed Lc 4 Ld 1}]
+    set point [point::read [evaluate::write_point [makeFile {} ring_grid_mixed.point] \
+        [evaluate::point [evaluate::space_base ring_grid $mixed] {fn 3 Ln 1.25 Lp 0.15}]]]
+    list [dict get $point topology] [lmap key {bias Lc Ld} {dict exists $point $key}]
+} -result {plain {0 0 0}}
+
+test evaluate-full-mixed {a point of the full space on a mixed base keeps the bias and its lengths} -body {
+    set mixed [dict merge $base {bias mixed Lc 4 Ld 1}]
+    set point [point::read [evaluate::write_point [makeFile {} full_mixed.point] \
+        [evaluate::point [evaluate::space_base full $mixed] {La 20 Lb 8}]]]
+    list [dict get $point bias] [dict get $point Lc] [dict get $point Ld] [dict get $point La] \
+        [lmap key {bias Lc Ld} {dict exists [evaluate::space full] $key}]
+} -result {mixed 4 1 20 {0 0 0}}
 
 test evaluate-base-ring-grid-again {the ring grid's base applied twice is the same point} -body {
     set ring [evaluate::space_base ring_grid $base]
@@ -274,7 +289,7 @@ test evaluate-cells-split {the split ring's schematic cells, buffer and bias inc
     set cells [evaluate::schematic_cells [file join $root design sensor.point] $folder]
     list [lsort [lmap path $cells {file rootname [file tail $path]}]] \
         [llength [lsearch -all [lmap path $cells {file exists $path}] 1]]
-} -result {{ring ring_bias ring_buffer ring_inv_f1 ring_nand tspc_toggle} 6}
+} -result {{ring ring_bias_split ring_buffer ring_inv_f1 ring_nand tspc_toggle} 6}
 
 test evaluate-cells-plain {the plain ring's schematic cells, no buffer or bias cell} -body {
     set folder [makeDirectory cells-plain]

@@ -79,7 +79,7 @@ test ring-bench-edges-schematic {bit-0 rises from the deck and from its waveform
     }
     lappend cold "print power_uw" "print power_uw\nset wr_singlescale\nwrdata $waves v(bit0) v(ring_out)"
     set body [string map $cold [spice::body [file join $root benches ring.sp]]]
-    set cells [lmap cell {ring ring_nand ring_inv_f1 ring_buffer ring_bias tspc_toggle} {
+    set cells [lmap cell {ring ring_nand ring_inv_f1 ring_buffer ring_bias_split tspc_toggle} {
         file join $root cells $cell.spice
     }]
     set deck [spice::compose "ring bench at tt and 0 C, schematic cells" tt 1.8 $cells $body]
