@@ -1,16 +1,16 @@
 Sensor ring: design notes
 =========================
 
-The ring is an odd loop of S inverting stages. Stage 0 is a NAND2 whose second input is the enable, so the loop runs while EN is high and stops with the NAND output high when EN falls. The other S - 1 stages are current-starved inverters with split bias, and one plain inverter buffers the loop into ``ring_out``, so the counter load does not sit on the loop. With an even number of inverters behind the NAND, a stopped ring holds ``ring_out`` low.
+The ring is an odd loop of S inverting stages. Stage 0 is a NAND2 whose second input is the enable, so the loop runs while EN is high and stops with the NAND output high when EN falls. The other S - 1 stages are current-starved inverters with split or mixed bias, and one plain inverter buffers the loop into ``ring_out``, so the counter load does not sit on the loop. With an even number of inverters behind the NAND, a stopped ring holds ``ring_out`` low.
 
-Each starved stage has a PMOS header above its PMOS switch and an NMOS footer below its NMOS switch. The headers share the bias ``vbp`` and the footers share ``vbn``, and both come from one bias cell, ``ring_bias``. ``vbp`` is a PMOS diode at the header length over an NMOS held on by VDD, so the pull-up current copies an NMOS current, which falls as the die warms. ``vbn`` is an NMOS diode at the footer length under a PMOS held on by VSS, so the pull-down current copies a PMOS current, which rises with temperature at 1.8 V. The balance of the two edges sets how much the frequency curve bows, which is why this ring can meet the frequency ratio and the fit residual together where the plain ring of revision 1 could not (Sensor ring: topology study). The bias is not gated by EN, since a starved stage whose header and footer are off would float and the stopped ring must hold ``ring_out`` low.
+Each starved stage has a PMOS header above its PMOS switch and an NMOS footer below its NMOS switch. The headers share the bias ``vbp`` and the footers share ``vbn``, and both come from one bias cell, ``ring_bias_split`` or ``ring_bias_mixed`` as the point names. ``vbp`` is a PMOS diode at the header length over an NMOS held on by VDD, so the pull-up current copies an NMOS current, which falls as the die warms. ``vbn`` is an NMOS diode at the footer length under a PMOS held on by VSS, so the pull-down current copies a PMOS current, which rises with temperature at 1.8 V. The balance of the two edges sets how much the frequency curve bows, which is why this ring can meet the frequency ratio and the fit residual together where the plain ring of revision 1 could not (Sensor ring: topology study). The mixed bias adds a PMOS from ``vbp`` to ground beside the held-on NMOS and an NMOS from VDD to ``vbn`` beside the held-on PMOS, so that each edge copies a mix of NMOS and PMOS current and the bows of sf and fs come closer together. The bias is not gated by EN, since a starved stage whose header and footer are off would float and the stopped ring must hold ``ring_out`` low.
 
 Every cell is drawn by our own Magic Tcl (``layout/leaf.tcl``) with paint, box and label on sky130A, and tiled by ``layout/tile.tcl``. ``layout/netlist.tcl`` types out the schematics in ``cells/`` from the same design point, and signoff's ``[[rebuilt]]`` check holds the committed files equal to freshly written ones. Each finger is its own device in the schematic, so no subcircuit of ours carries ``m=``.
 
 Design point
 ------------
 
-``design/sensor.point`` holds the point that the cells are drawn at, ``topology split`` with the carried ring of the topology study (split_s7_la7_ln0.5_fh2_ff6). It has not been through the sizing study.
+``design/sensor.point`` holds the point that the cells are drawn at, ``topology split`` and ``bias split`` with the carried ring of the topology study (split_s7_la7_ln0.5_fh2_ff6). It has not been through the sizing study. ``topology split`` is the starved ring of revision 2 and later, and ``bias`` names its bias topology, split or mixed. A mixed point also gives Lc and Ld.
 
 .. list-table::
    :header-rows: 1
@@ -41,20 +41,32 @@ Design point
      - Footer fingers per stage (0.42 um wide), and the length of the footers and of the vbn diode
    * - La
      - 7 um
-     - 4, 5, 6, 7, 8, 10, 12, 14 um
+     - 4, 5, 6, 7, 8, 10, 12, 14, 16, 20 um
      - Length of the NMOS held on in the vbp branch
    * - Lb
      - 4 um
      - 1.0, 1.5, 2, 4, 8 um
      - Length of the PMOS held on in the vbn branch
+   * - bias
+     - split
+     - split, mixed
+     - Bias topology, and the bias cell that the ring places
+   * - Lc
+     - none
+     - 1.0, 1.5, 2, 4, 8 um (mixed only)
+     - Length of the mixed bias's PMOS from vbp to ground, gate at ground (0.84 um wide)
+   * - Ld
+     - none
+     - 0.5, 1, 2, 4, 7 um (mixed only)
+     - Length of the mixed bias's NMOS from VDD to vbn, gate at VDD (0.42 um wide)
    * - wn, wp, fa, fb
      - 0.42 um, 0.84 um, 1, 1
      - fixed
      - Finger widths of the leaf cells, and the fingers of each branch's held-on device and of its diode
 
-The grid has 1,536,000 points. The output buffer (one NMOS and two PMOS fingers at 0.15 um) and the bias decoupling (four fingers of 4 um on each bias node) are fixed sizes in ``lib/point.tcl`` (``point::fixed``). The TSPC first counter bit has its own file, ``design/tspc.point``, which the optimiser never writes, so a planted change of a TSPC device still applies when the ring point moves.
+The grid of revision 3 has 1,920,000 split points and 48,000,000 mixed ones, 49,920,000 in all (1,536,000 in revision 2, before La reached 16 and 20 um). The optimiser's ``full`` space is the split bias's variables. On a mixed design point it keeps the point's bias, Lc and Ld, and the two searches of the sizing run, one for each bias, are not built yet (R21). ``tests/space.test`` holds every length of the grid, Lc and Ld included, inside one of the kit's model bins at its width. The output buffer (one NMOS and two PMOS fingers at 0.15 um) and the bias decoupling (four fingers of 4 um on each bias node) are fixed sizes in ``lib/point.tcl`` (``point::fixed``). The TSPC first counter bit has its own file, ``design/tspc.point``, which the optimiser never writes, so a planted change of a TSPC device still applies when the ring point moves.
 
-``lib/point.tcl`` refuses a point with a missing key, a value off its topology's grid, a word, NaN, Inf or hex where a number goes, or a file that is not a Tcl dict, and hands a value back in the grid's own spelling (``fn 1.0`` is ``fn 1``), since cell names are made from it. A point of ``topology plain`` is checked against the revision-1 grid and typed out as the plain ring. It is kept only so that the recorded plain-ring grid of the optimiser's proof can be simulated again, and ``layout/build.tcl`` refuses to draw it.
+``lib/point.tcl`` refuses a point with a missing key, a value off its topology's grid, a word, NaN, Inf or hex where a number goes, or a file that is not a Tcl dict, and hands a value back in the grid's own spelling (``fn 1.0`` is ``fn 1``), since cell names are made from it. A starved point must name its bias, split or mixed. A mixed point must give Lc and Ld on their grids, and a split point that gives either of them is refused, as is a plain point that names a bias, Lc or Ld. ``tests/point.test`` tries a value just off each end of every grid, La 20.1 and the values between 14, 16 and 20 included. A point of ``topology plain`` is checked against the revision-1 grid and typed out as the plain ring. It is kept only so that the recorded plain-ring grid of the optimiser's proof can be simulated again, and ``layout/build.tcl`` refuses to draw it.
 
 Cells
 -----
@@ -74,12 +86,15 @@ Cells
    * - ring_buffer
      - a, y, vdd, vss
      - Plain inverter that drives ``ring_out``, with the bias buses passing over it
-   * - ring_bias
+   * - ring_bias_split
      - vbp, vbn, vdd, vss
-     - Both bias branches and the decoupling of each bias node to its own rail
+     - Split bias: both bias branches and the decoupling of each bias node to its own rail
+   * - ring_bias_mixed
+     - vbp, vbn, vdd, vss
+     - Mixed bias: as ring_bias_split, with the PMOS at Lc and the NMOS at Ld added
    * - ring
      - en, ring_out, vdd, vss
-     - ring_nand, S - 1 copies of ring_inv_f{fn} in the loop, ring_buffer and ring_bias, folded into two rows, with the feedback and the middle of the loop on short risers and the upper row's buses dropped to the bias cell
+     - ring_nand, S - 1 copies of ring_inv_f{fn} in the loop, ring_buffer and ring_bias_{bias}, folded into two rows, with the feedback and the middle of the loop on short risers and the upper row's buses dropped to the bias cell
 
 All leaf cells are 5.0 um high and share one row plan, so they abut left to right with their rails, taps and n-well joined. From the bottom edge:
 
@@ -127,7 +142,29 @@ Until revision 3 a stage took its input at a pad on its left edge and sent its o
 Bias cell
 ~~~~~~~~~
 
-From the left, ``ring_bias`` holds the vbp diode and four PMOS decoupling fingers on the PMOS row, over the vbn diode and four NMOS decoupling fingers on the NMOS row. Every one of their gates is on its own node's poly bus, and the decoupling devices have both sides on their rail. Then follows the NMOS held on by VDD, alone in its column, whose gate runs up past the empty PMOS row to a poly contact and li to the vdd rail, and last the PMOS held on by VSS, whose gate runs down to the vss rail. The buses enter at the left edge on metal1 and reach the drains of the held-on devices. At the present point the cell is 31.84 um wide (the same GDS), most of it the 7 um and 4 um held-on devices and the 4 um decoupling fingers.
+Both bias topologies are drawn and netlisted at every point, as ``ring_bias_split`` and ``ring_bias_mixed``. The ring places the one that the point's ``bias`` names. The other is a listed cell of its own in ``signoff/sensor.toml``, so CI holds it clean in DRC and LVS and a sizing run can pick either bias without an untested drawing. Beside a split point the mixed cell is drawn at Lc 1.0 um and Ld 0.5 um (``spare_Lc`` and ``spare_Ld`` in ``point::fixed``), the shortest lengths of its grid, where its contacts and gate risers sit closest. Its schematic in ``cells/`` carries the same lengths.
+
+From the left, both cells hold the vbp diode and four PMOS decoupling fingers on the PMOS row, over the vbn diode and four NMOS decoupling fingers on the NMOS row. Every one of their gates is on its own node's poly bus, and the decoupling devices have both sides on their rail. Then follows the NMOS held on by VDD, alone in its column, whose gate runs up past the empty PMOS row to a poly contact and li to the vdd rail, and the PMOS held on by VSS, whose gate runs down to the vss rail. The mixed cell puts its PMOS from vbp to vss (gate at vss, length Lc) in a column of its own right of the held-on NMOS, and its NMOS from VDD to vbn (gate at VDD, length Ld) right of the held-on PMOS. Each is one finger, 0.84 or 0.42 um wide like the rest of its row, with its body on its rail (the n-well on vdd, the substrate on vss). The gate and one end of each of the two go to the same rail, so that end is the left one and the gate's riser is at the right end, which leaves 0.31 um of li between them at Ld 0.5 um. The buses enter at the left edge on metal1 and reach the last device on their node. In the first 2.6 um of the cell only the two buses and the rails lie on metal1 and nothing lies on metal2, since the ring drops the upper row's buses there (Tiling).
+
+Each column of a held-on or added device takes its length plus 0.88 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - ring_bias_split (um)
+     - ring_bias_mixed (um)
+   * - Carried point (La 7, Lb 4, and Lc 1.0 and Ld 0.5 in the spare mixed cell)
+     - 31.84
+     - 35.10
+   * - Mixed clone of Figures after extraction (La 14, Lb 4, Lc 4, Ld 1)
+     - 38.84
+     - 45.60
+   * - Longest lengths (La 20, Lb 8, Lc 8, Ld 7, Lh 2.0, Lf 1.0)
+     - 50.34
+     - 67.10
+
+``signoff run signoff/sensor.toml --only drc,lvs`` passes on all 14 cells at the carried point and on clones with ``bias mixed``: at commit e4c20b5 at the clone of Figures after extraction, and at commit 6215b6c at the longest lengths above (S 9, fn 4, fp 2, Ln 0.75, Lp 0.25, fh 4, ff 8), at S 7, fn 2, Ln 0.4, fh 2, Lh 1.0, ff 5, La 16, Lb 1.5, Lc 1.5, Ld 2, and at the shortest lengths (S 5, fn 1, fp 1, Ln 0.3, Lp 0.15, fh 1, Lh 0.35, ff 2, Lf 0.5, La 4, Lb 1.0, Lc 1.0, Ld 0.5). At that last point the starved stage broke the metal1 minimum area (met1.6) at its lone head pad, which fp 1 and fh 1 leave alone on its bar, so the stages, the ring and the sensor failed DRC there while both bias cells passed. The pad is now widened to 0.31 um, and the same clone passes at commit b18051c.
 
 The study ran without decoupling. In throw-away schematic decks of the ring bench at commit 72310a5 (not committed), none, four and sixteen fingers of 4 um on each node gave residuals of 1.60, 1.56 and 1.51 C at fs and 1.42, 1.48 and 1.46 C at sf, so the decoupling moves the two skewed corners by less than 0.1 C. Four fingers were kept, 13.4 um2 of gate on vbp and 6.7 um2 on vbn, which is about 110 fF and 55 fF at a gate capacitance of 8.3 fF/um2.
 
@@ -491,7 +528,7 @@ The position is clamped to the grid and rounded only to pick the point to evalua
 
 A descent ends after 20 iterations, counted whether or not they simulated anything, or when ``|F(n+1) - F(n)|`` stays strictly below epsilon = 0.5 uW for two iterations. A step that rounds to the point it left counts as such an iteration, so a descent ends once its rounded point stops moving. The iteration cap, epsilon and the step's share of the range are one setting, ``optimise::settings`` in ``lib/optimise.tcl``. ``bin/dawnring optimise`` takes its defaults from it and the proof runs on it, so the proof covers the settings of a sizing run. The search's options ``-iterations``, ``-epsilon`` and ``-scale`` override it for one search, as the unit tests and the step-scale run do. The search ends after its restarts, its evaluation budget, or when every point has been visited. Every evaluation is kept in a table, so no point is simulated twice and cached neighbours cost nothing, and the result is the lowest point of the table, where any feasible point beats every infeasible one. A result whose F is not a number or Inf (NaN, -Inf, a word) stops the search with an error. The generator is the package's own (Park and Miller's minimal standard with multiplier 48271), so a seed repeats a search exactly on any machine. All budgets are counts.
 
-The objective is the conversion power at tt, estimated as the ring bench's supply power at 25 C plus E_tail x f(25 C). The bench runs its power figure at 25 C, not the 27 C of the specification, which changes the estimate by about 0.1 %. E_tail, the energy per ring cycle of the whole counter, TSPC bit 0 included, and the register, is kept in ``design/sensor.point`` as ``etail_fj``. It is 201.7 fJ, measured on the RC-extracted cells (see Counter energy below). The ring bench puts its TSPC on a supply of its own, so the ring's power holds the ring's buffer driving the TSPC's clock and E_tail holds the TSPC itself. At the drawn point F is 95.1 uW against the sensor bench's 93.9 uW at tt and 27 C (see Power against the optimiser's estimate). The ring's power is drawn from the bench's Vdd, which feeds the stages, the output buffer and both bias branches, since ``cells/ring.spice`` passes its vdd to ``ring_buffer`` and ``ring_bias``. The constraints are the specification's rows for ratio, residual and falling count at each of the five corners (tt, ss, ff, sf and fs), resolution at tt as its row has it, and f(ff, 0 C) at most ``f_ff_max``. The limits are read from the locked limits file and narrowed by the guard bands below. Each row is judged at its worst corner, so a point whose residual breaks the limit in sf alone is infeasible. An infeasible point scores its power plus 1000 uW per unit of summed normalised violation, so the descent is led back toward the feasible region. A point whose evaluation failed is stored as infeasible with F = Inf.
+The objective is the conversion power at tt, estimated as the ring bench's supply power at 25 C plus E_tail x f(25 C). The bench runs its power figure at 25 C, not the 27 C of the specification, which changes the estimate by about 0.1 %. E_tail, the energy per ring cycle of the whole counter, TSPC bit 0 included, and the register, is kept in ``design/sensor.point`` as ``etail_fj``. It is 201.7 fJ, measured on the RC-extracted cells (see Counter energy below). The ring bench puts its TSPC on a supply of its own, so the ring's power holds the ring's buffer driving the TSPC's clock and E_tail holds the TSPC itself. At the drawn point F is 95.1 uW against the sensor bench's 93.9 uW at tt and 27 C (see Power against the optimiser's estimate). The ring's power is drawn from the bench's Vdd, which feeds the stages, the output buffer and both bias branches, since ``cells/ring.spice`` passes its vdd to ``ring_buffer`` and the bias cell. The constraints are the specification's rows for ratio, residual and falling count at each of the five corners (tt, ss, ff, sf and fs), resolution at tt as its row has it, and f(ff, 0 C) at most ``f_ff_max``. The limits are read from the locked limits file and narrowed by the guard bands below. Each row is judged at its worst corner, so a point whose residual breaks the limit in sf alone is infeasible. An infeasible point scores its power plus 1000 uW per unit of summed normalised violation, so the descent is led back toward the feasible region. A point whose evaluation failed is stored as infeasible with F = Inf.
 
 The guard bands are three sample sigmas of the 30 mismatch samples at tt of the RC-extracted split ring. They come from ``signoff sim signoff/sensor.toml ring -j 6`` at commit 591376f, read by ``benches/guard.tcl`` from the run's ``spec/ring`` folder, and are kept in ``design/sensor.point``.
 

@@ -159,7 +159,7 @@ One more reviewer read revision 3 of the plan, which folds the ring, makes the b
    * - R21
      - Lc and Ld exist only on mixed points, so a uniform restart lands on the split bias with p = 0.038, and with 14 restarts no descent is split with p = 0.58. The bias's index range of 1 also freezes it after the third step.
      - The bias topology is not a descent variable. The search runs once for each topology on an equal share of the budget, and the best points are compared.
-     - Not built yet: the mixed bias and the bias topology on the grid come with the mixed ``ring_bias``, and the two searches with the sizing run of revision 3.
+     - The bias topology is on the grid. ``design/sensor.point`` names ``bias``, split or mixed, and a mixed point gives Lc and Ld, which ``lib/point.tcl`` refuses on a split point (``tests/point.test``). Both bias cells, ``ring_bias_split`` and ``ring_bias_mixed``, are drawn, netlisted and signed off in DRC and LVS at every point (Sensor ring design notes, Design point and Bias cell). The optimiser's ``full`` space holds the split bias's variables and keeps a mixed design point's bias, Lc and Ld as they are, so no restart draws the bias. Not built yet: the two searches, one for each bias on an equal share of the budget, come with the sizing run of revision 3.
    * - R22
      - With the buffer at the far end from the NAND, the feedback node would run the second row again, about 2 fF at the drawn ring's 0.12 fF per um, twice a stage output's wiring. Tapping a far-end stage instead would leave ``ring_out`` high through the LOAD gap at some S.
      - The buffer sits beside the last stage at the NAND end, and only the bias cell closes the far end.
