@@ -47,7 +47,8 @@ proc ::estimate::drawn {point} {
         set buffer_l [point::fixed buffer_l]
         dict set widths buffer [$child eval [list leaf::inverter ring_buffer [point::fixed buffer_fn] \
             [point::fixed buffer_fp] $buffer_l $buffer_l $wn $wp 1]]
-        dict set widths bias [$child eval [list leaf::bias ring_bias $point]]
+        set bias [dict get $point bias]
+        dict set widths bias [$child eval [list leaf::bias ring_bias_$bias $bias $point]]
     } finally {
         interp delete $child
     }
@@ -240,8 +241,9 @@ proc ::estimate::inverter_rows {fn fp wn wp} {
     return [dict merge $junctions [row_junctions [lmap index [range $fp] {string cat xp $index}] $columns $wp]]
 }
 
-# Rows of the split bias as leaf::bias draws them: each diode at the left
-# of its decoupling fingers. The held-on devices stand alone.
+# Rows of the bias cell as leaf::bias draws them, split or mixed: each
+# diode at the left of its decoupling fingers. The held-on devices and the
+# mixed bias's two stand alone, so with_junctions gives them end columns.
 proc ::estimate::bias_rows {point} {
     dict with point {}
     set decaps [range [point::fixed decap_fingers]]
@@ -372,9 +374,25 @@ proc ::estimate::lengths {point {widths ""}} {
     lassign [leaf::columns $first_x [concat $Lf [lrepeat $decaps $decap_l]] {}] bias_ncolumns bias_ngates
     set bias_bus [expr {max([lindex $bias_pgates end 1], [lindex $bias_ngates end 1])}]
     set held_x [expr {max([lindex $bias_pcolumns end 1], [lindex $bias_ncolumns end 1]) + 0.30}]
-    lassign [leaf::columns $held_x [list $La] {}] held_columns
-    set vbp_bus [expr {$held_x + $::leaf::end_column / 2.0 + 0.115}]
-    set vbn_bus [expr {[lindex $held_columns end 1] + 0.30 + $::leaf::end_column / 2.0 + 0.115}]
+    # The lone devices from the left, each 0.30 um after the last: the held-on
+    # NMOS (vbp at its left end), the mixed bias's PMOS (vbp at its right
+    # end), the held-on PMOS (vbn at its left end) and the mixed bias's NMOS
+    # (vbn at its right end). A bus runs to the centre of its last column.
+    set lone [list $La left vbp]
+    if {$bias eq "mixed"} {
+        lappend lone $Lc right vbp
+    }
+    lappend lone $Lb left vbn
+    if {$bias eq "mixed"} {
+        lappend lone $Ld right vbn
+    }
+    set x $held_x
+    foreach {length end net} $lone {
+        lassign [leaf::columns $x [list $length] {}] lone_columns
+        set column [lindex $lone_columns [expr {$end eq "left" ? 0 : "end"}]]
+        set ${net}_bus [expr {([lindex $column 0] + [lindex $column 1]) / 2.0 + 0.115}]
+        set x [expr {[lindex $lone_columns end 1] + 0.30}]
+    }
 
     # Nets
     set nets [dict create]
@@ -535,7 +553,7 @@ proc ::estimate::main {point_file folder {model_file ""}} {
     set model [read_model $model_file]
     dict with point {}
     if {$topology ne "split"} {
-        error "estimate: the wiring model is fitted to the split ring, not a $topology ring"
+        error "estimate: the wiring model is fitted to the starved ring, not a $topology ring"
     }
     file mkdir $folder
     set widths [drawn $point]
@@ -554,11 +572,12 @@ proc ::estimate::main {point_file folder {model_file ""}} {
     write $folder ring_buffer $point_file $model_file \
         [with_junctions [netlist::inverter ring_buffer $buffer_fn $buffer_fp $buffer_l $buffer_l $wn $wp] \
             [inverter_rows $buffer_fn $buffer_fp $wn $wp] $model]
-    write $folder ring_bias $point_file $model_file [with_junctions [netlist::bias $point] [bias_rows $point] $model]
+    write $folder ring_bias_$bias $point_file $model_file \
+        [with_junctions [netlist::bias ring_bias_$bias $bias $point] [bias_rows $point] $model]
     set ring_nets [dict filter $wiring script {net -} {expr {$net ni {foot head}}}]
     lassign [split_couplings $ring_nets $S [dict get $model adjacent]] ring_nets couplings
     write $folder ring $point_file $model_file \
-        [with_couplings [with_capacitors [netlist::ring $fn $S $topology] $ring_nets $scale] $couplings $scale]
+        [with_couplings [with_capacitors [netlist::ring $fn $S $topology $bias] $ring_nets $scale] $couplings $scale]
     set tspc_file [file join $root design tspc.point]
     netlist::write $folder tspc_toggle $tspc_file [netlist::tspc_toggle [point::read_tspc $tspc_file]]
     return [lmap cell [point::ring_cells $point] {file join $folder $cell.spice}]

@@ -163,6 +163,30 @@ test estimate-lengths-fold {the middle node climbs between the rows, so it is lo
         && [dict get $lengths s4 metal2] > [dict get $lengths s2 metal2] + 3.0}
 } -result 1
 
+test estimate-lengths-mixed {the mixed bias's vbp bus runs on past the held-on NMOS to the far end of the PMOS at Lc} -body {
+    set split [estimate::lengths $base]
+    set mixed [estimate::lengths [dict merge $base {bias mixed Lc 4 Ld 1}]]
+    set longer [expr {[dict get $mixed vbp metal1] - [dict get $split vbp metal1]}]
+    # The La gate and the Lc gate, three columns and the 0.30 um gap at least
+    list [expr {$longer > [dict get $base La] + 4 + 0.30}] \
+        [expr {[dict get $mixed vbn metal1] - [dict get $split vbn metal1] > 4 + 1 + 0.30}]
+} -result {1 1}
+
+test estimate-main-mixed {a mixed point's estimated netlists: the mixed bias cell with its two devices, placed by the ring} -body {
+    set point_file [makeFile "[spice::slurp [file join $root design sensor.point]]\n" mixed.point]
+    set text [regsub -line {^bias .*$} [spice::slurp $point_file] "bias mixed\nLc 4\nLd 1"]
+    set point_file [makeFile $text mixed.point]
+    set folder [file join $root build tests estimate mixed]
+    set cells [estimate::main $point_file $folder]
+    set bias [spice::slurp [file join $folder ring_bias_mixed.spice]]
+    list [lmap cell $cells {file tail $cell}] \
+        [regexp -line {^xpc1 \S+ vss vbp_xpc1_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 } $bias] \
+        [regexp -line {^xnd1 vdd_xnd1_d vdd vbn_xnd1_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 } $bias] \
+        [regexp -line {^xbias vbp vbn vdd vss ring_bias_mixed$} [spice::slurp [file join $folder ring.spice]]]
+} -cleanup {
+    file delete -force [file join $root build tests estimate mixed]
+} -result {{ring.spice ring_nand.spice ring_inv_f1.spice tspc_toggle.spice ring_buffer.spice ring_bias_mixed.spice} 1 1 1}
+
 # Folders
 
 test estimate-folder {estimated netlists never go outside build/} -body {
