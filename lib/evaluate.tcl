@@ -356,6 +356,88 @@ proc ::evaluate::score {figures point name} {
     return $scored
 }
 
+# Record of a sizing run
+#
+# One row a point, in the order of evaluation: the variables, the
+# generator's state when its batch was asked for, F, feasible, the
+# conversion power and every figure, "failed" where the run gave none.
+
+proc ::evaluate::record_columns {name} {
+    return [concat [dict keys [space $name]] state F feasible conversion_uw [figures $name]]
+}
+
+proc ::evaluate::record_rows {name points results state} {
+    set rows {}
+    foreach variables $points result $results {
+        set figures [dict get $result figures]
+        set row [concat [dict values $variables] $state [dict get $result F] [dict get $result feasible]]
+        foreach column [concat conversion_uw [figures $name]] {
+            lappend row [expr {[dict exists $figures $column] ? [dict get $figures $column] : "failed"}]
+        }
+        lappend rows [join $row ,]
+    }
+    return $rows
+}
+
+# The record read back for a resumed search, as {point result state} in the
+# order of evaluation. Each point is scored again from its figures against
+# base, and a recorded F or verdict that the figures do not give again stops
+# the resume, since the scoring or the design point has changed since.
+proc ::evaluate::read_record {path name base} {
+    if {![file readable $path]} {
+        error "evaluate: can't read the record $path"
+    }
+    set lines [split [string trim [spice::slurp $path]] \n]
+    set lines [lsearch -all -inline -not -glob $lines "#*"]
+    set columns [record_columns $name]
+    if {[lindex $lines 0] ne [join $columns ,]} {
+        error "evaluate: $path does not have the columns of a record of the space $name"
+    }
+    set variables [dict keys [space $name]]
+    set base [space_base $name $base]
+    set entries {}
+    foreach line [lrange $lines 1 end] {
+        set cells [split $line ,]
+        if {[llength $cells] != [llength $columns]} {
+            error "evaluate: $path has a row of [llength $cells] fields, not [llength $columns]: $line"
+        }
+        set point [dict create]
+        set figures [dict create]
+        foreach column $columns value $cells {
+            if {$column in $variables} {
+                dict set point $column $value
+            } elseif {$column eq "state"} {
+                if {![string is entier -strict $value]} {
+                    error "evaluate: $path: state = '$value' is not a whole number"
+                }
+                set state $value
+            } elseif {$column eq "F"} {
+                if {$value ne "Inf" && ![calibrate::real $value]} {
+                    error "evaluate: $path: F = '$value' is not a number"
+                }
+                set recorded $value
+            } elseif {$column eq "feasible"} {
+                set feasible $value
+            } elseif {$column ne "conversion_uw" && $value ne "failed"} {
+                if {![calibrate::real $value]} {
+                    error "evaluate: $path: $column = '$value' is not a number"
+                }
+                dict set figures $column $value
+            }
+        }
+        set result [score $figures [point $base $point] $name]
+        set again [dict get $result F]
+        if {($again == Inf) != ($recorded eq "Inf")
+                || ($again != Inf && abs($again - $recorded) > 1e-9 * max(1.0, abs($recorded)))
+                || [dict get $result feasible] ne $feasible} {
+            error "evaluate: $path holds F $recorded ($feasible) at [optimise::describe $point], and its figures give $again ([dict get $result feasible])"
+        }
+        dict set result point $point
+        lappend entries [list $point $result $state]
+    }
+    return $entries
+}
+
 # Evaluator for optimise::search: runs the points of a space through the
 # pool, one child process a point, each in its own folder. A point that
 # fails is stored as infeasible with F = Inf.

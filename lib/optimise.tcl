@@ -108,10 +108,18 @@ proc ::optimise::settled {a b epsilon} {
 # progress, when given, is called after every batch of evaluations with the
 # restart count, the evaluations done, the budget, the best point so far and
 # the space.
+#
+# record, when given, is called after every batch that was simulated with
+# its points, their results and the generator's state when the batch was
+# asked for. replay is such a record read back, as a list of {point result
+# state} in the order of evaluation: the search takes its batches from it
+# instead of simulating them, so a run stopped part way resumes and
+# evaluates exactly the points that an unbroken run would. A recorded point
+# or state that differs from the search's own is an error.
 
 proc ::optimise::search {space evaluate args} {
     variable settings
-    set defaults [dict create -seed 1 -budget 100 -restarts 1000 -progress {}]
+    set defaults [dict create -seed 1 -budget 100 -restarts 1000 -progress {} -record {} -replay {}]
     dict for {name value} $settings {
         dict set defaults -$name $value
     }
@@ -148,14 +156,14 @@ proc ::optimise::search {space evaluate args} {
     }
 
     set state [generator ${-seed}]
-    start run $space $evaluate ${-budget} ${-progress}
+    start run $space $evaluate ${-budget} ${-progress} ${-record} ${-replay}
     set descents {}
 
     while {$run(restarts) < ${-restarts} && $run(evaluations) < ${-budget} && ![complete run]} {
         incr run(restarts)
 
         set x [unvisited run state]
-        lassign [evaluated run [list $x]] current
+        lassign [evaluated run [list $x] $state] current
         if {$current eq ""} {
             incr run(restarts) -1
             break
@@ -177,7 +185,7 @@ proc ::optimise::search {space evaluate args} {
             lassign [neighbours $count [lindex $x $variable]] low high
             set below [lreplace $x $variable $variable $low]
             set above [lreplace $x $variable $variable $high]
-            set pair [evaluated run [list $below $above]]
+            set pair [evaluated run [list $below $above] $state]
             if {[llength $pair] < 2} break
             lassign $pair lower upper
             set n [expr {max(1, $simulated + ($run(evaluations) > $before))}]
@@ -187,7 +195,7 @@ proc ::optimise::search {space evaluate args} {
             set place [clamp [expr {[lindex $position $variable] - [step $count $n $slope ${-scale}]}] $count]
             lset position $variable $place
             set next [lreplace $x $variable $variable [nearest $place state]]
-            lassign [evaluated run [list $next]] moved
+            lassign [evaluated run [list $next] $state] moved
             if {$moved eq ""} break
             incr done
             if {$run(evaluations) > $before} {
@@ -204,6 +212,9 @@ proc ::optimise::search {space evaluate args} {
             if {$quiet >= 2} break
         }
         lappend descents $done
+    }
+    if {[llength $run(replay)]} {
+        error "optimise: the search ended with [llength $run(replay)] recorded evaluations not taken"
     }
     return [finish run [dict create restarts $run(restarts) descents $descents]]
 }
@@ -254,7 +265,7 @@ proc ::optimise::step {count n gradient scale} {
 proc ::optimise::random_search {space evaluate args} {
     set options [dict merge {-seed 1 -budget 100} $args]
     set state [generator [dict get $options -seed]]
-    start run $space $evaluate [dict get $options -budget] {}
+    start run $space $evaluate [dict get $options -budget] {} {} {}
     while {![complete run] && $run(evaluations) < $run(budget)} {
         evaluated run [list [unvisited run state]]
     }
@@ -263,7 +274,7 @@ proc ::optimise::random_search {space evaluate args} {
 
 # Search state, an array in the caller: the visited table, the count of
 # evaluations and of restarts
-proc ::optimise::start {runName space evaluate budget progress} {
+proc ::optimise::start {runName space evaluate budget progress {record {}} {replay {}}} {
     upvar 1 $runName run
     array unset run
     set run(space) $space
@@ -271,6 +282,8 @@ proc ::optimise::start {runName space evaluate budget progress} {
     set run(evaluate) $evaluate
     set run(budget) $budget
     set run(progress) $progress
+    set run(record) $record
+    set run(replay) $replay
     set run(evaluations) 0
     set run(restarts) 0
     set run(table) [dict create]
@@ -288,9 +301,10 @@ proc ::optimise::finish {runName extra} {
 }
 
 # Evaluates the points not in the table yet, in one call so that they can
-# run in parallel. Returns the points' results, or nothing when the budget
-# can't cover them.
-proc ::optimise::evaluated {runName indices} {
+# run in parallel, or takes them from the replayed record. Returns the
+# points' results, or nothing when the budget can't cover them. state is the
+# generator's, kept with the record.
+proc ::optimise::evaluated {runName indices {state ""}} {
     upvar 1 $runName run
     set wanted {}
     foreach index $indices {
@@ -303,9 +317,16 @@ proc ::optimise::evaluated {runName indices} {
     }
     if {[llength $wanted]} {
         set points [lmap index $wanted {values $run(space) $index}]
-        set results [{*}$run(evaluate) $points]
-        if {[llength $results] != [llength $wanted]} {
-            error "optimise: [llength $wanted] points evaluated, [llength $results] results"
+        if {[llength $run(replay)]} {
+            set results [replayed run $points $state]
+        } else {
+            set results [{*}$run(evaluate) $points]
+            if {[llength $results] != [llength $wanted]} {
+                error "optimise: [llength $wanted] points evaluated, [llength $results] results"
+            }
+            if {$run(record) ne ""} {
+                {*}$run(record) $points $results $state
+            }
         }
         foreach index $wanted result $results {
             check $index $result
@@ -317,6 +338,29 @@ proc ::optimise::evaluated {runName indices} {
         }
     }
     return [lmap index $indices {dict get $run(table) $index}]
+}
+
+# The next batch of the replayed record, which must hold these points in
+# this order, asked for at this generator state
+proc ::optimise::replayed {runName points state} {
+    upvar 1 $runName run
+    if {[llength $run(replay)] < [llength $points]} {
+        error "optimise: the record ends inside a batch of [llength $points] points"
+    }
+    set results {}
+    foreach point $points entry [lrange $run(replay) 0 [llength $points]-1] {
+        lassign $entry recorded result kept
+        if {$kept ne $state} {
+            error "optimise: the record was asked for at generator state $kept, the search is at $state"
+        }
+        if {[dict keys $recorded] ne [dict keys $point]
+                || [lmap {name value} $recorded {set value}] ne [dict values $point]} {
+            error "optimise: the record holds [describe $recorded] where the search asks for [describe $point]"
+        }
+        lappend results $result
+    }
+    set run(replay) [lrange $run(replay) [llength $points] end]
+    return $results
 }
 
 # A result must hold a number or Inf as F, never NaN or -Inf, since the

@@ -413,4 +413,101 @@ test evaluate-refit-stale {a table whose residual no longer follows from its cou
     llength [lsearch -all [refitted split_grid $table] "* sf residual_c *"]
 } -result 1
 
+# Record of a sizing run, written and read back, on the split grid's table
+set split_table [proof::grid_table split_grid]
+set record_points [lrange [dict keys $split_table] 0 5]
+
+proc record_file {name lines} {
+    return [makeFile [join [concat [list "# a record of the split grid" \
+        [join [evaluate::record_columns split_grid] ,]] $lines] \n] $name]
+}
+
+proc split_results {points} {
+    global split_table base
+    return [proof::grid_batch split_grid $split_table [proof::unguarded $base] $points]
+}
+
+test evaluate-record-round-trip {each row scored again gives its F, point and state back} -body {
+    set results [split_results $record_points]
+    set path [record_file round.csv [concat \
+        [evaluate::record_rows split_grid [lrange $record_points 0 1] [lrange $results 0 1] 48271] \
+        [evaluate::record_rows split_grid [lrange $record_points 2 end] [lrange $results 2 end] 182605794]]]
+    set entries [evaluate::read_record $path split_grid [proof::unguarded $base]]
+    list [llength $entries] \
+        [expr {[lmap entry $entries {lindex $entry 0}] eq $record_points}] \
+        [expr {[lmap entry $entries {dict get [lindex $entry 1] F}] eq [lmap result $results {dict get $result F}]}] \
+        [lsort -unique [lmap entry $entries {lindex $entry 2}]]
+} -result {6 1 1 {182605794 48271}}
+
+test evaluate-record-failed {a failed point comes back as F = Inf} -body {
+    set failed [evaluate::score {} [proof::unguarded $base] split_grid]
+    set path [record_file failed.csv [evaluate::record_rows split_grid [lrange $record_points 0 0] [list $failed] 7]]
+    dict get [lindex [evaluate::read_record $path split_grid [proof::unguarded $base]] 0 1] F
+} -result Inf
+
+test evaluate-record-rescored {a row whose F its figures do not give again stops the resume} -body {
+    set results [split_results [lrange $record_points 0 0]]
+    set row [split [lindex [evaluate::record_rows split_grid [lrange $record_points 0 0] $results 7] 0] ,]
+    set column [lsearch [evaluate::record_columns split_grid] F]
+    lset row $column [expr {[lindex $row $column] * 1.001}]
+    evaluate::read_record [record_file rescored.csv [list [join $row ,]]] split_grid [proof::unguarded $base]
+} -returnCodes error -match glob -result "evaluate: * holds F * and its figures give *"
+
+test evaluate-record-other-point {the same record against another design point's limits} -body {
+    # Under the design point's guard bands the split grid's optimum is not feasible
+    set results [split_results $record_points]
+    set path [record_file guarded.csv [evaluate::record_rows split_grid $record_points $results 7]]
+    evaluate::read_record $path split_grid $base
+} -returnCodes error -match glob -result "evaluate: * holds F * and its figures give *"
+
+test evaluate-record-garbled {a garbled figure, state or F} -body {
+    set results [split_results [lrange $record_points 0 0]]
+    set row [split [lindex [evaluate::record_rows split_grid [lrange $record_points 0 0] $results 7] 0] ,]
+    set columns [evaluate::record_columns split_grid]
+    set messages {}
+    foreach {column value} {f_t0_tt 2.1e8x state 7.5 F abc} {
+        set changed [lreplace $row [lsearch $columns $column] [lsearch $columns $column] $value]
+        catch {evaluate::read_record [record_file garbled.csv [list [join $changed ,]]] split_grid \
+            [proof::unguarded $base]} message
+        lappend messages [regsub {^evaluate: \S+: } $message {}]
+    }
+    set messages
+} -result {{f_t0_tt = '2.1e8x' is not a number} {state = '7.5' is not a whole number} {F = 'abc' is not a number}}
+
+test evaluate-record-short-row {a row with a field missing} -body {
+    set results [split_results [lrange $record_points 0 0]]
+    set row [lindex [evaluate::record_rows split_grid [lrange $record_points 0 0] $results 7] 0]
+    evaluate::read_record [record_file short.csv [list [string range $row 0 [string last , $row]-1]]] \
+        split_grid [proof::unguarded $base]
+} -returnCodes error -match glob -result "evaluate: * has a row of * fields, not *"
+
+test evaluate-record-columns {a record of another space} -body {
+    set path [makeFile "# ring grid\n[join [evaluate::record_columns ring_grid] ,]\n" other.csv]
+    evaluate::read_record $path split_grid $base
+} -returnCodes error -match glob -result "evaluate: * does not have the columns of a record of the space split_grid"
+
+test evaluate-record-missing {no record file} -body {
+    evaluate::read_record [file join $scratch none.csv] split_grid $base
+} -returnCodes error -match glob -result "evaluate: can't read the record *"
+
+# bin/dawnring optimise --resume refuses a record it can't carry on, before
+# it simulates anything
+proc dawnring {args} {
+    global root
+    exec [info nameofexecutable] [file join $root bin dawnring] {*}$args 2>@1
+}
+
+test evaluate-resume-no-out {--resume without a record} -body {
+    dawnring optimise --space split_grid --resume
+} -returnCodes error -match glob -result "*--resume carries on the record that --out names*"
+
+test evaluate-resume-no-settings {a record without its settings line} -body {
+    dawnring optimise --space split_grid --out [record_file plain.csv {}] --resume
+} -returnCodes error -match glob -result "*has no settings line, so it can't be resumed*"
+
+test evaluate-resume-other-seed {a record made with another seed} -body {
+    set path [makeFile "# a record\n# search seed 2 space split_grid mode schematic iterations 20 epsilon 0.5 scale 1.0 target-residual {}\n[join [evaluate::record_columns split_grid] ,]\n" seed.csv]
+    dawnring optimise --space split_grid --seed 1 --out $path --resume
+} -returnCodes error -match glob -result "*was made with the settings {seed 2 *}, not {seed 1 *}*"
+
 cleanupTests

@@ -476,6 +476,80 @@ test optimise-ring-table {the recorded grid is whole} -body {
 } -result 60
 
 # Copies of the recorded ring grid, cut or spoiled
+# Resuming a search from its record
+
+# The record callback's arguments, kept as {point result state} entries
+proc keep {listName points results state} {
+    upvar #0 $listName entries
+    foreach point $points result $results {
+        lappend entries [list $point $result $state]
+    }
+}
+
+# The test function, stopping the run like a killed job once a batch would
+# take it past limit points
+proc stopping {limit points} {
+    if {$::simulated + [llength $points] > $limit} {
+        error "stopped"
+    }
+    incr ::simulated [llength $points]
+    return [proof::function_batch $points]
+}
+
+proc stopped_record {seed limit} {
+    set ::part {}
+    set ::simulated 0
+    catch {optimise::search [proof::function_space] [list stopping $limit] -seed $seed -budget 300 \
+        -record {keep ::part}}
+    return $::part
+}
+
+test optimise-resume-same {a search stopped part way and resumed evaluates what an unbroken one does} -body {
+    set ::whole {}
+    set unbroken [optimise::search [proof::function_space] proof::function_batch -seed 7 -budget 300 \
+        -record {keep ::whole}]
+    set part [stopped_record 7 130]
+    set ::rest {}
+    set ::simulated 0
+    set resumed [optimise::search [proof::function_space] {stopping 1000} -seed 7 -budget 300 \
+        -replay $part -record {keep ::rest}]
+    list [expr {[llength $part] > 100 && [llength $part] <= 130}] \
+        [expr {[concat $part $::rest] eq $::whole}] \
+        [expr {$::simulated == [llength $::whole] - [llength $part]}] \
+        [expr {[dict get $resumed best] eq [dict get $unbroken best]}] \
+        [expr {[dict get $resumed evaluations] == [dict get $unbroken evaluations]}]
+} -result {1 1 1 1 1}
+
+test optimise-resume-seed {a record of another seed does not resume} -body {
+    optimise::search [proof::function_space] proof::function_batch -seed 8 -budget 300 \
+        -replay [stopped_record 7 130]
+} -returnCodes error -match glob -result "optimise: the record was asked for at generator state *, the search is at *"
+
+test optimise-resume-point {a record with one point changed does not resume} -body {
+    set part [stopped_record 7 130]
+    lset part 40 0 [dict replace [lindex $part 40 0] a 9]
+    optimise::search [proof::function_space] proof::function_batch -seed 7 -budget 300 -replay $part
+} -returnCodes error -match glob -result "optimise: the record holds a 9, * where the search asks for a *"
+
+test optimise-resume-cut {a record cut inside a batch does not resume} -body {
+    # The first pair of the record, cut after its first point
+    set part [stopped_record 7 130]
+    set cut ""
+    for {set index 1} {$index < [llength $part]} {incr index} {
+        if {[lindex $part $index 2] eq [lindex $part [expr {$index - 1}] 2]} {
+            set cut [expr {$index - 1}]
+            break
+        }
+    }
+    optimise::search [proof::function_space] proof::function_batch -seed 7 -budget 300 \
+        -replay [lrange $part 0 $cut]
+} -returnCodes error -result "optimise: the record ends inside a batch of 2 points"
+
+test optimise-resume-budget {a record longer than the budget does not resume} -body {
+    optimise::search [proof::function_space] proof::function_batch -seed 7 -budget 60 \
+        -replay [stopped_record 7 130]
+} -returnCodes error -match glob -result "optimise: the search ended with * recorded evaluations not taken"
+
 proc ring_lines {} {
     global root
     return [split [string trim [spice::slurp [file join $root tests cases ring_grid.csv]]] \n]
