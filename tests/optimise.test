@@ -301,8 +301,8 @@ test optimise-draw-none {a restart on a full table stops with an error} -body {
     optimise::unvisited run state
 } -returnCodes error -result "optimise: every point has been visited"
 
-test optimise-full-space {a search on the 1,536,000-point grid reads only the points it draws} -body {
-    # Listing the grid before the search would reach nth 1,536,000 times
+test optimise-full-space {a search on the 1,920,000-point grid reads only the points it draws} -body {
+    # Listing the grid before the search would reach nth 1,920,000 times
     set ::reads 0
     trace add execution optimise::nth enter {apply {args {incr ::reads}}}
     set search [optimise::search [evaluate::space full] full_bowl -seed 4 -budget 12]
@@ -320,7 +320,7 @@ test optimise-full-space {a search on the 1,536,000-point grid reads only the po
             dict create F $F feasible 1
         }
     }
-} -result {1536000 12 1}
+} -result {1920000 12 1}
 
 test optimise-budget {the budget is a count of evaluations} -body {
     set ::visits {}
@@ -475,7 +475,6 @@ test optimise-ring-table {the recorded grid is whole} -body {
     dict size [proof::ring_table]
 } -result 60
 
-# Copies of the recorded ring grid, cut or spoiled
 # Resuming a search from its record
 
 # The record callback's arguments, kept as {point result state} entries
@@ -550,6 +549,7 @@ test optimise-resume-budget {a record longer than the budget does not resume} -b
         -replay [stopped_record 7 130]
 } -returnCodes error -match glob -result "optimise: the search ended with * recorded evaluations not taken"
 
+# Copies of the recorded ring grid, cut or spoiled
 proc ring_lines {} {
     global root
     return [split [string trim [spice::slurp [file join $root tests cases ring_grid.csv]]] \n]
