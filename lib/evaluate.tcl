@@ -52,12 +52,15 @@ proc ::evaluate::label {variables} {
 
 proc ::evaluate::space {name} {
     switch -- $name {
-        full {
+        full - full_split {
             # Every variable of the starved ring's grid that takes more than
-            # one value. The bias topology and Lc and Ld stay as the base has them.
-            return [dict filter [point::grid split] script {name values} {
-                expr {[llength $values] > 1}
-            }]
+            # one value. full keeps the bias topology, Lc and Ld as the base
+            # has them, and full_split sets the split bias.
+            return [varied [point::grid split split]]
+        }
+        full_mixed {
+            # The same with the mixed bias's Lc and Ld
+            return [varied [point::grid split mixed]]
         }
         ring_grid {
             # Sixty plain rings at fp 1 and S 5, swept once for the proof test
@@ -68,9 +71,29 @@ proc ::evaluate::space {name} {
             return [dict create Lh {0.35 0.5 1.0} La {4 5 6 7 8} Lb {1.0 2 4 8}]
         }
         default {
-            error "evaluate: unknown space '$name' (full, ring_grid or split_grid)"
+            unknown_space $name
         }
     }
+}
+
+proc ::evaluate::varied {grid} {
+    return [dict filter $grid script {name values} {
+        expr {[llength $values] > 1}
+    }]
+}
+
+proc ::evaluate::unknown_space {name} {
+    error "evaluate: unknown space '$name' (full, full_split, full_mixed, ring_grid or split_grid)"
+}
+
+# The space of the full grid that holds one bias topology. The bias is never
+# a variable of a search (design review R21), so each topology is searched in
+# a space of its own.
+proc ::evaluate::bias_space {bias} {
+    if {$bias ni [point::biases]} {
+        error "evaluate: bias '$bias' is neither [join [point::biases] { nor }]"
+    }
+    return full_$bias
 }
 
 # The point that a space's variables are set on. The ring grid was recorded
@@ -81,6 +104,13 @@ proc ::evaluate::space_base {name base} {
         full - split_grid {
             return $base
         }
+        full_split {
+            return [dict replace [dict remove $base Lc Ld] bias split]
+        }
+        full_mixed {
+            # Lc and Ld come from the search's variables
+            return [dict replace [dict remove $base Lc Ld] bias mixed]
+        }
         ring_grid {
             set sizes [point::sizes]
             set point [dict filter $base script {key value} {expr {$key ni $sizes}}]
@@ -88,7 +118,7 @@ proc ::evaluate::space_base {name base} {
                 wn [point::values wn plain] wp [point::values wp plain]]]
         }
         default {
-            error "evaluate: unknown space '$name' (full, ring_grid or split_grid)"
+            unknown_space $name
         }
     }
 }
@@ -97,14 +127,14 @@ proc ::evaluate::space_base {name base} {
 # recorded at tt, with only f(ff, 0 C) taken from ff.
 proc ::evaluate::corners {name} {
     switch -- $name {
-        full - split_grid {
+        full - full_split - full_mixed - split_grid {
             return {tt ss ff sf fs}
         }
         ring_grid {
             return {tt}
         }
         default {
-            error "evaluate: unknown space '$name' (full, ring_grid or split_grid)"
+            unknown_space $name
         }
     }
 }

@@ -219,6 +219,66 @@ proc ::optimise::search {space evaluate args} {
     return [finish run [dict create restarts $run(restarts) descents $descents]]
 }
 
+# Searches of several spaces
+#
+# runs is a list of {label space evaluate record replay}, such as one run
+# for each bias topology. The runs are searched one after another from the
+# same seed, each on an equal share of the budget; the other options go to
+# every search, and progress is called with the run's label first. Returns
+# each search by label and the label of the best, where any feasible point
+# beats every infeasible one, then the least F, and the first run wins a tie.
+
+proc ::optimise::searches {runs args} {
+    set options [dict merge {-budget 100 -progress {}} $args]
+    set progress [dict get $options -progress]
+    set shares [shares [dict get $options -budget] [llength $runs]]
+    set options [dict remove $options -budget -progress]
+    set done [dict create]
+    foreach run $runs share $shares {
+        lassign $run label space evaluate record replay
+        if {[dict exists $done $label]} {
+            error "optimise: two runs are labelled '$label'"
+        }
+        set told [expr {$progress eq "" ? {} : [list {*}$progress $label]}]
+        dict set done $label [search $space $evaluate {*}$options -budget $share -progress $told \
+            -record $record -replay $replay]
+    }
+    return [dict create searches $done chosen [chosen $done]]
+}
+
+# Equal shares of a budget, whole evaluations each. An odd budget leaves
+# its last evaluation unspent, since an equal share is the point of the split.
+proc ::optimise::shares {budget count} {
+    if {![string is entier -strict $budget] || $budget < 1} {
+        error "optimise: budget $budget must be a whole number of at least 1"
+    }
+    if {![string is entier -strict $count] || $count < 1} {
+        error "optimise: $count searches can't share a budget"
+    }
+    set share [expr {$budget / $count}]
+    if {$share < 1} {
+        error "optimise: a budget of $budget can't give each of $count searches an evaluation"
+    }
+    return [lrepeat $count $share]
+}
+
+# The label of the search whose best point is best, the first on a tie
+proc ::optimise::chosen {searches} {
+    if {[dict size $searches] == 0} {
+        error "optimise: no search to choose from"
+    }
+    set chosen [lindex [dict keys $searches] 0]
+    set best [dict get $searches $chosen best result]
+    dict for {label search} $searches {
+        set result [dict get $search best result]
+        if {[compare $result $best] < 0} {
+            set chosen $label
+            set best $result
+        }
+    }
+    return $chosen
+}
+
 # The two points of a paired evaluation along a variable of count values:
 # one step either side, or at an edge the point and its one neighbour
 proc ::optimise::neighbours {count position} {

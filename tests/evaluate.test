@@ -105,10 +105,10 @@ test evaluate-guard-edges {each guarded bound met exactly, and missed by a hair,
 # Corners
 
 test evaluate-corners {corners judged and simulated by space} -body {
-    lmap space {full split_grid ring_grid} {
+    lmap space {full full_split full_mixed split_grid ring_grid} {
         list [evaluate::corners $space] [evaluate::simulated $space]
     }
-} -result {{{tt ss ff sf fs} {tt ss ff sf fs}} {{tt ss ff sf fs} {tt ss ff sf fs}} {tt {tt ff}}}
+} -result {{{tt ss ff sf fs} {tt ss ff sf fs}} {{tt ss ff sf fs} {tt ss ff sf fs}} {{tt ss ff sf fs} {tt ss ff sf fs}} {{tt ss ff sf fs} {tt ss ff sf fs}} {tt {tt ff}}}
 
 test evaluate-figures {figures that an evaluation prints, corner by corner} -body {
     set names [evaluate::figures split_grid]
@@ -205,9 +205,9 @@ test evaluate-label {run folder name of a point} -body {
     evaluate::label {fn 3 Ln 1.25 Lp 0.15}
 } -result fn3_Ln1.25_Lp0.15
 
-test evaluate-space-sizes {the starved ring's grid at the split bias and the recorded grids} -body {
-    lmap space {full ring_grid split_grid} {optimise::space_size [evaluate::space $space]}
-} -result {1920000 60 60}
+test evaluate-space-sizes {the starved ring's grid at each bias and the recorded grids} -body {
+    lmap space {full full_split full_mixed ring_grid split_grid} {optimise::space_size [evaluate::space $space]}
+} -result {1920000 1920000 48000000 60 60}
 
 test evaluate-space-split-grid {the split grid is a product of subsets of the full grid's values} -body {
     set full [evaluate::space full]
@@ -232,7 +232,7 @@ test evaluate-space-full {the full space is every split variable that varies} -b
 
 test evaluate-space-unknown {an unknown space} -body {
     evaluate::space nokit
-} -returnCodes error -result "evaluate: unknown space 'nokit' (full, ring_grid or split_grid)"
+} -returnCodes error -result "evaluate: unknown space 'nokit' (full, full_split, full_mixed, ring_grid or split_grid)"
 
 test evaluate-base-full {the full space's points build on the design point} -body {
     expr {[evaluate::space_base full $base] eq $base}
@@ -265,6 +265,41 @@ test evaluate-full-mixed {a point of the full space on a mixed base keeps the bi
         [lmap key {bias Lc Ld} {dict exists [evaluate::space full] $key}]
 } -result {mixed 4 1 20 {0 0 0}}
 
+test evaluate-space-biases {the split bias's space holds the full space's variables, the mixed one's Lc and Ld as well} -body {
+    list [expr {[evaluate::space full_split] eq [evaluate::space full]}] \
+        [dict keys [evaluate::space full_mixed]] [dict get [evaluate::space full_mixed] Lc] \
+        [dict get [evaluate::space full_mixed] Ld]
+} -result {1 {S fn fp Ln Lp fh Lh ff Lf La Lb Lc Ld} {1.0 1.5 2 4 8} {0.5 1 2 4 7}}
+
+test evaluate-bias-space {the space of each bias, and a bias that is neither} -body {
+    list [evaluate::bias_space split] [evaluate::bias_space mixed] \
+        [catch {evaluate::bias_space both} message] $message
+} -result {full_split full_mixed 1 {evaluate: bias 'both' is neither split nor mixed}}
+
+# A point of a bias's space on a base, written and read back as a design point
+proc bias_point {name base variables file} {
+    return [point::read [evaluate::write_point [makeFile {} $file] \
+        [evaluate::point [evaluate::space_base $name $base] $variables]]]
+}
+
+test evaluate-base-full-split {a split point on a split or a mixed base: bias split, no Lc or Ld} -body {
+    set mixed [dict merge $base {bias mixed Lc 4 Ld 1}]
+    lmap from [list $base $mixed] {
+        set point [bias_point full_split $from {La 20 Lb 8} full_split.point]
+        list [dict get $point bias] [dict exists $point Lc] [dict exists $point Ld] [dict get $point La]
+    }
+} -result {{split 0 0 20} {split 0 0 20}}
+
+test evaluate-base-full-mixed {a mixed point takes its Lc and Ld from its variables, never from the base} -body {
+    set mixed [dict merge $base {bias mixed Lc 4 Ld 1}]
+    set points [lmap from [list $base $mixed] {
+        set point [bias_point full_mixed $from {La 4 Lb 1.0 Lc 8 Ld 0.5} full_mixed.point]
+        list [dict get $point bias] [dict get $point Lc] [dict get $point Ld] [dict get $point La]
+    }]
+    list $points [dict exists [evaluate::space_base full_mixed $mixed] Lc] \
+        [expr {[evaluate::space_base full_split $base] eq $base}]
+} -result {{{mixed 8 0.5 4} {mixed 8 0.5 4}} 0 1}
+
 test evaluate-base-ring-grid-again {the ring grid's base applied twice is the same point} -body {
     set ring [evaluate::space_base ring_grid $base]
     expr {[evaluate::space_base ring_grid $ring] eq $ring}
@@ -272,7 +307,7 @@ test evaluate-base-ring-grid-again {the ring grid's base applied twice is the sa
 
 test evaluate-base-unknown {the base of an unknown space} -body {
     evaluate::space_base nokit $base
-} -returnCodes error -result "evaluate: unknown space 'nokit' (full, ring_grid or split_grid)"
+} -returnCodes error -result "evaluate: unknown space 'nokit' (full, full_split, full_mixed, ring_grid or split_grid)"
 
 test evaluate-write-point {a written point reads back} -body {
     set path [evaluate::write_point [makeFile {} written.point] \
@@ -524,5 +559,178 @@ test evaluate-resume-other-seed {a record made with another seed} -body {
     set path [makeFile "# a record\n# search seed 2 space split_grid mode schematic iterations 20 epsilon 0.5 scale 1.0 target-residual {}\n[join [evaluate::record_columns split_grid] ,]\n" seed.csv]
     dawnring optimise --space split_grid --seed 1 --out $path --resume
 } -returnCodes error -match glob -result "*was made with the settings {seed 2 *}, not {seed 1 *}*"
+
+# One search for each bias through bin/dawnring optimise --bias
+
+test evaluate-bias-unknown {a --bias that is neither split, mixed nor both} -body {
+    dawnring optimise --bias all --budget 4
+} -returnCodes error -match glob -result "*--bias all is neither split, mixed nor both*"
+
+test evaluate-bias-other-space {--bias on a recorded grid} -body {
+    dawnring optimise --bias both --space split_grid
+} -returnCodes error -match glob -result "*--bias picks the bias of the full space, not of split_grid*"
+
+test evaluate-bias-write {--write with --bias} -body {
+    dawnring optimise --bias mixed --write
+} -returnCodes error -match glob -result "*--write takes one search of the design point's own bias*"
+
+test evaluate-bias-budget {a budget of 1 for both biases, one short of an evaluation each} -body {
+    dawnring optimise --bias both --budget 1
+} -returnCodes error -match glob -result "*a budget of 1 can't give each of 2 searches an evaluation*"
+
+# Made-up figures of a point of a bias's space: the conversion power is a
+# bowl over its grid indices, 20 uW lower on the mixed bias, and the sf
+# residual breaks its guarded limit of 0.677 C from the fifth La up
+proc made_up_figures {name variables} {
+    set space [evaluate::space $name]
+    set figures [good_figures]
+    set power [expr {$name eq "full_mixed" ? 60.0 : 80.0}]
+    dict for {variable value} $variables {
+        set power [expr {$power + ([lsearch -exact [dict get $space $variable] $value] - 1) ** 2}]
+    }
+    dict set figures power_uw_tt $power
+    dict set figures residual_c_sf [expr {0.3 + 0.1 * [lsearch -exact [dict get $space La] [dict get $variables La]]}]
+    return $figures
+}
+
+proc made_up_batch {name base points} {
+    set base [evaluate::space_base $name $base]
+    lmap variables $points {
+        set result [evaluate::score [made_up_figures $name $variables] [evaluate::point $base $variables] $name]
+        dict set result point $variables
+        set result
+    }
+}
+
+# The head of a record as bin/dawnring optimise writes it, at the settings
+# of a sizing run
+proc begin_record {path name seed} {
+    set settings [list seed $seed space $name mode schematic \
+        iterations [dict get $optimise::settings iterations] epsilon [dict get $optimise::settings epsilon] \
+        scale [dict get $optimise::settings scale] target-residual {}]
+    set channel [open $path w]
+    puts $channel "# Written by tests/evaluate.test\n# search $settings\n[join [evaluate::record_columns $name] ,]"
+    close $channel
+}
+
+proc append_record {path name points results state} {
+    set channel [open $path a]
+    puts $channel [join [evaluate::record_rows $name $points $results $state] \n]
+    close $channel
+}
+
+# Records of both biases from seed 5 on a budget of 40, made as bin/dawnring
+# optimise --bias both --out STEM.csv would make them, with the made-up
+# figures in place of simulations. Returns the search.
+proc made_up_records {stem} {
+    global base
+    set runs {}
+    foreach bias {split mixed} {
+        set name [evaluate::bias_space $bias]
+        set path $stem-$bias.csv
+        begin_record $path $name 5
+        lappend runs [list $bias [evaluate::space $name] [list made_up_batch $name $base] \
+            [list append_record $path $name] {}]
+    }
+    return [optimise::searches $runs -seed 5 -budget 40]
+}
+
+# bin/dawnring with ngspice left off the path, so that a point the records
+# do not hold fails at once where it would otherwise be simulated
+proc dawnring_offline {args} {
+    global root
+    exec env PATH=/usr/bin:/bin [info nameofexecutable] [file join $root bin dawnring] {*}$args 2>@1
+}
+
+proc record_lines {path} {
+    return [split [string trim [spice::slurp $path]] \n]
+}
+
+proc write_lines {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+test evaluate-resume-whole {a search of one space resumed from its whole record simulates nothing} -body {
+    # The split grid's recorded figures, scored against the design point as the command scores them
+    set path [file join $scratch whole-grid.csv]
+    begin_record $path split_grid 3
+    set search [optimise::search [evaluate::space split_grid] \
+        [list proof::grid_batch split_grid $split_table $base] -seed 3 -budget 12 \
+        -record [list append_record $path split_grid]]
+    set output [dawnring_offline optimise --space split_grid --seed 3 --budget 12 -j 1 --out $path --resume]
+    set variables [optimise::values [evaluate::space split_grid] [dict get $search best index]]
+    list [regexp -all -line {^resuming from .*: 12 recorded evaluations$} $output] \
+        [regexp -all -line "^best: [optimise::describe $variables], .* after 12 evaluations of 60 points$" $output] \
+        [string match "*failed*" $output]
+} -result {1 1 0}
+
+test evaluate-bias-records {each bias's record holds its own space's columns} -body {
+    set stem [file join $scratch columns]
+    made_up_records $stem
+    lmap bias {split mixed} {
+        set header [split [lindex [record_lines $stem-$bias.csv] 2] ,]
+        list [llength [record_lines $stem-$bias.csv]] [expr {"Lc" in $header}] [expr {"Ld" in $header}]
+    }
+} -result {{23 0 0} {23 1 1}}
+
+test evaluate-bias-resume-whole {a run of both biases resumed from whole records simulates nothing and picks as the search did} -body {
+    set stem [file join $scratch whole]
+    set search [made_up_records $stem]
+    set output [dawnring_offline optimise --bias both --seed 5 --budget 40 -j 1 --out $stem.csv --resume]
+    set found {}
+    foreach bias {split mixed} {
+        set best [dict get $search searches $bias best]
+        set variables [optimise::values [evaluate::space [evaluate::bias_space $bias]] [dict get $best index]]
+        lappend found [expr {[string first "resuming from $stem-$bias.csv: 20 recorded evaluations" $output] >= 0}] \
+            [expr {[string first "$bias best: [optimise::describe $variables], " $output] >= 0}]
+    }
+    list $found [dict get $search chosen] \
+        [regexp -line -inline {^chosen: the \S+ bias} $output] [string match "*failed*" $output]
+} -result {{1 1 1 1} mixed {{chosen: the mixed bias}} 0}
+
+test evaluate-bias-resume-odd {an odd budget of 41 gives each bias 20, so it carries on the records of 40} -body {
+    set stem [file join $scratch odd]
+    made_up_records $stem
+    set output [dawnring_offline optimise --bias both --seed 5 --budget 41 -j 1 --out $stem.csv --resume]
+    list [lindex [split $output \n] 0] [llength [regexp -all -inline -line {after 20 evaluations} $output]]
+} -result {{split and mixed biases from seed 5, 20 evaluations each (1 of the budget of 41 left unspent)} 2}
+
+test evaluate-bias-resume-missing {a missing record of either bias} -body {
+    set stem [file join $scratch missing]
+    made_up_records $stem
+    file delete $stem-mixed.csv
+    set messages {}
+    foreach gone {mixed split} {
+        catch {dawnring_offline optimise --bias both --seed 5 --budget 40 --out $stem.csv --resume} message
+        lappend messages [string map [list $stem STEM] [lindex [regexp -line -inline {^dawnring: .*$} $message] 0]]
+        file delete $stem-split.csv
+    }
+    set messages
+} -result {{dawnring: can't read the record STEM-mixed.csv} {dawnring: can't read the record STEM-split.csv}}
+
+test evaluate-bias-resume-garbled {a garbled row in the mixed record} -body {
+    set stem [file join $scratch garbled]
+    made_up_records $stem
+    set lines [record_lines $stem-mixed.csv]
+    set row [split [lindex $lines 7] ,]
+    lset row [lsearch [evaluate::record_columns full_mixed] F] abc
+    write_lines $stem-mixed.csv [lreplace $lines 7 7 [join $row ,]]
+    dawnring_offline optimise --bias both --seed 5 --budget 40 --out $stem.csv --resume
+} -returnCodes error -match glob -result "*garbled-mixed.csv: F = 'abc' is not a number*"
+
+test evaluate-bias-resume-swapped {the mixed record in the split record's place} -body {
+    set stem [file join $scratch swapped]
+    made_up_records $stem
+    file copy -force $stem-mixed.csv $stem-split.csv
+    dawnring_offline optimise --bias both --seed 5 --budget 40 --out $stem.csv --resume
+} -returnCodes error -match glob -result "*swapped-split.csv was made with the settings {seed 5 space full_mixed *}, not {seed 5 space full_split *}*"
+
+test evaluate-bias-resume-budget {whole records resumed on a smaller budget, whose shares they overrun} -body {
+    set stem [file join $scratch budget]
+    made_up_records $stem
+    dawnring_offline optimise --bias both --seed 5 --budget 38 --out $stem.csv --resume
+} -returnCodes error -match glob -result "*the search ended with 1 recorded evaluations not taken*"
 
 cleanupTests

@@ -549,6 +549,217 @@ test optimise-resume-budget {a record longer than the budget does not resume} -b
         -replay [stopped_record 7 130]
 } -returnCodes error -match glob -result "optimise: the search ended with * recorded evaluations not taken"
 
+# One search for each bias topology
+
+# Test function on the full grid at one bias: a bowl over the indices of
+# the bias's own space, raised by offset uW
+proc bias_bowl {name offset points} {
+    set space [evaluate::space $name]
+    lmap point $points {
+        set F $offset
+        dict for {variable value} $point {
+            set index [lsearch -exact [dict get $space $variable] $value]
+            if {$index < 0} {
+                error "$variable $value is not in the space $name"
+            }
+            set F [expr {$F + ($index - 1) ** 2}]
+        }
+        dict create F $F feasible 1
+    }
+}
+
+# Each point that a search asks for, made a design point on base as the
+# evaluator makes it, checked by the point reader and logged as its bias, Lc
+# and Ld
+proc drawn {logName name base points} {
+    upvar #0 $logName log
+    foreach variables $points {
+        set point [evaluate::point [evaluate::space_base $name $base] $variables]
+        set point [point::parse [join [lmap {key value} $point {string cat "$key $value"}] \n] $name]
+        lappend log [lmap key {bias Lc Ld} {
+            expr {[dict exists $point $key] ? [dict get $point $key] : "none"}
+        }]
+    }
+    return [bias_bowl $name 40.0 $points]
+}
+
+# Searches of both biases on base, each logging what it asks for in ::asked
+proc drawn_both {base} {
+    array unset ::asked
+    set runs {}
+    foreach bias {split mixed} {
+        set ::asked($bias) {}
+        set name [evaluate::bias_space $bias]
+        lappend runs [list $bias [evaluate::space $name] [list drawn ::asked($bias) $name $base] {} {}]
+    }
+    optimise::searches $runs -seed 3 -budget 160
+    set seen {}
+    foreach bias {split mixed} {
+        lappend seen [llength $::asked($bias)] \
+            [lsort -unique [lmap entry $::asked($bias) {lindex $entry 0}]] \
+            [llength [lsort -unique [lmap entry $::asked($bias) {lindex $entry 1}]]] \
+            [llength [lsort -unique [lmap entry $::asked($bias) {lindex $entry 2}]]] \
+            [expr {"none" in [concat {*}[lmap entry $::asked($bias) {lrange $entry 1 2}]]}]
+    }
+    return $seen
+}
+
+test optimise-bias-own-points {each bias's search draws only its own bias's points, Lc and Ld only on mixed ones} -body {
+    list [drawn_both $base] [drawn_both [dict merge $base {bias mixed Lc 4 Ld 1}]]
+} -result {{80 split 1 1 1 80 mixed 5 5 0} {80 split 1 1 1 80 mixed 5 5 0}}
+
+test optimise-full-mixed-space {a search on the 48,000,000 mixed points reads only the points it draws} -body {
+    set ::reads 0
+    trace add execution optimise::nth enter {apply {args {incr ::reads}}}
+    set search [optimise::search [evaluate::space full_mixed] {bias_bowl full_mixed 40.0} -seed 4 -budget 12]
+    trace remove execution optimise::nth enter {apply {args {incr ::reads}}}
+    list [dict get $search size] [dict get $search evaluations] [expr {$::reads <= 100}]
+} -result {48000000 12 1}
+
+# The test function, stopping the run like a killed job once a batch would
+# take the runs together past limit points
+proc halting {limit evaluate points} {
+    if {$::simulated + [llength $points] > $limit} {
+        error "stopped"
+    }
+    incr ::simulated [llength $points]
+    return [{*}$evaluate $points]
+}
+
+# Both biases searched on budget, each recording into ::kept(bias) and
+# replaying its own entry of replays. The mixed bowl lies 30 uW lower.
+proc both_biases {limit budget {replays {{} {}}}} {
+    array unset ::kept
+    set ::simulated 0
+    set runs {}
+    foreach bias {split mixed} offset {40.0 10.0} replay $replays {
+        set ::kept($bias) {}
+        set name [evaluate::bias_space $bias]
+        lappend runs [list $bias [evaluate::space $name] [list halting $limit [list bias_bowl $name $offset]] \
+            [list keep ::kept($bias)] $replay]
+    }
+    return [optimise::searches $runs -seed 5 -budget $budget]
+}
+
+# A run of both biases stopped after limit points, resumed from its records,
+# against an unbroken one: the part recorded before the stop, whether the
+# records join up to the unbroken run's, the points simulated after the
+# resume, and whether the searches and the choice are the same
+proc stopped_and_resumed {limit} {
+    set unbroken [both_biases 100000 300]
+    set whole [list $::kept(split) $::kept(mixed)]
+    catch {both_biases $limit 300}
+    set part [list $::kept(split) $::kept(mixed)]
+    set resumed [both_biases 100000 300 $part]
+    set joined [expr {[list [concat [lindex $part 0] $::kept(split)] [concat [lindex $part 1] $::kept(mixed)]]
+        eq $whole}]
+    return [list [llength [lindex $part 0]] [llength [lindex $part 1]] $joined \
+        [expr {$::simulated == 300 - [llength [concat {*}$part]]}] \
+        [expr {[dict get $resumed chosen] eq [dict get $unbroken chosen]}] \
+        [expr {[dict map {bias search} [dict get $resumed searches] {dict remove $search table}]
+            eq [dict map {bias search} [dict get $unbroken searches] {dict remove $search table}]}]]
+}
+
+test optimise-bias-unbroken {both biases from one seed on 150 evaluations each, the mixed bowl chosen} -body {
+    set search [both_biases 100000 300]
+    list [dict keys [dict get $search searches]] \
+        [lmap bias {split mixed} {dict get $search searches $bias evaluations}] \
+        [lmap bias {split mixed} {llength $::kept($bias)}] [dict get $search chosen]
+} -result {{split mixed} {150 150} {150 150} mixed}
+
+test optimise-bias-resume-split {both biases stopped inside the split search and resumed} -body {
+    stopped_and_resumed 100
+} -result {100 0 1 1 1 1}
+
+test optimise-bias-resume-mixed {both biases stopped inside the mixed search and resumed} -body {
+    stopped_and_resumed 230
+} -result {150 80 1 1 1 1}
+
+test optimise-bias-resume-between {both biases stopped as the split search ends, and resumed} -body {
+    stopped_and_resumed 150
+} -result {150 0 1 1 1 1}
+
+test optimise-bias-resume-swapped {the records of the two biases swapped do not resume} -body {
+    catch {both_biases 230 300}
+    both_biases 100000 300 [list $::kept(mixed) $::kept(split)]
+} -returnCodes error -match glob -result "optimise: the record holds * where the search asks for *"
+
+# Shares of the budget
+
+test optimise-shares {equal shares, an odd budget's last evaluation unspent} -body {
+    list [optimise::shares 8 2] [optimise::shares 7 2] [optimise::shares 2 2] [optimise::shares 401 2] \
+        [optimise::shares 5 1]
+} -result {{4 4} {3 3} {1 1} {200 200} 5}
+
+test optimise-shares-short {a budget of 1 can't be shared by two searches} -body {
+    optimise::shares 1 2
+} -returnCodes error -result "optimise: a budget of 1 can't give each of 2 searches an evaluation"
+
+test optimise-shares-garbled {a budget or count that is no whole number} -body {
+    lmap {budget count} {0 2 7.5 2 abc 2 8 0 8 x} {
+        catch {optimise::shares $budget $count} message
+        set message
+    }
+} -result {{optimise: budget 0 must be a whole number of at least 1} {optimise: budget 7.5 must be a whole number of at least 1} {optimise: budget abc must be a whole number of at least 1} {optimise: 0 searches can't share a budget} {optimise: x searches can't share a budget}}
+
+test optimise-bias-budget-odd {an odd budget gives each bias the same share, one evaluation unspent} -body {
+    set search [both_biases 100000 7]
+    list [lmap bias {split mixed} {dict get $search searches $bias evaluations}] [expr {$::simulated}]
+} -result {{3 3} 6}
+
+test optimise-bias-budget-least {a budget of 2 gives each bias one evaluation} -body {
+    set search [both_biases 100000 2]
+    lmap bias {split mixed} {dict get $search searches $bias evaluations}
+} -result {1 1}
+
+test optimise-bias-labels {two runs of one label} -body {
+    optimise::searches [list [list split [proof::function_space] proof::function_batch {} {}] \
+        [list split [proof::function_space] proof::function_batch {} {}]] -budget 10
+} -returnCodes error -result "optimise: two runs are labelled 'split'"
+
+# The choice between the biases' best points
+
+proc best_of {F feasible} {
+    return [dict create best [dict create index {0} result [dict create F $F feasible $feasible]]]
+}
+
+test optimise-chosen-lower {both feasible: the least F, in both orders} -body {
+    list [optimise::chosen [dict create split [best_of 90.0 1] mixed [best_of 95.0 1]]] \
+        [optimise::chosen [dict create mixed [best_of 95.0 1] split [best_of 90.0 1]]] \
+        [optimise::chosen [dict create split [best_of 95.0 1] mixed [best_of 90.0 1]]] \
+        [optimise::chosen [dict create mixed [best_of 90.0 1] split [best_of 95.0 1]]]
+} -result {split split mixed mixed}
+
+test optimise-chosen-feasible {a feasible best beats a cheaper infeasible one, either bias and order} -body {
+    list [optimise::chosen [dict create split [best_of 120.0 1] mixed [best_of 80.0 0]]] \
+        [optimise::chosen [dict create mixed [best_of 80.0 0] split [best_of 120.0 1]]] \
+        [optimise::chosen [dict create split [best_of 80.0 0] mixed [best_of 120.0 1]]] \
+        [optimise::chosen [dict create mixed [best_of 120.0 1] split [best_of 80.0 0]]]
+} -result {split split mixed mixed}
+
+test optimise-chosen-infeasible {both infeasible: the least F, and a failed point never chosen} -body {
+    list [optimise::chosen [dict create split [best_of 900.0 0] mixed [best_of 1100.0 0]]] \
+        [optimise::chosen [dict create split [best_of Inf 0] mixed [best_of 1100.0 0]]] \
+        [optimise::chosen [dict create mixed [best_of 1100.0 0] split [best_of Inf 0]]]
+} -result {split mixed mixed}
+
+test optimise-chosen-tie {equal bests: the first run} -body {
+    list [optimise::chosen [dict create split [best_of 90.0 1] mixed [best_of 90.0 1]]] \
+        [optimise::chosen [dict create mixed [best_of 90.0 1] split [best_of 90.0 1]]]
+} -result {split mixed}
+
+test optimise-chosen-unlabelled {one run with no label, as bin/dawnring optimise makes without --bias} -body {
+    set search [optimise::searches [list [list "" [proof::function_space] proof::function_batch {} {}]] \
+        -seed 7 -budget 30]
+    set alone [optimise::search [proof::function_space] proof::function_batch -seed 7 -budget 30]
+    list [dict keys [dict get $search searches]] [dict get $search chosen] \
+        [expr {[dict get $search searches {} best] eq [dict get $alone best]}]
+} -result {{{}} {} 1}
+
+test optimise-chosen-none {no search to choose from} -body {
+    optimise::chosen {}
+} -returnCodes error -result "optimise: no search to choose from"
+
 # Copies of the recorded ring grid, cut or spoiled
 proc ring_lines {} {
     global root
