@@ -64,7 +64,7 @@ Design point
      - fixed
      - Finger widths of the leaf cells, and the fingers of each branch's held-on device and of its diode
 
-The grid of revision 3 has 1,920,000 split points and 48,000,000 mixed ones, 49,920,000 in all (1,536,000 in revision 2, before La reached 16 and 20 um). The optimiser's ``full`` space is the split bias's variables. On a mixed design point it keeps the point's bias, Lc and Ld, and the two searches of the sizing run, one for each bias, are not built yet (R21). ``tests/space.test`` holds every length of the grid, Lc and Ld included, inside one of the kit's model bins at its width. The output buffer (one NMOS and two PMOS fingers at 0.15 um) and the bias decoupling (four fingers of 4 um on each bias node) are fixed sizes in ``lib/point.tcl`` (``point::fixed``). The TSPC first counter bit has its own file, ``design/tspc.point``, which the optimiser never writes, so a planted change of a TSPC device still applies when the ring point moves.
+The grid of revision 3 has 1,920,000 split points and 48,000,000 mixed ones, 49,920,000 in all (1,536,000 in revision 2, before La reached 16 and 20 um). The optimiser's ``full`` space is the split bias's variables, and on a mixed design point it keeps the point's bias, Lc and Ld. The sizing run searches each bias in a space of its own, ``full_split`` and ``full_mixed`` (Optimiser, One search for each bias). ``tests/space.test`` holds every length of the grid, Lc and Ld included, inside one of the kit's model bins at its width. The output buffer (one NMOS and two PMOS fingers at 0.15 um) and the bias decoupling (four fingers of 4 um on each bias node) are fixed sizes in ``lib/point.tcl`` (``point::fixed``). The TSPC first counter bit has its own file, ``design/tspc.point``, which the optimiser never writes, so a planted change of a TSPC device still applies when the ring point moves.
 
 ``lib/point.tcl`` refuses a point with a missing key, a value off its topology's grid, a word, NaN, Inf or hex where a number goes, or a file that is not a Tcl dict, and hands a value back in the grid's own spelling (``fn 1.0`` is ``fn 1``), since cell names are made from it. A starved point must name its bias, split or mixed. A mixed point must give Lc and Ld on their grids, and a split point that gives either of them is refused, as is a plain point that names a bias, Lc or Ld. ``tests/point.test`` tries a value just off each end of every grid, La 20.1 and the values between 14, 16 and 20 included. A point of ``topology plain`` is checked against the revision-1 grid and typed out as the plain ring. It is kept only so that the recorded plain-ring grid of the optimiser's proof can be simulated again, and ``layout/build.tcl`` refuses to draw it.
 
@@ -520,7 +520,7 @@ The post script printed ``fit_slope = -0.57399``, ``residual_c = 3.2772`` and ``
 Optimiser
 ---------
 
-``lib/optimise.tcl`` searches the design grid by stochastic gradient descent with random restarts, after Algorithm 1 of the source paper. It works in grid indices, so a step means the same on every variable whatever its unit. A restart draws a point at random and draws again while the point is in the table already, up to 100 draws. Only then does it walk the grid for the points not visited yet, which happens when the grid is nearly full, so a search on the 1,536,000 points of the full space starts at once. Each iteration picks one variable at random and evaluates the points one grid step either side of the present point along it (at the edge of the grid, the point itself and its one neighbour). Variables with one value are dropped before the search draws, so they use up no iterations, and a space with no variable of two or more values stops the search with an error.
+``lib/optimise.tcl`` searches the design grid by stochastic gradient descent with random restarts, after Algorithm 1 of the source paper. It works in grid indices, so a step means the same on every variable whatever its unit. A restart draws a point at random and draws again while the point is in the table already, up to 100 draws. Only then does it walk the grid for the points not visited yet, which happens when the grid is nearly full, so a search on the 1,920,000 points of the full space, or on the 48,000,000 of the mixed bias's, starts at once. Each iteration picks one variable at random and evaluates the points one grid step either side of the present point along it (at the edge of the grid, the point itself and its one neighbour). Variables with one value are dropped before the search draws, so they use up no iterations, and a space with no variable of two or more values stops the search with an error.
 
 The descent keeps a real-valued position in index space. The gradient estimate g is the paired difference F(upper) - F(lower), divided by the pair's spacing in index (two inside the grid, one at an edge) and by the mean size of the two scores, and clipped to -1 .. 1. With F = 10 + index, g is 1/10.5 = 0.095 at the edge and 1/11 = 0.091 one step in. Before the division by the spacing the second was 0.182, so a descent saw twice the slope one step inside the grid. The variable moves by (a / n) x g against the gradient. a is a share of the variable's whole index range (its count of values less one), and the share chosen is the whole range (Step scale, below). n counts the iterations of the present descent that simulated a point, the present pair included, so an iteration whose pair and point are read back from the table leaves the step as it was. When n counted every iteration, about three iterations in four spent nothing and still shrank the step, and descents reached the iteration cap while still heading downhill.
 
@@ -564,21 +564,69 @@ The drawn ring counts only about 126 over 0 to 100 C at tt, so the rounding of a
 
 An evaluation (``lib/evaluate.tcl``) is a child process, ``bin/dawnring evaluate POINT FOLDER --space SPACE [--jobs N]``. In schematic mode it writes its point's netlists. In extracted mode it draws every cell at the point with Magic (``layout/build.tcl``) and extracts the ring and the TSPC with resistance and capacitance by ``signoff extract``, pointed at the evaluation's own layout through the ``build`` entry of ``[vars]`` in ``signoff/sensor.toml``, so that the optimiser sees the same parasitics as sign-off. It then runs the whole of ``benches/ring.sp`` with its post script at each corner of its space, each corner in a run folder of its own with one ngspice thread, up to ``--jobs`` corners at once, and the ff run also gives f(ff, 0 C). ``lib/pool.tcl`` runs up to ``-j N`` points at once. A schematic evaluation at the five corners takes about 83 s of one core (the split grid's sweep below). At the carried split ring an extracted evaluation took 132 s on two cores with ``--jobs 2`` (218 core-seconds), and it gave the figures of ``signoff sim signoff/sensor.toml ring`` on the tree of 591376f to every printed digit at all five corners (f(0 C) 202.51 MHz, ratio 1.1851 and residual 0.32 C at tt, ratio 1.1249 and residual 2.41 C at sf). Magic's own extraction with ``extresist``, flattened first, gave 171.0 MHz at tt and 0 C instead, with 20 % more capacitance in the ring (123.0 fF against 102.9 fF), and was not taken.
 
-The optimiser knows three spaces. ``full`` is the revision-2 grid of the split ring, 1,536,000 points. ``ring_grid`` and ``split_grid`` are the recorded grids of the proof below. ``evaluate::space_base`` turns each point of the ring grid into a plain ring (``topology plain``, S 5, fp 1) that keeps the design point's guard bands, ``f_ff_max`` and ``etail_fj``, so that the recorded table is scored and simulated again as it was swept. The ring grid was recorded at tt with only the cold pass at ff, so it is judged at tt alone, and its evaluations run the bench at tt and ff. The corners belong to the space (``evaluate::corners``), and a figure missing at one of them is an error, never a corner skipped.
+The optimiser knows five spaces. ``full`` is the split bias's variables of the revision-3 grid, 1,920,000 points, on the design point's own bias, and ``full_split`` and ``full_mixed`` are the grid of each bias (below). ``ring_grid`` and ``split_grid`` are the recorded grids of the proof below. ``evaluate::space_base`` turns each point of the ring grid into a plain ring (``topology plain``, S 5, fp 1) that keeps the design point's guard bands, ``f_ff_max`` and ``etail_fj``, so that the recorded table is scored and simulated again as it was swept. The ring grid was recorded at tt with only the cold pass at ff, so it is judged at tt alone, and its evaluations run the bench at tt and ff. The corners belong to the space (``evaluate::corners``), and a figure missing at one of them is an error, never a corner skipped.
 
 .. list-table::
    :header-rows: 1
 
    * - Command
      - Does
-   * - ``bin/dawnring optimise [-j N] [--seed N] [--budget N] [--space full|ring_grid|split_grid] [--mode schematic|extracted] [--write]``
-     - Searches the grid, printing one line after each batch of evaluations with the restarts so far, the evaluations done of the budget and the best point so far. ``--write`` sets the variables in ``design/sensor.point`` and only for a feasible best point.
+   * - ``bin/dawnring optimise [-j N] [--seed N] [--budget N] [--space full|full_split|full_mixed|ring_grid|split_grid] [--bias split|mixed|both] [--mode schematic|extracted] [--out CSV [--resume]] [--write]``
+     - Searches the grid, printing one line after each batch of evaluations with the restarts so far, the evaluations done of the budget and the best point so far. ``--bias`` searches the full grid of one bias or of each (below). ``--out`` records every evaluated point, and ``--resume`` carries a stopped run on from its record. ``--write`` sets the variables in ``design/sensor.point`` and only for a feasible best point.
    * - ``bin/dawnring sweep [-j N] [--space ring_grid|split_grid] [--mode schematic|extracted] --out CSV``
      - Evaluates every point of a space and writes the figures of every simulated corner with the command and commit, then prints the count of feasible points and the optimum.
    * - ``make bench-optimiser``
      - Prints the proof's table: the hit rates of the descent and of random search with the same budget on each case over the proof's 200 seeds, the bar, the margin and the mean distance from the optimum.
    * - ``tclsh benches/step_scale.tcl CSV``
      - Writes the hit rates of every step scale tried, on the tuning seeds, with the command and commit.
+
+One search for each bias
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bias topology is never a variable of the descent. Lc and Ld exist only on mixed points, so the mixed bias holds 48,000,000 of the grid's 49,920,000 points, a uniform restart would land on a split point about once in 26, and a descent would keep the bias it was drawn with (R21 of the design review). Each bias is therefore searched in a space of its own:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Space
+     - Variables
+     - Bias of every point
+     - Points
+   * - ``full_split``
+     - S, fn, fp, Ln, Lp, fh, Lh, ff, Lf, La, Lb
+     - split, with no Lc or Ld
+     - 1,920,000
+   * - ``full_mixed``
+     - the same and Lc, Ld
+     - mixed
+     - 48,000,000
+
+``evaluate::space_base`` sets the bias on the design point and drops its Lc and Ld, so a mixed point takes both from the search and a split point carries neither, whatever the design point's bias is. ``--space full`` keeps its meaning, the split bias's variables on the design point's own bias, Lc and Ld, and it is the only space that ``--write`` takes.
+
+``bin/dawnring optimise --bias split`` or ``--bias mixed`` searches one of the two spaces on the whole budget. ``--bias both`` searches the split bias first and then the mixed one, each from the same ``--seed`` on half the budget, and each takes the restart cap whole. An odd budget leaves its last evaluation unspent, so that the shares stay equal, and the first line printed says so. A budget of 1 is refused. For example::
+
+    taskset -c 2,3,4 bin/dawnring optimise -j 3 --bias both --seed 1 --budget 801 \
+        --target-residual 1.2 --out runs/sizing.csv
+
+prints ``split and mixed biases from seed 1, 400 evaluations each (1 of the budget of 801 left unspent)``, then one line for each bias with its space, its share and its record, and the progress lines, each headed by its bias. With two biases ``--out`` names the records by inserting the bias before the extension, here ``runs/sizing-split.csv`` and ``runs/sizing-mixed.csv``. Only the mixed record has the columns Lc and Ld. At the end the command prints each bias's best point and the chosen bias. A feasible point beats every infeasible one, then the least F wins, and on a tie the split bias is kept. ``--write`` is refused with ``--bias``, because it only rewrites the variables that ``design/sensor.point`` already holds and would leave a mixed point's bias, Lc and Ld out.
+
+The two searches are built on ``optimise::searches`` in ``lib/optimise.tcl``, which runs any list of labelled spaces one after another on equal shares (``optimise::shares``) and picks the label of the best (``optimise::chosen``).
+
+Resuming a run
+~~~~~~~~~~~~~~
+
+A record begins with a line naming the command and the commit, and a ``# search`` line with the settings that steer the search: seed, space, mode, iterations, epsilon, step scale and target residual. Each row is one evaluated point, in the order of evaluation, with the generator's state when its batch was asked for, F, the verdict and every figure. A run that was stopped is carried on by the same command with ``--resume``::
+
+    taskset -c 2,3,4 bin/dawnring optimise -j 3 --bias both --seed 1 --budget 801 \
+        --target-residual 1.2 --out runs/sizing.csv --resume
+
+Every record is read back before anything is simulated. Its settings line must equal the command's, and every row is scored again from its figures against the design point, so a row whose F or verdict does not come back stops the resume (the scoring or the guard bands changed since). The search then takes its batches from the record, each checked against the points it asks for and the generator's state kept beside them, and simulates only once the record is spent. A resumed run therefore evaluates exactly the points that an unbroken run from the same seed would and appends only the new ones. Both records of ``--bias both`` are begun before the split search starts, so a run stopped inside the split search resumes it and then starts the mixed one from its empty record. A missing record, a garbled row, a record whose settings name the other bias, and a record longer than its search's share (resumed on a smaller budget) all stop the command with an error that names the file. A run is resumed on the budget it was started with. The budget is not among the settings, but where the shorter run ran out inside a descent a longer one asks for other points there, and the resume stops with an error.
+
+``tests/optimise.test`` checks the searches on a test function, a bowl over the grid indices of each bias's space, with no simulation. optimise-bias-own-points makes every point that each search asks for into a design point, as the evaluator does, on a split and on a mixed design point: all 80 of the split search's points read ``bias split`` with no Lc or Ld, and all 80 of the mixed search's read ``bias mixed`` with five values each of Lc and Ld. optimise-bias-resume-split, optimise-bias-resume-mixed and optimise-bias-resume-between stop a run of both biases inside the split search, inside the mixed one and just as the split search ends, and resume it. The records join up to an unbroken run's, the resumed run simulates exactly the points that were missing, and it finds the same best points and the same bias. The shares of budgets 8, 7, 2 and 401 and a budget of 1 are checked (optimise-shares, optimise-shares-short, optimise-bias-budget-odd, optimise-bias-budget-least), and so is the choice between the two bests in both orders: either bias winning with both feasible, a feasible point against a cheaper infeasible one each way, both infeasible, and a tie (optimise-chosen-lower, optimise-chosen-feasible, optimise-chosen-infeasible, optimise-chosen-tie).
+
+``tests/evaluate.test`` writes both records from made-up figures as the command would and runs ``bin/dawnring optimise --bias both --resume`` on them with ngspice off the path. It simulates nothing, prints each bias's best point and chooses the bias that the library chose (evaluate-bias-resume-whole, and evaluate-resume-whole for a search of one space without ``--bias``), carries the records of a budget of 40 on at 41 (evaluate-bias-resume-odd), and fails on a missing record of either bias, a garbled F, the mixed record in the split record's place, a budget of 38 (evaluate-bias-resume-missing, evaluate-bias-resume-garbled, evaluate-bias-resume-swapped, evaluate-bias-resume-budget), a bad ``--bias``, ``--bias`` on a recorded grid, ``--write`` with ``--bias`` and a budget of 1 (evaluate-bias-unknown, evaluate-bias-other-space, evaluate-bias-write, evaluate-bias-budget).
+
+No sizing run has been made with the two searches yet. They have run only in the unit tests, on the test function and on made-up figures, and the estimated mode that the study is to search with is not built.
 
 Proof
 ~~~~~

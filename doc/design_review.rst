@@ -122,7 +122,7 @@ The plan was revised for the split-bias starved ring, and one more reviewer read
      - high
      - The step max(1, round(s / n)) with s a quarter of the index range is one index for every n on grids of six values or fewer, so the descent never settles on either ring grid.
      - A real-valued position in index space that moves by (s / n) x g with s the whole index range, rounded only to evaluate.
-     - ``lib/optimise.tcl`` takes this step. ``tests/optimise.test`` checks it on La's eight values (optimise-step-la: 7, 3.5, 2.333 and 1.75 index at g = 1, exactly 0.5 at n = 14 and 0.467 at n = 15) and shows a descent that ends when its rounded point stops moving (optimise-descent-still). A restart draws its point at random, so the 1,536,000-point full space starts at once (optimise-full-space). Issue 19 made n count only the iterations that simulated a point, so that iterations which read the table no longer shrink the step (optimise-step-count-table, optimise-step-count-new). The proof by hit rates (R24) holds on the test function and on the split grid, judged against the specification's limits, at half and at a quarter of the grid. On the ring grid the descent leads random search by 2.97 sigmas at half (0.615 against 0.510) and 1.63 at a quarter, under the 3 it asks for, and optimise-proof-ring and optimise-proof-ring-quarter are listed in ``tests/known_misses`` (Sensor ring design notes, Optimiser, Proof).
+     - ``lib/optimise.tcl`` takes this step. ``tests/optimise.test`` checks it on La's eight values (optimise-step-la: 7, 3.5, 2.333 and 1.75 index at g = 1, exactly 0.5 at n = 14 and 0.467 at n = 15) and shows a descent that ends when its rounded point stops moving (optimise-descent-still). A restart draws its point at random, so the 1,920,000-point full space starts at once (optimise-full-space). Issue 19 made n count only the iterations that simulated a point, so that iterations which read the table no longer shrink the step (optimise-step-count-table, optimise-step-count-new). The proof by hit rates (R24) holds on the test function and on the split grid, judged against the specification's limits, at half and at a quarter of the grid. On the ring grid the descent leads random search by 2.97 sigmas at half (0.615 against 0.510) and 1.63 at a quarter, under the 3 it asks for, and optimise-proof-ring and optimise-proof-ring-quarter are listed in ``tests/known_misses`` (Sensor ring design notes, Optimiser, Proof).
    * - R17
      - high
      - starved_tspc and the crossings are set at one ring frequency, and redrawing the ring or choosing a new point moves it. A patch of ``design/sensor.point`` stops applying once the optimiser rewrites the file.
@@ -159,7 +159,7 @@ One more reviewer read revision 3 of the plan, which folds the ring, makes the b
    * - R21
      - Lc and Ld exist only on mixed points, so a uniform restart lands on the split bias with p = 0.038, and with 14 restarts no descent is split with p = 0.58. The bias's index range of 1 also freezes it after the third step.
      - The bias topology is not a descent variable. The search runs once for each topology on an equal share of the budget, and the best points are compared.
-     - The bias topology is on the grid. ``design/sensor.point`` names ``bias``, split or mixed, and a mixed point gives Lc and Ld, which ``lib/point.tcl`` refuses on a split point (``tests/point.test``). Both bias cells, ``ring_bias_split`` and ``ring_bias_mixed``, are drawn, netlisted and signed off in DRC and LVS at every point (Sensor ring design notes, Design point and Bias cell). The optimiser's ``full`` space holds the split bias's variables and keeps a mixed design point's bias, Lc and Ld as they are, so no restart draws the bias. Not built yet: the two searches, one for each bias on an equal share of the budget, come with the sizing run of revision 3.
+     - The bias topology is on the grid. ``design/sensor.point`` names ``bias``, split or mixed, and a mixed point gives Lc and Ld, which ``lib/point.tcl`` refuses on a split point (``tests/point.test``). Both bias cells, ``ring_bias_split`` and ``ring_bias_mixed``, are drawn, netlisted and signed off in DRC and LVS at every point (Sensor ring design notes, Design point and Bias cell). The optimiser's ``full`` space holds the split bias's variables and keeps a mixed design point's bias, Lc and Ld as they are, so no restart draws the bias. ``bin/dawnring optimise --bias both`` searches the spaces ``full_split`` and ``full_mixed`` one after the other from one seed on equal halves of the budget, each with its own record that ``--resume`` carries on, and picks the better of the two best points. The unit tests hold each search to its own bias's points and check the shares, the resume and the choice on a test function (Sensor ring design notes, Optimiser, One search for each bias). No sizing run has used it yet.
    * - R22
      - With the buffer at the far end from the NAND, the feedback node would run the second row again, about 2 fF at the drawn ring's 0.12 fF per um, twice a stage output's wiring. Tapping a far-end stage instead would leave ``ring_out`` high through the LOAD gap at some S.
      - The buffer sits beside the last stage at the NAND end, and only the bias cell closes the far end.
