@@ -59,12 +59,15 @@ proc ::evaluate::label {variables} {
 
 proc ::evaluate::space {name} {
     switch -- $name {
-        full {
+        full - full_split {
             # Every variable of the starved ring's grid that takes more than
-            # one value. The bias topology and Lc and Ld stay as the base has them.
-            return [dict filter [point::grid split] script {name values} {
-                expr {[llength $values] > 1}
-            }]
+            # one value. full keeps the bias topology, Lc and Ld as the base
+            # has them, and full_split sets the split bias.
+            return [varied [point::grid split split]]
+        }
+        full_mixed {
+            # The same with the mixed bias's Lc and Ld
+            return [varied [point::grid split mixed]]
         }
         ring_grid {
             # Sixty plain rings at fp 1 and S 5, swept once for the proof test
@@ -75,9 +78,29 @@ proc ::evaluate::space {name} {
             return [dict create Lh {0.35 0.5 1.0} La {4 5 6 7 8} Lb {1.0 2 4 8}]
         }
         default {
-            error "evaluate: unknown space '$name' (full, ring_grid or split_grid)"
+            unknown_space $name
         }
     }
+}
+
+proc ::evaluate::varied {grid} {
+    return [dict filter $grid script {name values} {
+        expr {[llength $values] > 1}
+    }]
+}
+
+proc ::evaluate::unknown_space {name} {
+    error "evaluate: unknown space '$name' (full, full_split, full_mixed, ring_grid or split_grid)"
+}
+
+# The space of the full grid that holds one bias topology. The bias is never
+# a variable of a search (design review R21), so each topology is searched in
+# a space of its own.
+proc ::evaluate::bias_space {bias} {
+    if {$bias ni [point::biases]} {
+        error "evaluate: bias '$bias' is neither [join [point::biases] { nor }]"
+    }
+    return full_$bias
 }
 
 # The point that a space's variables are set on. The ring grid was recorded
@@ -88,6 +111,13 @@ proc ::evaluate::space_base {name base} {
         full - split_grid {
             return $base
         }
+        full_split {
+            return [dict replace [dict remove $base Lc Ld] bias split]
+        }
+        full_mixed {
+            # Lc and Ld come from the search's variables
+            return [dict replace [dict remove $base Lc Ld] bias mixed]
+        }
         ring_grid {
             set sizes [point::sizes]
             set point [dict filter $base script {key value} {expr {$key ni $sizes}}]
@@ -95,7 +125,7 @@ proc ::evaluate::space_base {name base} {
                 wn [point::values wn plain] wp [point::values wp plain]]]
         }
         default {
-            error "evaluate: unknown space '$name' (full, ring_grid or split_grid)"
+            unknown_space $name
         }
     }
 }
@@ -104,14 +134,14 @@ proc ::evaluate::space_base {name base} {
 # recorded at tt, with only f(ff, 0 C) taken from ff.
 proc ::evaluate::corners {name} {
     switch -- $name {
-        full - split_grid {
+        full - full_split - full_mixed - split_grid {
             return {tt ss ff sf fs}
         }
         ring_grid {
             return {tt}
         }
         default {
-            error "evaluate: unknown space '$name' (full, ring_grid or split_grid)"
+            unknown_space $name
         }
     }
 }
@@ -378,6 +408,88 @@ proc ::evaluate::score {figures point name} {
         list $row [dict get $corners [lindex [dict get $rows $row] 0]]
     }]]
     return $scored
+}
+
+# Record of a sizing run
+#
+# One row a point, in the order of evaluation: the variables, the
+# generator's state when its batch was asked for, F, feasible, the
+# conversion power and every figure, "failed" where the run gave none.
+
+proc ::evaluate::record_columns {name} {
+    return [concat [dict keys [space $name]] state F feasible conversion_uw [figures $name]]
+}
+
+proc ::evaluate::record_rows {name points results state} {
+    set rows {}
+    foreach variables $points result $results {
+        set figures [dict get $result figures]
+        set row [concat [dict values $variables] $state [dict get $result F] [dict get $result feasible]]
+        foreach column [concat conversion_uw [figures $name]] {
+            lappend row [expr {[dict exists $figures $column] ? [dict get $figures $column] : "failed"}]
+        }
+        lappend rows [join $row ,]
+    }
+    return $rows
+}
+
+# The record read back for a resumed search, as {point result state} in the
+# order of evaluation. Each point is scored again from its figures against
+# base, and a recorded F or verdict that the figures do not give again stops
+# the resume, since the scoring or the design point has changed since.
+proc ::evaluate::read_record {path name base} {
+    if {![file readable $path]} {
+        error "evaluate: can't read the record $path"
+    }
+    set lines [split [string trim [spice::slurp $path]] \n]
+    set lines [lsearch -all -inline -not -glob $lines "#*"]
+    set columns [record_columns $name]
+    if {[lindex $lines 0] ne [join $columns ,]} {
+        error "evaluate: $path does not have the columns of a record of the space $name"
+    }
+    set variables [dict keys [space $name]]
+    set base [space_base $name $base]
+    set entries {}
+    foreach line [lrange $lines 1 end] {
+        set cells [split $line ,]
+        if {[llength $cells] != [llength $columns]} {
+            error "evaluate: $path has a row of [llength $cells] fields, not [llength $columns]: $line"
+        }
+        set point [dict create]
+        set figures [dict create]
+        foreach column $columns value $cells {
+            if {$column in $variables} {
+                dict set point $column $value
+            } elseif {$column eq "state"} {
+                if {![string is entier -strict $value]} {
+                    error "evaluate: $path: state = '$value' is not a whole number"
+                }
+                set state $value
+            } elseif {$column eq "F"} {
+                if {$value ne "Inf" && ![calibrate::real $value]} {
+                    error "evaluate: $path: F = '$value' is not a number"
+                }
+                set recorded $value
+            } elseif {$column eq "feasible"} {
+                set feasible $value
+            } elseif {$column ne "conversion_uw" && $value ne "failed"} {
+                if {![calibrate::real $value]} {
+                    error "evaluate: $path: $column = '$value' is not a number"
+                }
+                dict set figures $column $value
+            }
+        }
+        set result [score $figures [point $base $point] $name]
+        set again [dict get $result F]
+        if {($again == Inf) != ($recorded eq "Inf")
+                || ($again != Inf && abs($again - $recorded) > 1e-9 * max(1.0, abs($recorded)))
+                || [dict get $result feasible] ne $feasible} {
+            error "evaluate: $path holds F $recorded ($feasible) at [optimise::describe $point], and its figures give $again ([dict get $result feasible])"
+        }
+        dict set result point $point
+        lappend entries [list $point $result $state]
+    }
+    return $entries
 }
 
 # Evaluator for optimise::search: runs the points of a space through the
