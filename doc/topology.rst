@@ -725,3 +725,194 @@ What this attempt does not show
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Everything here is schematic, at 1.8 V, and nothing of the mixed bias is drawn or extracted. On the drawn split ring, extraction lowered the ratio by 0.04 to 0.05 and moved the bow down by 0.02 to 0.04 at every corner (The drawn ring). If the mixed rings moved the same way, the ratio of mix_par_la7_lb4_ld1_fh3 in ss (1.1757) would fall below 1.15, and mix_par_la8_lb4_ld1_fh3 (1.1929 in sf) would keep it only just, so the ratio margin is the next thing to buy. Their bows in the skewed corners sit close together and slightly positive, which leaves room for the downward shift of extraction. The sizes probed are the switch, header and footer sizes of the carried ring with fh 3 or ff 5, La of 4 to 10 um, Lb and Lc of 2 to 8 um (1 um in series) and Ld of 0.5 to 7 um, all with one finger per bias device. The series join was run only with Lc = Lb and Ld = La. Mismatch was run at tt on two rings only, and the supply error, the one-point trim and corners combined with mismatch were not run.
+
+The drawn mixed ring
+--------------------
+
+The five-stage mixed ring that the estimated-wiring model put forward (S 5, fn 1, Ln 0.5 um, fp 1, Lp 0.15 um, fh 3, Lh 0.5 um, ff 6, Lf 0.5 um, La 14 um, Lb 4 um, Lc 4 um, Ld 1 um) is on the revision-3 grid as it stands, so no value was moved. It was drawn in a clone of commit 4934f9e whose ``design/sensor.point`` held that point with ``bias mixed``, by ``make netlists`` and ``make build``. That clone is commit a5e397f, which is not merged. ``signoff run signoff/sensor.toml --only drc,lvs`` passes on all 14 cells there. The ring is 662.7 um2 and the sensor 2131.2 um2 by signoff's area figures.
+
+The figures below come from ``signoff sim signoff/sensor.toml ring -j 3 --samples 30`` at a5e397f, which runs the ring bench on the RC-extracted cells at the five corners and at 30 mismatch samples at tt (seeds 1 to 30), and were gathered by ``bin/dawnring collect runs/ring-mixed-corners.csv build/signoff/sensor.sim.ring/spec/ring``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f(0 C) (MHz)
+     - f(100 C) (MHz)
+     - Ratio
+     - Bow k
+     - Residual (C)
+     - Resolution (C/count)
+     - Ring power at 25 C (uW)
+   * - tt
+     - 299.3
+     - 241.5
+     - 1.239
+     - +0.009
+     - 0.44
+     - 0.433
+     - 55.1
+   * - ss
+     - 249.3
+     - 207.1
+     - 1.204
+     - -0.003
+     - 0.42
+     - 0.592
+     - 44.7
+   * - ff
+     - 353.8
+     - 276.3
+     - 1.281
+     - +0.039
+     - 1.12
+     - 0.323
+     - 69.3
+   * - sf
+     - 309.5
+     - 260.0
+     - 1.190
+     - -0.012
+     - 0.50
+     - 0.503
+     - 58.2
+   * - fs
+     - 284.3
+     - 221.8
+     - 1.282
+     - +0.050
+     - 1.49
+     - 0.400
+     - 52.4
+
+Over the 30 samples at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - Largest
+     - Mean
+     - Sigma
+   * - Residual (C)
+     - 0.13
+     - 0.76 (seed 5)
+     - 0.38
+     - 0.18
+   * - Ratio
+     - 1.212 (seed 5)
+     - 1.263
+     - 1.240
+     - 0.012
+   * - Resolution (C/count)
+     - 0.408
+     - 0.467
+     - 0.434
+     - 0.013
+   * - Bow k
+     - -0.028
+     - +0.025
+     - +0.008
+     - 0.012
+   * - f(0 C) (MHz)
+     - 272.8
+     - 321.8
+     - 298.8
+     - 11.4
+   * - Ring power at 25 C (uW)
+     - 53.0
+     - 57.3
+     - 55.0
+     - 1.2
+
+Every row of the ring bench is met at this ring after extraction, at the corners and over the samples, and the count falls by at least 41 counts from one temperature to the next. The residual at fs is met by 0.01 C only. The resolution row is taken at tt. At ss and sf the resolution would be 0.592 and 0.503 C per count. The trim error (13 to 84 C) is read against the split ring's trim slope in ``design/sensor.point`` and says nothing about this ring.
+
+Against the model's figures in issue 22:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Extracted
+     - Limit
+   * - Worst residual over the corners (C)
+     - 1.19
+     - 1.49 (fs)
+     - 1.5
+   * - Resolution at tt (C/count)
+     - 0.333
+     - 0.433
+     - 0.5
+   * - Least ratio over the corners
+     - 1.188 (sf)
+     - 1.190 (sf)
+     - 1.15
+
+The ratio at sf came out as the model had it, and the model was optimistic about the rest. At tt the count spans 231 counts over 100 C against the 300 that 0.333 C per count implies, so the extracted ring runs slower than the model expected and its resolution is 30 % coarser. The worst residual is at fs, where the curve bows up most (k = +0.050), and it is 0.3 C above the model's. Against the carried split ring after extraction (``runs/ring-corners.csv``), the mixed ring brings the worst residual from 1.78 C (sf) down to 1.49 C (fs), the least ratio up from 1.128 to 1.190 and the resolution at tt from 0.699 to 0.433 C per count, for about the same ring power at tt (55.1 against 55.9 uW).
+
+Mismatch of the shared bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Signoff draws a sample with the kit's ``tt_mm`` section of ``libs.tech/combined/sky130.lib.spice``, which differs from ``tt`` only in ``MC_MM_SWITCH = 1``, and ``.option seed=N``, where N runs from 1 to 30 for the 30 samples. In ``nfet_01v8`` and ``pfet_01v8`` the only mismatch is a threshold shift of ``sw_mm_vth0 x AGAUSS(0, 1, 1) / sqrt(l w mult)``, drawn for each instance. ``mult`` is used nowhere else in those two subcircuits, so ``benches/bias_mismatch.tcl`` turns off one device's mismatch by giving its instance ``mult=1e12`` in a copy of the extracted ring, and every other device keeps its own draw. At the drawn sizes the added PMOS (Lc, 0.84 by 4 um) has a threshold sigma of 3.2 mV, and the added NMOS (Ld, 0.42 by 1 um) has 9.6 mV, since the kit scales the NMOS term by its narrow-width factors.
+
+The bench runs the ring bench deck as ``bin/dawnring`` composes it, one ngspice thread a run, with the seeds that signoff uses. As drawn it gives the 30 samples of the signoff run above with identical post-script figures. With every transistor of the ring turned off (``all_off``, seeds 1 to 3, ``runs/bias-mismatch-all-off.csv``) it gives the tt corner's counts, with f(0 C) within 0.002 %, since the TSPC load keeps its own mismatch. The runs were ``tclsh benches/bias_mismatch.tcl -j 3`` (as drawn, Lc off, Ld off and both off), ``--variants bias_off --out runs/bias-mismatch-bias.csv`` (every transistor of the bias cell, whose four nets are all bias nodes or rails) and ``--variants all_off --seeds 1-3 --out runs/bias-mismatch-all-off.csv``, each at a5e397f on three cores. ``--from runs/bias-mismatch.csv,runs/bias-mismatch-bias.csv`` wrote the summary ``runs/bias-mismatch-summary.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch off
+     - Worst residual (C)
+     - Residual sigma (C)
+     - Least ratio
+     - Ratio sigma
+     - Bow sigma
+     - Mean change of residual (C)
+     - Mean change of f(0 C) (%)
+   * - None (as drawn)
+     - 0.76
+     - 0.185
+     - 1.212
+     - 0.0116
+     - 0.0118
+     - 0
+     - 0
+   * - Lc
+     - 0.76
+     - 0.180
+     - 1.212
+     - 0.0116
+     - 0.0118
+     - 0.004
+     - 0.0000
+   * - Ld
+     - 0.74
+     - 0.195
+     - 1.214
+     - 0.0116
+     - 0.0117
+     - 0.073
+     - 0.12
+   * - Lc and Ld
+     - 0.74
+     - 0.194
+     - 1.214
+     - 0.0116
+     - 0.0117
+     - 0.070
+     - 0.12
+   * - Whole bias cell
+     - 0.51
+     - 0.114
+     - 1.232
+     - 0.0043
+     - 0.0041
+     - 0.169
+     - 3.3
+
+Neither added device sets the spread at this point. Turning off Lc moves f(0 C) by 0.0004 % at most, and one seed's residual by 0.13 C where a count rounds the other way. Ld moves f(0 C) by 0.12 % on average (0.37 % at most) and a sample's residual by up to 0.31 C, but the sigmas of the residual, the ratio and the bow stay where they were. The bias cell as a whole does set most of the spread. With its 14 transistors turned off, the sigma of the bow falls to a third and that of the ratio to 0.0043, and f(0 C) moves by 3.3 % on average. So the spread comes from the bias cell's other devices (the two diodes, La, Lb and the decoupling). We take what is left of the residual's spread after that to be the stages' own mismatch and the rounding of the counts.
+
+Lc does so little because it hardly conducts. In an operating point of ``cells/ring_bias_mixed.spice`` at tt (a throw-away deck, not committed), vbp sits at 0.61 V at 0 C and 0.79 V at 100 C. Lc's source is then 1.0 to 1.2 V under its body on VDD, and it carries 2 fA at 0 C and 0.4 nA at 100 C against La's 3.6 and 2.9 uA. Ld carries 1.6 to 2.1 uA beside Lb's 4.7 to 5.0 uA. At this point the mixed bias is therefore mixed in its vbn branch only, and the sizing study should not expect Lc to move the pull-up current at lengths of 4 um.
+
+We did not run the diodes, La and Lb one at a time, the samples at the skewed corners, or the ring on the committed schematics at this point. The estimated mode was not held against these figures (item 5 of issue 22).
