@@ -10,7 +10,7 @@ package require dawnring::evaluate
 package require dawnring::hold
 
 set corners {tt ss ff sf fs}
-set sizes {S fn fp Ln Lp fh Lh ff Lf La Lb}
+set sizes {bias S fn fp Ln Lp fh Lh ff Lf La Lb Lc Ld}
 
 proc usage {} {
     puts stderr "usage: tclsh benches/wiring_hold.tcl --out CSV ?-j N? POINT ..."
@@ -55,7 +55,7 @@ proc main {arguments} {
             if {[llength $misses]} {
                 incr missed
             }
-            lappend rows [join [concat $name [lmap size $sizes {dict get $point $size}] $corner \
+            lappend rows [join [concat $name [lmap size $sizes {expr {[dict exists $point $size] ? [dict get $point $size] : "-"}}] $corner \
                 [format %.6g [dict get $figures estimated f_t0_$corner]] \
                 [format %.6g [dict get $figures extracted f_t0_$corner]] \
                 [format %+.3f [dict get $result f_pct]] \
