@@ -571,14 +571,101 @@ The optimiser knows five spaces. ``full`` is the split bias's variables of the r
 
    * - Command
      - Does
-   * - ``bin/dawnring optimise [-j N] [--seed N] [--budget N] [--space full|full_split|full_mixed|ring_grid|split_grid] [--bias split|mixed|both] [--mode schematic|extracted] [--out CSV [--resume]] [--write]``
+   * - ``bin/dawnring optimise [-j N] [--seed N] [--budget N] [--space full|full_split|full_mixed|ring_grid|split_grid] [--bias split|mixed|both] [--mode schematic|estimated|extracted] [--out CSV [--resume]] [--write]``
      - Searches the grid, printing one line after each batch of evaluations with the restarts so far, the evaluations done of the budget and the best point so far. ``--bias`` searches the full grid of one bias or of each (below). ``--out`` records every evaluated point, and ``--resume`` carries a stopped run on from its record. ``--write`` sets the variables in ``design/sensor.point`` and only for a feasible best point.
-   * - ``bin/dawnring sweep [-j N] [--space ring_grid|split_grid] [--mode schematic|extracted] --out CSV``
+   * - ``bin/dawnring sweep [-j N] [--space ring_grid|split_grid] [--mode schematic|estimated|extracted] --out CSV``
      - Evaluates every point of a space and writes the figures of every simulated corner with the command and commit, then prints the count of feasible points and the optimum.
    * - ``make bench-optimiser``
      - Prints the proof's table: the hit rates of the descent and of random search with the same budget on each case over the proof's 200 seeds, the bar, the margin and the mean distance from the optimum.
    * - ``tclsh benches/step_scale.tcl CSV``
      - Writes the hit rates of every step scale tried, on the tuning seeds, with the command and commit.
+   * - ``tclsh benches/wiring_fit.tcl [--out MODEL] [--corners CSV]``
+     - Draws the design point, extracts the ring and the four stage cells with RC, and fits the estimated mode's wiring model to them (Estimated mode, below), into ``design/wiring.model`` unless told otherwise.
+   * - ``tclsh benches/wiring_hold.tcl --out CSV [-j N] POINT ...``
+     - Runs each point in the estimated and the extracted mode at the five corners and writes the comparison, with the misses of each corner.
+   * - ``tclsh benches/estimated_samples.tcl FOLDER [--samples N] [-j N] [--point POINT]``
+     - Runs the ring bench's mismatch samples at tt on the estimated netlists, in folders as signoff leaves them, for ``benches/guard.tcl --samples N FOLDER``.
+
+Estimated mode
+~~~~~~~~~~~~~~
+
+An extracted evaluation of one point at the five corners costs about 400 core-seconds, so the first sizing run could afford 60 points (Sizing study, below). An estimated one took 97 s of one core at the carried point (``bin/dawnring evaluate design/sensor.point build/time_est --mode estimated --jobs 1`` on one core at commit 10f2bf8), against about 83 s for a schematic one: the resistors add a node to every column. The estimated mode (``--mode estimated``) runs the same bench and post script on netlists that ``layout/estimate.tcl`` writes from the point and ``design/wiring.model`` into the evaluation's folder. It refuses a folder outside ``build/``, so no committed cell and no signed-off block carries what it adds (``tests/estimate.test``). Each netlist is the schematic that ``layout/netlist.tcl`` types out, with:
+
+* each finger's drain and source areas and perimeters as Magic extracts them for its place in its row: an end column whole, an inner column split between the two fingers that share it, and a lone device (the bias cell's held-on devices and the mixed bias's two) with an end column on each side;
+* each ring net's wiring as one capacitor to ground: a fixed term for its kind of net, per-micron coefficients on poly, li, metal1 and metal2 times the net's wire lengths at the point, and a term for each drain strap that crosses a foot or head bar. ``estimate::lengths`` reads the lengths off the same geometry that ``layout/leaf.tcl`` and ``layout/tile.tcl`` draw, with the leaf drawings run under stubs of Magic's commands for their widths;
+* each two neighbours of the loop (the NAND's output and the first stage's input, each stage's input and output, the feedback and the NAND's input) joined by one coupling capacitor, taken out of both nets' capacitance to ground, so that a net's total stays what the fit gave but the coupling counts twice while the two switch in opposite senses;
+* each diffusion column reaching its net through a resistance, by device type and by what the net is (a rail; a node inside a stack, such as a stage's foot or head; or any other net), twice it for each of two fingers that share the column, and each gate on a net that switches reaching it through its poly's resistance;
+* every capacitance times one scale.
+
+``tclsh benches/wiring_fit.tcl`` makes the model in one command, and is run again whenever the floorplan changes. It draws the design point, extracts the ring and the four stage cells with RC through ``signoff extract``, and fits:
+
+* poly, li, metal1 and the crossing term, by least squares on the four stage cells, which differ only in their switch fingers;
+* metal2, from the ring's middle node, which differs from a stage output only by its climb between the rows;
+* each kind of net's fixed term, as the mean of what its nets carry beyond their lengths;
+* the coupling, as the mean coupling between the loop's neighbours in the ring's extraction;
+* each resistance, as the mean over the terminals of its kind of their arms in a star: each net's resistor network is reduced to its device terminals, the resistance between every two of them is solved, and the star whose arms best give those pairs in least squares is taken (``fit::pair_resistances`` and ``fit::star``, worked by hand in ``tests/wiring_fit.test``). A column whose devices have both ends on one node, a decoupling finger, carries no current and is left out;
+* last the scale, by the secant method on f(0 C) at tt against ``runs/ring-corners.csv``.
+
+The committed model was made at commit 501cbeb: scale 1.0295, poly 0.334, li 0.0797, metal1 0.125 and metal2 0.101 fF/um, a coupling of 0.115 fF between neighbours, and resistances of 324 and 418 ohm on an NMOS and a PMOS rail column, 202 and 248 ohm inside a stack, 400 and 363 ohm on other nets, and 232 and 393 ohm on a gate. The fixed terms of vbp and vbn are negative (-5.48 and -7.72 fF): the per-micron coefficients come from the stage cells' short runs and over-predict the bias buses' long metal1 and poly runs, and the fixed term takes the difference back. Both nodes carry 110 and 55 fF of decoupling gate, so their wiring moves the frequency little.
+
+The model is held against extraction by ``benches/wiring_hold.tcl`` (``lib/hold.tcl``): each point is run in both modes at the five corners, and each corner must have f within 2 % at every temperature, the ratio and the bow k within 0.005, and the residual of the unrounded counts within 0.15 C. ``tests/hold.test`` tries a case just past each tolerance, the worst corner in both orders, and garbled and missing figures. The residual is held on unrounded counts because a 0.5 % error in f(50 C) alone moves the residual by about 2 C at sf while f and the ratio still pass (R20 of the design review). The points are the carried ring and four more in ``tests/cases/wiring_hold/``, which differ from it in S, fingers and lengths:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - S, fn, fp, Ln, Lp
+     - fh, Lh, ff, Lf, La, Lb
+   * - carried
+     - 7, 1, 1, 0.5, 0.15
+     - 2, 0.5, 6, 0.5, 7, 4
+   * - s5_fn2
+     - 5, 2, 2, 0.4, 0.15
+     - 4, 0.35, 8, 0.5, 14, 1.5
+   * - s5_fn4
+     - 5, 4, 1, 0.5, 0.15
+     - 2, 0.5, 5, 0.5, 8, 1.0
+   * - s7_fn3
+     - 7, 3, 2, 0.3, 0.25
+     - 1, 2.0, 2, 1.0, 5, 8
+   * - s9_fn1
+     - 9, 1, 1, 0.75, 0.25
+     - 3, 1.0, 4, 1.0, 10, 2
+
+The model was fitted three times. The first held the wiring as capacitance only (scale 1.179, at commit c97c404). ``taskset -c 2,3,4 tclsh benches/wiring_hold.tcl --out tests/cases/wiring_hold/hold.csv -j 3 tests/cases/wiring_hold/*.point`` at commit 718a24f, kept as ``tests/cases/wiring_hold/hold-first-model.csv``, missed 17 of the 25 corners. The frequency held everywhere (within 1.5 %), but the ratio came out up to 0.008 high at s5_fn2, s5_fn4 and s9_fn1 (0.0057 and 0.0058 at s5_fn2 at ff and fs), with the bow and residual following. It matched at the carried point only because two errors cancelled there.
+
+What the first model lacked was the wiring's resistance. A capacitance hardly moves the ratio, since it slows a stage in proportion at every temperature, but a resistance that does not change with temperature adds delay that does not grow as the devices slow, so the ratio falls. With every resistor of the extracted netlist set to a milliohm, in throw-away copies of the hold bench's decks at tt (not committed), the ring ran faster and its ratio rose:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted deck, resistors at 1 milliohm
+     - f(0 C)
+     - Ratio
+   * - carried, tt
+     - +3.1 %
+     - +0.0060
+   * - s5_fn2, ff
+     - +3.7 %
+     - +0.0112
+   * - s5_fn4, tt
+     - +3.9 %
+     - +0.0097
+   * - s9_fn1, tt
+     - +2.1 %
+     - +0.0057
+
+At s5_fn4 the rails' resistors alone gave 2.9 % and 0.0067 of it and the other nets' 1.0 % and 0.0033. The rail columns are the contacts and straps from each source to its rail, about 325 ohm on an NMOS and 420 ohm on a PMOS column at every point, and in series with the footers' and headers' sources they take some of the temperature out of the stage's current.
+
+The second model added the column and gate resistances (scale 1.104). It brought s5_fn4 within every tolerance but left the ratio about 0.005 low at the carried point and at s5_fn2, because the scale still stood in for a missing piece. With every capacitor and resistor taken out of both, the estimated and the extracted carried ring agree to the printed digit (354.95 MHz at 0 C, ratio 1.22516), so the devices and junctions are exact and the rest is in the wiring. Moving the extraction's couplings between ring nets to ground raised f(0 C) by 2.7 % and lowered the ratio by 0.0019: the loop's neighbours switch in opposite senses, so their coupling weighs twice, and a scale on capacitance to ground that stands in for it lowers the ratio.
+
+The third and committed model adds that coupling, and its scale falls to 1.03. ``taskset -c 0,1,2,3 tclsh benches/wiring_hold.tcl --out tests/cases/wiring_hold/hold.csv -j 4 tests/cases/wiring_hold/*.point`` at commit ad6fbad holds the carried point, s5_fn2, s5_fn4 and s9_fn1 at all five corners. The worst differences over those 20 corners are f 1.5 % (s5_fn2 at ff), ratio 0.0037 (carried at ff), bow 0.0029 (s5_fn2 at ff) and residual 0.079 C (s5_fn2 at ff).
+
+The mixed bias is held at the five-stage mixed ring of the drawn mixed clone (Sensor ring: topology study, The drawn mixed ring: S 5, fn 1, fp 1, Ln 0.5, Lp 0.15, fh 3, Lh 0.5, ff 6, Lf 0.5, La 14, Lb 4, Lc 4, Ld 1), with the model fitted on the split ring and not fitted again. ``taskset -c 0,1,2,3 tclsh benches/wiring_hold.tcl --out tests/cases/wiring_hold/hold-mixed.csv -j 4 tests/cases/wiring_hold/mixed_s5.point`` at commit 9db1115 holds it at all five corners: f within 0.46 %, ratio within 0.0048 (1.2760 against 1.2808 at ff, the closest of any held corner to its tolerance), bow within 0.0036 and residual within 0.099 C. The extracted figures of that run are those of the clone's ``signoff sim`` run to the printed digit (299.3 MHz and ratio 1.239 at tt).
+
+s7_fn3 misses at every corner and stays in the table as a listed miss. It is a starved corner of the grid (one header of 2.0 um, two footers of 1.0 um, La 5 um, Lb 8 um) that runs at 38 MHz with a ratio of 0.99 to 1.08 and residuals of 3 to 32 C, far from any feasible point. The model runs it 2.5 to 2.8 % fast at every corner, the bow is off by 0.009 to 0.13 and the residual by 0.13 to 2.7 C. With resistance left out of both, the estimate still runs 1.8 % fast there (39.19 against 38.50 MHz at tt and 0 C), and with every capacitor taken out as well the two agree (51.84 against 51.86 MHz), so what the model lacks at this point is capacitance. Per net it gives the NAND's output 2.43 fF against 2.62 fF extracted and the stage outputs 2.14 against 2.20 fF, and the head and foot nodes 0.60 and 1.08 fF against 0.49 and 0.89 fF: the per-micron coefficients and fixed terms, fitted at Lh and Lf of 0.5 um, do not carry to a head and foot bar spanning 2.0 and 1.0 um gates, nor to the couplings of the stage nets to those bars, which the model holds as capacitance to ground. A fourth fit with per-net terms that follow Lh and Lf has not been made, so the model has not yet held at every point that the issue names, and the sizing study does not start on it until it does (``dawnring:study:sizing`` in ``signoff/pending`` says so).
+
+``tests/estimate.test`` runs the estimated mode at the design point at tt in CI and holds it to the tt row of ``runs/ring-corners.csv`` with the same tolerances, bow included, so a model that the drawing has left behind fails there.
 
 One search for each bias
 ~~~~~~~~~~~~~~~~~~~~~~~~
