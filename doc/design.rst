@@ -661,7 +661,7 @@ The second model added the column and gate resistances (scale 1.104). It brought
 
 The third and committed model adds that coupling, and its scale falls to 1.03. ``taskset -c 0,1,2,3 tclsh benches/wiring_hold.tcl --out tests/cases/wiring_hold/hold.csv -j 4 tests/cases/wiring_hold/*.point`` at commit ad6fbad holds the carried point, s5_fn2, s5_fn4 and s9_fn1 at all five corners. The worst differences over those 20 corners are f 1.5 % (s5_fn2 at ff), ratio 0.0037 (carried at ff), bow 0.0029 (s5_fn2 at ff) and residual 0.079 C (s5_fn2 at ff).
 
-The mixed bias is held at the five-stage mixed ring of the drawn mixed clone (Sensor ring: topology study, The drawn mixed ring: S 5, fn 1, fp 1, Ln 0.5, Lp 0.15, fh 3, Lh 0.5, ff 6, Lf 0.5, La 14, Lb 4, Lc 4, Ld 1), with the model fitted on the split ring and not fitted again. ``taskset -c 0,1,2,3 tclsh benches/wiring_hold.tcl --out tests/cases/wiring_hold/hold-mixed.csv -j 4 tests/cases/wiring_hold/mixed_s5.point`` at commit 9db1115 holds it at all five corners: f within 0.46 %, ratio within 0.0048 (1.2760 against 1.2808 at ff, the closest of any held corner to its tolerance), bow within 0.0036 and residual within 0.099 C. The extracted figures of that run are those of the clone's ``signoff sim`` run to the printed digit (299.3 MHz and ratio 1.239 at tt).
+The mixed bias is held at the five-stage mixed ring of the drawn mixed clone (Sensor ring: topology study, The drawn mixed ring: S 5, fn 1, fp 1, Ln 0.5, Lp 0.15, fh 3, Lh 0.5, ff 6, Lf 0.5, La 14, Lb 4, Lc 4, Ld 1), with the model fitted on the split ring and not fitted again. ``taskset -c 0,1,2,3 tclsh benches/wiring_hold.tcl --out tests/cases/wiring_hold/hold-mixed.csv -j 4 tests/cases/wiring_hold/mixed_s5.point`` at commit 9db1115 (with this section's text uncommitted) holds it at all five corners: f within 0.46 %, ratio within 0.0048 (1.2760 against 1.2808 at ff, the closest of any held corner to its tolerance), bow within 0.0036 and residual within 0.099 C. The extracted figures of that run are those of the clone's ``signoff sim`` run to the printed digit (299.3 MHz and ratio 1.239 at tt).
 
 s7_fn3 misses at every corner and stays in the table as a listed miss. It is a starved corner of the grid (one header of 2.0 um, two footers of 1.0 um, La 5 um, Lb 8 um) that runs at 38 MHz with a ratio of 0.99 to 1.08 and residuals of 3 to 32 C, far from any feasible point. The model runs it 2.5 to 2.8 % fast at every corner, the bow is off by 0.009 to 0.13 and the residual by 0.13 to 2.7 C. With resistance left out of both, the estimate still runs 1.8 % fast there (39.19 against 38.50 MHz at tt and 0 C), and with every capacitor taken out as well the two agree (51.84 against 51.86 MHz), so what the model lacks at this point is capacitance. Per net it gives the NAND's output 2.43 fF against 2.62 fF extracted and the stage outputs 2.14 against 2.20 fF, and the head and foot nodes 0.60 and 1.08 fF against 0.49 and 0.89 fF: the per-micron coefficients and fixed terms, fitted at Lh and Lf of 0.5 um, do not carry to a head and foot bar spanning 2.0 and 1.0 um gates, nor to the couplings of the stage nets to those bars, which the model holds as capacitance to ground. A fourth fit with per-net terms that follow Lh and Lf has not been made, so the model has not yet held at every point that the issue names, and the sizing study does not start on it until it does (``dawnring:study:sizing`` in ``signoff/pending`` says so).
 
