@@ -408,6 +408,34 @@ proc ::fit::root_of {name node} {
 
 # Coupling
 
+# Coupling in fF between two nets of an extraction, pieces joined
+proc ::fit::coupling {text a b} {
+    set total 0.0
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {![string match -nocase c* [lindex $fields 0]]} continue
+        set value [lindex $fields 3]
+        if {![spice::number $value]} {
+            error "fit: [lindex $fields 0] has value '$value'"
+        }
+        set nets [lsort [list [wiring::net [lindex $fields 1]] [wiring::net [lindex $fields 2]]]]
+        if {$nets eq [lsort [list $a $b]]} {
+            set total [expr {$total + $value * 1e15}]
+        }
+    }
+    return $total
+}
+
+# The coupling's part for each switch finger, as the slope of the input to
+# output coupling of the four stage cells against their fingers
+proc ::fit::finger_coupling {leaves} {
+    set rows {}
+    dict for {switches text} $leaves {
+        lappend rows [list [list $switches 1] [coupling $text a y]]
+    }
+    return [lindex [least_squares $rows] 0]
+}
+
 # The mean coupling in fF between the loop's neighbours in an extraction
 proc ::fit::adjacent {text stages} {
     set pairs [dict create]
@@ -432,19 +460,29 @@ proc ::fit::adjacent {text stages} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
+# The coupling's part for each finger from the stage cells, and its fixed
+# part from what the ring's neighbours couple by at the point's fingers
+proc ::fit::couplings {ring_text texts point} {
+    set finger [finger_coupling $texts]
+    set fixed [expr {[adjacent $ring_text [dict get $point S]] - [dict get $point fn] * $finger}]
+    return [dict create adjacent $fixed adjacent_finger $finger]
+}
+
 # Every coefficient and fixed term but the scale, from the extractions in a folder
 proc ::fit::terms {point extracted} {
     set leaves [dict create]
+    set texts [dict create]
     foreach switches {1 2 3 4} {
         set path [file join $extracted ring_inv_f$switches.spice]
-        dict set leaves $switches [net_capacitances [spice::slurp $path]]
+        dict set texts $switches [spice::slurp $path]
+        dict set leaves $switches [net_capacitances [dict get $texts $switches]]
     }
     set coefficients [stage_coefficients $point $leaves]
     set ring_path [file join $extracted ring.spice]
     set ring_text [spice::slurp $ring_path]
     set measured [ring_measured $ring_text [dict get $point S]]
     return [dict merge [ring_terms $coefficients [estimate::lengths $point] $measured] \
-        [resistances $ring_text] [dict create adjacent [adjacent $ring_text [dict get $point S]]]]
+        [resistances $ring_text] [couplings $ring_text $texts $point]]
 }
 
 proc ::fit::write_model {path model header} {
@@ -544,7 +582,8 @@ proc ::fit::main {arguments} {
     append header "# Fitted to signoff extract signoff/sensor.toml ring ring_inv_f1 .. ring_inv_f4 (RC) at design/sensor.point:\n"
     append header "# poly, li and metal1 in fF/um from the four stage cells, metal2 from the ring's middle node against its\n"
     append header "# stage outputs, each kind's fixed term in fF from the ring's nets, the coupling between neighbours of\n"
-    append header "# the loop in fF, each kind of terminal's resistance in ohms as the mean of its star arms in the ring's\n"
+    append header "# the loop in fF (its part for each switch finger from the four stage cells' input to output coupling,\n"
+    append header "# its fixed part from the ring), each kind of terminal's resistance in ohms as the mean of its star arms in the ring's\n"
     append header "# resistor networks, and the scale on f(0 C) at tt in [file tail $corners_file] ([format %.4f [expr {$target / 1e6}]] MHz).\n"
     write_model $out $model $header
     puts "wrote $out"

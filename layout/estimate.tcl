@@ -23,8 +23,9 @@ namespace eval ::estimate {
 
     # Coupling in fF between each two neighbours of the loop (a stage's input
     # and output), which switch in opposite senses, so that it counts twice
-    # as much as the same capacitance to ground
-    variable couplings {adjacent}
+    # as much as the same capacitance to ground: a fixed part, and a part for
+    # each switch finger, whose drain strap crosses the input's gate bus
+    variable couplings {adjacent adjacent_finger}
 }
 
 # Drawn widths
@@ -575,7 +576,8 @@ proc ::estimate::main {point_file folder {model_file ""}} {
     write $folder ring_bias_$bias $point_file $model_file \
         [with_junctions [netlist::bias ring_bias_$bias $bias $point] [bias_rows $point] $model]
     set ring_nets [dict filter $wiring script {net -} {expr {$net ni {foot head}}}]
-    lassign [split_couplings $ring_nets $S [dict get $model adjacent]] ring_nets couplings
+    set adjacent [expr {[dict get $model adjacent] + $fn * [dict get $model adjacent_finger]}]
+    lassign [split_couplings $ring_nets $S $adjacent] ring_nets couplings
     write $folder ring $point_file $model_file \
         [with_couplings [with_capacitors [netlist::ring $fn $S $topology $bias] $ring_nets $scale] $couplings $scale]
     set tspc_file [file join $root design tspc.point]

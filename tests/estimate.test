@@ -17,7 +17,7 @@ proc model_with {name from to} {
 
 test estimate-model {the committed model reads} -body {
     set model [estimate::read_model $model_file]
-    expr {[dict get $model scale] > 0 && [dict size $model] == 24}
+    expr {[dict get $model scale] > 0 && [dict size $model] == 25}
 } -result 1
 
 test estimate-model-missing {a model without its metal2 coefficient} -body {

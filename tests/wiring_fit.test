@@ -83,6 +83,38 @@ test fit-resistances-garbled {a resistor whose value is a word} -body {
     fit::resistances [string map {"Rw7 vss__a vss 400" "Rw7 vss__a vss four"} $text]
 } -returnCodes error -result "fit: Rw7 has value 'four'"
 
+# Coupling
+
+test fit-coupling {an input to output coupling in two pieces, and other pairs left out} -body {
+    format %.2f [fit::coupling "C1 a__x y 1e-16\nC2 y__z a 2e-16\nC3 a vss 5e-16\nC4 y b 7e-16\n" a y]
+} -result 0.30
+
+test fit-coupling-garbled {a coupling whose value is a word} -body {
+    fit::coupling "C1 a y wide\n" a y
+} -returnCodes error -result "fit: C1 has value 'wide'"
+
+test fit-finger-coupling {the slope of four stage cells' coupling against their fingers, by hand} -body {
+    # 0.10, 0.15, 0.20 and 0.25 fF at one to four fingers: 0.05 fF a finger
+    set texts [dict create 1 "C1 a y 1.0e-16" 2 "C1 a y 1.5e-16" 3 "C1 a y 2.0e-16" 4 "C1 a y 2.5e-16"]
+    format %.3f [fit::finger_coupling $texts]
+} -result 0.050
+
+test fit-adjacent {the ring's neighbours of three stages, averaged} -body {
+    # s1-s2 0.1, s2-fb 0.2 (two pieces), fb-s1 0.3
+    format %.3f [fit::adjacent "C1 s1 s2 1e-16\nC2 s2__a fb 1e-16\nC3 fb__b s2 1e-16\nC4 fb s1 3e-16\n" 3]
+} -result 0.200
+
+test fit-adjacent-missing {a ring without one neighbours' coupling} -body {
+    fit::adjacent "C1 s1 s2 1e-16\nC4 fb s1 3e-16\n" 3
+} -returnCodes error -result "fit: the extraction has no coupling between s2 and fb"
+
+test fit-couplings {the fixed part is what the ring gives less the fingers' part at the point} -body {
+    set texts [dict create 1 "C1 a y 1.0e-16" 2 "C1 a y 1.5e-16" 3 "C1 a y 2.0e-16" 4 "C1 a y 2.5e-16"]
+    set ring "C1 s1 s2 2e-16\nC2 s2 fb 2e-16\nC4 fb s1 2e-16\n"
+    set couplings [fit::couplings $ring $texts {S 3 fn 2}]
+    list [format %.3f [dict get $couplings adjacent]] [format %.3f [dict get $couplings adjacent_finger]]
+} -result {0.100 0.050}
+
 # The target frequency
 
 test fit-target {f(0 C) at tt from a collected table} -body {
