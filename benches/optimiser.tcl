@@ -20,7 +20,7 @@ proc main {} {
     puts [format "%-24s %6s %10s %8s %8s %6s %8s  %-7s %9s %9s" case budget optimum descent random bar margin \
         verdict "descent d" "random d"]
 
-    set cases [proof::cases [point::read [file join $root design sensor.point]]]
+    set cases [proof::cases [point::read [file join $root tests cases scoring.point]]]
     dict for {name case} $cases {
         set optimum [dict get $case optimum]
         set found [dict create]

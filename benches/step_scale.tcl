@@ -15,7 +15,7 @@ proc main {arguments} {
     }
     set out [lindex $arguments 0]
     set seeds $proof::tuning_seeds
-    set cases [proof::cases [point::read [file join $root design sensor.point]]]
+    set cases [proof::cases [point::read [file join $root tests cases scoring.point]]]
 
     # Random search takes no step, so its rates serve every scale
     set random [dict create]

@@ -2,7 +2,10 @@ source [file join [file dirname [file normalize [info script]]] setup.tcl]
 package require dawnring::evaluate
 source [file join $root tests proof.tcl]
 
-set base [point::read [file join $root design sensor.point]]
+set base [point::read [file join $root tests cases scoring.point]]
+# bin/dawnring scores against the design point itself, so the records that it
+# resumes are made against that
+set design [point::read [file join $root design sensor.point]]
 
 proc near {value expected tolerance} {
     return [expr {abs($value / $expected - 1.0) <= $tolerance}]
@@ -623,13 +626,13 @@ proc append_record {path name points results state} {
 # optimise --bias both --out STEM.csv would make them, with the made-up
 # figures in place of simulations. Returns the search.
 proc made_up_records {stem} {
-    global base
+    global design
     set runs {}
     foreach bias {split mixed} {
         set name [evaluate::bias_space $bias]
         set path $stem-$bias.csv
         begin_record $path $name 5
-        lappend runs [list $bias [evaluate::space $name] [list made_up_batch $name $base] \
+        lappend runs [list $bias [evaluate::space $name] [list made_up_batch $name $design] \
             [list append_record $path $name] {}]
     }
     return [optimise::searches $runs -seed 5 -budget 40]
@@ -657,7 +660,7 @@ test evaluate-resume-whole {a search of one space resumed from its whole record 
     set path [file join $scratch whole-grid.csv]
     begin_record $path split_grid 3
     set search [optimise::search [evaluate::space split_grid] \
-        [list proof::grid_batch split_grid $split_table $base] -seed 3 -budget 12 \
+        [list proof::grid_batch split_grid $split_table $design] -seed 3 -budget 12 \
         -record [list append_record $path split_grid]]
     set output [dawnring_offline optimise --space split_grid --seed 3 --budget 12 -j 1 --out $path --resume]
     set variables [optimise::values [evaluate::space split_grid] [dict get $search best index]]

@@ -469,7 +469,7 @@ test optimise-function-grid {the test function has 4096 points, a known minimum 
 
 # Recorded grids
 
-set base [point::read [file join $root design sensor.point]]
+set base [point::read [file join $root tests cases scoring.point]]
 
 test optimise-ring-table {the recorded grid is whole} -body {
     dict size [proof::ring_table]
