@@ -17,6 +17,24 @@ proc usage {} {
     exit 2
 }
 
+# One corner's line of the table. The misses are one field, separated by
+# semicolons, so that the line has as many fields as the header.
+proc row {name point corner f_estimated f_extracted result} {
+    global sizes
+    set misses [dict get $result misses]
+    set fields [list $name]
+    foreach size $sizes {
+        lappend fields [expr {[dict exists $point $size] ? [dict get $point $size] : "-"}]
+    }
+    lappend fields $corner [format %.6g $f_estimated] [format %.6g $f_extracted] \
+        [format %+.3f [dict get $result f_pct]] \
+        [format %.5f [dict get $result ratio_estimated]] [format %.5f [dict get $result ratio_extracted]] \
+        [format %+.5f [dict get $result bow_estimated]] [format %+.5f [dict get $result bow_extracted]] \
+        [format %.4f [dict get $result residual_c_estimated]] [format %.4f [dict get $result residual_c_extracted]] \
+        [expr {[llength $misses] ? [join $misses ";"] : "none"}]
+    return [join $fields ,]
+}
+
 proc main {arguments} {
     global root corners sizes argv
     set out ""
@@ -55,14 +73,8 @@ proc main {arguments} {
             if {[llength $misses]} {
                 incr missed
             }
-            lappend rows [join [concat $name [lmap size $sizes {expr {[dict exists $point $size] ? [dict get $point $size] : "-"}}] $corner \
-                [format %.6g [dict get $figures estimated f_t0_$corner]] \
-                [format %.6g [dict get $figures extracted f_t0_$corner]] \
-                [format %+.3f [dict get $result f_pct]] \
-                [format %.5f [dict get $result ratio_estimated]] [format %.5f [dict get $result ratio_extracted]] \
-                [format %+.5f [dict get $result bow_estimated]] [format %+.5f [dict get $result bow_extracted]] \
-                [format %.4f [dict get $result residual_c_estimated]] [format %.4f [dict get $result residual_c_extracted]] \
-                [expr {[llength $misses] ? [join $misses " "] : "none"}]] ,]
+            lappend rows [row $name $point $corner [dict get $figures estimated f_t0_$corner] \
+                [dict get $figures extracted f_t0_$corner] $result]
             puts [lindex $rows end]
         }
     }
@@ -76,7 +88,9 @@ proc main {arguments} {
     puts "wrote $out: [llength $rows] corners, $missed missed"
 }
 
-if {[catch {main $argv} message]} {
-    puts stderr "wiring_hold: $message"
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {main $argv} message]} {
+        puts stderr "wiring_hold: $message"
+        exit 1
+    }
 }

@@ -192,4 +192,108 @@ test hold-csv-no-corner {a corner that the file lacks} -body {
     hold::csv_row $path fs
 } -returnCodes error -match glob -result "hold: *tt.csv has no row fs"
 
+# A line of the hold bench's table
+
+source [file join $root benches wiring_hold.tcl]
+
+test hold-row-misses {two misses make one field, so the line has the header's fields} -body {
+    set result [dict create f_pct 2.5 ratio_estimated 1.01 ratio_extracted 1.02 bow_estimated -0.3 \
+        bow_extracted -0.2 residual_c_estimated 9.0 residual_c_extracted 8.0 misses {f_pct bow residual_c}]
+    set point {topology split bias split S 7 fn 3}
+    set fields [split [row s7 $point tt 3.9e7 3.8e7 $result] ,]
+    list [llength $fields] [lindex $fields end] [lrange $fields 0 5]
+} -result {26 {f_pct;bow;residual_c} {s7 split 7 3 - -}}
+
+test hold-row-none {a corner that holds says none} -body {
+    set result [dict create f_pct 0.1 ratio_estimated 1.2 ratio_extracted 1.2 bow_estimated 0 \
+        bow_extracted 0 residual_c_estimated 0.2 residual_c_extracted 0.2 misses {}]
+    lindex [split [row c {bias mixed Lc 4 Ld 1} ff 2e8 2e8 $result] ,] end
+} -result none
+
+# The recorded hold of tests/cases/wiring_hold/hold.csv, judged again from its
+# columns: every hold point at all five corners, each within the tolerances.
+# A point that misses stays a listed miss (tests/known_misses).
+
+proc hold_table {path} {
+    set lines [lmap line [split [spice::slurp $path] \n] {expr {[string match "#*" $line] || $line eq "" ? [continue] : $line}}]
+    set header [split [lindex $lines 0] ,]
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $header]} {
+            error "hold: $path: a row has [llength $fields] fields, not [llength $header]"
+        }
+        set row [dict create]
+        foreach name $header value $fields {
+            dict set row $name $value
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Misses of one point's rows, as {figure corner}, from the table's own columns
+proc table_misses {rows point} {
+    set misses {}
+    set corners {}
+    foreach row $rows {
+        if {[dict get $row point] ne $point} continue
+        set corner [dict get $row corner]
+        lappend corners $corner
+        foreach {name estimated extracted} {
+            ratio ratio_estimated ratio_extracted
+            bow bow_estimated bow_extracted
+            residual_c residual_raw_estimated residual_raw_extracted
+        } {
+            foreach key [list $estimated $extracted] {
+                if {![spice::number [dict get $row $key]]} {
+                    error "hold: $point at $corner: $key = '[dict get $row $key]' is not a number"
+                }
+            }
+            if {abs([dict get $row $estimated] - [dict get $row $extracted]) > [dict get $hold::tolerances $name]} {
+                lappend misses [list $name $corner]
+            }
+        }
+        if {abs([dict get $row f_pct]) > [dict get $hold::tolerances f_pct]} {
+            lappend misses [list f_pct $corner]
+        }
+    }
+    if {[lsort $corners] ne [lsort {tt ss ff sf fs}]} {
+        error "hold: $point has corners [join $corners {, }], not the five"
+    }
+    return $misses
+}
+
+set hold_rows [hold_table [file join $root tests cases wiring_hold hold.csv]]
+
+foreach point {carried s5_fn2 s5_fn4 s7_fn3 s9_fn1 mixed_s5} {
+    test hold-table-$point "the recorded hold at $point is within every tolerance at the five corners" -body {
+        table_misses $hold_rows $point
+    } -result {}
+}
+
+test hold-table-current {the recorded table was made with the committed model} -body {
+    # The table's first line names the commit it ran at; the model must not
+    # have been fitted again since
+    regexp {at commit ([0-9a-f]+)} [lindex [split [spice::slurp [file join $root tests cases wiring_hold hold.csv]] \n] 0] -> commit
+    set changed [exec git -C $root log --format=%h $commit..HEAD -- design/wiring.model layout/estimate.tcl]
+    expr {$changed eq ""}
+} -result 1
+
+test hold-table-short {a point with four corners} -body {
+    table_misses [lrange $hold_rows 0 3] carried
+} -returnCodes error -result "hold: carried has corners tt, ss, ff, sf, not the five"
+
+test hold-table-past {a ratio just past its tolerance in a row of the table} -body {
+    set row [lindex $hold_rows 0]
+    dict set row ratio_estimated [expr {[dict get $row ratio_extracted] + 0.0051}]
+    table_misses [lreplace [lrange $hold_rows 0 4] 0 0 $row] carried
+} -result {{ratio tt}}
+
+test hold-table-garbled {a bow that is a word} -body {
+    set row [lindex $hold_rows 0]
+    dict set row bow_extracted flat
+    table_misses [lreplace [lrange $hold_rows 0 4] 0 0 $row] carried
+} -returnCodes error -result "hold: carried at tt: bow_extracted = 'flat' is not a number"
+
 cleanupTests
