@@ -9,7 +9,8 @@ package require dawnring::pool
 package require dawnring::calibrate
 
 namespace eval ::bias_mismatch {
-    variable variants {as_drawn lc_off ld_off both_off bias_off all_off}
+    variable variants {as_drawn lc_off ld_off both_off vbp_diode_off vbn_diode_off la_off lb_off decoupling_off
+        bias_off stages_off all_off}
     variable columns {f_t0 f_t100 f_ratio bow_k residual_c resolution_c count_step_min power_uw}
 
     # The kit divides a device's threshold mismatch by sqrt(l w mult), and
@@ -18,6 +19,35 @@ namespace eval ::bias_mismatch {
     # other device still draws the same numbers, since the kit's AGAUSS is
     # still called once per device in the same order.
     variable quiet 1e12
+
+    # The bias cell's devices as {model gate ends body}, one of each
+    variable singles {
+        vbp_diode {sky130_fd_pr__pfet_01v8 vbp {vbp vdd} vdd}
+        vbn_diode {sky130_fd_pr__nfet_01v8 vbn {vbn vss} vss}
+        la {sky130_fd_pr__nfet_01v8 vdd {vbp vss} vss}
+        lb {sky130_fd_pr__pfet_01v8 vss {vbn vdd} vdd}
+        lc {sky130_fd_pr__pfet_01v8 vss {vbp vss} vdd}
+        ld {sky130_fd_pr__nfet_01v8 vdd {vbn vdd} vss}
+    }
+
+    # Decoupling fingers, at least one on each bias node
+    variable fingers {
+        vbp {sky130_fd_pr__pfet_01v8 vbp {vdd vdd} vdd}
+        vbn {sky130_fd_pr__nfet_01v8 vbn {vss vss} vss}
+    }
+
+    # Variants that name devices of the bias cell
+    variable named {
+        as_drawn {}
+        lc_off lc
+        ld_off ld
+        both_off {lc ld}
+        vbp_diode_off vbp_diode
+        vbn_diode_off vbn_diode
+        la_off la
+        lb_off lb
+        decoupling_off {decoupling_vbp decoupling_vbn}
+    }
 }
 
 # Netlist
@@ -66,64 +96,87 @@ proc ::bias_mismatch::devices {lines first last source} {
     return $found
 }
 
-# The added devices of the mixed bias: the PMOS from vbp to vss with its gate
-# at vss (Lc) and the NMOS from vdd to vbn with its gate at vdd (Ld). Returns
-# {lc LINE ld LINE}; a ring with none or two of either is an error.
-proc ::bias_mismatch::added {text source} {
-    lassign [parse $text $source] lines first last
-    set wanted {
-        lc {sky130_fd_pr__pfet_01v8 vss {vbp vss} vdd}
-        ld {sky130_fd_pr__nfet_01v8 vdd {vbn vdd} vss}
-    }
-    set found [dict create]
-    foreach {key shape} $wanted {
-        lassign $shape model gate ends body
-        set lines_of {}
-        foreach device [devices $lines $first $last $source] {
-            lassign $device index - drain gate_node source_node body_node device_model
-            set pair [lsort [list [net $drain] [net $source_node]]]
-            if {$device_model eq $model && [net $gate_node] eq $gate && $pair eq [lsort $ends]
-                    && [net $body_node] eq $body} {
-                lappend lines_of $index
-            }
+# Line indices of the devices of a shape {model gate ends body}
+proc ::bias_mismatch::shaped {devices shape} {
+    lassign $shape model gate ends body
+    set found {}
+    foreach device $devices {
+        lassign $device index - drain gate_node source_node body_node device_model
+        set pair [lsort [list [net $drain] [net $source_node]]]
+        if {$device_model eq $model && [net $gate_node] eq $gate && $pair eq [lsort $ends]
+                && [net $body_node] eq $body} {
+            lappend found $index
         }
-        if {[llength $lines_of] != 1} {
-            error "$source: [llength $lines_of] devices look like the mixed bias's $key device, not one"
-        }
-        dict set found $key [lindex $lines_of 0]
     }
     return $found
 }
 
-# The netlist with the mismatch of some devices taken away: as_drawn, lc_off,
-# ld_off, both_off, bias_off for every transistor whose four nets are all
-# bias nodes or rails (the bias cell), or all_off for every transistor of the ring
-proc ::bias_mismatch::rewrite {text source variant} {
+# The mixed bias cell's devices by name: the two diodes, the held-on NMOS
+# (La) and PMOS (Lb), the added PMOS from vbp to vss (Lc) and NMOS from vdd
+# to vbn (Ld), each exactly once, and the decoupling fingers of vbp and vbn.
+# Returns a dict of name to line indices.
+proc ::bias_mismatch::bias_cell {devices source} {
+    variable singles
+    variable fingers
+    set found [dict create]
+    foreach {key shape} $singles {
+        set lines_of [shaped $devices $shape]
+        if {[llength $lines_of] != 1} {
+            error "$source: [llength $lines_of] devices look like the mixed bias's $key device, not one"
+        }
+        dict set found $key $lines_of
+    }
+    foreach {node shape} $fingers {
+        set lines_of [shaped $devices $shape]
+        if {[llength $lines_of] == 0} {
+            error "$source: no device looks like a decoupling finger of $node"
+        }
+        dict set found decoupling_$node $lines_of
+    }
+    return $found
+}
+
+# The line indices of the devices whose mismatch a variant takes away
+proc ::bias_mismatch::selection {devices source variant} {
     variable variants
-    variable quiet
+    variable named
     if {$variant ni $variants} {
         error "bias_mismatch: unknown variant '$variant' ([join $variants {, }])"
     }
-    lassign [parse $text $source] lines first last
-    set devices [devices $lines $first $last $source]
-    set added [added $text $source]
+    set cell [bias_cell $devices $source]
+
+    # Every transistor whose four nets are all bias nodes or rails
+    set bias {}
+    foreach device $devices {
+        set nets [lmap node [lrange $device 2 5] {net $node}]
+        if {[llength [lsearch -all -inline -not -regexp $nets {^(vbp|vbn|vdd|vss)$}]] == 0} {
+            lappend bias [lindex $device 0]
+        }
+    }
+
     switch -- $variant {
-        as_drawn {set quieted {}}
-        lc_off {set quieted [list [dict get $added lc]]}
-        ld_off {set quieted [list [dict get $added ld]]}
-        both_off {set quieted [dict values $added]}
-        bias_off {
-            set quieted {}
-            foreach device $devices {
-                set nets [lmap node [lrange $device 2 5] {net $node}]
-                if {[llength [lsearch -all -inline -not -regexp $nets {^(vbp|vbn|vdd|vss)$}]] == 0} {
-                    lappend quieted [lindex $device 0]
-                }
+        bias_off {set quieted $bias}
+        stages_off {
+            set quieted [lmap device $devices {
+                expr {[lindex $device 0] in $bias ? [continue] : [lindex $device 0]}
+            }]
+            if {[llength $quieted] == 0} {
+                error "$source: ring has no transistor outside the bias cell"
             }
         }
         all_off {set quieted [lmap device $devices {lindex $device 0}]}
+        default {
+            set quieted [concat {*}[lmap key [dict get $named $variant] {dict get $cell $key}]]
+        }
     }
-    foreach index $quieted {
+    return [lsort -integer $quieted]
+}
+
+# The netlist with the mismatch of a variant's devices taken away
+proc ::bias_mismatch::rewrite {text source variant} {
+    variable quiet
+    lassign [parse $text $source] lines first last
+    foreach index [selection [devices $lines $first $last $source] $source $variant] {
         lset lines $index "[lindex $lines $index] mult=$quiet"
     }
     return [join $lines \n]
@@ -341,6 +394,7 @@ proc ::bias_mismatch::main {arguments} {
             default usage
         }
     }
+    if {[llength $chosen] == 0} usage
     foreach variant $chosen {
         if {$variant ni $variants} usage
     }

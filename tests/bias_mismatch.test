@@ -66,11 +66,61 @@ test bias-mismatch-both {} -body {
 
 test bias-mismatch-all {every transistor of ring and none outside it} -body {
     rewritten all_off
-} -result {X0 mult=1e12 X1 mult=1e12 X2 mult=1e12 X3 mult=1e12 X4 mult=1e12 X5 mult=1e12}
+} -result {X0 mult=1e12 X1 mult=1e12 X2 mult=1e12 X3 mult=1e12 X4 mult=1e12 X5 mult=1e12 X6 mult=1e12 X7 mult=1e12 X8 mult=1e12 X9 mult=1e12}
 
-test bias-mismatch-bias {the bias cell's devices, not the stage's footer with its foot net} -body {
+test bias-mismatch-bias {the bias cell's devices, not the stage's footer and header with their own nets} -body {
     rewritten bias_off
-} -result {X1 mult=1e12 X2 mult=1e12 X3 mult=1e12 X4 mult=1e12 X5 mult=1e12}
+} -result {X1 mult=1e12 X2 mult=1e12 X3 mult=1e12 X4 mult=1e12 X5 mult=1e12 X6 mult=1e12 X7 mult=1e12 X8 mult=1e12}
+
+test bias-mismatch-vbp-diode {the PMOS from vdd to vbp with its gate at vbp, not a stage's header} -body {
+    rewritten vbp_diode_off
+} -result {X6 mult=1e12}
+
+test bias-mismatch-vbn-diode {the NMOS from vbn to vss with its gate at vbn, not a stage's footer} -body {
+    rewritten vbn_diode_off
+} -result {X7 mult=1e12}
+
+test bias-mismatch-la {the held-on NMOS from vbp to vss} -body {
+    rewritten la_off
+} -result {X1 mult=1e12}
+
+test bias-mismatch-lb {the held-on PMOS from vdd to vbn} -body {
+    rewritten lb_off
+} -result {X2 mult=1e12}
+
+test bias-mismatch-decoupling {the fingers of vbp and of vbn together} -body {
+    rewritten decoupling_off
+} -result {X5 mult=1e12 X8 mult=1e12}
+
+test bias-mismatch-stages {every transistor of ring outside the bias cell} -body {
+    rewritten stages_off
+} -result {X0 mult=1e12 X9 mult=1e12}
+
+test bias-mismatch-cell-named {the named devices make up the bias cell, each named once} -body {
+    set named {}
+    foreach variant {vbp_diode_off vbn_diode_off la_off lb_off lc_off ld_off decoupling_off} {
+        lappend named {*}[dict keys [rewritten $variant]]
+    }
+    expr {[lsort $named] eq [dict keys [rewritten bias_off]]}
+} -result 1
+
+test bias-mismatch-no-vbp-diode {a diode whose drain went to a stage's head is no vbp diode} -body {
+    bias_mismatch::rewrite [edited "X6 vbp__a_5_6t3" "X6 xinv2_head__a_9_10t0"] $source vbp_diode_off
+} -returnCodes error -result "$source: 0 devices look like the mixed bias's vbp_diode device, not one"
+
+test bias-mismatch-two-la {} -body {
+    bias_mismatch::rewrite [edited "X8 vss__label3xt14 vbn__a_3_4t4 vss__label3xt14" \
+        "X8 vss__label3xt14 vdd__label2xt16 vbp__a_5_6t5"] $source la_off
+} -returnCodes error -result "$source: 2 devices look like the mixed bias's la device, not one"
+
+test bias-mismatch-no-decoupling {a bias cell without the fingers of vbn} -body {
+    bias_mismatch::rewrite [edited "X8 vss__label3xt14 vbn__a_3_4t4" "X8 vss__label3xt14 vss__label3xt16"] $source decoupling_off
+} -returnCodes error -result "$source: no device looks like a decoupling finger of vbn"
+
+test bias-mismatch-no-stages {a ring of the bias cell alone} -body {
+    set netlist [edited "X0 xinv1_foot__a_1_2t0 vbn__a_3_4t0" "X0 vss__label3xt16 vbn__a_3_4t0"]
+    bias_mismatch::rewrite [string map {"X9 xinv1_head__a_7_8t0" "X9 vdd__label2xt16"} $netlist] $source stages_off
+} -returnCodes error -result "$source: ring has no transistor outside the bias cell"
 
 test bias-mismatch-continued {a device line continued with +} -body {
     set netlist [edited "sky130_fd_pr__pfet_01v8 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 w=0.84 l=4\nX4" \
@@ -105,8 +155,13 @@ test bias-mismatch-no-ring {} -body {
 } -returnCodes error -result "$source holds no .subckt ring"
 
 test bias-mismatch-variant {} -body {
-    bias_mismatch::rewrite $text $source lb_off
-} -returnCodes error -result "bias_mismatch: unknown variant 'lb_off' (as_drawn, lc_off, ld_off, both_off, bias_off, all_off)"
+    bias_mismatch::rewrite $text $source lh_off
+} -returnCodes error -result "bias_mismatch: unknown variant 'lh_off' (as_drawn, lc_off, ld_off, both_off, vbp_diode_off, vbn_diode_off, la_off, lb_off, decoupling_off, bias_off, stages_off, all_off)"
+
+test bias-mismatch-no-variants {an empty --variants runs nothing and fails} -body {
+    list [catch {exec [info nameofexecutable] [file join $root benches bias_mismatch.tcl] --variants "" 2>@1} output] \
+        [lindex $::errorCode 0] [lindex $::errorCode 2] [string match usage:* $output]
+} -result {1 CHILDSTATUS 2 1}
 
 # Statistics
 
