@@ -855,9 +855,51 @@ The ratio at sf came out as the model had it, and the model was optimistic about
 Mismatch of the shared bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Signoff draws a sample with the kit's ``tt_mm`` section of ``libs.tech/combined/sky130.lib.spice``, which differs from ``tt`` only in ``MC_MM_SWITCH = 1``, and ``.option seed=N``, where N runs from 1 to 30 for the 30 samples. In ``nfet_01v8`` and ``pfet_01v8`` the only mismatch is a threshold shift of ``sw_mm_vth0 x AGAUSS(0, 1, 1) / sqrt(l w mult)``, drawn for each instance. ``mult`` is used nowhere else in those two subcircuits, so ``benches/bias_mismatch.tcl`` turns off one device's mismatch by giving its instance ``mult=1e12`` in a copy of the extracted ring, and every other device keeps its own draw. At the drawn sizes the added PMOS (Lc, 0.84 by 4 um) has a threshold sigma of 3.2 mV, and the added NMOS (Ld, 0.42 by 1 um) has 9.6 mV, since the kit scales the NMOS term by its narrow-width factors.
+Signoff draws a sample with the kit's ``tt_mm`` section of ``libs.tech/combined/sky130.lib.spice``, which differs from ``tt`` only in ``MC_MM_SWITCH = 1``, and ``.option seed=N``, where N runs from 1 to 30 for the 30 samples. In ``nfet_01v8`` and ``pfet_01v8`` the only mismatch is a threshold shift of ``sw_mm_vth0 x AGAUSS(0, 1, 1) / sqrt(l w mult)``, drawn for each instance. ``mult`` is used nowhere else in those two subcircuits, so ``benches/bias_mismatch.tcl`` turns off one device's mismatch by giving its instance ``mult=1e12`` in a copy of the extracted ring, and every other device keeps its own draw. The bias cell's devices and their threshold sigmas at the drawn sizes are listed below. The NMOS sigmas are larger than their areas alone would give, since the kit scales the NMOS term by its narrow-width and short-channel factors.
 
-The bench runs the ring bench deck as ``bin/dawnring`` composes it, one ngspice thread a run, with the seeds that signoff uses. As drawn it gives the 30 samples of the signoff run above with identical post-script figures. With every transistor of the ring turned off (``all_off``, seeds 1 to 3, ``runs/bias-mismatch-all-off.csv``) it gives the tt corner's counts, with f(0 C) within 0.002 %, since the TSPC load keeps its own mismatch. The runs were ``tclsh benches/bias_mismatch.tcl -j 3`` (as drawn, Lc off, Ld off and both off), ``--variants bias_off --out runs/bias-mismatch-bias.csv`` (every transistor of the bias cell, whose four nets are all bias nodes or rails) and ``--variants all_off --seeds 1-3 --out runs/bias-mismatch-all-off.csv``, each at a5e397f on three cores. ``--from runs/bias-mismatch.csv,runs/bias-mismatch-bias.csv`` wrote the summary ``runs/bias-mismatch-summary.csv``.
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Variant
+     - W by L (um)
+     - Threshold sigma (mV)
+   * - vbp diode, PMOS at Lh
+     - ``vbp_diode_off``
+     - 0.84 by 0.5
+     - 9.0
+   * - vbn diode, NMOS at Lf
+     - ``vbn_diode_off``
+     - 0.42 by 0.5
+     - 16.1
+   * - Held-on NMOS (La)
+     - ``la_off``
+     - 0.42 by 14
+     - 2.2
+   * - Held-on PMOS (Lb)
+     - ``lb_off``
+     - 0.84 by 4
+     - 3.2
+   * - Added PMOS (Lc)
+     - ``lc_off``
+     - 0.84 by 4
+     - 3.2
+   * - Added NMOS (Ld)
+     - ``ld_off``
+     - 0.42 by 1
+     - 9.6
+   * - Decoupling of vbp, 4 PMOS fingers
+     - ``decoupling_off``
+     - 0.84 by 4 each
+     - 3.2 each
+   * - Decoupling of vbn, 4 NMOS fingers
+     - ``decoupling_off``
+     - 0.42 by 4 each
+     - 4.2 each
+
+The bench picks each device by its model and nets in the extracted ring, and refuses a netlist where any of the six single devices is missing or doubled, or where either node has no decoupling finger. ``bias_off`` takes every transistor whose four nets are all bias nodes or rails, which is the 14 devices above, and ``stages_off`` takes the other 51 transistors of the ring (the starved stages, the NAND and the output inverter) and keeps the bias cell's mismatch.
+
+The bench runs the ring bench deck as ``bin/dawnring`` composes it, one ngspice thread a run, with the seeds that signoff uses. As drawn it gives the 30 samples of the signoff run above with identical post-script figures. With every transistor of the ring turned off (``all_off``, seeds 1 to 3, ``runs/bias-mismatch-all-off.csv``) it gives the tt corner's counts, with f(0 C) within 0.002 %, since the TSPC load keeps its own mismatch. The runs were ``tclsh benches/bias_mismatch.tcl -j 3`` (as drawn, Lc off, Ld off and both off), ``--variants bias_off --out runs/bias-mismatch-bias.csv`` (every transistor of the bias cell, whose four nets are all bias nodes or rails) and ``--variants all_off --seeds 1-3 --out runs/bias-mismatch-all-off.csv``, each at a5e397f on three cores. The rest of the bias cell and the stages were run by ``taskset -c 5,6,7 tclsh benches/bias_mismatch.tcl -j 3 --variants vbp_diode_off,vbn_diode_off,la_off,lb_off,decoupling_off,stages_off --out runs/bias-mismatch-parts.csv`` at commit 79f508e, which adds those variants to the bench on the same clone and changes nothing in the design (180 runs in 34 minutes). Seeds 1 to 3 as drawn, run again at 79f508e, gave the rows of ``runs/bias-mismatch.csv`` exactly, so the two sets of runs share one extraction. ``--from runs/bias-mismatch.csv,runs/bias-mismatch-bias.csv,runs/bias-mismatch-parts.csv`` wrote the summary ``runs/bias-mismatch-summary.csv`` of all eleven variants, with each change taken against the as-drawn sample of the same seed.
 
 .. list-table::
    :header-rows: 1
@@ -902,6 +944,46 @@ The bench runs the ring bench deck as ``bin/dawnring`` composes it, one ngspice 
      - 0.0117
      - 0.070
      - 0.12
+   * - vbp diode
+     - 0.74
+     - 0.206
+     - 1.222
+     - 0.0071
+     - 0.0104
+     - 0.083
+     - 3.4
+   * - vbn diode
+     - 0.62
+     - 0.132
+     - 1.223
+     - 0.0085
+     - 0.0046
+     - 0.162
+     - 0.52
+   * - La
+     - 0.76
+     - 0.176
+     - 1.212
+     - 0.0116
+     - 0.0118
+     - 0.061
+     - 0.12
+   * - Lb
+     - 0.76
+     - 0.186
+     - 1.212
+     - 0.0117
+     - 0.0119
+     - 0.056
+     - 0.022
+   * - Decoupling, 8 fingers
+     - 0.76
+     - 0.185
+     - 1.212
+     - 0.0116
+     - 0.0118
+     - 0.000
+     - 0.0001
    * - Whole bias cell
      - 0.51
      - 0.114
@@ -910,9 +992,21 @@ The bench runs the ring bench deck as ``bin/dawnring`` composes it, one ngspice 
      - 0.0041
      - 0.169
      - 3.3
+   * - Stages, bias cell kept
+     - 0.67
+     - 0.132
+     - 1.215
+     - 0.0109
+     - 0.0090
+     - 0.120
+     - 0.93
 
-Neither added device sets the spread at this point. Turning off Lc moves f(0 C) by 0.0004 % at most, and one seed's residual by 0.13 C where a count rounds the other way. Ld moves f(0 C) by 0.12 % on average (0.37 % at most) and a sample's residual by up to 0.31 C, but the sigmas of the residual, the ratio and the bow stay where they were. The bias cell as a whole does set most of the spread. With its 14 transistors turned off, the sigma of the bow falls to a third and that of the ratio to 0.0043, and f(0 C) moves by 3.3 % on average. So the spread comes from the bias cell's other devices (the two diodes, La, Lb and the decoupling). We take what is left of the residual's spread after that to be the stages' own mismatch and the rounding of the counts.
+Neither added device sets the spread at this point. Turning off Lc moves f(0 C) by 0.0004 % at most, and one seed's residual by 0.13 C where a count rounds the other way. Ld moves f(0 C) by 0.12 % on average (0.37 % at most) and a sample's residual by up to 0.31 C, but the sigmas of the residual, the ratio and the bow stay where they were. The bias cell as a whole does set most of the spread. With its 14 transistors turned off, the sigma of the bow falls to a third and that of the ratio to 0.0043, and f(0 C) moves by 3.3 % on average.
+
+Inside the bias cell, the vbn diode sets the spread of the residual. With its mismatch alone turned off, the residual sigma falls from 0.185 to 0.132 C, the worst residual from 0.76 to 0.62 C and the bow sigma from 0.0118 to 0.0046, which is most of what the whole cell does (0.114 C, 0.51 C and 0.0041). It is the cell's smallest device and has the largest threshold sigma (16 mV), and its shift reaches the 24 footers of the four starved stages at once, whereas the footers' own shifts partly average out. The vbp diode sets the spread of the frequency instead. With it off, f(0 C) moves by 3.4 % on average, as much as with the whole cell off, its sigma over the samples falls from 3.8 % to 1.2 % (taken from the rows of ``runs/bias-mismatch-parts.csv``) and the ratio sigma falls to 0.0071, but the bow and residual sigmas stay (0.0104 and 0.206 C). La, Lb and the eight decoupling fingers set none of the spread. La and Lb move single samples' residuals by up to 0.26 C where a count rounds the other way, and the decoupling moves nothing. Note that a sigma over 30 samples is itself uncertain by about 13 %, so we do not read the changes of 0.01 to 0.02 C in the residual sigma of the vbp diode, La or Lb as effects.
+
+The stages' own mismatch is the other part of the residual's spread. With the 51 transistors outside the bias cell turned off and the cell kept, the residual sigma is 0.132 C, and with the cell off and the stages kept it is 0.114 C. Added in quadrature these give 0.175 C against the 0.185 C as drawn. For the sizing study, the vbn diode's area (0.42 by Lf) is therefore the bias cell's one lever on the residual's spread, and the vbp diode's area the lever on the spread of f(0 C). We did not run a larger diode to confirm it.
 
 Lc does so little because it hardly conducts. In an operating point of ``cells/ring_bias_mixed.spice`` at tt (a throw-away deck, not committed), vbp sits at 0.61 V at 0 C and 0.79 V at 100 C. Lc's source is then 1.0 to 1.2 V under its body on VDD, and it carries 2 fA at 0 C and 0.4 nA at 100 C against La's 3.6 and 2.9 uA. Ld carries 1.6 to 2.1 uA beside Lb's 4.7 to 5.0 uA. At this point the mixed bias is therefore mixed in its vbn branch only, and the sizing study should not expect Lc to move the pull-up current at lengths of 4 um.
 
-We did not run the diodes, La and Lb one at a time, the samples at the skewed corners, or the ring on the committed schematics at this point. The estimated mode was not held against these figures (item 5 of issue 22).
+We did not run the samples at the skewed corners, a diode or any other device with its area doubled, pairs of devices other than Lc with Ld, or the ring on the committed schematics at this point. The TSPC load keeps its own mismatch in every variant. The estimated mode was not held against these figures (item 5 of issue 22).
