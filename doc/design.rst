@@ -530,7 +530,7 @@ A descent ends after 20 iterations, counted whether or not they simulated anythi
 
 The objective is the conversion power at tt, estimated as the ring bench's supply power at 25 C plus E_tail x f(25 C). The bench runs its power figure at 25 C, not the 27 C of the specification, which changes the estimate by about 0.1 %. E_tail, the energy per ring cycle of the whole counter, TSPC bit 0 included, and the register, is kept in ``design/sensor.point`` as ``etail_fj``. It is 201.7 fJ, measured on the RC-extracted cells (see Counter energy below). The ring bench puts its TSPC on a supply of its own, so the ring's power holds the ring's buffer driving the TSPC's clock and E_tail holds the TSPC itself. At the drawn point F is 95.1 uW against the sensor bench's 93.9 uW at tt and 27 C (see Power against the optimiser's estimate). The ring's power is drawn from the bench's Vdd, which feeds the stages, the output buffer and both bias branches, since ``cells/ring.spice`` passes its vdd to ``ring_buffer`` and the bias cell. The constraints are the specification's rows for ratio, residual and falling count at each of the five corners (tt, ss, ff, sf and fs), resolution at tt as its row has it, and f(ff, 0 C) at most ``f_ff_max``. The limits are read from the locked limits file and narrowed by the guard bands below. Each row is judged at its worst corner, so a point whose residual breaks the limit in sf alone is infeasible. An infeasible point scores its power plus 1000 uW per unit of summed normalised violation, so the descent is led back toward the feasible region. A point whose evaluation failed is stored as infeasible with F = Inf.
 
-The guard bands are three sample sigmas of the 30 mismatch samples at tt of the RC-extracted split ring. They come from ``signoff sim signoff/sensor.toml ring -j 6`` at commit 591376f, read by ``benches/guard.tcl`` from the run's ``spec/ring`` folder, and are kept in ``design/sensor.point``.
+The guard bands are three sample sigmas of 100 mismatch samples at tt of the carried split ring in the estimated mode (Estimated mode, below), as the plan asks at the start of a sizing study. ``tclsh benches/estimated_samples.tcl build/est_samples --samples 100 -j 4`` at commit 9db1115 ran the samples (seed k for sample k in the kit's ``tt_mm`` section, as signoff's samples take them), and ``tclsh benches/guard.tcl --samples 100 build/est_samples`` read them. They are kept in ``design/sensor.point``. The wiring model of that run differs from the committed one only in the coupling's part for each switch finger, which gives the same coupling at the carried point's single finger, so the netlists were the same.
 
 .. list-table::
    :header-rows: 1
@@ -540,27 +540,29 @@ The guard bands are three sample sigmas of the 30 mismatch samples at tt of the 
      - Key
      - Guarded limit
    * - f_ratio
-     - 0.02967
+     - 0.0426
      - ``guard_ratio``
-     - at least 1.1797
+     - at least 1.1926
    * - residual_c
-     - 0.823 C
+     - 1.839 C
      - ``guard_residual_c``
-     - at most 0.677 C
+     - at most -0.339 C, which no point can meet
    * - resolution_c
-     - 0.1148 C per count
+     - 0.2002 C per count
      - ``guard_resolution_c``
-     - at most 0.385 C per count
+     - at most 0.300 C per count
    * - count_step_min
-     - 5.542 counts
+     - 10.41 counts
      - ``guard_step``
-     - at least 6.542 counts
+     - at least 11.41 counts
    * - f(0 C)
-     - 8.024 %
+     - 9.467 %
      - ``f_ff_max``
-     - f(ff, 0 C) at most 1.3796 GHz (1.5 GHz less 8.024 %)
+     - f(ff, 0 C) at most 1.358 GHz (1.5 GHz less 9.467 %)
 
-The drawn ring counts only about 126 over 0 to 100 C at tt, so the rounding of a count moves a sample's residual by a few tenths of a degree, and much of the residual's sigma is rounding rather than mismatch. The samples' mean resolution is 0.78 C per count, over the 0.5 C per count of the resolution row. ``benches/guard.tcl`` fails unless it finds exactly 30 sample folders, each giving every figure once (``tests/guard.test``, with the three sigmas of ``tests/cases/guard_samples.txt`` worked out by hand).
+The residual's band is wider than its limit. Over samples 1 to 30 the residual's sigma is 0.257 C, as the 30 RC-extracted samples of the signoff run at commit 591376f gave (three sigmas of 0.823 C, the guard band until now). Samples 31 to 100 hold the tail: samples 47, 69, 71 and 83 leave 4.05, 3.60, 2.73 and 2.19 C (4.51, 3.36, 2.69 and 1.97 C on the unrounded counts), and the sigma over all 100 is 0.613 C. So the carried split ring's bias is a ring whose mismatch now and then bows the whole curve, and a study that takes its guard bands at this ring cannot find a feasible point under the residual's band. Its descent is still led by the penalty, which then weighs the residual against the other rows. The drawn mixed ring's 30 extracted samples spread less (a residual sigma of 0.185 C, Sensor ring: topology study, The drawn mixed ring), so where the study takes its guard bands is a choice of the sizing study, which has not started. ``benches/guard.tcl`` fails unless it finds exactly the number of sample folders it is told (30 unless ``--samples N``), each giving every figure once (``tests/guard.test``, with the three sigmas of ``tests/cases/guard_samples.txt`` worked out by hand).
+
+The scoring and proof tests (``tests/evaluate.test``, ``tests/optimise.test``, ``benches/optimiser.tcl`` and ``benches/step_scale.tcl``) score against ``tests/cases/scoring.point``, the design point with the guard bands of commit 591376f with which the proof's hit rates and the step scale's record were taken, so that a new measurement of the design's guard bands does not move them. The tests of resumed runs through ``bin/dawnring`` keep the design point, since the command scores against it.
 
 An evaluation (``lib/evaluate.tcl``) is a child process, ``bin/dawnring evaluate POINT FOLDER --space SPACE [--jobs N]``. In schematic mode it writes its point's netlists. In extracted mode it draws every cell at the point with Magic (``layout/build.tcl``) and extracts the ring and the TSPC with resistance and capacitance by ``signoff extract``, pointed at the evaluation's own layout through the ``build`` entry of ``[vars]`` in ``signoff/sensor.toml``, so that the optimiser sees the same parasitics as sign-off. It then runs the whole of ``benches/ring.sp`` with its post script at each corner of its space, each corner in a run folder of its own with one ngspice thread, up to ``--jobs`` corners at once, and the ff run also gives f(ff, 0 C). ``lib/pool.tcl`` runs up to ``-j N`` points at once. A schematic evaluation at the five corners takes about 83 s of one core (the split grid's sweep below). At the carried split ring an extracted evaluation took 132 s on two cores with ``--jobs 2`` (218 core-seconds), and it gave the figures of ``signoff sim signoff/sensor.toml ring`` on the tree of 591376f to every printed digit at all five corners (f(0 C) 202.51 MHz, ratio 1.1851 and residual 0.32 C at tt, ratio 1.1249 and residual 2.41 C at sf). Magic's own extraction with ``extresist``, flattened first, gave 171.0 MHz at tt and 0 C instead, with 20 % more capacitance in the ring (123.0 fF against 102.9 fF), and was not taken.
 
@@ -593,7 +595,7 @@ An extracted evaluation of one point at the five corners costs about 400 core-se
 
 * each finger's drain and source areas and perimeters as Magic extracts them for its place in its row: an end column whole, an inner column split between the two fingers that share it, and a lone device (the bias cell's held-on devices and the mixed bias's two) with an end column on each side;
 * each ring net's wiring as one capacitor to ground: a fixed term for its kind of net, per-micron coefficients on poly, li, metal1 and metal2 times the net's wire lengths at the point, and a term for each drain strap that crosses a foot or head bar. ``estimate::lengths`` reads the lengths off the same geometry that ``layout/leaf.tcl`` and ``layout/tile.tcl`` draw, with the leaf drawings run under stubs of Magic's commands for their widths;
-* each two neighbours of the loop (the NAND's output and the first stage's input, each stage's input and output, the feedback and the NAND's input) joined by one coupling capacitor, taken out of both nets' capacitance to ground, so that a net's total stays what the fit gave but the coupling counts twice while the two switch in opposite senses;
+* each two neighbours of the loop (the NAND's output and the first stage's input, each stage's input and output, the feedback and the NAND's input) joined by one coupling capacitor of a fixed part plus a part for each switch finger (each finger's drain strap crosses the input's gate bus), taken out of both nets' capacitance to ground, so that a net's total stays what the fit gave but the coupling counts twice while the two switch in opposite senses;
 * each diffusion column reaching its net through a resistance, by device type and by what the net is (a rail; a node inside a stack, such as a stage's foot or head; or any other net), twice it for each of two fingers that share the column, and each gate on a net that switches reaching it through its poly's resistance;
 * every capacitance times one scale.
 
@@ -602,11 +604,11 @@ An extracted evaluation of one point at the five corners costs about 400 core-se
 * poly, li, metal1 and the crossing term, by least squares on the four stage cells, which differ only in their switch fingers;
 * metal2, from the ring's middle node, which differs from a stage output only by its climb between the rows;
 * each kind of net's fixed term, as the mean of what its nets carry beyond their lengths;
-* the coupling, as the mean coupling between the loop's neighbours in the ring's extraction;
+* the coupling's part for each switch finger, as the slope of the four stage cells' input to output coupling against their fingers, and its fixed part, as the mean coupling between the loop's neighbours in the ring's extraction less the fingers' part at the point;
 * each resistance, as the mean over the terminals of its kind of their arms in a star: each net's resistor network is reduced to its device terminals, the resistance between every two of them is solved, and the star whose arms best give those pairs in least squares is taken (``fit::pair_resistances`` and ``fit::star``, worked by hand in ``tests/wiring_fit.test``). A column whose devices have both ends on one node, a decoupling finger, carries no current and is left out;
 * last the scale, by the secant method on f(0 C) at tt against ``runs/ring-corners.csv``.
 
-The committed model was made at commit 501cbeb: scale 1.0295, poly 0.334, li 0.0797, metal1 0.125 and metal2 0.101 fF/um, a coupling of 0.115 fF between neighbours, and resistances of 324 and 418 ohm on an NMOS and a PMOS rail column, 202 and 248 ohm inside a stack, 400 and 363 ohm on other nets, and 232 and 393 ohm on a gate. The fixed terms of vbp and vbn are negative (-5.48 and -7.72 fF): the per-micron coefficients come from the stage cells' short runs and over-predict the bias buses' long metal1 and poly runs, and the fixed term takes the difference back. Both nodes carry 110 and 55 fF of decoupling gate, so their wiring moves the frequency little.
+The committed model was made at commit 1e376ab: scale 1.0295, poly 0.334, li 0.0797, metal1 0.125 and metal2 0.101 fF/um, a coupling of 0.0626 fF plus 0.0524 fF for each switch finger between neighbours (0.115 fF at the carried point's one finger), and resistances of 324 and 418 ohm on an NMOS and a PMOS rail column, 202 and 248 ohm inside a stack, 400 and 363 ohm on other nets, and 232 and 393 ohm on a gate. The fixed terms of vbp and vbn are negative (-5.48 and -7.72 fF): the per-micron coefficients come from the stage cells' short runs and over-predict the bias buses' long metal1 and poly runs, and the fixed term takes the difference back. Both nodes carry 110 and 55 fF of decoupling gate, so their wiring moves the frequency little.
 
 The model is held against extraction by ``benches/wiring_hold.tcl`` (``lib/hold.tcl``): each point is run in both modes at the five corners, and each corner must have f within 2 % at every temperature, the ratio and the bow k within 0.005, and the residual of the unrounded counts within 0.15 C. ``tests/hold.test`` tries a case just past each tolerance, the worst corner in both orders, and garbled and missing figures. The residual is held on unrounded counts because a 0.5 % error in f(50 C) alone moves the residual by about 2 C at sf while f and the ratio still pass (R20 of the design review). The points are the carried ring and four more in ``tests/cases/wiring_hold/``, which differ from it in S, fingers and lengths:
 
@@ -632,7 +634,7 @@ The model is held against extraction by ``benches/wiring_hold.tcl`` (``lib/hold.
      - 9, 1, 1, 0.75, 0.25
      - 3, 1.0, 4, 1.0, 10, 2
 
-The model was fitted three times. The first held the wiring as capacitance only (scale 1.179, at commit c97c404). ``taskset -c 2,3,4 tclsh benches/wiring_hold.tcl --out tests/cases/wiring_hold/hold.csv -j 3 tests/cases/wiring_hold/*.point`` at commit 718a24f, kept as ``tests/cases/wiring_hold/hold-first-model.csv``, missed 17 of the 25 corners. The frequency held everywhere (within 1.5 %), but the ratio came out up to 0.008 high at s5_fn2, s5_fn4 and s9_fn1 (0.0057 and 0.0058 at s5_fn2 at ff and fs), with the bow and residual following. It matched at the carried point only because two errors cancelled there.
+The model was fitted four times. The first held the wiring as capacitance only (scale 1.179, at commit c97c404). ``taskset -c 2,3,4 tclsh benches/wiring_hold.tcl --out tests/cases/wiring_hold/hold.csv -j 3 tests/cases/wiring_hold/*.point`` at commit 718a24f, kept as ``tests/cases/wiring_hold/hold-first-model.csv``, missed 17 of the 25 corners. The frequency held everywhere (within 1.5 %), but the ratio came out up to 0.008 high at s5_fn2, s5_fn4 and s9_fn1 (0.0057 and 0.0058 at s5_fn2 at ff and fs), with the bow and residual following. It matched at the carried point only because two errors cancelled there.
 
 What the first model lacked was the wiring's resistance. A capacitance hardly moves the ratio, since it slows a stage in proportion at every temperature, but a resistance that does not change with temperature adds delay that does not grow as the devices slow, so the ratio falls. With every resistor of the extracted netlist set to a milliohm, in throw-away copies of the hold bench's decks at tt (not committed), the ring ran faster and its ratio rose:
 
@@ -659,11 +661,55 @@ At s5_fn4 the rails' resistors alone gave 2.9 % and 0.0067 of it and the other n
 
 The second model added the column and gate resistances (scale 1.104). It brought s5_fn4 within every tolerance but left the ratio about 0.005 low at the carried point and at s5_fn2, because the scale still stood in for a missing piece. With every capacitor and resistor taken out of both, the estimated and the extracted carried ring agree to the printed digit (354.95 MHz at 0 C, ratio 1.22516), so the devices and junctions are exact and the rest is in the wiring. Moving the extraction's couplings between ring nets to ground raised f(0 C) by 2.7 % and lowered the ratio by 0.0019: the loop's neighbours switch in opposite senses, so their coupling weighs twice, and a scale on capacitance to ground that stands in for it lowers the ratio.
 
-The third and committed model adds that coupling, and its scale falls to 1.03. ``taskset -c 0,1,2,3 tclsh benches/wiring_hold.tcl --out tests/cases/wiring_hold/hold.csv -j 4 tests/cases/wiring_hold/*.point`` at commit ad6fbad holds the carried point, s5_fn2, s5_fn4 and s9_fn1 at all five corners. The worst differences over those 20 corners are f 1.5 % (s5_fn2 at ff), ratio 0.0037 (carried at ff), bow 0.0029 (s5_fn2 at ff) and residual 0.079 C (s5_fn2 at ff).
+The third model added that coupling at one value for every point (0.115 fF), and its scale fell to 1.03. ``taskset -c 0,1,2,3 tclsh benches/wiring_hold.tcl --out tests/cases/wiring_hold/hold.csv -j 4 tests/cases/wiring_hold/*.point`` at commit ad6fbad held the carried point, s5_fn2, s5_fn4 and s9_fn1 at all five corners (worst f 1.5 %, ratio 0.0037, bow 0.0029, residual 0.079 C), and ran s7_fn3 2.5 to 2.8 % fast. The coupling between the loop's neighbours in the extractions of the hold points grows with the switch fingers: 0.115 and 0.120 fF at one finger (carried, s9_fn1), 0.205 fF at two, 0.243 fF at three and 0.302 fF at four. The stage cells alone give 0.095, 0.151, 0.202 and 0.252 fF from one to four fingers, about 0.052 fF a finger, so the fourth and committed model takes the coupling's part for each finger from them.
 
-The mixed bias is held at the five-stage mixed ring of the drawn mixed clone (Sensor ring: topology study, The drawn mixed ring: S 5, fn 1, fp 1, Ln 0.5, Lp 0.15, fh 3, Lh 0.5, ff 6, Lf 0.5, La 14, Lb 4, Lc 4, Ld 1), with the model fitted on the split ring and not fitted again. ``taskset -c 0,1,2,3 tclsh benches/wiring_hold.tcl --out tests/cases/wiring_hold/hold-mixed.csv -j 4 tests/cases/wiring_hold/mixed_s5.point`` at commit 9db1115 (with this section's text uncommitted) holds it at all five corners: f within 0.46 %, ratio within 0.0048 (1.2760 against 1.2808 at ff, the closest of any held corner to its tolerance), bow within 0.0036 and residual within 0.099 C. The extracted figures of that run are those of the clone's ``signoff sim`` run to the printed digit (299.3 MHz and ratio 1.239 at tt).
+``taskset -c 0,1,2,3 tclsh benches/wiring_hold.tcl --out tests/cases/wiring_hold/hold.csv -j 4`` on the six points of ``tests/cases/wiring_hold/`` at commit 22a69cd holds five of them at every corner: the carried point, s5_fn2, s5_fn4, s9_fn1 and the five-stage mixed ring of the drawn mixed clone (Sensor ring: topology study, The drawn mixed ring: S 5, fn 1, fp 1, Ln 0.5, Lp 0.15, fh 3, Lh 0.5, ff 6, Lf 0.5, La 14, Lb 4, Lc 4, Ld 1), which holds with the model fitted on the split ring and not fitted again. The extracted figures of the mixed point are those of the clone's ``signoff sim`` run to the printed digit (299.3 MHz and ratio 1.239 at tt).
 
-s7_fn3 misses at every corner and stays in the table as a listed miss. It is a starved corner of the grid (one header of 2.0 um, two footers of 1.0 um, La 5 um, Lb 8 um) that runs at 38 MHz with a ratio of 0.99 to 1.08 and residuals of 3 to 32 C, far from any feasible point. The model runs it 2.5 to 2.8 % fast at every corner, the bow is off by 0.009 to 0.13 and the residual by 0.13 to 2.7 C. With resistance left out of both, the estimate still runs 1.8 % fast there (39.19 against 38.50 MHz at tt and 0 C), and with every capacitor taken out as well the two agree (51.84 against 51.86 MHz), so what the model lacks at this point is capacitance. Per net it gives the NAND's output 2.43 fF against 2.62 fF extracted and the stage outputs 2.14 against 2.20 fF, and the head and foot nodes 0.60 and 1.08 fF against 0.49 and 0.89 fF: the per-micron coefficients and fixed terms, fitted at Lh and Lf of 0.5 um, do not carry to a head and foot bar spanning 2.0 and 1.0 um gates, nor to the couplings of the stage nets to those bars, which the model holds as capacitance to ground. A fourth fit with per-net terms that follow Lh and Lf has not been made, so the model has not yet held at every point that the issue names, and the sizing study does not start on it until it does (``dawnring:study:sizing`` in ``signoff/pending`` says so).
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Worst f (%)
+     - Worst ratio
+     - Worst bow k
+     - Worst residual (C)
+   * - carried
+     - 0.53 (ff)
+     - 0.0037 (ff)
+     - 0.0026 (ff)
+     - 0.070 (ff)
+   * - s5_fn2
+     - 0.73 (ff)
+     - 0.0027 (sf)
+     - 0.0023 (ff)
+     - 0.062 (ff)
+   * - s5_fn4
+     - 0.54 (ss)
+     - 0.0015 (fs)
+     - 0.0008 (ff)
+     - 0.020 (ff)
+   * - s9_fn1
+     - 0.58 (sf)
+     - 0.0031 (fs)
+     - 0.0014 (sf)
+     - 0.033 (sf)
+   * - mixed_s5
+     - 0.46 (ff)
+     - 0.0048 (ff)
+     - 0.0036 (ff)
+     - 0.099 (ff)
+   * - s7_fn3 (misses)
+     - 1.71 (ff)
+     - 0.0018 (ff)
+     - 0.108 (sf)
+     - 2.03 (sf)
+   * - Tolerance
+     - 2
+     - 0.005
+     - 0.005
+     - 0.15
+
+s7_fn3 misses the bow at every corner and the residual at all but tt, and stays in the table as a listed miss (``hold-table-s7_fn3`` in ``tests/known_misses``). It is a starved corner of the grid (one header of 2.0 um, two footers of 1.0 um, La 5 um, Lb 8 um) that runs at 38 MHz with a ratio of 0.99 to 1.08 and residuals of 3 to 32 C, far from any feasible point. Its frequency now holds (1.4 to 1.7 % fast). The bow k divides the curvature f0 + f100 - 2 f50 by f0 - f100, which is only 1 to 7 % of f(0 C) here against 11 to 19 % at the carried point, so the same error in the curvature weighs up to ten times more. That is not all of it: at sf the curvature differs by 0.14 % of f between the modes (bow 0.529 against 0.638 on f0 - f100 of 1.2 %), where at the carried point it differs by about 0.01 %. With resistance left out of both, the third model still ran 1.8 % fast at tt (39.19 against 38.50 MHz at 0 C) and with every capacitor taken out as well the two agree (51.84 against 51.86 MHz), so what the model lacks at this point is capacitance and how it changes with temperature. Per net the model gives the head and foot nodes 0.60 and 1.08 fF against 0.49 and 0.89 fF extracted: the per-micron coefficients and fixed terms, fitted at Lh and Lf of 0.5 um, do not carry to head and foot bars beside gates of 2.0 and 1.0 um, nor to the stage nets' couplings to those bars (about 0.5 fF a stage output), which the model holds as capacitance to ground although the bars swing. Those runs were made on throw-away copies of the hold bench's decks at commit 718a24f and ad6fbad and are not committed. A fifth fit with head and foot terms that follow Lh and Lf has not been made, so the model has not held at every point that the plan names, and the sizing study does not start on it (``dawnring:study:sizing`` in ``signoff/pending`` says so).
 
 ``tests/estimate.test`` runs the estimated mode at the design point at tt in CI and holds it to the tt row of ``runs/ring-corners.csv`` with the same tolerances, bow included, so a model that the drawing has left behind fails there.
 

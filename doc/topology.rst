@@ -1009,4 +1009,4 @@ The stages' own mismatch is the other part of the residual's spread. With the 51
 
 Lc does so little because it hardly conducts. In an operating point of ``cells/ring_bias_mixed.spice`` at tt (a throw-away deck, not committed), vbp sits at 0.61 V at 0 C and 0.79 V at 100 C. Lc's source is then 1.0 to 1.2 V under its body on VDD, and it carries 2 fA at 0 C and 0.4 nA at 100 C against La's 3.6 and 2.9 uA. Ld carries 1.6 to 2.1 uA beside Lb's 4.7 to 5.0 uA. At this point the mixed bias is therefore mixed in its vbn branch only, and the sizing study should not expect Lc to move the pull-up current at lengths of 4 um.
 
-We did not run the samples at the skewed corners, a diode or any other device with its area doubled, pairs of devices other than Lc with Ld, or the ring on the committed schematics at this point. The TSPC load keeps its own mismatch in every variant. The estimated mode was not held against these figures (item 5 of issue 22).
+We did not run the samples at the skewed corners, a diode or any other device with its area doubled, pairs of devices other than Lc with Ld, or the ring on the committed schematics at this point. The TSPC load keeps its own mismatch in every variant. The estimated mode is held against this ring's extracted figures in the design notes (Sensor ring: design notes, Estimated mode): at all five corners it is within 0.46 % in f, 0.0048 in the ratio, 0.0036 in the bow and 0.099 C in the residual, with the wiring model fitted on the split ring.
