@@ -7,6 +7,8 @@ package require dawnring::point
 package require dawnring::spice
 package require dawnring::pool
 package require dawnring::calibrate
+# Its netlist reading: each net's pieces joined, and the ring's lines
+source [file join $root benches wiring.tcl]
 
 namespace eval ::bias_mismatch {
     variable variants {as_drawn lc_off ld_off both_off vbp_diode_off vbn_diode_off la_off lb_off decoupling_off
@@ -52,32 +54,6 @@ namespace eval ::bias_mismatch {
 
 # Netlist
 
-# Extraction splits each net into pieces named NET__something
-proc ::bias_mismatch::net {node} {
-    return [string tolower [regsub {__.*$} $node ""]]
-}
-
-# The lines with continuations joined, and the indices of ring's .subckt and .ends
-proc ::bias_mismatch::parse {text source} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match +* $line] && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    set first [lsearch -regexp $lines {(?i)^\s*\.subckt\s+ring(\s|$)}]
-    if {$first < 0} {
-        error "$source holds no .subckt ring"
-    }
-    set last [lsearch -start $first -regexp $lines {(?i)^\s*\.ends(\s|$)}]
-    if {$last < 0} {
-        error "$source: .subckt ring has no .ends"
-    }
-    return [list $lines $first $last]
-}
-
 # Ring's kit transistors as {line name drain gate source body model}
 proc ::bias_mismatch::devices {lines first last source} {
     set found {}
@@ -102,9 +78,9 @@ proc ::bias_mismatch::shaped {devices shape} {
     set found {}
     foreach device $devices {
         lassign $device index - drain gate_node source_node body_node device_model
-        set pair [lsort [list [net $drain] [net $source_node]]]
-        if {$device_model eq $model && [net $gate_node] eq $gate && $pair eq [lsort $ends]
-                && [net $body_node] eq $body} {
+        set pair [lsort [list [wiring::net $drain] [wiring::net $source_node]]]
+        if {$device_model eq $model && [wiring::net $gate_node] eq $gate && $pair eq [lsort $ends]
+                && [wiring::net $body_node] eq $body} {
             lappend found $index
         }
     }
@@ -148,7 +124,7 @@ proc ::bias_mismatch::selection {devices source variant} {
     # Every transistor whose four nets are all bias nodes or rails
     set bias {}
     foreach device $devices {
-        set nets [lmap node [lrange $device 2 5] {net $node}]
+        set nets [lmap node [lrange $device 2 5] {wiring::net $node}]
         if {[llength [lsearch -all -inline -not -regexp $nets {^(vbp|vbn|vdd|vss)$}]] == 0} {
             lappend bias [lindex $device 0]
         }
@@ -175,7 +151,7 @@ proc ::bias_mismatch::selection {devices source variant} {
 # The netlist with the mismatch of a variant's devices taken away
 proc ::bias_mismatch::rewrite {text source variant} {
     variable quiet
-    lassign [parse $text $source] lines first last
+    lassign [wiring::parse $text $source] lines first last
     foreach index [selection [devices $lines $first $last $source] $source $variant] {
         lset lines $index "[lindex $lines $index] mult=$quiet"
     }

@@ -12,10 +12,10 @@ namespace eval ::fit {
     variable folder [file join $::root build wiring_fit]
 }
 
-# Wiring capacitance of every net of a cell's extraction in fF, caps to any
-# other net included, with the NET__* pieces joined
-proc ::fit::net_capacitances {text} {
-    set totals [dict create]
+# Every capacitor of a cell's extraction as {net net fF}, with the NET__*
+# pieces joined into their nets
+proc ::fit::capacitors {text} {
+    set capacitors {}
     foreach line [split $text \n] {
         set fields [regexp -all -inline {\S+} $line]
         if {![string match -nocase c* [lindex $fields 0]]} continue
@@ -23,9 +23,20 @@ proc ::fit::net_capacitances {text} {
         if {![spice::number $value]} {
             error "fit: [lindex $fields 0] has value '$value'"
         }
-        foreach node [lrange $fields 1 2] {
-            set net [wiring::net $node]
-            dict set totals $net [expr {([dict exists $totals $net] ? [dict get $totals $net] : 0.0) + $value * 1e15}]
+        lappend capacitors [list [wiring::net [lindex $fields 1]] [wiring::net [lindex $fields 2]] \
+            [expr {$value * 1e15}]]
+    }
+    return $capacitors
+}
+
+# Wiring capacitance of every net of a cell's extraction in fF, caps to any
+# other net included
+proc ::fit::net_capacitances {text} {
+    set totals [dict create]
+    foreach capacitor [capacitors $text] {
+        lassign $capacitor first second farads
+        foreach net [list $first $second] {
+            dict set totals $net [expr {([dict exists $totals $net] ? [dict get $totals $net] : 0.0) + $farads}]
         }
     }
     return $totals
@@ -411,16 +422,10 @@ proc ::fit::root_of {name node} {
 # Coupling in fF between two nets of an extraction, pieces joined
 proc ::fit::coupling {text a b} {
     set total 0.0
-    foreach line [split $text \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {![string match -nocase c* [lindex $fields 0]]} continue
-        set value [lindex $fields 3]
-        if {![spice::number $value]} {
-            error "fit: [lindex $fields 0] has value '$value'"
-        }
-        set nets [lsort [list [wiring::net [lindex $fields 1]] [wiring::net [lindex $fields 2]]]]
-        if {$nets eq [lsort [list $a $b]]} {
-            set total [expr {$total + $value * 1e15}]
+    foreach capacitor [capacitors $text] {
+        lassign $capacitor first second farads
+        if {[lsort [list $first $second]] eq [lsort [list $a $b]]} {
+            set total [expr {$total + $farads}]
         }
     }
     return $total
@@ -439,15 +444,10 @@ proc ::fit::finger_coupling {leaves} {
 # The mean coupling in fF between the loop's neighbours in an extraction
 proc ::fit::adjacent {text stages} {
     set pairs [dict create]
-    foreach line [split $text \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {![string match -nocase c* [lindex $fields 0]]} continue
-        set value [lindex $fields 3]
-        if {![spice::number $value]} {
-            error "fit: [lindex $fields 0] has value '$value'"
-        }
-        set key [join [lsort [list [wiring::net [lindex $fields 1]] [wiring::net [lindex $fields 2]]]] ,]
-        dict set pairs $key [expr {([dict exists $pairs $key] ? [dict get $pairs $key] : 0.0) + $value * 1e15}]
+    foreach capacitor [capacitors $text] {
+        lassign $capacitor first second farads
+        set key [join [lsort [list $first $second]] ,]
+        dict set pairs $key [expr {([dict exists $pairs $key] ? [dict get $pairs $key] : 0.0) + $farads}]
     }
     set values {}
     foreach pair [estimate::loop_pairs $stages] {
