@@ -319,20 +319,9 @@ proc ::bias_mismatch::read_runs {paths} {
 proc ::bias_mismatch::bench {seed folder files} {
     global root
     variable columns
-    set started [clock milliseconds]
     set body [spice::body [file join $root benches ring.sp]]
-    set deck [spice::compose "ring bench at tt, [file tail [file dirname $folder]] seed $seed" tt 1.8 $files $body $seed]
-    set figures [spice::figures [spice::run $folder $deck]]
-    set posted [exec [info nameofexecutable] [file join $root benches ring_post.tcl] \
-        [file join $folder run.log] 2>@1]
-    set channel [open [file join $folder post.log] w]
-    puts $channel $posted
-    close $channel
-    set figures [dict merge $figures [spice::figures $posted]]
-    foreach name $columns {
-        puts "$name = [spice::figure $figures $name]"
-    }
-    puts [format "seconds = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]
+    wiring::run_deck $folder \
+        [spice::compose "ring bench at tt, [file tail [file dirname $folder]] seed $seed" tt 1.8 $files $body $seed] $columns
 }
 
 proc ::bias_mismatch::usage {} {

@@ -184,9 +184,15 @@ proc ::wiring::rewrite {text source change {patterns {}}} {
 proc ::wiring::bench {corner folder files} {
     global root
     variable columns
-    set started [clock milliseconds]
     set body [spice::body [file join $root benches ring.sp]]
-    set deck [spice::compose "ring bench at $corner, [file tail $folder]" $corner 1.8 $files $body]
+    run_deck $folder [spice::compose "ring bench at $corner, [file tail $folder]" $corner 1.8 $files $body] $columns
+}
+
+# Runs a ring bench deck in its folder, then the post script on its log,
+# and prints the given figures and the time taken
+proc ::wiring::run_deck {folder deck columns} {
+    global root
+    set started [clock milliseconds]
     set figures [spice::figures [spice::run $folder $deck]]
     set posted [exec [info nameofexecutable] [file join $root benches ring_post.tcl] \
         [file join $folder run.log] 2>@1]
