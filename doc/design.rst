@@ -610,7 +610,7 @@ An extracted evaluation of one point at the five corners costs about 400 core-se
 
 The committed model was made at commit 1e376ab: scale 1.0295, poly 0.334, li 0.0797, metal1 0.125 and metal2 0.101 fF/um, a coupling of 0.0626 fF plus 0.0524 fF for each switch finger between neighbours (0.115 fF at the carried point's one finger), and resistances of 324 and 418 ohm on an NMOS and a PMOS rail column, 202 and 248 ohm inside a stack, 400 and 363 ohm on other nets, and 232 and 393 ohm on a gate. The fixed terms of vbp and vbn are negative (-5.48 and -7.72 fF): the per-micron coefficients come from the stage cells' short runs and over-predict the bias buses' long metal1 and poly runs, and the fixed term takes the difference back. Both nodes carry 110 and 55 fF of decoupling gate, so their wiring moves the frequency little.
 
-The model is held against extraction by ``benches/wiring_hold.tcl`` (``lib/hold.tcl``): each point is run in both modes at the five corners, and each corner must have f within 2 % at every temperature, the ratio and the bow k within 0.005, and the residual of the unrounded counts within 0.15 C. ``tests/hold.test`` tries a case just past each tolerance, the worst corner in both orders, and garbled and missing figures. The residual is held on unrounded counts because a 0.5 % error in f(50 C) alone moves the residual by about 2 C at sf while f and the ratio still pass (R20 of the design review). The points are the carried ring and four more in ``tests/cases/wiring_hold/``, which differ from it in S, fingers and lengths:
+The model is held against extraction by ``benches/wiring_hold.tcl`` (``lib/hold.tcl``): each point is run in both modes at the five corners, and each corner must have f within 2 % at every temperature, the ratio and the bow k within 0.005, and the residual of the unrounded counts within 0.15 C. ``tests/hold.test`` tries a case just past each tolerance, the worst corner in both orders, and garbled and missing figures. The residual is held on unrounded counts because a 0.5 % error in f(50 C) alone moves the residual by about 2 C at sf while f and the ratio still pass (R20 of the design review). The points are the carried ring and four split points in ``tests/cases/wiring_hold/`` that differ from it in S, fingers and lengths, and the mixed point below:
 
 .. list-table::
    :header-rows: 1
@@ -663,7 +663,7 @@ The second model added the column and gate resistances (scale 1.104). It brought
 
 The third model added that coupling at one value for every point (0.115 fF), and its scale fell to 1.03. ``taskset -c 0,1,2,3 tclsh benches/wiring_hold.tcl --out tests/cases/wiring_hold/hold.csv -j 4 tests/cases/wiring_hold/*.point`` at commit ad6fbad held the carried point, s5_fn2, s5_fn4 and s9_fn1 at all five corners (worst f 1.5 %, ratio 0.0037, bow 0.0029, residual 0.079 C), and ran s7_fn3 2.5 to 2.8 % fast. The coupling between the loop's neighbours in the extractions of the hold points grows with the switch fingers: 0.115 and 0.120 fF at one finger (carried, s9_fn1), 0.205 fF at two, 0.243 fF at three and 0.302 fF at four. The stage cells alone give 0.095, 0.151, 0.202 and 0.252 fF from one to four fingers, about 0.052 fF a finger, so the fourth and committed model takes the coupling's part for each finger from them.
 
-``taskset -c 0,1,2,3 tclsh benches/wiring_hold.tcl --out tests/cases/wiring_hold/hold.csv -j 4`` on the six points of ``tests/cases/wiring_hold/`` at commit 0db7d5d holds five of them at every corner (the table's first line adds "with uncommitted changes" because the bench then opened its tracked output before it took the commit's label, which it no longer does; nothing else was changed): the carried point, s5_fn2, s5_fn4, s9_fn1 and the five-stage mixed ring of the drawn mixed clone (Sensor ring: topology study, The drawn mixed ring: S 5, fn 1, fp 1, Ln 0.5, Lp 0.15, fh 3, Lh 0.5, ff 6, Lf 0.5, La 14, Lb 4, Lc 4, Ld 1), which holds with the model fitted on the split ring and not fitted again. The extracted figures of the mixed point are those of the clone's ``signoff sim`` run to the printed digit (299.3 MHz and ratio 1.239 at tt).
+``taskset -c 0,1,2,3,4 tclsh benches/wiring_hold.tcl --out tests/cases/wiring_hold/hold.csv -j 5`` on the six points of ``tests/cases/wiring_hold/`` at commit 0db7d5d holds five of them at every corner (the table's first line adds "with uncommitted changes" because the bench then opened its tracked output before it took the commit's label, which it no longer does; nothing else was changed): the carried point, s5_fn2, s5_fn4, s9_fn1 and the five-stage mixed ring of the drawn mixed clone (Sensor ring: topology study, The drawn mixed ring: S 5, fn 1, fp 1, Ln 0.5, Lp 0.15, fh 3, Lh 0.5, ff 6, Lf 0.5, La 14, Lb 4, Lc 4, Ld 1), which holds with the model fitted on the split ring and not fitted again. The extracted figures of the mixed point are those of the clone's ``signoff sim`` run to the printed digit (299.3 MHz and ratio 1.239 at tt).
 
 .. list-table::
    :header-rows: 1
