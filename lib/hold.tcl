@@ -108,22 +108,33 @@ proc ::hold::compare {estimated extracted corners} {
     return [dict create corners $results worst $worst misses $misses]
 }
 
-# A corner's row of a CSV written by bin/dawnring collect, as a dict of figures
-proc ::hold::csv_row {path corner} {
+# Every row of a CSV table, its comment lines left out, as a dict of its
+# header's names. A row named by its first field must have every field.
+proc ::hold::csv_rows {path} {
     set text [spice::slurp $path]
     set lines [lmap line [split $text \n] {expr {[string match "#*" $line] || $line eq "" ? [continue] : $line}}]
     set header [split [lindex $lines 0] ,]
+    set rows {}
     foreach line [lrange $lines 1 end] {
         set fields [split $line ,]
-        if {[lindex $fields 0] ne $corner} continue
         if {[llength $fields] != [llength $header]} {
-            error "hold: $path: the $corner row has [llength $fields] fields, not [llength $header]"
+            error "hold: $path: the [lindex $fields 0] row has [llength $fields] fields, not [llength $header]"
         }
         set row [dict create]
         foreach name $header value $fields {
             dict set row $name $value
         }
-        return $row
+        lappend rows $row
+    }
+    return $rows
+}
+
+# A corner's row of a CSV written by bin/dawnring collect, as a dict of figures
+proc ::hold::csv_row {path corner} {
+    foreach row [csv_rows $path] {
+        if {[lindex [dict values $row] 0] eq $corner} {
+            return $row
+        }
     }
     error "hold: $path has no row $corner"
 }

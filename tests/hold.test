@@ -214,24 +214,6 @@ test hold-row-none {a corner that holds says none} -body {
 # columns: every hold point at all five corners, each within the tolerances.
 # A point that misses stays a listed miss (tests/known_misses).
 
-proc hold_table {path} {
-    set lines [lmap line [split [spice::slurp $path] \n] {expr {[string match "#*" $line] || $line eq "" ? [continue] : $line}}]
-    set header [split [lindex $lines 0] ,]
-    set rows {}
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != [llength $header]} {
-            error "hold: $path: a row has [llength $fields] fields, not [llength $header]"
-        }
-        set row [dict create]
-        foreach name $header value $fields {
-            dict set row $name $value
-        }
-        lappend rows $row
-    }
-    return $rows
-}
-
 # Misses of one point's rows, as {figure corner}, from the table's own columns
 proc table_misses {rows point} {
     set misses {}
@@ -264,7 +246,7 @@ proc table_misses {rows point} {
     return $misses
 }
 
-set hold_rows [hold_table [file join $root tests cases wiring_hold hold.csv]]
+set hold_rows [hold::csv_rows [file join $root tests cases wiring_hold hold.csv]]
 
 foreach point {carried s5_fn2 s5_fn4 s7_fn3 s9_fn1 mixed_s5} {
     test hold-table-$point "the recorded hold at $point is within every tolerance at the five corners" -body {
