@@ -177,7 +177,11 @@ proc ::estimate::with_junctions {text junctions {model ""}} {
     if {[llength $resistors] == 0} {
         return $text
     }
-    return [before_ends $text $resistors]
+    set index [string last ".ends" $text]
+    if {$index < 0} {
+        error "estimate: the cell has no .ends"
+    }
+    return "[string range $text 0 $index-1][join $resistors \n]\n[string range $text $index end]"
 }
 
 # Rows of the starved stage as leaf::starved draws them
@@ -469,11 +473,6 @@ proc ::estimate::with_capacitors {text capacitances scale} {
     dict for {net farads} $capacitances {
         lappend lines [format "cw_%s %s vss %.6gf" $net $net [expr {$scale * $farads}]]
     }
-    return [before_ends $text $lines]
-}
-
-# A cell's text with the given lines before its .ends
-proc ::estimate::before_ends {text lines} {
     set index [string last ".ends" $text]
     if {$index < 0} {
         error "estimate: the cell has no .ends"
@@ -518,7 +517,11 @@ proc ::estimate::with_couplings {text couplings scale} {
         lassign $coupling a b farads
         lappend lines [format "cc_%s_%s %s %s %.6gf" $a $b $a $b [expr {$scale * $farads}]]
     }
-    return [before_ends $text $lines]
+    set index [string last ".ends" $text]
+    if {$index < 0} {
+        error "estimate: the cell has no .ends"
+    }
+    return "[string range $text 0 $index-1][join $lines \n]\n[string range $text $index end]"
 }
 
 proc ::estimate::header {cell point_file model_file} {
