@@ -255,10 +255,10 @@ foreach point {carried s5_fn2 s5_fn4 s7_fn3 s9_fn1 mixed_s5} {
 }
 
 test hold-table-current {the recorded table was made with the committed model} -body {
-    # The table's first line names the commit it ran at; the model must not
-    # have been fitted again since
+    # The table's first line names the commit it ran at; the model and the
+    # estimated netlists' writer must read as they did there
     regexp {at commit ([0-9a-f]+)} [lindex [split [spice::slurp [file join $root tests cases wiring_hold hold.csv]] \n] 0] -> commit
-    set changed [exec git -C $root log --format=%h $commit..HEAD -- design/wiring.model layout/estimate.tcl]
+    set changed [exec git -C $root diff $commit -- design/wiring.model layout/estimate.tcl]
     expr {$changed eq ""}
 } -result 1
 
