@@ -636,7 +636,7 @@ The model is held against extraction by ``benches/wiring_hold.tcl`` (``lib/hold.
 
 The model was fitted four times. The first held the wiring as capacitance only (scale 1.179, at commit c97c404). ``taskset -c 2,3,4 tclsh benches/wiring_hold.tcl --out tests/cases/wiring_hold/hold.csv -j 3 tests/cases/wiring_hold/*.point`` at commit 718a24f, kept as ``tests/cases/wiring_hold/hold-first-model.csv``, missed 17 of the 25 corners. The frequency held everywhere (within 1.5 %), but the ratio came out up to 0.008 high at s5_fn2, s5_fn4 and s9_fn1 (0.0057 and 0.0058 at s5_fn2 at ff and fs), with the bow and residual following. It matched at the carried point only because two errors cancelled there.
 
-What the first model lacked was the wiring's resistance. A capacitance hardly moves the ratio, since it slows a stage in proportion at every temperature, but a resistance that does not change with temperature adds delay that does not grow as the devices slow, so the ratio falls. With every resistor of the extracted netlist set to a milliohm, in throw-away copies of the hold bench's decks at tt (not committed), the ring ran faster and its ratio rose:
+What the first model lacked was the wiring's resistance. A capacitance hardly moves the ratio, since it slows a stage in proportion at every temperature, but a resistance that does not change with temperature adds delay that does not grow as the devices slow, so the ratio falls. With every resistor of the extracted netlist set to a milliohm, in throw-away copies of the decks of the hold run at commit 718a24f (not committed), the ring ran faster and its ratio rose:
 
 .. list-table::
    :header-rows: 1
@@ -659,9 +659,9 @@ What the first model lacked was the wiring's resistance. A capacitance hardly mo
 
 At s5_fn4 the rails' resistors alone gave 2.9 % and 0.0067 of it and the other nets' 1.0 % and 0.0033. The rail columns are the contacts and straps from each source to its rail, about 325 ohm on an NMOS and 420 ohm on a PMOS column at every point, and in series with the footers' and headers' sources they take some of the temperature out of the stage's current.
 
-The second model added the column and gate resistances (scale 1.104). It brought s5_fn4 within every tolerance but left the ratio about 0.005 low at the carried point and at s5_fn2, because the scale still stood in for a missing piece. With every capacitor and resistor taken out of both, the estimated and the extracted carried ring agree to the printed digit (354.95 MHz at 0 C, ratio 1.22516), so the devices and junctions are exact and the rest is in the wiring. Moving the extraction's couplings between ring nets to ground raised f(0 C) by 2.7 % and lowered the ratio by 0.0019: the loop's neighbours switch in opposite senses, so their coupling weighs twice, and a scale on capacitance to ground that stands in for it lowers the ratio.
+The second model added the column and gate resistances (scale 1.104). It brought s5_fn4 within every tolerance but left the ratio about 0.005 low at the carried point and at s5_fn2, because the scale still stood in for a missing piece. In throw-away copies of the decks of the same hold run and of the second model's estimated netlists (not committed), with every capacitor and resistor taken out of both, the estimated and the extracted carried ring agree to the printed digit (354.95 MHz at 0 C, ratio 1.22516), so the devices and junctions are exact and the rest is in the wiring. Moving the extraction's couplings between ring nets to ground raised f(0 C) by 2.7 % and lowered the ratio by 0.0019: the loop's neighbours switch in opposite senses, so their coupling weighs twice, and a scale on capacitance to ground that stands in for it lowers the ratio.
 
-The third model added that coupling at one value for every point (0.115 fF), and its scale fell to 1.03. ``taskset -c 0,1,2,3 tclsh benches/wiring_hold.tcl --out tests/cases/wiring_hold/hold.csv -j 4 tests/cases/wiring_hold/*.point`` at commit ad6fbad held the carried point, s5_fn2, s5_fn4 and s9_fn1 at all five corners (worst f 1.5 %, ratio 0.0037, bow 0.0029, residual 0.079 C), and ran s7_fn3 2.5 to 2.8 % fast. The coupling between the loop's neighbours in the extractions of the hold points grows with the switch fingers: 0.115 and 0.120 fF at one finger (carried, s9_fn1), 0.205 fF at two, 0.243 fF at three and 0.302 fF at four. The stage cells alone give 0.095, 0.151, 0.202 and 0.252 fF from one to four fingers, about 0.052 fF a finger, so the fourth and committed model takes the coupling's part for each finger from them.
+The third model added that coupling at one value for every point (0.115 fF), and its scale fell to 1.03. ``taskset -c 0,1,2,3 tclsh benches/wiring_hold.tcl --out tests/cases/wiring_hold/hold.csv -j 4 tests/cases/wiring_hold/*.point`` at commit ad6fbad held the carried point, s5_fn2, s5_fn4 and s9_fn1 at all five corners (worst f 1.5 %, ratio 0.0037, bow 0.0029, residual 0.079 C), and ran s7_fn3 2.5 to 2.8 % fast. The coupling between the loop's neighbours in the extractions of that hold run grows with the switch fingers: 0.115 and 0.120 fF at one finger (carried, s9_fn1), 0.205 fF at two, 0.243 fF at three and 0.302 fF at four. The stage cells alone, as ``benches/wiring_fit.tcl`` extracted them at commit 501cbeb, give 0.095, 0.151, 0.202 and 0.252 fF from one to four fingers, about 0.052 fF a finger, so the fourth and committed model takes the coupling's part for each finger from them.
 
 ``taskset -c 0,1,2,3,4 tclsh benches/wiring_hold.tcl --out tests/cases/wiring_hold/hold.csv -j 5`` on the six points of ``tests/cases/wiring_hold/`` at commit 0db7d5d holds five of them at every corner (the table's first line adds "with uncommitted changes" because the bench then opened its tracked output before it took the commit's label, which it no longer does; nothing else was changed): the carried point, s5_fn2, s5_fn4, s9_fn1 and the five-stage mixed ring of the drawn mixed clone (Sensor ring: topology study, The drawn mixed ring: S 5, fn 1, fp 1, Ln 0.5, Lp 0.15, fh 3, Lh 0.5, ff 6, Lf 0.5, La 14, Lb 4, Lc 4, Ld 1), which holds with the model fitted on the split ring and not fitted again. The extracted figures of the mixed point are those of the clone's ``signoff sim`` run to the printed digit (299.3 MHz and ratio 1.239 at tt).
 
