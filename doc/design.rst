@@ -715,6 +715,125 @@ s7_fn3 misses the bow at every corner and the residual at all but tt, and stays 
 
 ``tests/estimate.test`` runs the estimated mode at the design point at tt in CI and holds it to the tt row of ``runs/ring-corners.csv`` with the same tolerances, bow included, so a model that the drawing has left behind fails there.
 
+The cost of one evaluation in each mode was measured side by side with ``taskset -c 7 tclsh benches/eval_cost.tcl --out runs/eval-cost.csv`` at commit ba11eea. It runs ``bin/dawnring evaluate design/sensor.point FOLDER --mode MODE --jobs 1`` at the carried point in the three modes one after another on one core, and looks at the evaluation's processes every 0.25 s to time each step. The run folders cannot give a corner's time, because ``spice::run_parallel`` writes every deck before the first run and every log after the last. In every mode the user and system time of the evaluation's processes came within 0.5 s of its wall time, so the wall time is its cost in core-seconds. Every ngspice run and Magic showed one thread. ``signoff extract`` showed up to three (it is Python), but the processes that the looks caught used 0.5 s of CPU in its 1.8 s, and on one core the wall time is the cost either way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Evaluation (s)
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - Other steps
+   * - Schematic
+     - 94.9
+     - 16.8
+     - 17.1
+     - 19.6
+     - 19.8
+     - 20.1
+     - 1.5
+   * - Estimated
+     - 99.4
+     - 21.3
+     - 20.3
+     - 19.1
+     - 19.1
+     - 18.1
+     - 1.6
+   * - Extracted
+     - 231.1
+     - 45.2
+     - 44.9
+     - 45.9
+     - 48.2
+     - 42.4
+     - 4.5 (Magic 0.5, ``signoff extract`` 1.8)
+
+The corner columns are the ngspice runs. The bench run again at commit b50ac05 (``--out build/eval-cost-again.csv``, not committed) gave 82.3, 111.3 and 238.4 s, with a load average of 9.5 on the machine's eight cores as it ended, so the same evaluation differs by about 15 % from one run to the next. R23 of the design review expected an estimated evaluation to cost about what a schematic one does, about 80 core-seconds. It cost 5 % more than the schematic one in the first run and 35 % more in the second (its resistors add a node to every column), and under half of an extracted one in both. The extracted evaluation at the carried point took 231 and 238 s, well under the 400 core-seconds given above. The sizing run's 68 minutes on six cores for 60 points come to 408 core-seconds a point, but ten ngspice runs shared the six cores there and its points differ from the carried ring, and which of the two makes the difference was not looked into. Magic and the extraction take about 5 s of the extracted evaluation, so nearly all of every mode's cost is the five ring bench runs.
+
+A cheaper screen was measured on the three recorded runs that hold every corner's figures at each point, and is not built into the optimiser. ``tclsh benches/screen.tcl --out runs/screen.csv --points runs/screen-points.csv`` at commit c0a6de3 read the schematic split grid (``tests/cases/split_grid.csv``) and the estimated one (``runs/split-grid-estimated.csv``), both scored against the specification's limits as the proof scores them, and the extracted sizing run (``runs/optimise-split.csv``), scored against the guard bands of its commit with the residual held to 1.2 C. Every F recorded in the sizing run comes back from its figures. A point binds at the corner whose figures alone break the constraints by the largest summed normalised violation, scored by ``evaluate::constraints`` and ``optimise::score``. The ratio, residual and count step are judged at every corner, while the resolution is judged at tt and f(0 C) at ff only, as ``evaluate::worst`` has it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - None
+   * - Schematic split grid
+     - 0
+     - 0
+     - 0
+     - 28
+     - 28
+     - 4
+   * - Estimated split grid
+     - 29
+     - 5
+     - 0
+     - 24
+     - 2
+     - 0
+   * - Extracted sizing run
+     - 45
+     - 0
+     - 0
+     - 9
+     - 6
+     - 0
+
+tt binds most often in the two wired runs because the resolution row is judged there alone. The screen runs the corner that binds most often first, sf on the schematic grid (a tie with fs, which the corners' order settles) and tt on the others, and drops a point whose violation there exceeds a margin. The margin is the hold's tolerances over the bounds of the rows judged at that corner, as the most that the estimated mode's error against extraction could hide: 0.005 of ratio, 0.15 C of residual and 2 % of f for the count step, and 2 % more for the resolution at tt and for f(0 C) at ff. That is 0.124 at sf and 0.144 at tt against the specification's limits, and 0.169 at tt in the sizing run (ratio at least 1.180, residual at most 1.2 C). The hold's residual is taken on unrounded counts and the scored one on rounded counts, so the margin takes no account of the rounding. A second screen runs every corner in order of how often it binds and drops a point as soon as the corners run so far exceed their margin. The core-seconds saved are counted with the carried point's corner times of ``runs/eval-cost.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Screen
+     - Dropped
+     - Corner runs saved
+     - Core-seconds saved
+   * - Schematic split grid
+     - sf first
+     - 26 of 60
+     - 104 of 300 (35 %)
+     - 1912 of 5694 (34 %)
+   * - 
+     - In order
+     - 50
+     - 176 (59 %)
+     - 3194 (56 %)
+   * - Estimated split grid
+     - tt first
+     - 57 of 60
+     - 228 of 300 (76 %)
+     - 4362 of 5964 (73 %)
+   * - 
+     - In order
+     - 60
+     - 235 (78 %)
+     - 4496 (75 %)
+   * - Extracted sizing run
+     - tt first
+     - 60 of 60
+     - 240 of 300 (80 %)
+     - 10886 of 13866 (79 %)
+   * - 
+     - In order
+     - 60
+     - 240 (80 %)
+     - 10886 (79 %)
+
+No feasible point is dropped, and none can be, since a feasible point breaks nothing at any corner. What the screen moves is the score that a search sees. A dropped point's score holds the violation of the corners run and no other, so its penalty is a lower bound of the full one, and its conversion power is taken at the first corner unless tt has run. With the first corner alone the full F exceeds the screen's by a median of 108, 240 and 802 uW over the dropped points of the three runs, and by up to 14,700, 31,000 and 42,100 uW, and 0.2, 7.2 and 10.1 % of the pairs of points change order. On the schematic grid the optimum (Lh 0.35 um, La 7 um, Lb 4 um, 131.3 uW, feasible) is kept. On the estimated grid the best point (Lh 0.35 um, La 7 um, Lb 1.0 um, F 294.8 uW) is dropped at tt with 286.6 uW and is still the lowest that a search would see. In the sizing run the best point (Lb 1.5 um in the Sizing study's table, F 906.2 uW) is dropped at tt with 516.7 uW, and S 7, fn 1, fp 1, Ln 0.3 um, fh 4, Lh 0.35 um, ff 6, Lf 0.5 um, La 8 um, Lb 2 um, which binds at sf and scores 1912.8 uW in full, would be seen at 432.5 uW and taken as the best. So the screen would save most of the corner runs wherever most points are infeasible, but a search on it would be led by penalties that leave out the corners it did not run.
+
+Some things were not measured. The saving in core-seconds takes the carried point's corner times for every point, and the grid's points were not timed. No search was run with the screen, so its effect on the proof's hit rates is not known. The extracted mode's Magic and extraction are spent whether a point is dropped or not. Fewer periods were not tried. The ring bench's span of 10 periods and its 6 periods of settling were chosen against a 40-period reference (Ring bench), and spans of 10 from the 4th and the 3rd rise read up to 0.005 and 0.013 % off, so two or three periods of settling might go. A shorter span was not run, and the bench was left as it is.
+
 One search for each bias
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
