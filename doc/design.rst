@@ -587,6 +587,10 @@ The optimiser knows five spaces. ``full`` is the split bias's variables of the r
      - Runs each point in the estimated and the extracted mode at the five corners and writes the comparison, with the misses of each corner.
    * - ``tclsh benches/estimated_samples.tcl FOLDER [--samples N] [-j N] [--point POINT]``
      - Runs the ring bench's mismatch samples at tt on the estimated netlists, in folders as signoff leaves them, for ``benches/guard.tcl --samples N FOLDER``.
+   * - ``tclsh benches/eval_cost.tcl --out CSV [--point POINT] [--modes MODES]``
+     - Runs one evaluation of the point at the five corners in each mode, one after another with one corner at a time, and writes the wall and CPU time of each evaluation and of each of its steps with the command and commit (Estimated mode, below). Run it under ``taskset`` on one quiet core.
+   * - ``tclsh benches/screen.tcl [--cost CSV] [--out CSV] [--points CSV]``
+     - Measures the screen on the binding corner on the recorded runs, and writes what it saves and moves with the command and commit (Estimated mode, below).
 
 Estimated mode
 ~~~~~~~~~~~~~~
