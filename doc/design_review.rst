@@ -167,7 +167,7 @@ One more reviewer read revision 3 of the plan, which folds the ring, makes the b
    * - R23
      - The estimated mode adds junction areas and one capacitor a net but no nodes, so it costs what a schematic evaluation does, about 80 core-seconds at five corners against about 400 for an extracted one, not 15, and a study of 2,000 evaluations would take about 45 hours on four cores.
      - The plan states about 80 core-seconds, the study's budget is sized from a measured evaluation, and cheaper screening is left to the designers.
-     - Not built yet: the estimated mode's cost is measured when it is built, and the sizing run of revision 3 takes its budget from it.
+     - ``taskset -c 7 tclsh benches/eval_cost.tcl --out runs/eval-cost.csv`` at commit ba11eea ran one evaluation of the carried point at the five corners in each mode one after another on one core: 94.9 s schematic, 99.4 s estimated and 231.1 s extracted. The estimated netlists do add nodes, a resistor on every diffusion column and switching gate, and a second run gave 82.3, 111.3 and 238.4 s on a loaded machine. ``benches/screen.tcl`` measured a screen on the binding corner over the recorded runs without building it into the optimiser (``runs/screen.csv``; Sensor ring design notes, Estimated mode). The sizing run of revision 3 takes its budget from these costs.
    * - R24
      - The step scale a was to be chosen from the proof's hit rates, on the seeds that then judge the proof. At half the ring grid random search hits with p = 0.5, so over 200 seeds the bar is 0.606, and a descent whose true rate is 0.57 passes with p of up to 0.48 when the best of four values of a is taken on those seeds.
      - a is chosen on a seed list of its own, every value tried is recorded with its rates, and the proof's fixed list judges once.
