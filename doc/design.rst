@@ -713,7 +713,20 @@ The third model added that coupling at one value for every point (0.115 fF), and
      - 0.005
      - 0.15
 
-s7_fn3 misses the bow at every corner and the residual at all but tt, and stays in the table as a listed miss (``hold-table-s7_fn3`` in ``tests/known_misses``). It is a starved corner of the grid (one header of 2.0 um, two footers of 1.0 um, La 5 um, Lb 8 um) that runs at 38 MHz with a ratio of 0.99 to 1.08 and residuals of 3 to 32 C, far from any feasible point. Its frequency now holds (1.4 to 1.7 % fast). The bow k divides the curvature f0 + f100 - 2 f50 by f0 - f100, which is only 1 to 7 % of f(0 C) here against 11 to 19 % at the carried point, so the same error in the curvature weighs up to ten times more. That is not all of it: at sf the curvature differs by 0.14 % of f between the modes (bow 0.529 against 0.638 on f0 - f100 of 1.2 %), where at the carried point it differs by about 0.01 %. With resistance left out of both, the third model still ran 1.8 % fast at tt (39.19 against 38.50 MHz at 0 C) and with every capacitor taken out as well the two agree (51.84 against 51.86 MHz), so what the model lacks at this point is capacitance and how it changes with temperature. The tolerance on the bow is also finer here than any netlist bookkeeping holds: with every capacitor and resistor taken out of both, the two rings differ by 0.025 % in f(0 C) and agree at 100 C, and that alone puts their bows at tt 0.0046 apart (-0.2257 against -0.2211), nearly the whole tolerance, before any wiring. At sf, where the ring's frequency hardly moves with temperature (f0 - f100 is 0.25 % of f without wiring), the device-only rings differ by 0.018 % in f(0 C) and by 0.198 in bow (3.129 against 2.931), forty times the tolerance; at ss by 0.0026. These runs were made on throw-away copies of the hold bench's extracted decks and of the estimated netlists with the model's capacitance scaled to nothing and its resistances at zero, at commit 9d4d816, and are not committed. So the bow's tolerance at s7_fn3 is out of reach of any wiring model, and the point stays a listed miss for that reason as well as for the head and foot wiring. Per net the model gives the head and foot nodes 0.60 and 1.08 fF against 0.49 and 0.89 fF extracted: the per-micron coefficients and fixed terms, fitted at Lh and Lf of 0.5 um, do not carry to head and foot bars beside gates of 2.0 and 1.0 um, nor to the stage nets' couplings to those bars (about 0.5 fF a stage output), which the model holds as capacitance to ground although the bars swing. Those runs were made on throw-away copies of the hold bench's decks at commit 718a24f and ad6fbad and are not committed. A fifth fit with head and foot terms that follow Lh and Lf has not been made, so the model has not held at every point that the plan names, and the sizing study does not start on it (``dawnring:study:sizing`` in ``signoff/pending`` says so).
+s7_fn3 misses the bow at every corner and the residual at all but tt, and stays in the table as a listed miss (``hold-table-s7_fn3`` in ``tests/known_misses``). It is a starved corner of the grid (one header of 2.0 um, two footers of 1.0 um, La 5 um, Lb 8 um) that runs at 38 MHz with a ratio of 0.99 to 1.08 and residuals of 3 to 32 C, far from any feasible point. Its frequency now holds (1.4 to 1.7 % fast). The bow k divides the curvature f0 + f100 - 2 f50 by f0 - f100, which is only 1 to 7 % of f(0 C) here against 11 to 19 % at the carried point, so the same error in the curvature weighs up to ten times more. That is not all of it: at sf the curvature differs by 0.14 % of f between the modes (bow 0.529 against 0.638 on f0 - f100 of 1.2 %), where at the carried point it differs by about 0.01 %. With resistance left out of both, the third model still ran 1.8 % fast at tt (39.19 against 38.50 MHz at 0 C) and with every capacitor taken out as well the two agree (51.84 against 51.86 MHz), so what the model lacks at this point is capacitance and how it changes with temperature. The tolerance on the bow is also finer here than any netlist bookkeeping holds: with every capacitor and resistor taken out of both, the two rings differ by 0.025 % in f(0 C) and agree at 100 C, and that alone puts their bows at tt 0.0046 apart (-0.2257 against -0.2211), nearly the whole tolerance, before any wiring. At sf, where the ring's frequency hardly moves with temperature (f0 - f100 is 0.25 % of f without wiring), the device-only rings differ by 0.018 % in f(0 C) and by 0.198 in bow (3.129 against 2.931), forty times the tolerance; at ss by 0.0026. These runs were made on throw-away copies of the hold bench's extracted decks and of the estimated netlists with the model's capacitance scaled to nothing and its resistances at zero, at commit 9d4d816, and are not committed. So the bow's tolerance at s7_fn3 is out of reach of any wiring model, and the point stays a listed miss for that reason as well as for the head and foot wiring. Per net the model gives the head and foot nodes 0.60 and 1.08 fF against 0.49 and 0.89 fF extracted: the per-micron coefficients and fixed terms, fitted at Lh and Lf of 0.5 um, do not carry to head and foot bars beside gates of 2.0 and 1.0 um, nor to the stage nets' couplings to those bars (about 0.5 fF a stage output), which the model holds as capacitance to ground although the bars swing. Those runs were made on throw-away copies of the hold bench's decks at commit 718a24f and ad6fbad and are not committed. A fifth fit with head and foot terms that follow Lh and Lf was not made, for the reasons below.
+
+``tclsh runs/hold_s7_fn3/variants.tcl /work/int/build/wiring_hold runs/hold_s7_fn3 -j 5`` at commit 38d4499 ran the decks of that hold run again (``runs/hold_s7_fn3/variants.csv``). Each deck was run as it was with ngspice's reltol at 1e-5 in place of its default of 1e-3, which shortens the time steps. At s7_fn3 two more forms of the estimated deck were run at both precisions:
+
+* ``ideal`` gives each ring net, and each stage's foot and head bars, the total capacitance that the extraction gives it, couplings included. It is the best that any fit of the model's form could do, since the model puts each net's wiring to ground.
+* ``ideal_bars`` does the same, but takes each stage's coupling from its input and its output to its own foot and head bars off ground and puts it between the nets, as the extraction has it.
+
+Every comparison is judged by the hold's tolerances:
+
+* **The bench's own error.** The same extracted deck at the two precisions gives the bench's own error. At the five points that hold, it is at most 0.045 % in f, 0.0015 in bow and 0.03 C in residual, so the hold decides there. At s7_fn3 it exceeds the tolerances at tt, ss, ff and sf: by 0.031, 0.009, 0.014 and 0.118 in bow and 0.56, 0.19, 0.25 and 2.58 C in residual. So the recorded hold at s7_fn3 measures the ring bench's time step as much as the model. The device-only difference above is that same error: the devices, their junctions and the nets the junctions sit on are the same in the two netlists, by a throw-away comparison of their device lines at s7_fn3 (not committed).
+* **The hold at the finer step.** It holds at the five points at every corner (worst: ratio 0.0048 at mixed_s5 at ff, bow 0.0027 there, f 0.74 % at s5_fn2 at ff, residual 0.073 C). s7_fn3 still misses at every corner: f runs 1.4 to 1.7 % fast and the bow is off by 0.008 to 0.076 (ss).
+* **The ideal forms.** With every net's total capacitance right, ``ideal`` at the finer step still misses at tt, ss and sf (bow -0.0095, -0.041 and +0.020, residual 0.30, 1.08 and 0.68 C), and holds at ff and fs, with f 0.4 to 0.7 % fast. ``ideal_bars`` misses at tt, ss, ff and sf. So the error is in how the capacitance sits between the swinging nets, not in how much there is. No fit of one capacitor a net holds this point, and the two ideal forms leave the bow on either side of the extraction's.
+
+So the hold at s7_fn3 was attempted with the third and fourth models and with the two ideal forms. Each missed, and analysis shows the point out of reach of the model's form. The point stays in the table as a listed miss, with its best figures as above. It runs at 38 MHz with a ratio of 0.99 to 1.08 at the five corners, far from the ratio of 1.15 that every feasible point needs. The other five points, which cover S 5, 7 and 9, one, two and four switch fingers, header and footer lengths of 0.35 to 1.0 um, and both bias topologies, hold at every corner at both precisions. So the sizing study searches with the fourth model. The best points of the study are run again on the extracted ring before one is chosen (Sizing study, below), so no point is chosen on the estimated figures alone.
 
 ``taskset -c 5,6,7 bin/dawnring sweep -j 3 --space split_grid --mode estimated --out runs/split-grid-estimated.csv`` at commit 0db7d5d (a clone, about 35 minutes on three cores) swept the proof's split grid in the estimated mode. Scored as the proof scores it, against the specification's limits without guard bands, the schematic sweep of ``tests/cases/split_grid.csv`` has four feasible points with its optimum at Lh 0.35 um, La 7 um, Lb 4 um (131.3 uW), and the estimated sweep has none: that point leaves a worst residual of 1.70 C and a least ratio of 1.124 with the floorplan's wiring, and the carried point (Lh 0.5 um) 2.42 C and 1.125. The least worst residual of the estimated grid is 0.93 C at Lh 1.0 um, La 5 um, Lb 2 um, whose least ratio of 1.117 misses. With the design point's present guard bands the sweep printed no feasible point either, and its best penalty score at Lh 1.0 um, La 5 um, Lb 2 um. These are figures of the estimated mode only; no point of this grid was extracted for them.
 
