@@ -323,15 +323,27 @@ proc ::evaluate::constraints {point} {
         }
     }
 
-    # A sizing run may hold the residual to a design target in place of its
-    # guard band, whose three sigmas are mostly the rounding of the counts
-    if {[dict exists $point target_residual_c]} {
-        set target [dict get $point target_residual_c]
-        lassign [dict get $limits fit_residual] - - high
-        if {![spice::number $target] || $target <= 0 || $target > $high} {
-            error "evaluate: target_residual_c $target must be a number above 0 and at most the limit $high"
+    # A sizing run may hold a row to a design target in place of its guarded
+    # limit. The residual's guard band is mostly the rounding of the counts.
+    foreach {key row figure sense} {
+        target_ratio frequency_ratio f_ratio min
+        target_residual_c fit_residual residual_c max
+        target_resolution_c resolution resolution_c max
+    } {
+        if {![dict exists $point $key]} continue
+        set target [dict get $point $key]
+        lassign [dict get $limits $row] - low high
+        if {$sense eq "min"} {
+            if {![spice::number $target] || $target < $low} {
+                error "evaluate: $key $target must be a number of at least the limit $low"
+            }
+            dict set rows $row [list $figure $target ""]
+        } else {
+            if {![spice::number $target] || $target <= 0 || $target > $high} {
+                error "evaluate: $key $target must be a number above 0 and at most the limit $high"
+            }
+            dict set rows $row [list $figure "" $target]
         }
-        dict set rows fit_residual [list residual_c "" $target]
     }
     if {![dict exists $point f_ff_max]} {
         error "evaluate: the design point has no f_ff_max"

@@ -62,6 +62,59 @@ test evaluate-target-residual-garbled {a target that is no number} -body {
     evaluate::constraints [dict merge $base {target_residual_c 1.2C}]
 } -returnCodes error -result "evaluate: target_residual_c 1.2C must be a number above 0 and at most the limit 1.5"
 
+# Design targets of the ratio and the resolution, as the residual's
+
+test evaluate-target-ratio {the ratio held to its target, a minimum, the other rows to their guard bands} -body {
+    set rows [evaluate::constraints [dict merge $base {target_ratio 1.2}]]
+    list [dict get $rows frequency_ratio] [dict get $rows fit_residual] [dict get $rows resolution]
+} -result [list {f_ratio 1.2 {}} [list residual_c {} [expr {1.5 - 0.823}]] [list resolution_c {} [expr {0.5 - 0.1148}]]]
+
+test evaluate-target-resolution {the resolution held to its target, a maximum} -body {
+    set rows [evaluate::constraints [dict merge $base {target_resolution_c 0.4}]]
+    list [dict get $rows resolution] [dict get $rows frequency_ratio]
+} -result [list {resolution_c {} 0.4} [list f_ratio [expr {1.15 + 0.02967}] {}]]
+
+test evaluate-target-all {the three targets together, and the rows they leave guarded} -body {
+    set rows [evaluate::constraints [dict merge $base {target_ratio 1.2 target_residual_c 1.2 target_resolution_c 0.4}]]
+    lmap row {frequency_ratio fit_residual resolution count_falls counter_speed} {dict get $rows $row}
+} -result [list {f_ratio 1.2 {}} {residual_c {} 1.2} {resolution_c {} 0.4} [list count_step_min [expr {1 + 5.542}] {}] \
+    {f_ff_t0 {} 1.3796e9}]
+
+test evaluate-target-edges {a ratio and a resolution just inside and just past their targets} -body {
+    set point [dict merge $base {target_ratio 1.2 target_resolution_c 0.4}]
+    list [lmap ratio {1.2 1.1999} {
+        dict get [evaluate::score [dict replace [good_figures] f_ratio_sf $ratio] $point split_grid] feasible
+    }] [lmap resolution {0.4 0.4001} {
+        dict get [evaluate::score [dict replace [good_figures] resolution_c_tt $resolution] $point split_grid] feasible
+    }]
+} -result {{1 0} {1 0}}
+
+test evaluate-target-replaces {a target replaces the guarded bound whether it is tighter or looser} -body {
+    # The guarded bounds are a ratio of 1.17967 and a resolution of 0.3852
+    set figures [dict replace [good_figures] f_ratio_sf 1.19 resolution_c_tt 0.39]
+    lmap targets {{} {target_ratio 1.2} {target_resolution_c 0.4} {target_ratio 1.18 target_resolution_c 0.4}} {
+        dict get [evaluate::score $figures [dict merge $base $targets] split_grid] broken
+    }
+} -result {resolution {frequency_ratio resolution} {} {}}
+
+test evaluate-target-ratio-limit {a ratio target at the specification's limit and just under it} -body {
+    set accepted [dict get [evaluate::constraints [dict merge $base {target_ratio 1.15}]] frequency_ratio]
+    list $accepted [catch {evaluate::constraints [dict merge $base {target_ratio 1.1499}]} message] $message
+} -result {{f_ratio 1.15 {}} 1 {evaluate: target_ratio 1.1499 must be a number of at least the limit 1.15}}
+
+test evaluate-target-ratio-garbled {a ratio target that is no number} -body {
+    evaluate::constraints [dict merge $base {target_ratio 1.2O}]
+} -returnCodes error -result "evaluate: target_ratio 1.2O must be a number of at least the limit 1.15"
+
+test evaluate-target-resolution-limits {a resolution target at the limit, just over it, and at 0} -body {
+    set accepted [dict get [evaluate::constraints [dict merge $base {target_resolution_c 0.5}]] resolution]
+    set messages [lmap target {0.5001 0 -0.1 0.4C} {
+        catch {evaluate::constraints [dict merge $base [list target_resolution_c $target]]} message
+        set message
+    }]
+    list $accepted {*}$messages
+} -result {{resolution_c {} 0.5} {evaluate: target_resolution_c 0.5001 must be a number above 0 and at most the limit 0.5} {evaluate: target_resolution_c 0 must be a number above 0 and at most the limit 0.5} {evaluate: target_resolution_c -0.1 must be a number above 0 and at most the limit 0.5} {evaluate: target_resolution_c 0.4C must be a number above 0 and at most the limit 0.5}}
+
 # Score
 
 test evaluate-score-power {conversion power, hand calculation} -body {
