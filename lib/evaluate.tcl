@@ -23,6 +23,15 @@ namespace eval ::evaluate {
     variable hold_deck_figures {f_t50 f_t75}
 
     variable modes {schematic estimated extracted}
+
+    # Options of a sizing run that hold a row to a design target, each with
+    # the key that carries it in the point
+    variable targets {target-ratio target_ratio target-residual target_residual_c
+        target-resolution target_resolution_c}
+
+    # Keys of a file of guard bands (benches/guard.tcl --write), which
+    # replace the design point's own in one search
+    variable guard_keys {guard_ratio guard_residual_c guard_resolution_c guard_step f_ff_max}
 }
 
 # Design points
@@ -44,6 +53,64 @@ proc ::evaluate::write_point {path point} {
     }
     close $channel
     return $path
+}
+
+# Guard bands
+
+proc ::evaluate::read_guards {path} {
+    variable guard_keys
+    if {![file readable $path]} {
+        error "evaluate: can't read the guard bands $path"
+    }
+    if {[catch {point::pairs [spice::slurp $path] $path} guards]} {
+        error "evaluate: $guards"
+    }
+    foreach key [dict keys $guards] {
+        if {$key ni $guard_keys} {
+            error "evaluate: $path: unknown key $key"
+        }
+    }
+    foreach key $guard_keys {
+        if {![dict exists $guards $key]} {
+            error "evaluate: $path has no $key"
+        }
+        set value [dict get $guards $key]
+        if {![spice::number $value]} {
+            error "evaluate: $path: $key = '$value' is not a number"
+        }
+        if {$key eq "f_ff_max" ? $value <= 0 : $value < 0} {
+            error "evaluate: $path: $key = $value is [expr {$key eq "f_ff_max" ? "not above 0" : "negative"}]"
+        }
+    }
+    return $guards
+}
+
+# The guard bands of one bias in place of the base's, from the file that the
+# pattern names once its %s is replaced by the bias
+proc ::evaluate::guarded {base pattern bias} {
+    if {[string first %s $pattern] < 0} {
+        error "evaluate: the guard pattern '$pattern' holds no %s for the bias"
+    }
+    return [dict merge $base [read_guards [string map [list %s $bias] $pattern]]]
+}
+
+# The point that a sizing run scores against: the base with its bias's guard
+# bands from the pattern, unless that is empty, and with each target given a
+# value, named as the options name them (target-ratio 1.2)
+proc ::evaluate::sizing_base {base pattern bias given} {
+    variable targets
+    if {$pattern ne ""} {
+        set base [guarded $base $pattern $bias]
+    }
+    dict for {option value} $given {
+        if {![dict exists $targets $option]} {
+            error "evaluate: unknown target $option"
+        }
+        if {$value ne ""} {
+            dict set base [dict get $targets $option] $value
+        }
+    }
+    return $base
 }
 
 # Folder name of a point, such as fn3_Ln1.25_Lp0.15

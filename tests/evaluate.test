@@ -115,6 +115,82 @@ test evaluate-target-resolution-limits {a resolution target at the limit, just o
     list $accepted {*}$messages
 } -result {{resolution_c {} 0.5} {evaluate: target_resolution_c 0.5001 must be a number above 0 and at most the limit 0.5} {evaluate: target_resolution_c 0 must be a number above 0 and at most the limit 0.5} {evaluate: target_resolution_c -0.1 must be a number above 0 and at most the limit 0.5} {evaluate: target_resolution_c 0.4C must be a number above 0 and at most the limit 0.5}}
 
+# Guard bands of one bias topology from a file of benches/guard.tcl --write
+
+proc guard_file {name {lines {}}} {
+    set values [dict create guard_ratio 0.02 guard_residual_c 0.3 guard_resolution_c 0.05 guard_step 4 f_ff_max 1.4e9]
+    set text "# made for tests/evaluate.test"
+    dict for {key value} $values {
+        append text "\n$key $value"
+    }
+    return [makeFile [string map $lines $text] $name]
+}
+
+test evaluate-guards-read {a guard file read back} -body {
+    evaluate::read_guards [guard_file guards.txt]
+} -result {guard_ratio 0.02 guard_residual_c 0.3 guard_resolution_c 0.05 guard_step 4 f_ff_max 1.4e9}
+
+test evaluate-guards-replace {the file's values replace the design point's, the rest of it stays} -body {
+    guard_file guards-split.txt
+    set point [evaluate::guarded $base [file join $scratch guards-%s.txt] split]
+    list [lmap key {guard_ratio guard_residual_c guard_resolution_c guard_step f_ff_max etail_fj S} {
+        dict get $point $key
+    }] [dict get [evaluate::constraints $point] fit_residual]
+} -result {{0.02 0.3 0.05 4 1.4e9 201.7 7} {residual_c {} 1.2}}
+
+test evaluate-guards-bias {the pattern names each bias's own file} -body {
+    guard_file guards-split.txt
+    guard_file guards-mixed.txt {"guard_ratio 0.02" "guard_ratio 0.05"}
+    lmap bias {split mixed} {
+        dict get [evaluate::guarded $base [file join $scratch guards-%s.txt] $bias] guard_ratio
+    }
+} -result {0.02 0.05}
+
+test evaluate-guards-faults {a missing file or key, a word, a negative band, no speed limit, an unknown key, no pairs} -body {
+    set messages {}
+    foreach {name lines} {
+        missing {}
+        lacking {"guard_step 4" ""}
+        word {"guard_residual_c 0.3" "guard_residual_c 0.3C"}
+        inf {"f_ff_max 1.4e9" "f_ff_max Inf"}
+        negative {"guard_resolution_c 0.05" "guard_resolution_c -0.05"}
+        stopped {"f_ff_max 1.4e9" "f_ff_max 0"}
+        unknown {"guard_step 4" "guard_step 4\nguard_steps 4"}
+        twice {"guard_step 4" "guard_step 4\nguard_step 5"}
+        odd {"guard_step 4" "guard_step"}
+    } {
+        set path [file join $scratch $name.txt]
+        if {$name ne "missing"} {
+            guard_file $name.txt $lines
+        }
+        catch {evaluate::read_guards $path} message
+        lappend messages [string map [list $path FILE] $message]
+    }
+    join $messages \n
+} -result {evaluate: can't read the guard bands FILE
+evaluate: FILE has no guard_step
+evaluate: FILE: guard_residual_c = '0.3C' is not a number
+evaluate: FILE: f_ff_max = 'Inf' is not a number
+evaluate: FILE: guard_resolution_c = -0.05 is negative
+evaluate: FILE: f_ff_max = 0 is not above 0
+evaluate: FILE: unknown key guard_steps
+evaluate: FILE: guard_step is given twice
+evaluate: FILE: not a Tcl dict of name value pairs}
+
+test evaluate-sizing-base {guard bands and the targets given, empty ones left out, an unknown one refused} -body {
+    guard_file sized-mixed.txt
+    set point [evaluate::sizing_base $base [file join $scratch sized-%s.txt] mixed \
+        {target-ratio 1.2 target-residual {} target-resolution 0.4}]
+    set plain [evaluate::sizing_base $base "" mixed {target-ratio {} target-residual 1.2}]
+    list [dict get $point guard_residual_c] [dict get $point target_ratio] [dict exists $point target_residual_c] \
+        [dict get $point target_resolution_c] [dict get $plain guard_residual_c] [dict get $plain target_residual_c] \
+        [dict exists $plain target_ratio] [catch {evaluate::sizing_base $base "" split {target-bow 1}} message] $message
+} -result {0.3 1.2 0 0.4 0.823 1.2 0 1 {evaluate: unknown target target-bow}}
+
+test evaluate-guards-pattern {a pattern without %s} -body {
+    evaluate::guarded $base [guard_file plain.txt] split
+} -returnCodes error -match glob -result "evaluate: the guard pattern '*plain.txt' holds no %s for the bias"
+
 # Score
 
 test evaluate-score-power {conversion power, hand calculation} -body {
