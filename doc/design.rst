@@ -573,8 +573,8 @@ The optimiser knows five spaces. ``full`` is the split bias's variables of the r
 
    * - Command
      - Does
-   * - ``bin/dawnring optimise [-j N] [--seed N] [--budget N] [--space full|full_split|full_mixed|ring_grid|split_grid] [--bias split|mixed|both] [--mode schematic|estimated|extracted] [--out CSV [--resume]] [--write]``
-     - Searches the grid, printing one line after each batch of evaluations with the restarts so far, the evaluations done of the budget and the best point so far. ``--bias`` searches the full grid of one bias or of each (below). ``--out`` records every evaluated point, and ``--resume`` carries a stopped run on from its record. ``--write`` sets the variables in ``design/sensor.point`` and only for a feasible best point.
+   * - ``bin/dawnring optimise [-j N] [--seed N] [--budget N] [--space full|full_split|full_mixed|ring_grid|split_grid] [--bias split|mixed|both] [--mode schematic|estimated|extracted] [--target-ratio R] [--target-residual C] [--target-resolution C] [--guards PATTERN] [--out CSV [--resume]] [--write]``
+     - Searches the grid, printing one line after each batch of evaluations with the restarts so far, the evaluations done of the budget and the best point so far. ``--bias`` searches the full grid of one bias or of each (below). The targets and ``--guards`` set the limits of the study (Design targets and guard bands of each bias, below). ``--out`` records every evaluated point, and ``--resume`` carries a stopped run on from its record. ``--write`` sets the variables in ``design/sensor.point`` and only for a feasible best point.
    * - ``bin/dawnring sweep [-j N] [--space ring_grid|split_grid] [--mode schematic|estimated|extracted] --out CSV``
      - Evaluates every point of a space and writes the figures of every simulated corner with the command and commit, then prints the count of feasible points and the optimum.
    * - ``make bench-optimiser``
@@ -587,6 +587,10 @@ The optimiser knows five spaces. ``full`` is the split bias's variables of the r
      - Runs each point in the estimated and the extracted mode at the five corners and writes the comparison, with the misses of each corner.
    * - ``tclsh benches/estimated_samples.tcl FOLDER [--samples N] [-j N] [--point POINT]``
      - Runs the ring bench's mismatch samples at tt on the estimated netlists, in folders as signoff leaves them, for ``benches/guard.tcl --samples N FOLDER``.
+   * - ``tclsh benches/guard.tcl [--samples N] [--write FILE] FOLDER``
+     - Prints the guard bands and f_ff_max from the samples in FOLDER, and with ``--write`` puts them into a file of guard bands for ``--guards``.
+   * - ``tclsh benches/study_pick.tcl RECORD... [--target-ratio R] [--target-residual C] [--target-resolution C] [--guards PATTERN]``
+     - Prints the best points of sizing records against the design target, or against the guarded limits where none meets it.
 
 Estimated mode
 ~~~~~~~~~~~~~~
@@ -750,7 +754,7 @@ The two searches are built on ``optimise::searches`` in ``lib/optimise.tcl``, wh
 Resuming a run
 ~~~~~~~~~~~~~~
 
-A record begins with a line naming the command and the commit, and a ``# search`` line with the settings that steer the search: seed, space, mode, iterations, epsilon, step scale and target residual. Each row is one evaluated point, in the order of evaluation, with the generator's state when its batch was asked for, F, the verdict and every figure. A run that was stopped is carried on by the same command with ``--resume``::
+A record begins with a line naming the command and the commit, and a ``# search`` line with the settings that steer the search: seed, space, mode, iterations, epsilon, step scale and target residual, followed by the targets of ratio and resolution and the guard pattern when they are given. Each row is one evaluated point, in the order of evaluation, with the generator's state when its batch was asked for, F, the verdict and every figure. A run that was stopped is carried on by the same command with ``--resume``::
 
     taskset -c 2,3,4 bin/dawnring optimise -j 3 --bias both --seed 1 --budget 801 \
         --target-residual 1.2 --out runs/sizing.csv --resume
@@ -762,6 +766,52 @@ Every record is read back before anything is simulated. Its settings line must e
 ``tests/evaluate.test`` writes both records from made-up figures as the command would and runs ``bin/dawnring optimise --bias both --resume`` on them with ngspice off the path. It simulates nothing, prints each bias's best point and chooses the bias that the library chose (evaluate-bias-resume-whole, and evaluate-resume-whole for a search of one space without ``--bias``), carries the records of a budget of 40 on at 41 (evaluate-bias-resume-odd), and fails on a missing record of either bias, a garbled F, the mixed record in the split record's place, a budget of 38 (evaluate-bias-resume-missing, evaluate-bias-resume-garbled, evaluate-bias-resume-swapped, evaluate-bias-resume-budget), a bad ``--bias``, ``--bias`` on a recorded grid, ``--write`` with ``--bias`` and a budget of 1 (evaluate-bias-unknown, evaluate-bias-other-space, evaluate-bias-write, evaluate-bias-budget).
 
 No sizing run has been made with the two searches yet. They have run only in the unit tests, on the test function and on made-up figures, and the estimated mode that the study is to search with is not built.
+
+Design targets and guard bands of each bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sizing study holds the ratio, the residual and the resolution to a design target in place of their guarded limits, and it takes the guard bands of each bias topology from mismatch samples at that topology's own start point, since the split ring's residual band is wider than the limit itself (the table of guard bands above). ``bin/dawnring optimise`` takes a target for each of the three rows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Key in the scored point
+     - Bound it sets
+     - Accepted values
+   * - ``--target-ratio R``
+     - ``target_ratio``
+     - least ratio over the corners at least R
+     - at least the specification's 1.15
+   * - ``--target-residual C``
+     - ``target_residual_c``
+     - worst residual over the corners at most C
+     - above 0 and at most 1.5 C
+   * - ``--target-resolution C``
+     - ``target_resolution_c``
+     - resolution at tt at most C
+     - above 0 and at most 0.5 C per count
+
+A target replaces its row's guarded limit whether it is tighter or looser than that limit, and the rows without a target keep their guard bands. A target out of its range stops the command before anything is simulated.
+
+``--guards PATTERN`` names a small file of guard bands for each search. The ``%s`` in the pattern is replaced by the search's bias, split or mixed, or without ``--bias`` by the design point's bias, and the file's values replace the design point's in that search's base point. The file holds ``guard_ratio``, ``guard_residual_c``, ``guard_resolution_c``, ``guard_step`` and ``f_ff_max``, one name and value a line, as ``design/sensor.point`` does. f_ff_max is in it because it comes from the same samples as the bands (1.5 GHz less three sigmas of f(0 C)), so a bias whose frequency spreads more is held further under the counter's limit. A missing file or key, an unknown key, a value that is not a number, a negative band and an f_ff_max of 0 or less all stop the command, again before any simulation. ``tclsh benches/guard.tcl --samples 100 --write FILE FOLDER`` writes such a file from the samples of ``benches/estimated_samples.tcl``, with a first line that names the command, the commit and the sample folder. A run of both biases on the study's target then reads::
+
+    taskset -c 2,3,4 bin/dawnring optimise -j 3 --bias both --mode estimated --seed 1 --budget 801 \
+        --target-ratio 1.2 --target-residual 1.2 --target-resolution 0.4 \
+        --guards guards-%s.txt --out runs/sizing.csv
+
+which reads ``guards-split.txt`` for the split search and ``guards-mixed.txt`` for the mixed one. The targets of ratio and resolution and the pattern go into the record's ``# search`` line only when they are given, so a record made before these options still resumes without them, and a record made with them resumes only with the same ones. The line holds the pattern and not the values, but every resumed row is scored again against the files, so a file changed since the run stops the resume at its first row whose F or verdict moves.
+
+``benches/study_pick.tcl`` picks the study's points from the records. It reads each record back with ``evaluate::read_record`` against the record's own settings, which checks every row's F and verdict, and then scores every point twice with ``evaluate::score``: against the design target (the targets, and the other rows with their guard bands) and against the specification's limits narrowed by the guard bands. The targets and the pattern given on its command line replace the record's own, and a record with no target from either stops it. A record's bias is that of its space (``full_split`` or ``full_mixed``), or the design point's for any other space. For example::
+
+    tclsh benches/study_pick.tcl runs/sizing-split.csv runs/sizing-mixed.csv \
+        --target-ratio 1.2 --target-residual 1.2 --target-resolution 0.4
+
+prints the five points with the least F that meet the target, each with its bias, its variables, F and the worst figure of every row with its corner. Where no point meets the target, it prints the five with the least F that meet the guarded limits, each with the distance of every target row from its target, and then the best point of all against the target (the least penalised F) with the same distances. The records need the state column and settings line of a resumable run, so ``runs/optimise-split.csv`` of commit 5d3306c, which has neither, is not read.
+
+``tests/study.test`` runs the script on two hand-made records in ``tests/cases/study/``, seven split points (one of them failed) and five mixed ones, each scored against a made-up guard file of its bias. It covers the best five in both orders of the records and of their rows, a point exactly at each target and the same point just past each one, the fall-back to the guarded limits with its distances, guard files and targets given in place of a record's own, and a missing, garbled, rescored or settings-less record, a missing guard file or key and a target out of range, each of which fails. ``tests/evaluate.test`` covers the targets at and just past their bounds and ranges (evaluate-target-*), the guard files (evaluate-guards-*, evaluate-sizing-base), and records made with and without the new options resumed with and without them through ``bin/dawnring`` (evaluate-study-*). ``tests/guard.test`` reads back a file that ``--write`` made and checks that a failed run writes none (guard-write*).
+
+These options and the script have run only in the unit tests, on made-up figures. No guard file of either bias has been written from samples, and no sizing run has been made with them.
 
 Proof
 ~~~~~
