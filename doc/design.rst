@@ -947,7 +947,7 @@ prints the five points with the least F that meet the target, each with its bias
 
 ``tests/study.test`` runs the script on two hand-made records in ``tests/cases/study/``, seven split points (one of them failed) and five mixed ones, each scored against a made-up guard file of its bias. It covers the best five in both orders of the records and of their rows, a point exactly at each target and the same point just past each one, the fall-back to the guarded limits with its distances, guard files and targets given in place of a record's own, and a missing, garbled, rescored or settings-less record, a missing guard file or key and a target out of range, each of which fails. ``tests/evaluate.test`` covers the targets at and just past their bounds and ranges (evaluate-target-*), the guard files (evaluate-guards-*, evaluate-sizing-base), and records made with and without the new options resumed with and without them through ``bin/dawnring`` (evaluate-study-*). ``tests/guard.test`` reads back a file that ``--write`` made and checks that a failed run writes none (guard-write*).
 
-These options and the script have run only in the unit tests, on made-up figures. No guard file of either bias has been written from samples, and no sizing run has been made with them.
+The sizing study of revision 3 (Sizing study of revision 3, below) is the first run of these options and the script on figures of a sizing run, with guard files written from samples of each bias.
 
 Proof
 ~~~~~
@@ -1132,6 +1132,60 @@ Its budget was 60 evaluations, which took 68 minutes on six cores (about 68 s an
 The two best points were run again on the extracted tiled ring at the five corners and over the 30 samples, with ``signoff sim signoff/sensor.toml ring -j 6`` in clones of commits 0c30df3 (best point) and 78981cd (second point, which adds only the record) whose ``design/sensor.point`` held the point (``make netlists`` and ``make build`` first). At the best point the ratio is met at every corner (least 1.205 at sf) and over the samples (1.250 to 1.289), the residual over the samples (0.56 to 1.05 C), and the count falls by at least 34 counts at the corners and 39 over the samples. It misses the residual at fs (1.667 C), the resolution at tt (0.538 C per count) and the resolution over the samples (0.518 to 0.606). Against the carried ring it meets the ratio, which the carried ring misses at sf, and it is nearer the residual and resolution limits, for about 26 uW more conversion power (F at the point, 121.0 against 95.1 uW). Its trim spread of 21.9 to 38.5 C reads against the carried ring's typical slope, which this point does not share. The second point (Lb 2 um), run the same way, gave the same picture: ratio 1.201 at sf and 1.246 to 1.287 over the samples, residual 1.725 C at fs and 0.56 to 0.97 C over the samples, resolution 0.549 at tt and 0.529 to 0.617 over the samples.
 
 The sizing row stays open (``dawnring:study:sizing`` in ``signoff/pending``). Of the three attempts that the plan asks for at the rows out of reach, two are recorded: this run of the grid, and the mixed bias of the topology study (*Sensor ring: topology study*, Second attempt), which met a worst-corner residual of 0.62 C with a ratio of 1.176 at the five corners on schematics but left samples over 1.5 C. Its ring is not drawn. The third attempt has not been made, and the chosen point was not drawn or signed off, so starved_tspc stays set at the carried ring.
+
+Sizing study of revision 3
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The study searches the grid of revision 3 in the estimated mode, once for each bias topology on an equal share of the budget, with the design target of the issue that asks for it: a residual of 1.2 C or less at every corner, a ratio of 1.20 or more and a resolution of 0.4 C per count or less at tt, and every other row with its guard band.
+
+**Guard bands.** Each bias takes its guard bands from 100 mismatch samples at tt in the estimated mode at its own start point:
+
+* The split bias at the design point. The samples were run with ``taskset -c 0-4 tclsh benches/estimated_samples.tcl build/est_samples_split --samples 100 -j 5 --point design/sensor.point`` at commit dc69be9, and they give the bands of ``design/sensor.point`` to every printed digit (commit 9db1115 had the same netlists).
+* The mixed bias at the drawn five-stage mixed ring (``tests/cases/wiring_hold/mixed_s5.point``, Sensor ring: topology study, The drawn mixed ring). The samples were run with ``taskset -c 0,1,2 tclsh benches/estimated_samples.tcl build/est_samples_mixed --samples 100 -j 3 --point tests/cases/wiring_hold/mixed_s5.point`` at commit 767dec5.
+
+``benches/guard.tcl --samples 100 --write runs/study/guards-BIAS.point FOLDER`` at commit f121eb2 wrote the two files:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Three sigmas of
+     - Split (design point)
+     - Mixed (mixed_s5)
+   * - Ratio
+     - 0.0426
+     - 0.0287
+   * - Residual
+     - 1.839 C
+     - 0.468 C
+   * - Resolution at tt
+     - 0.200 C per count
+     - 0.038 C per count
+   * - Least count step
+     - 10.41 counts
+     - 4.57 counts
+   * - f(0 C)
+     - 9.47 % (f_ff_max 1.358 GHz)
+     - 11.4 % (f_ff_max 1.329 GHz)
+
+So the guarded limits of the mixed bias are a ratio of 1.179 or more, a residual of 1.032 C or less and a resolution of 0.462 C per count or less. The split bias's guarded residual limit is below zero, so no split point can meet the guarded limits, and the split search is steered by the target alone. The mixed ring's residual sigma here (0.156 C) is near that of its 30 extracted samples (0.185 C).
+
+**The runs.** The two searches run as two processes, each in a clone of commit ba0301e with its own ``build/``:
+
+    bin/dawnring optimise --mode estimated --bias split --budget 400 --seed 1 \
+        --target-ratio 1.2 --target-residual 1.2 --target-resolution 0.4 \
+        --guards runs/study/guards-%s.point --out runs/study/sizing-split.csv -j 2 --corner-jobs 5
+
+and the same with ``--bias mixed`` and ``runs/study/sizing-mixed.csv``. A search on one bias writes its record at the path that ``--out`` names, and the settings line of each record is the one that ``--bias both --budget 800 --out runs/study/sizing.csv`` gives that bias's search, so ``bin/dawnring optimise --bias both --budget 800 ... --out runs/study/sizing.csv --resume`` reads both records and carries both searches on. That was run once with ``--budget 26`` on copies of the first 13 rows of each record: it replayed both, simulated nothing, and printed each bias's best point and the choice between them. Both runs were started with ``--corner-jobs 2``, stopped after 8 and 6 evaluations, and carried on with ``--resume`` and ``--corner-jobs 5``, which the settings line does not hold, since at two corners a time most of the cores stood idle between a search's batches of one and two points. Together the two searches evaluated 2.4 points a minute on six cores (while a CI run held the other two) and about 3 on eight, 130 to 160 core-seconds a point against the 99 s of one evaluation at the carried point on a quiet core (Estimated mode). Each ngspice run shared its core with one or two others, and the grid's points differ from the carried ring.
+
+**Where the study stands.** The committed records (``runs/study/sizing-split.csv`` and ``runs/study/sizing-mixed.csv``) hold the first 229 evaluations of each bias's 400, copied from the clones while the runs went on, and a run resumes from them. ``tclsh benches/study_pick.tcl runs/study/sizing-split.csv runs/study/sizing-mixed.csv`` on those records prints no point that meets the design target and none that meets the guarded limits:
+
+* **Best point against the target.** The least penalised point of both searches is the split point S 5, fn 2, fp 1, Ln 0.5 um, Lp 0.15 um, fh 4, Lh 0.5 um, ff 5, Lf 1.0 um, La 8 um, Lb 1.5 um (F 394.4 uW with its penalty, 168 uW of conversion power). It meets the residual target (1.194 C at fs), but its ratio is 1.117 at sf (0.083 short of 1.20, and short of the specification's 1.15 too), and its resolution is 0.463 C per count at tt (0.063 over 0.4).
+* **Best mixed point.** It is S 5, fn 1, fp 1, Ln 0.4 um, Lp 0.15 um, fh 3, Lh 0.35 um, ff 2, Lf 1.0 um, La 7 um, Lb 1.0 um, Lc 1.0 um, Ld 4 um (F 455.9 uW): ratio 1.103, residual 1.33 C, resolution 0.437 C per count.
+* **Each target row alone.** Of the points that ran, 38 split and 44 mixed points meet the ratio target, 7 and 6 the residual target, and 2 and 1 the resolution target. No point meets two of the three.
+* **The specification's limits without guard bands.** One point meets all of them in the estimated mode: the split point S 5, fn 1, fp 2, Ln 0.75 um, Lp 0.15 um, fh 3, Lh 1.0 um, ff 5, Lf 0.5 um, La 10 um, Lb 2 um. It meets them by the smallest of margins: ratio 1.191, residual 1.496 C, resolution 0.495 C per count, 112.4 uW. It was not extracted.
+* **Failed evaluations.** 19 split and 14 mixed evaluations failed, every one at La 20 um. At ss ngspice found no operating point ("timestep too small"), so those points are stored as failed with F = Inf, as the optimiser stores any failed run. The bench has no operating-point aid, such as a node set on the bias nodes, and none was tried.
+
+So far no point meets two of the three target rows. None of the best five points that the study asks to be drawn and extracted exists yet, and neither does the chosen point, starved_tspc at it, or the crossings at it. Whether the best points sit at an edge of the grid is not judged on a part run. The run goes on from its records with the commands above and ``--resume``.
 
 Ring drain
 ----------
