@@ -724,7 +724,7 @@ s7_fn3 misses the bow at every corner and the residual at all but tt, and stays 
 * ``ideal`` gives each ring net, and each stage's foot and head bars, the total capacitance that the extraction gives it, couplings included. It is the best that any fit of the model's form could do, since the model puts each net's wiring to ground.
 * ``ideal_bars`` does the same, but takes each stage's coupling from its input and its output to its own foot and head bars off ground and puts it between the nets, as the extraction has it.
 
-Every comparison is judged by the hold's tolerances:
+Every comparison is judged by the hold's tolerances. ``tests/hold_variants.test`` checks the script's rewrites of a deck against values worked by hand, and its failures on a deck, an extraction or a run log that lacks what it reads or holds a word for a number.
 
 * **The bench's own error.** The same extracted deck at the two precisions gives the bench's own error. At the five points that hold, it is at most 0.045 % in f, 0.0015 in bow and 0.03 C in residual, so the hold decides there. At s7_fn3 it exceeds the tolerances at tt, ss, ff and sf: by 0.031, 0.009, 0.014 and 0.118 in bow and 0.56, 0.19, 0.25 and 2.58 C in residual. So the recorded hold at s7_fn3 measures the ring bench's time step as much as the model. The device-only difference above is that same error: the devices, their junctions and the nets the junctions sit on are the same in the two netlists, by a throw-away comparison of their device lines at s7_fn3 (not committed).
 * **The hold at the finer step.** It holds at the five points at every corner (worst: ratio 0.0048 at mixed_s5 at ff, bow 0.0027 there, f 0.74 % at s5_fn2 at ff, residual 0.073 C). s7_fn3 still misses at every corner: f runs 1.4 to 1.7 % fast and the bow is off by 0.008 to 0.076 (ss).
@@ -1175,7 +1175,7 @@ So the guarded limits of the mixed bias are a ratio of 1.179 or more, a residual
         --target-ratio 1.2 --target-residual 1.2 --target-resolution 0.4 \
         --guards runs/study/guards-%s.point --out runs/study/sizing-split.csv -j 2 --corner-jobs 5
 
-and the same with ``--bias mixed`` and ``runs/study/sizing-mixed.csv``. A search on one bias writes its record at the path that ``--out`` names, and the settings line of each record is the one that ``--bias both --budget 800 --out runs/study/sizing.csv`` gives that bias's search, so ``bin/dawnring optimise --bias both --budget 800 ... --out runs/study/sizing.csv --resume`` reads both records and carries both searches on. That was run once with ``--budget 26`` on copies of the first 13 rows of each record: it replayed both, simulated nothing, and printed each bias's best point and the choice between them. Both runs were started with ``--corner-jobs 2``, stopped after 8 and 6 evaluations, and carried on with ``--resume`` and ``--corner-jobs 5``, which the settings line does not hold, since at two corners a time most of the cores stood idle between a search's batches of one and two points. Together the two searches evaluated 2.4 points a minute on six cores (while a CI run held the other two) and about 3 on eight, 130 to 160 core-seconds a point against the 99 s of one evaluation at the carried point on a quiet core (Estimated mode). Each ngspice run shared its core with one or two others, and the grid's points differ from the carried ring.
+and the same with ``--bias mixed`` and ``runs/study/sizing-mixed.csv``. A search on one bias writes its record at the path that ``--out`` names, and the settings line of each record is the one that ``--bias both --budget 800 --out runs/study/sizing.csv`` gives that bias's search, so ``bin/dawnring optimise --bias both --budget 800 ... --out runs/study/sizing.csv --resume`` reads both records and carries both searches on. That was run once with ``--budget 26`` on copies of the first 13 rows of each record: it replayed both, simulated nothing, and printed each bias's best point and the choice between them. Both runs were started with ``--corner-jobs 2``, stopped after 8 and 6 evaluations, and carried on with ``--resume`` and ``--corner-jobs 5``, which the settings line does not hold, since at two corners a time most of the cores stood idle between a search's batches of one and two points. Together the two searches evaluated 2.4 points a minute on six cores (while a CI run held the other two) and about 3 on eight, 150 to 160 core-seconds a point against the 99 s of one evaluation at the carried point on a quiet core (Estimated mode). Each ngspice run shared its core with one or two others on average, and the grid's points differ from the carried ring.
 
 **Where the study stands.** The committed records (``runs/study/sizing-split.csv`` and ``runs/study/sizing-mixed.csv``) hold the first 229 evaluations of each bias's 400, copied from the clones while the runs went on, and a run resumes from them. ``tclsh benches/study_pick.tcl runs/study/sizing-split.csv runs/study/sizing-mixed.csv`` on those records prints no point that meets the design target and none that meets the guarded limits:
 
