@@ -1182,7 +1182,43 @@ and the same with ``--bias mixed`` and ``runs/study/sizing-mixed.csv``. A search
 * **Best point against the target.** The least penalised point of both searches is the split point S 5, fn 2, fp 1, Ln 0.5 um, Lp 0.15 um, fh 4, Lh 0.5 um, ff 5, Lf 1.0 um, La 8 um, Lb 1.5 um (F 394.4 uW with its penalty, 168 uW of conversion power). It meets the residual target (1.194 C at fs), but its ratio is 1.117 at sf (0.083 short of 1.20, and short of the specification's 1.15 too), and its resolution is 0.463 C per count at tt (0.063 over 0.4).
 * **Best mixed point.** It is S 5, fn 1, fp 1, Ln 0.4 um, Lp 0.15 um, fh 3, Lh 0.35 um, ff 2, Lf 1.0 um, La 7 um, Lb 1.0 um, Lc 1.0 um, Ld 4 um (F 455.9 uW): ratio 1.103, residual 1.33 C, resolution 0.437 C per count.
 * **Each target row alone.** Of the points that ran, 38 split and 44 mixed points meet the ratio target, 7 and 6 the residual target, and 2 and 1 the resolution target. No point meets two of the three.
-* **The specification's limits without guard bands.** One point meets all of them in the estimated mode: the split point S 5, fn 1, fp 2, Ln 0.75 um, Lp 0.15 um, fh 3, Lh 1.0 um, ff 5, Lf 0.5 um, La 10 um, Lb 2 um. It meets them by the smallest of margins: ratio 1.191, residual 1.496 C, resolution 0.495 C per count, 112.4 uW. It was not extracted.
+* **The specification's limits without guard bands.** One point meets all of them in the estimated mode: the split point S 5, fn 1, fp 2, Ln 0.75 um, Lp 0.15 um, fh 3, Lh 1.0 um, ff 5, Lf 0.5 um, La 10 um, Lb 2 um. It meets them by the smallest of margins: ratio 1.191, residual 1.496 C, resolution 0.495 C per count, 112.4 uW. Drawn and extracted at the five corners (``runs/study/s5_fp2_la10.point``; ``bin/dawnring evaluate POINT FOLDER --mode extracted --jobs 2`` at commit ba0301e, figures in ``runs/study/s5_fp2_la10-extracted.txt``, no mismatch samples), it misses the residual. The frequency falls by 1.5 to 1.7 % and the ratios agree within 0.004, but the residual differs by 0.12 to 0.18 C at every corner:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - f(0 C) (MHz), estimated / extracted
+       - Ratio
+       - Residual (C)
+       - Resolution (C per count)
+     * - tt
+       - 250.3 / 246.3
+       - 1.253 / 1.255
+       - 0.68 / 0.80
+       - 0.495 / 0.500
+     * - ss
+       - 214.6 / 211.4
+       - 1.219 / 1.222
+       - 0.78 / 0.64
+       - 0.649 / 0.654
+     * - ff
+       - 288.5 / 283.5
+       - 1.291 / 1.293
+       - 1.10 / 1.29
+       - 0.383 / 0.391
+     * - sf
+       - 252.1 / 248.0
+       - 1.191 / 1.195
+       - 0.50 / 0.62
+       - 0.617 / 0.621
+     * - fs
+       - 242.0 / 238.2
+       - 1.299 / 1.301
+       - 1.50 / 1.63
+       - 0.448 / 0.455
+
+  So after extraction its residual is 1.63 C at fs, over the 1.5 C limit, and its resolution at tt is 0.500 C per count, on the limit. The resolution is judged at tt only, as its row has it.
 * **Failed evaluations.** 19 split and 14 mixed evaluations failed, every one at La 20 um. At ss ngspice found no operating point ("timestep too small"), so those points are stored as failed with F = Inf, as the optimiser stores any failed run. The bench has no operating-point aid, such as a node set on the bias nodes, and none was tried.
 
 So far no point meets two of the three target rows. None of the best five points that the study asks to be drawn and extracted exists yet, and neither does the chosen point, starved_tspc at it, or the crossings at it. Whether the best points sit at an edge of the grid is not judged on a part run. The run goes on from its records with the commands above and ``--resume``.
