@@ -15,21 +15,13 @@ proc usage {} {
     exit 2
 }
 
-# Settings of a record from its "# search" line
+# Settings of a record from its "# search" line, which must name the space
 proc record_settings {path} {
-    if {![file readable $path]} {
-        error "can't read the record $path"
+    set settings [evaluate::record_settings $path]
+    if {[catch {dict size $settings}] || ![dict exists $settings space]} {
+        error "$path: the settings line is not a list of names and values with the space"
     }
-    foreach line [split [spice::slurp $path] \n] {
-        if {[string match "# search *" $line]} {
-            set settings [string range $line 9 end]
-            if {[catch {dict size $settings}] || ![dict exists $settings space]} {
-                error "$path: the settings line is not a list of names and values with the space"
-            }
-            return $settings
-        }
-    }
-    error "$path has no settings line"
+    return $settings
 }
 
 proc bias_of {space design} {

@@ -512,6 +512,20 @@ proc ::evaluate::record_rows {name points results state} {
     return $rows
 }
 
+# The settings of a sizing record, as its "# search" line gives them. A
+# record without one fails, with what it is needed for after the reason.
+proc ::evaluate::record_settings {path {needed ""}} {
+    if {![file readable $path]} {
+        error "can't read the record $path"
+    }
+    foreach line [split [spice::slurp $path] \n] {
+        if {[string match "# search *" $line]} {
+            return [string range $line 9 end]
+        }
+    }
+    error "$path has no settings line$needed"
+}
+
 # The record read back for a resumed search, as {point result state} in the
 # order of evaluation. Each point is scored again from its figures against
 # base, and a recorded F or verdict that the figures do not give again stops
