@@ -81,12 +81,33 @@ proc show {entries {scoring target}} {
         puts [format "  %d. %s bias, F %.1f uW: %s" [incr number] [dict get $entry bias] [dict get $result F] \
             [optimise::describe [dict get $entry point]]]
         puts "     [binding $result]"
+        if {$scoring eq "bare"} {
+            set broken [lmap {row corner} [dict get $result broken_at] {string cat "$row at $corner"}]
+            puts "     specification's limits: [expr {[llength $broken] ? "missed, [join $broken {, }]" : "met"}]"
+        }
         if {$scoring ne "target"} {
             foreach line [distances $result [dict get $entry targets]] {
                 puts "     $line"
             }
         }
     }
+}
+
+# Every point under one scoring, those that meet it first, then the least F
+proc nearest {scoring entries} {
+    return [lsort -command [list apply {{scoring a b} {
+        optimise::compare [dict get $a $scoring] [dict get $b $scoring]
+    }} $scoring] $entries]
+}
+
+# The specification's limits with every guard band at zero. The speed limit
+# f_ff_max stays the guard file's, since it is the counter's ceiling and not
+# a band of a row.
+proc unguarded {base} {
+    foreach band {guard_ratio guard_residual_c guard_resolution_c guard_step} {
+        dict set base $band 0
+    }
+    return $base
 }
 
 # The points that meet one scoring, least F first
@@ -159,7 +180,8 @@ proc main {arguments} {
             set figures [dict get $result figures]
             lappend entries [dict create bias $bias point $point targets $targets \
                 target [evaluate::score $figures [evaluate::point $targeted $point] $space] \
-                limits [evaluate::score $figures [evaluate::point $guarded $point] $space]]
+                limits [evaluate::score $figures [evaluate::point $guarded $point] $space] \
+                bare [evaluate::score $figures [evaluate::point [unguarded $guarded] $point] $space]]
         }
     }
 
@@ -176,7 +198,16 @@ proc main {arguments} {
         puts "No point meets the design target. Best by F meeting the guarded limits:"
         show [lrange $limited 0 $picked-1] limits
     } else {
-        puts "No point meets the design target or the guarded limits."
+        # The specification's limits alone, which the extracted ring's
+        # mismatch samples then check in place of the guard bands
+        set bare [by_F bare $entries]
+        puts "No point meets the design target or the guarded limits.\
+            [llength $bare] of [llength $entries] meet the specification's limits without guard bands."
+        puts "Nearest by F against the specification's limits without guard bands, those meeting them first:"
+        show [lrange [nearest bare [lmap entry $entries {
+            if {[dict get $entry bare F] == Inf} continue
+            set entry
+        }]] 0 $picked-1] bare
     }
 
     # The best of all points against the target: a feasible point first, then the least F

@@ -117,8 +117,93 @@ test study-fallback-none {no point meets even the guarded limits} -body {
     write_lines [file join $scratch strict-split.txt] {guard_ratio 0.5 guard_residual_c 0.2 guard_resolution_c 0.05
         guard_step 4 f_ff_max 1.4e9}
 } -match glob -result "*0 of 7 points meet the design target, 0 the guarded limits
-No point meets the design target or the guarded limits.
-Best of all points against the design target: split bias, F * uW: *"
+No point meets the design target or the guarded limits. 6 of 7 meet the specification's limits without guard bands.
+Nearest by F against the specification's limits without guard bands, those meeting them first:
+*Best of all points against the design target: split bias, F * uW: *"
+
+# Where no point meets even the guarded limits, the five nearest points
+# against the specification's limits with every band at zero: those that meet
+# them by F, then the rest by F. The mixed record's points all meet them; a
+# figure moved just past a limit is scored again as the record's own run
+# would have scored it, so that the record still reads back.
+
+proc rescored {record name row column value} {
+    global root
+    set path [edited $record $name $row $column $value]
+    set settings [evaluate::record_settings $path]
+    set space [dict get $settings space]
+    set bias [string range $space 5 end]
+    set base [evaluate::sizing_base [evaluate::space_base $space [point::read [file join $root design sensor.point]]] \
+        [dict get $settings guards] $bias {}]
+    set lines [lines $path]
+    set columns [evaluate::record_columns $space]
+    set index [expr {3 + $row}]
+    set cells [split [lindex $lines $index] ,]
+    set point [dict create]
+    set figures [dict create]
+    foreach column $columns value $cells {
+        if {$column in [dict keys [evaluate::space $space]]} {
+            dict set point $column $value
+        } elseif {$column ni {state F feasible conversion_uw}} {
+            dict set figures $column $value
+        }
+    }
+    set result [evaluate::score $figures [evaluate::point $base $point] $space]
+    lset cells [lsearch $columns F] [dict get $result F]
+    lset cells [lsearch $columns feasible] [dict get $result feasible]
+    return [write_lines $path [lreplace $lines $index $index [join $cells ,]]]
+}
+
+set strict [list --target-ratio 1.3 --guards [file join $scratch strict-%s.txt]]
+write_lines [file join $scratch strict-mixed.txt] {guard_ratio 0.5 guard_residual_c 0.2 guard_resolution_c 0.05
+    guard_step 4 f_ff_max 1.4e9}
+
+test study-nearest {the five nearest points against the specification's limits, least F first} -body {
+    set output [pick $mixed {*}$strict]
+    list [listed $output] [lrange [split $output \n] 2 7]
+} -result [list {mixed 101.8 mixed 116.8 mixed 128.8 mixed 141.8 mixed 146.8} [list \
+    "No point meets the design target or the guarded limits. 5 of 5 meet the specification's limits without guard bands." \
+    "Nearest by F against the specification's limits without guard bands, those meeting them first:" \
+    "  1. mixed bias, F 101.8 uW: S 5, fn 1, fp 1, Ln 0.5, Lp 0.15, fh 3, Lh 0.5, ff 6, Lf 0.5, La 14, Lb 4, Lc 4, Ld 2" \
+    "     ratio 1.21 at tt, residual 1.22 C at fs, resolution 0.31 C per count at tt, count step 72 at tt, f(0 C) 0.6 GHz at ff" \
+    "     specification's limits: met" \
+    "     ratio 1.21 at tt against 1.3: 0.09 short"]]
+
+test study-nearest-order {the rows in the other order list the same points} -body {
+    set lines [lines $mixed]
+    set reversed [write_lines [file join $scratch nearest-reversed.csv] \
+        [concat [lrange $lines 0 2] [lreverse [lrange $lines 3 end]]]]
+    listed [pick $reversed {*}$strict]
+} -result {mixed 101.8 mixed 116.8 mixed 128.8 mixed 141.8 mixed 146.8}
+
+# The point at Ld 2 (row 2, least F) at each limit stays first, and just past
+# it drops behind the four that meet them, with the row it misses named
+test study-nearest-edges {the least-F point exactly at each limit, and just past it} -body {
+    lmap {column at past} {f_ratio_sf 1.15 1.1499 residual_c_fs 1.5 1.5001 resolution_c_tt 0.5 0.5001} {
+        set output [pick [rescored $mixed at-$column.csv 2 $column $at] {*}$strict]
+        set first [lrange [listed $output] 0 1]
+        set output [pick [rescored $mixed past-$column.csv 2 $column $past] {*}$strict]
+        list $first [regexp -inline -line {^No point .*$} $output] [lrange [listed $output] 0 8] \
+            [regexp -inline -line {missed, .*$} $output]
+    }
+} -result [list \
+    [list {mixed 101.8} {{No point meets the design target or the guarded limits. 4 of 5 meet the specification's limits without guard bands.}} \
+        {mixed 116.8 mixed 128.8 mixed 141.8 mixed 146.8 mixed} {{missed, frequency_ratio at sf}}] \
+    [list {mixed 101.8} {{No point meets the design target or the guarded limits. 4 of 5 meet the specification's limits without guard bands.}} \
+        {mixed 116.8 mixed 128.8 mixed 141.8 mixed 146.8 mixed} {{missed, fit_residual at fs}}] \
+    [list {mixed 101.8} {{No point meets the design target or the guarded limits. 4 of 5 meet the specification's limits without guard bands.}} \
+        {mixed 116.8 mixed 128.8 mixed 141.8 mixed 146.8 mixed} {{missed, resolution at tt}}]]
+
+# Two points past a limit, in both orders of F: the one with the smaller
+# penalised F comes first among those that miss
+test study-nearest-missing-order {two points past the limits are listed after those that meet them, the lesser F first} -body {
+    set once [rescored $mixed two-a.csv 0 residual_c_fs 1.6]
+    set twice [rescored $once two-b.csv 2 residual_c_fs 2.5]
+    set output [pick $twice {*}$strict]
+    set swapped [rescored [rescored $mixed two-c.csv 0 residual_c_fs 2.5] two-d.csv 2 residual_c_fs 1.6]
+    set other [pick $swapped {*}$strict]
+    list [regexp -all -inline -line {^  \d\. .*Ld \d$} $output] [regexp -all -inline -line {^  \d\. .*Ld \d$} $other]
+} -match glob -result {{{*1. mixed bias, F 116.8*Ld 4} {*2. mixed bias, F 141.8*Ld 1} {*3. mixed bias, F 146.8*Ld 1} {*4. mixed bias, F *Ld 1} {*5. mixed bias, F *Ld 2}} {{*1. mixed bias, F 116.8*Ld 4} {*2. mixed bias, F 141.8*Ld 1} {*3. mixed bias, F 146.8*Ld 1} {*4. mixed bias, F *Ld 2} {*5. mixed bias, F *Ld 1}}}
 
 # Guard bands and targets given against the records' own
 
