@@ -943,9 +943,9 @@ which reads ``guards-split.txt`` for the split search and ``guards-mixed.txt`` f
     tclsh benches/study_pick.tcl runs/sizing-split.csv runs/sizing-mixed.csv \
         --target-ratio 1.2 --target-residual 1.2 --target-resolution 0.4
 
-prints the five points with the least F that meet the target, each with its bias, its variables, F and the worst figure of every row with its corner. Where no point meets the target, it prints the five with the least F that meet the guarded limits, each with the distance of every target row from its target, and then the best point of all against the target (the least penalised F) with the same distances. The records need the state column and settings line of a resumable run, so ``runs/optimise-split.csv`` of commit 5d3306c, which has neither, is not read.
+prints the five points with the least F that meet the target, each with its bias, its variables, F and the worst figure of every row with its corner. Where no point meets the target, it prints the five with the least F that meet the guarded limits, each with the distance of every target row from its target, and then the best point of all against the target (the least penalised F) with the same distances. Where no point meets the guarded limits either, it scores every point a third time against the specification's limits with every guard band at zero (f_ff_max stays the guard file's, since it is the counter's ceiling and not a band), says how many meet them, and prints the five nearest: those that meet them by F, then the rest by their penalised F, each with the rows it misses and its distances from the target. These are the points that the study confirms on the extracted ring, whose mismatch samples then stand in for the guard bands. The records need the state column and settings line of a resumable run, so ``runs/optimise-split.csv`` of commit 5d3306c, which has neither, is not read.
 
-``tests/study.test`` runs the script on two hand-made records in ``tests/cases/study/``, seven split points (one of them failed) and five mixed ones, each scored against a made-up guard file of its bias. It covers the best five in both orders of the records and of their rows, a point exactly at each target and the same point just past each one, the fall-back to the guarded limits with its distances, guard files and targets given in place of a record's own, and a missing, garbled, rescored or settings-less record, a missing guard file or key and a target out of range, each of which fails. ``tests/evaluate.test`` covers the targets at and just past their bounds and ranges (evaluate-target-*), the guard files (evaluate-guards-*, evaluate-sizing-base), and records made with and without the new options resumed with and without them through ``bin/dawnring`` (evaluate-study-*). ``tests/guard.test`` reads back a file that ``--write`` made and checks that a failed run writes none (guard-write*).
+``tests/study.test`` runs the script on two hand-made records in ``tests/cases/study/``, seven split points (one of them failed) and five mixed ones, each scored against a made-up guard file of its bias. It covers the best five in both orders of the records and of their rows, a point exactly at each target and the same point just past each one, the fall-back to the guarded limits with its distances, the five nearest points against the bare limits with the rows in both orders, the least-F point exactly at each bare limit and just past it, and two points past a limit in both orders of their F (study-nearest*; a figure moved past a limit is scored again as the record's own run would have scored it, so that the record still reads back), guard files and targets given in place of a record's own, and a missing, garbled, rescored or settings-less record, a missing guard file or key and a target out of range, each of which fails. ``tests/evaluate.test`` covers the targets at and just past their bounds and ranges (evaluate-target-*), the guard files (evaluate-guards-*, evaluate-sizing-base), and records made with and without the new options resumed with and without them through ``bin/dawnring`` (evaluate-study-*). ``tests/guard.test`` reads back a file that ``--write`` made and checks that a failed run writes none (guard-write*).
 
 The sizing study of revision 3 (Sizing study of revision 3, below) is the first run of these options and the script on figures of a sizing run, with guard files written from samples of each bias.
 
