@@ -26,8 +26,8 @@ proc record_settings {path} {
 
 proc bias_of {space design} {
     switch -- $space {
-        full_split {return split}
-        full_mixed {return mixed}
+        full_split - wide_split {return split}
+        full_mixed - wide_mixed {return mixed}
         default {return [dict get $design bias]}
     }
 }

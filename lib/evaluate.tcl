@@ -136,6 +136,13 @@ proc ::evaluate::space {name} {
             # The same with the mixed bias's Lc and Ld
             return [varied [point::grid split mixed]]
         }
+        wide_split {
+            # The widened grid (point::wide_grid), one space for each bias
+            return [varied [point::wide_grid split]]
+        }
+        wide_mixed {
+            return [varied [point::wide_grid mixed]]
+        }
         ring_grid {
             # Sixty plain rings at fp 1 and S 5, swept once for the proof test
             return [dict create fn {1 2 3 4} Ln {0.5 0.75 1.0 1.25 1.5} Lp {0.15 0.25 0.5}]
@@ -157,17 +164,20 @@ proc ::evaluate::varied {grid} {
 }
 
 proc ::evaluate::unknown_space {name} {
-    error "evaluate: unknown space '$name' (full, full_split, full_mixed, ring_grid or split_grid)"
+    error "evaluate: unknown space '$name' (full, full_split, full_mixed, wide_split, wide_mixed, ring_grid or split_grid)"
 }
 
-# The space of the full grid that holds one bias topology. The bias is never
-# a variable of a search (design review R21), so each topology is searched in
-# a space of its own.
-proc ::evaluate::bias_space {bias} {
+# The space of the full or the widened grid that holds one bias topology.
+# The bias is never a variable of a search (design review R21), so each
+# topology is searched in a space of its own.
+proc ::evaluate::bias_space {bias {grid full}} {
     if {$bias ni [point::biases]} {
         error "evaluate: bias '$bias' is neither [join [point::biases] { nor }]"
     }
-    return full_$bias
+    if {$grid ni {full wide}} {
+        error "evaluate: grid '$grid' is neither full nor wide"
+    }
+    return ${grid}_$bias
 }
 
 # The point that a space's variables are set on. The ring grid was recorded
@@ -178,10 +188,10 @@ proc ::evaluate::space_base {name base} {
         full - split_grid {
             return $base
         }
-        full_split {
+        full_split - wide_split {
             return [dict replace [dict remove $base Lc Ld] bias split]
         }
-        full_mixed {
+        full_mixed - wide_mixed {
             # Lc and Ld come from the search's variables
             return [dict replace [dict remove $base Lc Ld] bias mixed]
         }
@@ -201,7 +211,7 @@ proc ::evaluate::space_base {name base} {
 # recorded at tt, with only f(ff, 0 C) taken from ff.
 proc ::evaluate::corners {name} {
     switch -- $name {
-        full - full_split - full_mixed - split_grid {
+        full - full_split - full_mixed - wide_split - wide_mixed - split_grid {
             return {tt ss ff sf fs}
         }
         ring_grid {

@@ -32,6 +32,14 @@ namespace eval ::point {
             wn {0.42} \
             wp {0.84}]]
 
+    # The split grid widened past the edges where the revision-3 study's best
+    # points sat, for a search of its own. A point may take these values,
+    # while grid and the full spaces keep the revision-3 ones, so that a
+    # record of those spaces still replays over the same space.
+    variable widened [dict create \
+        S {3 5 7 9} \
+        fh {1 2 3 4 5 6}]
+
     # Bias topologies of the starved ring and the lengths each one adds: the
     # mixed bias's PMOS beside the held-on NMOS (Lc) and NMOS beside the
     # held-on PMOS (Ld)
@@ -78,6 +86,12 @@ proc ::point::grid {{topology split} {bias split}} {
         return [dict get $grids $topology]
     }
     return [dict merge [dict get $grids $topology] [dict get $biases $bias]]
+}
+
+# The starved ring's grid with the widened values
+proc ::point::wide_grid {{bias split}} {
+    variable widened
+    return [dict merge [grid split $bias] $widened]
 }
 
 proc ::point::keys {{topology split} {bias split}} {
@@ -181,7 +195,7 @@ proc ::point::parse {text {source "point"}} {
         if {![dict exists $biases $bias]} {
             error "$source: bias = '$bias' is neither [join [dict keys $biases] { nor }]"
         }
-        set grid [grid $topology $bias]
+        set grid [wide_grid $bias]
         foreach key $extras {
             if {$key ne "bias" && [dict exists $point $key] && ![dict exists $grid $key]} {
                 error "$source: $key is given, but the $bias bias has no $key"

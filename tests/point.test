@@ -51,14 +51,15 @@ test point-not-finite {NaN, Inf and hex are not numbers} -body {
     }
 } -result {{point: S = 'NaN' is not a number} {point: S = 'Inf' is not a number} {point: S = '0x7' is not a number}}
 
-# Just below the lowest and just above the highest value of each variable
+# Just below the lowest and just above the highest value that a point may
+# take, the widened grid's for S and fh
 set edges {
-    S 4 11
+    S 2 11
     fn 0 5
     fp 0 3
     Ln 0.29 0.76
     Lp 0.14 0.26
-    fh 0 5
+    fh 0 7
     Lh 0.34 2.01
     ff 1 9
     Lf 0.49 1.01
@@ -75,11 +76,11 @@ test point-edges-cover {the edge cases cover every variable of the split grid} -
 } -result 1
 
 foreach {key below above} $edges {
-    test point-below-$key "$key $below, just below the split grid" -body {
+    test point-below-$key "$key $below, just below what a split point may take" -body {
         point::parse [with $good $key $below]
     } -returnCodes error -match glob -result "*$key = $below is off the grid*"
 
-    test point-above-$key "$key $above, just above the split grid" -body {
+    test point-above-$key "$key $above, just above what a split point may take" -body {
         point::parse [with $good $key $above]
     } -returnCodes error -match glob -result "*$key = $above is off the grid*"
 }
