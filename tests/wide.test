@@ -35,7 +35,7 @@ test wide-full-unchanged {the full spaces and point::grid keep the revision-3 gr
         [lmap space {full full_split full_mixed} {optimise::space_size [evaluate::space $space]}]
 } -result {1 1 1 {5 7 9} {1 2 3 4} {1920000 1920000 48000000}}
 
-# full_split is the full space of the same bias as wide_split
+# The full space of a wide space's bias (full_split for wide_split)
 proc full_of {space} {
     return [string map {wide full} $space]
 }
@@ -85,7 +85,8 @@ test wide-parse {S 3 and fh 5 and 6 parse, in the grid's spelling} -body {
     }
 } -result {3 3 5 6}
 
-# S 2 and fh 7 lie just past the widened grid, S 1 and fh 0 further out
+# S 2, S 11, fh 0 and fh 7 lie just past the widened grid, S 1 further out
+# and S 4 between two of its values
 test wide-parse-past {S and fh just past the widened grid, and between its values} -body {
     lmap {key value} {S 1 S 2 S 4 S 11 fh 0 fh 7} {
         catch {point::parse [with $point_text $key $value]} message
