@@ -566,15 +566,15 @@ The scoring and proof tests (``tests/evaluate.test``, ``tests/optimise.test``, `
 
 An evaluation (``lib/evaluate.tcl``) is a child process, ``bin/dawnring evaluate POINT FOLDER --space SPACE [--jobs N]``. In schematic mode it writes its point's netlists. In extracted mode it draws every cell at the point with Magic (``layout/build.tcl``) and extracts the ring and the TSPC with resistance and capacitance by ``signoff extract``, pointed at the evaluation's own layout through the ``build`` entry of ``[vars]`` in ``signoff/sensor.toml``, so that the optimiser sees the same parasitics as sign-off. It then runs the whole of ``benches/ring.sp`` with its post script at each corner of its space, each corner in a run folder of its own with one ngspice thread, up to ``--jobs`` corners at once, and the ff run also gives f(ff, 0 C). ``lib/pool.tcl`` runs up to ``-j N`` points at once. A schematic evaluation at the five corners takes about 83 s of one core (the split grid's sweep below). At the carried split ring an extracted evaluation took 132 s on two cores with ``--jobs 2`` (218 core-seconds), and it gave the figures of ``signoff sim signoff/sensor.toml ring`` on the tree of 591376f to every printed digit at all five corners (f(0 C) 202.51 MHz, ratio 1.1851 and residual 0.32 C at tt, ratio 1.1249 and residual 2.41 C at sf). Magic's own extraction with ``extresist``, flattened first, gave 171.0 MHz at tt and 0 C instead, with 20 % more capacitance in the ring (123.0 fF against 102.9 fF), and was not taken.
 
-The optimiser knows five spaces. ``full`` is the split bias's variables of the revision-3 grid, 1,920,000 points, on the design point's own bias, and ``full_split`` and ``full_mixed`` are the grid of each bias (below). ``ring_grid`` and ``split_grid`` are the recorded grids of the proof below. ``evaluate::space_base`` turns each point of the ring grid into a plain ring (``topology plain``, S 5, fp 1) that keeps the design point's guard bands, ``f_ff_max`` and ``etail_fj``, so that the recorded table is scored and simulated again as it was swept. The ring grid was recorded at tt with only the cold pass at ff, so it is judged at tt alone, and its evaluations run the bench at tt and ff. The corners belong to the space (``evaluate::corners``), and a figure missing at one of them is an error, never a corner skipped.
+The optimiser knows seven spaces. ``full`` is the split bias's variables of the revision-3 grid, 1,920,000 points, on the design point's own bias, and ``full_split`` and ``full_mixed`` are the grid of each bias (below). ``wide_split`` and ``wide_mixed`` are the same grids with S also 3 and fh also 5 and 6, for the sizing study's widened run (Sizing study of revision 3, below); they hold 3,840,000 and 96,000,000 points, and ``--space wide --bias BIAS`` names them. A design point may take the widened values, while ``point::grid`` and the full spaces keep the revision-3 grid, so the records of the full spaces resume as before (``tests/wide.test``). ``ring_grid`` and ``split_grid`` are the recorded grids of the proof below. ``evaluate::space_base`` turns each point of the ring grid into a plain ring (``topology plain``, S 5, fp 1) that keeps the design point's guard bands, ``f_ff_max`` and ``etail_fj``, so that the recorded table is scored and simulated again as it was swept. The ring grid was recorded at tt with only the cold pass at ff, so it is judged at tt alone, and its evaluations run the bench at tt and ff. The corners belong to the space (``evaluate::corners``), and a figure missing at one of them is an error, never a corner skipped.
 
 .. list-table::
    :header-rows: 1
 
    * - Command
      - Does
-   * - ``bin/dawnring optimise [-j N] [--seed N] [--budget N] [--space full|full_split|full_mixed|ring_grid|split_grid] [--bias split|mixed|both] [--mode schematic|estimated|extracted] [--target-ratio R] [--target-residual C] [--target-resolution C] [--guards PATTERN] [--out CSV [--resume]] [--write]``
-     - Searches the grid, printing one line after each batch of evaluations with the restarts so far, the evaluations done of the budget and the best point so far. ``--bias`` searches the full grid of one bias or of each (below). The targets and ``--guards`` set the limits of the study (Design targets and guard bands of each bias, below). ``--out`` records every evaluated point, and ``--resume`` carries a stopped run on from its record. ``--write`` sets the variables in ``design/sensor.point`` and only for a feasible best point.
+   * - ``bin/dawnring optimise [-j N] [--seed N] [--budget N] [--space full|full_split|full_mixed|wide|ring_grid|split_grid] [--bias split|mixed|both] [--mode schematic|estimated|extracted] [--target-ratio R] [--target-residual C] [--target-resolution C] [--guards PATTERN] [--out CSV [--resume]] [--write]``
+     - Searches the grid, printing one line after each batch of evaluations with the restarts so far, the evaluations done of the budget and the best point so far. ``--bias`` searches the full grid of one bias or of each (below), or with ``--space wide`` the widened grid, which takes no search without ``--bias``. The targets and ``--guards`` set the limits of the study (Design targets and guard bands of each bias, below). ``--out`` records every evaluated point, and ``--resume`` carries a stopped run on from its record. ``--write`` sets the variables in ``design/sensor.point`` and only for a feasible best point.
    * - ``bin/dawnring sweep [-j N] [--space ring_grid|split_grid] [--mode schematic|estimated|extracted] --out CSV``
      - Evaluates every point of a space and writes the figures of every simulated corner with the command and commit, then prints the count of feasible points and the optimum.
    * - ``make bench-optimiser``
