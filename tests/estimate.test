@@ -158,13 +158,15 @@ test estimate-capacitors-no-ends {a cell without .ends} -body {
 } -returnCodes error -result "estimate: the cell has no .ends"
 
 test estimate-lengths-fold {the middle node climbs between the rows, so it is longer on metal2 than a stage output} -body {
+    # The lower row holds (S - 1) / 2 stages, so the next output climbs
     set lengths [estimate::lengths $base]
-    expr {[dict get $lengths s4 kind] eq "middle"
-        && [dict get $lengths s4 metal2] > [dict get $lengths s2 metal2] + 3.0}
+    set middle s[expr {([dict get $base S] - 1) / 2 + 1}]
+    expr {[dict get $lengths $middle kind] eq "middle" && [dict get $lengths s2 kind] eq "stage_output"
+        && [dict get $lengths $middle metal2] > [dict get $lengths s2 metal2] + 3.0}
 } -result 1
 
 test estimate-lengths-mixed {the mixed bias's vbp bus runs on past the held-on NMOS to the far end of the PMOS at Lc} -body {
-    set split [estimate::lengths $base]
+    set split [estimate::lengths [dict replace [dict remove $base Lc Ld] bias split]]
     set mixed [estimate::lengths [dict merge $base {bias mixed Lc 4 Ld 1}]]
     set longer [expr {[dict get $mixed vbp metal1] - [dict get $split vbp metal1]}]
     # The La gate and the Lc gate, three columns and the 0.30 um gap at least
@@ -173,8 +175,8 @@ test estimate-lengths-mixed {the mixed bias's vbp bus runs on past the held-on N
 } -result {1 1}
 
 test estimate-main-mixed {a mixed point's estimated netlists: the mixed bias cell with its two devices, placed by the ring} -body {
-    set point_file [makeFile "[spice::slurp [file join $root design sensor.point]]\n" mixed.point]
-    set text [regsub -line {^bias .*$} [spice::slurp $point_file] "bias mixed\nLc 4\nLd 1"]
+    set text [regsub -all -line {^L[cd] .*\n} [spice::slurp [file join $root design sensor.point]] ""]
+    set text [regsub -line {^bias .*$} $text "bias mixed\nLc 4\nLd 1"]
     set point_file [makeFile $text mixed.point]
     set folder [file join $root build tests estimate mixed]
     set cells [estimate::main $point_file $folder]
@@ -199,12 +201,14 @@ test estimate-folder-prefix {a sibling folder whose name starts with build} -bod
 
 # The estimated mode at the design point against the committed extracted
 # figures of the ring at tt, within the hold's tolerances (bow included),
-# so that a model left behind by the drawing fails here
+# so that a model left behind by the drawing fails here. The figures are
+# those of the design point's own drawn ring, so they must be collected
+# again whenever the point moves.
 
-test estimate-hold-tt {estimated ring at tt against runs/ring-corners.csv} -body {
+test estimate-hold-tt {estimated ring at tt against runs/ring-mixed-corners.csv} -body {
     set folder [file join [temporaryDirectory] hold_tt]
     set figures [evaluate::run [file join $root design sensor.point] $folder tt estimated 1]
-    set row [hold::csv_row [file join $root runs ring-corners.csv] tt]
+    set row [hold::csv_row [file join $root runs ring-mixed-corners.csv] tt]
     set extracted [dict create]
     foreach t {0 25 50 75 100} {
         dict set extracted f_t${t}_tt [dict get $row f_t$t]
