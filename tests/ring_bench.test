@@ -1,5 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] setup.tcl]
 package require dawnring::spice
+package require dawnring::point
 
 # The ring bench's own measurement, run on stand-in cells whose answers are known
 proc bench_on {cells {seed ""}} {
@@ -79,7 +80,7 @@ test ring-bench-edges-schematic {bit-0 rises from the deck and from its waveform
     }
     lappend cold "print power_uw" "print power_uw\nset wr_singlescale\nwrdata $waves v(bit0) v(ring_out)"
     set body [string map $cold [spice::body [file join $root benches ring.sp]]]
-    set cells [lmap cell {ring ring_nand ring_inv_f1 ring_buffer ring_bias_split tspc_toggle} {
+    set cells [lmap cell [point::ring_cells [point::read [file join $root design sensor.point]]] {
         file join $root cells $cell.spice
     }]
     set deck [spice::compose "ring bench at tt and 0 C, schematic cells" tt 1.8 $cells $body]
