@@ -269,8 +269,9 @@ test wide-evaluate-unknown {bin/dawnring evaluate refuses an unknown space befor
 
 test wide-evaluate {bin/dawnring evaluate at S 3 and fh 6 on each wide space writes the estimated cells and reaches ngspice at every corner} -body {
     set seen {}
+    set resized [regsub -all -line {^L[cd] .*\n} [with [with $point_text S 3] fh 6] ""]
     foreach {space bias} {wide_split split wide_mixed mixed} {
-        set text [with [with [with $point_text S 3] fh 6] bias $bias]
+        set text [with $resized bias $bias]
         if {$bias eq "mixed"} {
             append text "Lc 8\nLd 0.5\n"
         }
