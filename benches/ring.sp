@@ -65,7 +65,10 @@ foreach t 0 25 50 75 100 25
   let rises = 0
   while rises lt needed
     tran $&step $&stop
-    let high = v(ring_out) gt 0.5 * v(vdd)[0]
+    * Rises are counted at 0.9 V, the level of every measure below, so that a
+    * rise cut off by the end of a try between half the supply and 0.9 V is
+    * not counted when the supply is below 1.8 V
+    let high = v(ring_out) gt 0.9
     let last = length(high) - 1
     let before = length(high) - 2
     let edges = high[1,$&last] - high[0,$&before]

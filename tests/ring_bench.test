@@ -39,6 +39,19 @@ test ring-bench-power {supply power at 25 C in uW, positive} -body {
     near [spice::figure $figures power_uw] [expr {1.8 * 1.8 / 17964.0 * 1e6}] 1e-3
 } -result 1
 
+# Below 1.8 V half the supply lies under the 0.9 V at which every measure is
+# taken. The late stand-in's third rise crosses 0.855 V inside the first 4 ns
+# try and 0.9 V after it; counted at half the supply, that rise sent the deck
+# to time a third 0.9 V rise that the try did not hold, and ngspice printed
+# an error (make crossings at ff, 100 C and 1.71 V on the mixed ring).
+test ring-bench-low-supply {at 1.71 V a rise cut off between half the supply and 0.9 V is not counted} -body {
+    set body [spice::body [file join $root benches ring.sp]]
+    set deck [spice::compose "ring bench at 1.71 V" tt 1.71 [list [file join $root tests cases ring_standin_late.spice]] $body]
+    set log [spice::run [makeDirectory bench-late] $deck]
+    list [regexp -all -line {^Error} $log] [near [spice::figure [spice::figures $log] f_t0] 5.615e8 1e-3] \
+        [near [spice::figure [spice::figures $log] f_t100] [expr {5.615e8 * 0.9}] 1e-3]
+} -result {0 1 1}
+
 test ring-bench-dead {a ring that never starts gives no frequency} -body {
     bench_on ring_dead
 } -returnCodes error -match glob -result "*ring_out gave 0 of 16 rising edges*"
