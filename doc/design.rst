@@ -10,7 +10,7 @@ Every cell is drawn by our own Magic Tcl (``layout/leaf.tcl``) with paint, box a
 Design point
 ------------
 
-``design/sensor.point`` holds the point that the cells are drawn at, ``topology split`` and ``bias split`` with the carried ring of the topology study (split_s7_la7_ln0.5_fh2_ff6). It has not been through the sizing study. ``topology split`` is the starved ring of revision 2 and later, and ``bias`` names its bias topology, split or mixed. A mixed point also gives Lc and Ld.
+``design/sensor.point`` holds the point that the cells are drawn at, ``topology split`` and ``bias mixed`` with the five-stage mixed ring of the topology study (Sensor ring: topology study, The drawn mixed ring), which the sizing study of revision 3 chose after its extracted check (Sizing study of revision 3, below). Until then it held the carried split ring (S 7, fh 2, La 7 um, Lb 4 um, bias split), whose figures the older sections below still give where they say so. ``topology split`` is the starved ring of revision 2 and later, and ``bias`` names its bias topology, split or mixed. A mixed point also gives Lc and Ld.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +20,8 @@ Design point
      - Grid
      - Meaning
    * - S
-     - 7
-     - 5, 7, 9
+     - 5
+     - 5, 7, 9 (3 also in the widened grid)
      - Stages in the loop, the NAND and S - 1 starved stages
    * - fn, Ln
      - 1, 0.5 um
@@ -32,15 +32,15 @@ Design point
      - 1, 2; 0.15, 0.25 um
      - PMOS switch fingers (0.84 um wide) and length, the NAND's PMOS as well
    * - fh, Lh
-     - 2, 0.5 um
-     - 1 to 4; 0.35, 0.5, 1.0, 1.5, 2.0 um
+     - 3, 0.5 um
+     - 1 to 4 (5 and 6 also in the widened grid); 0.35, 0.5, 1.0, 1.5, 2.0 um
      - Header fingers per stage (0.84 um wide), and the length of the headers and of the vbp diode
    * - ff, Lf
      - 6, 0.5 um
      - 2, 4, 5, 6, 8; 0.5, 1.0 um
      - Footer fingers per stage (0.42 um wide), and the length of the footers and of the vbn diode
    * - La
-     - 7 um
+     - 14 um
      - 4, 5, 6, 7, 8, 10, 12, 14, 16, 20 um
      - Length of the NMOS held on in the vbp branch
    * - Lb
@@ -48,15 +48,15 @@ Design point
      - 1.0, 1.5, 2, 4, 8 um
      - Length of the PMOS held on in the vbn branch
    * - bias
-     - split
+     - mixed
      - split, mixed
      - Bias topology, and the bias cell that the ring places
    * - Lc
-     - none
+     - 4 um
      - 1.0, 1.5, 2, 4, 8 um (mixed only)
      - Length of the mixed bias's PMOS from vbp to ground, gate at ground (0.84 um wide)
    * - Ld
-     - none
+     - 1 um
      - 0.5, 1, 2, 4, 7 um (mixed only)
      - Length of the mixed bias's NMOS from VDD to vbn, gate at VDD (0.42 um wide)
    * - wn, wp, fa, fb
@@ -530,7 +530,7 @@ A descent ends after 20 iterations, counted whether or not they simulated anythi
 
 The objective is the conversion power at tt, estimated as the ring bench's supply power at 25 C plus E_tail x f(25 C). The bench runs its power figure at 25 C, not the 27 C of the specification, which changes the estimate by about 0.1 %. E_tail, the energy per ring cycle of the whole counter, TSPC bit 0 included, and the register, is kept in ``design/sensor.point`` as ``etail_fj``. It is 201.7 fJ, measured on the RC-extracted cells (see Counter energy below). The ring bench puts its TSPC on a supply of its own, so the ring's power holds the ring's buffer driving the TSPC's clock and E_tail holds the TSPC itself. At the drawn point F is 95.1 uW against the sensor bench's 93.9 uW at tt and 27 C (see Power against the optimiser's estimate). The ring's power is drawn from the bench's Vdd, which feeds the stages, the output buffer and both bias branches, since ``cells/ring.spice`` passes its vdd to ``ring_buffer`` and the bias cell. The constraints are the specification's rows for ratio, residual and falling count at each of the five corners (tt, ss, ff, sf and fs), resolution at tt as its row has it, and f(ff, 0 C) at most ``f_ff_max``. The limits are read from the locked limits file and narrowed by the guard bands below. Each row is judged at its worst corner, so a point whose residual breaks the limit in sf alone is infeasible. An infeasible point scores its power plus 1000 uW per unit of summed normalised violation, so the descent is led back toward the feasible region. A point whose evaluation failed is stored as infeasible with F = Inf.
 
-The guard bands are three sample sigmas of 100 mismatch samples at tt of the carried split ring in the estimated mode (Estimated mode, below), as the plan asks at the start of a sizing study. ``tclsh benches/estimated_samples.tcl build/est_samples --samples 100 -j 4`` at commit 9db1115 ran the samples (seed k for sample k in the kit's ``tt_mm`` section, as signoff's samples take them), and ``tclsh benches/guard.tcl --samples 100 build/est_samples`` read them. They are kept in ``design/sensor.point``. The wiring model of that run differs from the committed one only in the coupling's part for each switch finger, which gives the same coupling at the carried point's single finger, so the netlists were the same.
+The guard bands are three sample sigmas of 100 mismatch samples at tt of the carried split ring in the estimated mode (Estimated mode, below), as the plan asks at the start of a sizing study. ``tclsh benches/estimated_samples.tcl build/est_samples --samples 100 -j 4`` at commit 9db1115 ran the samples (seed k for sample k in the kit's ``tt_mm`` section, as signoff's samples take them), and ``tclsh benches/guard.tcl --samples 100 build/est_samples`` read them. They were kept in ``design/sensor.point`` until the mixed ring became the design point, which now holds that ring's own bands (Sizing study of revision 3, below). The wiring model of that run differs from the committed one only in the coupling's part for each switch finger, which gives the same coupling at the carried point's single finger, so the netlists were the same.
 
 .. list-table::
    :header-rows: 1
@@ -1131,7 +1131,7 @@ Its budget was 60 evaluations, which took 68 minutes on six cores (about 68 s an
 
 The two best points were run again on the extracted tiled ring at the five corners and over the 30 samples, with ``signoff sim signoff/sensor.toml ring -j 6`` in clones of commits 0c30df3 (best point) and 78981cd (second point, which adds only the record) whose ``design/sensor.point`` held the point (``make netlists`` and ``make build`` first). At the best point the ratio is met at every corner (least 1.205 at sf) and over the samples (1.250 to 1.289), the residual over the samples (0.56 to 1.05 C), and the count falls by at least 34 counts at the corners and 39 over the samples. It misses the residual at fs (1.667 C), the resolution at tt (0.538 C per count) and the resolution over the samples (0.518 to 0.606). Against the carried ring it meets the ratio, which the carried ring misses at sf, and it is nearer the residual and resolution limits, for about 26 uW more conversion power (F at the point, 121.0 against 95.1 uW). Its trim spread of 21.9 to 38.5 C reads against the carried ring's typical slope, which this point does not share. The second point (Lb 2 um), run the same way, gave the same picture: ratio 1.201 at sf and 1.246 to 1.287 over the samples, residual 1.725 C at fs and 0.56 to 0.97 C over the samples, resolution 0.549 at tt and 0.529 to 0.617 over the samples.
 
-The sizing row stays open (``dawnring:study:sizing`` in ``signoff/pending``). Of the three attempts that the plan asks for at the rows out of reach, two are recorded: this run of the grid, and the mixed bias of the topology study (*Sensor ring: topology study*, Second attempt), which met a worst-corner residual of 0.62 C with a ratio of 1.176 at the five corners on schematics but left samples over 1.5 C. Its ring is not drawn. The third attempt has not been made, and the chosen point was not drawn or signed off, so starved_tspc stays set at the carried ring.
+The sizing row stays open (``dawnring:study:sizing`` in ``signoff/pending``). Of the three attempts that the plan asks for at the rows out of reach, two are recorded: this run of the grid, and the mixed bias of the topology study (*Sensor ring: topology study*, Second attempt), which met a worst-corner residual of 0.62 C with a ratio of 1.176 at the five corners on schematics but left samples over 1.5 C. Its ring is not drawn. The third attempt had not been made then, and no point was drawn or signed off by that run. The sizing study of revision 3 (below) replaced this run; its chosen point is the design point now.
 
 Sizing study of revision 3
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
