@@ -1177,51 +1177,157 @@ So the guarded limits of the mixed bias are a ratio of 1.179 or more, a residual
 
 and the same with ``--bias mixed`` and ``runs/study/sizing-mixed.csv``. A search on one bias writes its record at the path that ``--out`` names, and the settings line of each record is the one that ``--bias both --budget 800 --out runs/study/sizing.csv`` gives that bias's search, so ``bin/dawnring optimise --bias both --budget 800 ... --out runs/study/sizing.csv --resume`` reads both records and carries both searches on. That was run once with ``--budget 26`` on copies of the first 13 rows of each record: it replayed both, simulated nothing, and printed each bias's best point and the choice between them. Both runs were started with ``--corner-jobs 2``, stopped after 8 and 6 evaluations, and carried on with ``--resume`` and ``--corner-jobs 5``, which the settings line does not hold, since at two corners a time most of the cores stood idle between a search's batches of one and two points. Together the two searches evaluated 2.4 points a minute on six cores (while a CI run held the other two) and about 3 on eight, 150 to 160 core-seconds a point against the 99 s of one evaluation at the carried point on a quiet core (Estimated mode). Each ngspice run shared its core with one or two others on average, and the grid's points differ from the carried ring.
 
-**Where the study stands.** The committed records (``runs/study/sizing-split.csv`` and ``runs/study/sizing-mixed.csv``) hold the first 229 evaluations of each bias's 400, copied from the clones while the runs went on, and a run resumes from them. ``tclsh benches/study_pick.tcl runs/study/sizing-split.csv runs/study/sizing-mixed.csv`` on those records prints no point that meets the design target and none that meets the guarded limits:
+**The whole budget.** Both runs were stopped after 268 split and 271 mixed evaluations, each on a whole row, and carried on in the same clones with ``--resume`` and the commands above until each had evaluated its 400 points. The records in ``runs/study/`` hold all 400 of each, and their first line is the command of the first start. 32 split and 38 mixed evaluations failed, every one at La 20 um, where ngspice found no operating point at ss ("timestep too small"). Those points are stored as failed with F = Inf, as the optimiser stores any failed run; the bench has no operating-point aid, and none was tried. ``tclsh benches/study_pick.tcl runs/study/sizing-split.csv runs/study/sizing-mixed.csv`` at commit b6e6359 reads both records back and prints:
 
-* **Best point against the target.** The least penalised point of both searches is the split point S 5, fn 2, fp 1, Ln 0.5 um, Lp 0.15 um, fh 4, Lh 0.5 um, ff 5, Lf 1.0 um, La 8 um, Lb 1.5 um (F 394.4 uW with its penalty, 168 uW of conversion power). It meets the residual target (1.194 C at fs), but its ratio is 1.117 at sf (0.083 short of 1.20, and short of the specification's 1.15 too), and its resolution is 0.463 C per count at tt (0.063 over 0.4).
-* **Best mixed point.** It is S 5, fn 1, fp 1, Ln 0.4 um, Lp 0.15 um, fh 3, Lh 0.35 um, ff 2, Lf 1.0 um, La 7 um, Lb 1.0 um, Lc 1.0 um, Ld 4 um (F 455.9 uW): ratio 1.103, residual 1.33 C, resolution 0.437 C per count.
-* **Each target row alone.** Of the points that ran, 38 split and 44 mixed points meet the ratio target, 7 and 6 the residual target, and 2 and 1 the resolution target. No point meets two of the three.
-* **The specification's limits without guard bands.** One point meets all of them in the estimated mode: the split point S 5, fn 1, fp 2, Ln 0.75 um, Lp 0.15 um, fh 3, Lh 1.0 um, ff 5, Lf 0.5 um, La 10 um, Lb 2 um. It meets them by the smallest of margins: ratio 1.191, residual 1.496 C, resolution 0.495 C per count, 112.4 uW. Drawn and extracted at the five corners (``runs/study/s5_fp2_la10.point``; ``bin/dawnring evaluate POINT FOLDER --mode extracted --jobs 2`` at commit ba0301e, figures in ``runs/study/s5_fp2_la10-extracted.txt``, no mismatch samples), it misses the residual. The frequency falls by 1.5 to 1.7 % and the ratios agree within 0.004, but the residual differs by 0.12 to 0.18 C at every corner:
+* **No point meets the design target, and none meets the guarded limits.** The split bias's guarded residual limit is below zero, and no mixed point comes within its guarded residual of 1.032 C with the other rows met.
+* **Each target row alone.** Of the points that ran, 55 split and 72 mixed points meet the ratio target, 19 and 11 the residual target, and 3 and 3 the resolution target. The six that reach 0.4 C per count at tt each leave a worst residual of 1.70 C or more, and the two of them nearest the residual limit (1.70 and 1.93 C, split rings at S 5 and fh 4) have ratios of 1.12 at sf. One point of each bias meets two targets, the ratio and the resolution, with worst residuals of 4.19 and 6.11 C.
+* **Best point against the target.** The least penalised point of both searches is the split point S 7, fn 1, fp 1, Ln 0.4 um, Lp 0.15 um, fh 3, Lh 0.5 um, ff 5, Lf 0.5 um, La 10 um, Lb 2 um (F 392.8 uW with its penalty, 126.2 uW of conversion power). It meets the residual target (1.163 C at fs), but its ratio is 1.151 at sf (0.049 short of 1.20) and its resolution 0.490 C per count at tt (0.090 over 0.4). The best mixed point against the target is S 5, fn 1, fp 1, Ln 0.4 um, fh 3, Lh 0.35 um, ff 2, Lf 1.0 um, La 7 um, Lb 1.0 um, Lc 1.0 um, Ld 4 um (F 455.9 uW): ratio 1.103, residual 1.33 C, resolution 0.437 C per count.
+* **The specification's limits without guard bands.** Two split points meet them in the estimated mode, both by small margins: S 5, fn 1, fp 2, Ln 0.75 um, fh 3, Lh 1.0 um, ff 5, Lf 0.5 um, La 10 um, Lb 2 um (112.4 uW; ratio 1.191, residual 1.496 C, 0.495 C per count) and the best point against the target above (126.2 uW; ratio 1.151, 0.490 C per count). No mixed point does. The five nearest points by F against these limits, those meeting them first, are the points that the study checks on the extracted ring (below).
 
-  .. list-table::
-     :header-rows: 1
+**Edges of the grid and the widened run.** When the searches stood at about 320 evaluations each, the best point against the target of each bias sat at S 5, the grid's fewest stages, and the best split point also at fh 4, its most header fingers (and both at Lp 0.15 um, the kit's shortest length, which cannot be widened). The split search's best point moved to S 7 and fh 3 in its last 30 evaluations; the mixed one's stayed at S 5. So the grid was widened by S 3 and by fh 5 and 6 (``wide_split`` and ``wide_mixed``, Spaces above), which draw DRC- and LVS-clean at S 3 with fh 6 on both biases (``signoff run signoff/sensor.toml --only drc,lvs -D schematics=build/cells`` on clones of commit 7eabf59 holding such points, not committed). A run of its own searched it with 60 evaluations a bias: ``bin/dawnring optimise --mode estimated --space wide --bias split --budget 60 --seed 1 --target-ratio 1.2 --target-residual 1.2 --target-resolution 0.4 --guards runs/study/guards-%s.point --out runs/study/sizing-wide-split.csv -j 2 --corner-jobs 5`` at commit 41116ac, and the same with ``--bias mixed`` into ``runs/study/sizing-wide-mixed.csv``. Of its 120 points, 24 are at S 3 and 14 at fh 5 or 6. None meets the target, the guarded limits or the specification's limits without guard bands. The three-stage rings run fast enough (0.433 C per count at tt at the best of them) but lose the ratio: it is 1.04 to 1.10 at sf at the six best S 3 points, against the 1.15 limit, and their residual is 1.6 C or more at fs. The best point against the target is that mixed S 3 ring (fn 4, Ln 0.4 um, fh 3, Lh 0.5 um, ff 8, Lf 1.0 um, La 10 um, Lb 2 um, Lc 2 um, Ld 7 um), at F 689.2 uW against 392.8 uW on the revision-3 grid. The estimated mode has not been held against extraction at S 3 or at fh 5 or 6, so these figures are the model's only. The widened run is a sixth of the main one, and it did not move the study's best point.
 
-     * - Corner
-       - f(0 C) (MHz), estimated / extracted
-       - Ratio
-       - Residual (C)
-       - Resolution (C per count)
-     * - tt
-       - 250.3 / 246.3
-       - 1.253 / 1.255
-       - 0.68 / 0.80
-       - 0.495 / 0.500
-     * - ss
-       - 214.6 / 211.4
-       - 1.219 / 1.222
-       - 0.78 / 0.64
-       - 0.649 / 0.654
-     * - ff
-       - 288.5 / 283.5
-       - 1.291 / 1.293
-       - 1.10 / 1.29
-       - 0.383 / 0.391
-     * - sf
-       - 252.1 / 248.0
-       - 1.191 / 1.195
-       - 0.50 / 0.62
-       - 0.617 / 0.621
-     * - fs
-       - 242.0 / 238.2
-       - 1.299 / 1.301
-       - 1.50 / 1.63
-       - 0.448 / 0.455
+**The extracted check.** Where no point meets the guarded limits, the study checks on the extracted ring the five nearest points against the specification's limits, whose mismatch samples then stand in for the guard bands. Each was drawn in a clone of commit 90902a7 whose ``design/sensor.point`` held it (``make netlists build``) and run with ``signoff sim signoff/sensor.toml ring --samples 100``, which runs the ring bench on the RC-extracted cells at the five corners and at 100 mismatch samples at tt (seeds 1 to 100). Beside them is the drawn mixed ring of the topology study (Sensor ring: topology study, The drawn mixed ring), which lies on the grid and which neither search reached: scored by the study, in the estimated mode, it gives F 357.0 uW against the target, less than the best point of either search, and it meets the specification's limits without guard bands (``bin/dawnring evaluate POINT FOLDER --mode estimated --space full_mixed`` at commit 90902a7 on its point with the mixed guard file's bands, scored by ``evaluate::score``). Its figures come from the same command on commit 40f75b1 with its point in ``design/sensor.point`` (``runs/study/ring-mixed_s5-100.csv``).
 
-  So after extraction its residual is 1.63 C at fs, over the 1.5 C limit, and its resolution at tt is 0.500 C per count, on the limit. The resolution is judged at tt only, as its row has it.
-* **Failed evaluations.** 19 split and 14 mixed evaluations failed, every one at La 20 um. At ss ngspice found no operating point ("timestep too small"), so those points are stored as failed with F = Inf, as the optimiser stores any failed run. The bench has no operating-point aid, such as a node set on the bias nodes, and none was tried.
+.. list-table::
+   :header-rows: 1
 
-So far no point meets two of the three target rows. None of the best five points that the study asks to be drawn and extracted exists yet, and neither does the chosen point, starved_tspc at it, or the crossings at it. Whether the best points sit at an edge of the grid is not judged on a part run. The run goes on from its records with the commands above and ``--resume``.
+   * - Point (Lp 0.15 um; lengths in um)
+     - Conversion power (uW)
+     - Least ratio over the corners
+     - Worst residual over the corners (C)
+     - Resolution at tt (C per count)
+     - Over the 100 samples: least ratio, worst residual (C), worst resolution
+     - Every ring row met after extraction
+   * - split: S 5, fn 1, fp 2, Ln 0.75, fh 3, Lh 1.0, ff 5, Lf 0.5, La 10, Lb 2
+     - 112.4 / 112.2
+     - 1.191 (sf) / 1.195 (sf)
+     - 1.50 (fs) / 1.63 (fs)
+     - 0.495 / 0.500
+     - 1.233, 1.09, 0.549
+     - no: residual at fs, resolution in 53 samples
+   * - split: S 7, fn 1, fp 1, Ln 0.4, fh 3, Lh 0.5, ff 5, Lf 0.5, La 10, Lb 2
+     - 126.2 / 127.4
+     - 1.151 (sf) / 1.154 (sf)
+     - 1.16 (fs) / 1.35 (fs)
+     - 0.490 / 0.481
+     - 1.188, 0.79, 0.535
+     - no: resolution in 10 samples
+   * - split: S 5, fn 1, fp 1, Ln 0.75, fh 3, Lh 1.0, ff 5, Lf 0.5, La 10, Lb 2
+     - 119.8 / 121.2
+     - 1.155 (sf) / 1.158 (sf)
+     - 1.51 (fs) / 1.42 (fs)
+     - 0.503 / 0.490
+     - 1.194, 1.29, 0.541
+     - no: resolution in 22 samples
+   * - split: S 7, fn 1, fp 1, Ln 0.4, fh 3, Lh 0.5, ff 5, Lf 0.5, La 8, Lb 2
+     - 138.4 / 139.8
+     - 1.129 (sf) / 1.132 (sf)
+     - 1.14 (fs) / 1.15 (sf)
+     - 0.495 / 0.483
+     - 1.157, 1.04, 0.578
+     - no: ratio at sf, resolution in 20 samples
+   * - split: S 5, fn 2, fp 1, Ln 0.5, fh 4, Lh 0.5, ff 5, Lf 1.0, La 10, Lb 1.5
+     - 154.1 / 156.0
+     - 1.137 (sf) / 1.139 (sf)
+     - 1.28 (fs) / 1.26 (fs)
+     - 0.455 / 0.444
+     - 1.178, 0.95, 0.469
+     - no: ratio at sf
+   * - mixed (the drawn mixed ring): S 5, fn 1, fp 1, Ln 0.5, fh 3, Lh 0.5, ff 6, Lf 0.5, La 14, Lb 4, Lc 4, Ld 1
+     - 111.5 / 112.5
+     - 1.187 (sf) / 1.190 (sf)
+     - 1.37 (fs) / 1.49 (fs)
+     - 0.439 / 0.433
+     - 1.210, 0.77, 0.481
+     - yes
+
+The first five rows are the nearest points in the order that ``benches/study_pick.tcl`` gives them, and the last is the drawn mixed ring. Each cell gives the estimated figure, then the extracted one, and the sample columns are the extracted ring's. The conversion power is F's: the ring bench's power at tt and 25 C plus the counter's 201.7 fJ a cycle at f(tt, 25 C).
+
+Only the drawn mixed ring meets every ring row after extraction, at the corners and over the 100 samples. Between the estimated mode and the extraction the least ratio moved by 0.002 to 0.004 and the resolution at tt by 0.013 C per count at most at all six points, while the worst residual moved by -0.09 to +0.19 C. Two of the five split points meet every row at the five corners after extraction and miss only the resolution over the samples, in 10 and 22 of the 100: at tt they sit at 0.481 and 0.490 C per count, and their worst samples reach 0.535 and 0.541 C per count. That is what the guard band of the resolution stands for, and a point that meets the limit without it is left with no room for mismatch. The first point misses the residual at fs (1.63 C, which its corner run at commit ba0301e gave to every printed digit, ``runs/study/s5_fp2_la10-extracted.txt``) and the resolution in 53 samples, the fourth the ratio at sf (1.132) and the resolution in 20 samples, and the fifth the ratio at sf alone (1.139). The split points' residual over the samples stays under 1.3 C at all five, so here it is the resolution and not the residual that the samples break. ``bin/dawnring collect`` gathered each run's figures into ``runs/study/ring-nearest1.csv`` to ``ring-nearest5.csv``, in the order of the table, and ``runs/study/ring-mixed_s5-100.csv``. The first line of each names its clone's commit with uncommitted changes, which are the point in ``design/sensor.point`` and, in the five nearest points' clones, the schematics in ``cells/`` that ``make netlists`` wrote from it.
+
+**The chosen point.** The mixed ring of the topology study is the only point of the check that meets every row after extraction at the five corners and over the 100 samples, so it is the chosen point, and ``design/sensor.point`` now holds it (commit 4e036fa): S 5, fn 1, fp 1, Ln 0.5 um, Lp 0.15 um, fh 3, Lh 0.5 um, ff 6, Lf 0.5 um, La 14 um, Lb 4 um, Lc 4 um and Ld 1 um on the mixed bias. Its guard bands and f_ff_max are those of its own 100 estimated samples (``runs/study/guards-mixed.point``), and its trim slope is the tt fit of its extracted ring, -0.4325 C per count. ``make optimise WRITE=--write`` did not write it: that command runs a search of its own and writes only a best point that is feasible under the guarded limits, and no point of the study is. Its values were put into ``design/sensor.point`` in that commit, and ``make netlists`` wrote the schematics in ``cells/`` again.
+
+It does not win on power. Its conversion power by F's formula is 111.5 uW in the estimated mode and 112.5 uW after extraction (55.1 uW of ring power at tt and 25 C, and 201.7 fJ a cycle of counter at 284.7 MHz), against 99.7 uW of the carried split ring after extraction (``runs/ring-corners.csv``), since it runs 31 % faster at tt and 25 C. The sensor bench gives 106.5 uW at tt and 27 C against the carried ring's 99.9 uW (the signoff runs at commits 4e036fa and 40f75b1), 6 uW under F at this point. F adds the ring bench's power at 25 C to the counter's energy a cycle from ``benches/etail.sp`` at 200 MHz times f(25 C); the sensor bench measures the whole sensor's supply while the window is open. Where the 6 uW go was not looked into. It wins because the carried ring misses five rows after extraction (the ratio and residual at sf, the residual of one sample, and the resolution at tt and over the samples) and no point of the search that was checked meets them all.
+
+Every row of the specification is met after extraction, at the corners in ``signoff run signoff/sensor.toml`` on a clone of commit 4e036fa, and over the samples there (30, seeds 1 to 30) and in ``signoff sim signoff/sensor.toml ring --samples 100`` on commit 40f75b1 with this point in ``design/sensor.point`` (``runs/study/ring-mixed_s5-100.csv``, collected by ``bin/dawnring collect``). The 30 samples of the signoff run are the first 30 of the 100, to every printed digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst over the five corners
+     - Worst over 30 samples (signoff run)
+     - Worst over 100 samples
+     - Least margin
+   * - count_falls
+     - at least 1 count
+     - 41 (ss)
+     - 51 (sample 5)
+     - 50 (sample 82)
+     - 40 counts
+   * - frequency_ratio
+     - at least 1.15
+     - 1.1905 (sf)
+     - 1.2120 (sample 5)
+     - 1.2097 (sample 37)
+     - 0.0405
+   * - fit_residual
+     - at most 1.5 C
+     - 1.4892 C (fs)
+     - 0.7593 C (sample 5)
+     - 0.7679 C (sample 82)
+     - 0.011 C
+   * - resolution
+     - at most 0.5 C per count
+     - 0.4329 (tt, its only corner)
+     - 0.4673 (sample 5)
+     - 0.4808 (sample 83)
+     - 0.019 C per count
+   * - count_fits
+     - at most 6553 counts
+     - 1415 (ff)
+     - 
+     - 
+     - 5138 counts
+   * - ring_edges_agree
+     - at most 1 %
+     - 0 %
+     - 0 %
+     - 0 %
+     - 1 %
+   * - power
+     - at most 250 uW
+     - 106.5 uW (tt, 27 C)
+     - 
+     - 
+     - 143.5 uW
+   * - area
+     - at most 4000 um2
+     - 2131.2 um2
+     - 
+     - 
+     - 1868.8 um2
+   * - edges_counted
+     - within 1 count
+     - +0.296 (sf, 0 C)
+     - 
+     - 
+     - 0.704 counts
+   * - edges_counted_fast
+     - within 1 count
+     - +0.288 (ff, 0 C)
+     - 
+     - 
+     - 0.712 counts
+
+The counter's rows (counter_fast, counter_hot, counter_slow and their loads, counter_settling at 9.48 ns against 11.8 ns) and the sensor's loads and hold states are met as before, since the counter and the register did not change. The stretch rows read a trim spread of 1.04 C over the 30 samples with the new slope and a supply error of -6.0 C for 10 mV at tt. DRC, LVS and PEX pass on all 14 cells, and all five planted faults are caught for their stated reasons: starved_tspc by edges_counted_fast at ff and 0 C (-6.62 counts), open_feedback by LVS of the ring, cut_spacing by DRC of ring_nand, and gradient_sign and highest_point by the optimiser's proof test. The residual at fs is met by 0.011 C only, the thinnest margin of the design.
+
+**starved_tspc at the chosen point.** It is caught at the chosen point in the signoff run above, so it was not set again. With its patch applied to a copy of commit 8c35eae (``make build netlists``), ``signoff sim signoff/sensor.toml sensor`` reads -6.62 counts at ff and 0 C (``--corner ff --at temp=0``) and +0.29 counts at tt and 27 C (``--corner tt --at temp=27``), so it misses edges where it must and counts within one count where it must not. In the sensor bench the mixed ring's window runs at 354.4 MHz at ff and 0 C (the signoff run above) against the folded carried ring's 263.6 MHz, and the fault loses more edges there (-6.62 against -5.72 counts).
+
+**Crossings at the chosen point.** ``make crossings`` at commit 8c35eae (``runs/crossings.csv``) met every row at every crossing but one: at ss and 0 C the resolution is 0.592 C per count, over the 0.5 C per count that its row sets at tt, since the ring runs at 249 MHz there against 299 MHz at tt. It is listed under ``dawnring:crossings`` in ``signoff/pending``. At ff, 100 C and 1.71 V the residual is 0.51 C, where the carried ring left 1.57 C, and the sensor's power is at most 128.5 uW (ff, 100 C, 1.8 V). The first run of it on the mixed ring stopped at that crossing: the ring bench counted a try's rises at half the supply (0.855 V) and timed them at 0.9 V, so a rise cut off between the two at the end of a try sent it to time an edge that the try did not hold, and ngspice printed an error. The bench now counts at 0.9 V, which changes nothing at 1.8 V, and ring-bench-low-supply in ``tests/ring_bench.test`` runs it at 1.71 V on a stand-in whose third rise is cut off that way (it fails without the change).
+
+**What stays open.** No point of the study meets the design target, and neither does the chosen ring after extraction: its least ratio is 1.190 (sf), its worst residual 1.489 C (fs) and its resolution 0.433 C per count at tt, against 1.20, 1.2 C and 0.4 C per count. The three attempts at the target are recorded in Sensor ring: topology study, The design target of the sizing study, and ``dawnring:study:sizing`` stays in ``signoff/pending`` with these figures. The chosen point was not found by the search: the estimated searches of 400 evaluations a bias did not reach it, and it was not written by ``--write``. A longer search, or a descent started from the chosen ring, has not been run, and neither have the samples of the check at the skewed corners.
 
 Ring drain
 ----------

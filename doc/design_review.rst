@@ -54,7 +54,7 @@ First review
      - medium
      - The constrained optimum sits on the binding limit, so about half of the mismatch samples fail.
      - Each constraint carries a guard band of three mismatch sigmas, and candidates run at all five corners and after extraction.
-     - The guard bands are the point's ``guard_*`` keys, three sigmas of the 30 samples of the RC-extracted split ring (signoff run on the tree of commit 591376f, read by ``benches/guard.tcl``), and ``tests/evaluate.test`` (evaluate-guard-*, evaluate-guard-edges) shows that a figure inside the specification but inside the band is infeasible. Every evaluation runs the whole ring bench at all five corners and judges each row at its worst corner (Sensor ring design notes, Optimiser). Running the candidates after extraction and over mismatch comes with the sizing study.
+     - The guard bands are the point's ``guard_*`` keys, three sigmas of the 30 samples of the RC-extracted split ring (signoff run on the tree of commit 591376f, read by ``benches/guard.tcl``), and ``tests/evaluate.test`` (``evaluate-guard-*``, evaluate-guard-edges) shows that a figure inside the specification but inside the band is infeasible. Every evaluation runs the whole ring bench at all five corners and judges each row at its worst corner (Sensor ring design notes, Optimiser). Running the candidates after extraction and over mismatch comes with the sizing study.
    * - R9
      - medium
      - The TSPC target and the counter width were set for rings that the power limit excludes, and 12 bits could overflow.
@@ -64,7 +64,7 @@ First review
      - medium
      - Each mismatch sample's own slope is a full fit, not a one-point trim, and under-reports the spread.
      - The characterisation run writes the typical slope into ``design/sensor.point``, and the ring bench prints the slope it used.
-     - ``benches/ring_post.tcl`` reads ``trim_slope`` from ``design/sensor.point`` and prints it beside ``trim_error_c``, and signoff's 30 samples give trim errors of 4.85 to 7.27 C (stretch row trim_spread). ``tests/ring_post.test`` (ring-post-trim-typical, ring-post-trim-steep, ring-post-no-slope, ring-post-rising-slope) and ``tests/calibrate.test`` (calibrate-trim-*) check the trim by hand. The slope is the tt fit after extraction until the long-form characterisation writes it (``dawnring:long_form`` in ``signoff/pending``).
+     - ``benches/ring_post.tcl`` reads ``trim_slope`` from ``design/sensor.point`` and prints it beside ``trim_error_c``, and signoff's 30 samples give trim errors of 4.85 to 7.27 C (stretch row trim_spread). ``tests/ring_post.test`` (ring-post-trim-typical, ring-post-trim-steep, ring-post-no-slope, ring-post-rising-slope) and ``tests/calibrate.test`` (``calibrate-trim-*``) check the trim by hand. The slope is the tt fit after extraction until the long-form characterisation writes it (``dawnring:long_form`` in ``signoff/pending``).
    * - R11
      - low
      - A lone maximum on count_error lets a counter that drops 30 edges pass.
@@ -117,7 +117,7 @@ The plan was revised for the split-bias starved ring, and one more reviewer read
      - high
      - Every binding row comes from the ring bench's ``.measure`` frequency, which no counter checks. Timing a rising edge to the next falling edge would double f, resolution would read 0.17 instead of 0.34 C per count, and every row would pass on a wrong figure.
      - The ring bench also counts bit 0 of its TSPC load over the span of the frequency measurement and prints ``edge_gap_pct``, the largest gap between f and twice the bit-0 edge rate over the five temperatures. The project's rows ``ring_edges_agree`` and ``ring_edges_agree_mc`` hold it at 1 % or less at every corner and in every sample.
-     - ``benches/ring.sp`` counts bit 0's mid-supply crossings in both directions over the 21 ring periods of the span and halves them, since an odd span holds 10 or 11 rising edges by bit 0's phase. ``tests/ring_post.test`` (ring-post-edges-*) has a case just past 1 % and one just inside, the worst gap at 0 C and at 100 C, and a missing and a garbled bit-0 figure. ``tests/ring_bench.test`` runs the deck on a stand-in that divides by two (0 %) and one that does not (100 %), and ring-bench-edges-schematic counts bit 0's rises again in Tcl from the written waveform of a run on the schematic cells and holds the two counts within one edge. Both rows are met in ``signoff run signoff/sensor.toml`` at commit a3969b0, at every corner and in all 30 samples.
+     - ``benches/ring.sp`` counts bit 0's mid-supply crossings in both directions over the 21 ring periods of the span and halves them, since an odd span holds 10 or 11 rising edges by bit 0's phase. ``tests/ring_post.test`` (``ring-post-edges-*``) has a case just past 1 % and one just inside, the worst gap at 0 C and at 100 C, and a missing and a garbled bit-0 figure. ``tests/ring_bench.test`` runs the deck on a stand-in that divides by two (0 %) and one that does not (100 %), and ring-bench-edges-schematic counts bit 0's rises again in Tcl from the written waveform of a run on the schematic cells and holds the two counts within one edge. Both rows are met in ``signoff run signoff/sensor.toml`` at commit a3969b0, at every corner and in all 30 samples.
    * - R16
      - high
      - The step max(1, round(s / n)) with s a quarter of the index range is one index for every n on grids of six values or fewer, so the descent never settles on either ring grid.
@@ -159,7 +159,7 @@ One more reviewer read revision 3 of the plan, which folds the ring, makes the b
    * - R21
      - Lc and Ld exist only on mixed points, so a uniform restart lands on the split bias with p = 0.038, and with 14 restarts no descent is split with p = 0.58. The bias's index range of 1 also freezes it after the third step.
      - The bias topology is not a descent variable. The search runs once for each topology on an equal share of the budget, and the best points are compared.
-     - The bias topology is on the grid. ``design/sensor.point`` names ``bias``, split or mixed, and a mixed point gives Lc and Ld, which ``lib/point.tcl`` refuses on a split point (``tests/point.test``). Both bias cells, ``ring_bias_split`` and ``ring_bias_mixed``, are drawn, netlisted and signed off in DRC and LVS at every point (Sensor ring design notes, Design point and Bias cell). The optimiser's ``full`` space holds the split bias's variables and keeps a mixed design point's bias, Lc and Ld as they are, so no restart draws the bias. ``bin/dawnring optimise --bias both`` searches the spaces ``full_split`` and ``full_mixed`` one after the other from one seed on equal halves of the budget, each with its own record that ``--resume`` carries on, and picks the better of the two best points. The unit tests hold each search to its own bias's points and check the shares, the resume and the choice on a test function (Sensor ring design notes, Optimiser, One search for each bias). No sizing run has used it yet.
+     - The bias topology is on the grid. ``design/sensor.point`` names ``bias``, split or mixed, and a mixed point gives Lc and Ld, which ``lib/point.tcl`` refuses on a split point (``tests/point.test``). Both bias cells, ``ring_bias_split`` and ``ring_bias_mixed``, are drawn, netlisted and signed off in DRC and LVS at every point (Sensor ring design notes, Design point and Bias cell). The optimiser's ``full`` space holds the split bias's variables and keeps a mixed design point's bias, Lc and Ld as they are, so no restart draws the bias. ``bin/dawnring optimise --bias both`` searches the spaces ``full_split`` and ``full_mixed`` one after the other from one seed on equal halves of the budget, each with its own record that ``--resume`` carries on, and picks the better of the two best points. The unit tests hold each search to its own bias's points and check the shares, the resume and the choice on a test function (Sensor ring design notes, Optimiser, One search for each bias). The sizing study of revision 3 ran the two searches as two processes of 400 evaluations each, ``--bias split`` and ``--bias mixed``, each writing the record that ``--bias both`` names for its bias, and a ``--bias both --resume`` over copies of their first rows replayed both (Sensor ring design notes, Sizing study of revision 3).
    * - R22
      - With the buffer at the far end from the NAND, the feedback node would run the second row again, about 2 fF at the drawn ring's 0.12 fF per um, twice a stage output's wiring. Tapping a far-end stage instead would leave ``ring_out`` high through the LOAD gap at some S.
      - The buffer sits beside the last stage at the NAND end, and only the bias cell closes the far end.
