@@ -1184,7 +1184,7 @@ and the same with ``--bias mixed`` and ``runs/study/sizing-mixed.csv``. A search
 * **Best point against the target.** The least penalised point of both searches is the split point S 7, fn 1, fp 1, Ln 0.4 um, Lp 0.15 um, fh 3, Lh 0.5 um, ff 5, Lf 0.5 um, La 10 um, Lb 2 um (F 392.8 uW with its penalty, 126.2 uW of conversion power). It meets the residual target (1.163 C at fs), but its ratio is 1.151 at sf (0.049 short of 1.20) and its resolution 0.490 C per count at tt (0.090 over 0.4). The best mixed point against the target is S 5, fn 1, fp 1, Ln 0.4 um, fh 3, Lh 0.35 um, ff 2, Lf 1.0 um, La 7 um, Lb 1.0 um, Lc 1.0 um, Ld 4 um (F 455.9 uW): ratio 1.103, residual 1.33 C, resolution 0.437 C per count.
 * **The specification's limits without guard bands.** Two split points meet them in the estimated mode, both by small margins: S 5, fn 1, fp 2, Ln 0.75 um, fh 3, Lh 1.0 um, ff 5, Lf 0.5 um, La 10 um, Lb 2 um (112.4 uW; ratio 1.191, residual 1.496 C, 0.495 C per count) and the best point against the target above (126.2 uW; ratio 1.151, 0.490 C per count). No mixed point does. The five nearest points by F against these limits, those meeting them first, are the points that the study checks on the extracted ring (below).
 
-**Edges of the grid and the widened run.** When the searches stood at about 320 evaluations each, the best point against the target of each bias sat at S 5, the grid's fewest stages, and the best split point also at fh 4, its most header fingers (and both at Lp 0.15 um, the kit's shortest length, which cannot be widened). The split search's best point moved to S 7 and fh 3 in its last 30 evaluations; the mixed one's stayed at S 5. So the grid was widened by S 3 and by fh 5 and 6 (``wide_split`` and ``wide_mixed``, Spaces above), which draw DRC- and LVS-clean at S 3 with fh 6 on both biases (``signoff run signoff/sensor.toml --only drc,lvs -D schematics=build/cells`` on clones of commit 7eabf59 holding such points, not committed). A run of its own searched it with 60 evaluations a bias: ``bin/dawnring optimise --mode estimated --space wide --bias split --budget 60 --seed 1 --target-ratio 1.2 --target-residual 1.2 --target-resolution 0.4 --guards runs/study/guards-%s.point --out runs/study/sizing-wide-split.csv -j 2 --corner-jobs 5`` at commit 41116ac, and the same with ``--bias mixed`` into ``runs/study/sizing-wide-mixed.csv``. Of its 120 points, 24 are at S 3 and 14 at fh 5 or 6. None meets the target, the guarded limits or the specification's limits without guard bands. The three-stage rings run fast enough (0.433 C per count at tt at the best of them) but lose the ratio: it is 1.04 to 1.10 at sf at the six best S 3 points, against the 1.15 limit, and their residual is 1.6 C or more at fs. The best point against the target is that mixed S 3 ring (fn 4, Ln 0.4 um, fh 3, Lh 0.5 um, ff 8, Lf 1.0 um, La 10 um, Lb 2 um, Lc 2 um, Ld 7 um), at F 689.2 uW against 392.8 uW on the revision-3 grid. The estimated mode has not been held against extraction at S 3 or at fh 5 or 6, so these figures are the model's only. The widened run is a sixth of the main one, and it did not move the study's best point.
+**Edges of the grid and the widened run.** When the searches stood at about 320 evaluations each, the best point against the target of each bias sat at S 5, the grid's fewest stages, and the best split point also at fh 4, its most header fingers (and both at Lp 0.15 um, the kit's shortest length, which cannot be widened). The split search's best point moved to S 7 and fh 3 in its last 30 evaluations; the mixed one's stayed at S 5. So the grid was widened by S 3 and by fh 5 and 6 (``wide_split`` and ``wide_mixed``, Spaces above), which draw DRC- and LVS-clean at S 3 with fh 6 on both biases (``signoff run signoff/sensor.toml --only drc,lvs -D schematics=build/cells`` on clones of commit 7eabf59 holding such points, not committed). A run of its own searched it with 60 evaluations a bias: ``bin/dawnring optimise --mode estimated --space wide --bias split --budget 60 --seed 1 --target-ratio 1.2 --target-residual 1.2 --target-resolution 0.4 --guards runs/study/guards-%s.point --out runs/study/sizing-wide-split.csv -j 2 --corner-jobs 5`` at commit 41116ac, and the same with ``--bias mixed`` into ``runs/study/sizing-wide-mixed.csv``. Of its 120 points, 24 are at S 3 and 14 at fh 5 or 6. None meets the target, the guarded limits or the specification's limits without guard bands. Three of the three-stage rings reach the resolution target (0.20 to 0.29 C per count at tt) with worst residuals of 9 C or more, and the three best S 3 points of each bias by F lose the ratio: it is 1.04 to 1.10 at sf against the 1.15 limit, and their worst residual is 1.60 C or more. The best point against the target is that mixed S 3 ring (fn 4, Ln 0.4 um, fh 3, Lh 0.5 um, ff 8, Lf 1.0 um, La 10 um, Lb 2 um, Lc 2 um, Ld 7 um), at F 689.2 uW against 392.8 uW on the revision-3 grid. The estimated mode has not been held against extraction at S 3 or at fh 5 or 6, so these figures are the model's only. The widened run is a sixth of the main one, and it did not move the study's best point.
 
 **The extracted check.** Where no point meets the guarded limits, the study checks on the extracted ring the five nearest points against the specification's limits, whose mismatch samples then stand in for the guard bands. Each was drawn in a clone of commit 90902a7 whose ``design/sensor.point`` held it (``make netlists build``) and run with ``signoff sim signoff/sensor.toml ring --samples 100``, which runs the ring bench on the RC-extracted cells at the five corners and at 100 mismatch samples at tt (seeds 1 to 100). Beside them is the drawn mixed ring of the topology study (Sensor ring: topology study, The drawn mixed ring), which lies on the grid and which neither search reached: scored by the study, in the estimated mode, it gives F 357.0 uW against the target, less than the best point of either search, and it meets the specification's limits without guard bands (``bin/dawnring evaluate POINT FOLDER --mode estimated --space full_mixed`` at commit 90902a7 on its point with the mixed guard file's bands, scored by ``evaluate::score``). Its figures come from the same command on commit 40f75b1 with its point in ``design/sensor.point`` (``runs/study/ring-mixed_s5-100.csv``).
 

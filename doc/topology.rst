@@ -1018,8 +1018,8 @@ The sizing study of revision 3 (Sensor ring: design notes, Sizing study of revis
 
 **First attempt: the estimated search of the revision-3 grid.** ``bin/dawnring optimise --mode estimated --bias split --budget 400 --seed 1 --target-ratio 1.2 --target-residual 1.2 --target-resolution 0.4 --guards runs/study/guards-%s.point --out runs/study/sizing-split.csv -j 2 --corner-jobs 5`` at commit ba0301e, and the same with ``--bias mixed`` into ``runs/study/sizing-mixed.csv``, 400 evaluations of each bias at the five corners. The records are ``runs/study/sizing-split.csv`` and ``sizing-mixed.csv``, read by ``tclsh benches/study_pick.tcl``. No point of the 800 meets the target, or even the guarded limits. 55 split and 72 mixed points meet the ratio target, 19 and 11 the residual target, and 3 and 3 the resolution target. The six that reach 0.4 C per count at tt each leave a worst residual of 1.70 C or more, and the two nearest the residual limit have ratios of 1.12 at sf. The best point against the target is the split ring S 7, fn 1, fp 1, Ln 0.4 um, fh 3, Lh 0.5 um, ff 5, Lf 0.5 um, La 10 um, Lb 2 um, with a ratio of 1.151 at sf, a residual of 1.163 C at fs and 0.490 C per count at tt in the estimated mode.
 
-**Second attempt: the widened grid.** When the searches stood at about 320 evaluations each, their best points sat at S 5, the grid's fewest stages, and the split one at fh 4, its most header fingers, so the same search ran on the grid with S 3 and fh 5 and 6 added, 60 evaluations a bias (``--space wide``, ``runs/study/sizing-wide-split.csv`` and ``sizing-wide-mixed.csv``, commit 41116ac). No point of the 120 meets the target or even the specification's limits. The three-stage rings reach the resolution (0.433 C per count at tt at the best of them) and lose the ratio, 1.04 to 1.10 at sf at the three best of each bias.
+**Second attempt: the widened grid.** When the searches stood at about 320 evaluations each, their best points sat at S 5, the grid's fewest stages, and the split one at fh 4, its most header fingers, so the same search ran on the grid with S 3 and fh 5 and 6 added, 60 evaluations a bias (``--space wide``, ``runs/study/sizing-wide-split.csv`` and ``sizing-wide-mixed.csv``, commit 41116ac). No point of the 120 meets the target or even the specification's limits. Three of its three-stage rings reach the resolution target (0.20 to 0.29 C per count at tt) with residuals of 9 C or more, and the three best three-stage rings of each bias by F lose the ratio, 1.04 to 1.10 at sf.
 
 **Third attempt: the nearest points on the extracted ring.** The five points nearest the specification's limits by F and the drawn mixed ring ran on the RC-extracted ring at the five corners and 100 samples at tt (``signoff sim signoff/sensor.toml ring --samples 100`` in clones of commits 90902a7 and 40f75b1 holding each point; ``runs/study/ring-nearest1.csv`` to ``ring-nearest5.csv`` and ``ring-mixed_s5-100.csv``; the table is in the design notes). After extraction none of the six meets the ratio target or the resolution target, and one meets the residual target: S 7, fn 1, Ln 0.4 um, La 8 um, with a worst residual of 1.15 C over the corners, which misses the ratio limit at sf (1.132) and the resolution in 20 of the samples. The best figure of each among them is a ratio of 1.195 at sf (S 5, fn 1, fp 2, Ln 0.75 um, La 10 um, which misses the residual limit at fs), that residual of 1.15 C, and 0.433 C per count at tt (the drawn mixed ring).
 
-So on these grids a ring that reaches 0.4 C per count at tt leaves a residual of 1.70 C or more in the estimated mode, and the three-stage rings that reach it lose the ratio. After extraction no point checked meets more than one of the three targets, and the one that meets the residual target misses the ratio limit itself. The target is left at the chosen ring's figures, and the sizing study's row stays in the list.
+So on both grids every ring that reaches 0.4 C per count at tt in the estimated mode, nine in all, leaves a worst residual of 1.70 C or more. After extraction no point checked meets more than one of the three targets, and the one that meets the residual target misses the ratio limit itself. The target is left at the chosen ring's figures, and the sizing study's row stays in the list.
