@@ -25,11 +25,8 @@ proc record_settings {path} {
 }
 
 proc bias_of {space design} {
-    switch -- $space {
-        full_split - wide_split {return split}
-        full_mixed - wide_mixed {return mixed}
-        default {return [dict get $design bias]}
-    }
+    set bias [evaluate::space_bias $space]
+    return [expr {$bias eq "" ? [dict get $design bias] : $bias}]
 }
 
 proc targets_text {targets} {

@@ -180,6 +180,25 @@ proc ::evaluate::bias_space {bias {grid full}} {
     return ${grid}_$bias
 }
 
+# The bias topology that a space holds, the inverse of bias_space, or ""
+# for a space that keeps its base point's bias
+proc ::evaluate::space_bias {name} {
+    switch -- $name {
+        full_split - wide_split {
+            return split
+        }
+        full_mixed - wide_mixed {
+            return mixed
+        }
+        full - ring_grid - split_grid {
+            return ""
+        }
+        default {
+            unknown_space $name
+        }
+    }
+}
+
 # The point that a space's variables are set on. The ring grid was recorded
 # on plain rings, so its points keep only the design point's keys that no
 # grid holds (guard bands, tail energy, speed limit, trim slope).

@@ -10,10 +10,6 @@ proc without {text key} {
     return [regsub -line "^$key .*\n" $text ""]
 }
 
-proc with {text key value} {
-    return [regsub -line "^$key .*$" $text [string map {\\ \\\\ & \\&} "$key $value"]]
-}
-
 # Committed points
 
 test point-committed {the committed point reads as a split ring} -body {

@@ -7,3 +7,8 @@ set scratch [file join $root build tests [file rootname [file tail $::argv0]]]
 file delete -force $scratch
 file mkdir $scratch
 configure -tmpdir $scratch
+
+# A point file's text with the line of one key replaced
+proc with {text key value} {
+    return [regsub -line "^$key .*$" $text [string map {\\ \\\\ & \\&} "$key $value"]]
+}

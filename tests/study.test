@@ -132,7 +132,7 @@ proc rescored {record name row column value} {
     set path [edited $record $name $row $column $value]
     set settings [evaluate::record_settings $path]
     set space [dict get $settings space]
-    set bias [string range $space 5 end]
+    set bias [evaluate::space_bias $space]
     set base [evaluate::sizing_base [evaluate::space_base $space [point::read [file join $root design sensor.point]]] \
         [dict get $settings guards] $bias {}]
     set lines [lines $path]

@@ -13,10 +13,6 @@ proc same {one other} {
     return [expr {[list {*}$one] eq [list {*}$other]}]
 }
 
-proc with {text key value} {
-    return [regsub -line "^$key .*$" $text [string map {\\ \\\\ & \\&} "$key $value"]]
-}
-
 set point_text [point::slurp [file join $root design sensor.point]]
 
 # Spaces
@@ -53,6 +49,14 @@ test wide-bias-space {each bias's space on the full and the wide grid, and a gri
         [evaluate::bias_space split wide] [evaluate::bias_space mixed wide] \
         [catch {evaluate::bias_space split nokit} message] $message
 } -result {full_split full_mixed wide_split wide_mixed 1 {evaluate: grid 'nokit' is neither full nor wide}}
+
+test wide-space-bias {the bias that each space holds, none where the base keeps its own, and an unknown space} -body {
+    list [lmap space {full_split full_mixed wide_split wide_mixed full ring_grid split_grid} {
+        evaluate::space_bias $space
+    }] [lmap bias {split mixed} {
+        list [evaluate::space_bias [evaluate::bias_space $bias]] [evaluate::space_bias [evaluate::bias_space $bias wide]]
+    }] [catch {evaluate::space_bias nokit} message] $message
+} -result {{split mixed split mixed {} {} {}} {{split split} {mixed mixed}} 1 {evaluate: unknown space 'nokit' (full, full_split, full_mixed, wide_split, wide_mixed, ring_grid or split_grid)}}
 
 test wide-base {a wide space's base sets its bias, as the full space of the same bias does} -body {
     set mixed [dict merge $design {bias mixed Lc 4 Ld 1}]
