@@ -1321,7 +1321,7 @@ Every row of the specification is met after extraction, at the corners in ``sign
      - 
      - 0.712 counts
 
-The counter's rows (counter_fast, counter_hot, counter_slow and their loads, counter_settling at 9.48 ns against 11.8 ns) and the sensor's loads and hold states are met as before, since the counter and the register did not change. The stretch rows read a trim spread of 1.04 C over the 30 samples with the new slope and a supply error of -6.0 C for 10 mV at tt. DRC, LVS and PEX pass on all 14 cells, and all five planted faults are caught for their stated reasons: starved_tspc by edges_counted_fast at ff and 0 C (-6.62 counts), open_feedback by LVS of the ring, cut_spacing by DRC of ring_nand, and gradient_sign and highest_point by the optimiser's proof test. The residual at fs is met by 0.011 C only, the thinnest margin of the design.
+The counter's rows (counter_fast, counter_hot, counter_slow and their loads, counter_settling at 9.48 ns against 11.8 ns) and the sensor's loads and hold states are met as before, since the counter and the register did not change. The stretch row trim_spread, the largest error over the 30 samples after a one-point trim at 25 C with the new slope, reads 4.50 C, from 0.18 to 4.50 C over the samples, in the signoff run of ``.ci/run`` at commit ba93783 (signoff's note for the row gives sample 1's 1.04 C first, then that range). The supply error is -6.0 C for 10 mV at tt. DRC, LVS and PEX pass on all 14 cells, and all five planted faults are caught for their stated reasons: starved_tspc by edges_counted_fast at ff and 0 C (-6.62 counts), open_feedback by LVS of the ring, cut_spacing by DRC of ring_nand, and gradient_sign and highest_point by the optimiser's proof test. The residual at fs is met by 0.011 C only, the thinnest margin of the design.
 
 **starved_tspc at the chosen point.** It is caught at the chosen point in the signoff run above, so it was not set again. With its patch applied to a copy of commit 8c35eae (``make build netlists``), ``signoff sim signoff/sensor.toml sensor`` reads -6.62 counts at ff and 0 C (``--corner ff --at temp=0``) and +0.29 counts at tt and 27 C (``--corner tt --at temp=27``), so it misses edges where it must and counts within one count where it must not. In the sensor bench the mixed ring's window runs at 354.4 MHz at ff and 0 C (the signoff run above) against the folded carried ring's 263.6 MHz, and the fault loses more edges there (-6.62 against -5.72 counts).
 
@@ -1529,18 +1529,33 @@ For bits 1 to 12 and the register alone, the kit's schematic netlists of the fli
 Whole sensor
 ------------
 
-``sensor`` is tiled by ``tile::sensor`` from the ring, the counter and the register. The ring abuts the TSPC on the ring's row plan, so their rails, taps and n-wells merge, and both sit 0.24 um low so that every vss rail lies at -0.24 to 0.24 um. The register is turned upside down over the ripple row and shares its vdd rail, so the two kit rows have one n-well.
+**Supply.** The rows of the specification are met at a supply of 1.8 V, the supply of every corner in its limits, and some of them fail at 1.8 V plus or minus 5 %. On the RC-extracted ring with its extracted TSPC load, at 0, 25, 50, 75 and 100 C, the count still falls with temperature at every corner at 1.71 V and at 1.89 V. But at 1.71 V the residual fails its 1.5 C limit at ss (1.74 C) and sf (1.93 C), the ratio fails 1.15 at sf (1.139) and the resolution fails 0.5 C per count at tt (0.602), and at 1.89 V the residual fails at ff (1.77 C) and fs (2.23 C) (``signoff sim signoff/sensor.toml ring --corner CORNER --at vdd=1.71,1.89 --samples 0`` at each corner at commit ba93783, gathered with ``bin/dawnring collect`` into ``runs/supply.csv``). A reading moves by about 6 C for 10 mV of supply (the stretch row supply_error: -6.0 C at tt, -4.8 to -7.7 C over the five corners, in the signoff run of ``.ci/run`` at commit ba93783). So the sensor needs a regulated supply, and its calibration must be made at the supply that it runs from, the slope as well as the offset: with the slope of 1.8 V, a one-point trim at 25 C and 1.71 V still leaves 19.6 C at tt (``runs/supply.csv``). The sensor bench's rows have been run away from 1.8 V only at ff, 100 C and 1.71 V (Crossings).
+
+``sensor`` is tiled by ``tile::sensor`` from the folded ring, the counter and the register. The ring is turned left to right, so that its NAND end and ``ring_out`` face the counter, and its lower row abuts the TSPC on the ring's row plan, so that their rails and taps merge. One n-well drawn over the ring's last 2.1 um and the gap joins the ring's n-wells to the TSPC's. Both sit 0.24 um low so that every vss rail lies at -0.24 to 0.24 um. The register is turned upside down over the ripple row and shares its vdd rail, so the two kit rows have one n-well.
+
+The sketch gives each instance's bounding box in ``build/gds/sensor.gds`` as ``make build`` draws it at commit ba93783, read with KLayout. It is not to scale, and boxes that abut overlap by 0.36 um. ``inv`` is the kit inverter that makes the active-low clear, x 75.09 to 76.85.
 
 ::
 
-    y 5.68 +------------------------------------------------------------------------------------+
-           |                                         hold_register (flipped), x 104.31 to 204.05|
-    y 2.48 | ring: NAND, 6 stages, buffer, bias | counter: TSPC 77.59 to 86.28, clear inverter,  |
-           | x 0 to 77.59                       | ripple row 89.13 to 222.45                     |
-    y-0.24 +------------------------------------------------------------------------------------+
-           x -0.40                                                                       x 222.45
+    y 9.885 +--------------------------------+--------------------+
+            | ring, upper row, turned        | stage 3, stage 4,  |
+            | over: empty over the bias      | buffer             |
+            | cell but for its buses,        | x 49.41 to 65.11   |
+            | which drop to the bias         |                    |
+            | cell's near end                |                    |
+    y 5.68  |                                |                    |                 +----------------------------------+
+            |                                |                    |                 | hold_register,                   |
+    y 4.8   +----------------------------+---+--------------------+--------+        | turned upside down,              |
+            | ring, lower row:           | stage 2,               | TSPC   |        | x 91.65 to 191.39                |
+    y 2.72  | bias cell                  | stage 1, NAND          | x      +---+----+----------------------------------+-----------+
+            | x -0.18 to 45.78           | x 45.42 to 63.03       | 64.75  |inv| ripple row, bits 1 to 12,                         |
+            |                            |                        | to     |   | x 76.47 to 209.79                                 |
+    y-0.265 +----------------------------+------------------------+-73.80--+---+---------------------------------------------------+
+            x -0.18                                         x 65.11                                                         x 209.79
 
-``ring_out`` runs on metal2 from the ring's output pad to the TSPC's clock. The counter bits q0 to q12 reach the register's D inputs on metal3, over the metal2 tracks of clr_n and LOAD, on five levels chosen so that no two verticals cross. The ports EN, CLR, LOAD, COUNT[0] to COUNT[12], VDD and VSS are labelled on metal in the top cell, and so are ``ring_out`` and q0 to q12 for probing after extraction. ``ring_out`` passes over the bias cell on its way to the TSPC. The bounding box is about 222.8 by 5.9 um, 1324.8 um2 by signoff's figure ``sensor.area_um2`` (signoff run at a3969b0), against the 4000 um2 of the row ``area``, with 489 fF of wiring. Since commit 1c28e9f the sensor, counter, ripple and register are extracted with resistance as well as capacitance, as the ring was.
+The ring's lower row and the TSPC lie at y -0.24 to 4.84 and its upper row at 4.78 to 9.86. The ripple row lies at y -0.24 to 2.96 and the register at 2.48 to 5.68, so that the two share the vdd rail at 2.48 to 2.96 (its middle, y 2.72, in the sketch). The p+ implant (psdm) reaches 0.025 um past the outer vss rails, to y -0.265 and 9.885.
+
+``ring_out`` runs on metal2 from the output of the buffer, which stands over the NAND, down the gap between the NAND and the TSPC to the TSPC's clock. The counter bits q0 to q12 reach the register's D inputs on metal3, over the metal2 tracks of clr_n and LOAD, on five levels chosen so that no two verticals cross. The ports EN, CLR, LOAD, COUNT[0] to COUNT[12], VDD and VSS are labelled on metal in the top cell, and so are ``ring_out`` and q0 to q12 for probing after extraction. The bounding box is 209.97 by 10.15 um, x -0.18 to 209.79 and y -0.265 to 9.885, and 2131.2 um2 by signoff's figure ``sensor.area_um2``, against the 4000 um2 of the row ``area``, with 477.7 fF of wiring by signoff's ``sensor.wiring_fF`` (signoff run of ``.ci/run`` at commit ba93783). Since commit 1c28e9f the sensor, counter, ripple and register are extracted with resistance as well as capacitance, as the ring was.
 
 .. list-table::
    :header-rows: 1
@@ -1562,7 +1577,7 @@ Whole sensor
      - Register contents
    * - VDD, VSS
      - supply
-     - 1.8 V
+     - 1.8 V, regulated: the rows hold at 1.8 V only (the Supply paragraph above)
 
 Sensor bench
 ~~~~~~~~~~~~
