@@ -1531,7 +1531,7 @@ Whole sensor
 
 **Supply.** The rows of the specification are met at a supply of 1.8 V, the supply of every corner in its limits, and some of them fail at 1.8 V plus or minus 5 %. On the RC-extracted ring with its extracted TSPC load, at 0, 25, 50, 75 and 100 C, the count still falls with temperature at every corner at 1.71 V and at 1.89 V. But at 1.71 V the residual fails its 1.5 C limit at ss (1.74 C) and sf (1.93 C), the ratio fails 1.15 at sf (1.139) and the resolution fails 0.5 C per count at tt (0.602), and at 1.89 V the residual fails at ff (1.77 C) and fs (2.23 C) (``signoff sim signoff/sensor.toml ring --corner CORNER --at vdd=1.71,1.89 --samples 0`` at each corner at commit ba93783, gathered with ``bin/dawnring collect`` into ``runs/supply.csv``). A reading moves by about 6 C for 10 mV of supply (the stretch row supply_error: -6.0 C at tt, -4.8 to -7.7 C over the five corners, in the signoff run of ``.ci/run`` at commit ba93783). So the sensor needs a regulated supply, and its calibration must be made at the supply that it runs from, the slope as well as the offset: with the slope of 1.8 V, a one-point trim at 25 C and 1.71 V still leaves 19.6 C at tt (``runs/supply.csv``). The sensor bench's rows have been run away from 1.8 V only at ff, 100 C and 1.71 V (Crossings).
 
-``sensor`` is tiled by ``tile::sensor`` from the folded ring, the counter and the register. The ring is turned left to right, so that its NAND end and ``ring_out`` face the counter, and its lower row abuts the TSPC on the ring's row plan, so that their rails and taps merge. One n-well drawn over the ring's last 2.1 um and the gap joins the ring's n-wells to the TSPC's. Both sit 0.24 um low so that every vss rail lies at -0.24 to 0.24 um. The register is turned upside down over the ripple row and shares its vdd rail, so the two kit rows have one n-well.
+``sensor`` is tiled by ``tile::sensor`` from the folded ring, the counter and the register. The ring is turned left to right, with the n-well over the gap that Tiling gives, and its lower row abuts the TSPC on the ring's row plan, so that their rails and taps merge. Both sit 0.24 um low so that every vss rail lies at -0.24 to 0.24 um. The register is turned upside down over the ripple row and shares its vdd rail, so the two kit rows have one n-well.
 
 The sketch gives each instance's bounding box in ``build/gds/sensor.gds`` as ``make build`` draws it at commit ba93783, read with KLayout. It is not to scale, and boxes that abut overlap by 0.36 um. ``inv`` is the kit inverter that makes the active-low clear, x 75.09 to 76.85.
 
@@ -1555,7 +1555,7 @@ The sketch gives each instance's bounding box in ``build/gds/sensor.gds`` as ``m
 
 The ring's lower row and the TSPC lie at y -0.24 to 4.84 and its upper row at 4.78 to 9.86. The ripple row lies at y -0.24 to 2.96 and the register at 2.48 to 5.68, so that the two share the vdd rail at 2.48 to 2.96 (its middle, y 2.72, in the sketch). The p+ implant (psdm) reaches 0.025 um past the outer vss rails, to y -0.265 and 9.885.
 
-``ring_out`` runs on metal2 from the output of the buffer, which stands over the NAND, down the gap between the NAND and the TSPC to the TSPC's clock. The counter bits q0 to q12 reach the register's D inputs on metal3, over the metal2 tracks of clr_n and LOAD, on five levels chosen so that no two verticals cross. The ports EN, CLR, LOAD, COUNT[0] to COUNT[12], VDD and VSS are labelled on metal in the top cell, and so are ``ring_out`` and q0 to q12 for probing after extraction. The bounding box is 209.97 by 10.15 um, x -0.18 to 209.79 and y -0.265 to 9.885, and 2131.2 um2 by signoff's figure ``sensor.area_um2``, against the 4000 um2 of the row ``area``, with 477.7 fF of wiring by signoff's ``sensor.wiring_fF`` (signoff run of ``.ci/run`` at commit ba93783). Since commit 1c28e9f the sensor, counter, ripple and register are extracted with resistance as well as capacitance, as the ring was.
+``ring_out`` runs down the gap to the TSPC's clock (Tiling). The counter bits q0 to q12 reach the register's D inputs on metal3, over the metal2 tracks of clr_n and LOAD, on five levels chosen so that no two verticals cross. The ports EN, CLR, LOAD, COUNT[0] to COUNT[12], VDD and VSS are labelled on metal in the top cell, and so are ``ring_out`` and q0 to q12 for probing after extraction. The bounding box, the sketch's outline, is 209.97 by 10.15 um and 2131.2 um2 by signoff's figure ``sensor.area_um2``, against the 4000 um2 of the row ``area``, with 477.7 fF of wiring by signoff's ``sensor.wiring_fF`` (signoff run of ``.ci/run`` at commit ba93783). Since commit 1c28e9f the sensor, counter, ripple and register are extracted with resistance as well as capacitance, as the ring was.
 
 .. list-table::
    :header-rows: 1
